@@ -1,0 +1,37 @@
+# cleom build, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/cleom.toml
+CORNER ?= typical
+
+.PHONY: all channel circuits test lane lane-sweep signoff clean
+
+all: channel circuits
+
+channel: channel/channel.sp
+
+channel/channel.sp channel/loss.png: channel/build.py channel/model.py
+	$(PYTHON) channel/build.py
+
+include mk/pi.mk
+
+circuits: pi
+
+test: all
+	$(PYTHON) -m pytest -q
+
+lane: all
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# recorded CTLE code sweep on pulse runs of the transistor lane, typical corner
+SWEEP_CODES ?= 0 3 6 9 12 15
+lane-sweep: all
+	mkdir -p build
+	for code in $(SWEEP_CODES); do \
+	  LANE_CTLE=$$code LANE_PULSE_ONLY=1 signoff sim $(CONFIG) lane --corner typical; \
+	done | tee build/lane-sweep.txt

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Threshold DAC bench: every code's threshold referred to a comparator's data input."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spice  # noqa: E402
+from measure.threshold import dac, trip_point  # noqa: E402
+
+# preamp outputs inside cml_comp, the summing node of its data and reference pairs
+PREAMP = ("xcomp.prep", "xcomp.pren")
+
+SETTINGS = [(f"code{k}", k, 0) for k in range(16)] + [("cal", 0, 1)]
+
+# Every setting gets its own slot: the code is applied, the DAC settles with the data input
+# held low, then the data input ramps slowly across the whole range. A DC sweep for each
+# setting needs a fresh operating point every time, which with the latches present was slow
+# and failed at some codes.
+SLOT_NS = 120
+SETTLE_NS = 20
+EDGE_NS = 0.2
+SWING_V = 0.15
+STEP_NS = 0.1
+
+
+def pwl(levels):
+    """PWL text for one value per slot, with an edge at each slot start."""
+    points = [(0, levels[0])]
+    for slot in range(1, len(levels)):
+        start = slot * SLOT_NS
+        points += [(start, levels[slot - 1]), (start + EDGE_NS, levels[slot])]
+    return "pwl(" + " ".join(f"{time}n {value}" for time, value in points) + ")"
+
+
+def ramp():
+    """Half of the differential data input, from 0 V so that the operating point is balanced."""
+    points = [(0, 0)]
+    for slot in range(len(SETTINGS)):
+        start = slot * SLOT_NS
+        points += [(start + EDGE_NS, -SWING_V / 2), (start + SETTLE_NS, -SWING_V / 2),
+                   (start + SLOT_NS, SWING_V / 2)]
+    return "pwl(" + " ".join(f"{time}n {value}" for time, value in points) + ")"
+
+
+def deck(header, netlist):
+    lines = [
+        "* threshold DAC into a comparator reference pair",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "Vcc vcc 0 {vcc}",
+        "Vdd vdd 0 {vdd}",
+        "Xbias vbt vcc 0 bias_gen",
+        "",
+        "* code bits from the logic",
+    ]
+    bits = {f"c{bit}": [code >> bit & 1 for _, code, _ in SETTINGS] for bit in range(4)}
+    bits["cal"] = [cal for _, _, cal in SETTINGS]
+    for bit, values in bits.items():
+        levels = ["{vdd}" if value else "0" for value in values]
+        lines.append(f"V{bit} {bit}_src 0 {pwl(levels)}")
+        lines.append(f"R{bit} {bit}_src {bit} 200")
+        lines.append(f"Xls_{bit} {bit} {bit}h {bit}hb vdd vcc 0 lshift")
+    lines += [
+        "",
+        "Xdac c0 c1 c2 c3 c0h c0hb c1h c1hb c2h c2hb c3h c3hb calh calhb cal"
+        " refp refn vbt vcc 0 ref_dac",
+        "",
+        "* data input around the CTLE output common mode, through 50 ohm",
+        "Vcm cm 0 {vcc-0.2}",
+        f"Vdiff sp cm {ramp()}",
+        "Esn sn cm sp cm -1",
+        "Rsp sp dp 50",
+        "Rsn sn dn 50",
+        "",
+        "* clock held low through 50 ohm, so the master tracks",
+        "Vckp ckp_src 0 {vcc-1.125}",
+        "Vckn ckn_src 0 {vcc-0.875}",
+        "Rckp ckp_src ckp 50",
+        "Rckn ckn_src ckn 50",
+        "",
+        "* trim at code 16, zero",
+        "Vtrim_on t_on 0 {vdd}",
+        "Rt4 t_on t4 200",
+        "Rt0 t0 0 200",
+        "Rt1 t1 0 200",
+        "Rt2 t2 0 200",
+        "Rt3 t3 0 200",
+        "",
+        "Xcomp dp dn refp refn ckp ckn qp qn t0 t1 t2 t3 t4 vbt vdd vcc 0 cml_comp",
+        "",
+        "* second comparator on the same DAC, as in the lane",
+        "Rlp cm lp 50",
+        "Rln cm ln 50",
+        "Xload lp ln refp refn ckp ckn lqp lqn t0 t1 t2 t3 t4 vbt vdd vcc 0 cml_comp",
+        "",
+        "* Trapezoidal steps stall within the first 100 ps with two static comparators on the",
+        "* bias line, so we integrate with gear, which costs nothing on a slow ramp.",
+        ".option method=gear",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP_NS}n {len(SETTINGS) * SLOT_NS}n 0 0.5n",
+        f"linearize v(dp) v(dn) v({PREAMP[0]}) v({PREAMP[1]})",
+        f"wrdata sweep.txt v(dp) v(dn) v({PREAMP[0]}) v({PREAMP[1]})",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def thresholds(data):
+    """Trip point of each slot's ramp, in volts at the comparator's data pins."""
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise ValueError(f"sweep data has shape {data.shape}, expected 5 columns")
+    time_ns = data[:, 0] * 1e9
+    if time_ns[-1] < len(SETTINGS) * SLOT_NS - 1:
+        raise ValueError(f"sweep stops at {time_ns[-1]:.1f} ns")
+    levels = {}
+    for slot, (name, _, _) in enumerate(SETTINGS):
+        start = slot * SLOT_NS + SETTLE_NS + 1
+        window = (time_ns > start) & (time_ns < (slot + 1) * SLOT_NS - 1)
+        rows = data[window]
+        levels[name] = trip_point(rows[:, 1] - rows[:, 2], rows[:, 3] - rows[:, 4])
+    return levels
+
+
+def main():
+    header, netlist, work = spice.environment()
+    (work / "sweep.txt").unlink(missing_ok=True)
+    spice.run(deck(header, netlist), work, "dac")
+
+    levels = thresholds(np.loadtxt(work / "sweep.txt", skiprows=1))
+    codes = [levels[f"code{k}"] for k in range(16)]
+
+    for figure, value in dac(codes).items():
+        print(f"{figure} = {value:.3f}")
+    print(f"cal_mv = {levels['cal'] * 1e3:.3f}")
+    for k, value in enumerate(codes):
+        print(f"threshold_mv_{k} = {value * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as failure:
+        print(f"dac bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

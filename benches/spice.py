@@ -1,0 +1,82 @@
+"""ngspice plumbing shared by the command benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def environment():
+    """Corner header, cell netlist and run folder given by the signoff tool."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"missing environment: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RuntimeError(f"missing file: {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {kit / 'osdi' / name}.osdi" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; returns the log text, raises on any ngspice error."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = result.returncode != 0 or re.search(
+        r"^\s*error\b|fatal error|aborted|transient op failed|timestep too small|"
+        r"iteration limit", text, re.MULTILINE | re.IGNORECASE)
+    if failed:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise RuntimeError(f"ngspice failed on {path} (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a log, last value wins."""
+    found = re.findall(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+at\s*=.*)?\s*$", text,
+                       re.MULTILINE)
+    return {name.lower(): float(value) for name, value in found}
+
+
+def measures(text, names):
+    """Values of .meas results by name; a missing or failed measure raises."""
+    table = figures(text)
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise RuntimeError(f"measures missing from the log: {missing[:5]} ({len(missing)} in all)")
+    return {name: table[name.lower()] for name in names}
+
+
+def read_wrdata(path, names):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header) or header[0].lower() != "time":
+        raise RuntimeError(f"garbled wrdata file {path}")
+    columns = {key.lower(): data[:, k] for k, key in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise RuntimeError(f"vectors missing from {path}: {missing}")
+    return columns["time"], {name: columns[name.lower()] for name in names}

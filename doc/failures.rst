@@ -1,0 +1,110 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor lane, with its
+cause and the fix. Figures are from schematic simulations at the corner named.
+
+Bias
+----
+
+**Bias helper saturated under the lane's base current.** The beta helper in
+``bias_gen`` first had 2 kohm in its collector to keep its Vce under 1.5 V. In
+the whole lane the tails draw about 0.7 mA of base current from ``vbt``, so the
+helper saturated, ``vbt`` sagged to 0.85 V and the lane drew 46 mA instead of
+about 105 mA (typical, supply-ramp start). The collector resistor is now
+400 ohm, which still keeps Vce near 1.1 V.
+
+**Reference and helper over the Vce limit.** With the helper's base on the
+reference collector, the reference transistor sat at 1.62 V Vce (typical) and
+1.67 V (cold), and the helper at 1.55 V. A 1 kohm rppd in the reference
+collector and the helper's collector resistor bring both under 1.5 V.
+
+**Bias current follows vcc and Vbe.** The reference current is set by about
+0.77 V across an rppd, so the unit tail current is 0.48 mA at 0 °C, 0.51 mA at
+typical and 0.58 mA at 100 °C, and 27% lower at the cold corner than at
+typical. This is left for the corner work (a supply-independent reference).
+
+Pads and CTLE
+-------------
+
+**Calibration switch off.** An sg13_hv NMOS across the pads is off at any pad
+common mode that the CTLE accepts (Vgs under 0.7 V with the source near 2 V).
+The switch is an sg13_hv PMOS with its n-well on the common-mode node, driven
+from ``cal`` through an internal inverter, 23 ohm at typical.
+
+**First CTLE pair over the Vce limit.** With the pads at 0.72 vcc the first
+pair reached 1.55 V Vce. The pad common mode was raised to 0.9 vcc and the
+tails got 0.3 V of series rppd, and the worst case is now 1.14 V.
+
+**Main cursor out of range with a capacitor-only boost.** The boost bank alone
+raised the estimated main cursor from 61 to 96 mV between codes 0 and 15. A
+switched resistor bank across the outputs, on the same bits, lowers the gain
+as boost rises and keeps the cursor at 55 to 68 mV over the corners.
+
+**AC gain below 30 MHz reads low.** The npn13G2 self-heating network makes the
+AC gain drop 0.5 dB below 30 MHz while DC and transient gain are 0.6 dB
+higher. The CTLE bench reads its low-frequency gain at 100 MHz and reports the
+true DC gain from two operating points.
+
+Comparators and DFE
+-------------------
+
+**Trim sources over the Vce limit.** The trim sources hang on the reference
+pair's emitters and reached 1.48 V Vce at fast (1.53 V with the inputs at the
+top of their range). About 0.25 V of rppd in each bit's collector brings the
+worst case to 1.28 V.
+
+**A balanced mux select stopped the transient.** A ``cml_mux`` whose select
+sat at sp = sn gave "timestep too small" at the first time point, and the
+message named the bias reference. Benches drive every select to a valid level.
+
+**Unexercised DFE select.** With h1 below half the main cursor both DFE
+comparators agree and the select never reaches the output, so the DFE loop
+bench uses h1 = 40 mV, where a copy with a swapped select gives 39 errors in
+150 bits.
+
+Threshold DAC
+-------------
+
+**Ladder current from vbt sagged at cold.** A ladder current copied from
+``vbt`` gave 5.70 mV a step at typical but 4.54 mV at cold (about ±68 mV at
+the end codes), because vbt − Vbe follows vcc − 2 Vbe. The ladder is now an
+rppd divider from vcc whose resistors share one length, so the step follows
+vcc only.
+
+**Codes settled slowly through the level shifters.** With a 4-level tree
+selector about 3 pF of switch gates hung on each level shifter's weak pull-up,
+codes took far longer than 20 ns to settle and the thresholds came out
+non-monotonic. Decoding NAND gates now sit between the shifters and the
+switches.
+
+**A 4-level tree was too resistive.** Four switches plus a series cal switch
+gave about 530 ohm at slow, 1.1 mV with the measured 2.1 µA base current. The
+selector is now two levels of 4:1, and cal straightens refn's select lines
+instead of adding a series switch.
+
+**Per-code DC sweeps failed.** Each sweep needed a fresh operating point with
+two latching comparators, and the run aborted at code 2 after 693 CPU s. The
+bench uses one quasi-static transient instead.
+
+Lane
+----
+
+**No operating point for the whole slice.** ngspice's operating point of the
+full slice failed through gmin and source stepping, with the self-heating
+network reporting NaN. The lane starts from zero with ramped supplies (uic) and
+the AC coupling capacitors set to their final voltage, and settles for 1 ns
+before the first bit.
+
+**The channel's output port is referenced to ground.** DC coupling put the
+channel model's 50 ohm port termination in parallel with the pad's 50 ohm to
+its 2.25 V common mode. The far end is AC coupled at the pads, as an optical
+module's TIA would be.
+
+Channel
+-------
+
+**FFT reference rounded the pulse corner.** A rectangular pulse through a
+bare pole has a sharp peak, and the 100 GHz band limit of the FFT put the
+peak 2.7 ps early and 2.7% low. The known-answer test uses a trapezoid with
+10 ps edges, whose exact response is four ramps through the pole.
