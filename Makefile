@@ -29,7 +29,7 @@ clean:
 	rm -rf build
 
 # recorded CTLE code sweep on pulse runs of the transistor lane, typical corner
-SWEEP_CODES ?= 0 3 6 9 12 15
+SWEEP_CODES ?= 2 5 8 11 14
 lane-sweep: all
 	mkdir -p build
 	for code in $(SWEEP_CODES); do \

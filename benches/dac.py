@@ -46,17 +46,9 @@ def ramp():
 
 
 def deck(header, netlist):
-    lines = [
-        "* threshold DAC into a comparator reference pair",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "Vcc vcc 0 {vcc}",
-        "Vdd vdd 0 {vdd}",
-        "Xbias vbt vcc 0 bias_gen",
-        "",
-        "* code bits from the logic",
-    ]
+    lines = spice.block_preamble("threshold DAC into a comparator reference pair", header, netlist,
+                                 ramped=True)
+    lines.append("* code bits from the logic")
     bits = {f"c{bit}": [code >> bit & 1 for _, code, _ in SETTINGS] for bit in range(4)}
     bits["cal"] = [cal for _, _, cal in SETTINGS]
     for bit, values in bits.items():
@@ -70,20 +62,20 @@ def deck(header, netlist):
         " refp refn vbt vcc 0 ref_dac",
         "",
         "* data input around the CTLE output common mode, through 50 ohm",
-        "Vcm cm 0 {vcc-0.2}",
+        f"Vcm cm 0 {spice.ramp('vcc-0.2')}",
         f"Vdiff sp cm {ramp()}",
         "Esn sn cm sp cm -1",
         "Rsp sp dp 50",
         "Rsn sn dn 50",
         "",
         "* clock held low through 50 ohm, so the master tracks",
-        "Vckp ckp_src 0 {vcc-1.125}",
-        "Vckn ckn_src 0 {vcc-0.875}",
+        f"Vckp ckp_src 0 {spice.ramp('vcc-1.125')}",
+        f"Vckn ckn_src 0 {spice.ramp('vcc-0.875')}",
         "Rckp ckp_src ckp 50",
         "Rckn ckn_src ckn 50",
         "",
         "* trim at code 16, zero",
-        "Vtrim_on t_on 0 {vdd}",
+        f"Vtrim_on t_on 0 {spice.ramp('vdd', 0.5e-9)}",
         "Rt4 t_on t4 200",
         "Rt0 t0 0 200",
         "Rt1 t1 0 200",
@@ -105,7 +97,7 @@ def deck(header, netlist):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP_NS}n {len(SETTINGS) * SLOT_NS}n 0 0.5n",
+        f"tran {STEP_NS}n {len(SETTINGS) * SLOT_NS}n 0 0.5n uic",
         f"linearize v(dp) v(dn) v({PREAMP[0]}) v({PREAMP[1]})",
         f"wrdata sweep.txt v(dp) v(dn) v({PREAMP[0]}) v({PREAMP[1]})",
         ".endc",

@@ -22,9 +22,10 @@ CLOCK_EDGE = 20e-12
 FAR_END_PPD = 0.4          # differential swing into a matched load
 CLOCK_PPD = 0.5
 RAMP = 1e-9
-SETTLED = 1.8e-9
-START = 2e-9
-RUN_BITS = 250
+CLOCK_START = 7e-9
+SETTLED = 7.5e-9
+START = 8e-9
+RUN_BITS = 200
 COMPARED_WORDS = 18
 COMPARATORS = ("dep", "dem", "dop", "dom", "mhe", "mle", "mhl", "mll")
 TRIM_NAMES = {
@@ -34,6 +35,8 @@ TRIM_NAMES = {
 }
 LANES = [f"de{k}" for k in range(4)] + [f"do{k}" for k in range(4)]
 ERRORS = [f"er{k}" for k in range(4)]
+VECTORS = ([f"v(xdut.{n})" for n in ("dinp", "dinn", "ckdp", "ckdn", "cklp", "ckln")]
+           + [f"v({n})" for n in LANES + ERRORS + ["ck2o"]])
 
 
 def code_bits(value, width):
@@ -59,6 +62,11 @@ def slice_ports(codes):
     nodes = [f"code_{n}" if n in static else n for n in order]
     sources = [f"Vcode_{n} code_{n} 0 {{{'vdd' if bit else '0'}}}" for n, bit in static.items()]
     return nodes, sources
+
+
+def dac_steps(codes):
+    """Nominal refp - refn of each threshold DAC, in volts."""
+    return {name: (2 * codes[key] - 15) * 5.5e-3 for name, key in (("h1", "h1"), ("vh", "vh"), ("vl", "vl"))}
 
 
 def pwl(points):
@@ -90,7 +98,7 @@ def clock_points(first_rise, stop, amplitude):
     """Differential 8 GHz clock whose rising crossings fall at first_rise + k * period."""
     points = [(0.0, 0.0)]
     t = first_rise - CLOCK_PERIOD
-    while t - CLOCK_PERIOD / 2 < 0:
+    while t - CLOCK_PERIOD / 2 < CLOCK_START:
         t += CLOCK_PERIOD
     fall = t - CLOCK_PERIOD / 2
     level = 0.0
@@ -165,6 +173,7 @@ def control(stop, vectors, out, after=()):
         "option numdgt=7",
         "option klu",
         f"tran 4p {stop:.6e} 0 2p uic",
+        "echo",
         f"wrdata {out} {names}",
         "let pvcc = -i(vcc) * v(vcc)",
         "let pvdd = -i(vdd) * v(vdd)",
@@ -213,7 +222,6 @@ def stress_lines(cells, codes):
 
 def main():
     header, cells, folder = spice.environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
     codes = tomllib.loads((ROOT / "benches" / "lane_codes.toml").read_text())
     started = time.process_time(), time.time()
 
@@ -250,14 +258,30 @@ def main():
     # PRBS7 run
     sent = bitcheck.prbs7(RUN_BITS)
     stop = START + len(sent) * UI
-    vectors = [f"v(xdut.{n})" for n in ("dinp", "dinn", "ckdp", "ckdn", "cklp", "ckln")]
-    vectors += [f"v({n})" for n in LANES + ERRORS + ["ck2o"]]
     stress, hbt, lv = stress_lines(cells, codes)
     text = deck(header, cells, codes, sent, clock_rise, stop,
-                control(stop, vectors, "lane.txt", stress))
+                control(stop, VECTORS, "lane.txt", stress))
     log = spice.run(text, folder, "lane")
     values = spice.measures(log, ["power_vcc", "power_vdd", "lane_done"] + hbt + lv)
-    t, wave = spice.read_wrdata(folder / "lane.txt", vectors)
+    figures = analyse(folder, codes, peak_time + offset)
+    figures["power_mw"] = (values["power_vcc"] + values["power_vdd"]) * 1e3
+    figures["max_vce_v"] = max(values[n] for n in hbt)
+    figures["max_lv_v"] = max(values[n] for n in lv) if lv else 0.0
+    figures["sample_phase_ps"] = (peak_time + offset) * 1e12
+    children = os.times()
+    figures["cpu_s"] = time.process_time() - started[0] + children.children_user
+    figures["wall_s"] = time.time() - started[1]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def analyse(folder, codes, phase):
+    """Figures of a finished PRBS run: bits, eye after h1 and monitor skew."""
+    t, wave = spice.read_wrdata(Path(folder) / "lane.txt", VECTORS)
+    stop = START + RUN_BITS * UI
+    if t[-1] < stop * 0.999:
+        raise RuntimeError(f"the run stops at {t[-1]:.3e} s")
 
     # bits out of the CMOS lanes
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -269,36 +293,26 @@ def main():
                                      max_slip=RUN_BITS - 8 * COMPARED_WORDS + 126)
 
     # eye after h1 at the DFE instants
+    sent = bitcheck.prbs7(RUN_BITS)
     clock = wave["v(xdut.ckdp)"] - wave["v(xdut.ckdn)"]
     instants = timing.crossings(t, clock, edge="both")
     instants = instants[(instants > START + 40 * UI) & (instants < stop - 4 * UI)]
-    index = np.rint((instants - offset - peak_time - START) / UI).astype(int)
+    index = np.rint((instants - phase - START) / UI).astype(int)
     keep = (index >= 1) & (index < len(sent))
     values_at = eye.sample(t, wave["v(xdut.dinp)"] - wave["v(xdut.dinn)"], instants[keep])
-    h1 = (2 * codes["h1"] - 15) * 5.5e-3
+    h1 = dac_steps(codes)["h1"]
     height = eye.dfe_eye(values_at, sent[index[keep]], sent[index[keep] - 1], abs(h1))
 
     # monitor centre code against the DFE clock
+    if codes["pi_late"] != 0:
+        raise ValueError("the skew figure needs the late interpolator at its pure-I code 0")
     late = wave["v(xdut.cklp)"] - wave["v(xdut.ckln)"]
-    skew = timing.delay(t, clock, late, after=settle) if codes["pi_late"] == 0 else float("nan")
+    skew = timing.delay(t, clock, late, after=settle)
     if skew > CLOCK_PERIOD / 2:
         skew -= CLOCK_PERIOD
 
-    power = values["power_vcc"] + values["power_vdd"]
-    spread = max(values[n] for n in lv) if lv else 0.0
-    cpu, wall = time.process_time() - started[0], time.time() - started[1]
-    print(f"corner = {corner}")
-    print(f"errors = {result['errors']}")
-    print(f"bits = {result['bits']}")
-    print(f"slip = {result['slip']}")
-    print(f"eye_height_mv = {height['height'] * 1e3:.2f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"dfe_monitor_skew_ps = {skew * 1e12:.2f}")
-    print(f"max_vce_v = {max(values[n] for n in hbt):.3f}")
-    print(f"max_lv_v = {spread:.3f}")
-    print(f"sample_phase_ps = {(peak_time + offset) * 1e12:.2f}")
-    print(f"wall_s = {wall:.0f}")
-    return 0
+    return {"errors": result["errors"], "bits": result["bits"], "slip": result["slip"],
+            "eye_height_mv": height["height"] * 1e3, "dfe_monitor_skew_ps": skew * 1e12}
 
 
 if __name__ == "__main__":

@@ -97,15 +97,9 @@ def clock_pwl(start, sign):
 
 
 def deck(which, code, header, netlist, data):
-    lines = [
-        f"* pi_{which} code {code} behind clk_rx with lane clock loads",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "Vcc vcc 0 {vcc}",
-        "Vdd vdd 0 {vdd}",
-        "Xbias vbt vcc 0 bias_gen",
-        "",
+    lines = spice.block_preamble(f"pi_{which} code {code} behind clk_rx with lane clock loads",
+                                 header, netlist)
+    lines += [
         "* 8 GHz I and Q, 500 mVppd at the pins, 50 ohm sources, 25 ps edges",
         "* the clocks start from their common mode, so the operating point leaves no",
         "* self-heating imbalance in the clock pairs to skew the duty cycle",

@@ -24,6 +24,18 @@ def environment():
     return header, netlist, folder
 
 
+def ramp(value, time=1e-9):
+    """PWL from zero to a value, for decks that start with uic instead of an operating point."""
+    return f"PWL(0 0 {time:.3e} {{{value}}})"
+
+
+def block_preamble(title, header, netlist, ramped=False):
+    """Title, corner and cells, supplies and the bias line of a block bench deck."""
+    vcc, vdd = (ramp("vcc"), ramp("vdd", 0.5e-9)) if ramped else ("{vcc}", "{vdd}")
+    return [f"* {title}", f".include {header}", f".include {netlist}", "",
+            f"Vcc vcc 0 {vcc}", f"Vdd vdd 0 {vdd}", "Xbias vbt vcc 0 bias_gen", ""]
+
+
 def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
@@ -41,7 +53,8 @@ def run(deck, folder, name):
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    # batch runs print a progress line with no newline, which would swallow the next figure
+    text = re.sub(r"(?:\s*Reference value\s*:\s*\S+)+\s*", "\n", log.read_text(errors="replace"))
     failed = result.returncode != 0 or re.search(
         r"^\s*error\b|fatal error|aborted|transient op failed|timestep too small|"
         r"iteration limit", text, re.MULTILINE | re.IGNORECASE)
@@ -53,8 +66,8 @@ def run(deck, folder, name):
 
 def figures(text):
     """Every 'name = number' line of a log, last value wins."""
-    found = re.findall(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+at\s*=.*)?\s*$", text,
-                       re.MULTILINE)
+    found = re.findall(rf"^[ \t]*([A-Za-z_][\w.]*)[ \t]*=[ \t]*({NUMBER})(?:[ \t]+\w+[ \t]*=.*)?[ \t]*$",
+                       text, re.MULTILINE)
     return {name.lower(): float(value) for name, value in found}
 
 

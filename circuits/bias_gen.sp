@@ -10,8 +10,8 @@ XQref refc vbt eref vss npn13G2 Nx=1
 XRref eref vss vss rppd w=1u l=0.5u
 
 * beta helper drives the line
-* 400 ohm in the collector keeps its Vce near 1.1 V at the lane base current
-XRhelp vcc helpc vss rppd w=1u l=1.28u
+* 1.2 kohm in the collector: about 0.2 mA of line current keeps Vce near 1.25 V (1.45 V at fast)
+XRhelp vcc helpc vss rppd w=1u l=4.4u
 XQhelp helpc ref vbt vss npn13G2 Nx=2
 * the line sinks current too: hot tails with high Vcb push base current back out
 XRpull vbt vss vss rppd w=0.5u l=20u

@@ -39,73 +39,73 @@ XRbot8 bot8 bot9 vss rppd w=0.5u l=1u
 XRbot9 bot9 vss vss rppd w=0.5u l=1u
 
 * select lines, active low: fine from c1 c0, coarse from c3 c2
-* small hv gates, each line only holds about 1 pF of switch gates at a static level
-XMfp0_pa fp0 c0hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp0_pb fp0 c1hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp0_na fp0 c0hb fp0_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp0_nb fp0_s c1hb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp1_pa fp1 c0h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp1_pb fp1 c1hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp1_na fp1 c0h fp1_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp1_nb fp1_s c1hb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp2_pa fp2 c0hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp2_pb fp2 c1h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp2_na fp2 c0hb fp2_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp2_nb fp2_s c1h vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp3_pa fp3 c0h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp3_pb fp3 c1h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMfp3_na fp3 c0h fp3_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMfp3_nb fp3_s c1h vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp0_pa gp0 c2hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp0_pb gp0 c3hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp0_na gp0 c2hb gp0_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp0_nb gp0_s c3hb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp1_pa gp1 c2h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp1_pb gp1 c3hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp1_na gp1 c2h gp1_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp1_nb gp1_s c3hb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp2_pa gp2 c2hb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp2_pb gp2 c3h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp2_na gp2 c2hb gp2_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp2_nb gp2_s c3h vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp3_pa gp3 c2h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp3_pb gp3 c3h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
-XMgp3_na gp3 c2h gp3_s vss sg13_hv_nmos w=4u l=0.45u ng=1
-XMgp3_nb gp3_s c3h vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+* hv gates sized to charge the 1.4 pF of switch gates on a line within about 1 ns
+XMfp0_pa fp0 c0hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp0_pb fp0 c1hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp0_na fp0 c0hb fp0_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp0_nb fp0_s c1hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp1_pa fp1 c0h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp1_pb fp1 c1hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp1_na fp1 c0h fp1_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp1_nb fp1_s c1hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp2_pa fp2 c0hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp2_pb fp2 c1h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp2_na fp2 c0hb fp2_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp2_nb fp2_s c1h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp3_pa fp3 c0h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp3_pb fp3 c1h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp3_na fp3 c0h fp3_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfp3_nb fp3_s c1h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp0_pa gp0 c2hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp0_pb gp0 c3hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp0_na gp0 c2hb gp0_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp0_nb gp0_s c3hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp1_pa gp1 c2h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp1_pb gp1 c3hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp1_na gp1 c2h gp1_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp1_nb gp1_s c3hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp2_pa gp2 c2hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp2_pb gp2 c3h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp2_na gp2 c2hb gp2_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp2_nb gp2_s c3h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp3_pa gp3 c2h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp3_pb gp3 c3h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp3_na gp3 c2h gp3_s vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgp3_nb gp3_s c3h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * refn lines: reversed for tap 15 - k, straight under cal so refn lands on the refp tap
-XMfn0_sn fn0 calh fp0 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn0_sp fn0 calhb fp0 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn0_rn fn0 calhb fp3 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn0_rp fn0 calh fp3 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn1_sn fn1 calh fp1 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn1_sp fn1 calhb fp1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn1_rn fn1 calhb fp2 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn1_rp fn1 calh fp2 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn2_sn fn2 calh fp2 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn2_sp fn2 calhb fp2 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn2_rn fn2 calhb fp1 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn2_rp fn2 calh fp1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn3_sn fn3 calh fp3 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn3_sp fn3 calhb fp3 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMfn3_rn fn3 calhb fp0 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMfn3_rp fn3 calh fp0 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn0_sn gn0 calh gp0 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn0_sp gn0 calhb gp0 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn0_rn gn0 calhb gp3 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn0_rp gn0 calh gp3 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn1_sn gn1 calh gp1 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn1_sp gn1 calhb gp1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn1_rn gn1 calhb gp2 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn1_rp gn1 calh gp2 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn2_sn gn2 calh gp2 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn2_sp gn2 calhb gp2 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn2_rn gn2 calhb gp1 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn2_rp gn2 calh gp1 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn3_sn gn3 calh gp3 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn3_sp gn3 calhb gp3 vcc sg13_hv_pmos w=4u l=0.45u ng=1
-XMgn3_rn gn3 calhb gp0 vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMgn3_rp gn3 calh gp0 vcc sg13_hv_pmos w=4u l=0.45u ng=1
+XMfn0_sn fn0 calh fp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn0_sp fn0 calhb fp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn0_rn fn0 calhb fp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn0_rp fn0 calh fp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn1_sn fn1 calh fp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn1_sp fn1 calhb fp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn1_rn fn1 calhb fp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn1_rp fn1 calh fp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn2_sn fn2 calh fp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn2_sp fn2 calhb fp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn2_rn fn2 calhb fp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn2_rp fn2 calh fp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn3_sn fn3 calh fp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn3_sp fn3 calhb fp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn3_rn fn3 calhb fp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMfn3_rp fn3 calh fp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn0_sn gn0 calh gp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn0_sp gn0 calhb gp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn0_rn gn0 calhb gp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn0_rp gn0 calh gp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn1_sn gn1 calh gp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn1_sp gn1 calhb gp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn1_rn gn1 calhb gp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn1_rp gn1 calh gp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn2_sn gn2 calh gp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn2_sp gn2 calhb gp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn2_rn gn2 calhb gp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn2_rp gn2 calh gp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn3_sn gn3 calh gp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn3_sp gn3 calhb gp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgn3_rn gn3 calhb gp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMgn3_rp gn3 calh gp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
 
 * Selectors of sg13_hv pmos, two in series from tap to output. Each is about 75 ohm at
 * typical and 105 ohm at slow, where a comparator's reference base current reaches 2 uA.

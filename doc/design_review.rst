@@ -137,7 +137,9 @@ Second review
      - major
      - A ``cml_latch`` follows each DFE mux (transparent in the first UI of
        its path), and feeds the other select and the demux.
-     - The transistor lane at typical, and the ``dfe_loop`` block bench.
+     - The transistor lane at typical, the ``dfe_loop`` block bench, and a
+       one-off run at typical (see Review runs) with h1 = 38.5 mV: 0 errors in
+       150 bits with the latches, 36 with them removed.
    * - S3
      - Early and late error streams and both data paths share one demux phase,
        so at an end code error bits can be corrupted or shifted by one, and no
@@ -151,5 +153,7 @@ Second review
        signal is left at the comparators and the offset search can stop
        anywhere within about ±9 mV.
      - major
-     - Not built yet.
+     - Still open. A one-off run at typical confirmed the case: with the far
+       end sending, the 23 ohm switch leaves 0.32 of the swing at the pads and
+       at the CTLE output (see Review runs).
      - The offset bench with the far end sending, not built yet.

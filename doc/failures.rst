@@ -7,12 +7,15 @@ cause and the fix. Figures are from schematic simulations at the corner named.
 Bias
 ----
 
-**Bias helper saturated under the lane's base current.** The beta helper in
+**Bias helper saturated, then over the Vce limit.** The beta helper in
 ``bias_gen`` first had 2 kohm in its collector to keep its Vce under 1.5 V. In
-the whole lane the tails draw about 0.7 mA of base current from ``vbt``, so the
-helper saturated, ``vbt`` sagged to 0.85 V and the lane drew 46 mA instead of
-about 105 mA (typical, supply-ramp start). The collector resistor is now
-400 ohm, which still keeps Vce near 1.1 V.
+an early whole-lane run the line drew about 0.8 mA, so the helper saturated,
+``vbt`` sagged to 0.85 V and the lane drew 46 mA instead of about 105 mA
+(typical, supply-ramp start). With 400 ohm the finished lane drew only about
+0.2 mA from the line, and the helper then reached 1.46 V Vce at typical and
+1.58 V at fast (the highest Vce of the whole lane, lane runs by hand at each
+corner). The resistor is now 1.2 kohm, which gives 1.26 V at typical and
+1.37 V at fast with 0.15 mA of line load (operating point of bias_gen alone).
 
 **Reference and helper over the Vce limit.** With the helper's base on the
 reference collector, the reference transistor sat at 1.62 V Vce (typical) and
@@ -95,6 +98,17 @@ full slice failed through gmin and source stepping, with the self-heating
 network reporting NaN. The lane starts from zero with ramped supplies (uic) and
 the AC coupling capacitors set to their final voltage, and settles for 1 ns
 before the first bit.
+
+**Threshold DACs settled slowly from a zero start.** Started from zero, the h1
+DAC read 1 V of difference at 4 ns and 52 mV at 8 ns against 27.5 mV, because
+the level shifters' weak cross-coupled pull-ups and the small decoder gates
+charged about 1.4 pF of switch gates on each select line. The level shifter
+now has hv output inverters and the decoder gates are three times wider, which
+brings the DAC within 10 mV by 8 ns (typical). A slower tail of a few
+millivolts remains, so the lane bench starts its clocks at 7 ns and its data at
+8 ns. Presetting the DAC outputs with ``.ic`` instead failed at the first time
+point, because 2.3 V on those nodes with the supplies at zero drove the
+self-heating network to NaN.
 
 **The channel's output port is referenced to ground.** DC coupling put the
 channel model's 50 ohm port termination in parallel with the pad's 50 ohm to

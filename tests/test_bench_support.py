@@ -68,16 +68,18 @@ def test_wrdata_columns_and_garbage(tmp_path):
 
 
 def test_clock_crossings_land_where_asked():
-    points = lane.clock_points(1.03e-9, 3e-9, 0.5)
+    first = lane.CLOCK_START + 0.53e-9
+    points = lane.clock_points(first, first + 2e-9, 0.5)
     t = np.array([p[0] for p in points])
     v = np.array([p[1] for p in points])
-    grid = np.arange(0, 3e-9, 0.1e-12)
+    grid = np.arange(0, first + 2e-9, 0.1e-12)
     wave = np.interp(grid, t, v)
     rises = timing.crossings(grid, wave, edge="rise")
     falls = timing.crossings(grid, wave, edge="fall")
-    assert np.min(np.abs(rises - 1.03e-9)) < 0.2e-12
+    assert np.min(np.abs(rises - first)) < 0.2e-12
     assert np.allclose(np.diff(rises), lane.CLOCK_PERIOD, atol=0.2e-12)
-    assert np.min(np.abs(falls - (1.03e-9 + lane.UI))) < 0.2e-12
+    assert np.min(np.abs(falls - (first + lane.UI))) < 0.2e-12
+    assert falls.min() >= lane.CLOCK_START and np.all(np.abs(v[t < lane.CLOCK_START]) == 0)
     assert v.max() == pytest.approx(0.5) and v.min() == pytest.approx(-0.5)
 
 
@@ -109,3 +111,10 @@ def test_code_bits_and_ports():
     assert "Vcode_ctle3 code_ctle3 0 {vdd}" in sources
     assert "Vcode_ctle0 code_ctle0 0 {0}" in sources
     assert "Vcode_dep_t4 code_dep_t4 0 {vdd}" in sources
+
+
+def test_figures_keep_every_line_of_a_block():
+    text = "".join(f"vce_{k} = {k}.5e-01\n" for k in range(20)) + "lane_done = 1\n"
+    table = spice.figures(text)
+    assert len(table) == 21
+    assert table["vce_19"] == 1.95 and table["lane_done"] == 1

@@ -33,7 +33,44 @@ lane bench, not listed as a cell. `circuits/pi_late.sp` and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic netlists (no block is drawn yet) or from
+the channel model, as marked. Lane and block figures come from the sign-off
+run in CI (`signoff run signoff/cleom.toml`, report in
+`build/signoff/cleom/report.json`); the lane figures were first seen in hand
+runs of the same bench at each corner. A lane run compares 144 bits, which
+proves no low error rate.
+
+| Figure | typical | slow | cold | fast | Source | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | LANE_ERR | | | | schematic lane | 0 errors, ≥ 127 bits |
+| Eye height after h1 at the DFE input (mVppd) | LANE_EYE | | | | schematic lane | ≥ 60 at slow |
+| Lane power, vcc and vdd (mW) | LANE_PWR | | | | schematic lane | ≤ 400 at typical |
+| DFE clock to late interpolator at code 0 (ps) | LANE_SKEW | | | | schematic lane | within one code (2.1 ps) |
+| Highest npn13G2 Vce (V) | LANE_VCE | | | | schematic lane | ≤ 1.5 (project budget) |
+| Widest sg13_lv terminal difference (V) | LANE_LV | | | | schematic lane | ≤ 1.32 |
+| Early interpolator range / largest step (ps) | PIE | | | | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
+| Late interpolator range / largest step (ps) | PIL | | | | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
+| Threshold DAC lowest / highest (mV) | DACR | | | | schematic | ≤ −75 / ≥ 75 |
+| Threshold DAC smallest / largest step (mV) | DACS | | | | schematic | 7.5 to 12.5 |
+| Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
+
+The comparator offset, the model rows, training, the flop tree, the logic and
+its flow have no figure yet; they are listed in `signoff/pending`.
+
+The eye at the DFE comparator inputs at typical (schematic lane, every DFE clock
+edge after the first 40 bits, from `benches/plot_eye.py`):
+
+![eye at the DFE input](doc/eye_typical.png)
+
+The channel loss (channel model and its fit, from `channel/build.py`):
+
+![channel loss](channel/loss.png)
+
+A lane run takes LANE_CPU of CPU time at typical, about one ngspice process for
+its whole length (two runs: a short pulse run for the sampling phase, then the
+PRBS7 run). The sign-off run starts the four corners together; the fast corner
+is the slowest. `doc/lane.rst` describes the bench, how the sampling phase is
+taken from the pulse response, and how the codes were chosen.
 
 ## Running it
 
