@@ -40,14 +40,19 @@ First review
      - Square clocks through two poles give steps up to 5.1 ps at 15 GHz of
        bandwidth.
      - major
-     - The mixing node is band-limited to about 10 GHz.
+     - The mixing node is band-limited by a cmim across it. At about 10 GHz
+       the pairs still switched hard and the steps ran from 1.2 to 4.3 ps, so
+       the limit was lowered to about 4 GHz (hand estimate), which gives 1.5 to
+       3.0 ps at every corner.
      - The step rows of both sweeps, fast corner included.
    * - R4
      - Taps of 5 mV put the end codes exactly at ±75 mV, and the slow corner
        fell short.
      - major
-     - Taps of 5.5 mV (±82.5 mV in 11 mV steps), ladder current from a replica
-       segment, selector resistance times base current under 0.5 mV.
+     - Taps of 5.5 mV (±82.5 mV in 11 mV steps) and selector resistance times
+       base current under 0.5 mV. The ladder current from a replica segment on
+       vbt fell 20% at cold, so the ladder is an rppd divider from vcc whose
+       resistors share one length, and the step follows vcc alone.
      - The ``dac`` rows at every corner.
    * - R5
      - (2k − 15) is always odd, so no code gave 0 V for calibration.

@@ -66,6 +66,47 @@ comparators agree and the select never reaches the output, so the DFE loop
 bench uses h1 = 40 mV, where a copy with a swapped select gives 39 errors in
 150 bits.
 
+Clocks and interpolators
+------------------------
+
+**Self-heating skewed the clock duty cycle.** With PULSE clocks the operating
+point starts with one device of each clock pair fully on, and the self-heating
+imbalance outlasted the measurement window. It skewed the clk_rx duty cycle by
+1.5 ps and stretched the early range to 35.3 ps against 31.5 ps for the late
+one. The benches' clocks now start from their common mode.
+
+**Uneven steps with a 10 GHz mixing node.** Band-limiting the mixing node to
+about 10 GHz gave an S-shaped code curve with steps from 1.2 to 4.3 ps at
+typical, because the pairs switch hard. A cmim across the mixing node brings
+the limit to about 4 GHz, which gives 1.5 to 3.0 ps at every corner.
+
+**DFE clock late from its heavier load.** pi_dfe drives 252 fF per side and
+each monitor interpolator 96 fF, so pure I on the early interpolator came out
+7.3 ps before the DFE clock (typical). A 156 fF cmim on each monitor clock
+side balances the loads, and the skew is 0.2 ps or less at every corner.
+
+**Off DAC legs near the Vce limit.** An off tail leg with a floating emitter
+had 1.37 V Vce at typical, about 1.6 V expected at fast. A PMOS pull-up puts
+the off leg's emitter at vdd.
+
+**Clock swing too small at cold.** At first-cut currents the clock reached only
+0.135 V single-ended at cold. Mixer current moved into the followers and the
+buffer swing went up to 0.3 V, which gives 0.17 to 0.20 V at cold.
+
+Demux and converters
+--------------------
+
+**cml2cmos stuck at slow and cold.** A follower, a 0.6 resistive divider and
+one NMOS pair with a mirror load saw only ±0.16 V at its gates, did not switch
+fully at slow, and the clock output never crossed vdd/2 (136 errors in 136
+bits at slow and cold). A series rppd level shift carried by a vbt sink keeps
+the full swing, and a resistively loaded NMOS stage now comes ahead of the
+mirror stage.
+
+**cml2cmos reference saturated.** The reference npn sat at 0.02 V Vce because
+its PMOS diode needed about 1 V of Vsg. The reference is now 25 µA into a
+wider, shorter diode.
+
 Threshold DAC
 -------------
 
@@ -114,6 +155,15 @@ self-heating network to NaN.
 channel model's 50 ohm port termination in parallel with the pad's 50 ohm to
 its 2.25 V common mode. The far end is AC coupled at the pads, as an optical
 module's TIA would be.
+
+**Every other figure line was lost.** The log reader's pattern for trailing
+``from= to=`` text could run across a newline, so each match swallowed the
+next figure and half of the 2,667 stress figures went missing. The pattern
+now stays on one line, and a test with a block of twenty figures covers it.
+
+**Too many par() calls.** ngspice allows 99 ``par()`` expressions per input
+file, so one ``.meas`` per device for Vce failed. Each device is now a vector
+maximum in the control block, over a resampled copy of the run.
 
 Channel
 -------

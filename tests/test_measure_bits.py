@@ -206,8 +206,8 @@ def test_sample_lanes_rejects_garbage():
 def halves(stream, first_is_even=True):
     """Split a serial stream into (4, word) even and odd path lanes."""
     pairs = stream[: len(stream) // 8 * 8].reshape(-1, 2)
-    lead, follow = pairs[:, 0], pairs[:, 1]
-    even, odd = (lead, follow) if first_is_even else (follow, lead)
+    first, second = pairs[:, 0], pairs[:, 1]
+    even, odd = (first, second) if first_is_even else (second, first)
     return even.reshape(-1, 4).T.copy(), odd.reshape(-1, 4).T.copy()
 
 

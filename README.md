@@ -34,31 +34,41 @@ lane bench, not listed as a cell. `circuits/pi_late.sp` and
 ## Results
 
 Every figure below is from schematic netlists (no block is drawn yet) or from
-the channel model, as marked. Lane and block figures come from the sign-off
-run in CI (`signoff run signoff/cleom.toml`, report in
-`build/signoff/cleom/report.json`); the lane figures were first seen in hand
-runs of the same bench at each corner. A lane run compares 144 bits, which
-proves no low error rate.
+the channel model, as marked. Lane and block figures come from the CI run of
+`signoff run signoff/cleom.toml` on a fresh clone (report in
+`build/signoff/cleom/report.json`, verdict SIGNOFF OPEN). A lane run compares
+144 bits, which proves no low error rate.
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | LANE_ERR | | | | schematic lane | 0 errors, ≥ 127 bits |
-| Eye height after h1 at the DFE input (mVppd) | LANE_EYE | | | | schematic lane | ≥ 60 at slow |
-| Lane power, vcc and vdd (mW) | LANE_PWR | | | | schematic lane | ≤ 400 at typical |
-| DFE clock to late interpolator at code 0 (ps) | LANE_SKEW | | | | schematic lane | within one code (2.1 ps) |
-| Highest npn13G2 Vce (V) | LANE_VCE | | | | schematic lane | ≤ 1.5 (project budget) |
-| Widest sg13_lv terminal difference (V) | LANE_LV | | | | schematic lane | ≤ 1.32 |
-| Early interpolator range / largest step (ps) | PIE | | | | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
-| Late interpolator range / largest step (ps) | PIL | | | | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
-| Threshold DAC lowest / highest (mV) | DACR | | | | schematic | ≤ −75 / ≥ 75 |
-| Threshold DAC smallest / largest step (mV) | DACS | | | | schematic | 7.5 to 12.5 |
+| PRBS7 errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | schematic lane | 0 errors, ≥ 127 bits |
+| Eye height after h1 at the DFE input (mVppd) | 89.3 | 78.5 | 83.8 | 90.3 | schematic lane | ≥ 60 at slow |
+| Lane power, vcc and vdd (mW) | 300.1 | 251.3 | 208.6 | 382.8 | schematic lane | ≤ 400 at typical |
+| DFE clock to late interpolator at code 0 (ps) | 0.22 | 0.52 | 0.63 | −0.12 | schematic lane | within one code (2.1 ps) |
+| Highest npn13G2 Vce (V) | 1.27 | 1.16 | 1.30 | 1.45 | schematic lane | ≤ 1.5 (project budget) |
+| Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | 1.30 | schematic lane | ≤ 1.32 |
+| Early interpolator range / largest step (ps) | 31.4 / 2.66 | 31.3 / 2.39 | 31.3 / 2.44 | 31.5 / 2.98 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
+| Late interpolator range / largest step (ps) | 31.6 / 2.66 | 31.5 / 2.40 | 31.5 / 2.45 | 31.6 / 2.99 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
+| Threshold DAC lowest / highest (mV) | −85.0 / 85.3 | −81.6 / 81.8 | −81.0 / 81.5 | −88.8 / 89.0 | schematic | ≤ −75 / ≥ 75 |
+| Threshold DAC smallest / largest step (mV) | 11.35 / 11.37 | 10.87 / 10.90 | 10.82 / 10.86 | 11.85 / 11.87 | schematic | 7.5 to 12.5 |
 | Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
 
-The comparator offset, the model rows, training, the flop tree, the logic and
-its flow have no figure yet; they are listed in `signoff/pending`.
+The specification asks for the PRBS7 and early-interpolator rows with the early
+interpolator's extracted layout in the lane. It is not drawn yet, so those rows
+are met here on schematic netlists only, and the extraction stands open in
+`signoff/pending`. The comparator offset, the model rows, training, the flop
+tree, the logic and its flow have no figure yet and are listed there too.
 
-The eye at the DFE comparator inputs at typical (schematic lane, every DFE clock
-edge after the first 40 bits, from `benches/plot_eye.py`):
+There is no CDR yet, so the lane bench places the 8 GHz clocks itself. A short
+first run sends a lone 1 through the channel and measures, at the DFE
+comparator pins, the peak time of the pulse response and the delay of the DFE
+clock from its source. The PRBS7 run then puts a DFE clock edge at the
+comparator pins on that peak, which is about 563 ps after the bit leaves the
+far end at typical.
+
+The eye at the DFE comparator inputs at typical (the schematic lane of that CI
+run, every DFE clock edge after the first 40 bits, drawn by
+`benches/plot_eye.py`):
 
 ![eye at the DFE input](doc/eye_typical.png)
 
@@ -66,10 +76,13 @@ The channel loss (channel model and its fit, from `channel/build.py`):
 
 ![channel loss](channel/loss.png)
 
-A lane run takes LANE_CPU of CPU time at typical, about one ngspice process for
-its whole length (two runs: a short pulse run for the sampling phase, then the
-PRBS7 run). The sign-off run starts the four corners together; the fast corner
-is the slowest. `doc/lane.rst` describes the bench, how the sampling phase is
+A lane run is two ngspice runs in one process: a short pulse run for the
+sampling phase, then the PRBS7 run (20.5 ns simulated). In the CI sign-off run
+it took 1,351 CPU seconds and 1,361 s of wall time at typical, and 1,278 to
+1,489 CPU seconds at the other corners (fast is the slowest). The sign-off
+tool starts all corners and benches together, and its whole spec check took
+1,498 s on eight cores. The interpolator sweeps take 64 to 80 CPU seconds and
+the DAC bench about 33 s. `doc/lane.rst` describes the bench, how the sampling phase is
 taken from the pulse response, and how the codes were chosen.
 
 ## Running it
