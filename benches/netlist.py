@@ -1,5 +1,4 @@
 """Hierarchy walk over our SPICE subcircuits, to find kit devices by flat node names."""
-import re
 from pathlib import Path
 
 
