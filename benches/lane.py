@@ -47,7 +47,7 @@ def code_bits(value, width):
 
 def slice_ports(codes):
     """Top-level connection of rx_slice and the static code sources behind it."""
-    static = {"cal": codes["cal"], "err_late": codes["err_late"]}
+    static = {name: codes[name] for name in ("cal", "err_late", "calvh", "calvl", "dfe_open", "dfe_pick")}
     for prefix, key in (("ctle", "ctle"), ("h1c", "h1"), ("vhc", "vh"), ("vlc", "vl"),
                         ("pie", "pi_early"), ("pil", "pi_late")):
         for k, bit in enumerate(code_bits(codes[key], 4)):
@@ -55,7 +55,8 @@ def slice_ports(codes):
     for name in COMPARATORS:
         for k, bit in enumerate(code_bits(codes["trim"][TRIM_NAMES[name]], 5)):
             static[f"{name}_t{k}"] = bit
-    order = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "cal", "err_late"]
+    order = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "cal", "err_late",
+             "calvh", "calvl", "dfe_open", "dfe_pick"]
     order += [f"{p}{k}" for p in ("ctle", "h1c", "vhc", "vlc", "pie", "pil") for k in range(4)]
     order += [f"{name}_t{k}" for name in COMPARATORS for k in range(5)]
     order += LANES + ERRORS + ["ck2o", "vcc", "vdd", "0"]

@@ -1,5 +1,5 @@
 * rx_slice: pad to CMOS lanes, one receiver slice
-.subckt rx_slice padp padn ckip ckin ckqp ckqn cal err_late
+.subckt rx_slice padp padn ckip ckin ckqp ckqn cal err_late calvh calvl dfe_open dfe_pick
 + ctle0 ctle1 ctle2 ctle3 h1c0 h1c1 h1c2 h1c3 vhc0 vhc1 vhc2 vhc3 vlc0 vlc1 vlc2 vlc3
 + pie0 pie1 pie2 pie3 pil0 pil1 pil2 pil3
 + dep_t0 dep_t1 dep_t2 dep_t3 dep_t4 dem_t0 dem_t1 dem_t2 dem_t3 dem_t4
@@ -14,6 +14,8 @@ Xbias vbt vcc vss bias_gen
 
 * static code levels for sg13_hv switches
 Xlcal cal calh calhb vdd vcc vss lshift
+Xlcvh calvh cvhh cvhhb vdd vcc vss lshift
+Xlcvl calvl cvlh cvlhb vdd vcc vss lshift
 Xlb0 ctle0 b0h b0hb vdd vcc vss lshift
 Xlb1 ctle1 b1h b1hb vdd vcc vss lshift
 Xlb2 ctle2 b2h b2hb vdd vcc vss lshift
@@ -38,12 +40,12 @@ Xlvh0 vhc0 vhc0h vhc0hb vdd vcc vss lshift
 Xlvh1 vhc1 vhc1h vhc1hb vdd vcc vss lshift
 Xlvh2 vhc2 vhc2h vhc2hb vdd vcc vss lshift
 Xlvh3 vhc3 vhc3h vhc3hb vdd vcc vss lshift
-Xdac_vh vhc0 vhc1 vhc2 vhc3 vhc0h vhc0hb vhc1h vhc1hb vhc2h vhc2hb vhc3h vhc3hb calh calhb cal vhp vhn vbt vcc vss ref_dac
+Xdac_vh vhc0 vhc1 vhc2 vhc3 vhc0h vhc0hb vhc1h vhc1hb vhc2h vhc2hb vhc3h vhc3hb cvhh cvhhb calvh vhp vhn vbt vcc vss ref_dac
 Xlvl0 vlc0 vlc0h vlc0hb vdd vcc vss lshift
 Xlvl1 vlc1 vlc1h vlc1hb vdd vcc vss lshift
 Xlvl2 vlc2 vlc2h vlc2hb vdd vcc vss lshift
 Xlvl3 vlc3 vlc3h vlc3hb vdd vcc vss lshift
-Xdac_vl vlc0 vlc1 vlc2 vlc3 vlc0h vlc0hb vlc1h vlc1hb vlc2h vlc2hb vlc3h vlc3hb calh calhb cal vlp vln vbt vcc vss ref_dac
+Xdac_vl vlc0 vlc1 vlc2 vlc3 vlc0h vlc0hb vlc1h vlc1hb vlc2h vlc2hb vlc3h vlc3hb cvlh cvlhb calvl vlp vln vbt vcc vss ref_dac
 
 * clocks
 Xclk_i ckip ckin ip in vbt vcc vss clk_rx

@@ -105,12 +105,15 @@ def test_code_bits_and_ports():
     with pytest.raises(ValueError):
         lane.code_bits(16, 4)
     codes = {"ctle": 8, "h1": 9, "vh": 14, "vl": 1, "pi_early": 8, "pi_late": 0,
-             "err_late": 0, "cal": 0, "trim": {name: 16 for name in lane.TRIM_NAMES.values()}}
+             "err_late": 0, "cal": 0, "calvh": 0, "calvl": 1, "dfe_open": 0, "dfe_pick": 0,
+             "trim": {name: 16 for name in lane.TRIM_NAMES.values()}}
     nodes, sources = lane.slice_ports(codes)
     assert nodes[-3:] == ["vcc", "vdd", "0"]
     assert "Vcode_ctle3 code_ctle3 0 {vdd}" in sources
     assert "Vcode_ctle0 code_ctle0 0 {0}" in sources
     assert "Vcode_dep_t4 code_dep_t4 0 {vdd}" in sources
+    assert "Vcode_calvl code_calvl 0 {vdd}" in sources
+    assert nodes.index("code_calvh") == 8 and nodes.index("code_dfe_pick") == 11
 
 
 def test_figures_keep_every_line_of_a_block():
