@@ -13,6 +13,7 @@ channel/channel.sp channel/loss.png: channel/build.py channel/model.py
 	$(PYTHON) channel/build.py
 
 include mk/pi.mk
+include mk/logic.mk
 
 circuits: pi
 

@@ -1,0 +1,557 @@
+Logic
+=====
+
+The slice logic (``rtl/rx_logic.sv``) runs on the 250 MHz clock of the 1:8
+tree. Every clock it takes 64 data bits and 32 mask error bits, and it drives
+the static codes of the analog blocks. It holds the training sequencer, a
+dwell counter for the monitor, a PRBS7 and PRBS31 generator and checker, the
+final 1:2 to a 128-bit word at 125 MHz, and a register file. It is
+synthesisable SystemVerilog, one module a file under ``rtl/``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Module
+     - Contents
+   * - ``rx_logic``
+     - top level, input registers, alignment, registers
+   * - ``sequencer``
+     - calibration, search, mission and eye-scan states with their time-outs
+   * - ``trim_tracker``
+     - trim decision from one ones count over a 32-code sweep
+   * - ``dwell``
+     - settling wait, the counts of one dwell and its MER test
+   * - ``accumulator``
+     - 32-bit count with the upper bits one clock behind
+   * - ``prbs_gen``, ``prbs_check``
+     - PRBS7 and PRBS31, 64 bits a clock
+   * - ``bit_delay``
+     - delay of a parallel stream by a number of bits (word and error alignment)
+   * - ``word_pack``
+     - RTL 1:2
+   * - ``reset_sync``
+     - reset with asynchronous assertion and synchronous release
+
+``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 13,396
+generic cells.
+
+Ports and bit order
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Width
+     - Meaning
+   * - ``clk``
+     - 1
+     - 250 MHz from the 1:8 tree
+   * - ``rst_n``
+     - 1
+     - asserts every flop at once, released on the second clock edge
+   * - ``data_in``
+     - 64
+     - bit 0 is the oldest, even indices come from the even DFE path
+       (``de0`` to ``de3``) and odd ones from the odd path
+   * - ``err_in``
+     - 32
+     - bit k is the mask error of even data bit 2k
+   * - ``word``, ``word_valid``
+     - 128, 1
+     - two consecutive 64-bit words with the older in bits 63 to 0, and
+       ``word_valid`` high for one clock in two
+   * - ``ctle``, ``h1``, ``vh``, ``vl``, ``pi_early``, ``pi_late``
+     - 4 each
+     - analog codes
+   * - ``trim``
+     - 40
+     - five bits each, from bit 0: dep, dem, dop, dom, mhe, mle, mhl, mll
+   * - ``cal``, ``calvh``, ``calvl``
+     - 1 each
+     - input short and h1 DAC at 0 V, VH DAC at 0 V, VL DAC at 0 V
+   * - ``dfe_open``, ``dfe_pick``
+     - 1 each
+     - static DFE select, where ``dfe_pick`` = 0 picks the +h1 comparators
+       (dep, dop)
+   * - ``err_late``
+     - 1
+     - error stream of the late (1) or early (0) interpolator
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - 8, 32, 1, 32
+     - register access
+   * - ``state``, ``timeout``, ``cal_fail``, ``prbs_lock``
+     - 4, 1, 1, 1
+     - status, also in ``STATUS``
+
+The tree must be wired so that the bit order above holds. The logic can take
+out a residual slip: ``ALIGN`` delays the error stream by 0 to 31 even bits,
+or the data that conditions it by 0 to 31 bit pairs, and shifts the word
+boundary by 0 to 63 bits.
+
+Sequencer
+---------
+
+Training starts by itself when reset is released, and again on a ``train``
+command. It goes through calibration and the search and ends in mission mode,
+or in a flagged stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 44 36
+
+   * - Code
+     - State
+     - What it does
+     - Time-out (register, reset value)
+   * - 0
+     - idle
+     - rests until ``train`` or ``scan``
+     - none, nothing is pending
+   * - 1
+     - cal_dfe
+     - trims the four DFE comparators, two at a time
+     - ``CAL_LIMIT``, 64 units (262 µs)
+   * - 2
+     - cal_monitor
+     - trims the four monitor comparators, one at a time
+     - ``CAL_LIMIT``, counted again from entry
+   * - 3
+     - search
+     - CTLE and h1 search, pass after pass until a mask reaches the minimum area
+     - ``SEARCH_LIMIT``, 1221 units (5.0 ms)
+   * - 4
+     - mission
+     - trained codes applied, monitor left on the best mask
+     - none
+   * - 5
+     - scan
+     - eye scan, one grid point at a time
+     - ``SCAN_LIMIT``, 4096 units (16.8 ms) of waiting for software per point
+   * - 6
+     - cal_fail
+     - stop after a calibration that found no trim for some comparator
+     - none, flagged by ``cal_fail``
+   * - 7
+     - timeout
+     - stop after any time-out
+     - none, flagged by ``timeout``
+
+A unit is 1024 clocks (4.096 µs). Besides the per-state limits, the whole
+training from its start to mission mode is held to ``TRAIN_LIMIT``, 2441 units
+(10.0 ms). ``STATUS`` records which state timed out. On a stop the input short,
+the DAC calibration settings and the static DFE select are released and the
+other codes stay as they were. ``abort`` returns to idle from any state.
+
+Every code change is followed by ``settle`` clocks (32 by default, 128 ns)
+before a dwell counts, so the DACs and the interpolators settle and the tree's
+pipeline is flushed. A dwell then counts 2^n monitored samples, 32 a clock.
+
+Calibration
+~~~~~~~~~~~
+
+During calibration ``cal`` shorts the CTLE input and puts the h1 DAC at 0 V,
+and ``dfe_open`` breaks the DFE loop. With ``dfe_pick`` = 0 the even data bits
+are the decisions of dep and the odd ones those of dop, and with
+``dfe_pick`` = 1 those of dem and dom, so one sweep trims two comparators. The
+monitor comparators are seen only through H XOR L, so each is trimmed with the
+other threshold of its phase parked where its decision is certain:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 17 17 34
+
+   * - Comparator
+     - ``calvh``, ``calvl``
+     - Other DAC
+     - ``err_late``
+     - Error bit
+   * - mhe
+     - 1, 0
+     - VL at code 0
+     - 0
+     - not H (L reads 1)
+   * - mhl
+     - 1, 0
+     - VL at code 0
+     - 1
+     - not H
+   * - mle
+     - 0, 1
+     - VH at code 15
+     - 0
+     - L (H reads 0)
+   * - mll
+     - 0, 1
+     - VH at code 15
+     - 1
+     - L
+
+A sweep steps the trim from code 0 to 31 with one dwell of 2^10 samples each
+(``cal_log2``). A count is low below 3/8 of the samples and high above 5/8.
+The trim is the midpoint between the first code where the count leaves the
+side it started on and the last code before it reaches the other side,
+rounded up. For example, with counts low up to code 11, in the band at 12 to
+14 and high from 15, the trim is 13. If the count moves from low to high
+between codes 11 and 12 with nothing in the band, the trim is 12. The rule
+does not care which way the trim moves the count, and with the far end
+sending it still finds the middle of the range of codes where residual data
+holds the count near 50%. A comparator whose count is not low at one end and
+high at the other has no trim. Its trim stays at 16 and its bit is set in the
+calibration fail mask, the other comparators are still trimmed, and the
+sequencer ends in cal_fail. Calibration takes 13,830 clocks (55 µs) at the
+reset settings. A longer calibration dwell needs a larger ``CAL_LIMIT``,
+because each calibration state makes up to 128 dwells.
+
+Search
+~~~~~~
+
+The search visits CTLE codes 0 to 15. At each code it runs:
+
+1. A vertical scan at the centre phase (early interpolator at code 15). Slot v
+   is the thin mask from VL = v to VH = v + 1, for v = 0 to 14. A slot is
+   clean for one conditioned eye when its mask hits are at most 1e-3 of its
+   samples, and it needs at least 1024 samples. The test runs over four
+   clocks after the dwell and holds for dwells up to 2^20 samples, the
+   longest that the search accepts. The longest run of clean
+   slots gives each eye's opening.
+2. The h1 estimate. Eye p spans slots lo_p to hi_p, so its centre is
+   (lo_p + hi_p − 14) × 5.5 mV, and h1 is half the distance between the two
+   centres. The h1 code k gives (2k − 15) × 5.5 mV, so
+   k = (32 + S1 − S0) / 4 rounded down, with S_p = lo_p + hi_p + 1. For
+   example, eyes at slots 4 to 11 (previous bit 1) and 1 to 8 (previous bit 0)
+   give S1 − S0 = 6 and k = 9, which is +16.5 mV.
+3. For each eye, a mask half the eye's height (rounded up), centred on it.
+4. For each eye and side, a binary search over the 16 codes of that
+   interpolator for the outermost clean phase, at most five dwells each.
+
+The area of an eye is the mask height in DAC slots times its width in
+interpolator steps, from the early code to the late one. One unit is about
+11 mV × 2.08 ps (22.9 mV·ps). The CTLE code scores the smaller area of its two
+eyes, and after code 15 the best code is applied with its h1 and the mask of
+the previous-one eye. If the best area is below ``MIN_AREA`` another pass
+begins, so a channel with no usable mask ends in the search time-out. A pass
+takes at most 35 dwells a code, 16 × 35 × 1063 clocks (2.4 ms) with the reset
+settings, which fits the 5 ms search budget.
+
+Note that a run of clean slots can lie outside an eye, beyond its outer rail,
+when the signal is small. The lower rail of the previous-one eye (h1 − h0)
+always lies inside the DAC range, so that eye's run must have a hit below it,
+and the previous-zero eye's run must have a hit above it. Other runs are never
+taken.
+
+The default minimum area of 40 units was set on the bench's synthetic plants
+(130 units at the best code of the 15 dB plant, 4 on the 22 dB plant). It
+still has to be chosen on the model at every corner, at least 1.5 times below
+the 15 dB area and 1.5 times above the 22 dB area.
+
+Eye scan
+~~~~~~~~
+
+A ``scan`` command (from idle, mission, cal_fail or timeout) steps the whole
+grid: 32 phases (early codes 0 to 15, then late codes 0 to 15) and the 15 thin
+slots of each, 480 points in order of phase and then slot. Each point is one
+dwell of 2^n samples with n from 10 to 30 (``scan_log2``, 20 at reset). The
+sequencer then holds the counts and sets ``scan_ready``. Software reads
+``SCAN_POINT`` and the four ``DWELL_*`` counts and writes ``scan_next``. After
+the last point the sequencer returns to its previous state and restores the
+mask codes. The counters are 32 bits wide, so the longest dwell of 2^30
+samples resolves one error in 2^30 monitored samples (about 2^29 a
+conditioned eye). A point at that length takes 2^25 clocks (134 ms), and the
+whole grid about 64 s.
+
+PRBS and words
+--------------
+
+The checker runs on the received data as it comes. While it searches, each
+bit is predicted from the 31 bits before it on the line, and two clean
+non-zero words in a row load its generator from the line. Locked, it compares
+against its own generator, counts every differing bit, and drops the lock
+after four words in a row with more than 16 errors each. The polynomials are
+x^7 + x^6 + 1 and x^31 + x^28 + 1, not inverted. A single bit error counts
+once. With ``PRBS`` bit 2 set, the generator replaces the data on the word
+output.
+
+Registers
+---------
+
+The register bus is registered where it enters. A write takes effect one
+clock after the edge that samples ``reg_we``, and ``reg_rdata`` shows the
+register that ``reg_addr`` named two clocks before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 50 18
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - W
+     - 0 train, 1 scan, 2 abort and 3 scan_next, at most one of them, and
+       4 clear flags (``timeout``, ``cal_fail``, bad write, PRBS counts)
+     - reads 0
+   * - 0x01
+     - STATUS
+     - R
+     - 3:0 state, 4 timeout, 5 cal_fail, 6 prbs_lock, 7 bad write,
+       8 scan_ready, 23:16 calibration fail mask (trim order), 27:24 state
+       that timed out
+     - 0
+   * - 0x02
+     - CODES
+     - RW
+     - 3:0 ctle, 7:4 h1, 11:8 vh, 15:12 vl, 19:16 pi_early, 23:20 pi_late,
+       24 err_late
+     - 0x000F0F80
+   * - 0x03
+     - TRIM_DFE
+     - RW
+     - 4:0 dep, 12:8 dem, 20:16 dop, 28:24 dom
+     - 16 each
+   * - 0x04
+     - TRIM_MONITOR
+     - RW
+     - 4:0 mhe, 12:8 mle, 20:16 mhl, 28:24 mll
+     - 16 each
+   * - 0x05
+     - STATICS
+     - RW
+     - 0 cal, 1 calvh, 2 calvl, 3 dfe_open, 4 dfe_pick
+     - 0
+   * - 0x06
+     - ALIGN
+     - RW
+     - 5:0 word slip in bits, 12:8 error delay in even bits, 20:16 data delay
+       in bit pairs
+     - 0
+   * - 0x08
+     - DWELL
+     - RW
+     - 4:0 search log2 (10 to 20), 12:8 cal log2 (10 to 20), 20:16 scan log2
+       (10 to 30), 31:24 settle clocks (8 to 255)
+     - 15, 10, 20, 32
+   * - 0x09
+     - MIN_AREA
+     - RW
+     - 15:0 minimum mask area in slot-steps
+     - 40
+   * - 0x0A to 0x0D
+     - CAL_LIMIT, SEARCH_LIMIT, TRAIN_LIMIT, SCAN_LIMIT
+     - RW
+     - 21:0 limit in units of 1024 clocks, not 0
+     - 64, 1221, 2441, 4096
+   * - 0x10
+     - RESULT
+     - R
+     - 15:0 best area, 19:16 its CTLE code, 23:20 its h1 code
+     - 0, 0, 8
+   * - 0x11
+     - TRAIN_CYCLES
+     - R
+     - clocks from the start of training to its end state
+     - 0
+   * - 0x14
+     - SCAN_POINT
+     - R
+     - 4:0 phase, 11:8 slot, 16 scan_ready
+     - 0
+   * - 0x15 to 0x18
+     - DWELL_MASK0, DWELL_MASK1, DWELL_SAMPLES0, DWELL_SAMPLES1
+     - R
+     - mask hits and samples of the last dwell, by previous data bit
+     - 0
+   * - 0x19, 0x1A
+     - DWELL_ONES_EVEN, DWELL_ONES_ODD
+     - R
+     - ones of the even and odd data bits in the last dwell
+     - 0
+   * - 0x20
+     - PRBS
+     - RW
+     - 0 PRBS31 (else PRBS7), 1 checker on, 2 generator on the word output
+     - 1, 1, 0
+   * - 0x21, 0x22
+     - PRBS_ERRORS, PRBS_WORDS
+     - R
+     - bit errors and words checked while locked, saturating
+     - 0
+   * - 0x30
+     - BAD_WRITE
+     - R
+     - 7:0 address of the last rejected write, 9:8 reason, 16 bad write flag
+     - 0
+
+The code reset values are CTLE 0, h1 8, VH 15, VL 0, early code 15 and late
+code 0, with every trim at 16 (no trim current) and every static bit low.
+
+Bad writes
+~~~~~~~~~~
+
+A rejected write changes nothing. It sets the bad write flag and records its
+address and reason in ``BAD_WRITE`` until the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 10 45
+
+   * - Write
+     - Reason
+     - Example
+   * - a field out of range, a reserved bit set, or two commands at once
+     - 1
+     - search log2 of 31, a limit of 0, train and scan together
+   * - a setting, a code or a train or scan command while calibration, the
+       search or a scan runs, and scan_next with no point waiting
+     - 2
+     - a new dwell length during the search
+   * - an address with no writable register
+     - 3
+     - 0x01 (STATUS), 0x7F
+
+``abort`` and the ``PRBS`` register are accepted at any time.
+
+Latencies
+~~~~~~~~~
+
+The figures below count clock edges and follow from the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Path
+     - Clocks
+   * - ``rst_n`` released to the first training step
+     - 3
+   * - ``data_in`` sampled to ``word`` updated (later half, no slip)
+     - 2
+   * - ``data_in`` and ``err_in`` sampled to the dwell counts
+     - 3
+   * - code change to the first counted ``data_in`` sample
+     - settle − 1
+   * - ``reg_addr`` to ``reg_rdata``
+     - 2
+
+Timing
+~~~~~~
+
+The logic has to close at 250 MHz in the sg13g2 cells at the slow corner,
+which leaves about 4 ns a path. To help that, the register bus is registered
+where it enters, every popcount is registered before its sum, the sums carry
+their upper bits a clock late, the MER test runs over the dwell's drain clocks
+and the time-out compares are registered. The OpenROAD flow has not been run
+on it yet, so no slack is claimed here.
+
+Logic bench
+-----------
+
+The bench ``logic`` (``benches/logic.py``) builds the Verilator model of
+``tests/logic/harness.sv`` around ``rx_logic``, runs the cocotb cases of
+``tests/logic/logic_cases.py`` on it, and then the Icarus reset test
+``tests/logic/reset_test.sv``. It prints ``failures``, ``cases`` and
+``reset_unknowns``, and it exits non-zero when a build fails or a run leaves
+no result. ``make logic`` builds the model under ``build/logic/``.
+
+The harness holds a seeded line source (random bits, PRBS7 or PRBS31) and an
+error source. Each data bit is flipped with the plant's bit error probability,
+and each even bit's mask error is drawn with the plant's mask error
+probability for its previous bit. With ``cal`` high the data bits are instead
+the chosen DFE comparators' decisions with the input shorted, and the error
+bit follows the monitor comparators. Python queries the plant only when the
+codes change, once per dwell, so a training of 540,000 clocks takes about
+9 s.
+
+The plants follow the model's plant interface. Until the model's plant files
+exist, the cases use synthetic plants from ``tests/logic/plants.py``: per
+CTLE code a Gaussian eye with main cursor, h1, residual ISI and noise, and
+each comparator with an offset and a 2 mV trim step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - Case
+     - Plant
+     - Checks
+   * - train_fifteen_db
+     - synthetic 15 dB
+     - mission within 10 ms, every trim within one code of the ideal, the CTLE
+       code within 85% of the best area by the same rule on exact
+       probabilities, and h1 within one code of the plant's h1
+   * - timeout_twenty_two_db
+     - synthetic 22 dB
+     - timeout flagged in the search state, 1221 units after the search began
+   * - cal_far_end_sending
+     - 15 dB with ±9 mV of residual data at the comparators
+     - every trim within one code of the ideal, although the count stays near
+       50% over about eight codes
+   * - cal_fail_offset
+     - 15 dB with dom at −41 mV
+     - cal_fail flagged with only dom in the fail mask, dom at 16, the other
+       trims found
+   * - prbs31_burst
+     - PRBS31 line
+     - lock, a 37-bit burst counted as 37 errors with the lock held, lock lost
+       and found again after six inverted words, PRBS7 from the generator on
+       the word output
+   * - word_alignment
+     - PRBS31 line
+     - each word is 128 consecutive line bits at slips 0, 1, 37 and 63
+   * - eye_scan_scaled
+     - synthetic 15 dB
+     - 480 points in order with dwells of 2^10 samples, each count within
+       5 sigma of the plant's probability, mission codes restored
+   * - reset_during_training
+     - synthetic 15 dB
+     - reset asserted between clock edges in the search: outputs at their
+       reset values before the next edge, then a full training again
+   * - bad_writes
+     - synthetic 15 dB
+     - every reason of the table above, the setting unchanged, training
+       unaffected
+   * - train_after_idle
+     - synthetic 15 dB
+     - a train command after 70 units in idle reaches mission, although every
+       timer was past its limit when the command came
+   * - abort_and_scan_timeout
+     - synthetic 15 dB
+     - abort in calibration releases the input short and the DFE select, and
+       an unread scan point ends in a timeout flagged in the scan state with
+       the mask codes restored
+
+The reset test drives known random inputs, asserts ``rst_n`` between clock
+edges, reads every register address and runs 2000 clocks of training. It
+counts the output bits that were ever unknown after the reset was asserted.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/cleom.toml logic --corner typical`` gave failures = 0,
+cases = 11 and reset_unknowns = 0. It took 82 CPU seconds (84 s of wall
+time) with the model already built. When a change of the RTL makes Verilator
+rebuild it, that adds about 40 CPU seconds. These are results of the RTL on the synthetic plants, not on the
+model.
+
+On the synthetic 15 dB plant, training took 541,622 clocks (2.17 ms of link
+time), which is 13,830 clocks of calibration and one search pass. It chose CTLE 9 (the
+best code of the plant) with h1 code 10 (+27.5 mV, against 20.4 mV in the
+plant) and every trim within one code of the ideal. The synthetic 22 dB plant
+timed out at 5.06 ms. ``benches/train.py`` runs the same harness on a plant
+file for the model bench. The trace below is the 15 dB training, drawn by
+``python3 benches/train.py PLANT FOLDER 7 plants:SyntheticPlant --plot
+doc/training_typical.png`` with the plant written by ``plants.fifteen_db()``.
+It shows every dwell of the search, with the CTLE code stepping through a
+pass and h1 following the eye centres.
+
+.. image:: training_typical.png
+
+The planted fault ``tests/faults/logic_search_timer.patch`` restarts the
+search timer at every CTLE code, so the search never times out. On a copy of
+the tree with the patch applied, the bench gave failures = 1: the 22 dB case
+timed out after 2,499,585 clocks, at the training limit.

@@ -1,0 +1,189 @@
+"""Synthetic plants for the logic bench: Gaussian eyes that follow the plant interface."""
+
+import json
+import math
+from pathlib import Path
+
+COMPARATORS = ("dep", "dem", "dop", "dom", "mhe", "mle", "mhl", "mll")
+DAC_STEP_MV = 5.5
+PI_STEP_PS = 31.25 / 15
+
+
+def normal_cdf(x):
+    return 0.5 * math.erfc(-x / math.sqrt(2.0))
+
+
+def dac_mv(code):
+    return (2 * code - 15) * DAC_STEP_MV
+
+
+def phase_ps(code, late):
+    return code * PI_STEP_PS if late else (code - 15) * PI_STEP_PS
+
+
+class SyntheticPlant:
+    """Slice seen by the logic, with trimmable comparator offsets and, per CTLE
+    code, a Gaussian eye with main cursor, h1, residual ISI and noise."""
+
+    KEYS = ("name", "offsets_mv", "trim_signs", "trim_lsb_mv", "cal_noise_mv",
+            "main_mv", "h1_mv", "isi_mv", "half_width_ps", "noise_mv", "residual_mv")
+
+    def __init__(self, **fields):
+        fields.setdefault("residual_mv", 0.0)
+        missing = [key for key in self.KEYS if key not in fields]
+        extra = [key for key in fields if key not in self.KEYS]
+        if missing or extra:
+            raise ValueError(f"plant fields missing {missing} or unknown {extra}")
+        for key in self.KEYS:
+            setattr(self, key, fields[key])
+        for key in ("main_mv", "h1_mv", "isi_mv", "half_width_ps"):
+            if len(getattr(self, key)) != 16:
+                raise ValueError(f"{key} needs one value for each of the 16 CTLE codes")
+        if set(self.offsets_mv) != set(COMPARATORS) or set(self.trim_signs) != set(COMPARATORS):
+            raise ValueError("offsets_mv and trim_signs need every comparator")
+
+    @classmethod
+    def from_json(cls, path):
+        return cls(**json.loads(Path(path).read_text()))
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps({key: getattr(self, key) for key in self.KEYS}, indent=1))
+
+    def trimmed_offset_mv(self, comparator, trim):
+        return self.offsets_mv[comparator] + self.trim_signs[comparator] * (trim - 16) * self.trim_lsb_mv
+
+    def ones_probability(self, comparator, trim):
+        # data left at the comparators by a far end that keeps sending, plus or minus residual_mv
+        offset = self.trimmed_offset_mv(comparator, trim)
+        return 0.5 * sum(normal_cdf((offset + level) / self.cal_noise_mv)
+                         for level in (self.residual_mv, -self.residual_mv))
+
+    def sigma_mv(self, ctle):
+        return math.hypot(self.noise_mv, self.isi_mv[ctle])
+
+    def opening_mv(self, ctle, tau_ps):
+        shape = 1.0 - (tau_ps / self.half_width_ps[ctle]) ** 2
+        return self.main_mv[ctle] * max(0.0, shape)
+
+    def mask_error_probability(self, ctle, h1, vh, vl, code, late, previous):
+        low, high = sorted((dac_mv(vl), dac_mv(vh)))
+        centre = self.h1_mv[ctle] if previous else -self.h1_mv[ctle]
+        amplitude = self.opening_mv(ctle, phase_ps(code, late))
+        sigma = self.sigma_mv(ctle)
+        inside = 0.0
+        for level in (centre + amplitude, centre - amplitude):
+            inside += normal_cdf((high - level) / sigma) - normal_cdf((low - level) / sigma)
+        return 0.5 * inside
+
+    def bit_error_probability(self, ctle, h1):
+        sigma = self.sigma_mv(ctle)
+        errors = 0.0
+        for previous in (0, 1):
+            sign = 1 if previous else -1
+            threshold = sign * dac_mv(h1)
+            centre = sign * self.h1_mv[ctle]
+            errors += normal_cdf((threshold - centre - self.main_mv[ctle]) / sigma)
+            errors += 1.0 - normal_cdf((threshold - centre + self.main_mv[ctle]) / sigma)
+        return errors / 4.0
+
+
+def ideal_trim(plant, comparator):
+    """Trim code that brings the comparator closest to zero offset, or None."""
+    best = min(range(32), key=lambda code: abs(plant.trimmed_offset_mv(comparator, code)))
+    if abs(plant.trimmed_offset_mv(comparator, best)) > plant.trim_lsb_mv:
+        return None
+    return best
+
+
+def h1_code(plant, ctle):
+    return min(range(16), key=lambda code: abs(dac_mv(code) - plant.h1_mv[ctle]))
+
+
+def clean(probability):
+    return probability <= 1e-3
+
+
+def reference_area(plant, ctle):
+    """Mask area of one CTLE code by the sequencer's rule, from the exact probabilities."""
+    areas = []
+    for previous in (0, 1):
+        flags = [clean(plant.mask_error_probability(ctle, 8, slot + 1, slot, 15, False, previous))
+                 for slot in range(15)]
+        best = (0, 0)
+        slot = 0
+        while slot < 15:
+            if not flags[slot]:
+                slot += 1
+                continue
+            end = slot
+            while end < 15 and flags[end]:
+                end += 1
+            # the previous-one eye has a hit below it, the previous-zero eye one above it
+            bounded = slot > 0 if previous else end < 15
+            if bounded and end - slot > best[1]:
+                best = (slot, end - slot)
+            slot = end
+        start, height = best
+        if height == 0:
+            return 0
+        half = (height + 1) // 2
+        low = start + (height - half) // 2
+        high = low + half
+        early = [code for code in range(16)
+                 if clean(plant.mask_error_probability(ctle, 8, high, low, code, False, previous))]
+        late = [code for code in range(16)
+                if clean(plant.mask_error_probability(ctle, 8, high, low, code, True, previous))]
+        if not early or not late:
+            return 0
+        areas.append(half * (15 - min(early) + max(late)))
+    return min(areas)
+
+
+def _curve(function):
+    return [round(function(code), 3) for code in range(16)]
+
+
+def fifteen_db(name="synthetic 15 dB"):
+    return SyntheticPlant(
+        name=name,
+        offsets_mv={"dep": 6.0, "dem": -9.5, "dop": 3.1, "dom": -4.2,
+                    "mhe": 11.0, "mle": -7.3, "mhl": 0.8, "mll": 14.6},
+        trim_signs={"dep": 1, "dem": 1, "dop": -1, "dom": 1,
+                    "mhe": -1, "mle": 1, "mhl": 1, "mll": -1},
+        trim_lsb_mv=2.0,
+        cal_noise_mv=1.2,
+        main_mv=_curve(lambda c: 58.0 + 0.4 * c),
+        h1_mv=_curve(lambda c: 42.0 - 2.4 * c),
+        isi_mv=_curve(lambda c: 1.5 + 1.3 * abs(c - 9)),
+        half_width_ps=_curve(lambda c: 44.0 - 1.6 * abs(c - 9)),
+        noise_mv=2.0,
+    )
+
+
+def twenty_two_db(name="synthetic 22 dB"):
+    plant = fifteen_db(name)
+    plant.main_mv = _curve(lambda c: 30.0 + 0.3 * c)
+    plant.h1_mv = _curve(lambda c: 50.0 - 2.0 * c)
+    plant.isi_mv = _curve(lambda c: 7.0 + 1.5 * abs(c - 11))
+    plant.half_width_ps = _curve(lambda c: 30.0 - 1.0 * abs(c - 11))
+    return plant
+
+
+def offset_beyond_trim(name="synthetic offset beyond trim"):
+    plant = fifteen_db(name)
+    plant.offsets_mv = dict(plant.offsets_mv, dom=-41.0)
+    return plant
+
+
+def far_end_sending(name="synthetic 15 dB, far end sending"):
+    plant = fifteen_db(name)
+    plant.residual_mv = 9.0
+    return plant
+
+
+PLANTS = {
+    "fifteen_db": fifteen_db,
+    "twenty_two_db": twenty_two_db,
+    "offset_beyond_trim": offset_beyond_trim,
+    "far_end_sending": far_end_sending,
+}

@@ -1,0 +1,131 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import plants  # noqa: E402
+import run as harness  # noqa: E402
+import logic as bench  # noqa: E402
+import train as training  # noqa: E402
+
+
+def write_xml(path, body):
+    path.write_text(f'<?xml version="1.0"?><testsuites><testsuite name="s">{body}</testsuite></testsuites>')
+    return path
+
+
+def test_count_reads_passes_failures_and_errors(tmp_path):
+    body = ('<testcase name="a"/><testcase name="b"><failure message="x"/></testcase>'
+            '<testcase name="c"><error message="y"/></testcase><testcase name="d"/>')
+    assert harness.count(write_xml(tmp_path / "r.xml", body)) == (4, 2)
+
+
+def test_count_rejects_empty_and_garbled_results(tmp_path):
+    with pytest.raises(ValueError):
+        harness.count(write_xml(tmp_path / "empty.xml", ""))
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testcase")
+    with pytest.raises(Exception):
+        harness.count(garbled)
+    with pytest.raises(FileNotFoundError):
+        harness.count(tmp_path / "missing.xml")
+
+
+def test_reset_figure_needs_one_count_and_samples():
+    assert bench.reset_figure("reset_samples = 12\nreset_unknowns = 3\n") == 3
+    for text in ("reset_samples = 12\n", "reset_unknowns = 0\n", "reset_samples = 0\nreset_unknowns = 0\n",
+                 "reset_samples = 5\nreset_unknowns = 0\nreset_unknowns = 0\n"):
+        with pytest.raises(ValueError):
+            bench.reset_figure(text)
+
+
+def test_threshold_scales_and_rejects_bad_probabilities():
+    import loop
+    assert loop.threshold(0.0) == 0
+    assert loop.threshold(0.25) == 2**30
+    assert loop.threshold(1.0) == 2**32 - 1
+    assert loop.threshold(1.0 + 1e-15) == 2**32 - 1 and loop.threshold(-1e-15) == 0
+    for bad in (-0.1, 1.5, 1.001, float("nan")):
+        with pytest.raises(ValueError):
+            loop.threshold(bad)
+
+
+def test_decode_follows_the_harness_concatenation():
+    import loop
+    codes = {"ctle": 9, "h1": 3, "vh": 12, "vl": 1, "pi_early": 14, "pi_late": 2}
+    trims = dict(zip(loop.TRIM_ORDER, (1, 2, 3, 4, 29, 30, 31, 0)))
+    statics = {"cal": 1, "calvh": 0, "calvl": 1, "dfe_open": 1, "dfe_pick": 0, "err_late": 1}
+    value = 0
+    for name in ("ctle", "h1", "vh", "vl", "pi_early", "pi_late"):
+        value = value << 4 | codes[name]
+    for name in reversed(loop.TRIM_ORDER):
+        value = value << 5 | trims[name]
+    for name in ("cal", "calvh", "calvl", "dfe_open", "dfe_pick", "err_late"):
+        value = value << 1 | statics[name]
+    decoded = loop.decode(value)
+    assert decoded["trim"] == trims
+    assert {name: decoded[name] for name in codes} == codes
+    assert {name: decoded[name] for name in statics} == statics
+
+
+def test_plant_known_answers():
+    plant = plants.fifteen_db()
+    # offset 6 mV, sign +1, 2 mV a code: code 13 leaves 0, code 14 leaves one sigma less 0.8 mV
+    assert plant.ones_probability("dep", 13) == pytest.approx(0.5)
+    assert plant.ones_probability("dep", 14) == pytest.approx(0.5 * math.erfc(-2.0 / 1.2 / math.sqrt(2)))
+    assert plant.ones_probability("dop", 18) < 0.5 < plant.ones_probability("dop", 17)
+    # previous one at CTLE 9: levels at 20.4 +- 61.6 mV, sigma 2.5 mV, so a mask from
+    # -82.5 to +71.5 mV holds the lower level alone, and from -71.5 mV the previous-zero
+    # eye (levels at 41.2 and -82.0 mV) leaves only its upper level inside
+    assert plant.mask_error_probability(9, 9, 13, 0, 15, False, 1) == pytest.approx(0.5, abs=1e-4)
+    assert plant.mask_error_probability(9, 9, 13, 1, 15, False, 0) == pytest.approx(0.5, abs=1e-4)
+    assert plant.mask_error_probability(9, 9, 13, 0, 15, False, 0) > 0.7
+    # the slot from 38.5 to 49.5 mV lies inside the previous-one eye and holds the
+    # upper level of the previous-zero eye
+    assert plant.mask_error_probability(9, 9, 12, 11, 15, False, 1) < 1e-6
+    upper = plants.normal_cdf((49.5 - 41.2) / 2.5) - plants.normal_cdf((38.5 - 41.2) / 2.5)
+    assert plant.mask_error_probability(9, 9, 12, 11, 15, False, 0) == pytest.approx(0.5 * upper, rel=1e-3)
+    assert plants.normal_cdf(-1.0) == pytest.approx(0.158655, rel=1e-5)
+    assert plants.h1_code(plant, 9) == 9
+    assert plants.ideal_trim(plants.offset_beyond_trim(), "dom") is None
+
+
+def test_reference_area_picks_the_open_eye():
+    fifteen = [plants.reference_area(plants.fifteen_db(), code) for code in range(16)]
+    twenty_two = [plants.reference_area(plants.twenty_two_db(), code) for code in range(16)]
+    assert fifteen.index(max(fifteen)) == 9
+    # the default minimum area of 40 lies 1.5 times inside both
+    assert max(fifteen) >= 1.5 * 40 and 1.5 * max(twenty_two) <= 40
+
+
+def test_plant_file_round_trip_and_bad_files(tmp_path):
+    plant = plants.fifteen_db()
+    plant.to_json(tmp_path / "p.json")
+    again = plants.SyntheticPlant.from_json(tmp_path / "p.json")
+    assert again.mask_error_probability(5, 8, 9, 6, 3, True, 0) == plant.mask_error_probability(5, 8, 9, 6, 3, True, 0)
+    (tmp_path / "short.json").write_text('{"name": "x"}')
+    with pytest.raises(ValueError):
+        plants.SyntheticPlant.from_json(tmp_path / "short.json")
+
+
+def test_train_needs_a_plant_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        training.train(tmp_path / "none.json", tmp_path, 1)
+
+
+def test_bench_fails_without_rtl(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    (copy / "tests" / "logic").mkdir(parents=True)
+    for name in ("benches/logic.py", "tests/logic/run.py", "tests/logic/harness.sv"):
+        (copy / name).write_text((ROOT / name).read_text())
+    done = subprocess.run([sys.executable, str(copy / "benches" / "logic.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "out")})
+    assert done.returncode != 0
+    assert "failures" not in done.stdout
