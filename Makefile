@@ -7,9 +7,9 @@ CORNER ?= typical
 
 all: channel circuits
 
-channel: channel/channel.sp
+channel: channel/channel.sp channel/channel_22db.sp
 
-channel/channel.sp channel/loss.png: channel/build.py channel/model.py
+channel/channel.sp channel/loss.png channel/channel_22db.sp channel/loss_22db.png &: channel/build.py channel/model.py
 	$(PYTHON) channel/build.py
 
 include mk/pi.mk

@@ -30,6 +30,9 @@ DEBYE_LOW = 1e3
 DEBYE_HIGH = 1e12
 R_DC = 10.0
 
+# the 22 dB channel for the training time-out: the same stripline, made longer
+LONG_LOSS_DB = 22.0
+
 
 def debye_shape(f):
     """Wideband Debye (Djordjevic-Sarkar) permittivity shape, 1 below DEBYE_LOW and 0 above DEBYE_HIGH."""
@@ -144,6 +147,18 @@ def s21_with_pads(f, length=TRACE_LENGTH, sigma=FIBRE_SIGMA):
 
 def loss_db(s21):
     return -20 * np.log10(np.abs(s21))
+
+
+@lru_cache
+def long_trace_length(loss_db_8g=LONG_LOSS_DB):
+    """Trace length that brings the whole channel with pads to the given loss at 8 GHz.
+
+    The trace keeps its skin and dielectric loss per metre, so both grow with the length.
+    """
+    def excess(length):
+        return loss_db(s21_with_pads([0.0, LOSS_FREQUENCY], length=length))[1] - loss_db_8g
+
+    return brentq(excess, TRACE_LENGTH, 1.0, xtol=1e-7)
 
 
 # pulse response

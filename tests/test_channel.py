@@ -22,23 +22,23 @@ STOP = 1.2e-9
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("channel")
-    macromodel = build.main(folder)
-    return folder, macromodel
+    macromodel, long_model = build.main(folder)
+    return folder, macromodel, long_model
 
 
-def run_ngspice(folder, netlist, rise):
+def run_ngspice(folder, netlist, rise, name="channel", stop=STOP):
     """Pulse at the pad from the subcircuit, with the far end's 50 ohm source and an ideal pad load."""
     folder.mkdir(exist_ok=True)
     (folder / "pulse.sp").write_text(f"""channel pulse check
 .include {netlist}
 V1 src 0 PULSE(0 {2 * AMPLITUDE} {LAUNCH - rise / 2} {rise} {rise} {UI - rise} 10n)
 R1 src in 50
-X1 in pad channel
+X1 in pad {name}
 R2 pad 0 50
 C2 pad 0 {model.PAD_CAP}
 .control
 set num_threads=1
-tran 0.1p {STOP} 0 0.25p
+tran 0.1p {stop} 0 0.25p
 wrdata pulse.txt v(pad)
 rusage time
 .endc
@@ -51,7 +51,7 @@ rusage time
     if result.returncode != 0 or "error" in log.lower():
         raise RuntimeError(f"ngspice failed:\n{log}")
     data = np.loadtxt(folder / "pulse.txt", ndmin=2)
-    if data.shape[1] != 2 or data[-1, 0] < 0.999 * STOP or not np.all(np.isfinite(data)):
+    if data.shape[1] != 2 or data[-1, 0] < 0.999 * stop or not np.all(np.isfinite(data)):
         raise RuntimeError("ngspice gave a short or garbled waveform")
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return data[:, 0] - LAUNCH, data[:, 1], cpu
@@ -161,7 +161,7 @@ def test_loss_at_8ghz():
 
 
 def test_fit_is_stable_and_close(built):
-    _, macromodel = built
+    _, macromodel, _ = built
     assert np.all(macromodel.poles.real < 0)
     f = np.linspace(0, 20e9, 401)
     raw = model.s21_with_pads(f)
@@ -170,7 +170,7 @@ def test_fit_is_stable_and_close(built):
 
 
 def test_fitted_pulse_matches_fft_of_s21(built):
-    _, macromodel = built
+    _, macromodel, _ = built
     t, raw = model.pulse_response()
     _, fitted = model.pulse_from_transfer(lambda f: model.with_pads(macromodel.network(f)).s[:, 1, 0],
                                           amplitude=AMPLITUDE)
@@ -205,7 +205,49 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_committed_files_are_current(built):
-    folder, _ = built
-    assert (folder / "channel.sp").read_bytes() == (ROOT / "channel" / "channel.sp").read_bytes()
-    figure = (ROOT / "channel" / "loss.png").read_bytes()
-    assert figure.startswith(b"\x89PNG") and len(figure) < 60_000
+    folder = built[0]
+    for name in ("channel.sp", "channel_22db.sp"):
+        assert (folder / name).read_bytes() == (ROOT / "channel" / name).read_bytes()
+    for name in ("loss.png", "loss_22db.png"):
+        figure = (ROOT / "channel" / name).read_bytes()
+        assert figure.startswith(b"\x89PNG") and len(figure) < 60_000
+
+
+# 22 dB channel
+
+def test_long_channel_loss_at_8ghz():
+    f = [0.0, model.LOSS_FREQUENCY]
+    length = model.long_trace_length()
+    assert model.loss_db(model.s21_with_pads(f, length))[1] == pytest.approx(22.0, abs=0.05)
+    # the added loss is the trace's own, skin and dielectric, at the same loss per metre
+    trace = model.loss_db(model.trace_network(f, length).s[:, 1, 0])[1]
+    assert trace == pytest.approx(model.TRACE_LOSS_DB * length / model.TRACE_LENGTH, rel=0.05)
+    assert length > 3 * model.TRACE_LENGTH
+
+
+def test_long_fitted_pulse_matches_fft_of_s21(built):
+    _, _, long_model = built
+    length = model.long_trace_length()
+    t, raw = model.pulse_response(length=length)
+    _, fitted = model.pulse_from_transfer(lambda f: model.with_pads(long_model.network(f)).s[:, 1, 0],
+                                          amplitude=AMPLITUDE)
+    time, height = model.peak(t, raw)
+    cursors = (t >= time - 2 * UI) & (t <= time + 8 * UI)
+    error = np.max(np.abs(fitted - raw)[cursors]) / height
+    print(f"22 dB fitted pulse error {100 * error:.3f}% of the {1e3 * height:.2f} mV peak")
+    assert error < 0.01
+    # the longer trace lowers the main cursor and keeps more post-cursor ISI
+    short = model.cursors(*model.pulse_response(), pre=1, post=2)
+    long = model.cursors(t, raw, pre=1, post=2)
+    assert long[0] < 0.75 * short[0]
+    assert long[2] > 2 * short[2]
+
+
+def test_long_netlist_pulse_in_ngspice(tmp_path):
+    length = model.long_trace_length()
+    t, v, _ = run_ngspice(tmp_path, ROOT / "channel" / "channel_22db.sp", model.EDGE, "channel_22db", 2.4e-9)
+    expected_t, expected = model.pulse_response(rise=model.EDGE, length=length)
+    time, height = model.peak(t, v)
+    expected_time, expected_height = model.peak(expected_t, expected)
+    assert height == pytest.approx(expected_height, rel=0.01)
+    assert time == pytest.approx(expected_time, abs=1e-12)

@@ -1,0 +1,446 @@
+Statistical model
+=================
+
+The model is a statistical eye of the DFE and the monitor, built in NumPy from
+block runs of the same corner. It gives the timing margin, the monitor's mask
+error rate (MER) over the mask grid, a BER estimate, and the plant on which the
+logic's training is closed. ``model/bench.py`` runs it as the command bench
+``model``, with every leaf cell of the slice listed, so the block runs see the
+corner's header and cell netlists.
+
+Every figure on this page comes from the model unless it says otherwise. A rate
+from the model is an estimate under the noise and jitter stated below, and no
+rate here was counted in a simulation.
+
+Equations
+---------
+
+We write a received sample at time *t* at the DFE comparator inputs as
+
+.. math::
+
+   v(t) = \sum_k a_{-k} \, p(t + kT) + n, \qquad a_k = \pm 1
+
+where *p* is the cursor pulse (half the response to a lone 1 against a run of
+0s, as the lane measures it), *T* is one UI (62.5 ps) and *n* is Gaussian noise
+of rms σ. Bit 0 is the one sampled and bit −1 the one before. The loop-unrolled DFE and the monitor both know the previous bit, so
+we split off the main cursor and h1,
+
+.. math::
+
+   v(t) = a_0 p(t) + a_{-1} p(t + T) + r(t) + n
+
+and the residual ISI *r* (cursors h−3 to h24 except h0 and h1) is a discrete
+distribution, built by convolving the two-point distributions of its cursors on
+a 0.1 mV grid (0.2 mV in the plant). A cursor that falls between grid points is
+shared between its two neighbours, which keeps its mean.
+
+After a 1 the DFE decides with the comparator at +h1, after a 0 with the one at
+−h1, where h1 is the measured level of the h1 DAC code with its sign. The BER
+at one phase is the mean of the four error probabilities,
+
+.. math::
+
+   \mathrm{BER} = \tfrac14 \sum_{a_{-1}} \left[ P(v < \theta \mid a_0 = 1)
+                  + P(v > \theta \mid a_0 = 0) \right], \qquad
+   \theta = a_{-1} h_1
+
+and each term is a sum of Gaussian tails over the residual distribution. The
+tails are summed directly and never formed as one minus a probability, which
+would lose everything below about 1e-16.
+
+The monitor counts a mask error when a sample lies between the VL and VH
+thresholds (H xor L). For samples whose previous bit is *b*,
+
+.. math::
+
+   \mathrm{MER}(t, b) = \tfrac12 \sum_{a_0} \left| P(v > V_L) - P(v > V_H) \right|
+
+at the interpolator's phase *t*. The plant mixes the two conditioned eyes by
+the bit error rate, because the logic conditions on the decided bit.
+
+Jitter is a distribution of sampling offsets, the convolution of a Gaussian
+(random jitter, rms) and an arcsine density on ±A (sinusoidal jitter of
+peak-to-peak 2A at a random phase). The bathtub is the BER without jitter on a
+0.25 ps grid, interpolated on its logarithm to a 0.025 ps grid and convolved
+with the jitter there. On the coarse grid alone a tail that falls by decades
+within one step comes out several times too low. The timing margin is the
+width in UI of the bathtub at a BER of 1e-12 around its lowest point.
+
+The comparator's preamp bandwidth acts on the pulse as a single pole for the
+BER and the MER. The eye compared with the transistor lane is taken at the DFE
+input itself, without that pole.
+
+Assumptions
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Quantity
+     - Value
+     - Source
+   * - Random jitter
+     - 1 ps rms
+     - the specification's margin condition, also used in the plant
+   * - Sinusoidal jitter
+     - 10 ps pp for the margin, 0, 10 and 20 ps pp for the opening
+     - the specification
+   * - Noise σ
+     - CTLE output noise behind the comparator's pole, plus the comparator's
+       own input-referred noise
+     - ``.noise`` runs at the corner (below)
+   * - Untrimmed offsets of the eight comparators
+     - fixed-seed draw, 5.4 mV rms
+     - two CTLE pairs (3.9 mV at the CTLE output) and one comparator pair
+       (3.7 mV), from the kit's npn13G2 mismatch at 27 °C
+   * - Slow tail added to every pulse from 2 UI after its peak
+     - 0.14 mV, decaying with 3.2 ns
+     - the transient pulse at typical, CTLE code 8 (below)
+   * - Decision errors
+     - not propagated through the DFE
+     - error bursts are not modelled
+
+The model leaves out the latch's own noise and metastability, the monitor's soft
+mask edges (design review D5), and the residual data that a far end keeps
+sending through the calibration switch.
+
+Block runs
+----------
+
+All runs use the sign-off header and cell netlists of the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Run
+     - Deck
+     - What the model takes
+   * - CTLE response
+     - 50 ohm differential source, ``rx_term``, both ``ctle_stage`` with the
+       code through ``lshift``, 40 fF of wire and eight ``cml_comp`` inputs;
+       ``.op``, ``.ac`` from 1 MHz to 50 GHz at every code, ``.noise`` at codes
+       0, 5, 10 and 15
+     - DFE input over pad voltage, and the pads' reflection, cascaded with the
+       channel's S21 and S22 into the pulse at each code (22 dB channel too);
+       the noise density at the DFE input
+   * - Comparator
+     - one ``cml_comp`` behind 50 ohm, loaded by a ``cml_latch``
+     - preamp gain and −3 dB bandwidth, input-referred noise (output noise over
+       the gain), threshold shift of all 32 trim codes
+   * - Threshold DAC
+     - the deck of ``benches/dac.py``, imported
+     - the threshold of every DAC code, used for VH, VL and h1
+   * - Clocks
+     - both ``clk_rx``, ``pi_dfe`` at pure I and both monitor interpolators at
+       one code, with the capacitor clock loads of ``benches/pi_sweep.py``, one
+       run a code
+     - DFE clock insertion from the source, and each early and late code's
+       delay from the DFE clock
+
+The AC deck needs an operating point, and ngspice finds none for the chain with
+eight comparators (gmin and source stepping fail, with the latch master
+tracking or not). It does find one for the chain without comparators and for a
+comparator alone at the same common mode, and every comparator sits at the
+same point, so each code first runs those two and seeds the full chain with
+their node voltages as nodesets. After a second ``alterparam`` or an ``alter``
+of the code bits in the same session Newton no longer converged, so each code
+is its own run.
+
+The DFE samples each code at the peak of its pulse, which is also where the
+lane places its clock. ``model.blocks.sampling_phase()`` gives that peak from
+the far-end bit start, the DFE clock insertion, and their difference, for the
+lane bench.
+
+AC response against a transient pulse
+-------------------------------------
+
+The transient check runs two identical chains (channel, pads, CTLE, eight
+comparators) from one operating point, one of them sent a lone 1, and takes
+half their difference, so that start-up and thermal settling cancel (design
+review A7). At typical, CTLE code 8, ``model.blocks.tran_pulse()`` over 7 ns at
+a 1 ps step (803 CPU s, run by hand) against the AC pulse of the same code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cursor
+     - h−1
+     - h0
+     - h1
+     - h2
+     - h3
+     - h5
+   * - AC and channel (mV)
+     - 13.90
+     - 63.95
+     - 6.12
+     - −3.00
+     - 0.53
+     - 0.27
+   * - Transient difference (mV)
+     - 14.04
+     - 62.72
+     - 6.26
+     - −2.85
+     - 0.64
+     - 0.38
+
+The peaks lie at 562.2 and 562.6 ps from the far-end bit start, and every
+cursor from h−2 to h59 agrees within 1.23 mV (the main cursor, 1.9%). The
+transient pulse also carries a slow tail that the AC response lacks, about
+0.1 mV at 0.3 ns after the peak and 0.02 mV at 6 ns, which sums to 4.5 mV over
+h5 to h59. It decays with about 3.2 ns, close to the npn13G2 thermal time
+constant. The model adds it to every pulse as stated above, which is an
+extrapolation from one code at one corner. The run costs too much for the
+bench, so the bench does not repeat it.
+
+22 dB channel
+-------------
+
+The 22 dB channel is the specification's channel with a longer module trace of
+the same stripline: 23.3 cm instead of 6 cm, so that skin and dielectric loss
+grow together and the whole channel with pads loses 22.0 dB at 8 GHz.
+``channel/build.py`` fits it like the first channel and writes
+``channel/channel_22db.sp`` (subcircuit ``channel_22db``) and
+``channel/loss_22db.png``. ``tests/test_channel.py`` checks its loss, its fitted
+pulse against an FFT of S21, and its pulse in ngspice.
+
+.. image:: ../channel/loss_22db.png
+
+Plant
+-----
+
+``model.plant.Plant`` is the slice as the logic's harness sees it. It is written
+to and read from JSON, and it holds the pulse of every CTLE code, σ per code,
+the comparator bandwidth, the measured DAC levels, the interpolator delays, the
+untrimmed offsets, the trim shifts and the jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Method
+     - Answer
+   * - ``ones_probability(comparator, trim)``
+     - P(decide 1) with the inputs shorted and the reference at 0 V:
+       Φ(−(offset + shift(trim)) / σ). A higher trim code raises the
+       threshold, and an offset beyond ±31 mV never reaches 0.5.
+   * - ``mask_error_probability(ctle, h1, vh, vl, code, late, previous)``
+     - MER of one monitored sample at the interpolator code's phase, given the
+       decided previous bit, with 1 ps rms random jitter
+   * - ``bit_error_probability(ctle, h1)``
+     - BER of the DFE at its clock, with 1 ps rms random jitter
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Figure
+     - Typical
+     - Note
+   * - ``train_ms``, reset to mission mode
+     - 2.17 ms
+     - the logic (``benches/train.py``) on the 15 dB plant, seed 1
+   * - Codes found: CTLE, h1, VH, VL, early, late
+     - 4, 10, 11, 7, 7, 6
+     -
+   * - ``margin_ui`` at 1e-12, 10 ps pp SJ and 1 ps rms RJ
+     - 0.54
+     - at the codes found; limit 0.25, stretch 0.35
+   * - BER at the DFE clock, same jitter
+     - 7.9e-48
+     - an estimate, with the noise below
+   * - Horizontal opening at MER 1e-3 with 0, 10 and 20 ps pp SJ
+     - 15, 12, 7 codes
+     - the mask found (VH, VL), the wider of the two conditioned eyes
+   * - ``opening_fall_codes``
+     - 3
+     - limit 1
+   * - ``mer_floor``
+     - 9.3e-10
+     - one error in a dwell of 2^30 samples, the logic's longest
+   * - Cursors h−1, h0, h1, h2 at the codes found
+     - 15.2, 63.0, 13.8, 0.2 mV
+     -
+   * - Tail, h5 to h59 summed
+     - 4.6 mV
+     - mostly the slow tail added from the transient pulse
+   * - Noise σ at the comparator
+     - 1.48 mV
+     - 1.39 mV of it is the comparator's own
+   * - Comparator gain, bandwidth
+     - 0.88, 26.0 GHz
+     - preamp
+   * - Trim step, worst residual after training
+     - 2.05 mV, 1.22 mV
+     - residual on the drawn offsets
+   * - Eye height after h1 at the DFE input, worst case
+     - 56.5 mV
+     - no noise or jitter, h1 at the DAC level of the code found
+   * - R8: h1 + half the eye + 3σ, against 0.9 of the top threshold
+     - 46.5 mV, 75.7 mV
+     -
+   * - R9: largest clean mask inside the eye, 15 dB and 22 dB
+     - 1288, 584 mV·ps
+     - see below
+   * - DFE clock insertion from the source
+     - 42.3 ps
+     - capacitor clock loads
+   * - Sampling phase, far-end bit start to pulse peak
+     - 566.1 ps
+     - at the CTLE code found
+
+These figures come from ``signoff sim signoff/cleom.toml model --corner
+typical -j 1`` on the schematic netlists of the working tree on 2026-12-20
+(commit f52c286 with uncommitted changes). The bench took 340 CPU s, of which
+the block runs took 278 s, above the 150 s planned, and the training about
+25 s.
+
+The bathtub at typical (the plant file of that run, drawn by ``python3
+model/plot.py PLANT.json 4 10 doc/bathtub_typical.png``) shows that the DFE
+clock, placed at the pulse peak, sits about 0.1 UI after the centre of the
+bathtub. With h1 at code 10 (28.1 mV against a channel h1 of 13.8 mV) the DFE
+leaves about 14 mV of h1 in the eye.
+
+.. image:: bathtub_typical.png
+
+The other corners were run the same way, one at a time, on the working tree
+of the same morning. ``cml_comp`` was being reworked then, and the cold and fast
+runs saw a version with half the preamp load (gain 0.42 to 0.46), while the
+typical run above saw the committed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``margin_ui``
+     - 0.54
+     - 0.43
+     - 0.50
+     - 0.52
+   * - ``opening_fall_codes``
+     - 3
+     - 4
+     - 4
+     - 3
+   * - ``train_ms``
+     - 2.17
+     - 2.17
+     - 2.17
+     - 2.17
+   * - CTLE, h1 codes found
+     - 4, 10
+     - 1, 10
+     - 4, 9
+     - 6, 9
+   * - Noise σ (mV)
+     - 1.48
+     - 2.39
+     - 2.07
+     - 1.99
+   * - R8 reach against limit (mV)
+     - 46.5 / 75.7
+     - 51.1 / 72.4
+     - 54.7 / 72.4
+     - 57.0 / 79.3
+   * - R9 masks, 15 dB and 22 dB (mV·ps)
+     - 1288 / 584
+     - 1143 / 520
+     - 1234 / 515
+     - 1365 / 571
+   * - Bench CPU s
+     - 340
+     - 1640
+     - 321
+     - 333
+
+At slow every CTLE code's operating point goes through dynamic gmin stepping,
+about 80 s a code, so the bench takes 27 CPU minutes there. More Newton
+iterations (``itl1=1000``) made it slower.
+
+A mask counts toward the R9 area only when it lies between the two rails of its
+conditioned eye at the DFE clock, because a mask above or below every sample
+also reads no errors. The largest mask is taken over every pair of DAC codes
+and every CTLE code, the smaller of the two conditioned eyes, with its width
+from the clean run of interpolator phases around the DFE clock. The ratio of
+the two areas is 2.2 at typical and slow and 2.4 at cold and fast, so a minimum
+area with 1.5 times of room each way (a ratio of 2.25) fits at cold and fast
+and just misses at typical and slow on this measure. The logic's own search uses its own
+rule: on a 22 dB plant of typical (an earlier block run of the same morning) it
+ended in its flagged time-out after 5.1 ms, and on the 15 dB plant it reached
+mission mode.
+
+Planted fault
+-------------
+
+``tests/faults/ctle_degeneration.patch`` draws the CTLE degeneration resistor
+2.1 um long instead of 0.7 um, about three times its resistance, a slip in
+sizing that the model must catch. The sign-off plants it in a copy and expects
+``timing_margin`` to fail. On a copy of the tree at typical the main cursor at
+CTLE code 0 fell from 62.5 to 19.9 mV, the logic still reached mission mode
+(2.07 ms) but with h1 at code 13 (about 62 mV) against a channel h1 of
+2.4 mV, and ``margin_ui`` was 0 (``opening_fall_codes`` 0 as well). With h1 at the code
+With h1 at the better of the two codes nearest the channel's h1, the margin at
+CTLE codes 0, 2, 4 and 8 came out at 0.20, 0.13, 0.18 and 0.14 UI (hand runs of
+the CTLE decks on the patched cells, with the other block runs of typical), so
+the row fails at any of those codes even when h1 is right.
+
+Lane comparison
+---------------
+
+As ``lane`` (``python3 model/bench.py lane``) the same script goes on to the
+transistor lane through ``benches/lane.run()``, with the CTLE, h1, VH, VL and
+early codes that the logic found, the sampling phase of the model, every trim
+at 16 and the late interpolator at its pure-I code. The lane has no mismatch,
+so the trims that cancel the plant's drawn offsets would add offsets of their
+own, and it reads its skew figure at late code 0. The model's waveform for the
+same PRBS7 bits is the noiseless superposition of the pulse, and both eyes
+after h1 are read at the lane's DFE instants with the lane's measured h1. The
+width is the span of sampling offsets where that eye stays open.
+``eye_height_error_pct`` and ``eye_width_error_pct`` are the model's difference
+from the lane in percent of the lane. The specification allows 20%.
+
+The comparison was run once at typical by hand, with the block runs of typical,
+the codes that the logic found there (CTLE 3, h1 10, VH 11, VL 7, early 7), and
+``lane.run()`` of the working tree at the time (232 bits simulated, 192
+compared, 3 ps step). The lane ran at a different ``RUN_BITS`` from today's, so
+its figures are not the lane bench's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistor lane (schematic)
+     - Model
+     - Difference
+   * - Eye height after h1 at the DFE input
+     - 63.8 mV
+     - 66.0 mV
+     - 3.4%
+   * - Eye width after h1 at the DFE input
+     - 58.9 ps
+     - 59.1 ps
+     - 0.3%
+   * - Sampling phase from the far-end bit start
+     - 566.8 ps (measured)
+     - 567.4 ps (placed)
+     -
+   * - DFE clock insertion
+     - 41.7 ps
+     - 42.3 ps
+     -
+
+The lane made 0 errors in 192 compared bits and read h1 at 27.6 mV, the DAC
+level of code 10, while the channel's h1 at CTLE code 3 is 15.8 mV. The
+``lane`` bench in ``signoff/cleom.toml`` still runs ``benches/lane.py``, so this
+mode is not yet what CI runs.

@@ -1,0 +1,97 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from measure import bits as bitcheck
+from model import bench, eye
+
+UI = eye.UI
+PEAK = 300e-12
+
+
+def bumps(heights, width=12e-12, step=0.5e-12):
+    t = np.arange(0, 2e-9, step)
+    v = sum(h * np.exp(-0.5 * ((t - PEAK - k * UI) / width) ** 2) for k, h in heights.items())
+    return eye.Pulse(0.0, step, v)
+
+
+def phases():
+    delays = [(k - 15) * 2.0e-12 for k in range(16)] + [k * 2.0e-12 for k in range(16)]
+    return sorted((delay, k >= 16, k % 16) for k, delay in enumerate(delays))
+
+
+@pytest.mark.parametrize("left, right", [(3, 5), (5, 3)])
+def test_horizontal_codes_counts_the_clean_run(left, right):
+    order = phases()
+    centre = int(np.argmin([abs(delay) for delay, _, _ in order]))
+    rates = np.full(len(order), 0.5)
+    rates[centre - left:centre + right + 1] = 1e-6
+    assert bench.horizontal_codes(rates, order) == left + right
+
+
+def test_horizontal_codes_of_a_closed_centre_is_zero():
+    order = phases()
+    rates = np.full(len(order), 1e-6)
+    rates[int(np.argmin([abs(delay) for delay, _, _ in order]))] = 0.1
+    assert bench.horizontal_codes(rates, order) == 0
+
+
+def test_statistical_height_after_h1():
+    plant = SimpleNamespace(pulses=[bumps({0: 60e-3, 1: 20e-3, -1: 5e-3, 2: -3e-3})],
+                            dfe_time=lambda ctle: PEAK)
+    # 2 (main - |pre| - |h2| - |h1 - level|)
+    assert bench.statistical_height(plant, 0, 16e-3) == pytest.approx(2 * (60 - 5 - 3 - 4) * 1e-3, abs=1e-6)
+    assert bench.statistical_height(plant, 0, -16e-3) == pytest.approx(2 * (60 - 5 - 3 - 36) * 1e-3,
+                                                                      abs=1e-6)
+
+
+def lane_run(pulse, scale, bits=160, start=1e-9):
+    """A synthetic lane run whose DFE input is the model waveform times scale."""
+    sent = bitcheck.prbs7(bits)
+    t = np.arange(start - 0.5e-9, start + (bits + 1) * UI, 0.5e-12)
+    v = scale * eye.prbs_waveform(pulse, sent, t - start)
+    instants = start + PEAK + np.arange(40, bits - 4) * UI
+    figures = {"h1_mv": 10.0, "sample_phase_ps": PEAK * 1e12}
+    return SimpleNamespace(figures=figures, t=t, v=v, instants=instants, sent=sent, first_bit_s=start)
+
+
+def test_agreement_of_identical_waveforms_is_exact():
+    pulse = bumps({0: 60e-3, 1: 10e-3, -1: 8e-3})
+    result = bench.agreement(lane_run(pulse, 1.0), pulse, 1e-9)
+    assert result["eye_height_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["eye_width_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["model_eye_height_mv"] == pytest.approx(2 * (60 - 8), abs=0.1)
+
+
+def test_agreement_sees_a_smaller_transistor_eye():
+    pulse = bumps({0: 60e-3, 1: 10e-3, -1: 8e-3})
+    result = bench.agreement(lane_run(pulse, 0.8), pulse, 1e-9)
+    # h1 is subtracted at its own value, so the scaled eye is 2 (0.8 (60 - 8) - 0.2 10) mV
+    lane = 2 * (0.8 * 52 - 2.0)
+    assert result["eye_height_error_pct"] == pytest.approx(100 * (104 - lane) / lane, rel=1e-3)
+    assert result["eye_width_error_pct"] > 1
+
+
+def test_agreement_fails_on_a_closed_eye():
+    pulse = bumps({0: 10e-3, -1: 8e-3, 2: 8e-3})
+    with pytest.raises(ValueError):
+        bench.agreement(lane_run(pulse, 1.0), pulse, 1e-9)
+
+
+def test_lane_codes_keep_trims_and_late_code():
+    codes = bench.lane_codes({"ctle": 9, "h1": 10, "vh": 13, "vl": 2, "pi_early": 4, "pi_late": 11})
+    assert codes["ctle"] == 9 and codes["h1"] == 10 and codes["pi_early"] == 4
+    assert codes["pi_late"] == 0
+    assert set(codes["trim"].values()) == {16}
+
+
+def test_a_mask_must_lie_between_the_rails():
+    plant = SimpleNamespace(pulses=[bumps({0: 60e-3, 1: 20e-3})], dfe_time=lambda ctle: PEAK)
+    # after a 1 the rails sit at 80 and -40 mV, after a 0 at 40 and -80 mV
+    assert bench.inside_rails(plant, 0, 30e-3, 10e-3, 1)
+    assert bench.inside_rails(plant, 0, 30e-3, 10e-3, 0)
+    assert not bench.inside_rails(plant, 0, 60e-3, 45e-3, 0)
+    assert bench.inside_rails(plant, 0, 60e-3, 45e-3, 1)
+    assert not bench.inside_rails(plant, 0, 90e-3, 85e-3, 1)
+    assert not bench.inside_rails(plant, 0, -50e-3, -60e-3, 1)
