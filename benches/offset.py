@@ -1,0 +1,616 @@
+#!/usr/bin/env python3
+"""Comparator offset bench: trim search on the slice's own comparators, then each threshold read."""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import netlist, spice  # noqa: E402
+from measure.validate import binary, integer, number  # noqa: E402
+
+COMPARATORS = ("dep", "dem", "dop", "dom", "mhe", "mle", "mhl", "mll")
+# the odd DFE comparators take ckd crossed, so their masters track while ckd is high
+ODD = ("dop", "dom")
+MONITOR_DAC = {"mhe": "vh", "mhl": "vh", "mle": "vl", "mll": "vl"}
+TRIM_BITS = 5
+TRIM_CODES = 2 ** TRIM_BITS
+NO_TRIM = 16
+CTLE_CODE = 8
+
+# Everything behind the comparators goes, and so does the clock chain. In this bench the
+# comparator slaves only hold, so the muxes, latches and XORs they drive load nothing that is
+# read, and the latches held by static clocks stopped most start-ups (timestep too small, NaN in
+# the self-heating of a latch tail). Each net that a dropped block shared with a kept one gets a
+# capacitor for the input that it loses.
+DROPPED = re.compile(r"x(div|dmx|cv|clk|pi|mux|lat|xor)_?\w*$")
+CLOCK_NETS = ("ckdp", "ckdn", "ckep", "cken", "cklp", "ckln")
+CUT_LOAD = "15f"
+
+# static clock levels below vcc at the comparator pins, the pi follower outputs with 0.3 V of
+# buffer swing
+CLOCK_HIGH = 0.88
+CLOCK_LOW = 1.18
+
+# timing of a run in ns, and far-end levels in volts of differential EMF
+RAMP_NS = (3.0, 5.0)
+START_AFTER_RAMP_NS = 5.0
+MAX_STEP = "20p"
+SLOT_NS = 0.3
+SLOTS = 7
+SETTLE_NS = 0.3
+EDGE_NS = 0.5
+READ_VOLTS = 1.5
+READ_RAMP_NS = 1.5
+DAC_SETTLE_NS = 10.0
+FAR_VOLTS = 2.4
+FAR_RAMP_NS = 2.0
+FAR_SETTINGS = ((15, 0), (0, 15))
+DAC_STEADY = 10e-3
+RUNS_AGREE = 0.1e-3
+
+EVEN = tuple(name for name in COMPARATORS if name not in ODD)
+
+
+class TrimError(ValueError):
+    """The ones count never reaches or never leaves 50% over the trim range."""
+
+
+class StartError(RuntimeError):
+    """The run stopped before the end of its start-up."""
+
+
+# measurement
+
+def ones_count(decisions):
+    """Number of ones among 0/1 decisions."""
+    return int(binary("decisions", decisions).sum())
+
+
+def trim_state(counts, total):
+    """Edges of the 50% region found so far, from {code: ones count} at one total.
+
+    Returns (above, low, high, below): the highest code whose count is above half, the lowest
+    and highest codes at exactly half (or the edges beside them), and the lowest code below half.
+    A higher code raises the threshold, so the count must not rise with the code.
+    """
+    total = integer("total", total, minimum=1)
+    above, below, equal = -1, TRIM_CODES, []
+    for code, count in sorted(counts.items()):
+        code = integer("code", code, minimum=0)
+        count = integer("count", count, minimum=0)
+        if code >= TRIM_CODES or count > total:
+            raise ValueError(f"code {code} with count {count} of {total} is out of range")
+        if 2 * count > total:
+            above = max(above, code)
+        elif 2 * count < total:
+            below = min(below, code)
+        else:
+            equal.append(code)
+    if above >= below or any(not above < code < below for code in equal):
+        raise TrimError(f"ones count rises with the trim code: {dict(sorted(counts.items()))}")
+    low = min(equal, default=below)
+    high = max(equal, default=above)
+    return above, low, high, below
+
+
+def next_code(counts, total):
+    """Next trim code to count, or None once both edges of the 50% region are known."""
+    above, low, high, below = trim_state(counts, total)
+    if above < 0 and low == 0:
+        raise TrimError("ones count is at or below half even at code 0")
+    if below >= TRIM_CODES and high == TRIM_CODES - 1:
+        raise TrimError("ones count is at or above half even at the top code")
+    if above + 1 < low:
+        return (above + low + 1) // 2
+    if high + 1 < below:
+        return (high + below + 1) // 2
+    return None
+
+
+def midpoint_trim(counts, total):
+    """Trim code midway between the last code above half and the first below, rounded up."""
+    if next_code(counts, total) is not None:
+        raise TrimError(f"the 50% region is not bracketed yet: {dict(sorted(counts.items()))}")
+    above, _, _, below = trim_state(counts, total)
+    return (above + below + 1) // 2
+
+
+def worst(offsets):
+    """(name, value) of the largest absolute offset."""
+    if not offsets:
+        raise ValueError("no offsets")
+    name = max(offsets, key=lambda key: abs(number(key, offsets[key])))
+    return name, offsets[name]
+
+
+def ramp_threshold(time, din, master, window):
+    """Instant and data input at which a master output changes sign within a window of a ramp.
+
+    Exactly one sign change is accepted, and both the instant and the data input there are
+    interpolated linearly.
+    """
+    start, stop = window
+    inside = (time >= start) & (time <= stop)
+    t, x, y = time[inside], din[inside], master[inside]
+    if t.size < 2:
+        raise ValueError(f"no samples between {start:.3e} and {stop:.3e} s")
+    high = y > 0
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if changes.size != 1:
+        raise ValueError(f"master output changes sign {changes.size} times between "
+                         f"{start:.3e} and {stop:.3e} s")
+    k = changes[0]
+    fraction = y[k] / (y[k] - y[k + 1])
+    return float(t[k] + fraction * (t[k + 1] - t[k])), float(x[k] + fraction * (x[k + 1] - x[k]))
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"{instant:.3e} s lies outside the run")
+    return float(np.interp(instant, time, values))
+
+
+# deck
+
+def slice_body(text):
+    """Ports and body lines of rx_slice, continuation lines joined."""
+    lines = netlist.logical_lines(text)
+    start = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt rx_slice ")]
+    if len(start) != 1:
+        raise ValueError("rx_slice.sp must hold exactly one rx_slice subcircuit")
+    end = next((k for k in range(start[0], len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise ValueError("rx_slice has no .ends")
+    ports = [word.lower() for word in lines[start[0]].split()[2:]]
+    return ports, lines[start[0] + 1:end]
+
+
+def element_nets(line):
+    words = line.split()
+    if words[0][0].lower() == "x":
+        return netlist.instance_nodes(words)[0]
+    return [word.lower() for word in words[1:3]]
+
+
+def reduced_slice(text):
+    """rx_slice flattened one level, without the blocks that DROPPED names."""
+    ports, body = slice_body(text)
+    kept = [line for line in body if not DROPPED.match(line.split()[0].lower())]
+    dropped = [line for line in body if DROPPED.match(line.split()[0].lower())]
+    names = {line.split()[0].lower() for line in kept}
+    missing = [f"x{name}" for name in COMPARATORS if f"x{name}" not in names]
+    if missing or not {"xterm", "xctle1", "xctle2"} <= names:
+        raise ValueError(f"rx_slice lacks a block that the bench needs: {missing or 'xterm, xctle1, xctle2'}")
+    shared = {net for line in kept for net in element_nets(line)}
+    shared &= {net for line in dropped for net in element_nets(line)}
+    cut = sorted(shared - {"vbt", "vcc", "vdd", "vss", *CLOCK_NETS})
+    return ports, kept + [f"Ccut_{net} {net} vss {CUT_LOAD}" for net in cut], cut
+
+
+class Schedule:
+    """Fixed timeline of one run: search slots, a read ramp and, in the odd run, far settings.
+
+    Only the trims move by the search. Everything else is a PWL source, so the reads need
+    no stop in the run. The odd group gets a run of its own with the DFE clock held high,
+    because swapping ckd inside a run stopped it (timestep too small, NaN in the
+    self-heating of a latch tail) while every DFE latch sat balanced. The far settings go in
+    the odd run, where VH and VL are free from the start, so the first one settles during
+    the start-up and the search.
+    """
+
+    def __init__(self, odd, ramp=RAMP_NS[0]):
+        self.odd = odd
+        self.ramp_ns = ramp
+        self.start = ramp + START_AFTER_RAMP_NS
+        self.group = ODD if odd else EVEN
+        self.far = [(0.0, 0.0)]
+        self.bits = {"cal": [(0.0, 1)], "calvh": [(0.0, 1)], "calvl": [(0.0, 1)]}
+        self.bits.update({f"{dac}c{bit}": [(0.0, 0)] for dac in ("vh", "vl") for bit in range(4)})
+        self.settings = []
+        self.slots = self.start
+        self.read = self.ramp(self.start + SLOTS * SLOT_NS + SETTLE_NS, READ_VOLTS, READ_RAMP_NS)
+        now = self.read["end"]
+        for vh_code, vl_code in FAR_SETTINGS if odd else ():
+            codes = {"calvh": 0, "calvl": 0}
+            codes.update({f"vhc{bit}": vh_code >> bit & 1 for bit in range(4)})
+            codes.update({f"vlc{bit}": vl_code >> bit & 1 for bit in range(4)})
+            if self.settings:
+                self.set_bits(now, codes)
+                now += DAC_SETTLE_NS
+            else:
+                self.bits.update({port: [(0.0, value)] for port, value in codes.items()})
+            read = self.ramp(now, FAR_VOLTS, FAR_RAMP_NS)
+            self.settings.append(({"vh": vh_code, "vl": vl_code}, read))
+            now = read["end"]
+        self.end = now + SETTLE_NS
+
+    def ramp(self, start, volts, length):
+        """Far end from zero down to -volts, up to +volts, down again and back to zero."""
+        up = start + EDGE_NS
+        down = up + length
+        back = down + length
+        self.far += [(start, 0.0), (up, -volts), (down, volts), (back, -volts), (back + EDGE_NS, 0.0)]
+        return {"zero": start, "up": (up, down), "down": (down, back), "end": back + EDGE_NS}
+
+    def set_bits(self, instant, values):
+        for port, value in values.items():
+            level = self.bits[port][-1][1]
+            if value != level:
+                self.bits[port] += [(instant, level), (instant + 0.1, value)]
+
+    def sources(self):
+        """PWL cards of the far end and the scheduled code bits."""
+        def pwl(points, scale):
+            return "PWL(" + " ".join(f"{time:.4f}n {scale(value)}" for time, value in points) + ")"
+
+        lines = [f"Vfar farp farn {pwl(self.far, lambda v: f'{v:.4f}')}"]
+        lines += [f"V_{port} {port} 0 {pwl(points, lambda v: '{vdd}' if v else '0')}"
+                  for port, points in self.bits.items()]
+        return lines
+
+
+def deck(header, cells, slice_text, schedule, trims):
+    """Deck text and the control ports; trims not given start at no trim."""
+    ports, body, _ = reduced_slice(slice_text)
+    controls = code_ports(ports)
+    high = initial_levels(controls, trims)
+    steady = [port for port in controls if port not in schedule.bits]
+    saved = ["v(dinp)", "v(dinn)", "v(vdd)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"]
+    saved += [f"v(x{name}.{node})" for name in COMPARATORS for node in ("mp", "mn")]
+    lines = [
+        "* comparator offset, slice without its clock chain and demultiplexers",
+        f".include {header}",
+        f".include {cells}",
+        "Vss vss 0 0",
+        f"Vcc vcc 0 PWL(0 0 {schedule.ramp_ns}n {{vcc}})",
+        f"Vdd vdd 0 PWL(0 0 {schedule.ramp_ns}n {{vdd}})",
+        *[f"V_{port} {port} 0 DC {'{vdd}' if port in high else '0'}" for port in steady],
+        *schedule.sources(),
+        "* far end through 50 ohm a side, floating so the pads keep their own common mode",
+        "Rfar_p farp padp 50",
+        "Rfar_n farn padn 50",
+        "* static clocks through 50 ohm, ramped with vcc",
+        *[f"Vck_{net} sck_{net} 0 PWL(0 0 {schedule.ramp_ns}n {{vcc-{clock_level(net, schedule.odd)}}})"
+          for net in CLOCK_NETS],
+        *[f"Rck_{net} sck_{net} {net} 50" for net in CLOCK_NETS],
+        *body,
+        ".option klu",
+        f".save {' '.join(saved)}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", controls
+
+
+def code_ports(ports):
+    """Every code and control port of rx_slice; the trims must all be there."""
+    skip = {"padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "vcc", "vdd", "vss"}
+    outputs = re.compile(r"(de|do|er)\d$|ck2o$")
+    controls = [port for port in ports if port not in skip and not outputs.match(port)]
+    for name in COMPARATORS:
+        for bit in range(TRIM_BITS):
+            if f"{name}_t{bit}" not in controls:
+                raise ValueError(f"rx_slice has no port {name}_t{bit}")
+    return controls
+
+
+def clock_level(net, high):
+    """Volts below vcc on a clock net; only ckd is ever high."""
+    raised = net.endswith("p") == high if net.startswith("ckd") else not net.endswith("p")
+    return CLOCK_HIGH if raised else CLOCK_LOW
+
+
+def initial_levels(controls, trims):
+    """Code ports that start high: calibration on, CTLE at its mid code, trims as given."""
+    high = {"cal", "calvh", "calvl"}
+    high |= {f"ctle{bit}" for bit in range(4) if CTLE_CODE >> bit & 1}
+    codes = {name: trims.get(name, NO_TRIM) for name in COMPARATORS}
+    high |= {f"{name}_t{bit}" for name, code in codes.items() for bit in range(TRIM_BITS) if code >> bit & 1}
+    missing = high - set(controls)
+    if missing:
+        raise ValueError(f"rx_slice has no port {sorted(missing)[0]}")
+    return high
+
+
+# simulation
+
+ERRORS = re.compile(r"^\s*error\b|fatal error|aborted|transient op failed|timestep too small|"
+                    r"iteration limit|no such vector|undefined", re.MULTILINE | re.IGNORECASE)
+VALUE = re.compile(rf"^\s*([a-z_]\w*)\s*=\s*({spice.NUMBER})\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+class Session:
+    """One ngspice process in pipe mode, so the trim search can act between stretches of a run."""
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        spice.write_spiceinit(self.folder)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.now = 0.0
+        self.opened = time.time()
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("set noaskquit")
+
+    def command(self, line):
+        self.count += 1
+        marker = f"done_{self.count}"
+        self.log.write(f"> {line}  [{time.time() - self.opened:.2f} s]\n")
+        self.process.stdin.write(f"{line}\necho {marker}\n")
+        self.process.stdin.flush()
+        text = []
+        while True:
+            reply = self.process.stdout.readline()
+            if not reply:
+                self.log.write("".join(text))
+                raise RuntimeError(f"ngspice stopped after '{line}'; see {self.log.name}")
+            if reply.strip() == marker:
+                break
+            text.append(reply)
+        text = "".join(text)
+        self.log.write(text)
+        self.log.flush()
+        if ERRORS.search(text):
+            raise RuntimeError(f"ngspice failed on '{line}': {ERRORS.search(text).group(0)}; see {self.log.name}")
+        return text
+
+    def set(self, source, value):
+        self.command(f"alter {source} dc={value:.6g}")
+
+    def advance_to(self, nanoseconds):
+        """Run on to an instant and check that the run got there."""
+        first = self.now == 0.0
+        self.now = nanoseconds
+        self.command("delete all")
+        self.command(f"stop when time > {self.now:.4f}n")
+        self.command(f"tran 10p 1u 0 {MAX_STEP} uic" if first else "resume")
+        reached = self.read({"now": "time"})["now"]
+        if reached < self.now * 1e-9:
+            raise RuntimeError(f"the run stopped at {reached:.4e} s, short of {self.now} ns")
+
+    def read(self, expressions):
+        """Last value of each expression, by name."""
+        self.command("let last = length(time) - 1")
+        for name, expression in expressions.items():
+            self.command(f"let r_{name} = {expression}")
+        text = self.command("print " + " ".join(f"r_{name}[last]" for name in expressions))
+        found = {key.lower(): float(value) for key, value in VALUE.findall(text.replace("[last]", ""))}
+        missing = [name for name in expressions if f"r_{name}".lower() not in found]
+        if missing:
+            raise RuntimeError(f"ngspice printed no value for {missing}")
+        return {name: found[f"r_{name}".lower()] for name in expressions}
+
+    def write(self, name, vectors):
+        """Every saved point of the run so far, as wrdata columns."""
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        self.command("set wr_singlescale")
+        self.command("set wr_vecnames")
+        self.command(f"wrdata {name} {' '.join(vectors)}")
+        if not path.is_file():
+            raise RuntimeError(f"ngspice wrote no {path}")
+        return path
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+# bench
+
+class Bench:
+    """The slice in a run: trims are set between slots, and each slot ends with a reading."""
+
+    def __init__(self, session, controls):
+        self.session = session
+        self.controls = set(controls)
+        self.vdd = None
+
+    def start(self, nanoseconds):
+        try:
+            self.session.advance_to(nanoseconds)
+        except RuntimeError as failure:
+            raise StartError(str(failure)) from failure
+        self.vdd = self.session.read({"vdd": "v(vdd)"})["vdd"]
+        if not 1.0 < self.vdd < 1.4:
+            raise RuntimeError(f"vdd reads {self.vdd} V after start-up")
+
+    def trim(self, name, value):
+        if not 0 <= value < TRIM_CODES:
+            raise ValueError(f"trim code {value} out of range")
+        for bit in range(TRIM_BITS):
+            port = f"{name}_t{bit}"
+            if port not in self.controls:
+                raise ValueError(f"no control port {port}")
+            self.session.set(f"V_{port}", self.vdd if value >> bit & 1 else 0.0)
+
+    def sample(self):
+        """Run one slot, then read every master output."""
+        self.session.advance_to(self.session.now + SLOT_NS)
+        return self.session.read({name: f"v(x{name}.mp) - v(x{name}.mn)" for name in COMPARATORS})
+
+
+# procedure
+
+def search(bench, group):
+    """Trim every comparator of the group by the ones-count rule, one decision a step.
+
+    Devices are silent here, so a single decision per code stands for the count, and the
+    count is 1 or 0 of 1. A comparator that never brackets 50% keeps the end code nearest
+    to it and is flagged.
+    """
+    counts = {name: {} for name in group}
+    final, flagged = {}, []
+    for _ in range(SLOTS):
+        codes = {}
+        for name in group:
+            if name in final:
+                continue
+            try:
+                code = next_code(counts[name], 1)
+            except TrimError:
+                flagged.append(name)
+                final[name] = 0 if all(2 * count <= 1 for count in counts[name].values()) else TRIM_CODES - 1
+                continue
+            if code is None:
+                final[name] = midpoint_trim(counts[name], 1)
+            else:
+                codes[name] = code
+        if not codes:
+            break
+        for name, code in codes.items():
+            bench.trim(name, code)
+        reading = bench.sample()
+        for name, code in codes.items():
+            counts[name][code] = ones_count([reading[name] > 0])
+    else:
+        raise RuntimeError(f"trim search did not end within {SLOTS} slots")
+    for name in group:
+        bench.trim(name, final[name])
+    return final, flagged, counts
+
+
+VECTORS = (["v(dinp)", "v(dinn)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"]
+           + [f"v(x{name}.{node})" for name in COMPARATORS for node in ("mp", "mn")])
+
+
+def analyse(time, waves, schedule):
+    """Offsets after trim and far threshold errors from the waveforms of a finished run."""
+    din = waves["v(dinp)"] - waves["v(dinn)"]
+    dacs = {dac: waves[f"v({dac}p)"] - waves[f"v({dac}n)"] for dac in ("vh", "vl")}
+    master = {name: waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"] for name in COMPARATORS}
+    instant = 1e-9
+
+    def crossings(name, read):
+        windows = (tuple(edge * instant for edge in read[key]) for key in ("up", "down"))
+        return [ramp_threshold(time, din, master[name], window) for window in windows]
+
+    # the mean of the rising and the falling ramp takes out the comparator's lag
+    zero = value_at(time, din, schedule.read["zero"] * instant)
+    found = {"offsets": {}, "zero": zero, "errors": {}, "levels": {}, "moves": {}}
+    for name in schedule.group:
+        found["offsets"][name] = np.mean([level for _, level in crossings(name, schedule.read)]) - zero
+    for codes, read in schedule.settings:
+        zero = value_at(time, din, read["zero"] * instant)
+        window = (time >= read["zero"] * instant) & (time <= read["end"] * instant)
+        for dac, code in codes.items():
+            if np.ptp(dacs[dac][window]) > DAC_STEADY:
+                raise RuntimeError(f"{dac} at code {code} moves by {np.ptp(dacs[dac][window]) * 1e3:.2f} mV "
+                                   "during its read")
+            found["levels"][f"{dac}_code{code}"] = float(dacs[dac][window].mean())
+            found["moves"][f"{dac}_code{code}"] = float(np.ptp(dacs[dac][window]))
+            for name in (key for key, source in MONITOR_DAC.items() if source == dac):
+                # each crossing is held against the DAC output of its own instant
+                found["errors"][f"{name}_code{code}"] = float(np.mean(
+                    [level - value_at(time, dacs[dac], moment) for moment, level in crossings(name, read)]) - zero)
+    return found
+
+
+def merge(even, odd):
+    """One result from the two runs, which must share the mismatch sample."""
+    drift = odd["zero"] - even["zero"]
+    if abs(drift) > RUNS_AGREE:
+        raise RuntimeError(f"the even and odd runs disagree on the CTLE output by {drift * 1e3:.3f} mV, "
+                           "so they do not hold the same mismatch sample")
+    result = {key: {**even[key], **odd[key]} for key in ("trims", "offsets", "errors", "levels", "moves")}
+    result["flagged"] = even["flagged"] + odd["flagged"]
+    result["zeros"] = {EVEN: even["zero"], ODD: odd["zero"]}
+    result["simulated_ns"] = even["simulated_ns"] + odd["simulated_ns"]
+    result["restarts"] = even["restarts"] + odd["restarts"]
+    return result
+
+
+def report(result):
+    """Figure lines of a finished measurement."""
+    name, value = worst(result["offsets"])
+    lines = [f"worst_mv = {abs(value) * 1e3:.3f}", f"worst_comparator = {COMPARATORS.index(name)}"]
+    for key in COMPARATORS:
+        lines.append(f"offset_mv_{key} = {result['offsets'][key] * 1e3:.3f}")
+    for key in COMPARATORS:
+        lines.append(f"trim_{key} = {result['trims'][key]}")
+    lines.append(f"trim_flagged = {len(result['flagged'])}")
+    zeros = [result["zeros"][group] for group in (EVEN, ODD)]
+    lines.append(f"ctle_offset_mv = {zeros[0] * 1e3:.3f}")
+    lines.append(f"ctle_offset_drift_mv = {(zeros[-1] - zeros[0]) * 1e3:.4f}")
+    for key, value in sorted(result["errors"].items()):
+        lines.append(f"threshold_error_mv_{key} = {value * 1e3:.3f}")
+    _, value = worst(result["errors"])
+    lines.append(f"worst_threshold_error_mv = {abs(value) * 1e3:.3f}")
+    for key, value in sorted(result["levels"].items()):
+        lines.append(f"dac_mv_{key} = {value * 1e3:.3f}")
+    lines.append(f"dac_move_mv = {max(result['moves'].values()) * 1e3:.3f}")
+    return lines
+
+
+def measure(session, controls, schedule, output):
+    """Start-up and trim search with stops between slots, then the reads in one stretch."""
+    bench = Bench(session, controls)
+    bench.start(schedule.start)
+    trims, flagged, _ = search(bench, schedule.group)
+    session.advance_to(schedule.end)
+    time_axis, waves = spice.read_wrdata(session.write(output, VECTORS), VECTORS)
+    return {"trims": trims, "flagged": flagged, **analyse(time_axis, waves, schedule)}
+
+
+def run(header, cells, folder, odd, trims):
+    """One run, started again with a slower supply ramp if the first start-up stops."""
+    name = "offset_odd" if odd else "offset_even"
+    for attempt, ramp in enumerate(RAMP_NS):
+        schedule = Schedule(odd, ramp)
+        text, controls = deck(header, cells, (ROOT / "circuits" / "rx_slice.sp").read_text(), schedule, trims)
+        session = Session(text, folder, f"{name}_{attempt}")
+        try:
+            result = measure(session, controls, schedule, f"{name}.txt")
+        except StartError:
+            if attempt == len(RAMP_NS) - 1:
+                raise
+            # The reason is in the attempt's own log. Quoted here, ngspice's words would void the
+            # run that finishes.
+            print(f"offset: the start-up of {name} with a {ramp} ns ramp stopped (see {name}_{attempt}.log), "
+                  "started again with a slower ramp", file=sys.stderr)
+            continue
+        finally:
+            session.close()
+        result["simulated_ns"] = session.now
+        result["restarts"] = attempt
+        return result
+
+
+def main():
+    started = time.process_time()
+    header, cells, folder = spice.environment()
+    even = run(header, cells, folder, False, {})
+    # the monitors keep their trims for the far reads in the odd run
+    result = merge(even, run(header, cells, folder, True, even["trims"]))
+    for name in result["flagged"]:
+        print(f"offset: {name} never brackets 50% of ones, trim left at {result['trims'][name]}",
+              file=sys.stderr)
+    children = os.times()
+    cpu = time.process_time() - started + children.children_user + children.children_system
+    print("\n".join(report(result) + [f"restarts = {result['restarts']}", f"simulated_ns = {result['simulated_ns']:.1f}",
+                                       f"cpu_s = {cpu:.1f}"]))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as failure:
+        print(f"offset bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
