@@ -21,7 +21,8 @@ def main(folder, output, title):
     din = (wave["v(xdut.dinp)"] - wave["v(xdut.dinn)"]) * 1e3
     clock = wave["v(xdut.ckdp)"] - wave["v(xdut.ckdn)"]
     instants = timing.crossings(t, clock, edge="both")
-    instants = instants[(instants > lane.START + 40 * lane.UI) & (instants < t[-1] - 2 * lane.UI)]
+    first = lane.LANE_START + lane.EYE_AFTER_BITS * lane.UI
+    instants = instants[(instants > first) & (instants < t[-1] - 2 * lane.UI)]
     if instants.size < 20:
         raise RuntimeError("too few DFE clock edges in the run")
 

@@ -43,13 +43,19 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name):
-    """Run one deck in batch mode; returns the log text, raises on any ngspice error."""
+def run(deck, folder, name, outputs=()):
+    """Run one deck in batch mode; returns the log text, raises on any ngspice error.
+
+    The files named in outputs are deleted first and must exist afterwards, so
+    a file left by an earlier run is never read as this one's.
+    """
     folder = Path(folder)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
     log = folder / f"{name}.log"
+    for stale in [log, *(folder / output for output in outputs)]:
+        stale.unlink(missing_ok=True)
+    path.write_text(deck)
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT)
@@ -61,6 +67,9 @@ def run(deck, folder, name):
     if failed:
         tail = "\n".join(text.splitlines()[-20:])
         raise RuntimeError(f"ngspice failed on {path} (exit {result.returncode}):\n{tail}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise RuntimeError(f"ngspice wrote no {', '.join(missing)} for {path}")
     return text
 
 

@@ -21,15 +21,14 @@ def dfe_eye(values, bits, previous, h1):
 
     Each value is compared with +h1 after a 1 and -h1 after a 0, so the
     adjusted value is v - h1 * (2 * previous - 1). The upper edge is the
-    lowest adjusted 1 and the lower edge the highest adjusted 0.
+    lowest adjusted 1 and the lower edge the highest adjusted 0. h1 keeps its
+    sign: a negative h1 is a DFE that feeds back the wrong way.
     """
     values = vector("values", values)
     bits = binary("bits", bits)
     previous = binary("previous", previous)
     same_length(values=values, bits=bits, previous=previous)
     h1 = number("h1", h1)
-    if h1 < 0:
-        raise ValueError(f"h1 must not be negative, got {h1}")
 
     adjusted = values - h1 * (2.0 * previous - 1.0)
     ones = adjusted[bits == 1]
@@ -76,7 +75,8 @@ def pulse_cursors(t, v, launch, ui, before=2, after=4):
     The record holds a differential waveform whose bits before `launch` are
     all 0. The response above that baseline is twice the cursor of ±A
     signalling, so each cursor is half of it, read at the peak plus whole UIs.
-    The peak is searched over the 30 UI after launch.
+    The peak is searched over the 30 UI after launch and refined between
+    samples by a parabola, so a coarse time step still gives its time.
     """
     t = axis("t", t)
     v = vector("v", v)
@@ -99,7 +99,12 @@ def pulse_cursors(t, v, launch, ui, before=2, after=4):
         raise ValueError("the pulse peak lies at the edge of the search window")
     if response[peak] <= 0:
         raise ValueError("no positive pulse after launch")
-    peak_time = t[peak]
+
+    # vertex of the parabola through the highest sample and its neighbours
+    span = t[peak + 1] - t[peak - 1]
+    a, b, _ = np.polyfit((t[peak - 1:peak + 2] - t[peak]) / span, response[peak - 1:peak + 2], 2)
+    peak_time = t[peak] + (-b / (2 * a) * span if a < 0 else 0.0)
+    peak_time = float(np.clip(peak_time, t[peak - 1], t[peak + 1]))
     if peak_time - before * ui < t[0]:
         raise ValueError("the record starts too late for the pre-cursors")
 

@@ -79,6 +79,14 @@ def test_dfe_eye_swapped_sign_of_h1():
     assert dfe_eye(negative, bits, previous, POST)["height"] < right - 3 * POST
 
 
+def test_dfe_eye_negative_h1_feeds_back_the_wrong_way():
+    values, bits, previous, _, _ = isi_samples(sigma=0.0)
+    right = dfe_eye(values, bits, previous, POST)["height"]
+    wrong = dfe_eye(values, bits, previous, -POST)["height"]
+    assert right == pytest.approx(2 * (MAIN - PRE), abs=1e-12)
+    assert wrong == pytest.approx(2 * (MAIN - PRE) - 4 * POST, abs=1e-12)
+
+
 @pytest.mark.parametrize("offset", [0.007, -0.007])
 def test_dfe_eye_offset_moves_both_edges(offset):
     values, bits, previous, _, _ = isi_samples(sigma=0.0)
@@ -112,7 +120,6 @@ def test_dfe_eye_closed_is_negative():
     ([0.1, np.nan], [1, 0], [0, 1], 0.0),
     ([0.1, -0.2], [1, 2], [0, 1], 0.0),
     ([0.1, -0.2], [1, 0], [0, -1], 0.0),
-    ([0.1, -0.2], [1, 0], [0, 1], -0.01),
     ([0.1, -0.2], [1, 0], [0, 1], np.nan),
     ([0.1, -0.2], [1, 0], [0, 1], None),
     ([], [], [], 0.0),
@@ -190,6 +197,17 @@ def test_pulse_cursors_known_answer():
     for k in (-1, 0, 1, 2):
         assert result["cursors"][k] == pytest.approx(known[k], abs=2e-4)
     assert result["cursors"][-2] == pytest.approx(0.0, abs=2e-4)
+
+
+@pytest.mark.parametrize("step", [4e-12, 3.3e-12])
+def test_pulse_cursors_peak_between_samples(step):
+    # a smooth pulse peaking 161.3 ps after launch, off every sample grid
+    ui, launch, peak = 62.5e-12, 1e-9, 161.3e-12
+    t = np.arange(0.0, launch + 40 * ui, step)
+    v = -0.08 + 0.1 * np.exp(-(((t - launch - peak) / 30e-12) ** 2))
+    result = pulse_cursors(t, v, launch, ui)
+    assert result["peak_time"] == pytest.approx(peak, abs=0.3e-12)
+    assert result["cursors"][0] == pytest.approx(0.05, abs=2e-4)
 
 
 def test_pulse_cursors_pre_and_post_not_swapped():
