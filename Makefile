@@ -36,3 +36,11 @@ lane-sweep: all
 	for code in $(SWEEP_CODES); do \
 	  LANE_CTLE=$$code LANE_PULSE_ONLY=1 signoff sim $(CONFIG) lane --corner typical; \
 	done | tee build/lane-sweep.txt
+
+# monitor-path check and comparator at speed, too long for CI; results recorded in doc/monitor.rst
+.PHONY: monitor comp-speed
+monitor: all
+	signoff sim benches/long.toml monitor --corner $(CORNER) --out build/long/monitor-$(CORNER)
+
+comp-speed: all
+	signoff sim benches/long.toml comp_speed --corner $(CORNER) --out build/long/comp_speed-$(CORNER)

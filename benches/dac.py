@@ -25,6 +25,12 @@ EDGE_NS = 0.2
 SWING_V = 0.15
 STEP_NS = 0.1
 
+# code step for the settling figure, both ends of the output swing
+STEP_FROM, STEP_TO = 1, 14
+STEP_AT_NS = 20
+STEP_STOP_NS = 40
+TOLERANCE_V = 1e-3
+
 
 def pwl(levels):
     """PWL text for one value per slot, with an edge at each slot start."""
@@ -107,6 +113,88 @@ def deck(header, netlist):
     return "\n".join(lines)
 
 
+def step_deck(header, netlist):
+    """The DAC alone with its two comparator loads, code STEP_FROM then STEP_TO at STEP_AT_NS."""
+    lines = spice.block_preamble("threshold DAC code step", header, netlist, ramped=True)
+    for bit in range(4):
+        before, after = STEP_FROM >> bit & 1, STEP_TO >> bit & 1
+        start = "{vdd}" if before else "0"
+        end = "{vdd}" if after else "0"
+        lines.append(f"V{bit} c{bit}_src 0 pwl(0 0 0.5n {start} {STEP_AT_NS}n {start}"
+                     f" {STEP_AT_NS + EDGE_NS}n {end})")
+        lines.append(f"R{bit} c{bit}_src c{bit} 200")
+        lines.append(f"Xls_c{bit} c{bit} c{bit}h c{bit}hb vdd vcc 0 lshift")
+    lines += [
+        "Rcal cal 0 200",
+        "Xls_cal cal calh calhb vdd vcc 0 lshift",
+        "",
+        "Xdac c0 c1 c2 c3 c0h c0hb c1h c1hb c2h c2hb c3h c3hb calh calhb cal"
+        " refp refn vbt vcc 0 ref_dac",
+        "",
+        "* two comparators on the DAC, inputs at the CTLE output common mode, clock low",
+        f"Vcm cm 0 {spice.ramp('vcc-0.2')}",
+        f"Vckp ckp_src 0 {spice.ramp('vcc-1.125')}",
+        f"Vckn ckn_src 0 {spice.ramp('vcc-0.875')}",
+        "Rckp ckp_src ckp 50",
+        "Rckn ckn_src ckn 50",
+        f"Vtrim_on t_on 0 {spice.ramp('vdd', 0.5e-9)}",
+        "Rt4 t_on t4 200",
+        "Rt0 t0 0 200",
+        "Xcomp cm cm refp refn ckp ckn qp qn t0 t0 t0 t0 t4 vbt vdd vcc 0 cml_comp",
+        "Xload cm cm refp refn ckp ckn lqp lqn t0 t0 t0 t0 t4 vbt vdd vcc 0 cml_comp",
+        "",
+        ".option method=gear",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {STEP_STOP_NS}n 0 20p uic",
+        "wrdata step.txt v(refp) v(refn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def settling(time, value, step_at, tolerance, least_step):
+    """Time from step_at until value stays within tolerance of its final value.
+
+    The final value is the mean of the last nanosecond, which must itself be
+    flat within a quarter of the tolerance, and the output must have moved by
+    at least least_step, so a run that never stepped or never settled fails.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 10:
+        raise ValueError("settling needs two equal vectors of ten samples or more")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise ValueError("settling needs finite values on a rising time axis")
+    if time[0] >= step_at or time[-1] < step_at + 2e-9:
+        raise ValueError("the record does not span the step")
+
+    tail = time > time[-1] - 1e-9
+    final = value[tail].mean()
+    if np.ptp(value[tail]) > tolerance / 4:
+        raise ValueError(f"not settled at the end, {np.ptp(value[tail]) * 1e3:.2f} mV in the last ns")
+    before = value[time < step_at]
+    if np.ptp(value[(time < step_at) & (time > step_at - 1e-9)]) > tolerance / 4:
+        raise ValueError("not settled before the step")
+    if abs(final - before[-1]) < least_step:
+        raise ValueError(f"the output moved {abs(final - before[-1]) * 1e3:.1f} mV, too little for a step")
+
+    after = time >= step_at
+    outside = np.flatnonzero(after & (np.abs(value - final) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # interpolate the crossing into the band after the last sample outside it
+    edge = final + np.sign(value[last] - final) * tolerance
+    fraction = (value[last] - edge) / (value[last] - value[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - step_at)
+
+
 def thresholds(data):
     """Trip point of each slot's ramp, in volts at the comparator's data pins."""
     if data.ndim != 2 or data.shape[1] != 5:
@@ -136,6 +224,15 @@ def main():
     print(f"cal_mv = {levels['cal'] * 1e3:.3f}")
     for k, value in enumerate(codes):
         print(f"threshold_mv_{k} = {value * 1e3:.3f}")
+
+    (work / "step.txt").unlink(missing_ok=True)
+    spice.run(step_deck(header, netlist), work, "dac_step")
+    time, wave = spice.read_wrdata(work / "step.txt", ["v(refp)", "v(refn)"])
+    output = wave["v(refp)"] - wave["v(refn)"]
+    nominal = 2 * (STEP_TO - STEP_FROM) * 5.5e-3
+    settle = settling(time, output, STEP_AT_NS * 1e-9, TOLERANCE_V, nominal / 2)
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"step_mv = {(output[-1] - output[time < STEP_AT_NS * 1e-9][-1]) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

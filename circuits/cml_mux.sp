@@ -1,6 +1,6 @@
 * cml_mux: 2:1 CML mux, select shifted to the lower pair by its own followers
 
-.subckt cml_mux ap an bp bn sp sn yp yn vbt vcc vss
+.subckt cml_mux ap an bp bn sp sn yp yn forcea forceb vbt vcc vss
 
 * 163 ohm loads for data level at 1.5 mA
 XRp vcc yn vss rppd w=2u l=1u
@@ -15,6 +15,13 @@ XQbn yp bn eb vss npn13G2 Nx=1
 * select pair at clock level
 XQsp ea selp tail vss npn13G2 Nx=1
 XQsn eb seln tail vss npn13G2 Nx=1
+
+* static override, in parallel with the select pair so nothing is added in series
+* In mission mode both force bases sit at vss, so these devices are off and add only their
+* junction capacitance to ea, eb and tail, which Nx=1 keeps smallest. A force base near 0.85 vcc
+* is well above the highest select level, a Vbe below vcc, and takes the whole tail.
+XQfa ea forcea tail vss npn13G2 Nx=1
+XQfb eb forceb tail vss npn13G2 Nx=1
 
 * 1.5 mA tail on vbt
 XQt tail vbt etail vss npn13G2 Nx=3

@@ -1,4 +1,4 @@
-* err_xor: Gilbert XOR of the high and low samples, retimed while ck is low
+* err_xor: Gilbert XOR of the high and low samples, retimed while ck is high
 
 .subckt err_xor hp hn lp ln ckp ckn ep en vbt vcc vss
 
@@ -30,15 +30,18 @@ XQtn coln vbt etn vss npn13G2 Nx=1
 XRtp etp vss vss rppd w=0.8u l=0.5u
 XRtn etn vss vss rppd w=0.8u l=0.5u
 
-* retiming latch, follows while ck is low, 250 ohm at 1 mA
+* retiming latch, follows while ck is high, 250 ohm at 1 mA
+* The comparators change just after ck rises, so the error moves with them and holds through
+* ck low. It then changes within half a UI of the rising DFE edge, as the data words do, and
+* the demux takes it mid-window at every interpolator code.
 XRlp vcc en vss rppd w=1u l=0.7u
 XRln vcc ep vss rppd w=1u l=0.7u
 XQsp en xp sample vss npn13G2 Nx=1
 XQsn ep xn sample vss npn13G2 Nx=1
 XQhp en ep hold vss npn13G2 Nx=1
 XQhn ep en hold vss npn13G2 Nx=1
-XQcs sample ckn ltail vss npn13G2 Nx=1
-XQch hold ckp ltail vss npn13G2 Nx=1
+XQcs sample ckp ltail vss npn13G2 Nx=1
+XQch hold ckn ltail vss npn13G2 Nx=1
 XQlt ltail vbt eltail vss npn13G2 Nx=2
 XRlt eltail vss vss rppd w=2u l=0.5u
 

@@ -6,106 +6,111 @@
 * resistor has l=1u, so each ratio is set by widths alone and the step is vcc times a constant
 * at every corner and temperature. vbt and the 1.2 V bits are not used inside.
 
-* top arm, sets the output common mode near vcc - 0.2 V
-XRtop vcc tap15 vss rppd w=0.72u l=1u
+* The selector channels put several pF on the taps, so the ladder runs at 1.4 mA to keep its
+* Thevenin resistance near 110 ohm. At 0.35 mA a code step took about 16 ns to settle
+* within 1 mV.
 
-* taps, 5.5 mV a segment at 0.35 mA
-XRseg14 tap15 tap14 vss rppd w=20.9u l=1u
-XRseg13 tap14 tap13 vss rppd w=20.9u l=1u
-XRseg12 tap13 tap12 vss rppd w=20.9u l=1u
-XRseg11 tap12 tap11 vss rppd w=20.9u l=1u
-XRseg10 tap11 tap10 vss rppd w=20.9u l=1u
-XRseg9 tap10 tap9 vss rppd w=20.9u l=1u
-XRseg8 tap9 tap8 vss rppd w=20.9u l=1u
-XRseg7 tap8 tap7 vss rppd w=20.9u l=1u
-XRseg6 tap7 tap6 vss rppd w=20.9u l=1u
-XRseg5 tap6 tap5 vss rppd w=20.9u l=1u
-XRseg4 tap5 tap4 vss rppd w=20.9u l=1u
-XRseg3 tap4 tap3 vss rppd w=20.9u l=1u
-XRseg2 tap3 tap2 vss rppd w=20.9u l=1u
-XRseg1 tap2 tap1 vss rppd w=20.9u l=1u
-XRseg0 tap1 tap0 vss rppd w=20.9u l=1u
+* top arm, sets the output common mode near vcc - 0.2 V
+XRtop vcc tap15 vss rppd w=2.88u l=1u
+
+* taps, 5.5 mV a segment at 1.4 mA
+XRseg14 tap15 tap14 vss rppd w=83.6u l=1u
+XRseg13 tap14 tap13 vss rppd w=83.6u l=1u
+XRseg12 tap13 tap12 vss rppd w=83.6u l=1u
+XRseg11 tap12 tap11 vss rppd w=83.6u l=1u
+XRseg10 tap11 tap10 vss rppd w=83.6u l=1u
+XRseg9 tap10 tap9 vss rppd w=83.6u l=1u
+XRseg8 tap9 tap8 vss rppd w=83.6u l=1u
+XRseg7 tap8 tap7 vss rppd w=83.6u l=1u
+XRseg6 tap7 tap6 vss rppd w=83.6u l=1u
+XRseg5 tap6 tap5 vss rppd w=83.6u l=1u
+XRseg4 tap5 tap4 vss rppd w=83.6u l=1u
+XRseg3 tap4 tap3 vss rppd w=83.6u l=1u
+XRseg2 tap3 tap2 vss rppd w=83.6u l=1u
+XRseg1 tap2 tap1 vss rppd w=83.6u l=1u
+XRseg0 tap1 tap0 vss rppd w=83.6u l=1u
 
 * bottom arm, ten units of the same length
-XRbot0 tap0 bot1 vss rppd w=0.5u l=1u
-XRbot1 bot1 bot2 vss rppd w=0.5u l=1u
-XRbot2 bot2 bot3 vss rppd w=0.5u l=1u
-XRbot3 bot3 bot4 vss rppd w=0.5u l=1u
-XRbot4 bot4 bot5 vss rppd w=0.5u l=1u
-XRbot5 bot5 bot6 vss rppd w=0.5u l=1u
-XRbot6 bot6 bot7 vss rppd w=0.5u l=1u
-XRbot7 bot7 bot8 vss rppd w=0.5u l=1u
-XRbot8 bot8 bot9 vss rppd w=0.5u l=1u
-XRbot9 bot9 vss vss rppd w=0.5u l=1u
+XRbot0 tap0 bot1 vss rppd w=2u l=1u
+XRbot1 bot1 bot2 vss rppd w=2u l=1u
+XRbot2 bot2 bot3 vss rppd w=2u l=1u
+XRbot3 bot3 bot4 vss rppd w=2u l=1u
+XRbot4 bot4 bot5 vss rppd w=2u l=1u
+XRbot5 bot5 bot6 vss rppd w=2u l=1u
+XRbot6 bot6 bot7 vss rppd w=2u l=1u
+XRbot7 bot7 bot8 vss rppd w=2u l=1u
+XRbot8 bot8 bot9 vss rppd w=2u l=1u
+XRbot9 bot9 vss vss rppd w=2u l=1u
 
 * select lines, active low: fine from c1 c0, coarse from c3 c2
-* hv gates sized to charge the 1.4 pF of switch gates on a line within about 1 ns
-XMfp0_pa fp0 c0hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMfp0_pb fp0 c1hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+* The pull-ups set how fast a selector turns off, which is the slow edge of a code change.
+* At 6 um a line took 3.5 ns to rise, and the old tap stayed half on meanwhile.
+XMfp0_pa fp0 c0hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfp0_pb fp0 c1hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMfp0_na fp0 c0hb fp0_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMfp0_nb fp0_s c1hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMfp1_pa fp1 c0h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMfp1_pb fp1 c1hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp1_pa fp1 c0h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfp1_pb fp1 c1hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMfp1_na fp1 c0h fp1_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMfp1_nb fp1_s c1hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMfp2_pa fp2 c0hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMfp2_pb fp2 c1h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp2_pa fp2 c0hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfp2_pb fp2 c1h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMfp2_na fp2 c0hb fp2_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMfp2_nb fp2_s c1h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMfp3_pa fp3 c0h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMfp3_pb fp3 c1h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMfp3_pa fp3 c0h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfp3_pb fp3 c1h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMfp3_na fp3 c0h fp3_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMfp3_nb fp3_s c1h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMgp0_pa gp0 c2hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMgp0_pb gp0 c3hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp0_pa gp0 c2hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgp0_pb gp0 c3hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMgp0_na gp0 c2hb gp0_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMgp0_nb gp0_s c3hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMgp1_pa gp1 c2h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMgp1_pb gp1 c3hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp1_pa gp1 c2h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgp1_pb gp1 c3hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMgp1_na gp1 c2h gp1_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMgp1_nb gp1_s c3hb vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMgp2_pa gp2 c2hb vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMgp2_pb gp2 c3h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp2_pa gp2 c2hb vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgp2_pb gp2 c3h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMgp2_na gp2 c2hb gp2_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMgp2_nb gp2_s c3h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMgp3_pa gp3 c2h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
-XMgp3_pb gp3 c3h vcc vcc sg13_hv_pmos w=6u l=0.45u ng=1
+XMgp3_pa gp3 c2h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMgp3_pb gp3 c3h vcc vcc sg13_hv_pmos w=12u l=0.45u ng=1
 XMgp3_na gp3 c2h gp3_s vss sg13_hv_nmos w=12u l=0.45u ng=1
 XMgp3_nb gp3_s c3h vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * refn lines: reversed for tap 15 - k, straight under cal so refn lands on the refp tap
-XMfn0_sn fn0 calh fp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn0_sp fn0 calhb fp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn0_rn fn0 calhb fp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn0_rp fn0 calh fp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn1_sn fn1 calh fp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn1_sp fn1 calhb fp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn1_rn fn1 calhb fp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn1_rp fn1 calh fp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn2_sn fn2 calh fp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn2_sp fn2 calhb fp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn2_rn fn2 calhb fp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn2_rp fn2 calh fp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn3_sn fn3 calh fp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn3_sp fn3 calhb fp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMfn3_rn fn3 calhb fp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMfn3_rp fn3 calh fp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn0_sn gn0 calh gp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn0_sp gn0 calhb gp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn0_rn gn0 calhb gp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn0_rp gn0 calh gp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn1_sn gn1 calh gp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn1_sp gn1 calhb gp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn1_rn gn1 calhb gp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn1_rp gn1 calh gp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn2_sn gn2 calh gp2 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn2_sp gn2 calhb gp2 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn2_rn gn2 calhb gp1 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn2_rp gn2 calh gp1 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn3_sn gn3 calh gp3 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn3_sp gn3 calhb gp3 vcc sg13_hv_pmos w=12u l=0.45u ng=1
-XMgn3_rn gn3 calhb gp0 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMgn3_rp gn3 calh gp0 vcc sg13_hv_pmos w=12u l=0.45u ng=1
+XMfn0_sn fn0 calh fp0 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn0_sp fn0 calhb fp0 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn0_rn fn0 calhb fp3 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn0_rp fn0 calh fp3 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn1_sn fn1 calh fp1 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn1_sp fn1 calhb fp1 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn1_rn fn1 calhb fp2 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn1_rp fn1 calh fp2 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn2_sn fn2 calh fp2 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn2_sp fn2 calhb fp2 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn2_rn fn2 calhb fp1 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn2_rp fn2 calh fp1 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn3_sn fn3 calh fp3 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn3_sp fn3 calhb fp3 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMfn3_rn fn3 calhb fp0 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMfn3_rp fn3 calh fp0 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn0_sn gn0 calh gp0 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn0_sp gn0 calhb gp0 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn0_rn gn0 calhb gp3 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn0_rp gn0 calh gp3 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn1_sn gn1 calh gp1 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn1_sp gn1 calhb gp1 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn1_rn gn1 calhb gp2 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn1_rp gn1 calh gp2 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn2_sn gn2 calh gp2 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn2_sp gn2 calhb gp2 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn2_rn gn2 calhb gp1 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn2_rp gn2 calh gp1 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn3_sn gn3 calh gp3 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn3_sp gn3 calhb gp3 vcc sg13_hv_pmos w=24u l=0.45u ng=1
+XMgn3_rn gn3 calhb gp0 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XMgn3_rp gn3 calh gp0 vcc sg13_hv_pmos w=24u l=0.45u ng=1
 
 * Selectors of sg13_hv pmos, two in series from tap to output. Each is about 75 ohm at
 * typical and 105 ohm at slow, where a comparator's reference base current reaches 2 uA.

@@ -66,16 +66,35 @@ XCbal_en cken vss cap_cmim w=10.1u l=10.1u
 XCbal_lp cklp vss cap_cmim w=10.1u l=10.1u
 XCbal_ln ckln vss cap_cmim w=10.1u l=10.1u
 
+* DFE select override
+Xlopen dfe_open openh openhb vdd vcc vss lshift
+Xlpick dfe_pick pickh pickhb vdd vcc vss lshift
+* forcea is pulled up only with dfe_open set and dfe_pick clear, forceb with both set
+* Series hv pmos make the AND, so nothing draws current in mission mode and the bases sit at vss.
+* 8 um switches keep the chain near 2 kohm, and 2.5 kohm over 30 kohm then puts an active
+* force base near 0.85 vcc.
+XMforce_ao forceat openhb vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1
+XMforce_ap forceas pickh forceat vcc sg13_hv_pmos w=8u l=0.45u ng=1
+XRforce_at forceas forcea vss rppd w=1u l=9.75u
+XRforce_ab forcea vss vss rppd w=0.5u l=58.5u
+XMforce_bo forcebt openhb vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1
+XMforce_bp forcebs pickhb forcebt vcc sg13_hv_pmos w=8u l=0.45u ng=1
+XRforce_bt forcebs forceb vss rppd w=1u l=9.75u
+XRforce_bb forceb vss vss rppd w=0.5u l=58.5u
+* wire to both DFE muxes
+Cwire_forcea forcea vss 10f
+Cwire_forceb forceb vss 10f
+
 * DFE, even path on ckd rising
 Xdep dinp dinn h1p h1n ckdp ckdn qepp qepn dep_t0 dep_t1 dep_t2 dep_t3 dep_t4 vbt vdd vcc vss cml_comp
 Xdem dinp dinn h1n h1p ckdp ckdn qemp qemn dem_t0 dem_t1 dem_t2 dem_t3 dem_t4 vbt vdd vcc vss cml_comp
-Xmux_e qepp qepn qemp qemn lop lon yep yen vbt vcc vss cml_mux
+Xmux_e qepp qepn qemp qemn lop lon yep yen forcea forceb vbt vcc vss cml_mux
 Xlat_e yep yen ckdp ckdn lep len vbt vcc vss cml_latch
 
 * DFE, odd path on ckd falling
 Xdop dinp dinn h1p h1n ckdn ckdp qopp qopn dop_t0 dop_t1 dop_t2 dop_t3 dop_t4 vbt vdd vcc vss cml_comp
 Xdom dinp dinn h1n h1p ckdn ckdp qomp qomn dom_t0 dom_t1 dom_t2 dom_t3 dom_t4 vbt vdd vcc vss cml_comp
-Xmux_o qopp qopn qomp qomn lep len yop yon vbt vcc vss cml_mux
+Xmux_o qopp qopn qomp qomn lep len yop yon forcea forceb vbt vcc vss cml_mux
 Xlat_o yop yon ckdn ckdp lop lon vbt vcc vss cml_latch
 * odd decisions move onto the even timing before the demux
 Xlat_r lop lon ckdp ckdn rop ron vbt vcc vss cml_latch
@@ -92,7 +111,7 @@ XRsel_p vcc selp vss rppd w=0.5u l=0.75u
 XRsel_pd selp selh vss rppd w=0.5u l=7.9u
 XRsel_n vcc seln vss rppd w=0.5u l=0.75u
 XRsel_nd seln selhb vss rppd w=0.5u l=7.9u
-Xmux_err elp eln eep een selp seln emp emn vbt vcc vss cml_mux
+Xmux_err elp eln eep een selp seln emp emn vss vss vbt vcc vss cml_mux
 
 * divider chain, clocked off the falling DFE edge so ck4 lands mid-window
 Xdiv4 ckdn ckdp ck4p ck4n m4p m4n vbt vcc vss cml_div2

@@ -1,0 +1,342 @@
+Monitor path
+============
+
+The monitor measures how open the eye at the DFE input is. Four ``cml_comp``
+comparators share the DFE input with the DFE itself. Two of them are clocked
+by the early interpolator and compare the input with the high threshold (VH)
+and the low threshold (VL), and the other two do the same on the late
+interpolator. At each phase an ``err_xor`` takes H XOR L, which is 1 when the
+sample lies between VL and VH, that is inside the mask. A ``cml_mux`` picks
+the early or the late stream (``err_late``), and a ``demux_1to4`` on the
+shared divider chain turns it into four CMOS lanes (``er0`` to ``er3``) at
+2 Gb/s beside the data lanes. Only even bits are monitored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Instance
+     - Cell
+     - Role
+   * - ``Xmhe``, ``Xmle``
+     - ``cml_comp``
+     - H and L samples on the early clock (``cke``)
+   * - ``Xmhl``, ``Xmll``
+     - ``cml_comp``
+     - H and L samples on the late clock (``ckl``)
+   * - ``Xdac_vh``, ``Xdac_vl``
+     - ``ref_dac``
+     - thresholds, (2k − 15) × 5.5 mV for code k, 0 V under ``calvh`` or ``calvl``
+   * - ``Xxor_e``, ``Xxor_l``
+     - ``err_xor``
+     - H XOR L, retimed on its own phase
+   * - ``Xmux_err``
+     - ``cml_mux``
+     - early (``err_late`` low) or late stream
+   * - ``Xdmx_r``, ``Xcv_er0`` to ``Xcv_er3``
+     - ``demux_1to4``, ``cml2cmos``
+     - error lanes ``er0`` to ``er3``
+
+The early interpolator mixes Q̄ and I, so its code 0 lies half a UI
+(31.25 ps) before the DFE clock and code 15 on it. The late interpolator
+mixes I and Q, from the DFE clock at code 0 to half a UI after it at code 15.
+Each code moves the phase by about 2.1 ps.
+
+Error stream timing
+-------------------
+
+Each comparator's output changes just after its clock rises. The retiming
+latch in ``err_xor`` is transparent while its clock is high, so the error bit
+follows the comparators in the same half period and is held through the low
+half. Relative to the DFE clock, an error bit therefore changes at the
+interpolator's own shift plus the comparator and XOR delay, which spans
+about −31 to +31 ps over the codes of both interpolators. The data words
+change after the rising DFE edge as well (``cml_latch`` behind each DFE mux),
+so both kinds of stream have their stable window in the same place. The
+divider chain runs off the falling DFE edge, and the first demux stage takes
+its bits about mid-window.
+
+The first lane retimed while the clock was low. The error bit then changed
+after the falling interpolator edge, which put it at the demux sampling
+instant for late codes 0 to 7 and early code 15.
+
+The monitor bench measures where each stream changes and which data bit each
+error bit sits beside. In the table below, a change time is the median time
+from a rising DFE edge at the comparator clock pins to the next crossing of
+the stream at the demux input, and the latency runs from the sampling
+instant to the falling ``ck2o`` edge that reads the word, for the bit in
+lane 0. The figures come from the schematic at the typical corner, in the
+run described under Monitor-path bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - typical
+     - Note
+   * - Data stream change (``lep``)
+     - 15.9 ps
+     - both decks
+   * - Error stream change, early code 0
+     - −8.1 ps
+     - 116.9 ps after the edge before
+   * - Error stream change, early codes 8 and 15
+     - 10.9 ps, 23.4 ps
+     -
+   * - Error stream change, late codes 0, 8 and 15
+     - 23.3 ps, 41.9 ps, 54.2 ps
+     -
+   * - First demux stage sampling
+     - 84.3 ps
+     - both ``ck4`` edges
+   * - Error latency, early and late deck
+     - 17.9 UI, 17.4 UI
+     - median over the three codes of a deck
+   * - Data latency
+     - 17.7 UI
+     - from the DFE edge
+   * - Error bit behind its data bit
+     - 0 UI
+     - both decks
+
+The demux therefore takes an error bit 30.1 ps after it changes at late code
+15 and 32.6 ps before it changes again at early code 0, the two ends of the
+range.
+
+An error bit lands in the same lane and the same word as the even data bit
+that the DFE took at the DFE edge nearest its own sampling instant. For
+example, the mask sample taken with early code 0, half a UI before the DFE
+edge that decides ``de2`` of a word, comes out on ``er2`` of that same word.
+The bit before it, on which the logic conditions the error bit, is the odd
+data bit just before ``de2`` in the serial order that the lane bench finds.
+
+Thresholds
+----------
+
+Each threshold DAC is an rppd ladder across vcc with sg13_hv PMOS tap
+selectors. The selector channels put several pF on the taps, and the ladder
+used to run at 0.35 mA with a Thevenin resistance near 430 ohm. After the
+supplies came up, the outputs settled with a time constant near 4 ns, and a
+code step from 1 to 14 took about 16 ns to come within 1 mV. The ladder now
+runs at 1.4 mA with every width four times larger, so the ratios, and with
+them the steps, are unchanged. The select-line pull-ups were doubled as well,
+because a selector turning off was the slow edge of a code change and left
+the old tap half connected for about 3 ns. The cost is about 2.7 mW a DAC,
+8 mW for the three.
+
+The ``dac`` bench prints ``settle_ns``, the time from a code step 1 to 14
+until ``refp − refn`` stays within 1 mV of its final value, with both
+comparator loads on the DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (schematic)
+     - typical
+     - slow
+     - cold
+     - fast
+   * - Code step 1 to 14 to within 1 mV (ns)
+     - 6.68
+     - 8.60
+     - not run
+     - 5.72
+   * - Lowest / highest threshold (mV)
+     - −83.76 / 84.06
+     - −80.02 / 80.22
+     - not run
+     - −87.61 / 87.84
+   * - Smallest / largest step (mV)
+     - 11.18 / 11.21
+     - 10.67 / 10.70
+     - not run
+     - 11.69 / 11.72
+
+The figures come from ``signoff sim signoff/cleom.toml dac`` at each corner,
+and the bench takes about 58 CPU seconds at typical. The cold corner was not
+run by hand. The same step took 15.8 ns at typical with the first ladder, in
+a deck of the DAC and its two comparator loads.
+
+Mask edges
+----------
+
+A comparator at speed keeps part of the bit before the one it samples.
+``benches/comp_speed.py`` shows this with three monitor comparators on one
+early clock, each with its own ``ref_dac`` (codes 14, 8 and 1, which put the
+thresholds at +70.6, +5.4 and −70.7 mV). The data arrive through 50 ohm with
+25 ps edges at 16 Gb/s. Each sampled even bit is flat for about 18 ps either
+side of the clock crossing and follows an odd bit that lies 60 to 160 mV from
+the threshold on either side. Of 261 samples a threshold, 168 to 170 lie
+within 30 mV of it.
+
+Every wrong decision followed the odd bit before it. A fit of the decisions
+to the sample plus a share of the odd bit gives 8.3% to 9.0% of the
+difference between the odd bit and the threshold. Samples up to 17.5 mV
+beyond a threshold were read on the side of the odd bit. In the lane, the bit
+before a sample just beyond VH is nearly always well below it, so the mask
+grows outward, which is the soft edge that the review of the first lane saw.
+
+Reading the preamp and master nodes of one comparator at the clock edge
+(a deck with one comparator at +69 mV) puts about 6% of the odd bit at the
+preamp output, whose 378 ohm load works into the master's sampling pair, and
+the rest in the master, which tracks on 250 ohm at 1 mA. Three changes were
+simulated at typical. None was kept, because each made the comparator's own
+memory worse, which was found with a slow ramp of ±12 mV across the
+threshold at a fixed clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Comparator (schematic, typical)
+     - share of the odd bit
+     - farthest wrong decision (mV)
+     - trip points on a slow ramp up / down (mV)
+   * - as built (378 ohm preamp, 1 mA master)
+     - 0.095
+     - 20.2
+     - +6.1 / −0.4
+   * - master at 2 mA on 125 ohm
+     - 0.070
+     - 12.9
+     - +7.6 / +0.8
+   * - preamp at 190 ohm
+     - 0.040
+     - 11.7
+     - +9.1 / −2.2
+   * - both
+     - 0.015
+     - 7.2
+     - none within ±12 mV
+
+The first two columns come from one comparator at +69 mV with 300 samples,
+the last from the same comparator on a ramp. The lower preamp gain halves
+what is left of the odd bit but doubles the latch's memory referred to the
+input, and with both changes a decision held for the whole ramp. That memory
+matters more than the soft edge, because the offset calibration searches
+with a shorted input, where only the memory acts. Note that the comparator
+as built already trips 6.5 mV apart on a slow ramp, centred 2.9 mV above its
+static threshold.
+
+What remains is carried as a guard of 18 mV, the farthest wrong decision of
+``comp_speed`` (17.5 mV, rounded up to 0.5 mV). The model should treat a
+sample within 18 mV of a threshold as undecided. The monitor bench leaves such
+samples out (``GUARD_MV``). This is a schematic figure at the typical corner
+from 261 samples a threshold, so it bounds nothing rarer.
+
+Calibration of the monitor comparators
+--------------------------------------
+
+The monitor comparators reach the logic only through the XOR. To trim the
+high comparator, VH is put on its calibration setting (``calvh``, 0 V) and VL
+on code 0, so the low comparator always reads 1 and the error bit is the
+inverse of H. The low comparator is trimmed with VL at ``calvl`` and VH at
+code 15, where H always reads 0 and the error bit equals L.
+
+A run at typical checked both settings on the schematic. Two pairs of
+monitor comparators with their own DACs and XOR shared the early clock and a
+shorted input at the CTLE output common mode, and the trim of the comparator
+under test stepped through codes 0, 4, 8, 12, 14, 15, 16, 17, 18, 20, 24, 28
+and 31, 1.5 ns each. At every code and every clock edge read, the error bit
+was the inverse of H with L at 1 in the first pair, and equal to L with H at
+0 in the second. The trimmed comparator changed its decision between codes 15
+and 16 in both pairs. The run took 409 CPU seconds and is not a bench of the
+project.
+
+Monitor-path bench
+------------------
+
+``benches/monitor.py`` runs the monitor path with its real clocks in a reduced
+deck and compares ``er0`` to ``er3`` with the mask hits computed from the
+DFE input of the same run. The deck holds the pads, both CTLE stages, the VH
+and VL DACs, both clock receivers, all three interpolators with the lane's
+clock loads, the four DFE comparators, muxes and latches, the four monitor
+comparators, both XORs, the error mux, the divider chain, all three demuxes,
+the even data converters and the error converters. The h1 reference is left
+out, and the DFE comparators compare with 0 V from an rppd divider, with both
+muxes held on their first inputs. The odd data converters are left out.
+
+The far end drives the pads through 50 ohm per side with 25 ps edges, without
+the channel. The data are 2-UI symbols of random level, a fifth spread over
+±120 mV at the DFE input and the rest 24 to 50 mV from one of the nominal
+thresholds, so that few fall within the guard. The symbols are placed so that
+each monitor sample falls near the middle of one. VH is at code 14 and VL at
+code 2, so that swapped thresholds would show. Two decks run side by side,
+one for early codes 0, 8 and 15 with ``err_late`` low and one for late codes
+0, 8 and 15 with it high. Each starts from zero supplies and holds each code
+for 24 ns.
+
+For each monitor edge after the first 2 ns of its segment, and after both DAC
+outputs have settled to within 1 mV, the DFE input and both DAC outputs are
+read at the clock crossing, and the sample counts as a hit when it lies
+between them. Samples within the guard of either threshold are left out. The
+error lanes are read on the falling ``ck2o`` edge, put in serial order, and
+aligned with the hits at a single latency for each deck. A bit slip between
+codes would therefore show as mismatches. The even data lanes are aligned the
+same way with the sign of the DFE input at the DFE edges, which gives the
+error bit's place beside its data bit. That place must be the same in both
+decks, or the bench fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``mismatches``
+     - error bits that differ from the mask hit at the common latency (row ``monitor_mismatches``, at most 0)
+   * - ``bits``
+     - error bits compared, at least 100 at each code (row ``monitor_bits``, at least 600)
+   * - ``bits_CODE``, ``mismatches_CODE``
+     - the same for each of the six codes
+   * - ``guard_mv``
+     - distance from a threshold within which samples are left out
+   * - ``error_latency_ui_DECK``, ``data_latency_ui_DECK``
+     - sample to the reading ``ck2o`` edge, lane 0, in the early and the late deck
+   * - ``error_behind_data_ui``
+     - place of an error bit after its data bit in the serial order
+   * - ``error_change_ps_CODE``, ``data_change_ps_DECK``, ``demux_sample_ps_DECK``
+     - where each stream changes and where the first demux stage samples, after the rising DFE edge
+   * - ``cpu_s``
+     - CPU seconds of the bench
+
+The bench has been run once, at the typical corner with ``signoff sim``, on
+the schematic and with codes held for 18.5 ns instead of 24 ns. It compared
+560 error bits with no mismatch, but it stopped with an error because 87 to
+97 bits a code were left after the guard, fewer than the 100 it requires. The
+codes are now held for 24 ns, which gives about 176 samples a code, and that
+version has not been run yet. The two decks took 52.5 minutes of wall time
+side by side on a shared machine, and the CPU time was not recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - typical, schematic
+     - early 0
+     - early 8
+     - early 15
+     - late 0
+     - late 8
+     - late 15
+   * - bits compared
+     - 88
+     - 96
+     - 96
+     - 87
+     - 96
+     - 97
+   * - mismatches
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The even data lanes matched the sign of the DFE input at every one of 786
+DFE edges compared (398 and 388 in the two decks), and both DACs were within
+1 mV of their final values 7.33 ns after the supplies started.
+
