@@ -58,46 +58,51 @@ First review
      - (2k − 15) is always odd, so no code gave 0 V for calibration.
      - major
      - ``cal`` puts both ref_dac outputs on one tap.
-     - ``dac.cal_mv`` is printed at every corner. The offset bench, which reads
-       offsets against this setting, is not built yet.
+     - ``dac.cal_mv`` at every corner, and the ``offset`` bench, which reads
+       every offset against the 0 V setting of all three DACs.
    * - R6
      - Shorting the CTLE output left the CTLE offset (about 12 mV at 3 sigma)
        outside the trims.
      - major
      - The calibration switch in ``rx_term`` shorts the CTLE input behind the
        terminations.
-     - The offset bench with both CTLE stages ahead of the comparators, not
-       built yet.
+     - The ``offset`` bench with both CTLE stages ahead of the comparators,
+       which prints ``ctle_offset_mv`` (up to 25 mV at typical, far above the
+       3.9 mV estimate). ``comparator_offset`` misses and is pending.
    * - R7
      - An undegenerated pair's slope at 75 mV falls to 0.2 of its small-signal
        value, which turns a trimmed offset into an 18.5 mV threshold error.
      - major
      - Data and reference pairs of ``cml_comp`` are emitter-degenerated.
-     - The offset bench reading thresholds at codes 0 and 15, not built yet.
-       The ``dac`` bench reads the whole threshold range through one
-       comparator.
+     - The ``offset`` bench prints each monitor comparator's threshold error
+       at DAC codes 0 and 15 (11 to 23 mV at typical, no row). The ``dac``
+       bench reads the whole threshold range through one comparator.
    * - R8
      - The mask had to reach h1 plus half the eye, beyond the top code, and a
        2^14 dwell gave 8 errors at MER 1e-3.
      - major
      - Main cursor held to 50 to 75 mV, the sum plus 3 sigma held to 0.9 of the
        top threshold, dwell 2^15, search budgeted at 5 ms.
-     - The lane prints the main cursor. The model figure and the
-       ``training_time`` row are not built yet.
+     - ``model.r8_reach_mv`` against ``model.r8_limit_mv`` at every corner
+       (46.5 against 75.7 mV at typical), and ``training_time``.
    * - R9
      - A longer fibre alone keeps 60% of the 15 dB mask area, so no minimum
        area both times out at 22 dB and trains at slow.
      - major
      - The 22 dB case adds trace loss, and the minimum area is chosen on the
        model with 1.5 times of margin each way.
-     - The logic bench's 22 dB case, not built yet.
+     - ``model.mask_area_15db`` and ``model.mask_area_22db`` at every corner
+       (1,288 and 584 mV·ps at typical, a ratio of 2.2, short of the 2.25 that
+       1.5 times each way needs), and the logic bench's 22 dB time-out case,
+       still on a synthetic plant.
    * - R10
      - One retiming phase for both error streams left a 62.5 ps window over the
        interpolators' range.
      - major
      - Each ``err_xor`` retimes on its own interpolator's clock before the
        select.
-     - A monitor-path bench at codes 0 and 15, not built yet.
+     - The ``monitor`` bench (``make monitor``) at codes 0, 8 and 15 of both
+       interpolators. It is too long for CI and its rows are pending.
    * - R11
      - Followers and buffers put 1.53 to 1.65 V across an npn13G2 tail, and the
        corners had no cold low-supply case.
@@ -111,8 +116,8 @@ First review
      - major
      - The model sets a seeded error generator once per dwell, the eye scan
        runs only in the model bench.
-     - The wall time of every bench, recorded in the README. The logic bench
-       is not built yet.
+     - The wall time of every bench, recorded in the README, and the logic
+       bench's scaled-dwell eye-scan case.
 
 Second review
 -------------
@@ -132,10 +137,15 @@ Second review
        error bit drives the high trim the wrong way and leaves the low trim
        unobservable.
      - major
-     - Not built yet. The calibration must trim H with VL held at code 0 (L
-       reads 1) and L with VH held at code 15 (H reads 0), each search running
-       on the error bit, which needs separate cal settings for VH and VL.
-     - The logic bench and the offset bench, not built yet.
+     - ``calvh`` and ``calvl`` put the VH and VL DACs at 0 V separately. The
+       sequencer trims H with ``calvh`` and VL at code 0 (L reads 1, so the
+       error bit is not H) and L with ``calvl`` and VH at code 15 (H reads 0).
+     - A transistor run by hand at typical with the input shorted: over trim
+       codes 0 to 31 the error bit was exactly not H, then exactly L, both
+       flipping between codes 15 and 16. The logic bench's cases
+       ``train_fifteen_db`` and ``cal_far_end_sending``. The offset bench
+       still reads the comparators at their own outputs (pending
+       ``bench-offset``).
    * - S2
      - With no latch after the DFE muxes, each decision is valid for one UI
        only, because the other path reselects the mux in the second UI.
@@ -150,15 +160,130 @@ Second review
        so at an end code error bits can be corrupted or shifted by one, and no
        row checks them.
      - major
-     - The odd data path is retimed onto the even timing before its demux.
-       The error streams are still open.
-     - Not covered yet: the lane compares data bits only.
+     - The odd data path is retimed onto the even timing before its demux,
+       and each ``err_xor`` now retimes while its clock is high (finding D2).
+     - The ``monitor`` bench, outside CI (pending rows).
    * - S4
      - The calibration switch shunts a live line, so a third of the far end's
        signal is left at the comparators and the offset search can stop
        anywhere within about ±9 mV.
      - major
-     - Still open. A one-off run at typical confirmed the case: with the far
-       end sending, the 23 ohm switch leaves 0.32 of the swing at the pads and
-       at the CTLE output (see Review runs).
-     - The offset bench with the far end sending, not built yet.
+     - The trim is the midpoint between the codes where the ones count leaves
+       50%, which also holds when residual data keeps the count near 50% over
+       a range of codes. A one-off run at typical confirmed the case: the
+       23 ohm switch leaves 0.32 of the swing at the pads (see Review runs).
+     - The logic bench's ``cal_far_end_sending`` case (±9 mV of residual data,
+       trims within one code). The transistor offset bench with the far end
+       sending is not built (pending ``bench-offset``).
+
+Review of the first lane
+------------------------
+
+The landed first lane was reviewed by reading its netlists, benches and logs,
+with mutation trials of the measurement code and seven reruns of the lane at
+typical. D4 comes with the layout of the early interpolator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - h1 at +5.5 mV against a channel h1 of 4.9 mV, so the select decided
+       nothing, and the wrong sign gave 0 errors and the same eye.
+     - blocker
+     - The ``dfe`` bench: the four DFE comparators, both muxes and the three
+       latches of ``rx_slice`` with their clock path, behind the channel with
+       a second mode group one UI late at CTLE code 8 (h1 of 36 to 41 mV),
+       h1 set from a pulse run at that corner.
+     - Rows ``dfe_errors``, ``dfe_bits`` and ``dfe_wrong_sign_errors`` at every
+       corner (0 errors in 127 bits, 18 in 48 with the wrong sign at typical,
+       slow and cold), and the planted fault ``dfe-select-polarity`` (38
+       errors at typical).
+   * - D2
+     - The error bit changed after the falling interpolator edge, where the
+       error demux samples at some codes.
+     - major
+     - ``err_xor`` retimes while its clock is high. Error bits change between
+       −8 and +54 ps of the rising DFE edge over every code, data at +16 ps,
+       and the first demux stage samples at +84 ps (typical). Each error bit
+       lands in the same lane and word as the even data bit taken at the
+       nearest DFE edge.
+     - The ``monitor`` bench (``make monitor``): 0 mismatches in 560 bits at
+       typical with the first version. Its rows are pending.
+   * - D3
+     - No static DFE select, so calibration could not observe each DFE
+       comparator.
+     - blocker
+     - ``cml_mux`` has a second select pair in parallel with its own, driven
+       from ``dfe_open`` and ``dfe_pick`` through sg13_hv switches and rppd
+       dividers, off in mission mode.
+     - ``dfe.override_forced_mv`` at every corner. Worst select-to-out moves
+       by +0.27 ps (typical) and +0.51 ps (slow) with the pair present. Loop
+       at slow: clock to q 14.2 ps plus select to out 8.8 ps.
+   * - D5
+     - Samples up to 20 mV outside the mask read as hits.
+     - major
+     - Cause found on ``comp_speed``: the comparator keeps 8.3 to 9.0% of the
+       bit before its sample (preamp load and master latch). The fixes tried
+       added latch memory, so none was kept.
+     - ``comp_speed`` (``make comp-speed``) and the 18 mV guard of the
+       ``monitor`` bench. Pending as ``monitor-soft-edges``.
+   * - D6
+     - The threshold DACs settled with about 4 ns time constant through the
+       lane run.
+     - major
+     - Ladder widths times four, faster select-line pull-ups and wider cal
+       pass gates.
+     - ``dac.settle_ns`` at every corner (6.7 ns at typical, 8.6 slow, 5.7
+       fast, code 1 to 14 to within 1 mV).
+   * - A1
+     - ``analyse()`` and ``stress_lines()`` had no tests, and three mutations
+       passed.
+     - major
+     - Tests on synthetic run files.
+     - ``tests/test_lane.py``, which fails on rising-edge sampling, next-bit
+       conditioning, a dropped skew wrap and a nominal or wrong-sign h1.
+   * - A2
+     - The eye after h1 used the nominal h1 with its sign dropped.
+     - major
+     - The h1 DAC output averaged over the data window, with its sign.
+     - ``test_analyse_eye_falls_with_the_wrong_h1_sign`` and the lane's
+       ``h1_mv``.
+   * - A3
+     - Silent defaults and untested failure paths.
+     - major
+     - A missing device kind, a missing ``SIGNOFF_VDD``, a non-zero exit,
+       "timestep too small", an abort, a kill and a missing output each fail.
+       Outputs are deleted before each run.
+     - ``tests/test_lane.py`` with a fake ngspice on the path.
+   * - A4
+     - 9 to 12 CPU s a compared bit.
+     - major
+     - No whole-slice pulse run (a front-end deck gives the phase), start-up
+       of 4 ns, a 4 ps step chosen against a 2 ps reference (eye 0.85 mV
+       lower, same bits), B sources, 256 of 296 bits compared.
+     - ``lane.cpu_s_per_bit``, recorded in the README (2.9 at typical).
+   * - A5
+     - Figures named no identifiable run.
+     - minor
+     - Every figure in the README names its run and date.
+     - The README results table.
+   * - A6
+     - Power and stress were read from before the clocks and data started.
+     - minor
+     - Both are read from the first data bit to the end.
+     - ``test_run_end_to_end_on_a_known_run``.
+   * - A7
+     - The pulse response carried start-up settling as false ISI.
+     - major
+     - The model's pulse comes from an AC run from an operating point,
+       checked against the half difference of two transient chains with and
+       without a lone 1 (every cursor within 1.23 mV at typical). The DFE
+       bench takes its pulse as such a difference.
+     - ``model.tail_mv`` (4.6 mV at typical) and the model agreement rows,
+       pending until the lane runs the trained codes.

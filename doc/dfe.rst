@@ -130,8 +130,12 @@ Results
 
 All figures are from the schematic netlists, one run a corner through
 ``signoff sim signoff/cleom.toml dfe --corner CORNER -j 1``, with the other
-blocks as they stood in the working tree at the time. The fast corner has not been
-run with this version of the bench. A run of 127 bits proves no error rate.
+blocks as they stood in the working tree at the time. A run of 127 bits proves
+no error rate. The fast corner was run once on commit f4096f2 (2026-12-20)
+with the same command: h0 54.0 mV, h1 42.5 mV at code 11 (DAC 39.9 mV),
+0 errors in 127 bits, 18 in 48 with the wrong sign, override 285.2 mV in
+mission mode and 287.8 mV forced, force base 2.30 V, loop 18.5 ps and
+651 CPU s.
 
 .. list-table::
    :header-rows: 1

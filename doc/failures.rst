@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first transistor lane, with its
-cause and the fix. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while building the slice, with its cause and the
+fix (or the reason it is still open). Figures are from schematic simulations at the corner named.
 
 Bias
 ----
@@ -172,3 +172,151 @@ Channel
 bare pole has a sharp peak, and the 100 GHz band limit of the FFT put the
 peak 2.7 ps early and 2.7% low. The known-answer test uses a trapezoid with
 10 ps edges, whose exact response is four ramps through the pole.
+
+DFE case and static select
+--------------------------
+
+**No operating point for the DFE deck.** ``.op`` failed through gmin and
+source stepping, ``rshunt`` ran for 11 minutes, and nodesets from a transient
+converged only after 4 CPU minutes. The DFE bench starts from zero with ramped
+supplies, as the lane does.
+
+**Level shifters loaded by the force dividers.** Driving the override
+dividers straight from ``lshift`` through 10 kohm legs pulled its outputs to
+0.125 V and 2.06 V. Series sg13_hv PMOS switches now take the divider current,
+so ``lshift`` drives gates only.
+
+**Force base too low.** With 2 µm switches and 5 kohm on top, the force base
+reached 1.73 V, and the forced mux gave 163 mV instead of 253 mV with the
+select the other way. 8 µm switches and 2.5 kohm give 2.17 V and 256.6 mV
+(typical).
+
+**Channel for the DFE case.** A 3 GHz far-end pole at CTLE code 2 gave h1 of
+23 mV, 2 GHz closed the eye after one tap, and the echo channel at code 2 gave
+38 mV of h1 with a 40 mVpp eye. The case now uses the specification's channel
+at CTLE code 8 with a second mode group one UI late, which gives h1 of 36 to
+41 mV and an eye of 38 to 63 mVpp.
+
+**h1 below 30 mV at slow.** Choosing the sampling phase with the DAC step in
+the search put h1 at 27.4 mV. The phase is now chosen for an exact h1 and the
+code is picked afterwards.
+
+**DAC start-up read as errors.** Comparing from bit 48 gave 6 errors at slow,
+all while the h1 DAC was still 11 mV high at 5.2 ns. The comparison starts at
+bit 72.
+
+**Balanced latches at the end of the supply ramp.** The faulted copy stopped
+with "timestep too small" and a self-heating NaN at the first clock edge,
+when every latch sat exactly balanced. The clocks now run from t = 0.
+
+Monitor path
+------------
+
+**Error bit retimed on the wrong phase.** ``err_xor`` retimed while its clock
+was low, so an error bit changed after the falling interpolator edge, where
+the demux samples at some codes. It now retimes while its clock is high, and
+the error bit changes near the rising DFE edge like the data words.
+
+**Threshold DACs settled over nanoseconds.** The selector channels put several
+pF on a ladder of about 430 ohm Thevenin resistance, and the slow select-line
+pull-ups left the old tap half on for about 3 ns. Ladder widths are four
+times larger (1.4 mA, same ratios, so the same steps), the select-line
+pull-ups go from 6 to 12 µm and the cal pass gates are doubled. A code step
+now settles to 1 mV in 6.7 ns at typical (15.8 ns before), for about 8 mW
+more over the three DACs.
+
+**Comparator memory of the previous bit (open).** At speed the comparator
+keeps 8.3 to 9.0% of the bit just before its sample, about 6% from the 378 ohm
+preamp load and the rest from the master latch on 250 ohm at 1 mA, and wrong
+decisions reach 17.5 mV beyond the threshold. A 190 ohm preamp load with the
+master at 2 mA brings the share to 1.5%, but every such change added latch
+memory, which the shorted-input calibration sees (the comparator as built
+already trips at +6.1 mV rising and −0.4 mV falling on a slow ramp).
+``cml_comp`` is unchanged, and the monitor check leaves out samples within
+18 mV of a threshold.
+
+**Steps above 4 ps abort.** Maximum steps of 8 to 20 ps stop with "timestep
+too small" in VBIC devices of ``cml2cmos``, ``cml_comp`` and ``bias_gen``.
+
+Offset bench
+------------
+
+**Offsets beyond the trim range (open).** With the kit's mismatch models the
+comparators alone have about 16 mV sd of offset and the CTLE output about
+10 mV sd, against a trim of about ±33 mV. About one comparator in ten runs out
+of trim, and the worst offset after trim reached 20.1 mV at typical. The CTLE
+figure is well above the 3.9 mV that the first review estimated. The small
+preamp load and emitter resistors of ``cml_comp`` (w = 1 µm) are the first
+suspects.
+
+**Start-up of the offset deck.** Maximum steps of 40 to 100 ps stopped with
+"timestep too small" after a self-heating NaN in various tails. The bench uses
+20 ps steps with KLU and a 3 ns ramp, drops the blocks behind the
+comparators, and retries once with a 5 ns ramp (counted as ``restarts``).
+
+**Clock swapped mid-run.** Swapping ``ckd`` inside one run stopped it while
+every DFE latch sat balanced. Each clock state gets its own run.
+
+**Calibration switch opens slowly.** ``rx_term``'s switch opens 6 to 8 ns
+after ``cal`` falls through ``lshift``. The offset bench keeps ``cal`` on for
+its far-end reads.
+
+Lane bench
+----------
+
+**PWL knots as breakpoints.** With PWL sources the mean step stayed at 1.73 ps
+under a 3 ps maximum. Tanh-edged B sources with the same 20 to 80% edge times
+took 154 CPU s on a 4.25 ns deck against 225 s.
+
+**Slow stress post-processing.** About 2,700 ``let`` lines on a plot with
+every node took 2 to 3 CPU minutes. The run now saves only the waveforms, the
+supply currents and the device terminals.
+
+**Data before the DAC settled.** With data at 1.25 ns the lane made 3 errors
+in 192 bits and read h1 as 82 mV. Clocks start at 3.5 ns and data at 4.0 ns.
+
+**Front-end phase deck from an operating point.** At slow it stopped with
+"timestep too small" within femtoseconds. It starts from zero like the lane,
+and the far end idles at 0 V and sends one bit at twice the amplitude, so no
+DC step charges the coupling capacitors.
+
+**Comparator loads as capacitors moved the phase.** A 12 fF estimate per
+comparator put the sampling phase 4 ps late, which cost 7 mV of eye at typical
+and 13 mV at slow. The phase deck carries the real comparators and h1 DAC.
+
+Model
+-----
+
+**No operating point for the chain with eight comparators.** The model's
+CTLE decks seed the full chain with nodesets from the chain without
+comparators and from one comparator alone. At slow every code still goes
+through gmin stepping, about 80 s a code, so the model bench takes about
+1,640 CPU s there against about 330 s at the other corners (open). Seeding
+every code from the first code's whole operating point was tried and made
+it worse.
+
+**Second alter of the code bits does not converge.** One ngspice run a code.
+
+**Bathtub undercounted steep tails.** The first bathtub read about 2.6 times
+low at 1e-14. A finer jitter grid and summing the lower tails directly fixed
+it.
+
+**A multiplier does not stand in for eight comparators.** ``m=8`` on one
+comparator put the DFE-input response 12% off at 20 GHz, so all eight are
+instantiated.
+
+Logic
+-----
+
+**Eye found outside the eye.** The thin-slot vertical scan could take clean
+slots beyond an eye's outer rail as the eye, which read 60 units of area on
+the synthetic 22 dB plant instead of about 4. The previous-one eye's run must
+now have a hit below it and the previous-zero eye's run a hit above it.
+
+**False time-out after a long idle.** With registered time-out compares, the
+flag left from the idle state could end a new training at once. The flag is
+ignored while the timer has just been cleared, and the case
+``train_after_idle`` covers it.
+
+**Concurrent Verilator builds.** Two builds in one folder broke each other's
+precompiled header. The build takes a file lock.

@@ -444,3 +444,13 @@ The lane made 0 errors in 192 compared bits and read h1 at 27.6 mV, the DAC
 level of code 10, while the channel's h1 at CTLE code 3 is 15.8 mV. The
 ``lane`` bench in ``signoff/cleom.toml`` still runs ``benches/lane.py``, so this
 mode is not yet what CI runs.
+
+The mode was run once more at slow through ``signoff sim`` with the ``lane``
+bench pointed at ``model/bench.py lane`` (a copy of commit c6983d6 with the
+working tree of 2026-12-20 06:04 UTC). The logic trained CTLE 3, h1 10, VH 11,
+VL 7 and early 8 on the slow model. The transistor lane made 0 errors in 256
+bits and read an eye after h1 of 55.0 mV, against 56.6 mV from the model
+(2.8%), and a width of 59.7 ps against 59.9 ps (0.4%). The run took 2,830 CPU
+seconds, 2,138 of them in the block runs. The eye misses the specification's
+60 mV at slow, because the search settles on low boost and an h1 one DAC code
+above the eye centre, so the CI lane keeps the committed codes for now.

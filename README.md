@@ -4,16 +4,20 @@ cleom is a 16 Gb/s NRZ receiver slice in IHP SG13G2, from the pads to CMOS
 lanes at 2 Gb/s. The fast path is npn13G2 current-mode logic on vcc = 2.5 V and
 runs at half rate. Codes, level shifting and the lanes are sg13_lv CMOS on
 vdd = 1.2 V. Its equaliser (a two-stage CTLE and a loop-unrolled one-tap DFE)
-is meant to be trained on the mask error rate of an eye-opening monitor, whose
+is trained on the mask error rate of an eye-opening monitor, whose
 four comparators sample a high and a low threshold at an early and a late
 interpolator phase.
 
-What exists today is the first transistor lane: every data-path block as a
-first-cut transistor netlist, a PRBS7 run through the channel at every corner,
-the interpolator and threshold DAC benches, and the measurement code with its
-tests. The logic, the statistical model, the flop tree, the drawn interpolator
-and the faults are not built yet. They stand in `signoff/pending`, and the
-sign-off verdict is therefore SIGNOFF OPEN, not PASS.
+The slice exists as transistor netlists of every data-path block, with the
+channel, the lane bench that carries PRBS7 through it at every corner, block
+benches for the interpolators, the threshold DAC, the DFE and the comparator
+offsets, the statistical model that the training runs on, and the
+SystemVerilog logic with its cocotb and Icarus benches. The logic calibrates
+and trains on the model of each corner, but the lane still runs the committed
+codes, the comparator offset row is missed, the monitor-path check is too long
+for CI, and the early interpolator is not drawn. These and the flop tree, the
+logic's flow and the datasheet stand in `signoff/pending`, so the sign-off
+verdict is SIGNOFF OPEN, not PASS.
 
 ## Block diagram
 
@@ -87,14 +91,16 @@ taken from the pulse response, and how the codes were chosen.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 and the IHP SG13G2 kit
-under `$PDK_ROOT` (the machine image provides them). `signoff` is the project's
-sign-off: only a last line of SIGNOFF PASS is signed off.
+The project needs the `signoff` command, ngspice 45, Verilator 5.046, Icarus
+Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT` (the machine image
+provides them). `signoff` is the project's sign-off: only a last line of
+SIGNOFF PASS is signed off.
 
-Set up and run the transistor lane at the typical corner:
+Set up, build (channel, interpolator copies and the logic's Verilator model)
+and run the transistor lane at the typical corner:
 
 ```
-python3 -m pip install numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0
+python3 -m pip install numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 make lane
 ```
 
@@ -105,16 +111,22 @@ make test
 ```
 
 `bash .ci/run` does both and then runs `signoff run` on every configuration in
-`signoff/`. `make signoff` runs the sign-off alone.
+`signoff/`. `make signoff` runs the sign-off alone. Two benches are too long
+for CI and run by make targets at `CORNER` (default typical), with their last
+results in `doc/monitor.rst`: `make monitor` (the monitor-path check, about
+2,700 CPU s a corner) and `make comp-speed` (the comparator at speed, about
+850 CPU s).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the slice top `rx_slice.sp` |
-| `channel/` | channel model (`model.py`), its vector fit (`build.py`) and the generated `channel.sp` |
-| `benches/` | command benches for the sign-off (`lane.py`, `pi_sweep.py`, `dac.py`), block decks, and the lane codes |
+| `channel/` | channel model (`model.py`), its vector fit (`build.py`) and the generated `channel.sp` and `channel_22db.sp` |
+| `benches/` | command benches for the sign-off (`lane.py`, `dfe.py`, `offset.py`, `pi_sweep.py`, `dac.py`, `logic.py`, `monitor.py`, `comp_speed.py`), the training runner, block decks and the lane codes |
+| `model/` | the statistical model: block runs, eye, MER, BER and bathtub, the plant for the logic, and the `model` bench |
+| `rtl/` | the logic in SystemVerilog, one module a file |
 | `measure/` | bit comparison, eye, timing and threshold extraction, used by the benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failures, lane notes |
-| `tests/` | pytest cases; inputs we write go in `tests/cases/` |
+| `doc/` | design review, design failures, and notes on the lane, DFE, monitor, offset bench, model and logic |
+| `tests/` | pytest cases, the logic's cocotb and Icarus benches (`tests/logic/`) and planted faults (`tests/faults/`); inputs we write go in `tests/cases/` |
