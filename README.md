@@ -37,57 +37,94 @@ lane bench, not listed as a cell. `circuits/pi_late.sp` and
 
 ## Results
 
-Every figure below is from schematic netlists (no block is drawn yet) or from
-the channel model, as marked. Lane and block figures come from the CI run of
-`signoff run signoff/cleom.toml` on a fresh clone (report in
-`build/signoff/cleom/report.json`, verdict SIGNOFF OPEN). A lane run compares
-144 bits, which proves no low error rate.
+Every figure below is from schematic netlists (no block is drawn yet), from
+the model, or from the channel model, as marked. Unless a row says otherwise,
+the figures come from the CI run of `bash .ci/run` on a fresh clone of commit
+f4096f2 on 2026-12-20 (`signoff run signoff/cleom.toml`, whose spec check was
+OPEN with 24 of 35 items passed and every failure on the pending list; report
+in `build/signoff/cleom/report.json`). A lane run compares
+256 bits and the DFE case 127, which proves no low error rate. A rate from
+the model is an estimate with 1 ps rms random and 10 ps peak-to-peak
+sinusoidal jitter and the noise of the block runs (`doc/model.rst`).
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 | schematic lane | 0 errors, ≥ 127 bits |
-| Eye height after h1 at the DFE input (mVppd) | 89.3 | 78.5 | 83.8 | 90.3 | schematic lane | ≥ 60 at slow |
-| Lane power, vcc and vdd (mW) | 300.1 | 251.3 | 208.6 | 382.8 | schematic lane | ≤ 400 at typical |
-| DFE clock to late interpolator at code 0 (ps) | 0.22 | 0.52 | 0.63 | −0.12 | schematic lane | within one code (2.1 ps) |
-| Highest npn13G2 Vce (V) | 1.27 | 1.16 | 1.30 | 1.45 | schematic lane | ≤ 1.5 (project budget) |
+| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | schematic lane | 0 errors, ≥ 127 bits |
+| Eye height after h1 at the DFE input (mVppd) | 84.0 | 73.8 | 79.7 | 85.7 | schematic lane | ≥ 60 at slow |
+| h1 DAC output in the lane (mV) | 5.52 | 5.79 | 5.30 | 5.75 | schematic lane | |
+| Lane power, vcc and vdd (mW) | 307.6 | 257.8 | 214.9 | 391.8 | schematic lane | ≤ 400 at typical |
+| DFE clock to late interpolator at code 0 (ps) | 0.26 | 0.53 | 0.64 | −0.09 | schematic lane | within one code (2.1 ps) |
+| Highest npn13G2 Vce (V) | 1.28 | 1.16 | 1.30 | 1.45 | schematic lane | ≤ 1.5 (project budget) |
 | Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | 1.30 | schematic lane | ≤ 1.32 |
+| DFE case errors / bits, h1 at its code | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | schematic DFE case | 0 errors, ≥ 127 bits |
+| DFE case errors / bits, h1 at the wrong sign | 18 / 48 | 18 / 48 | 18 / 48 | 18 / 48 | schematic DFE case | ≥ 1 error |
+| Worst comparator offset after trim, 8 samples (mV) | 20.1 | 24.7 | 18.3 | 17.5 | schematic, fixed-seed mismatch | ≤ 8 (missed) |
+| Timing margin at a BER estimate of 1e-12 (UI) | 0.538 | 0.519 | 0.535 | 0.549 | model | ≥ 0.25 |
+| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 3 | 3 | model | ≥ 1 |
+| Training time, reset to mission (ms) | 2.17 | 2.17 | 2.17 | 2.17 | model with logic | ≤ 10 |
+| Trained CTLE / h1 codes | 4 / 10 | 3 / 10 | 3 / 10 | 6 / 9 | model with logic | |
+| Lowest MER the eye scan resolves | 9.3e-10 | 9.3e-10 | 9.3e-10 | 9.3e-10 | logic's longest dwell | ≤ 1e-7 (stretch) |
 | Early interpolator range / largest step (ps) | 31.4 / 2.66 | 31.3 / 2.39 | 31.3 / 2.44 | 31.5 / 2.98 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Late interpolator range / largest step (ps) | 31.6 / 2.66 | 31.5 / 2.40 | 31.5 / 2.45 | 31.6 / 2.99 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
-| Threshold DAC lowest / highest (mV) | −85.0 / 85.3 | −81.6 / 81.8 | −81.0 / 81.5 | −88.8 / 89.0 | schematic | ≤ −75 / ≥ 75 |
-| Threshold DAC smallest / largest step (mV) | 11.35 / 11.37 | 10.87 / 10.90 | 10.82 / 10.86 | 11.85 / 11.87 | schematic | 7.5 to 12.5 |
+| Threshold DAC lowest / highest (mV) | −83.8 / 84.1 | −80.0 / 80.2 | −79.8 / 80.3 | −87.6 / 87.8 | schematic | ≤ −75 / ≥ 75 |
+| Threshold DAC smallest / largest step (mV) | 11.18 / 11.21 | 10.67 / 10.70 | 10.65 / 10.70 | 11.69 / 11.72 | schematic | 7.5 to 12.5 |
+| Threshold DAC settling, code 1 to 14 within 1 mV (ns) | 6.7 | 8.6 | 7.3 | 5.7 | schematic | |
+| Logic bench failures / cases, reset unknowns | 0 / 11, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
 | Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
+
+The lane runs the committed codes (CTLE 8, h1 8), not those that the logic
+trains on each corner's model. `model/bench.py lane` runs the lane with the
+trained codes, and at slow it met the model agreement rows (2.8% on height,
+0.4% on width) but read an eye of 55.0 mV, below the specification's 60 mV
+(`doc/model.rst`). The search settles on low boost and on an h1 one DAC code
+above the eye centre, so this stays open in `signoff/pending` with the model
+agreement rows. The comparator offset misses because the comparator and CTLE
+offsets overrun the trim range (`doc/offset.rst`). The monitor-path check
+(`doc/monitor.rst`) takes about 2,700 CPU seconds a corner and runs outside
+CI as `make monitor`.
 
 The specification asks for the PRBS7 and early-interpolator rows with the early
 interpolator's extracted layout in the lane. It is not drawn yet, so those rows
 are met here on schematic netlists only, and the extraction stands open in
-`signoff/pending`. The comparator offset, the model rows, training, the flop
-tree, the logic and its flow have no figure yet and are listed there too.
+`signoff/pending`, with the flop tree, the logic's flow and the datasheet.
 
-There is no CDR yet, so the lane bench places the 8 GHz clocks itself. A short
-first run sends a lone 1 through the channel and measures, at the DFE
-comparator pins, the peak time of the pulse response and the delay of the DFE
-clock from its source. The PRBS7 run then puts a DFE clock edge at the
-comparator pins on that peak, which is about 563 ps after the bit leaves the
-far end at typical.
+There is no CDR yet, so the lane bench places the 8 GHz clocks itself. A small
+front-end deck (channel, pads, CTLE, the eight comparators and the DFE clock
+path) sends one bit and gives the sampling phase, which puts a DFE clock edge
+at the comparator pins about 563 ps after the bit leaves the far end at
+typical. `doc/lane.rst` describes the bench and the choice of its 4 ps step.
 
-The eye at the DFE comparator inputs at typical (the schematic lane of that CI
-run, every DFE clock edge after the first 40 bits, drawn by
-`benches/plot_eye.py`):
+The eye at the DFE comparator inputs at typical (schematic lane of the CI run above, every DFE
+clock edge after the first 40 bits, drawn by `benches/plot_eye.py`):
 
 ![eye at the DFE input](doc/eye_typical.png)
 
-The channel loss (channel model and its fit, from `channel/build.py`):
+The channel loss (channel model and its fit, from `channel/build.py`), the
+22 dB channel of the logic's time-out case, the bathtub at typical (model,
+from `model/plot.py`) and a training trace (RTL on a synthetic 15 dB plant,
+from `benches/train.py --plot`):
 
 ![channel loss](channel/loss.png)
+![22 dB channel loss](channel/loss_22db.png)
+![bathtub at typical](doc/bathtub_typical.png)
+![training trace](doc/training_typical.png)
 
-A lane run is two ngspice runs in one process: a short pulse run for the
-sampling phase, then the PRBS7 run (20.5 ns simulated). In the CI sign-off run
-it took 1,351 CPU seconds and 1,361 s of wall time at typical, and 1,278 to
-1,489 CPU seconds at the other corners (fast is the slowest). The sign-off
-tool starts all corners and benches together, and its whole spec check took
-1,498 s on eight cores. The interpolator sweeps take 64 to 80 CPU seconds and
-the DAC bench about 33 s. `doc/lane.rst` describes the bench, how the sampling phase is
-taken from the pulse response, and how the codes were chosen.
+### Cost
+
+In the CI run the lane took 731 CPU seconds at typical, 2.86 CPU s a compared
+bit (679 to 859 CPU s and 2.65 to 3.36 s a bit at the other corners), with
+884 s of wall time. The model bench took 256 to 266 CPU s at typical, cold
+and fast and 2,271 CPU s at slow, where every CTLE code's operating point
+needs gmin stepping. A comparator offset sample took 121 to 162 CPU s, the DFE
+case 448 to 589 CPU s, the interpolator sweeps 77 to 120 s and the logic bench
+about 80 CPU s with the Verilator model built (a separate run). The spec check took 3,424 s of wall time on eight cores, and the benches
+that print their CPU time add up to 13,113 CPU s in it (the DAC and logic
+benches print none). The planted faults then run the DFE case and the model
+at every corner again, and the model at slow alone takes about 38 minutes, so
+the whole CI run took about 97 minutes and about 5 CPU hours. That is far
+over the 30 minute and 3 CPU hour aims and close to CI's two-hour limit. The
+32 offset samples and the model at slow, whose every CTLE code needs gmin
+stepping, are the largest parts.
 
 ## Running it
 
