@@ -121,7 +121,7 @@ about 80 CPU s with the Verilator model built (a separate run). The spec check t
 that print their CPU time add up to 13,113 CPU s in it (the DAC and logic
 benches print none). The planted faults then run the DFE case and the model
 at every corner again, and the model at slow alone takes about 38 minutes, so
-the whole CI run took about 97 minutes and about 5 CPU hours. That is far
+the whole CI run took about 104 minutes (faults 2,633 s, verdict SIGNOFF OPEN) and about 5 CPU hours. That is far
 over the 30 minute and 3 CPU hour aims and close to CI's two-hour limit. The
 32 offset samples and the model at slow, whose every CTLE code needs gmin
 stepping, are the largest parts.
