@@ -120,10 +120,14 @@ def deck(header, cells, insertion, control):
         f"Vck_in sck_in 0 {half(ck_i, -1)}",
         f"Vck_qp sck_qp 0 {half(ck_q, 1)}",
         f"Vck_qn sck_qn 0 {half(ck_q, -1)}",
-        "Rck_ip sck_ip ack_ip 50",
-        "Rck_in sck_in ack_in 50",
-        "Rck_qp sck_qp ack_qp 50",
-        "Rck_qn sck_qn ack_qn 50",
+        # The source side starts at the coupling capacitors' charge and ramps to zero with vcc, so
+        # the clock pins rise from 0 V. Held at 0 V they started 2.25 V above an unpowered clk_rx,
+        # and with a resized comparator the start stopped at 4 ps (timestep too small).
+        *[f"Vst_{pin} stk_{pin} sck_{pin} PWL(0 {{0.25 - vcc}} {RAMP:.3e} 0)" for pin in ("ip", "in", "qp", "qn")],
+        "Rck_ip stk_ip ack_ip 50",
+        "Rck_in stk_in ack_in 50",
+        "Rck_qp stk_qp ack_qp 50",
+        "Rck_qn stk_qn ack_qn 50",
         "Cck_ip ack_ip ckip 10n IC={0.25 - vcc}",
         "Cck_in ack_in ckin 10n IC={0.25 - vcc}",
         "Cck_qp ack_qp ckqp 10n IC={0.25 - vcc}",

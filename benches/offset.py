@@ -16,13 +16,17 @@ from benches import netlist, spice  # noqa: E402
 from measure.validate import binary, integer, number  # noqa: E402
 
 COMPARATORS = ("dep", "dem", "dop", "dom", "mhe", "mle", "mhl", "mll")
-# the odd DFE comparators take ckd crossed, so their masters track while ckd is high
+# The odd DFE comparators take ckd crossed. With the clocks static the bench gives them clock
+# nets of their own, so that every master tracks in the same run.
 ODD = ("dop", "dom")
+ODD_CLOCKS = ("ckop", "ckon")
 MONITOR_DAC = {"mhe": "vh", "mhl": "vh", "mle": "vl", "mll": "vl"}
 TRIM_BITS = 5
 TRIM_CODES = 2 ** TRIM_BITS
 NO_TRIM = 16
 CTLE_CODE = 8
+# DAC codes that the logic holds from reset through calibration
+CAL_CODES = {"h1": 8, "vh": 15, "vl": 0}
 
 # Everything behind the comparators goes, and so does the clock chain. In this bench the
 # comparator slaves only hold, so the muxes, latches and XORs they drive load nothing that is
@@ -30,7 +34,7 @@ CTLE_CODE = 8
 # the self-heating of a latch tail). Each net that a dropped block shared with a kept one gets a
 # capacitor for the input that it loses.
 DROPPED = re.compile(r"x(div|dmx|cv|clk|pi|mux|lat|xor)_?\w*$")
-CLOCK_NETS = ("ckdp", "ckdn", "ckep", "cken", "cklp", "ckln")
+CLOCK_NETS = ("ckdp", "ckdn", "ckep", "cken", "cklp", "ckln", *ODD_CLOCKS)
 CUT_LOAD = "15f"
 
 # static clock levels below vcc at the comparator pins, the pi follower outputs with 0.3 V of
@@ -38,24 +42,31 @@ CUT_LOAD = "15f"
 CLOCK_HIGH = 0.88
 CLOCK_LOW = 1.18
 
-# timing of a run in ns, and far-end levels in volts of differential EMF
+# timing of the run in ns, and far-end levels in volts of differential EMF
 RAMP_NS = (3.0, 5.0)
-START_AFTER_RAMP_NS = 5.0
+START_AFTER_RAMP_NS = 6.0
 MAX_STEP = "20p"
-SLOT_NS = 0.3
-SLOTS = 7
+# the comparators settle about 2.5 ns after the supply ramp, so the guess ramp waits for that
+GUESS_AFTER_RAMP_NS = 3.0
+# A master output creeps for about 1 ns after a trim step (the low bits have slow sources),
+# and at 0.3 ns some decisions were taken on the wrong side.
+SLOT_NS = 1.0
+SLOTS = 4
 SETTLE_NS = 0.3
-EDGE_NS = 0.5
+EDGE_NS = 0.3
 READ_VOLTS = 1.5
-READ_RAMP_NS = 1.5
+READ_RAMP_NS = 1.0
+# At slow VH and VL start to move about 4.5 ns after they leave calibration and need about 3 ns
+# more, and a step from code 15 to 0 takes about 10 ns.
+DAC_RELEASE_NS = 8.0
 DAC_SETTLE_NS = 10.0
+# mean trim step at the data input by corner (benches/comp_trim.sp, schematic), used only to
+# pick the first code to count
+TRIM_LSB = {"typical": 4.1e-3, "slow": 4.2e-3, "cold": 3.4e-3, "fast": 4.3e-3}
 FAR_VOLTS = 2.4
-FAR_RAMP_NS = 2.0
+FAR_RAMP_NS = 1.0
 FAR_SETTINGS = ((15, 0), (0, 15))
 DAC_STEADY = 10e-3
-RUNS_AGREE = 0.1e-3
-
-EVEN = tuple(name for name in COMPARATORS if name not in ODD)
 
 
 class TrimError(ValueError):
@@ -112,6 +123,33 @@ def next_code(counts, total):
     if high + 1 < below:
         return (high + below + 1) // 2
     return None
+
+
+def probe(counts, guess=None):
+    """Next code to count with one decision a code, or None once both edges are known.
+
+    With a guess the search counts the guessed code first and then walks a code a step
+    away from it until the decision changes. Without one it bisects.
+    """
+    code = next_code(counts, 1)
+    if code is None or guess is None:
+        return code
+    if not counts:
+        return min(max(integer("guess", guess, minimum=-TRIM_CODES), 0), TRIM_CODES - 1)
+    above, _, _, below = trim_state(counts, 1)
+    if below == TRIM_CODES:
+        return max(counts) + 1
+    if above < 0:
+        return min(counts) - 1
+    return code
+
+
+def guess_code(threshold, step):
+    """First code whose decision should be 0, from the threshold at no trim less the CTLE zero."""
+    step = number("step", step)
+    if step <= 0:
+        raise ValueError(f"trim step {step} must be positive")
+    return int(np.ceil(NO_TRIM - number("threshold", threshold) / step))
 
 
 def midpoint_trim(counts, total):
@@ -191,42 +229,46 @@ def reduced_slice(text):
     shared = {net for line in kept for net in element_nets(line)}
     shared &= {net for line in dropped for net in element_nets(line)}
     cut = sorted(shared - {"vbt", "vcc", "vdd", "vss", *CLOCK_NETS})
+    kept = [own_clock(line) if line.split()[0].lower() in {f"x{name}" for name in ODD} else line
+            for line in kept]
     return ports, kept + [f"Ccut_{net} {net} vss {CUT_LOAD}" for net in cut], cut
 
 
+def own_clock(line):
+    """An odd comparator's line with its clock pins on the odd clock nets."""
+    words = line.split()
+    if [word.lower() for word in words[5:7]] != ["ckdn", "ckdp"]:
+        raise ValueError(f"{words[0]} does not take ckd crossed: {line}")
+    return " ".join(words[:5] + list(ODD_CLOCKS) + words[7:])
+
+
 class Schedule:
-    """Fixed timeline of one run: search slots, a read ramp and, in the odd run, far settings.
+    """Fixed timeline of the run: a guess ramp at no trim, search slots, the read and the far reads.
 
     Only the trims move by the search. Everything else is a PWL source, so the reads need
-    no stop in the run. The odd group gets a run of its own with the DFE clock held high,
-    because swapping ckd inside a run stopped it (timestep too small, NaN in the
-    self-heating of a latch tail) while every DFE latch sat balanced. The far settings go in
-    the odd run, where VH and VL are free from the start, so the first one settles during
-    the start-up and the search.
+    no stop in the run.
     """
 
-    def __init__(self, odd, ramp=RAMP_NS[0]):
-        self.odd = odd
+    def __init__(self, ramp=RAMP_NS[0]):
         self.ramp_ns = ramp
         self.start = ramp + START_AFTER_RAMP_NS
-        self.group = ODD if odd else EVEN
         self.far = [(0.0, 0.0)]
         self.bits = {"cal": [(0.0, 1)], "calvh": [(0.0, 1)], "calvl": [(0.0, 1)]}
-        self.bits.update({f"{dac}c{bit}": [(0.0, 0)] for dac in ("vh", "vl") for bit in range(4)})
+        self.bits.update({f"{dac}c{bit}": [(0.0, CAL_CODES[dac] >> bit & 1)] for dac in ("vh", "vl") for bit in range(4)})
         self.settings = []
+        self.guess = self.ramp(ramp + GUESS_AFTER_RAMP_NS, READ_VOLTS, READ_RAMP_NS)
+        if self.guess["end"] + SETTLE_NS > self.start:
+            raise ValueError("the guess ramp runs into the search")
         self.slots = self.start
         self.read = self.ramp(self.start + SLOTS * SLOT_NS + SETTLE_NS, READ_VOLTS, READ_RAMP_NS)
         now = self.read["end"]
-        for vh_code, vl_code in FAR_SETTINGS if odd else ():
+        for vh_code, vl_code in FAR_SETTINGS:
             codes = {"calvh": 0, "calvl": 0}
             codes.update({f"vhc{bit}": vh_code >> bit & 1 for bit in range(4)})
             codes.update({f"vlc{bit}": vl_code >> bit & 1 for bit in range(4)})
-            if self.settings:
-                self.set_bits(now, codes)
-                now += DAC_SETTLE_NS
-            else:
-                self.bits.update({port: [(0.0, value)] for port, value in codes.items()})
-            read = self.ramp(now, FAR_VOLTS, FAR_RAMP_NS)
+            wait = DAC_SETTLE_NS if self.settings else DAC_RELEASE_NS
+            self.set_bits(now, codes)
+            read = self.ramp(now + wait, FAR_VOLTS, FAR_RAMP_NS)
             self.settings.append(({"vh": vh_code, "vl": vl_code}, read))
             now = read["end"]
         self.end = now + SETTLE_NS
@@ -256,12 +298,13 @@ class Schedule:
         return lines
 
 
-def deck(header, cells, slice_text, schedule, trims):
-    """Deck text and the control ports; trims not given start at no trim."""
+def deck(header, cells, slice_text, schedule):
+    """Deck text and the control ports; every comparator starts at no trim."""
     ports, body, _ = reduced_slice(slice_text)
     controls = code_ports(ports)
-    high = initial_levels(controls, trims)
+    high = initial_levels(controls)
     steady = [port for port in controls if port not in schedule.bits]
+    trims = {f"{name}_t{bit}" for name in COMPARATORS for bit in range(TRIM_BITS)}
     saved = ["v(dinp)", "v(dinn)", "v(vdd)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"]
     saved += [f"v(x{name}.{node})" for name in COMPARATORS for node in ("mp", "mn")]
     lines = [
@@ -271,13 +314,16 @@ def deck(header, cells, slice_text, schedule, trims):
         "Vss vss 0 0",
         f"Vcc vcc 0 PWL(0 0 {schedule.ramp_ns}n {{vcc}})",
         f"Vdd vdd 0 PWL(0 0 {schedule.ramp_ns}n {{vdd}})",
-        *[f"V_{port} {port} 0 DC {'{vdd}' if port in high else '0'}" for port in steady],
+        *[f"V_{port} {port} 0 DC {'{vdd}' if port in high else '0'}" for port in steady if port not in trims],
+        "* trim bits through 20 ps of RC, as from a logic gate",
+        *[line for port in trims for line in (f"V_{port} s_{port} 0 DC {'{vdd}' if port in high else '0'}",
+                                              f"Rs_{port} s_{port} {port} 2k", f"Cs_{port} {port} 0 10f")],
         *schedule.sources(),
         "* far end through 50 ohm a side, floating so the pads keep their own common mode",
         "Rfar_p farp padp 50",
         "Rfar_n farn padn 50",
         "* static clocks through 50 ohm, ramped with vcc",
-        *[f"Vck_{net} sck_{net} 0 PWL(0 0 {schedule.ramp_ns}n {{vcc-{clock_level(net, schedule.odd)}}})"
+        *[f"Vck_{net} sck_{net} 0 PWL(0 0 {schedule.ramp_ns}n {{vcc-{clock_level(net)}}})"
           for net in CLOCK_NETS],
         *[f"Rck_{net} sck_{net} {net} 50" for net in CLOCK_NETS],
         *body,
@@ -300,18 +346,17 @@ def code_ports(ports):
     return controls
 
 
-def clock_level(net, high):
-    """Volts below vcc on a clock net; only ckd is ever high."""
-    raised = net.endswith("p") == high if net.startswith("ckd") else not net.endswith("p")
-    return CLOCK_HIGH if raised else CLOCK_LOW
+def clock_level(net):
+    """Volts below vcc on a clock net: ckp pins low and ckn pins high, so every master tracks."""
+    return CLOCK_LOW if net.endswith("p") else CLOCK_HIGH
 
 
-def initial_levels(controls, trims):
-    """Code ports that start high: calibration on, CTLE at its mid code, trims as given."""
+def initial_levels(controls):
+    """Code ports that start high: calibration on, CTLE at its mid code, the logic's DAC codes, no trim."""
     high = {"cal", "calvh", "calvl"}
     high |= {f"ctle{bit}" for bit in range(4) if CTLE_CODE >> bit & 1}
-    codes = {name: trims.get(name, NO_TRIM) for name in COMPARATORS}
-    high |= {f"{name}_t{bit}" for name, code in codes.items() for bit in range(TRIM_BITS) if code >> bit & 1}
+    high |= {f"{dac}c{bit}" for dac, code in CAL_CODES.items() for bit in range(4) if code >> bit & 1}
+    high |= {f"{name}_t{bit}" for name in COMPARATORS for bit in range(TRIM_BITS) if NO_TRIM >> bit & 1}
     missing = high - set(controls)
     if missing:
         raise ValueError(f"rx_slice has no port {sorted(missing)[0]}")
@@ -448,7 +493,7 @@ class Bench:
 
 # procedure
 
-def search(bench, group):
+def search(bench, group, guesses, slots=SLOTS):
     """Trim every comparator of the group by the ones-count rule, one decision a step.
 
     Devices are silent here, so a single decision per code stands for the count, and the
@@ -457,13 +502,13 @@ def search(bench, group):
     """
     counts = {name: {} for name in group}
     final, flagged = {}, []
-    for _ in range(SLOTS):
+    for used in range(slots + 1):
         codes = {}
         for name in group:
             if name in final:
                 continue
             try:
-                code = next_code(counts[name], 1)
+                code = probe(counts[name], guesses.get(name))
             except TrimError:
                 flagged.append(name)
                 final[name] = 0 if all(2 * count <= 1 for count in counts[name].values()) else TRIM_CODES - 1
@@ -474,13 +519,13 @@ def search(bench, group):
                 codes[name] = code
         if not codes:
             break
+        if used == slots:
+            raise RuntimeError(f"trim search did not end within {slots} slots")
         for name, code in codes.items():
             bench.trim(name, code)
         reading = bench.sample()
         for name, code in codes.items():
             counts[name][code] = ones_count([reading[name] > 0])
-    else:
-        raise RuntimeError(f"trim search did not end within {SLOTS} slots")
     for name in group:
         bench.trim(name, final[name])
     return final, flagged, counts
@@ -504,10 +549,10 @@ def analyse(time, waves, schedule):
     # the mean of the rising and the falling ramp takes out the comparator's lag
     zero = value_at(time, din, schedule.read["zero"] * instant)
     found = {"offsets": {}, "zero": zero, "errors": {}, "levels": {}, "moves": {}}
-    for name in schedule.group:
+    for name in COMPARATORS:
         found["offsets"][name] = np.mean([level for _, level in crossings(name, schedule.read)]) - zero
     for codes, read in schedule.settings:
-        zero = value_at(time, din, read["zero"] * instant)
+        found["last_zero"] = zero = value_at(time, din, read["zero"] * instant)
         window = (time >= read["zero"] * instant) & (time <= read["end"] * instant)
         for dac, code in codes.items():
             if np.ptp(dacs[dac][window]) > DAC_STEADY:
@@ -522,18 +567,25 @@ def analyse(time, waves, schedule):
     return found
 
 
-def merge(even, odd):
-    """One result from the two runs, which must share the mismatch sample."""
-    drift = odd["zero"] - even["zero"]
-    if abs(drift) > RUNS_AGREE:
-        raise RuntimeError(f"the even and odd runs disagree on the CTLE output by {drift * 1e3:.3f} mV, "
-                           "so they do not hold the same mismatch sample")
-    result = {key: {**even[key], **odd[key]} for key in ("trims", "offsets", "errors", "levels", "moves")}
-    result["flagged"] = even["flagged"] + odd["flagged"]
-    result["zeros"] = {EVEN: even["zero"], ODD: odd["zero"]}
-    result["simulated_ns"] = even["simulated_ns"] + odd["simulated_ns"]
-    result["restarts"] = even["restarts"] + odd["restarts"]
-    return result
+def guesses(time, waves, schedule, step):
+    """First code to count for each comparator, from the ramp at no trim during the start-up.
+
+    A comparator that does not cross on that ramp lies beyond the trim range, and its guess is
+    the end code on its side.
+    """
+    din = waves["v(dinp)"] - waves["v(dinn)"]
+    zero = value_at(time, din, schedule.guess["zero"] * 1e-9)
+    windows = [tuple(edge * 1e-9 for edge in schedule.guess[key]) for key in ("up", "down")]
+    inside = (time >= windows[0][0]) & (time <= windows[1][1])
+    found = {}
+    for name in COMPARATORS:
+        master = waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"]
+        if inside.any() and (np.all(master[inside] > 0) or np.all(master[inside] <= 0)):
+            found[name] = TRIM_CODES - 1 if master[inside][0] > 0 else 0
+            continue
+        levels = [ramp_threshold(time, din, master, window)[1] for window in windows]
+        found[name] = guess_code(np.mean(levels) - zero, step)
+    return found
 
 
 def report(result):
@@ -545,9 +597,8 @@ def report(result):
     for key in COMPARATORS:
         lines.append(f"trim_{key} = {result['trims'][key]}")
     lines.append(f"trim_flagged = {len(result['flagged'])}")
-    zeros = [result["zeros"][group] for group in (EVEN, ODD)]
-    lines.append(f"ctle_offset_mv = {zeros[0] * 1e3:.3f}")
-    lines.append(f"ctle_offset_drift_mv = {(zeros[-1] - zeros[0]) * 1e3:.4f}")
+    lines.append(f"ctle_offset_mv = {result['zero'] * 1e3:.3f}")
+    lines.append(f"ctle_offset_drift_mv = {(result['last_zero'] - result['zero']) * 1e3:.4f}")
     for key, value in sorted(result["errors"].items()):
         lines.append(f"threshold_error_mv_{key} = {value * 1e3:.3f}")
     _, value = worst(result["errors"])
@@ -558,31 +609,31 @@ def report(result):
     return lines
 
 
-def measure(session, controls, schedule, output):
+def measure(session, controls, schedule, output, step):
     """Start-up and trim search with stops between slots, then the reads in one stretch."""
     bench = Bench(session, controls)
     bench.start(schedule.start)
-    trims, flagged, _ = search(bench, schedule.group)
+    time_axis, waves = spice.read_wrdata(session.write("guess.txt", VECTORS), VECTORS)
+    trims, flagged, _ = search(bench, COMPARATORS, guesses(time_axis, waves, schedule, step))
     session.advance_to(schedule.end)
     time_axis, waves = spice.read_wrdata(session.write(output, VECTORS), VECTORS)
     return {"trims": trims, "flagged": flagged, **analyse(time_axis, waves, schedule)}
 
 
-def run(header, cells, folder, odd, trims):
-    """One run, started again with a slower supply ramp if the first start-up stops."""
-    name = "offset_odd" if odd else "offset_even"
+def run(header, cells, folder, step):
+    """The run, started again with a slower supply ramp if the first start-up stops."""
     for attempt, ramp in enumerate(RAMP_NS):
-        schedule = Schedule(odd, ramp)
-        text, controls = deck(header, cells, (ROOT / "circuits" / "rx_slice.sp").read_text(), schedule, trims)
-        session = Session(text, folder, f"{name}_{attempt}")
+        schedule = Schedule(ramp)
+        text, controls = deck(header, cells, (ROOT / "circuits" / "rx_slice.sp").read_text(), schedule)
+        session = Session(text, folder, f"offset_{attempt}")
         try:
-            result = measure(session, controls, schedule, f"{name}.txt")
+            result = measure(session, controls, schedule, "offset.txt", step)
         except StartError:
             if attempt == len(RAMP_NS) - 1:
                 raise
             # The reason is in the attempt's own log. Quoted here, ngspice's words would void the
             # run that finishes.
-            print(f"offset: the start-up of {name} with a {ramp} ns ramp stopped (see {name}_{attempt}.log), "
+            print(f"offset: the start-up with a {ramp} ns ramp stopped (see offset_{attempt}.log), "
                   "started again with a slower ramp", file=sys.stderr)
             continue
         finally:
@@ -595,9 +646,10 @@ def run(header, cells, folder, odd, trims):
 def main():
     started = time.process_time()
     header, cells, folder = spice.environment()
-    even = run(header, cells, folder, False, {})
-    # the monitors keep their trims for the far reads in the odd run
-    result = merge(even, run(header, cells, folder, True, even["trims"]))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in TRIM_LSB:
+        raise RuntimeError(f"no trim step for corner '{corner}'")
+    result = run(header, cells, folder, TRIM_LSB[corner])
     for name in result["flagged"]:
         print(f"offset: {name} never brackets 50% of ones, trim left at {result['trims'][name]}",
               file=sys.stderr)

@@ -2,15 +2,16 @@
 
 .subckt cml_comp dp dn rp rn ckp ckn qp qn t0 t1 t2 t3 t4 vbt vdd vcc vss
 
-* preamp loads, 378 ohm, common mode near vcc - 0.35 V
-XRlp vcc prep vss rppd w=1u l=1.2u
-XRln vcc pren vss rppd w=1u l=1.2u
+* preamp loads, 378 ohm, common mode near vcc - 0.36 V
+* 2 um wide for half the mismatch sd of the 1 um loads, which were the largest part of the offset
+XRlp vcc prep vss rppd w=2u l=2.66u
+XRln vcc pren vss rppd w=2u l=2.66u
 
 * data pair, 0.83 mA; 327 ohm per emitter keeps it linear past 100 mV
 XQdp pren dp edp vss npn13G2 Nx=1
 XQdn prep dn edn vss npn13G2 Nx=1
-XRdp edp taild vss rppd w=1u l=1u
-XRdn edn taild vss rppd w=1u l=1u
+XRdp edp taild vss rppd w=2u l=2.26u
+XRdn edn taild vss rppd w=2u l=2.26u
 
 * 0.36 V in series with each preamp tail keeps its Vce under 1.5 V at fast
 XRsd taild cold vss rppd w=1u l=1.4u
@@ -20,16 +21,33 @@ XRtd etd vss vss rppd w=1.5u l=0.5u
 * reference pair, a copy of the data pair with the outputs crossed
 XQrp prep rp erp vss npn13G2 Nx=1
 XQrn pren rn ern vss npn13G2 Nx=1
-XRrp erp tailr vss rppd w=1u l=1u
-XRrn ern tailr vss rppd w=1u l=1u
+XRrp erp tailr vss rppd w=2u l=2.26u
+XRrn ern tailr vss rppd w=2u l=2.26u
 XRsr tailr colr vss rppd w=1u l=1.4u
 XQtr colr vbt etr vss npn13G2 Nx=2
 XRtr etr vss vss rppd w=1.5u l=0.5u
 
-* trim bank into the rp emitter, weights 1 2 4 8 16 of about 6 uA
-* The switches sit in the source emitters, so every lv node stays near vss.
+* trim bank, binary sources of about 6 uA a unit steered between the rp and rn emitters
+* A set bit puts its current on rp and a clear one the same current on rn, so a unit moves the
+* threshold twice as far as a one-sided bank, about +-64 mV in all, at the same common mode.
+* One fixed unit on rn makes code 16 zero.
 * Emitter resistors are sized for the Vbe of each bit current, not scaled from one unit.
+* The switches sit in the source emitters, so every lv node stays near vss.
 * About 0.25 V in each collector keeps the source Vce under 1.5 V with the inputs at vcc - 0.05 V at fast.
+
+* bit complements for the rn side, static, minimum size
+XMi0n tb0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi0p tb0 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi1n tb1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi1p tb1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi2n tb2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi2p tb2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi3n tb3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi3p tb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMi4n tb4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi4p tb4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* rp side, on with the bit
 XRc0 erp cb0 vss rppd w=0.5u l=77.5u
 XQb0 cb0 vbt eb0 vss npn13G2 Nx=1
 XRb0 eb0 sb0 vss rppd w=0.5u l=73.3u
@@ -51,11 +69,33 @@ XQb4 cb4 vbt eb4 vss npn13G2 Nx=1
 XRb4 eb4 sb4 vss rppd w=1u l=5.57u
 XMb4 sb4 t4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* fixed 16 weights into the rn emitter, a copy of bit 4 held on, so code 16 is zero
-XRcfx ern cfx vss rppd w=0.5u l=4.6u
+* rn side, on with the complement
+XRcn0 ern cn0 vss rppd w=0.5u l=77.5u
+XQn0 cn0 vbt en0 vss npn13G2 Nx=1
+XRbn0 en0 sn0 vss rppd w=0.5u l=73.3u
+XMn0 sn0 tb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRcn1 ern cn1 vss rppd w=0.5u l=38.6u
+XQn1 cn1 vbt en1 vss npn13G2 Nx=1
+XRbn1 en1 sn1 vss rppd w=0.5u l=32.2u
+XMn1 sn1 tb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRcn2 ern cn2 vss rppd w=0.5u l=19.2u
+XQn2 cn2 vbt en2 vss npn13G2 Nx=1
+XRbn2 en2 sn2 vss rppd w=0.5u l=14.6u
+XMn2 sn2 tb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRcn3 ern cn3 vss rppd w=0.5u l=9.5u
+XQn3 cn3 vbt en3 vss npn13G2 Nx=1
+XRbn3 en3 sn3 vss rppd w=0.5u l=6.4u
+XMn3 sn3 tb3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRcn4 ern cn4 vss rppd w=0.5u l=4.6u
+XQn4 cn4 vbt en4 vss npn13G2 Nx=1
+XRbn4 en4 sn4 vss rppd w=1u l=5.57u
+XMn4 sn4 tb4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* fixed unit on rn, a copy of bit 0 held on
+XRcfx ern cfx vss rppd w=0.5u l=77.5u
 XQfx cfx vbt efx vss npn13G2 Nx=1
-XRfx efx sfx vss rppd w=1u l=5.57u
-XMfx sfx vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRfx efx sfx vss rppd w=0.5u l=73.3u
+XMfx sfx vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * master, follows while ck is low; 250 ohm at 1 mA gives data level
 * Nx=1 everywhere in the latches, near peak fT at 1 mA

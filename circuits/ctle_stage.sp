@@ -5,9 +5,13 @@
 XRlp vcc outp vss rppd w=4u l=0.77u
 XRln vcc outn vss rppd w=4u l=0.77u
 
-* input pair, Nx=2 sits near peak fT at 3 mA
-XQp outn inp ep vss npn13G2 Nx=2
-XQn outp inn en vss npn13G2 Nx=2
+* input pair, Nx=2 a side sits near peak fT at 3 mA
+* Each side is two Nx=1 devices, because the kit draws area mismatch per device whatever its Nx.
+* The response matches one Nx=2 within 0.05 dB, and the pair's share of the offset falls by root 2.
+XQpa outn inp ep vss npn13G2 Nx=1
+XQpb outn inp ep vss npn13G2 Nx=1
+XQna outp inn en vss npn13G2 Nx=1
+XQnb outp inn en vss npn13G2 Nx=1
 
 * degeneration, 125 ohm sets about -2.5 dB a stage at code 0
 XRdeg ep en vss rppd w=2u l=0.7u
@@ -16,8 +20,19 @@ XRdeg ep en vss rppd w=2u l=0.7u
 * 100 ohm in series with each tail drops 0.3 V, so the tails stay below 1.5 V at fast
 XRsp ep tcp vss rppd w=4u l=1.28u
 XRsn en tcn vss rppd w=4u l=1.28u
-XQtp tcp vbt tep vss npn13G2 Nx=6
-XQtn tcn vbt ten vss npn13G2 Nx=6
+* six Nx=1 devices a tail, for the same reason as the pair: a tail mismatch flows through the degeneration
+XQtp1 tcp vbt tep vss npn13G2 Nx=1
+XQtp2 tcp vbt tep vss npn13G2 Nx=1
+XQtp3 tcp vbt tep vss npn13G2 Nx=1
+XQtp4 tcp vbt tep vss npn13G2 Nx=1
+XQtp5 tcp vbt tep vss npn13G2 Nx=1
+XQtp6 tcp vbt tep vss npn13G2 Nx=1
+XQtn1 tcn vbt ten vss npn13G2 Nx=1
+XQtn2 tcn vbt ten vss npn13G2 Nx=1
+XQtn3 tcn vbt ten vss npn13G2 Nx=1
+XQtn4 tcn vbt ten vss npn13G2 Nx=1
+XQtn5 tcn vbt ten vss npn13G2 Nx=1
+XQtn6 tcn vbt ten vss npn13G2 Nx=1
 XRtp tep vss vss rppd w=6u l=0.5u
 XRtn ten vss vss rppd w=6u l=0.5u
 

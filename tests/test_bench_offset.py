@@ -1,9 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import offset
 
-LSB = 2e-3
+LSB = 4e-3
 
 
 class Comparators:
@@ -100,8 +102,8 @@ def test_trim_state_rejects_garbled_counts(counts):
 
 
 def test_search_trims_each_comparator_to_its_own_code():
-    bench = Comparators({"dep": 7.1e-3, "dem": -9.1e-3, "mhe": 0.3e-3})
-    trims, flagged, counts = offset.search(bench, ["dep", "dem", "mhe"])
+    bench = Comparators({"dep": 14.1e-3, "dem": -18.1e-3, "mhe": 0.3e-3})
+    trims, flagged, counts = offset.search(bench, ["dep", "dem", "mhe"], {}, slots=6)
     # the code that takes the threshold nearest zero from below, rounded up by the rule
     assert trims == {"dep": 13, "dem": 21, "mhe": 16}
     assert flagged == []
@@ -109,9 +111,21 @@ def test_search_trims_each_comparator_to_its_own_code():
     assert max(len(tried) for tried in counts.values()) <= 6
 
 
+def test_search_stops_at_its_slot_budget():
+    with pytest.raises(RuntimeError):
+        offset.search(Comparators({"dep": 14.1e-3}), ["dep"], {}, slots=3)
+
+
+def test_search_from_the_end_codes_flags_at_once():
+    bench = Comparators({"dep": 70e-3, "dem": -70e-3})
+    trims, flagged, counts = offset.search(bench, ["dep", "dem"], {"dep": 0, "dem": 31}, slots=2)
+    assert trims == {"dep": 0, "dem": 31} and sorted(flagged) == ["dem", "dep"]
+    assert counts == {"dep": {0: 0}, "dem": {31: 1}}
+
+
 def test_search_flags_a_comparator_beyond_the_trim_range():
-    bench = Comparators({"dep": 40e-3, "dem": -40e-3, "dop": 1e-3})
-    trims, flagged, _ = offset.search(bench, ["dep", "dem", "dop"])
+    bench = Comparators({"dep": 70e-3, "dem": -70e-3, "dop": 1e-3})
+    trims, flagged, _ = offset.search(bench, ["dep", "dem", "dop"], {}, slots=7)
     assert sorted(flagged) == ["dem", "dep"]
     assert trims["dep"] == 0
     assert trims["dem"] == offset.TRIM_CODES - 1
@@ -130,6 +144,72 @@ def test_worst_rejects_empty_or_garbled_offsets():
         offset.worst({})
     with pytest.raises(ValueError):
         offset.worst({"dep": float("nan")})
+
+
+
+
+def test_probe_without_a_guess_bisects():
+    assert offset.probe({}) == 16
+    assert offset.probe({16: 1}) == 24
+
+
+def test_probe_walks_from_the_guess_until_the_decision_changes():
+    assert offset.probe({}, 11) == 11
+    assert offset.probe({11: 1}, 11) == 12
+    assert offset.probe({11: 1, 12: 1}, 11) == 13
+    assert offset.probe({11: 0}, 11) == 10
+    assert offset.probe({11: 1, 12: 0}, 11) is None
+    # a guess beyond the range starts at the end code
+    assert offset.probe({}, 40) == 31 and offset.probe({}, -3) == 0
+
+
+def test_probe_flags_a_walk_that_runs_off_the_range():
+    with pytest.raises(offset.TrimError):
+        offset.probe({31: 1}, 31)
+    with pytest.raises(offset.TrimError):
+        offset.probe({0: 0}, 0)
+
+
+def test_guess_code_is_the_first_code_that_lifts_the_threshold_above_zero():
+    # 10 mV above zero at no trim, 4.1 mV a code: code 14 leaves it 1.8 mV above, code 13 below
+    assert offset.guess_code(10e-3, 4.1e-3) == 14
+    assert offset.guess_code(-10e-3, 4.1e-3) == 19
+    assert offset.guess_code(0.0, 4.1e-3) == 16
+    # a smaller step needs more codes for the same threshold
+    assert offset.guess_code(20e-3, 4.1e-3) == 12
+    assert offset.guess_code(20e-3, 3.4e-3) == 11
+    for threshold, step in ((float("nan"), 4e-3), (1e-3, 0.0), (1e-3, -4e-3)):
+        with pytest.raises(ValueError):
+            offset.guess_code(threshold, step)
+
+
+def test_every_corner_has_a_trim_step():
+    assert sorted(offset.TRIM_LSB) == ["cold", "fast", "slow", "typical"]
+    assert all(3e-3 < step < 5e-3 for step in offset.TRIM_LSB.values())
+
+
+def test_an_unknown_corner_fails(monkeypatch, tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    monkeypatch.setattr(offset, "run", lambda *args: pytest.fail("ran without a trim step"))
+    with pytest.raises(RuntimeError):
+        offset.main()
+
+
+@pytest.mark.parametrize("error", [-2, -1, 0, 1, 2])
+def test_search_from_a_guess_finds_the_same_trims_as_bisection(error):
+    values = {"dep": 14.1e-3, "dem": -18.1e-3, "mhe": 0.3e-3, "mll": -39.9e-3}
+    bisected = offset.search(Comparators(dict(values)), list(values), {}, slots=7)[0]
+    bench = Comparators(dict(values))
+    trims, flagged, counts = offset.search(bench, list(values), {name: code + error for name, code in bisected.items()})
+    assert trims == bisected and flagged == []
+    # the walk counts the guess, then a code a slot until the decision changes
+    assert max(len(tried) for tried in counts.values()) == (error + 2 if error >= 0 else 1 - error)
 
 
 SLICE = """* test slice
@@ -152,8 +232,13 @@ def comparator_lines(names):
                      for name in names)
 
 
+ODD_LINES = "\n".join(
+    f"X{name} dinp dinn rp rn {'ckdn ckdp' if name in offset.ODD else 'ckdp ckdn'} lep len t0 t1 t2 t3 t4 "
+    "vbt vdd vcc vss cml_comp" for name in offset.COMPARATORS)
+
+
 def test_reduced_slice_drops_the_demux_side_and_loads_the_cut_nets():
-    ports, lines, cut = offset.reduced_slice(SLICE.format(comparators=comparator_lines(offset.COMPARATORS)))
+    ports, lines, cut = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
     assert ports[:3] == ["padp", "padn", "cal"]
     names = [line.split()[0].lower() for line in lines]
     assert "xdiv4" not in names and "xdmx_e" not in names and "xpi_dfe" not in names
@@ -165,7 +250,7 @@ def test_reduced_slice_drops_the_demux_side_and_loads_the_cut_nets():
 
 def test_reduced_slice_refuses_a_slice_without_every_comparator():
     with pytest.raises(ValueError):
-        offset.reduced_slice(SLICE.format(comparators=comparator_lines(offset.COMPARATORS[:-1])))
+        offset.reduced_slice(SLICE.format(comparators=ODD_LINES.rsplit("\n", 1)[0]))
     with pytest.raises(ValueError):
         offset.reduced_slice(SLICE.replace(".ends rx_slice", ""))
 
@@ -176,49 +261,71 @@ def test_code_ports_need_every_trim_port():
         offset.code_ports(ports)
 
 
-def test_clock_levels_put_only_the_chosen_masters_in_track():
-    assert offset.clock_level("ckdp", False) == offset.CLOCK_LOW
-    assert offset.clock_level("ckdn", False) == offset.CLOCK_HIGH
-    assert offset.clock_level("ckdp", True) == offset.CLOCK_HIGH
-    assert offset.clock_level("ckdn", True) == offset.CLOCK_LOW
-    for high in (False, True):
-        assert offset.clock_level("ckep", high) == offset.CLOCK_LOW
-        assert offset.clock_level("ckln", high) == offset.CLOCK_HIGH
+def test_odd_comparators_get_clock_nets_of_their_own():
+    _, lines, _ = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
+    dop = next(line for line in lines if line.lower().startswith("xdop "))
+    dep = next(line for line in lines if line.lower().startswith("xdep "))
+    assert dop.split()[5:7] == list(offset.ODD_CLOCKS)
+    assert dep.split()[5:7] == ["ckdp", "ckdn"]
 
 
-def test_even_schedule_holds_calibration_through_its_read():
-    schedule = offset.Schedule(odd=False)
+def test_an_odd_comparator_without_crossed_ckd_is_refused():
+    with pytest.raises(ValueError):
+        offset.reduced_slice(SLICE.format(comparators=comparator_lines(offset.COMPARATORS)))
+
+
+def test_clock_levels_put_every_master_in_track():
+    for net in offset.CLOCK_NETS:
+        assert offset.clock_level(net) == (offset.CLOCK_LOW if net.endswith("p") else offset.CLOCK_HIGH)
+    assert offset.clock_level("ckop") == offset.CLOCK_LOW and offset.clock_level("ckon") == offset.CLOCK_HIGH
+
+
+def test_schedule_reads_every_comparator_then_both_far_settings():
+    schedule = offset.Schedule()
     times = [time for time, _ in schedule.far]
     assert times == sorted(times)
-    assert schedule.group == offset.EVEN
-    assert schedule.slots == schedule.start == offset.RAMP_NS[0] + offset.START_AFTER_RAMP_NS
+    assert schedule.guess["end"] + offset.SETTLE_NS <= schedule.slots == schedule.start
+    assert schedule.start == offset.RAMP_NS[0] + offset.START_AFTER_RAMP_NS
     assert schedule.slots + offset.SLOTS * offset.SLOT_NS < schedule.read["zero"]
-    assert schedule.settings == []
-    assert schedule.end == pytest.approx(schedule.read["end"] + offset.SETTLE_NS)
-    assert all(points == [(0.0, 1)] for port, points in schedule.bits.items() if port.startswith("cal"))
-
-
-def test_odd_schedule_reads_both_far_settings_after_its_own_read():
-    schedule = offset.Schedule(odd=True)
-    assert schedule.group == offset.ODD
     assert [codes for codes, _ in schedule.settings] == [{"vh": 15, "vl": 0}, {"vh": 0, "vl": 15}]
     first, second = (read for _, read in schedule.settings)
-    assert schedule.read["end"] <= first["zero"] < first["end"] < second["zero"] < second["end"] < schedule.end
-    # the input switch stays closed; VH and VL leave calibration from the start
+    assert schedule.read["end"] + offset.DAC_RELEASE_NS <= first["zero"] < first["end"]
+    assert first["end"] + offset.DAC_SETTLE_NS <= second["zero"] < second["end"] < schedule.end
+    # the input switch stays closed; VH and VL leave calibration after the read
     assert schedule.bits["cal"] == [(0.0, 1)]
-    assert schedule.bits["calvh"] == [(0.0, 0)]
-    assert schedule.bits["vhc3"][0] == (0.0, 1) and schedule.bits["vlc3"][0] == (0.0, 0)
+    times, values = zip(*schedule.bits["calvh"])
+    assert np.interp(schedule.read["end"], times, values) == 1
+    assert np.interp(first["zero"], times, values) == 0
+    # VH and VL hold the logic's codes in calibration, so the first setting only leaves it
     times, values = zip(*schedule.bits["vhc3"])
+    assert np.interp(0.0, times, values) == 1
     assert np.interp(first["end"], times, values) == 1
-    assert np.interp(second["zero"] - offset.DAC_SETTLE_NS, times, values) == 1
-    assert np.interp(second["zero"] - offset.DAC_SETTLE_NS + 0.2, times, values) == 0
+    assert np.interp(second["zero"], times, values) == 0
+    times, values = zip(*schedule.bits["vlc0"])
+    assert np.interp(first["end"], times, values) == 0
+    assert np.interp(second["zero"], times, values) == 1
 
 
 def test_schedule_sources_drive_the_far_codes_through_vdd():
-    cards = "\n".join(offset.Schedule(odd=True).sources())
+    cards = "\n".join(offset.Schedule().sources())
     assert "V_vhc3 vhc3 0 PWL(0.0000n {vdd} " in cards
+    assert "V_vlc3 vlc3 0 PWL(0.0000n 0 " in cards
     assert "{vdd}" in cards
     assert cards.count("Vfar farp farn") == 1
+
+
+def test_deck_holds_every_master_in_track_and_starts_at_no_trim():
+    slice_text = (Path(offset.ROOT) / "circuits" / "rx_slice.sp").read_text()
+    text, controls = offset.deck("header.spice", "cells.spice", slice_text, offset.Schedule())
+    assert "V_dep_t4 s_dep_t4 0 DC {vdd}" in text and "V_dep_t3 s_dep_t3 0 DC 0" in text
+    assert "V_h1c3 h1c3 0 DC {vdd}" in text and "V_h1c2 h1c2 0 DC 0" in text
+    assert "Rs_dep_t0 s_dep_t0 dep_t0 2k" in text
+    assert f"Vck_ckop sck_ckop 0 PWL(0 0 3.0n {{vcc-{offset.CLOCK_LOW}}})" in text
+    assert f"Vck_ckdn sck_ckdn 0 PWL(0 0 3.0n {{vcc-{offset.CLOCK_HIGH}}})" in text
+    dop = next(line for line in text.splitlines() if line.lower().startswith("xdop "))
+    assert dop.split()[5:7] == list(offset.ODD_CLOCKS)
+    for port in controls:
+        assert f"V_{port} " in text
 
 
 def test_ramp_threshold_interpolates_in_time():
@@ -242,7 +349,7 @@ def test_ramp_threshold_rejects_no_or_several_crossings(shape):
         offset.ramp_threshold(time, din, master, window)
 
 
-def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3):
+def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, drift=0.0):
     """Waveforms of a run that follows the schedule, with known thresholds and a lagging master."""
     time = np.arange(0, schedule.end * 1e-9, 5e-12)
 
@@ -253,6 +360,7 @@ def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3):
     codes = {dac: sum(level(schedule.bits[f"{dac}c{bit}"]) * 2 ** bit for bit in range(4)) for dac in ("vh", "vl")}
     dacs = {dac: np.where(level(schedule.bits[f"cal{dac}"]) > 0.5, 0.0, (2 * codes[dac] - 15) * dac_step)
             for dac in codes}
+    dacs["vh"] = dacs["vh"] + drift * time / time[-1]
     waves = {"v(dinp)": din / 2, "v(dinn)": -din / 2}
     for dac, value in dacs.items():
         waves[f"v({dac}p)"] = 1.2 + value / 2
@@ -261,8 +369,7 @@ def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3):
     for name in offset.COMPARATORS:
         reference = dacs[offset.MONITOR_DAC[name]] if name in offset.MONITOR_DAC else 0.0
         threshold = zero + offsets[name] + reference * (1 + bends.get(name, 0.0))
-        tracking = name in offset.MONITOR_DAC or schedule.odd == (name in offset.ODD)
-        master = np.clip(2.7 * (late - threshold), -0.3, 0.3) if tracking else 0.27 + 0 * time
+        master = np.clip(2.7 * (late - threshold), -0.3, 0.3)
         waves[f"v(x{name}.mp)"] = 2.0 + master / 2
         waves[f"v(x{name}.mn)"] = 2.0 - master / 2
     return time, waves
@@ -272,16 +379,16 @@ OFFSETS = dict(zip(offset.COMPARATORS, [1.1e-3, -0.9e-3, 1.7e-3, 0.2e-3, -1.3e-3
 BENDS = {"mhe": 0.05, "mle": -0.03, "mhl": 0.0, "mll": 0.1}
 
 
-@pytest.mark.parametrize("odd", [False, True])
-def test_analyse_recovers_offsets_against_the_ctle_zero(odd):
-    schedule = offset.Schedule(odd)
+def test_analyse_recovers_every_offset_against_the_ctle_zero():
+    schedule = offset.Schedule()
     found = offset.analyse(*synthetic(schedule, OFFSETS, BENDS), schedule)
-    assert found["offsets"] == pytest.approx({name: OFFSETS[name] for name in schedule.group}, abs=2e-5)
+    assert found["offsets"] == pytest.approx(OFFSETS, abs=2e-5)
     assert found["zero"] == pytest.approx(5e-3)
+    assert found["last_zero"] == pytest.approx(5e-3)
 
 
 def test_analyse_reads_far_errors_against_the_measured_dac():
-    schedule = offset.Schedule(odd=True)
+    schedule = offset.Schedule()
     found = offset.analyse(*synthetic(schedule, OFFSETS, BENDS), schedule)
     assert found["levels"] == pytest.approx({"vh_code15": 84e-3, "vh_code0": -84e-3,
                                             "vl_code0": -84e-3, "vl_code15": 84e-3}, abs=1e-9)
@@ -291,8 +398,15 @@ def test_analyse_reads_far_errors_against_the_measured_dac():
             assert found["errors"][f"{name}_code{code}"] == pytest.approx(expected, abs=2e-5)
 
 
+def test_far_errors_follow_a_dac_that_still_drifts():
+    schedule = offset.Schedule()
+    found = offset.analyse(*synthetic(schedule, OFFSETS, {}, drift=0.8e-3), schedule)
+    assert found["errors"]["mhl_code15"] == pytest.approx(OFFSETS["mhl"], abs=2e-5)
+    assert found["errors"]["mhe_code0"] == pytest.approx(OFFSETS["mhe"], abs=2e-5)
+
+
 def test_analyse_fails_on_a_missing_crossing_or_a_moving_dac():
-    schedule = offset.Schedule(odd=True)
+    schedule = offset.Schedule()
     time, waves = synthetic(schedule, {**OFFSETS, "dop": 0.2}, BENDS)
     with pytest.raises(ValueError):
         offset.analyse(time, waves, schedule)
@@ -306,27 +420,29 @@ def test_analyse_fails_on_a_missing_crossing_or_a_moving_dac():
         offset.analyse(time[:half], {key: value[:half] for key, value in waves.items()}, schedule)
 
 
-def run_result(group, zero):
-    return {"trims": dict.fromkeys(group, 16), "flagged": [], "offsets": dict.fromkeys(group, 1e-3),
-            "errors": {}, "levels": {}, "moves": {}, "zero": zero, "simulated_ns": 30.0, "restarts": 1}
+def test_guesses_come_from_the_ramp_at_no_trim():
+    schedule = offset.Schedule()
+    untrimmed = {**OFFSETS, "dep": 14.1e-3, "dem": -18.1e-3, "mll": 0.3}
+    guesses = offset.guesses(*synthetic(schedule, untrimmed, {}), schedule, 4e-3)
+    assert guesses["dep"] == 13 and guesses["dem"] == 21
+    # a comparator that never crosses on the ramp is guessed at the end code on its side
+    assert guesses["mll"] == 0
+    assert offset.guesses(*synthetic(schedule, {**untrimmed, "mll": -0.3}, {}), schedule, 4e-3)["mll"] == 31
 
 
-def test_merge_takes_each_group_from_its_own_run():
-    merged = offset.merge(run_result(offset.EVEN, 5e-3), run_result(offset.ODD, 5.00002e-3))
-    assert sorted(merged["offsets"]) == sorted(offset.COMPARATORS)
-    assert merged["simulated_ns"] == 60.0
-    assert merged["restarts"] == 2
-
-
-def test_merge_refuses_runs_with_another_mismatch_draw():
-    with pytest.raises(RuntimeError):
-        offset.merge(run_result(offset.EVEN, 5e-3), run_result(offset.ODD, 5.5e-3))
+def test_guesses_fail_on_a_ramp_with_several_crossings():
+    schedule = offset.Schedule()
+    time, waves = synthetic(schedule, OFFSETS, {})
+    inside = (time > schedule.guess["up"][0] * 1e-9) & (time < schedule.guess["down"][1] * 1e-9)
+    waves["v(xdep.mp)"] = np.where(inside, 2.0 + 0.1 * np.sin(time / 20e-12), waves["v(xdep.mp)"])
+    with pytest.raises(ValueError):
+        offset.guesses(time, waves, schedule, 4e-3)
 
 
 def test_report_prints_the_worst_as_a_magnitude_in_mv():
     values = dict(zip(offset.COMPARATORS, [1e-3, -7.5e-3, 2e-3, 0, 0, 0, 0, 3e-3]))
     done = {"trims": dict.fromkeys(values, 16), "flagged": ["dep"], "offsets": values,
-            "zeros": {offset.EVEN: 5e-3, offset.ODD: 5.01e-3},
+            "zero": 5e-3, "last_zero": 5.01e-3,
             "errors": {"mhe_code15": -2e-3, "mle_code0": 4e-3}, "levels": {"vh_code15": 0.0823},
             "moves": {"vh_code15": 1.5e-3, "vl_code0": 0.5e-3}}
     lines = offset.report(done)
@@ -340,28 +456,11 @@ def test_report_prints_the_worst_as_a_magnitude_in_mv():
     assert "dac_move_mv = 1.500" in lines
 
 
-def test_far_errors_follow_a_dac_that_still_drifts():
-    schedule = offset.Schedule(odd=True)
-    time, waves = synthetic(schedule, OFFSETS, BENDS)
-    # vh creeps by 0.8 mV over the run and the threshold of mhl (no bend) creeps with it
-    creep = 0.8e-3 * time / time[-1]
-    waves["v(vhp)"] = waves["v(vhp)"] + creep / 2
-    waves["v(vhn)"] = waves["v(vhn)"] - creep / 2
-    din = waves["v(dinp)"] - waves["v(dinn)"]
-    late = np.interp(time - 20e-12, time, din)
-    vh = waves["v(vhp)"] - waves["v(vhn)"]
-    master = np.clip(2.7 * (late - 5e-3 - OFFSETS["mhl"] - vh), -0.3, 0.3)
-    waves["v(xmhl.mp)"] = 2.0 + master / 2
-    waves["v(xmhl.mn)"] = 2.0 - master / 2
-    found = offset.analyse(time, waves, schedule)
-    assert found["errors"]["mhl_code15"] == pytest.approx(OFFSETS["mhl"], abs=2e-5)
-    assert found["errors"]["mhl_code0"] == pytest.approx(OFFSETS["mhl"], abs=2e-5)
-
-
 def test_a_slower_ramp_moves_the_whole_schedule():
-    quick, slow = offset.Schedule(odd=True), offset.Schedule(odd=True, ramp=offset.RAMP_NS[-1])
+    quick, slow = offset.Schedule(), offset.Schedule(ramp=offset.RAMP_NS[-1])
     shift = offset.RAMP_NS[-1] - offset.RAMP_NS[0]
     assert slow.start == pytest.approx(quick.start + shift)
+    assert slow.guess["zero"] == pytest.approx(quick.guess["zero"] + shift)
     assert slow.end == pytest.approx(quick.end + shift)
     assert slow.settings[1][1]["zero"] == pytest.approx(quick.settings[1][1]["zero"] + shift)
 
@@ -381,7 +480,8 @@ def fake_run(monkeypatch, failures):
     monkeypatch.setattr(offset, "deck", lambda *args: ("", []))
     ramps = []
 
-    def measure(session, controls, schedule, output):
+    def measure(session, controls, schedule, output, step):
+        assert step == 4e-3
         ramps.append(schedule.ramp_ns)
         failure = failures.pop(0)
         if failure:
@@ -394,7 +494,7 @@ def fake_run(monkeypatch, failures):
 
 def test_run_starts_again_with_a_slower_ramp(monkeypatch):
     ramps = fake_run(monkeypatch, [offset.StartError("timestep too small"), None])
-    result = offset.run("header", "cells", "folder", True, {})
+    result = offset.run("header", "cells", "folder", 4e-3)
     assert ramps == list(offset.RAMP_NS)
     assert result["restarts"] == 1
 
@@ -402,11 +502,11 @@ def test_run_starts_again_with_a_slower_ramp(monkeypatch):
 def test_run_gives_up_after_the_last_ramp(monkeypatch):
     fake_run(monkeypatch, [offset.StartError("timestep too small")] * len(offset.RAMP_NS))
     with pytest.raises(offset.StartError):
-        offset.run("header", "cells", "folder", False, {})
+        offset.run("header", "cells", "folder", 4e-3)
 
 
 def test_run_does_not_retry_a_failure_after_the_start(monkeypatch):
     ramps = fake_run(monkeypatch, [RuntimeError("timestep too small"), None])
     with pytest.raises(RuntimeError):
-        offset.run("header", "cells", "folder", False, {})
+        offset.run("header", "cells", "folder", 4e-3)
     assert len(ramps) == 1
