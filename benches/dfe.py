@@ -11,15 +11,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.lane import sides  # noqa: E402
+from benches.lane import DATA_TAU, smooth_clock, smooth_lines  # noqa: E402
 from measure.bits import prbs7  # noqa: E402
 from measure.timing import crossings  # noqa: E402
 from measure.validate import axis, binary, edge_kind, number, same_length, vector  # noqa: E402
 
 UI = 62.5e-12
-CLOCK_PERIOD = 2 * UI
 EDGE = 25e-12
-CLOCK_EDGE = 20e-12
 FAR_END_PPD = 0.4
 CLOCK_PPD = 0.5
 DAC_STEP = 5.5e-3
@@ -29,12 +27,17 @@ DAC_CODES = 16
 # mode group of the fibre, one UI behind the first and as strong, and keeps the lane's CTLE code.
 ECHO = 0.5
 CTLE_CODE = 8
+LEAST_H1 = 30e-3
 
 # The clocks run from the start. A first clock edge into the perfectly balanced latches at the end
 # of the supply ramp stopped one run with "timestep too small" and a NaN in the self-heating.
 RAMP = 1e-9
 CLOCK_START = 0.0
 DATA_START = 1.5e-9
+
+# Sources are B sources with the lane's tanh edges, since every PWL knot is a breakpoint after
+# which ngspice cuts the step tenfold. The step was set against a 2 ps run (DFE loop and the DFE
+# case, Time step). 6 and 8 ps stopped on "timestep too small" in a demux latch.
 STEP = 4e-12
 
 OVERRIDE_STOP = 3e-9
@@ -42,17 +45,25 @@ OVERRIDE_STOP = 3e-9
 PULSE_BITS = 19
 PULSE_AT = 2
 
-# The h1 DAC starts from zero with the supplies and is still 10 mV high after 5 ns at the slow
+# The h1 DAC starts from zero with the supplies and is still 7 mV high after 5 ns at the slow
 # corner, so the first compared bit comes 72 bits (4.5 ns) after the data start. A code change
-# takes about as long, through the level shifters, so the wrong sign gets a run of its own.
+# would leave the DAC to settle again, so the wrong sign comes from crossing the DAC outputs at
+# the comparators in the same run, SWAP_GAP bits after the last bit compared at the right sign.
 PATTERN = 127
 FIRST_BIT = 72
+SWAP_GAP = 4
 WRONG_BITS = 48
 LATENCY_BITS = 14
 
+# the crossing is break before make, 20 ps apart, through 1 ohm
+SWAP_SPLIT = 20e-12
+SWAP_EDGE = 3e-12
+SWAP_SIEMENS = 1.0
+
 PULSE_PROBES = ["dinp", "dinn", "ckdp", "ckdn", "sck_ip", "sck_in"]
 RUN_PROBES = ["ckdp", "ckdn", "qepp", "qepn", "qemp", "qemn", "qopp", "qopn",
-              "qomp", "qomn", "yep", "yen", "yop", "yon", "lep", "len", "lop", "lon", "h1p", "h1n"]
+              "qomp", "qomn", "yep", "yen", "yop", "yon", "lep", "len", "lop", "lon", "h1p", "h1n",
+              "dinp", "dinn"]
 OVERRIDE_PREFIXES = ("Xlopen", "Xlpick", "XMforce", "XRforce", "Cwire_forcea", "Cwire_forceb")
 GLOBAL = {"vcc", "vdd", "vss", "0", "vbt"}
 
@@ -75,13 +86,6 @@ def h1_code(h1, levels=None):
     if np.any(np.diff(levels) <= 0):
         raise ValueError("DAC levels must rise with the code")
     return int(np.argmin(np.abs(levels - h1)))
-
-
-def wrong_sign(code):
-    """Code of the same magnitude and the other sign; 15 - k negates (2k - 15)."""
-    if not 0 <= code < DAC_CODES:
-        raise ValueError(f"code {code} out of range")
-    return DAC_CODES - 1 - code
 
 
 def pulse_response(t_one, v_one, t_zero, v_zero, launch, after=4, step=0.25e-12):
@@ -116,6 +120,12 @@ def cursors_at(grid, pulse, at, before=1, after=4):
     if times[0] < grid[0] or times[-1] > grid[-1]:
         raise ValueError("cursors fall outside the pulse record")
     return {k: float(np.interp(at + k * UI, grid, pulse)) for k in range(-before, after + 1)}
+
+
+def check_h1(cursors):
+    """A case with h1 below 30 mV shows little, since both comparators of a path then mostly agree."""
+    if not cursors[1] >= LEAST_H1:
+        raise ValueError(f"h1 of {cursors[1] * 1e3:.1f} mV at the DFE input, the case needs {LEAST_H1 * 1e3:.0f} mV")
 
 
 def dfe_eye(cursors, h1):
@@ -249,39 +259,31 @@ def settle_margin(t, clock, output, edge):
     return worst
 
 
-def nrz_points(sequence, start, amplitude, echo=0.0):
-    """Differential far-end waveform, 0 until start, then the bits with linear edges.
+def smooth_nrz(sequence, start, amplitude, echo=0.0):
+    """Expression of the differential far-end waveform for a B source, 0 until start.
 
     A fraction echo of the signal arrives one UI late, as from a second mode group of the
-    fibre, so bit n sits at (1 - echo) b[n] + echo b[n - 1] in units of amplitude.
+    fibre, so bit n sits at (1 - echo) b[n] + echo b[n - 1] in units of amplitude. Each
+    level change is a tanh step centred in the middle of the lane's 25 ps edge.
     """
     signs = [1 if bit else -1 for bit in sequence]
-    points = [(0.0, 0.0), (start, 0.0)]
-    level = 0.0
+    terms, level = ["0"], 0.0
     for n, sign in enumerate(signs):
         target = amplitude * ((1 - echo) * sign + echo * (signs[n - 1] if n else 0))
         if target != level:
-            at = start + n * UI
-            points += [(at, level), (at + EDGE, target)]
+            centre = start + n * UI + EDGE / 2
+            terms.append(f"{(target - level) / 2:.6g} * (1 + tanh((time - {centre:.6e}) / {DATA_TAU:.4e}))")
             level = target
-    points.append((start + len(sequence) * UI + EDGE, level))
-    return points
+    return " +\n+ ".join(terms)
 
 
-def clock_points(first_rise, stop, amplitude, start=CLOCK_START):
-    """Differential 8 GHz clock at its common mode until start, rising at first_rise + k periods."""
-    rise = first_rise - CLOCK_PERIOD * np.floor((first_rise - start) / CLOCK_PERIOD)
-    if rise - CLOCK_PERIOD / 2 - CLOCK_EDGE <= start:
-        rise += CLOCK_PERIOD
-    points = [(0.0, 0.0)]
-    level = 0.0
-    crossing = rise - CLOCK_PERIOD / 2
-    while crossing < stop:
-        for at, target in ((crossing, -amplitude), (crossing + CLOCK_PERIOD / 2, amplitude)):
-            points += [(at - CLOCK_EDGE / 2, level), (at + CLOCK_EDGE / 2, target)]
-            level = target
-        crossing += CLOCK_PERIOD
-    return points
+def swap_lines(at):
+    """Four switches from the h1 DAC outputs to the comparator references, crossed at `at`."""
+    straight = f"0.5 * (1 - tanh((time - {at - SWAP_SPLIT / 2:.6e}) / {SWAP_EDGE:.2e}))"
+    crossed = f"0.5 * (1 + tanh((time - {at + SWAP_SPLIT / 2:.6e}) / {SWAP_EDGE:.2e}))"
+    pairs = (("pp", "dacp", "h1p", straight), ("nn", "dacn", "h1n", straight),
+             ("pn", "dacp", "h1n", crossed), ("np", "dacn", "h1p", crossed))
+    return [f"Bswap_{tag} {a} {b} I = {SWAP_SIEMENS:g} * {gate} * v({a}, {b})" for tag, a, b, gate in pairs]
 
 
 def slice_lines(prefixes, suffix=""):
@@ -306,15 +308,39 @@ def slice_lines(prefixes, suffix=""):
     return found
 
 
-def deck(header, cells, settings, sequence, clock_rise, stop, control):
-    """The DFE of rx_slice with its clock path, fed from the far end through channel, pads and CTLE."""
+def rail_lines(codes):
+    """The static 2.5 V code lines as ideal rails, where the slice has lshift cells.
+
+    Nine level shifters that do nothing after start-up took a quarter of a pulse run's CPU time.
+    """
+    pairs = [("cal", "cal")] + [(f"ctle{k}", f"b{k}") for k in range(4)]
+    pairs += [(f"h1c{k}", f"h1c{k}") for k in range(4)]
+    lines = []
+    for low, high in pairs:
+        bit = codes[low]
+        lines += [f"E{high}h {high}h 0 vcc 0 {bit}", f"E{high}hb {high}hb 0 vcc 0 {1 - bit}"]
+    return lines
+
+
+def swap_time(phase):
+    """Midway between the sampling instants of the last bit at the right sign and the first at the wrong one."""
+    return DATA_START + phase + (FIRST_BIT + PATTERN - 1 + (SWAP_GAP + 1) / 2) * UI
+
+
+def deck(header, cells, settings, sequence, clock_rise, control, swap=None):
+    """The DFE of rx_slice with its clock path, fed from the far end through channel, pads and CTLE.
+
+    The h1 DAC reaches the comparators straight, or crossed from the time swap on.
+    """
     codes = {"cal": 0, "dfe_open": 0, "dfe_pick": 0}
     for prefix, key in (("ctle", "ctle"), ("h1c", "h1")):
         for k, bit in enumerate(code_bits(settings[key])):
             codes[f"{prefix}{k}"] = bit
-    far_p, far_n = sides(nrz_points(sequence, DATA_START, FAR_END_PPD, settings["echo"]))
-    ck_ip, ck_in = sides(clock_points(clock_rise, stop, CLOCK_PPD))
-    ck_qp, ck_qn = sides(clock_points(clock_rise + UI / 2, stop, CLOCK_PPD))
+    far = smooth_nrz(sequence, DATA_START, FAR_END_PPD, settings["echo"])
+    if swap is None:
+        references = ["Rh1_p dacp h1p 1", "Rh1_n dacn h1n 1"]
+    else:
+        references = swap_lines(swap)
 
     lines = [
         "* cleom DFE case",
@@ -329,13 +355,10 @@ def deck(header, cells, settings, sequence, clock_rise, stop, control):
         "",
         "* code bits",
         *[f"Vcode_{name} {name} 0 {{{'vdd' if bit else '0'}}}" for name, bit in codes.items()],
-        "Xlcal cal calh calhb vdd vcc 0 lshift",
-        *[f"Xlb{k} ctle{k} b{k}h b{k}hb vdd vcc 0 lshift" for k in range(4)],
-        *[f"Xlh1{k} h1c{k} h1c{k}h h1c{k}hb vdd vcc 0 lshift" for k in range(4)],
+        *rail_lines(codes),
         "",
         "* far end, 50 ohm per side, channel and AC coupling",
-        f"Vfar_p far_p 0 {far_p}",
-        f"Vfar_n far_n 0 {far_n}",
+        *smooth_lines("far", "far_p", "far_n", far),
         "Rfar_p far_p ch_p 50",
         "Rfar_n far_n ch_n 50",
         "Xch_p ch_p line_p channel",
@@ -352,13 +375,12 @@ def deck(header, cells, settings, sequence, clock_rise, stop, control):
         "",
         "* h1 reference",
         "Xdac_h1 h1c0 h1c1 h1c2 h1c3 h1c0h h1c0hb h1c1h h1c1hb h1c2h h1c2hb h1c3h h1c3hb"
-        " calh calhb cal h1p h1n vbt vcc 0 ref_dac",
+        " calh calhb cal dacp dacn vbt vcc 0 ref_dac",
+        *references,
         "",
         "* 8 GHz I and Q, 50 ohm per side, AC coupled",
-        f"Vck_ip sck_ip 0 {ck_ip}",
-        f"Vck_in sck_in 0 {ck_in}",
-        f"Vck_qp sck_qp 0 {ck_qp}",
-        f"Vck_qn sck_qn 0 {ck_qn}",
+        *smooth_lines("ck_i", "sck_ip", "sck_in", smooth_clock(clock_rise, CLOCK_PPD, CLOCK_START)),
+        *smooth_lines("ck_q", "sck_qp", "sck_qn", smooth_clock(clock_rise + UI / 2, CLOCK_PPD, CLOCK_START)),
         "Rck_ip sck_ip ack_ip 50",
         "Rck_in sck_in ack_in 50",
         "Rck_qp sck_qp ack_qp 50",
@@ -402,7 +424,7 @@ def deck(header, cells, settings, sequence, clock_rise, stop, control):
     return "\n".join(lines) + "\n"
 
 
-def control(stop, out, probes):
+def control(stop, out, probes, step=STEP):
     return "\n".join([
         ".control",
         "set num_threads=1",
@@ -410,18 +432,18 @@ def control(stop, out, probes):
         "set wr_vecnames",
         "option numdgt=7",
         "option klu",
-        f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
         f"wrdata {out} " + " ".join(f"v({name})" for name in probes),
         "echo dfe_run_done = 1",
         ".endc",
     ])
 
 
-def simulate(header, cells, folder, name, settings, sequence, clock_rise, probes):
+def simulate(header, cells, folder, name, settings, sequence, clock_rise, probes, swap=None, step=STEP):
     stop = DATA_START + len(sequence) * UI
     out = folder / f"{name}.txt"
     out.unlink(missing_ok=True)
-    text = deck(header, cells, settings, sequence, clock_rise, stop, control(stop, out.name, probes))
+    text = deck(header, cells, settings, sequence, clock_rise, control(stop, out.name, probes, step), swap)
     spice.measures(spice.run(text, folder, name), ["dfe_run_done"])
     t, wave = spice.read_wrdata(out, [f"v({name})" for name in probes])
     if t[-1] < stop * 0.999:
@@ -479,8 +501,8 @@ def override_margins(outputs):
     return mission, forced
 
 
-def run_errors(t, wave, sent, phase, count):
-    """Errors of the path latch decisions over count bits from FIRST_BIT on."""
+def run_errors(t, wave, sent, phase, first, count):
+    """Errors of the path latch decisions over count bits from bit first on."""
     clock = differential(wave, "ckd")
     paths = [decisions(t, differential(wave, path), clock, edge)
              for path, edge in (("le", "rise"), ("lo", "fall"))]
@@ -490,13 +512,13 @@ def run_errors(t, wave, sent, phase, count):
     # edges during start-up are not locked yet and decide nothing compared
     settled = instants > DATA_START + phase + (FIRST_BIT - 4) * UI
     index = bit_index(instants[settled], DATA_START, phase)
-    return compare(sent, index, bits[settled], FIRST_BIT, count)
+    return compare(sent, index, bits[settled], first, count)
 
 
-def loop_timing(t, wave, phase):
+def loop_timing(t, wave, phase, until):
     """Comparator clock to q, clock to the other path's select, select to out and the settling margin."""
     figures = {}
-    keep = t > DATA_START + phase + (FIRST_BIT - 4) * UI
+    keep = (t > DATA_START + phase + (FIRST_BIT - 4) * UI) & (t < until)
     t = t[keep]
     wave = {key: value[keep] for key, value in wave.items()}
     clock = differential(wave, "ckd")
@@ -548,9 +570,16 @@ def bare_cells(cells, folder):
 def main(argv):
     header, cells, folder = spice.environment()
     mode = argv[1] if len(argv) > 1 else "case"
-    if mode not in ("case", "bare", "pulse") or (len(argv) > 2 and not (mode == "pulse" and len(argv) == 4)):
-        raise ValueError("usage: dfe.py [bare | pulse [CTLE_CODE ECHO]]")
-    ctle, echo = (int(argv[2]), float(argv[3])) if len(argv) == 4 else (CTLE_CODE, ECHO)
+    usage = "usage: dfe.py [case STEP_PS | bare | pulse CTLE_CODE ECHO]"
+    if mode not in ("case", "bare", "pulse") or len(argv) not in {"case": (1, 2, 3), "bare": (2,),
+                                                                   "pulse": (2, 4)}[mode]:
+        raise ValueError(usage)
+    ctle, echo = (int(argv[2]), float(argv[3])) if mode == "pulse" and len(argv) == 4 else (CTLE_CODE, ECHO)
+
+    # a step comparison sets its own largest step
+    step = number("step", argv[2]) * 1e-12 if mode == "case" and len(argv) == 3 else STEP
+    if not 0.5e-12 <= step <= 10e-12:
+        raise ValueError(f"largest step {step:.3g} s outside 0.5 to 10 ps")
     started = time.process_time()
     figures = {}
 
@@ -569,7 +598,7 @@ def main(argv):
     runs = {}
     for name, sequence in (("zero", zeros), ("one", lone)):
         runs[name] = simulate(header, cells, folder, f"pulse_{name}", settings, sequence, 1.55e-9,
-                              PULSE_PROBES)
+                              PULSE_PROBES, step=step)
     (t1, w1), (t0, w0) = runs["one"], runs["zero"]
     launch = DATA_START + PULSE_AT * UI
     grid, pulse, peak = pulse_response(t1, differential(w1, "din"), t0, differential(w0, "din"), launch)
@@ -582,26 +611,39 @@ def main(argv):
                     "phase_ps": phase * 1e12, "peak_offset_ps": (chosen["time"] - peak) * 1e12,
                     "insertion_ps": insertion * 1e12})
 
-    # PRBS7 with h1 at its code, then the same bits with h1 at the wrong sign
+    # PRBS7 with h1 at its code, then the DAC outputs crossed for the wrong sign
     clock_rise = DATA_START + phase - insertion
-    runs = {"case": (("right", code, PATTERN), ("wrong", wrong_sign(code), WRONG_BITS)),
-            "bare": (("right", code, PATTERN),), "pulse": ()}[mode]
-    for name, h1, count in runs:
-        sent = prbs7(FIRST_BIT + count + LATENCY_BITS)
-        settings["h1"] = h1
-        t, wave = simulate(header, cells, folder, f"prbs_{name}", settings, sent, clock_rise, RUN_PROBES)
-        errors, bits = run_errors(t, wave, sent, phase, count)
-        if name == "right":
-            figures.update({"errors": errors, "bits": bits})
-            figures["h1_dac_mv"] = float(np.interp(t[-1] - UI, t, differential(wave, "h1"))) * 1e3
-            figures.update(loop_timing(t, wave, phase))
-        else:
-            figures.update({"wrong_sign_errors": errors, "wrong_sign_bits": bits})
+    if mode != "pulse":
+        check_h1(cursors)
+        settings["h1"] = code
+        wrong_first = FIRST_BIT + PATTERN + SWAP_GAP
+        count = wrong_first + WRONG_BITS if mode == "case" else FIRST_BIT + PATTERN
+        sent = prbs7(count + LATENCY_BITS)
+        swap = swap_time(phase)
+        t, wave = simulate(header, cells, folder, "prbs", settings, sent, clock_rise, RUN_PROBES,
+                           swap if mode == "case" else None, step)
+        errors, bits = run_errors(t, wave, sent, phase, FIRST_BIT, PATTERN)
+        figures.update({"errors": errors, "bits": bits})
+        h1 = differential(wave, "h1")
+        figures["h1_dac_mv"] = float(np.interp(swap - 2 * UI, t, h1)) * 1e3
+        figures.update(loop_timing(t, wave, phase, swap - UI))
+        if mode == "case":
+            errors, bits = run_errors(t, wave, sent, phase, wrong_first, WRONG_BITS)
+            figures.update({"wrong_sign_errors": errors, "wrong_sign_bits": bits,
+                            "wrong_sign_h1_mv": float(np.interp(t[-1] - UI, t, h1)) * 1e3})
+        write_samples(folder / "din_samples.txt", t, differential(wave, "din"),
+                      DATA_START + phase + np.arange(FIRST_BIT, count) * UI)
 
     figures["cpu_s"] = time.process_time() - started + os.times().children_user
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def write_samples(path, t, din, instants):
+    """DFE input at the sampling instants, one line each, for comparing runs."""
+    values = np.interp(instants, t, din)
+    np.savetxt(path, np.column_stack([instants, values]), fmt="%.9e", header="time din")
 
 
 def clock_delay(t, source, pins):

@@ -79,6 +79,23 @@ def test_a_one_bit_shift_makes_errors():
     assert dfe.compare(sent, index, bits, 20, 127)[0] > 30
 
 
+def test_errors_are_counted_in_their_own_window():
+    wrong_first = dfe.FIRST_BIT + dfe.PATTERN + dfe.SWAP_GAP
+    sent = prbs7(wrong_first + dfe.WRONG_BITS + dfe.LATENCY_BITS)
+    received = sent.copy()
+    # one error at the right sign, one in the gap, three at the wrong sign
+    for n in (100, wrong_first - 2, wrong_first, wrong_first + 1, wrong_first + 30):
+        received[n] ^= 1
+    phase = 0.57e-9
+    t, clock, lep, lop = dfe_outputs(received, dfe.DATA_START, phase)
+    wave = {"v(ckdp)": clock / 2, "v(ckdn)": -clock / 2, "v(lep)": lep / 2, "v(len)": -lep / 2,
+            "v(lop)": lop / 2, "v(lon)": -lop / 2}
+    assert dfe.run_errors(t, wave, sent, phase, dfe.FIRST_BIT, dfe.PATTERN) == (1, 127)
+    assert dfe.run_errors(t, wave, sent, phase, wrong_first, dfe.WRONG_BITS) == (3, 48)
+    with pytest.raises(ValueError, match="outside"):
+        dfe.run_errors(t, wave, sent, phase, wrong_first, dfe.WRONG_BITS + dfe.LATENCY_BITS + 1)
+
+
 def test_unlocked_instants_fail():
     with pytest.raises(ValueError, match="not locked"):
         dfe.bit_index(np.array([1e-9, 1e-9 + 1.4 * UI]), 0.5e-9, 0.0)
@@ -115,12 +132,11 @@ def test_h1_code_picks_the_nearest_level_with_its_sign():
     assert dfe.h1_code(0.2) == 15
 
 
-def test_wrong_sign_negates_the_level():
+def test_dac_levels_are_odd_steps_of_5_5_mv():
     levels = dfe.dac_levels()
     assert levels[11] == pytest.approx(38.5e-3)
-    for code in range(16):
-        assert levels[dfe.wrong_sign(code)] == pytest.approx(-levels[code])
-    assert dfe.wrong_sign(11) == 4
+    assert levels[0] == pytest.approx(-82.5e-3)
+    assert levels[4] == pytest.approx(-levels[11])
 
 
 def test_measured_levels_are_used():
@@ -134,8 +150,6 @@ def test_garbled_h1_fails():
         dfe.h1_code(float("nan"))
     with pytest.raises(ValueError):
         dfe.h1_code(0.03, dfe.dac_levels()[::-1])
-    with pytest.raises(ValueError):
-        dfe.wrong_sign(16)
 
 
 # cursors from two runs
@@ -205,6 +219,13 @@ def test_short_or_garbled_runs_fail():
     grid, pulse, peak = dfe.pulse_response(t1, v1, t0, v0, 1.6e-9)
     with pytest.raises(ValueError, match="outside"):
         dfe.cursors_at(grid, pulse, grid[-1] - 2 * UI)
+
+
+def test_a_channel_with_little_h1_fails():
+    dfe.check_h1({-1: 0.01, 0: 0.05, 1: 0.031})
+    for h1 in (0.029, 0.015, -0.035, float("nan")):
+        with pytest.raises(ValueError, match="30 mV"):
+            dfe.check_h1({-1: 0.01, 0: 0.05, 1: h1})
 
 
 def test_dfe_eye_takes_off_the_other_cursors_and_the_h1_error():
@@ -288,13 +309,75 @@ def test_missing_override_outputs_fail():
         dfe.override_margins({"ma": 0.25, "mb": -0.25})
 
 
+def far_end(expression, t):
+    """Value of a B-source expression of time, continuation lines joined."""
+    return eval(expression.replace("\n+", ""), {"tanh": np.tanh, "time": t})
+
+
 def test_far_end_levels_carry_the_second_mode():
-    points = np.array(dfe.nrz_points([1, 1, 0, 1, 0, 0], 1e-9, 0.2, echo=0.5))
+    expression = dfe.smooth_nrz([1, 1, 0, 1, 0, 0], 1e-9, 0.2, echo=0.5)
     centres = 1e-9 + (np.arange(6) + 0.5) * UI
     # bit n is 0.5 b(n) + 0.5 b(n-1), with nothing before the first bit
-    assert np.interp(centres, points[:, 0], points[:, 1]) == pytest.approx([0.1, 0.2, 0, 0, 0, -0.2])
-    plain = np.array(dfe.nrz_points([1, 0], 1e-9, 0.2))
-    assert np.interp(1e-9 + 1.5 * UI, plain[:, 0], plain[:, 1]) == pytest.approx(-0.2)
+    assert far_end(expression, centres) == pytest.approx([0.1, 0.2, 0, 0, 0, -0.2], abs=0.015)
+    assert far_end(expression, np.array([0.0, 0.9e-9])) == pytest.approx([0, 0], abs=1e-6)
+    assert far_end(expression, 2e-9) == pytest.approx(-0.2, abs=1e-6)
+    plain = dfe.smooth_nrz([1, 0], 1e-9, 0.2)
+    assert far_end(plain, 1e-9 + np.array([0.5, 1.5]) * UI) == pytest.approx([0.2, -0.2], abs=0.015)
+
+
+def test_far_end_edges_keep_the_linear_edge_times():
+    expression = dfe.smooth_nrz([0, 1], 1e-9, 0.2)
+    t = np.arange(1e-9 + UI - 40e-12, 1e-9 + UI + 70e-12, 0.05e-12)
+    v = far_end(expression, t)
+    # 20 to 80% of the -0.2 to 0.2 step in 15 ps, like a 25 ps linear edge, centred mid-edge
+    rise = np.interp([-0.12, 0.0, 0.12], v, t) - (1e-9 + UI)
+    assert rise[2] - rise[0] == pytest.approx(15e-12, abs=0.3e-12)
+    assert rise[1] == pytest.approx(dfe.EDGE / 2, abs=0.1e-12)
+
+
+def swap_gates(at, t):
+    """Conductance factor of each reference switch at the times t, by the nodes it joins."""
+    gates = {}
+    for line in dfe.swap_lines(at):
+        words = line.split()
+        expression = line.split("I = ", 1)[1].replace(f"v({words[1]}, {words[2]})", "1")
+        gates[(words[1], words[2])] = far_end(expression, t)
+    return gates
+
+
+def test_reference_swap_crosses_the_dac_outputs_break_before_make():
+    at = 10e-9
+    gates = swap_gates(at, np.array([at - 30e-12, at + 30e-12]))
+    assert set(gates) == {("dacp", "h1p"), ("dacn", "h1n"), ("dacp", "h1n"), ("dacn", "h1p")}
+    for straight in (("dacp", "h1p"), ("dacn", "h1n")):
+        assert gates[straight] == pytest.approx([1, 0], abs=1e-4)
+    for crossed in (("dacp", "h1n"), ("dacn", "h1p")):
+        assert gates[crossed] == pytest.approx([0, 1], abs=1e-4)
+    t = np.arange(at - 50e-12, at + 50e-12, 0.1e-12)
+    gates = swap_gates(at, t)
+    assert np.max(gates[("dacp", "h1p")] * gates[("dacp", "h1n")]) < 1e-3
+
+
+def test_swap_falls_between_the_right_and_the_wrong_bits():
+    phase = 0.58e-9
+    at = dfe.swap_time(phase)
+    last = dfe.DATA_START + phase + (dfe.FIRST_BIT + dfe.PATTERN - 1) * UI
+    first_wrong = dfe.DATA_START + phase + (dfe.FIRST_BIT + dfe.PATTERN + dfe.SWAP_GAP) * UI
+    assert at - last >= 2 * UI
+    assert first_wrong - at >= 2 * UI
+
+
+def test_code_rails_follow_the_code_bits():
+    codes = {"cal": 0, "ctle0": 1, "ctle1": 0, "ctle2": 0, "ctle3": 1, "h1c0": 1, "h1c1": 1, "h1c2": 0, "h1c3": 1}
+    rails = {line.split()[1]: line.split() for line in dfe.rail_lines(codes)}
+    assert len(rails) == 18
+    # a set bit puts its line at vcc and its complement at 0
+    assert rails["b0h"][2:] == ["0", "vcc", "0", "1"]
+    assert rails["b0hb"][2:] == ["0", "vcc", "0", "0"]
+    assert rails["h1c2h"][-1] == "0" and rails["h1c2hb"][-1] == "1"
+    assert rails["calh"][-1] == "0" and rails["calhb"][-1] == "1"
+    with pytest.raises(KeyError):
+        dfe.rail_lines({"cal": 0})
 
 
 def test_slice_lines_follow_the_slice():
