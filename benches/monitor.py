@@ -4,6 +4,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
+from benches import lane, spice  # noqa: E402
 from measure import bits as bitcheck  # noqa: E402
 from measure.eye import sample  # noqa: E402
 from measure.timing import crossings  # noqa: E402
@@ -23,7 +24,6 @@ CLOCK_EDGE = 20e-12
 CLOCK_PPD = 0.5
 RAMP = 1e-9
 CLOCK_START = 2e-9
-DATA_START = 3e-9
 SEED = 20261219
 
 # thresholds, asymmetric so that swapped H and L references would show
@@ -35,47 +35,77 @@ CTLE_CODE = 8
 # speed (benches/comp_speed.py) shows what is resolved beyond this distance.
 GUARD_MV = 18.0
 
-# segments: (name, error select, early code, late code), each long enough for 100 compared bits
+# segments: (name, error select, early code, late code)
 SEGMENTS = [("early0", 0, 0, 0), ("early8", 0, 8, 0), ("early15", 0, 15, 0),
             ("late0", 1, 15, 0), ("late8", 1, 15, 8), ("late15", 1, 15, 15)]
-FIRST_SEGMENT = 9e-9
-SEGMENT = 24e-9
-SEGMENT_SETTLE = 2e-9
 MIN_BITS_PER_CODE = 100
 
-# pad to DFE input gain at code 8, typical, used only to place the levels
+
+@dataclass(frozen=True)
+class Schedule:
+    """Segment timing of a deck; the first segment is longer by lead."""
+    first: float
+    length: float
+    settle: float
+    lead: float = 0.0
+    tail: float = 0.0
+
+    def start(self, index):
+        return self.first + index * self.length + (self.lead if index else 0.0)
+
+    def stop(self, count=len(SEGMENTS)):
+        return self.start(count) + self.tail
+
+
+# The CI deck holds each code for 105 clock periods after its settling, and its first segment
+# holds as many after DAC_READY_BY. The DACs come within 1 mV of their final values 6.4 to
+# 8.5 ns after the supplies start. A code change moves the clock for up to 0.4 ns at cold,
+# which can cost the window one edge. The tail lets the last samples through the pipeline and
+# the alignment span.
+DAC_READY_BY = 9.5e-9
+SHORT = Schedule(first=2.5e-9, length=13.625e-9, settle=0.5e-9, lead=6.5e-9, tail=3.2e-9)
+FULL = Schedule(first=9e-9, length=24e-9, settle=2e-9)
+
+# level of a sample near a threshold, from its nominal value
+NEAR_V = (0.026, 0.05)
+WIDE_V = 0.12
+
+# full deck: pad to DFE input gain at code 8 and far end to DFE input delay, at typical
 CTLE_GAIN = 0.54
-NEAR_V = (0.024, 0.05)
-# far end to DFE input delay and I source to DFE clock pins (modulo the period), both at typical;
-# they only centre the symbols on the samples, so a few ps off at another corner does no harm
-FIRST_RISE = 200e-12
 CTLE_DELAY = 6.5e-12
+FULL_DATA_START = 3e-9
+# CI deck: the DFE input is driven through the CTLE's output load at its common mode
+SOURCE_OHM = 67
+SOURCE_CM = 0.2
+SOURCE_DELAY = 7e-12
+# Clock loads per side of the two data demuxes that the CI deck leaves out (ck4 drives five
+# latches of each, ck2 ten). Against the real demuxes they moved the error lanes against the
+# 2 GHz reading edge by about 1 ps at typical.
+DEMUX_CK4_FF = 80
+DEMUX_CK2_FF = 150
+# I source to DFE clock pins, modulo the period, at typical. Both delays only centre the
+# symbols on the samples, so a few ps off at another corner does no harm.
+FIRST_RISE = 200e-12
 CLOCK_INSERTION = 41.6e-12
 
+STEP = 4e-12
 LATENCY_RANGE = 16
 # inputs are read at the clock crossing on the comparator pins, as in benches/comp_speed.py
 APERTURE = 0.0
 DATA_GUARD_MV = 15.0
 
 VECTORS = ["v(dinp)", "v(dinn)", "v(ckep)", "v(cken)", "v(cklp)", "v(ckln)", "v(ckdp)", "v(ckdn)",
-           "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)", "v(lep)", "v(len)", "v(emp)", "v(emn)",
-           "v(er0)", "v(er1)", "v(er2)", "v(er3)", "v(de0)", "v(de1)", "v(de2)", "v(de3)", "v(ck2o)"]
+           "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)", "v(emp)", "v(emn)",
+           "v(er0)", "v(er1)", "v(er2)", "v(er3)", "v(ck2o)", "v(ck4p)", "v(ck4n)"]
+DATA_VECTORS = ["v(lep)", "v(len)", "v(de0)", "v(de1)", "v(de2)", "v(de3)"]
 
 
-def stop_time(segments=SEGMENTS):
-    return FIRST_SEGMENT + len(segments) * SEGMENT
-
-
-def segment_start(index):
-    return FIRST_SEGMENT + index * SEGMENT
-
-
-def code_pwl(values, vdd="{vdd}"):
-    """1.2 V code bit, one value a segment, held from the supply ramp."""
-    level = [vdd if value else "0" for value in values]
-    points = [f"0 0 {RAMP / 2:.4e} {level[0]}"]
+def code_pwl(values, schedule, supply="{vdd}", ramp=RAMP / 2):
+    """Code bit, one value a segment, held from the supply ramp."""
+    level = [supply if value else "0" for value in values]
+    points = [f"0 0 {ramp:.4e} {level[0]}"]
     for index in range(1, len(values)):
-        start = segment_start(index)
+        start = schedule.start(index)
         points.append(f"{start:.4e} {level[index - 1]} {start + 100e-12:.4e} {level[index]}")
     return "PWL(" + " ".join(points) + ")"
 
@@ -100,122 +130,140 @@ def clock(first_rise, stop, amplitude):
     return points
 
 
-def levels(count, vh, vl, rng):
+def levels(count, vh, vl, rng, clear=False):
     """DFE input level of each symbol: a fifth spread wide, the rest near one of the thresholds.
 
     The near ones keep NEAR_V[0] from the nominal threshold, so that few fall within the guard.
+    With clear, the wide ones keep the same distance.
     """
     kind = rng.random(count)
     near = np.where(rng.random(count) < 0.5, vh, vl)
     side = np.where(rng.random(count) < 0.5, -1.0, 1.0)
     offset = side * rng.uniform(*NEAR_V, count)
-    wide = rng.uniform(-0.12, 0.12, count)
+    wide = rng.uniform(-WIDE_V, WIDE_V, count)
+    if clear:
+        # the three intervals clear of both thresholds, laid end to end
+        gap = NEAR_V[0]
+        bounds = [(-WIDE_V, vl - gap), (vl + gap, vh - gap), (vh + gap, WIDE_V)]
+        widths = np.array([high - low for low, high in bounds])
+        position = (wide + WIDE_V) / (2 * WIDE_V) * widths.sum()
+        ends = np.cumsum(widths)
+        which = np.searchsorted(ends, position, side="right").clip(0, 2)
+        lows = np.array([low for low, _ in bounds])
+        wide = lows[which] + position - (ends[which] - widths[which])
     return np.where(kind < 0.2, wide, near + offset)
 
 
-def symbol_phase(segment):
-    """Far-end time of the first symbol edge in a segment, so that its samples land mid-symbol."""
+def symbol_phase(segment, delay):
+    """Source time of the first symbol edge in a segment, so that its samples land mid-symbol."""
     _, side, early, late = segment
     shift = (late * UI / 30) if side else (early - 15) * UI / 30
     # DFE clock rising at the comparators, then the monitor shift, then half a symbol back
-    return FIRST_RISE + CLOCK_INSERTION + shift - CTLE_DELAY - UI
+    return FIRST_RISE + CLOCK_INSERTION + shift - delay - UI
 
 
-def far_end(stop, rng, segments):
-    """Differential far-end EMF: 2-UI symbols of random level, centred on the monitor samples."""
+def symbols(stop, rng, segments, schedule, start, delay, clear):
+    """Steps (centre time, level) of 2-UI symbols of random level, centred on the monitor samples."""
     vh = (2 * VH_CODE - 15) * 5.5e-3
     vl = (2 * VL_CODE - 15) * 5.5e-3
-    points = [(0.0, 0.0), (DATA_START, 0.0)]
-    level = 0.0
+    steps = []
     for index, segment in enumerate(segments):
-        begin = DATA_START if index == 0 else segment_start(index)
-        end = min(segment_start(index + 1), stop)
-        first = begin + (symbol_phase(segment) - begin) % PERIOD
+        begin = start if index == 0 else schedule.start(index)
+        end = min(schedule.start(index + 1), stop)
+        first = begin + (symbol_phase(segment, delay) - begin) % PERIOD
         edges = np.arange(first, end, PERIOD)
-        values = levels(edges.size, vh, vl, rng) * 2 / CTLE_GAIN
-        for edge, value in zip(edges, values):
-            if edge - EDGE / 2 > points[-1][0]:
-                points += [(edge - EDGE / 2, level), (edge + EDGE / 2, value)]
-                level = value
+        steps += zip(edges, levels(edges.size, vh, vl, rng, clear))
+    return steps
+
+
+def linear_edges(steps, start, gain=1.0):
+    """PWL knots of the steps with linear edges, from zero at start."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    level = 0.0
+    for edge, value in steps:
+        if edge - EDGE / 2 > points[-1][0]:
+            points += [(edge - EDGE / 2, level), (edge + EDGE / 2, value / gain)]
+            level = value / gain
     return points
+
+
+def smooth_edges(steps):
+    """B-source expression of the steps with the lane's tanh data edges, from zero."""
+    terms, level = ["0"], 0.0
+    for centre, value in steps:
+        terms.append(f"{(value - level) / 2:.6g} * (1 + tanh((time - {centre:.6e}) / {lane.DATA_TAU:.4e}))")
+        level = value
+    return " +\n+ ".join(terms)
 
 
 def sides(points):
     return pwl([(t, v / 2) for t, v in points]), pwl([(t, -v / 2) for t, v in points])
 
 
-def deck(header, cells, control, segments=SEGMENTS):
-    stop = stop_time(segments)
-    rng = np.random.default_rng(SEED)
-    far_p, far_n = sides(far_end(stop, rng, segments))
-    ck_i = sides(clock(FIRST_RISE, stop, CLOCK_PPD))
-    ck_q = sides(clock(FIRST_RISE + UI / 2, stop, CLOCK_PPD))
+def code_lines(segments, schedule, full):
+    """Code bits at 1.2 V through 200 ohm, and the level shifters of rx_slice in the full deck.
+
+    The short deck drives the shifters' static 2.5 V lines through 200 ohm instead, which took
+    12% off a 16.5 ns run.
+    """
     early = [segment[2] for segment in segments]
     late = [segment[3] for segment in segments]
     select = [segment[1] for segment in segments]
-
-    lines = [
-        "* cleom monitor path, reduced slice",
-        f".include {header}",
-        f".include {cells}",
-        f"Vcc vcc 0 PWL(0 0 {RAMP:.3e} {{vcc}})",
-        f"Vdd vdd 0 PWL(0 0 {RAMP / 2:.3e} {{vdd}})",
-        "Xbias vbt vcc 0 bias_gen",
-        "",
-        "* code bits, 1.2 V through 200 ohm",
-    ]
-    bits = {"cal": [0], "calvh": [0], "calvl": [0], "err_late": select}
-    for prefix, value in (("ctle", CTLE_CODE), ("vhc", VH_CODE), ("vlc", VL_CODE)):
+    bits = {"calvh": [0], "calvl": [0], "err_late": select}
+    prefixes = [("vhc", VH_CODE), ("vlc", VL_CODE)]
+    if full:
+        bits["cal"] = [0]
+        prefixes.append(("ctle", CTLE_CODE))
+    for prefix, value in prefixes:
         for k in range(4):
             bits[f"{prefix}{k}"] = [value >> k & 1]
     for k in range(4):
         bits[f"pie{k}"] = [code >> k & 1 for code in early]
         bits[f"pil{k}"] = [code >> k & 1 for code in late]
     bits["t_on"] = [1]
+
+    shifted = {"calvh": "cvhh", "calvl": "cvlh", "err_late": "selh",
+               **{f"{prefix}{k}": f"{prefix}{k}h" for prefix in ("vhc", "vlc") for k in range(4)}}
+    lines = ["* code bits through 200 ohm"]
     for name, values in bits.items():
         values = values * len(segments) if len(values) == 1 else values
-        lines.append(f"Vs_{name} s_{name} 0 {code_pwl(values)}")
+        lines.append(f"Vs_{name} s_{name} 0 {code_pwl(values, schedule)}")
         lines.append(f"Rs_{name} s_{name} {name} 200")
-    lines += [
-        "Rt_off t_off 0 200",
-        "",
-        "* level shifters as in rx_slice",
-        "Xlcal cal calh calhb vdd vcc 0 lshift",
-        "Xlcvh calvh cvhh cvhhb vdd vcc 0 lshift",
-        "Xlcvl calvl cvlh cvlhb vdd vcc 0 lshift",
-        *[f"Xlb{k} ctle{k} b{k}h b{k}hb vdd vcc 0 lshift" for k in range(4)],
-        "Xlsel err_late selh selhb vdd vcc 0 lshift",
-        *[f"Xlvh{k} vhc{k} vhc{k}h vhc{k}hb vdd vcc 0 lshift" for k in range(4)],
-        *[f"Xlvl{k} vlc{k} vlc{k}h vlc{k}hb vdd vcc 0 lshift" for k in range(4)],
-        "",
-        "* far end through 50 ohm per side, AC coupled into the pads",
-        f"Vfar_p far_p 0 {far_p}",
-        f"Vfar_n far_n 0 {far_n}",
-        "Rfar_p far_p lp 50",
-        "Rfar_n far_n ln 50",
-        "Cac_p lp padp 10n IC={-0.9 * vcc}",
-        "Cac_n ln padn 10n IC={-0.9 * vcc}",
-        "Xterm padp padn calh vcc 0 rx_term",
-        "Xctle1 padp padn midp midn b0h b1h b2h b3h vbt vcc 0 ctle_stage",
-        "Xctle2 midp midn dinp dinn b0h b1h b2h b3h vbt vcc 0 ctle_stage",
-        "Cwire_dinp dinp 0 40f",
-        "Cwire_dinn dinn 0 40f",
-        "",
-        "* threshold DACs",
-        "Xdac_vh vhc0 vhc1 vhc2 vhc3 vhc0h vhc0hb vhc1h vhc1hb vhc2h vhc2hb vhc3h vhc3hb"
-        " cvhh cvhhb calvh vhp vhn vbt vcc 0 ref_dac",
-        "Xdac_vl vlc0 vlc1 vlc2 vlc3 vlc0h vlc0hb vlc1h vlc1hb vlc2h vlc2hb vlc3h vlc3hb"
-        " cvlh cvlhb calvl vlp vln vbt vcc 0 ref_dac",
-        "* h1 at zero for the DFE comparators, which are here as loads and for the data timing",
-        "XRh1_top vcc h1z 0 rppd w=0.5u l=1.5u",
-        "XRh1_bot h1z 0 0 rppd w=0.5u l=20u",
-        "XCh1 h1z 0 cap_cmim w=18u l=18u",
-        "",
+        if name in shifted and not full:
+            high = shifted[name]
+            for node, states in ((high, values), (f"{high}b", [1 - value for value in values])):
+                lines.append(f"Vs_{node} s_{node} 0 {code_pwl(states, schedule, '{vcc}', RAMP)}")
+                lines.append(f"Rs_{node} s_{node} {node} 200")
+    lines += ["Rt_off t_off 0 200", ""]
+    if full:
+        lines += [
+            "* level shifters as in rx_slice",
+            "Xlcal cal calh calhb vdd vcc 0 lshift",
+            "Xlcvh calvh cvhh cvhhb vdd vcc 0 lshift",
+            "Xlcvl calvl cvlh cvlhb vdd vcc 0 lshift",
+            *[f"Xlb{k} ctle{k} b{k}h b{k}hb vdd vcc 0 lshift" for k in range(4)],
+            "Xlsel err_late selh selhb vdd vcc 0 lshift",
+            *[f"Xlvh{k} vhc{k} vhc{k}h vhc{k}hb vdd vcc 0 lshift" for k in range(4)],
+            *[f"Xlvl{k} vlc{k} vlc{k}h vlc{k}hb vdd vcc 0 lshift" for k in range(4)],
+            "",
+        ]
+    return lines
+
+
+def clock_lines(stop, smooth):
+    if smooth:
+        sources = (lane.smooth_lines("ck_i", "sck_ip", "sck_in",
+                                     lane.smooth_clock(FIRST_RISE, CLOCK_PPD, CLOCK_START))
+                   + lane.smooth_lines("ck_q", "sck_qp", "sck_qn",
+                                       lane.smooth_clock(FIRST_RISE + UI / 2, CLOCK_PPD, CLOCK_START)))
+    else:
+        ck_i = sides(clock(FIRST_RISE, stop, CLOCK_PPD))
+        ck_q = sides(clock(FIRST_RISE + UI / 2, stop, CLOCK_PPD))
+        sources = [f"Vck_ip sck_ip 0 {ck_i[0]}", f"Vck_in sck_in 0 {ck_i[1]}",
+                   f"Vck_qp sck_qp 0 {ck_q[0]}", f"Vck_qn sck_qn 0 {ck_q[1]}"]
+    return [
         "* 8 GHz I and Q, 50 ohm per side, AC coupled",
-        f"Vck_ip sck_ip 0 {ck_i[0]}",
-        f"Vck_in sck_in 0 {ck_i[1]}",
-        f"Vck_qp sck_qp 0 {ck_q[0]}",
-        f"Vck_qn sck_qn 0 {ck_q[1]}",
+        *sources,
         "Rck_ip sck_ip ack_ip 50",
         "Rck_in sck_in ack_in 50",
         "Rck_qp sck_qp ack_qp 50",
@@ -240,6 +288,124 @@ def deck(header, cells, control, segments=SEGMENTS):
         "XCbal_lp cklp 0 cap_cmim w=10.1u l=10.1u",
         "XCbal_ln ckln 0 cap_cmim w=10.1u l=10.1u",
         "",
+    ]
+
+
+DAC_LINES = [
+    "* threshold DACs",
+    "Xdac_vh vhc0 vhc1 vhc2 vhc3 vhc0h vhc0hb vhc1h vhc1hb vhc2h vhc2hb vhc3h vhc3hb"
+    " cvhh cvhhb calvh vhp vhn vbt vcc 0 ref_dac",
+    "Xdac_vl vlc0 vlc1 vlc2 vlc3 vlc0h vlc0hb vlc1h vlc1hb vlc2h vlc2hb vlc3h vlc3hb"
+    " cvlh cvlhb calvl vlp vln vbt vcc 0 ref_dac",
+    "",
+]
+
+MONITOR_LINES = [
+    "* monitor",
+    "Xmhe dinp dinn vhp vhn ckep cken hep hen t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
+    "Xmle dinp dinn vlp vln ckep cken mlowp mlown t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
+    "Xmhl dinp dinn vhp vhn cklp ckln hlp hln t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
+    "Xmll dinp dinn vlp vln cklp ckln llp lln t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
+    "Xxor_e hep hen mlowp mlown ckep cken eep een vbt vcc 0 err_xor",
+    "Xxor_l hlp hln llp lln cklp ckln elp eln vbt vcc 0 err_xor",
+    "XRsel_p vcc selp 0 rppd w=0.5u l=0.75u",
+    "XRsel_pd selp selh 0 rppd w=0.5u l=7.9u",
+    "XRsel_n vcc seln 0 rppd w=0.5u l=0.75u",
+    "XRsel_nd seln selhb 0 rppd w=0.5u l=7.9u",
+    "Xmux_err elp eln eep een selp seln emp emn 0 0 vbt vcc 0 cml_mux",
+    "",
+    "* divider chain and error demultiplexer",
+    "Xdiv4 ckdn ckdp ck4p ck4n m4p m4n vbt vcc 0 cml_div2",
+    "Xdiv2 ck4n ck4p ck2p ck2n m2p m2n vbt vcc 0 cml_div2",
+    "Xdmx_r emp emn ck4p ck4n ck2p ck2n qr0p qr0n qr1p qr1n qr2p qr2n qr3p qr3n vbt vcc 0 demux_1to4",
+    *[f"Xcv_er{k} qr{k}p qr{k}n er{k} vbt vdd vcc 0 cml2cmos" for k in range(4)],
+    "Xcv_ck2 m2p m2n ck2o vbt vdd vcc 0 cml2cmos",
+]
+
+
+def supply_lines(title, header, cells):
+    return [
+        f"* {title}",
+        f".include {header}",
+        f".include {cells}",
+        f"Vcc vcc 0 PWL(0 0 {RAMP:.3e} {{vcc}})",
+        f"Vdd vdd 0 PWL(0 0 {RAMP / 2:.3e} {{vdd}})",
+        "Xbias vbt vcc 0 bias_gen",
+        "",
+    ]
+
+
+def short_deck(header, cells, control, segments=SEGMENTS, schedule=SHORT):
+    """The CI deck: the monitor path alone, its input driven through the CTLE's output load."""
+    stop = schedule.stop(len(segments))
+    rng = np.random.default_rng(SEED)
+    drive = smooth_edges(symbols(stop, rng, segments, schedule, schedule.first, SOURCE_DELAY, True))
+    lines = supply_lines("cleom monitor path, DFE input driven", header, cells)
+    lines += code_lines(segments, schedule, full=False)
+    lines += [
+        "* DFE input, through the CTLE output load at its common mode",
+        f"Vdin_cm dcm 0 PWL(0 0 {RAMP:.3e} {{vcc - {SOURCE_CM}}})",
+        f"Bdin_p sdinp dcm V = 0.5 * ({drive})",
+        f"Bdin_n sdinn dcm V = -0.5 * ({drive})",
+        f"Rdin_p sdinp dinp {SOURCE_OHM}",
+        f"Rdin_n sdinn dinn {SOURCE_OHM}",
+        "Cwire_dinp dinp 0 40f",
+        "Cwire_dinn dinn 0 40f",
+        # The four DFE comparators of the slice are taken as 10 fF each per side. Against the
+        # real comparators this read the DFE input within 0.3 mV at the samples (typical).
+        "Cdfe_dinp dinp 0 40f",
+        "Cdfe_dinn dinn 0 40f",
+        "",
+        *DAC_LINES,
+        *clock_lines(stop, smooth=True),
+        # DFE comparators and latches at 13 and 10 fF, as in the interpolator sweeps. With the
+        # comparators real the DFE and late clocks moved by 0.1 ps (typical).
+        "* clock loads of the blocks left out",
+        "Cdfe_ckdp ckdp 0 82f",
+        "Cdfe_ckdn ckdn 0 82f",
+        f"Cdmx_ck4p ck4p 0 {DEMUX_CK4_FF}f",
+        f"Cdmx_ck4n ck4n 0 {DEMUX_CK4_FF}f",
+        f"Cdmx_ck2p ck2p 0 {DEMUX_CK2_FF}f",
+        f"Cdmx_ck2n ck2n 0 {DEMUX_CK2_FF}f",
+        "",
+        *MONITOR_LINES,
+        *[f"Cload_{n} {n} 0 10f" for n in [f"er{k}" for k in range(4)] + ["ck2o"]],
+        "",
+        control,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def full_deck(header, cells, control, segments, schedule=FULL):
+    """The make-target deck: pads, CTLE and the DFE data path as well, for the data timing."""
+    stop = schedule.stop(len(segments))
+    rng = np.random.default_rng(SEED)
+    steps = symbols(stop, rng, segments, schedule, FULL_DATA_START, CTLE_DELAY, False)
+    far_p, far_n = sides(linear_edges(steps, FULL_DATA_START, CTLE_GAIN / 2))
+    lines = supply_lines("cleom monitor path, reduced slice", header, cells)
+    lines += code_lines(segments, schedule, full=True)
+    lines += [
+        "* far end through 50 ohm per side, AC coupled into the pads",
+        f"Vfar_p far_p 0 {far_p}",
+        f"Vfar_n far_n 0 {far_n}",
+        "Rfar_p far_p lp 50",
+        "Rfar_n far_n ln 50",
+        "Cac_p lp padp 10n IC={-0.9 * vcc}",
+        "Cac_n ln padn 10n IC={-0.9 * vcc}",
+        "Xterm padp padn calh vcc 0 rx_term",
+        "Xctle1 padp padn midp midn b0h b1h b2h b3h vbt vcc 0 ctle_stage",
+        "Xctle2 midp midn dinp dinn b0h b1h b2h b3h vbt vcc 0 ctle_stage",
+        "Cwire_dinp dinp 0 40f",
+        "Cwire_dinn dinn 0 40f",
+        "",
+        *DAC_LINES,
+        "* h1 at zero for the DFE comparators, which are here as loads and for the data timing",
+        "XRh1_top vcc h1z 0 rppd w=0.5u l=1.5u",
+        "XRh1_bot h1z 0 0 rppd w=0.5u l=20u",
+        "XCh1 h1z 0 cap_cmim w=18u l=18u",
+        "",
+        *clock_lines(stop, smooth=False),
         "* DFE with both muxes held on their a inputs",
         "XRforce_top vcc forcea 0 rppd w=0.5u l=7.8u",
         "XRforce_bot forcea 0 0 rppd w=0.5u l=31.2u",
@@ -254,28 +420,10 @@ def deck(header, cells, control, segments=SEGMENTS):
         "Xlat_o yop yon ckdn ckdp lop lon vbt vcc 0 cml_latch",
         "Xlat_r lop lon ckdp ckdn rop ron vbt vcc 0 cml_latch",
         "",
-        "* monitor",
-        "Xmhe dinp dinn vhp vhn ckep cken hep hen t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
-        "Xmle dinp dinn vlp vln ckep cken mlowp mlown t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
-        "Xmhl dinp dinn vhp vhn cklp ckln hlp hln t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
-        "Xmll dinp dinn vlp vln cklp ckln llp lln t_off t_off t_off t_off t_on vbt vdd vcc 0 cml_comp",
-        "Xxor_e hep hen mlowp mlown ckep cken eep een vbt vcc 0 err_xor",
-        "Xxor_l hlp hln llp lln cklp ckln elp eln vbt vcc 0 err_xor",
-        "XRsel_p vcc selp 0 rppd w=0.5u l=0.75u",
-        "XRsel_pd selp selh 0 rppd w=0.5u l=7.9u",
-        "XRsel_n vcc seln 0 rppd w=0.5u l=0.75u",
-        "XRsel_nd seln selhb 0 rppd w=0.5u l=7.9u",
-        "Xmux_err elp eln eep een selp seln emp emn 0 0 vbt vcc 0 cml_mux",
-        "",
-        "* divider chain and demultiplexers",
-        "Xdiv4 ckdn ckdp ck4p ck4n m4p m4n vbt vcc 0 cml_div2",
-        "Xdiv2 ck4n ck4p ck2p ck2n m2p m2n vbt vcc 0 cml_div2",
+        *MONITOR_LINES,
         "Xdmx_e lep len ck4p ck4n ck2p ck2n qe0p qe0n qe1p qe1n qe2p qe2n qe3p qe3n vbt vcc 0 demux_1to4",
         "Xdmx_o rop ron ck4p ck4n ck2p ck2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vbt vcc 0 demux_1to4",
-        "Xdmx_r emp emn ck4p ck4n ck2p ck2n qr0p qr0n qr1p qr1n qr2p qr2n qr3p qr3n vbt vcc 0 demux_1to4",
         *[f"Xcv_de{k} qe{k}p qe{k}n de{k} vbt vdd vcc 0 cml2cmos" for k in range(4)],
-        *[f"Xcv_er{k} qr{k}p qr{k}n er{k} vbt vdd vcc 0 cml2cmos" for k in range(4)],
-        "Xcv_ck2 m2p m2n ck2o vbt vdd vcc 0 cml2cmos",
         *[f"Cload_{n} {n} 0 10f" for n in [f"de{k}" for k in range(4)] + [f"er{k}" for k in range(4)]
           + ["ck2o"]],
         "",
@@ -285,7 +433,7 @@ def deck(header, cells, control, segments=SEGMENTS):
     return "\n".join(lines) + "\n"
 
 
-def control(stop, out):
+def control(stop, out, vectors, options=(), step=STEP):
     return "\n".join([
         ".control",
         "set num_threads=1",
@@ -293,8 +441,11 @@ def control(stop, out):
         "set wr_vecnames",
         "option numdgt=7",
         "option klu",
-        f"tran 4p {stop:.6e} 0 4p uic",
-        f"wrdata {out} {' '.join(VECTORS + ['v(ck4p)', 'v(ck4n)'])}",
+        *[f"option {option}" for option in options],
+        # keeping every node of a deck this size costs about a gigabyte and slows the run
+        *[f"save {' '.join(vectors[k:k + 50])}" for k in range(0, len(vectors), 50)],
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+        f"wrdata {out} {' '.join(vectors)}",
         "echo monitor_done = 1",
         ".endc",
     ])
@@ -395,16 +546,13 @@ def change_times(t, stream, edges, begin, end):
     return float(np.median(crossing - before))
 
 
-def analyse(path, vdd, stop, segments):
-    path = Path(path)
-    with open(path) as handle:
-        names = handle.readline().lower().split()
-    optional = [name for name in ("v(ck4p)", "v(ck4n)") if name in names]
-    t, wave = spice.read_wrdata(path, VECTORS + optional)
-    return evaluate(t, wave, vdd, stop, segments)
+def analyse(path, vdd, stop, segments, schedule, data):
+    vectors = VECTORS + (DATA_VECTORS if data else [])
+    t, wave = spice.read_wrdata(path, vectors)
+    return evaluate(t, wave, vdd, stop, segments, schedule, data)
 
 
-def evaluate(t, wave, vdd, stop, segments=SEGMENTS):
+def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
     """Figures of a monitor run from its waveforms."""
     if t[-1] < stop * 0.999:
         raise RuntimeError(f"the run stops at {t[-1]:.3e} s")
@@ -424,8 +572,9 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS):
     for index, (_, side, _, _) in enumerate(segments):
         phase = ("cklp", "ckln") if side else ("ckep", "cken")
         edges = crossings(t, wave[f"v({phase[0]})"] - wave[f"v({phase[1]})"], 0, "rise")
-        begin = max(segment_start(index) + SEGMENT_SETTLE, dac_ready)
-        edges = edges[(edges >= begin) & (edges < segment_start(index + 1)) & (edges < stop - PERIOD)]
+        begin = max(schedule.start(index) + schedule.settle, dac_ready)
+        end = min(schedule.start(index + 1), stop - PERIOD)
+        edges = edges[(edges >= begin) & (edges < end)]
         nearest = np.rint((edges - dfe[0]) / PERIOD).astype(int)
         if np.any(np.abs(dfe[np.clip(nearest, 0, count - 1)] - edges) > PERIOD / 2):
             raise RuntimeError("monitor edges do not follow the DFE clock")
@@ -457,34 +606,20 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS):
     first = matched & (np.arange(errors.size) % 4 == 0)
     delay = np.median(read[first] - instants[slots[first]])
 
-    # DFE even decisions against the sign of the input at the DFE edges
-    decisions = sample(t, v, dfe + APERTURE)
-    data_kept = np.abs(decisions) >= DATA_GUARD_MV * 1e-3
-    data_kept &= dfe > dac_ready
-    data, data_read = serial(t, wave, [f"de{k}" for k in range(4)], wave["v(ck2o)"], vdd, after)
-    data_result = align((decisions > 0).astype(np.uint8), data_kept, data, LATENCY_RANGE)
-    data_slots = np.arange(data.size) + data_result["latency"]
-    data_valid = (data_slots >= 0) & (data_slots < count) & (np.arange(data.size) % 4 == 0)
-    data_delay = np.median(data_read[data_valid] - dfe[data_slots[data_valid]])
-
-    # where each stream changes within the DFE period, and where the demux takes it
+    # where the error stream changes within the DFE period, and where the demux takes it
     timing = {}
     for index, (name, _, _, _) in enumerate(segments):
-        begin = segment_start(index) + SEGMENT_SETTLE
+        begin = schedule.start(index) + schedule.settle
         timing[f"error_change_ps_{name}"] = 1e12 * change_times(
-            t, wave["v(emp)"] - wave["v(emn)"], dfe, begin, segment_start(index + 1))
-    timing["data_change_ps"] = 1e12 * change_times(t, wave["v(lep)"] - wave["v(len)"], dfe,
-                                                   dac_ready, stop - PERIOD)
-    if "v(ck4p)" in wave:
-        timing["demux_sample_ps"] = 1e12 * change_times(t, wave["v(ck4p)"] - wave["v(ck4n)"], dfe,
-                                                        dac_ready, stop - PERIOD)
+            t, wave["v(emp)"] - wave["v(emn)"], dfe, begin, schedule.start(index + 1))
+    timing["demux_sample_ps"] = 1e12 * change_times(t, wave["v(ck4p)"] - wave["v(ck4n)"], dfe,
+                                                    dac_ready, stop - PERIOD)
 
     figures = {"mismatches": int(wrong.sum()), "bits": int(matched.sum()), "guard_mv": GUARD_MV,
-               "error_latency_ui": delay / UI, "data_latency_ui": data_delay / UI,
-               "error_behind_data_ui": 2 * (data_result["latency"] - latency),
-               "data_mismatches": data_result["mismatches"], "data_bits": data_result["bits"],
-               "dac_settled_ns": dac_ready * 1e9}
+               "error_latency_ui": delay / UI, "dac_settled_ns": dac_ready * 1e9}
     figures.update(timing)
+    if data:
+        figures.update(data_figures(t, wave, vdd, stop, v, dfe, dac_ready, latency))
     for name, (bits, wrongs) in per_code.items():
         figures[f"bits_{name}"] = bits
         figures[f"mismatches_{name}"] = wrongs
@@ -494,44 +629,88 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS):
     return figures
 
 
-def run_half(header, cells, folder, name, segments):
-    stop = stop_time(segments)
-    text = deck(header, cells, control(stop, f"{name}.txt"), segments)
-    spice.run(text, folder, name, outputs=(f"{name}.txt",))
-    return stop
+def data_figures(t, wave, vdd, stop, v, dfe, dac_ready, latency):
+    """DFE even decisions against the sign of the input at the DFE edges, and their timing."""
+    decisions = sample(t, v, dfe + APERTURE)
+    kept = (np.abs(decisions) >= DATA_GUARD_MV * 1e-3) & (dfe > dac_ready)
+    data, read = serial(t, wave, [f"de{k}" for k in range(4)], wave["v(ck2o)"], vdd, dfe[0])
+    result = align((decisions > 0).astype(np.uint8), kept, data, LATENCY_RANGE)
+    slots = np.arange(data.size) + result["latency"]
+    valid = (slots >= 0) & (slots < dfe.size) & (np.arange(data.size) % 4 == 0)
+    return {"data_latency_ui": np.median(read[valid] - dfe[slots[valid]]) / UI,
+            "error_behind_data_ui": 2 * (result["latency"] - latency),
+            "data_mismatches": result["mismatches"], "data_bits": result["bits"],
+            "data_change_ps": 1e12 * change_times(t, wave["v(lep)"] - wave["v(len)"], dfe,
+                                                  dac_ready, stop - PERIOD)}
 
 
-def main():
-    header, cells, folder = spice.environment()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    started = time.process_time()
+def run_deck(build, header, cells, folder, name, segments, schedule, data, options=(),
+             retry_step=None):
+    stop = schedule.stop(len(segments))
+    vectors = VECTORS + (DATA_VECTORS if data else [])
+    restarts = 0
+    try:
+        text = build(header, cells, control(stop, f"{name}.txt", vectors, options), segments, schedule)
+        spice.run(text, folder, name, outputs=(f"{name}.txt",))
+    except RuntimeError as failure:
+        if retry_step is None or "timestep too small" not in str(failure).lower():
+            raise
+        restarts = 1
+        text = build(header, cells, control(stop, f"{name}.txt", vectors, options, retry_step),
+                     segments, schedule)
+        spice.run(text, folder, name, outputs=(f"{name}.txt",))
+    figures = analyse(Path(folder) / f"{name}.txt", float(os.environ["SIGNOFF_VDD"]), stop,
+                      segments, schedule, data)
+    if retry_step is not None:
+        figures["restarts"] = restarts
+    return figures
 
+
+def run_short(header, cells, folder):
+    # At fast the reference transistor of the ck2o converter met a self-heating NaN and
+    # "timestep too small" at 88 ns (2.7 ns under gear), so a stopped run gets one more try
+    # at a 3 ps step.
+    return run_deck(short_deck, header, cells, folder, "monitor", SEGMENTS, SHORT, False,
+                    lane.OPTIONS, retry_step=3e-12)
+
+
+def run_full(header, cells, folder):
     # The early and late codes run as two decks side by side, which halves the wall time. An
     # error bit must sit at the same place beside its data bit in both.
     halves = {"early": SEGMENTS[:3], "late": SEGMENTS[3:]}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        stops = {name: pool.submit(run_half, header, cells, folder, f"monitor_{name}", segments)
-                 for name, segments in halves.items()}
-        stops = {name: future.result() for name, future in stops.items()}
+        futures = {name: pool.submit(run_deck, full_deck, header, cells, folder,
+                                     f"monitor_{name}", segments, FULL, True)
+                   for name, segments in halves.items()}
+        results = {name: future.result() for name, future in futures.items()}
 
     figures = {"mismatches": 0, "bits": 0, "guard_mv": GUARD_MV, "data_mismatches": 0,
                "data_bits": 0}
     places = set()
-    for name, segments in halves.items():
-        half = analyse(Path(folder) / f"monitor_{name}.txt", vdd, stops[name], segments)
+    for name, half in results.items():
         places.add(half.pop("error_behind_data_ui"))
         for key in ("mismatches", "bits", "data_mismatches", "data_bits"):
             figures[key] += half.pop(key)
         half.pop("guard_mv")
+        codes = tuple(code for code, *_ in halves[name])
         for key, value in half.items():
-            figures[key if key.endswith(tuple(n for n, *_ in segments)) else f"{key}_{name}"] = value
+            figures[key if key.endswith(codes) else f"{key}_{name}"] = value
     if len(places) != 1:
         raise RuntimeError(f"the error bit sits at {sorted(places)} UI behind its data bit in the "
                            "early and late runs")
     figures["error_behind_data_ui"] = places.pop()
+    return figures
 
+
+def main(argv):
+    if argv not in ([], ["full"]):
+        raise ValueError(f"usage: monitor.py [full], got {' '.join(argv)}")
+    header, cells, folder = spice.environment()
+    started = time.process_time()
+    figures = (run_full if argv else run_short)(header, cells, folder)
     children = os.times()
-    figures["cpu_s"] = time.process_time() - started + children.children_user
+    figures["cpu_s"] = (time.process_time() - started + children.children_user
+                        + children.children_system)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -539,7 +718,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RuntimeError, ValueError) as failure:
         print(f"monitor: {failure}", file=sys.stderr)
         sys.exit(1)

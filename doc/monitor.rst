@@ -66,43 +66,54 @@ from a rising DFE edge at the comparator clock pins to the next crossing of
 the stream at the demux input, and the latency runs from the sampling
 instant to the falling ``ck2o`` edge that reads the word, for the bit in
 lane 0. The figures come from the schematic at the typical corner, in the
-run described under Monitor-path bench.
+full-deck run and the short-deck run described under Monitor-path bench,
+which had different versions of ``cml_comp``. The short deck has no data
+path, so it gives no data figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 36
+   :widths: 40 18 18 24
 
-   * - Figure
-     - typical
+   * - Figure (typical)
+     - full deck
+     - short deck
      - Note
    * - Data stream change (``lep``)
      - 15.9 ps
+     -
      - both decks
    * - Error stream change, early code 0
      - −8.1 ps
-     - 116.9 ps after the edge before
+     - −8.4 ps
+     - 116.9 and 116.6 ps after the edge before
    * - Error stream change, early codes 8 and 15
      - 10.9 ps, 23.4 ps
+     - 10.5 ps, 23.4 ps
      -
    * - Error stream change, late codes 0, 8 and 15
      - 23.3 ps, 41.9 ps, 54.2 ps
+     - 23.2 ps, 40.5 ps, 52.7 ps
      -
    * - First demux stage sampling
      - 84.3 ps
+     - 85.1 ps
      - both ``ck4`` edges
-   * - Error latency, early and late deck
+   * - Error latency
      - 17.9 UI, 17.4 UI
-     - median over the three codes of a deck
+     - 17.7 UI
+     - median over the codes of a deck (early and late deck in the full run)
    * - Data latency
      - 17.7 UI
+     -
      - from the DFE edge
    * - Error bit behind its data bit
      - 0 UI
+     -
      - both decks
 
 The demux therefore takes an error bit 30.1 ps after it changes at late code
 15 and 32.6 ps before it changes again at early code 0, the two ends of the
-range.
+range (32.4 ps and 31.5 ps in the short deck).
 
 An error bit lands in the same lane and the same word as the even data bit
 that the DFE took at the DFE edge nearest its own sampling instant. For
@@ -226,6 +237,12 @@ sample within 18 mV of a threshold as undecided. The monitor bench leaves such
 samples out (``GUARD_MV``). This is a schematic figure at the typical corner
 from 261 samples a threshold, so it bounds nothing rarer.
 
+``cml_comp`` has since got larger preamp and emitter resistors and a steered
+trim bank (commit 3a8d465). ``comp_speed`` at typical on that version (run
+with ``signoff sim`` on 2026-12-20, 503 CPU s) gave odd-bit shares of 8.3% to
+9.0% and a farthest wrong decision of 17.5 mV again, so the guard stays at
+18 mV. The other corners were not run.
+
 Calibration of the monitor comparators
 --------------------------------------
 
@@ -248,36 +265,93 @@ project.
 Monitor-path bench
 ------------------
 
-``benches/monitor.py`` runs the monitor path with its real clocks in a reduced
-deck and compares ``er0`` to ``er3`` with the mask hits computed from the
-DFE input of the same run. The deck holds the pads, both CTLE stages, the VH
-and VL DACs, both clock receivers, all three interpolators with the lane's
-clock loads, the four DFE comparators, muxes and latches, the four monitor
-comparators, both XORs, the error mux, the divider chain, all three demuxes,
-the even data converters and the error converters. The h1 reference is left
-out, and the DFE comparators compare with 0 V from an rppd divider, with both
-muxes held on their first inputs. The odd data converters are left out.
+``benches/monitor.py`` compares ``er0`` to ``er3`` with the mask hits
+computed from the DFE input of the same run. It has two decks. The short deck
+is the CI check (bench ``monitor``, rows ``monitor_mismatches`` and
+``monitor_bits``). The full deck adds the DFE data path, which places each
+error bit beside its data bit, and runs outside CI as ``make monitor``.
 
-The far end drives the pads through 50 ohm per side with 25 ps edges, without
-the channel. The data are 2-UI symbols of random level, a fifth spread over
-±120 mV at the DFE input and the rest 24 to 50 mV from one of the nominal
-thresholds, so that few fall within the guard. The symbols are placed so that
-each monitor sample falls near the middle of one. VH is at code 14 and VL at
-code 2, so that swapped thresholds would show. Two decks run side by side,
-one for early codes 0, 8 and 15 with ``err_late`` low and one for late codes
-0, 8 and 15 with it high. Each starts from zero supplies and holds each code
-for 24 ns.
+The short deck holds the monitor path with its real clocks: both clock
+receivers, all three interpolators, the VH and VL DACs, the four monitor
+comparators, both XORs, the error mux, the divider chain, the error demux and
+the converters of ``er0`` to ``er3`` and ``ck2o``. The DFE input is driven
+from the bench through 67 ohm per side, the CTLE's output load, around
+vcc − 0.2 V. The code bits, and the 2.5 V lines that the level shifters
+would give, are driven through 200 ohm. The level shifters cost 12% of the
+run in a 16.5 ns deck, and their outputs are static. What the slice hangs on
+the nets that the deck keeps is carried as capacitors per side:
 
-For each monitor edge after the first 2 ns of its segment, and after both DAC
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 14 34
+
+   * - Net
+     - Left out
+     - Capacitor
+     - Against the real cells (typical)
+   * - ``dinp``, ``dinn``
+     - four DFE comparators
+     - 40 fF
+     - DFE input within 0.3 mV at the monitor samples
+   * - ``ckdp``, ``ckdn``
+     - four DFE comparators, three latches
+     - 82 fF
+     - DFE and late clocks within 0.1 ps
+   * - ``ck4p``, ``ck4n``
+     - two data demuxes
+     - 80 fF
+     - ``ck4`` 0.7 ps late
+   * - ``ck2p``, ``ck2n``
+     - two data demuxes
+     - 150 fF
+     - ``ck2`` 1.7 ps late, error lanes within 1.4 ps of the ``ck2o`` edge
+
+The last column compares two 10.5 ns decks, one with these capacitors and one
+with the real DFE comparators and two data demuxes whose inputs are held.
+
+The data are 2-UI symbols of random level with the lane's tanh edges, placed
+so that each monitor sample falls near the middle of one. A fifth spread over
+±120 mV and the rest lie 26 to 50 mV from a nominal threshold, on either
+side. The wide ones also keep 26 mV from both thresholds. VH (code 14) and
+VL (code 2) sit up to 4.6 mV from nominal at the corners, so no sample should
+fall within the 18 mV guard. The thresholds are asymmetric, so that swapped
+H and L references would show.
+
+One deck runs the six codes in turn: early codes 0, 8 and 15 with
+``err_late`` low, then late codes 0, 8 and 15 with it high. It starts from
+zero supplies with the clocks at 2 ns. The DACs come within 1 mV of their
+final values 6.4 to 8.5 ns after the start. The first code lasts until
+22.625 ns, so that it still holds 105 clock periods if the DACs take 9.5 ns.
+Every other code lasts 13.625 ns, of which the first 0.5 ns after the code
+change are left out, which also leaves 105 periods. A code change moves the
+clock for up to 0.4 ns at cold, and an edge near the start of the window can
+then be lost, so a code holds 104 or 105 samples. A tail of 3.2 ns brings the
+last samples through the pipeline and the alignment span, and the deck stops
+at 93.95 ns. Like the lane, it runs with a 4 ps maximum step and
+``reltol=2e-3``. At fast the reference transistor of the ``ck2o`` converter
+ran into a self-heating NaN and "timestep too small" at 88 ns, so a run that
+stops that way is repeated once at a 3 ps step, and ``restarts`` gives the
+count. Gear stopped the same way at 2.7 ns, and a 6 ps step stopped at
+typical.
+
+For each monitor edge after the settling time of its code, and after both DAC
 outputs have settled to within 1 mV, the DFE input and both DAC outputs are
 read at the clock crossing, and the sample counts as a hit when it lies
 between them. Samples within the guard of either threshold are left out. The
 error lanes are read on the falling ``ck2o`` edge, put in serial order, and
-aligned with the hits at a single latency for each deck. A bit slip between
-codes would therefore show as mismatches. The even data lanes are aligned the
-same way with the sign of the DFE input at the DFE edges, which gives the
-error bit's place beside its data bit. That place must be the same in both
-decks, or the bench fails.
+aligned with the hits at a single latency for the whole deck. A bit slip
+between any two codes would therefore show as mismatches. The bench fails
+when a code has fewer than 100 compared bits.
+
+The full deck holds the pads, both CTLE stages, the level shifters, the DFE
+comparators, muxes and latches, and all three demuxes beside the monitor
+path. The DFE comparators compare with 0 V and both muxes are held on their
+first inputs. The far end drives the pads through 50 ohm per side with 25 ps
+PWL edges. Two decks run side by side, one for the early codes and one for
+the late codes, each from zero supplies with 24 ns a code. The even data
+lanes are aligned with the sign of the DFE input at the DFE edges in the same
+way, which gives the error bit's place beside its data bit. That place must
+be the same in both decks, or the bench fails.
 
 .. list-table::
    :header-rows: 1
@@ -293,50 +367,107 @@ decks, or the bench fails.
      - the same for each of the six codes
    * - ``guard_mv``
      - distance from a threshold within which samples are left out
-   * - ``error_latency_ui_DECK``, ``data_latency_ui_DECK``
-     - sample to the reading ``ck2o`` edge, lane 0, in the early and the late deck
-   * - ``error_behind_data_ui``
-     - place of an error bit after its data bit in the serial order
-   * - ``error_change_ps_CODE``, ``data_change_ps_DECK``, ``demux_sample_ps_DECK``
-     - where each stream changes and where the first demux stage samples, after the rising DFE edge
+   * - ``dac_settled_ns``
+     - time after which both DAC outputs stay within 1 mV of their final values
+   * - ``error_latency_ui``
+     - sample to the reading ``ck2o`` edge, lane 0 (``_early`` and ``_late`` in the full deck)
+   * - ``error_change_ps_CODE``, ``demux_sample_ps``
+     - where the error stream changes and where the first demux stage samples, after the rising DFE edge
+   * - ``data_latency_ui``, ``data_change_ps``, ``error_behind_data_ui``
+     - full deck only: the same for the data stream, and the place of an error bit after its data bit in the serial order
+   * - ``restarts``
+     - short deck: 1 when the run was repeated at a 3 ps step
    * - ``cpu_s``
-     - CPU seconds of the bench
+     - CPU seconds of the bench, both runs when repeated
 
-The bench has been run once, at the typical corner with ``signoff sim``, on
-the schematic and with codes held for 18.5 ns instead of 24 ns. It compared
-560 error bits with no mismatch, but it stopped with an error because 87 to
-97 bits a code were left after the guard, fewer than the 100 it requires. The
-codes are now held for 24 ns, which gives about 176 samples a code, and that
-version has not been run yet. The two decks took 52.5 minutes of wall time
-side by side on a shared machine, and the CPU time was not recorded.
+Results
+~~~~~~~
+
+The short deck was run with ``signoff sim`` at each corner on 2026-12-20
+between 16:19 and 16:53 UTC, on the schematic netlists of commit 653d677 with
+uncommitted changes to the bench. Every comparator ran at trim code 16.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
+   :widths: 36 16 16 16 16
 
-   * - typical, schematic
-     - early 0
-     - early 8
-     - early 15
-     - late 0
-     - late 8
-     - late 15
-   * - bits compared
-     - 88
-     - 96
-     - 96
-     - 87
-     - 96
-     - 97
-   * - mismatches
+   * - Figure (schematic)
+     - typical
+     - slow
+     - cold
+     - fast
+   * - Mismatches
      - 0
      - 0
      - 0
      - 0
-     - 0
-     - 0
+   * - Bits compared
+     - 648
+     - 638
+     - 642
+     - 655
+   * - Bits / mismatches, early 0
+     - 123 / 0
+     - 113 / 0
+     - 118 / 0
+     - 130 / 0
+   * - Bits / mismatches, early 8
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+   * - Bits / mismatches, early 15
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+   * - Bits / mismatches, late 0
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+   * - Bits / mismatches, late 8
+     - 105 / 0
+     - 105 / 0
+     - 104 / 0
+     - 105 / 0
+   * - Bits / mismatches, late 15
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+     - 105 / 0
+   * - DACs within 1 mV (ns)
+     - 7.27
+     - 8.50
+     - 7.86
+     - 6.39
+   * - Error latency (UI)
+     - 17.7
+     - 18.7
+     - 18.7
+     - 16.9
+   * - First demux stage sampling (ps)
+     - 85.1
+     - 90.9
+     - 89.3
+     - 80.8
+   * - CPU s
+     - 855
+     - 883
+     - 909
+     - 1092
 
-The even data lanes matched the sign of the DFE input at every one of 786
-DFE edges compared (398 and 388 in the two decks), and both DACs were within
-1 mV of their final values 7.33 ns after the supplies started.
+No run was repeated (``restarts`` 0). The four corners took 3,739 CPU s in
+all, which is about a third of CI's 3 CPU hours, and typical took 855 CPU s
+against an aim of 600. The runs went two at a time on a machine shared with
+other simulations, and that load alone moves the figure a lot: the same
+16.5 ns deck at typical took 108 and 155 CPU s in two runs with the same
+18,936 Newton iterations. Nearly every step is at the 4 ps limit (250 a ns),
+and about 440 PSP transistors (the two DACs, the interpolators' code switches,
+the converters and the comparator trims) take most of each iteration.
 
+The full deck has been run once, at typical on the schematic, with codes held
+for 18.5 ns and an earlier ``cml_comp``. It compared 560 error bits with no
+mismatch, but it stopped with an error because 87 to 97 bits a code were left
+after the guard. The even data lanes matched the sign of the DFE input at
+every one of 786 DFE edges compared. The 24 ns version has not been run.

@@ -163,12 +163,142 @@ def test_guard_is_the_worst_miss_rounded_up_whatever_its_side():
     assert comp_speed.guard([np.array([]), np.array([])]) == 0.0
 
 
+# stimulus of the CI deck
+
+def test_clear_levels_keep_off_both_thresholds_and_fill_the_mask():
+    high, low = 0.0715, -0.0605
+    values = monitor.levels(4000, high, low, np.random.default_rng(2), clear=True)
+    distance = np.minimum(np.abs(values - high), np.abs(values - low))
+    assert distance.min() >= monitor.NEAR_V[0] - 1e-12
+    assert values.max() <= high + monitor.NEAR_V[1] and values.min() >= -monitor.WIDE_V
+    inside = (values > low) & (values < high)
+    assert 0.3 < inside.mean() < 0.7
+    # only the wide ones reach the middle of the mask and the far side of the low threshold
+    assert np.any((values > -0.005) & (values < 0.02))
+    assert np.any(values < low - monitor.NEAR_V[1])
+    plain = monitor.levels(4000, high, low, np.random.default_rng(2))
+    assert np.min(np.minimum(np.abs(plain - high), np.abs(plain - low))) < 0.005
+
+
+def evaluate_expression(expression, times):
+    text = expression.replace("\n+", " ")
+    return np.array([eval(text, {"tanh": np.tanh, "time": t}) for t in times])
+
+
+def test_smooth_edges_reach_each_level_at_its_own_time():
+    steps = [(1e-9, 0.05), (1.125e-9, -0.08)]
+    wave = evaluate_expression(monitor.smooth_edges(steps), [0.9e-9, 1e-9, 1.0625e-9, 1.2e-9])
+    assert wave[0] == pytest.approx(0, abs=1e-6)
+    assert wave[1] == pytest.approx(0.025, abs=1e-6)
+    assert wave[2] == pytest.approx(0.05, abs=1e-3)
+    assert wave[3] == pytest.approx(-0.08, abs=1e-3)
+
+
+def test_symbols_centre_each_sample_in_its_symbol():
+    rng = np.random.default_rng(1)
+    schedule = monitor.SHORT
+    steps = monitor.symbols(schedule.stop(), rng, monitor.SEGMENTS, schedule, schedule.first,
+                            monitor.SOURCE_DELAY, True)
+    edges = np.array([edge for edge, _ in steps])
+    for index, segment in enumerate(monitor.SEGMENTS):
+        _, side, early, late = segment
+        mine = edges[(edges >= schedule.start(index)) & (edges < schedule.start(index + 1))]
+        assert np.allclose(np.diff(mine), monitor.PERIOD)
+        shift = late * monitor.UI / 30 if side else (early - 15) * monitor.UI / 30
+        sample = (monitor.FIRST_RISE + monitor.CLOCK_INSERTION + shift - monitor.SOURCE_DELAY)
+        middle = (sample - mine[0]) % monitor.PERIOD
+        assert middle == pytest.approx(monitor.UI, abs=1e-15)
+
+
+def test_schedules_leave_room_for_every_code():
+    for schedule in (monitor.SHORT, monitor.FULL):
+        room = (schedule.length - schedule.settle) / monitor.PERIOD
+        assert room >= monitor.MIN_BITS_PER_CODE
+    # the first segment of the CI deck also waits for the DACs
+    first = monitor.SHORT.start(1) - monitor.DAC_READY_BY
+    assert first >= monitor.SHORT.length - monitor.SHORT.settle - 1e-15
+    assert monitor.SHORT.start(2) - monitor.SHORT.start(1) == pytest.approx(monitor.SHORT.length)
+
+
+def test_short_deck_holds_the_monitor_path_alone():
+    deck = monitor.short_deck("header.spice", "cells.spice", "* control", monitor.SEGMENTS)
+    for instance in ("Xmhe", "Xmle", "Xmhl", "Xmll", "Xxor_e", "Xxor_l", "Xmux_err", "Xdac_vh",
+                     "Xdac_vl", "Xpi_dfe", "Xpi_early", "Xpi_late", "Xdiv4", "Xdiv2", "Xdmx_r",
+                     "Xcv_er3", "Xcv_ck2"):
+        assert f"\n{instance} " in deck
+    for instance in ("Xdep", "Xctle1", "Xdmx_e", "Xcv_de0", "Xlvh0"):
+        assert f"\n{instance} " not in deck
+    # VH at code 14 and VL at code 2 on both the 1.2 V and the 2.5 V lines
+    assert "Vs_vhc0 s_vhc0 0 PWL(0 0" in deck
+    assert "Vs_vhc0h s_vhc0h 0 PWL(0 0 1.0000e-09 0 " in deck
+    assert "Vs_vhc1h s_vhc1h 0 PWL(0 0 1.0000e-09 {vcc} " in deck
+    assert "Vs_vlc1hb s_vlc1hb 0 PWL(0 0 1.0000e-09 0 " in deck
+    assert "Vs_vlc0hb s_vlc0hb 0 PWL(0 0 1.0000e-09 {vcc} " in deck
+    # the error select goes high with the first late code and stays there
+    late = monitor.SHORT.start(3)
+    select = next(line for line in deck.splitlines() if line.startswith("Vs_selh "))
+    assert f"{late:.4e} 0 {late + 100e-12:.4e} {{vcc}}" in select
+    assert select.rstrip(")").endswith("{vcc}")
+
+
+def test_full_deck_keeps_the_data_path():
+    deck = monitor.full_deck("header.spice", "cells.spice", "* control", monitor.SEGMENTS[:3])
+    for instance in ("Xdep", "Xdop", "Xlat_r", "Xctle2", "Xdmx_e", "Xdmx_o", "Xcv_de3", "Xlsel"):
+        assert f"\n{instance} " in deck
+
+
+def test_main_refuses_an_unknown_variant():
+    with pytest.raises(ValueError):
+        monitor.main(["fast"])
+
+
+def test_short_run_retries_a_stopped_run_once_at_a_smaller_step(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, folder, name, outputs=()):
+        decks.append(text)
+        if len(decks) == 1:
+            raise RuntimeError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
+        return ""
+
+    monkeypatch.setattr(monitor.spice, "run", fake_run)
+    monkeypatch.setattr(monitor, "analyse", lambda *args: {"mismatches": 0})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    figures = monitor.run_short("header.spice", "cells.spice", tmp_path)
+    assert figures["restarts"] == 1
+    assert "tran 4.000e-12 " in decks[0] and "tran 3.000e-12 " in decks[1]
+    assert "option reltol=2e-3" in decks[1]
+
+
+def test_short_run_fails_on_any_other_or_a_second_failure(monkeypatch, tmp_path):
+    monkeypatch.setattr(monitor, "analyse", lambda *args: {"mismatches": 0})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    def always(text, folder, name, outputs=()):
+        raise RuntimeError("ngspice failed: Timestep too small")
+
+    monkeypatch.setattr(monitor.spice, "run", always)
+    with pytest.raises(RuntimeError):
+        monitor.run_short("header.spice", "cells.spice", tmp_path)
+
+    def other(text, folder, name, outputs=()):
+        other.calls += 1
+        raise RuntimeError("ngspice wrote no monitor.txt")
+
+    other.calls = 0
+    monkeypatch.setattr(monitor.spice, "run", other)
+    with pytest.raises(RuntimeError):
+        monitor.run_short("header.spice", "cells.spice", tmp_path)
+    assert other.calls == 1
+
+
 # whole analysis on a synthetic run
 
-def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11):
+def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11,
+                  schedule=monitor.SHORT, demux_delay=84e-12):
     """Waveforms of a monitor run whose error lanes carry the mask hits latency bits late."""
     rng = np.random.default_rng(seed)
-    stop = monitor.stop_time()
+    stop = schedule.stop()
     dt = 2e-12
     t = np.arange(0, stop + 1e-12, dt)
     first = 2.2e-9
@@ -177,11 +307,11 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
     shift = np.zeros(count)
     late = np.zeros(count, dtype=bool)
     for index, (_, side, early_code, late_code) in enumerate(monitor.SEGMENTS):
-        inside = centres >= monitor.segment_start(index) - monitor.PERIOD / 2
+        inside = centres >= schedule.start(index) - monitor.PERIOD / 2
         shift[inside] = (late_code * monitor.UI / 30) if side else (early_code - 15) * monitor.UI / 30
         late[inside] = bool(side)
     high, low = 0.0715, -0.0605
-    levels = monitor.levels(count, high, low, rng)
+    levels = monitor.levels(count, high, low, rng, clear=schedule is monitor.SHORT)
 
     # input levels held around each monitor sample, moving near the DFE edges in between
     knots_t, knots_v = [0.0], [0.0]
@@ -228,6 +358,9 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
         for k in range(4):
             wave[f"v({prefix}{k})"] = lanes[order[k]][index] * vdd
     wave["v(ck2o)"] = ck2o
+    # 4 GHz demux clock, crossing demux_delay after every DFE edge
+    ck4 = 0.25 * np.sin(np.pi * (t - first - demux_delay) / monitor.PERIOD)
+    wave["v(ck4p)"], wave["v(ck4n)"] = ck4 / 2, -ck4 / 2
     # CML streams that change 30 ps (data) and 40 ps plus the monitor shift (errors) after each
     # DFE edge, with a new random bit each period
     for name, delay in (("le", np.full(count, 30e-12)), ("em", 40e-12 + shift)):
@@ -241,7 +374,7 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
 
 @pytest.fixture(scope="module")
 def clean():
-    return monitor.evaluate(*synthetic_run())
+    return monitor.evaluate(*synthetic_run(), data=True)
 
 
 def test_evaluate_finds_no_mismatch_on_a_clean_run(clean):
@@ -258,13 +391,13 @@ def test_evaluate_reports_the_error_stream_two_even_bits_behind_the_data(clean):
 
 
 def test_evaluate_gives_the_opposite_sign_when_the_errors_come_first():
-    figures = monitor.evaluate(*synthetic_run(latency=6, data_latency=5))
+    figures = monitor.evaluate(*synthetic_run(latency=6, data_latency=5), data=True)
     assert figures["error_behind_data_ui"] == -2
     assert figures["mismatches"] == 0
 
 
 def test_evaluate_catches_a_slip_in_the_last_segments():
-    figures = monitor.evaluate(*synthetic_run(slip_from=monitor.segment_start(4)))
+    figures = monitor.evaluate(*synthetic_run(slip_from=monitor.SHORT.start(4)))
     assert figures["mismatches_late8"] > 20
     assert figures["mismatches_late15"] > 20
     assert figures["mismatches_early8"] == 0
@@ -273,7 +406,7 @@ def test_evaluate_catches_a_slip_in_the_last_segments():
 def test_evaluate_never_passes_a_run_that_slips_halfway():
     # either latency explains half the run, so the alignment is refused or many bits mismatch
     try:
-        figures = monitor.evaluate(*synthetic_run(slip_from=monitor.segment_start(3)))
+        figures = monitor.evaluate(*synthetic_run(slip_from=monitor.SHORT.start(3)))
     except ValueError as failure:
         assert "ambiguous" in str(failure)
     else:
@@ -287,17 +420,56 @@ def test_evaluate_catches_swapped_error_lanes():
 
 def test_evaluate_reports_where_each_stream_changes(clean):
     assert clean["data_change_ps"] == pytest.approx(30, abs=1)
+    assert clean["demux_sample_ps"] == pytest.approx(84, abs=1)
     assert clean["error_change_ps_early0"] == pytest.approx(40 - 31.25, abs=1)
     assert clean["error_change_ps_late15"] == pytest.approx(40 + 31.25, abs=1)
     assert clean["error_change_ps_late8"] == pytest.approx(40 + 8 * 62.5 / 30, abs=1)
+
+
+def test_evaluate_reads_the_demux_clock_where_it_is():
+    early = monitor.evaluate(*synthetic_run(demux_delay=40e-12))
+    late = monitor.evaluate(*synthetic_run(demux_delay=100e-12))
+    assert early["demux_sample_ps"] == pytest.approx(40, abs=1)
+    assert late["demux_sample_ps"] == pytest.approx(100, abs=1)
+
+
+def test_evaluate_without_data_lanes_needs_none():
+    t, wave, vdd, stop = synthetic_run()
+    for name in monitor.DATA_VECTORS:
+        del wave[name]
+    figures = monitor.evaluate(t, wave, vdd, stop)
+    assert figures["mismatches"] == 0
+    assert "error_behind_data_ui" not in figures
+    with pytest.raises(KeyError):
+        monitor.evaluate(t, wave, vdd, stop, data=True)
+
+
+def test_evaluate_runs_on_the_full_schedule():
+    figures = monitor.evaluate(*synthetic_run(schedule=monitor.FULL), schedule=monitor.FULL,
+                               data=True)
+    assert figures["mismatches"] == 0
+    assert figures["error_behind_data_ui"] == 4
+    assert min(figures[f"bits_{name}"] for name, *_ in monitor.SEGMENTS) > 150
 
 
 def test_evaluate_fails_on_a_short_or_incomplete_run():
     t, wave, vdd, stop = synthetic_run()
     with pytest.raises(RuntimeError):
         monitor.evaluate(t[: t.size // 2], {k: v[: t.size // 2] for k, v in wave.items()}, vdd, stop)
-    del wave["v(er2)"]
-    with pytest.raises(KeyError):
+    for lost in ("v(er2)", "v(ck4n)"):
+        damaged = dict(wave)
+        del damaged[lost]
+        with pytest.raises(KeyError):
+            monitor.evaluate(t, damaged, vdd, stop)
+
+
+def test_evaluate_fails_when_a_code_is_short_of_bits():
+    t, wave, vdd, stop = synthetic_run()
+    # a DAC still moving until late in the first segment leaves it short
+    settle = monitor.SHORT.start(1) - 5e-9
+    moving = np.where(t < settle, 0.02 * (settle - t) / settle, 0.0)
+    wave["v(vhp)"] = wave["v(vhp)"] + moving
+    with pytest.raises(RuntimeError, match="early0"):
         monitor.evaluate(t, wave, vdd, stop)
 
 
@@ -321,3 +493,4 @@ def test_odd_share_is_zero_for_a_clean_comparator_and_rejects_bad_input():
         comp_speed.odd_share(values, values[:-1], values > 0)
     with pytest.raises(ValueError):
         comp_speed.odd_share([], [], [])
+
