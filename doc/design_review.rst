@@ -67,8 +67,12 @@ First review
      - The calibration switch in ``rx_term`` shorts the CTLE input behind the
        terminations.
      - The ``offset`` bench with both CTLE stages ahead of the comparators,
-       which prints ``ctle_offset_mv`` (up to 25 mV at typical, far above the
-       3.9 mV estimate). ``comparator_offset`` misses and is pending.
+       which prints ``ctle_offset_mv`` (8.4 to 10.4 mV rms over the eight
+       samples at each corner, far above the 3.9 mV estimate). With the
+       trim range doubled (about ±63 mV) and larger preamp resistors,
+       ``comparator_offset`` is met at every corner (worst 5.35, 4.61, 3.61
+       and 5.62 mV at typical, slow, cold and fast, eight samples each,
+       ``signoff sim``, schematic, 2026-12-20).
    * - R7
      - An undegenerated pair's slope at 75 mV falls to 0.2 of its small-signal
        value, which turns a trimmed offset into an 18.5 mV threshold error.
@@ -101,8 +105,8 @@ First review
      - major
      - Each ``err_xor`` retimes on its own interpolator's clock before the
        select.
-     - The ``monitor`` bench (``make monitor``) at codes 0, 8 and 15 of both
-       interpolators. It is too long for CI and its rows are pending.
+     - The ``monitor`` bench at codes 0, 8 and 15 of both interpolators, in
+       CI at every corner (rows ``monitor_mismatches`` and ``monitor_bits``).
    * - R11
      - Followers and buffers put 1.53 to 1.65 V across an npn13G2 tail, and the
        corners had no cold low-supply case.
@@ -162,7 +166,7 @@ Second review
      - major
      - The odd data path is retimed onto the even timing before its demux,
        and each ``err_xor`` now retimes while its clock is high (finding D2).
-     - The ``monitor`` bench, outside CI (pending rows).
+     - The ``monitor`` bench at every corner in CI.
    * - S4
      - The calibration switch shunts a live line, so a third of the far end's
        signal is left at the comparators and the offset search can stop
@@ -198,12 +202,12 @@ typical. D4 comes with the layout of the early interpolator.
      - blocker
      - The ``dfe`` bench: the four DFE comparators, both muxes and the three
        latches of ``rx_slice`` with their clock path, behind the channel with
-       a second mode group one UI late at CTLE code 8 (h1 of 36 to 41 mV),
+       a second mode group one UI late at CTLE code 8 (h1 of 33 to 35 mV with the CTLE code settled),
        h1 set from a pulse run at that corner.
      - Rows ``dfe_errors``, ``dfe_bits`` and ``dfe_wrong_sign_errors`` at every
-       corner (0 errors in 127 bits, 18 in 48 with the wrong sign at typical,
-       slow and cold), and the planted fault ``dfe-select-polarity`` (38
-       errors at typical).
+       corner (0 errors in 127 bits, 19 in 48 with the wrong sign at every
+       corner, ``signoff sim``, schematic, 2026-12-20), and the planted fault
+       ``dfe-select-polarity`` (38 errors at typical).
    * - D2
      - The error bit changed after the falling interpolator edge, where the
        error demux samples at some codes.
@@ -213,8 +217,10 @@ typical. D4 comes with the layout of the early interpolator.
        and the first demux stage samples at +84 ps (typical). Each error bit
        lands in the same lane and word as the even data bit taken at the
        nearest DFE edge.
-     - The ``monitor`` bench (``make monitor``): 0 mismatches in 560 bits at
-       typical with the first version. Its rows are pending.
+     - The ``monitor`` bench (short deck of the monitor path and its clocks):
+       0 mismatches in 638 to 655 bits, at least 104 a code, at every corner
+       (``signoff sim``, schematic, 2026-12-20). ``make monitor`` runs the
+       full deck, which also places each error bit beside its data bit.
    * - D3
      - No static DFE select, so calibration could not observe each DFE
        comparator.

@@ -241,25 +241,57 @@ too small" in VBIC devices of ``cml2cmos``, ``cml_comp`` and ``bias_gen``.
 Offset bench
 ------------
 
-**Offsets beyond the trim range (open).** With the kit's mismatch models the
-comparators alone have about 16 mV sd of offset and the CTLE output about
-10 mV sd, against a trim of about ±33 mV. About one comparator in ten runs out
-of trim, and the worst offset after trim reached 20.1 mV at typical. The CTLE
-figure is well above the 3.9 mV that the first review estimated. The small
-preamp load and emitter resistors of ``cml_comp`` (w = 1 µm) are the first
-suspects.
+**Offsets beyond the trim range.** With the kit's mismatch models the
+comparators had about 16 mV sd of offset and the CTLE output about 10 mV sd,
+against a trim of about ±33 mV, so about one comparator in ten ran out of trim
+and the worst offset after trim reached 20.1 mV at typical. Decks with the
+mismatch switched off outside one device group showed that the 1 µm preamp
+loads were the largest part, then the pairs and the master sampling pair, and
+in the CTLE the input pairs and the tail transistors. The loads and emitter
+resistors of ``cml_comp`` are now about four times the area, the CTLE input
+and tail devices are split into Nx=1 devices, and the trim bank steers each
+source between the two emitters, which doubles the range to about ±64 mV.
 
-**Start-up of the offset deck.** Maximum steps of 40 to 100 ps stopped with
-"timestep too small" after a self-heating NaN in various tails. The bench uses
-20 ps steps with KLU and a 3 ns ramp, drops the blocks behind the
-comparators, and retries once with a 5 ns ramp (counted as ``restarts``).
+**A doubled one-sided trim bank slowed the comparator.** Doubling every trim
+source added 96 µA to each preamp side at code 16, took the preamp common
+mode down by 37 mV, and raised the low monitor comparator's share of the bit
+before its sample from 0.09 to 0.105 (``comp_speed``, typical). Steering the
+6 µA sources between the emitters doubles the range at the old common mode,
+and ``comp_speed`` came out as before.
+
+**No operating point for the offset deck.** ``op`` failed through gmin
+stepping, source stepping and the transient operating point, with NaN in the
+self-heating of the bias reference, so a bench of operating points and DC
+sweeps was dropped. The bench stays a quasi-static transient with 20 ps steps
+and KLU, started from zero with a 3 ns ramp and retried once with 5 ns.
 
 **Clock swapped mid-run.** Swapping ``ckd`` inside one run stopped it while
-every DFE latch sat balanced. Each clock state gets its own run.
+every DFE latch sat balanced. The odd DFE comparators now get clock nets of
+their own, so all eight masters track in one run.
+
+**Decisions before the master settled.** With 0.3 ns slots a master output was
+still creeping after a trim step, and offsets of −4.4 mV came out where the
+rule leaves 0 to 4.5 mV. The slots are 1 ns.
+
+**Guesses from an unbiased slice.** A guess ramp 1 ns after the supply ramp
+gave codes up to 11 away from the trims, because the master outputs sat at
+−0.33 V until about 2.5 ns after the ramp. The guess ramp now starts 3 ns
+after it.
+
+**DACs moved during their reads.** VH and VL start to move 3.5 ns (typical)
+to 4.5 ns (slow) after they leave calibration. With 4 ns of settling VH moved
+by 12.3 mV during the first far read at typical, and with 6.5 ns VL moved by
+19.6 mV at slow. The far reads now wait 8 ns after calibration ends and 10 ns
+after the code change.
 
 **Calibration switch opens slowly.** ``rx_term``'s switch opens 6 to 8 ns
 after ``cal`` falls through ``lshift``. The offset bench keeps ``cal`` on for
 its far-end reads.
+
+**comp_speed start after the comparator resize.** With the larger trim bank the
+comp_speed deck stopped at 4 ps (timestep too small in ``clk_rx``), because the
+clock pins started 2.25 V above an unpowered ``clk_rx``. The clock sources now
+start at the coupling capacitors' charge and ramp to zero with vcc.
 
 Lane bench
 ----------
@@ -320,3 +352,82 @@ ignored while the timer has just been cleared, and the case
 
 **Concurrent Verilator builds.** Two builds in one folder broke each other's
 precompiled header. The build takes a file lock.
+
+Monitor-path bench
+------------------
+
+**Too slow for CI.** The first monitor bench ran two decks with the pads, the
+CTLE and the DFE data path beside the monitor, at about 16 CPU s a simulated
+ns and 2,700 CPU s a corner. A deck of the monitor path alone, with its input
+driven through 67 ohm, still took 14.6 CPU s a ns at typical, because the
+PWL knots of its clocks and data held the step at 338 a ns and the level
+shifters added 110 static transistors. The short deck uses the lane's
+tanh-edged B sources (250 steps a ns at the 4 ps limit) and drives the
+shifters' static 2.5 V lines from the bench, which took 12% off a 16.5 ns
+run. It still takes about 9 CPU s a ns while the shared machine is loaded.
+
+**Every node saved.** Without a save list the short deck held 1.25 GB of
+waveforms at its end. It now saves only the 21 vectors that it reads.
+
+**Steps of 6 ps abort.** In the short deck a 6 ps maximum step stopped at
+4.6 ns with "timestep too small" in the reference transistor of the ``ck2o``
+converter, and 8 ps at 2.2 ns. The deck keeps the lane's 4 ps.
+
+**Self-heating NaN at fast (open).** With a 4 ps step the short deck stopped
+at 88.1 ns at fast with "timestep too small" in the same transistor, after
+the temperature limiting of the HBT model received a NaN. Under gear it
+stopped at 2.7 ns. The cause in ``cml2cmos`` is not found. The bench repeats
+a run that stops this way once at a 3 ps step, which doubles its cost at
+that corner. The deck of the final runs passed at fast without a repeat, so
+the repeat has only been exercised by its unit test.
+
+Training and the model at slow
+------------------------------
+
+**h1 one DAC code above the eye centre.** The search put each eye's centre in
+the middle of its run of clean thin slots, which is known only to half a slot,
+and rounded a tie between two h1 codes up. Runs of equal length put every
+other centre distance exactly on such a tie. On the model of typical the runs
+read the conditioned eyes at ±22.4 mV against a centre near 18.7 mV, so h1
+went to code 10 (28.1 mV) instead of 9 (16.9 mV), and at slow the lane read an
+eye after h1 of 55.0 mV on the trained codes. Each centre now leans a quarter
+slot toward the outside neighbour with fewer mask hits, which gives code 9 at
+typical and slow. On the trained codes the slow lane now reads 75.6 mV
+(CTLE 3, h1 9).
+
+**Low boost from tied areas.** The mask area counts whole slots and
+interpolator steps, so on the model of typical codes 2 to 8 scored the same
+best area and the first of them, the lowest boost, was trained. The search
+now runs the middle code of the tied run once more and trains on it.
+
+**Every operating point at slow needs gmin stepping (open).** With npn13G2 at
+100 °C, ngspice's Newton iteration does not converge from its junction
+starting point. One npn13G2 at Vbe = 0.8 V behind 500 ohm already runs 5,000
+iterations without converging at 50 °C and above, with self-heating on or
+off, and converges in 11 at 27 °C. Nodesets from the chain's own converged
+point change nothing. For the chain with eight comparators the dynamic gmin
+stepping fails and true gmin stepping takes 40 to 110 s a code, depending on
+the comparator netlist. These were tried on the deck and did not help: no
+nodesets on the thermal nodes, KLU (it refuses nodesets and fails without
+them), gmin of 1e-10, gminfactor 3 (it passed at one code and failed at
+others), spice3 gmin stepping and source stepping (both fail), the comparator
+clocks balanced, and ``optran``. The last found a point in 6 to 12 s, but the
+AC response after it was 13% low at slow and 34% low at typical at 1 MHz, so
+it cannot stand in for the operating point.
+
+DFE case cost
+-------------
+
+**Pulse runs read an unsettled CTLE.** The DFE case drove its static code
+lines through ``lshift`` cells, whose output inverters took about 7 ns to
+bring ``b3h`` (CTLE code 8) within 0.1 V of vcc and 4 ns to bring ``calh``
+under 0.25 V (typical, from zero). The pulse runs end at 2.7 ns, so they
+measured h1 with the CTLE between codes and the calibration switch partly on
+(40.9 mV at typical against 33.1 mV with the code settled). The case
+now drives these lines from ideal rails.
+
+**Larger steps stopped the run.** With B sources in place of PWL sources the
+runs sit at the 4 ps step limit. At 6 ps the PRBS run stopped at 2.75 ns with
+"timestep too small" in the tail transistor of a demux input latch
+(``xdmx_ob.xqt``) after a NaN in its self-heating, and a trial at 8 ps
+stopped a pulse run the same way (typical). The limit stays at 4 ps.

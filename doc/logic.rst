@@ -33,7 +33,7 @@ synthesisable SystemVerilog, one module a file under ``rtl/``:
    * - ``reset_sync``
      - reset with asynchronous assertion and synchronous release
 
-``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 13,396
+``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 13,790
 generic cells.
 
 Ports and bit order
@@ -218,11 +218,18 @@ The search visits CTLE codes 0 to 15. At each code it runs:
    longest that the search accepts. The longest run of clean
    slots gives each eye's opening.
 2. The h1 estimate. Eye p spans slots lo_p to hi_p, so its centre is
-   (lo_p + hi_p − 14) × 5.5 mV, and h1 is half the distance between the two
-   centres. The h1 code k gives (2k − 15) × 5.5 mV, so
-   k = (32 + S1 − S0) / 4 rounded down, with S_p = lo_p + hi_p + 1. For
-   example, eyes at slots 4 to 11 (previous bit 1) and 1 to 8 (previous bit 0)
-   give S1 − S0 = 6 and k = 9, which is +16.5 mV.
+   (lo_p + hi_p − 14) × 5.5 mV, known to half a slot. The two slots just
+   outside the run (lo_p − 1 and hi_p + 1) tell which way the eye reaches
+   further, so the centre leans a quarter slot toward the one with fewer mask
+   hits (counts compared saturated at 16 bits). A run that ends at the DAC
+   range, or whose two neighbours read the same count, does not lean. In
+   quarter slots the centre is Q_p = 2 (lo_p + hi_p + 1) + lean_p, with lean_p
+   of −1, 0 or +1, and h1 is half the distance between the two centres. The
+   h1 code k gives (2k − 15) × 5.5 mV, so k = (64 + Q1 − Q0) / 8 rounded down.
+   For example, eyes at slots 6 to 12 (previous bit 1) and 2 to 8 (previous
+   bit 0) put the centres exactly between codes 9 and 10. If slot 5 has fewer
+   hits than slot 13, and slot 9 fewer than slot 1, both centres lean toward
+   zero, Q1 − Q0 = 14 and k = 9, which is +16.5 mV.
 3. For each eye, a mask half the eye's height (rounded up), centred on it.
 4. For each eye and side, a binary search over the 16 codes of that
    interpolator for the outermost clean phase, at most five dwells each.
@@ -230,11 +237,18 @@ The search visits CTLE codes 0 to 15. At each code it runs:
 The area of an eye is the mask height in DAC slots times its width in
 interpolator steps, from the early code to the late one. One unit is about
 11 mV × 2.08 ps (22.9 mV·ps). The CTLE code scores the smaller area of its two
-eyes, and after code 15 the best code is applied with its h1 and the mask of
-the previous-one eye. If the best area is below ``MIN_AREA`` another pass
-begins, so a channel with no usable mask ends in the search time-out. A pass
-takes at most 35 dwells a code, 16 × 35 × 1063 clocks (2.4 ms) with the reset
-settings, which fits the 5 ms search budget.
+eyes. The area is coarse, so neighbouring codes often share the best score
+(codes 2 to 8 on the model of typical), and the first of them is the lowest
+boost. After code 15 the search takes the consecutive codes that share the
+best area, from the first best code on, and runs the code in their middle
+(rounded up) once more. If it still reaches ``MIN_AREA``, that code is applied
+with its h1 and the mask of its previous-one eye, otherwise the first best code
+with its own. For example, with codes 3 and 4 sharing the best area, code 4 is
+searched again and trained on. If the best area is below ``MIN_AREA`` another
+pass begins, so a channel with no usable mask ends in the search time-out. A
+pass takes at most 35 dwells a code, 16 × 35 × 1063 clocks (2.4 ms) with the
+reset settings, and the repeated code at most 35 dwells more (0.15 ms), which
+fits the 5 ms search budget.
 
 Note that a run of clean slots can lie outside an eye, beyond its outer rail,
 when the signal is small. The lower rail of the previous-one eye (h1 − h0)
@@ -470,7 +484,7 @@ codes change, once per dwell, so a training of 540,000 clocks takes about
 The plants follow the model's plant interface. Until the model's plant files
 exist, the cases use synthetic plants from ``tests/logic/plants.py``: per
 CTLE code a Gaussian eye with main cursor, h1, residual ISI and noise, and
-each comparator with an offset and a 2 mV trim step.
+each comparator with an offset and a 4 mV trim step (the comparator's step is 2.6 to 5.6 mV over the corners, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +497,11 @@ each comparator with an offset and a 2 mV trim step.
      - synthetic 15 dB
      - mission within 10 ms, every trim within one code of the ideal, the CTLE
        code within 85% of the best area by the same rule on exact
-       probabilities, and h1 within one code of the plant's h1
+       probabilities, and h1 at the code nearest the plant's h1
+   * - train_flat_top
+     - synthetic 15 dB with codes 5 to 11 given the eye of code 9
+     - the CTLE code within one of the middle of the codes that share the
+       best area (code 8), not the first of them, and h1 at the nearest code
    * - timeout_twenty_two_db
      - synthetic 22 dB
      - timeout flagged in the search state, 1221 units after the search began
@@ -492,7 +510,7 @@ each comparator with an offset and a 2 mV trim step.
      - every trim within one code of the ideal, although the count stays near
        50% over about eight codes
    * - cal_fail_offset
-     - 15 dB with dom at −41 mV
+     - 15 dB with dom at −82 mV, beyond the ±64 mV trim
      - cal_fail flagged with only dom in the fail mask, dom at 16, the other
        trims found
    * - prbs31_burst
@@ -533,21 +551,25 @@ Results
 ~~~~~~~
 
 ``signoff sim signoff/cleom.toml logic --corner typical`` gave failures = 0,
-cases = 11 and reset_unknowns = 0. It took 82 CPU seconds (84 s of wall
-time) with the model already built. When a change of the RTL makes Verilator
+cases = 12 and reset_unknowns = 0, on the working tree of 2026-12-20 after the
+h1 lean and the repeated middle code were added (``-j 1``). An earlier run of the same bench took 82 CPU seconds (84 s
+of wall time) with the model already built. When a change of the RTL makes Verilator
 rebuild it, that adds about 40 CPU seconds. These are results of the RTL on the synthetic plants, not on the
 model.
 
 On the synthetic 15 dB plant, training took 541,622 clocks (2.17 ms of link
 time), which is 13,830 clocks of calibration and one search pass. It chose CTLE 9 (the
-best code of the plant) with h1 code 10 (+27.5 mV, against 20.4 mV in the
-plant) and every trim within one code of the ideal. The synthetic 22 dB plant
+best code of the plant) with h1 code 9 (+16.5 mV, the code nearest the
+plant's 20.4 mV) and every trim within one code of the ideal. The case now
+asks for exactly the nearest h1 code. The synthetic 22 dB plant
 timed out at 5.06 ms. ``benches/train.py`` runs the same harness on a plant
 file for the model bench. The trace below is the 15 dB training, drawn by
 ``python3 benches/train.py PLANT FOLDER 7 plants:SyntheticPlant --plot
 doc/training_typical.png`` with the plant written by ``plants.fifteen_db()``.
 It shows every dwell of the search, with the CTLE code stepping through a
-pass and h1 following the eye centres.
+pass and h1 following the eye centres. It was drawn before the h1 lean was
+added, so its h1 trace sits one code higher at some CTLE codes, and it ends
+without the repeated middle code.
 
 .. image:: training_typical.png
 

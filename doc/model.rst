@@ -248,13 +248,13 @@ Figures
      - 2.17 ms
      - the logic (``benches/train.py``) on the 15 dB plant, seed 1
    * - Codes found: CTLE, h1, VH, VL, early, late
-     - 4, 10, 11, 7, 7, 6
+     - 4, 9, 11, 7, 7, 6
      -
    * - ``margin_ui`` at 1e-12, 10 ps pp SJ and 1 ps rms RJ
-     - 0.54
+     - 0.53
      - at the codes found; limit 0.25, stretch 0.35
    * - BER at the DFE clock, same jitter
-     - 7.9e-48
+     - 4.5e-90
      - an estimate, with the noise below
    * - Horizontal opening at MER 1e-3 with 0, 10 and 20 ps pp SJ
      - 15, 12, 7 codes
@@ -266,54 +266,55 @@ Figures
      - 9.3e-10
      - one error in a dwell of 2^30 samples, the logic's longest
    * - Cursors h−1, h0, h1, h2 at the codes found
-     - 15.2, 63.0, 13.8, 0.2 mV
+     - 15.2, 63.1, 13.7, 0.3 mV
      -
    * - Tail, h5 to h59 summed
-     - 4.6 mV
+     - 5.7 mV
      - mostly the slow tail added from the transient pulse
    * - Noise σ at the comparator
-     - 1.48 mV
-     - 1.39 mV of it is the comparator's own
+     - 1.50 mV
+     - 1.42 mV of it is the comparator's own
    * - Comparator gain, bandwidth
-     - 0.88, 26.0 GHz
+     - 0.88, 25.6 GHz
      - preamp
    * - Trim step, worst residual after training
-     - 2.05 mV, 1.22 mV
+     - 4.11 mV, 3.14 mV
      - residual on the drawn offsets
    * - Eye height after h1 at the DFE input, worst case
-     - 56.5 mV
+     - 86.3 mV
      - no noise or jitter, h1 at the DAC level of the code found
    * - R8: h1 + half the eye + 3σ, against 0.9 of the top threshold
-     - 46.5 mV, 75.7 mV
+     - 57.1 mV, 75.6 mV
      -
    * - R9: largest clean mask inside the eye, 15 dB and 22 dB
-     - 1288, 584 mV·ps
+     - 1287, 584 mV·ps
      - see below
    * - DFE clock insertion from the source
      - 42.3 ps
      - capacitor clock loads
    * - Sampling phase, far-end bit start to pulse peak
-     - 566.1 ps
+     - 566.0 ps
      - at the CTLE code found
 
-These figures come from ``signoff sim signoff/cleom.toml model --corner
-typical -j 1`` on the schematic netlists of the working tree on 2026-12-20
-(commit f52c286 with uncommitted changes). The bench took 340 CPU s, of which
-the block runs took 278 s, above the 150 s planned, and the training about
-25 s.
+These figures come from the model part of the lane comparison run at typical
+(``signoff sim`` of the ``lane`` bench pointed at ``model/bench.py lane``, ``-j
+1``, schematic netlists of the working tree of 2026-12-20 at 16:13 UTC), which
+computes exactly what the ``model`` bench does. The model part took 234 CPU s,
+of which the block runs took 208 s.
 
-The bathtub at typical (the plant file of that run, drawn by ``python3
-model/plot.py PLANT.json 4 10 doc/bathtub_typical.png``) shows that the DFE
-clock, placed at the pulse peak, sits about 0.1 UI after the centre of the
-bathtub. With h1 at code 10 (28.1 mV against a channel h1 of 13.8 mV) the DFE
-leaves about 14 mV of h1 in the eye.
+The bathtub at typical was drawn from the plant file of an earlier run of the
+same morning (``python3 model/plot.py PLANT.json 4 10
+doc/bathtub_typical.png``), with h1 at code 10 (28.1 mV against a channel h1
+of 13.8 mV), before the search's h1 estimate was corrected. It shows that the
+DFE clock, placed at the pulse peak, sits about 0.1 UI after the centre of the
+bathtub. The training now gives h1 code 9 (16.9 mV).
 
 .. image:: bathtub_typical.png
 
-The other corners were run the same way, one at a time, on the working tree
-of the same morning. ``cml_comp`` was being reworked then, and the cold and fast
-runs saw a version with half the preamp load (gain 0.42 to 0.46), while the
-typical run above saw the committed one.
+The typical and slow columns below come from the two lane comparison runs of
+2026-12-20 at 16:13 UTC. The cold and fast columns are older model bench runs
+of the same morning, before the search's h1 estimate was corrected, on a
+``cml_comp`` with half the preamp load (gain 0.42 to 0.46).
 
 .. list-table::
    :header-rows: 1
@@ -324,13 +325,13 @@ typical run above saw the committed one.
      - cold
      - fast
    * - ``margin_ui``
-     - 0.54
-     - 0.43
+     - 0.53
+     - 0.51
      - 0.50
      - 0.52
    * - ``opening_fall_codes``
      - 3
-     - 4
+     - 3
      - 4
      - 3
    * - ``train_ms``
@@ -339,41 +340,52 @@ typical run above saw the committed one.
      - 2.17
      - 2.17
    * - CTLE, h1 codes found
-     - 4, 10
-     - 1, 10
+     - 4, 9
+     - 3, 9
      - 4, 9
      - 6, 9
    * - Noise σ (mV)
-     - 1.48
-     - 2.39
+     - 1.50
+     - 1.66
      - 2.07
      - 1.99
    * - R8 reach against limit (mV)
-     - 46.5 / 75.7
-     - 51.1 / 72.4
+     - 57.1 / 75.6
+     - 57.1 / 71.3
      - 54.7 / 72.4
      - 57.0 / 79.3
    * - R9 masks, 15 dB and 22 dB (mV·ps)
-     - 1288 / 584
-     - 1143 / 520
+     - 1287 / 584
+     - 1141 / 566
      - 1234 / 515
      - 1365 / 571
-   * - Bench CPU s
-     - 340
-     - 1640
+   * - Model CPU s
+     - 234
+     - 2,131
      - 321
      - 333
 
-At slow every CTLE code's operating point goes through dynamic gmin stepping,
-about 80 s a code, so the bench takes 27 CPU minutes there. More Newton
-iterations (``itl1=1000``) made it slower.
+At slow every CTLE code's operating point goes through gmin stepping, 40 to
+110 s a code and about twice that at the noise codes, depending on the
+comparator netlist. The block runs took 2,110 CPU s at slow in the lane run
+above against 208 s at typical, and 1,019 s in a run of the same morning on an
+earlier ``cml_comp``. The cause is the npn13G2
+model at 100 °C. Newton from ngspice's junction starting point does not
+converge for it at all, so even one npn13G2 biased at 0.8 V needs gmin
+stepping from about 50 °C up, with self-heating on or off, while it converges
+in 11 iterations at 27 °C. Nodesets from the chain's own converged point do
+not help, because the failure is not in the start. For the chain with eight
+comparators the dynamic gmin stepping fails and the true gmin stepping that
+follows takes most of the time. None of the deck changes tried (listed under
+design failures) brought the cost down without changing the result, so this
+is still open.
 
 A mask counts toward the R9 area only when it lies between the two rails of its
 conditioned eye at the DFE clock, because a mask above or below every sample
 also reads no errors. The largest mask is taken over every pair of DAC codes
 and every CTLE code, the smaller of the two conditioned eyes, with its width
 from the clean run of interpolator phases around the DFE clock. The ratio of
-the two areas is 2.2 at typical and slow and 2.4 at cold and fast, so a minimum
+the two areas is 2.2 at typical, 2.0 at slow and 2.4 at cold and fast, so a minimum
 area with 1.5 times of room each way (a ratio of 2.25) fits at cold and fast
 and just misses at typical and slow on this measure. The logic's own search uses its own
 rule: on a 22 dB plant of typical (an earlier block run of the same morning) it
@@ -389,7 +401,7 @@ sizing that the model must catch. The sign-off plants it in a copy and expects
 ``timing_margin`` to fail. On a copy of the tree at typical the main cursor at
 CTLE code 0 fell from 62.5 to 19.9 mV, the logic still reached mission mode
 (2.07 ms) but with h1 at code 13 (about 62 mV) against a channel h1 of
-2.4 mV, and ``margin_ui`` was 0 (``opening_fall_codes`` 0 as well). With h1 at the code
+2.4 mV, and ``margin_ui`` was 0 (``opening_fall_codes`` 0 as well).
 With h1 at the better of the two codes nearest the channel's h1, the margin at
 CTLE codes 0, 2, 4 and 8 came out at 0.20, 0.13, 0.18 and 0.14 UI (hand runs of
 the CTLE decks on the patched cells, with the other block runs of typical), so
@@ -410,47 +422,95 @@ width is the span of sampling offsets where that eye stays open.
 ``eye_height_error_pct`` and ``eye_width_error_pct`` are the model's difference
 from the lane in percent of the lane. The specification allows 20%.
 
-The comparison was run once at typical by hand, with the block runs of typical,
-the codes that the logic found there (CTLE 3, h1 10, VH 11, VL 7, early 7), and
-``lane.run()`` of the working tree at the time (232 bits simulated, 192
-compared, 3 ps step). The lane ran at a different ``RUN_BITS`` from today's, so
-its figures are not the lane bench's own.
+The lane bench is meant to run this mode, so that the lane rows judge the
+codes that the logic trains on each corner's model. Until ``signoff/cleom.toml``
+points its ``lane`` bench at ``model/bench.py lane``, CI runs
+``benches/lane.py`` on the committed codes and the two agreement rows stay
+open. A training that ends short of mission mode, a failed block run and a
+failed lane run all end the mode with a non-zero exit, so none of them can
+pass a lane row. The mode prints every figure of ``benches/lane.py`` that the
+lane rows and the README read (errors, bits, eye after h1, h1 DAC output,
+power, skew, highest npn13G2 Vce, widest sg13_lv difference) without a prefix,
+the model's figures with the prefix ``model_``, and ``lane_cpu_s`` and
+``cpu_s_per_bit`` for the lane's own part.
+
+The mode simulates 176 bits (``LANE_BITS``) and compares 136, one PRBS7 period
+past the 40-bit pipeline in whole words, and its eye window holds a full
+period. The bench's own ``benches/lane.py`` keeps 296 bits. The two lengths
+were compared at typical on the same trained codes (CTLE 3, h1 9) and the same
+block runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits simulated / compared
+     - 296 / 256
+     - 176 / 136
+   * - Errors
+     - 0
+     - 0
+   * - Eye height after h1 (mV)
+     - 84.95
+     - 85.35
+   * - Lane power (mW)
+     - 310.9
+     - 311.3
+   * - Lane CPU s, CPU s a compared bit
+     - 437, 1.71
+     - 321, 2.36
+
+The shorter run saves about 116 CPU s a corner and stays under the 3 CPU s a
+compared bit of the cost aim.
+
+Both corners were run through ``signoff sim`` with the ``lane`` bench pointed
+at ``model/bench.py lane`` (``-j 1``, schematic netlists of the working tree of
+2026-12-20 at 16:13 UTC):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Transistor lane (schematic)
-     - Model
-     - Difference
-   * - Eye height after h1 at the DFE input
-     - 63.8 mV
-     - 66.0 mV
-     - 3.4%
-   * - Eye width after h1 at the DFE input
-     - 58.9 ps
-     - 59.1 ps
-     - 0.3%
-   * - Sampling phase from the far-end bit start
-     - 566.8 ps (measured)
-     - 567.4 ps (placed)
-     -
-   * - DFE clock insertion
-     - 41.7 ps
-     - 42.3 ps
-     -
+     - typical
+     - slow
+   * - Trained CTLE, h1, VH, VL, early codes
+     - 4, 9, 11, 7, 7
+     - 3, 9, 11, 7, 9
+   * - Errors / bits compared
+     - 0 / 136
+     - 0 / 136
+   * - Eye height after h1, lane / model (mV)
+     - 84.7 / 86.3
+     - 75.6 / 76.6
+   * - ``eye_height_error_pct``
+     - 1.8%
+     - 1.3%
+   * - Eye width after h1, lane / model (ps)
+     - 59.1 / 59.2
+     - 59.3 / 59.5
+   * - ``eye_width_error_pct``
+     - 0.17%
+     - 0.21%
+   * - h1 DAC output in the lane (mV)
+     - 16.7
+     - 17.2
+   * - Sampling phase, measured / placed (ps)
+     - 565.5 / 566.0
+     - 570.6 / 570.3
+   * - Lane power (mW)
+     - 307.6
+     - 257.9
+   * - DFE clock to late interpolator at code 0 (ps)
+     - 0.25
+     - 0.50
+   * - Highest npn13G2 Vce, widest sg13_lv difference (V)
+     - 1.28, 1.24
+     - 1.16, 1.19
+   * - CPU s: whole run, block runs, lane
+     - 520, 208, 286
+     - 2,373, 2,110, 242
 
-The lane made 0 errors in 192 compared bits and read h1 at 27.6 mV, the DAC
-level of code 10, while the channel's h1 at CTLE code 3 is 15.8 mV. The
-``lane`` bench in ``signoff/cleom.toml`` still runs ``benches/lane.py``, so this
-mode is not yet what CI runs.
+At slow the eye after h1 is 75.6 mV on transistors, over the specification's
+60 mV, where the codes trained before the search was corrected (CTLE 3, h1 10)
+gave 55.0 mV. Every lane row is met at both corners. The slow run still spends
+2,110 of its 2,373 CPU s in the block runs (see the cost at slow above).
 
-The mode was run once more at slow through ``signoff sim`` with the ``lane``
-bench pointed at ``model/bench.py lane`` (a copy of commit c6983d6 with the
-working tree of 2026-12-20 06:04 UTC). The logic trained CTLE 3, h1 10, VH 11,
-VL 7 and early 8 on the slow model. The transistor lane made 0 errors in 256
-bits and read an eye after h1 of 55.0 mV, against 56.6 mV from the model
-(2.8%), and a width of 59.7 ps against 59.9 ps (0.4%). The run took 2,830 CPU
-seconds, 2,138 of them in the block runs. The eye misses the specification's
-60 mV at slow, because the search settles on low boost and an h1 one DAC code
-above the eye centre, so the CI lane keeps the committed codes for now.

@@ -258,6 +258,8 @@ module rx_logic (
     .ones_even(ones_even),
     .ones_odd(ones_odd),
     .hits(hits),
+    .mask0(mask0),
+    .mask1(mask1),
     .clean0(clean0),
     .clean1(clean1),
     .ctle(ctle),

@@ -2,7 +2,8 @@
 // with the input shorted (DFE comparators two at a time on the data lanes,
 // monitor comparators one at a time through the error bit), then searches
 // every CTLE code for the largest mask that holds MER 1e-3 in both
-// conditioned eyes, sets h1 from the two eye centres and enters mission mode.
+// conditioned eyes, takes the middle of the codes that share it, sets h1 from
+// the two eye centres and enters mission mode.
 // Every state that waits on the slice has a time-out, and the eye scan steps
 // the whole grid one point at a time, holding each result until it is read.
 module sequencer (
@@ -39,6 +40,8 @@ module sequencer (
   input  logic [31:0] ones_even,
   input  logic [31:0] ones_odd,
   input  logic [31:0] hits,
+  input  logic [31:0] mask0,
+  input  logic [31:0] mask1,
   input  logic        clean0,
   input  logic        clean1,
 
@@ -114,6 +117,14 @@ module sequencer (
   logic run_from_bottom [2];
   logic [3:0] best_length [2];
   logic [3:0] best_start [2];
+  logic [15:0] slot_hits [2];
+  logic [15:0] last_hits [2];
+  logic [15:0] run_below [2];
+  logic run_known [2];
+  logic [15:0] best_below [2];
+  logic [15:0] best_above [2];
+  logic best_known [2];
+  logic signed [1:0] lean [2];
   logic [1:0] edge_index;
   logic [4:0] edge_low;
   logic [4:0] edge_high;
@@ -127,6 +138,10 @@ module sequencer (
   logic [3:0] best_vl;
   logic [3:0] best_early;
   logic [3:0] best_late;
+  logic [3:0] last_best;
+  logic plateau_open;
+  logic [4:0] plateau_sum;
+  logic confirm;
 
   // scan
   logic [3:0] return_state;
@@ -144,7 +159,7 @@ module sequencer (
   logic [15:0] area [2];
   logic [15:0] code_area;
   logic [15:0] scored_area;
-  logic [5:0] h1_sum;
+  logic [6:0] h1_sum;
   logic [3:0] height [2];
   logic [3:0] half_height [2];
   logic [3:0] placed_low [2];
@@ -171,6 +186,8 @@ module sequencer (
 
   assign clean[0] = clean0;
   assign clean[1] = clean1;
+  assign slot_hits[0] = (mask0[31:16] != '0) ? 16'hFFFF : mask0[15:0];
+  assign slot_hits[1] = (mask1[31:16] != '0) ? 16'hFFFF : mask1[15:0];
 
   // calibration trackers, on counts registered during the dwell's drain
   always_ff @(posedge clk or negedge rst_n) begin
@@ -216,10 +233,28 @@ module sequencer (
       half_height[p] = (height[p] + 4'd1) >> 1;
       placed_low[p] = best_start[p] + ((height[p] - half_height[p]) >> 1);
     end
-    // h1 code k has (2k - 15) x 5.5 mV, half the distance between the centres
-    h1_sum = 6'd32 + {1'b0, best_start[1], 1'b0} + {2'b0, best_length[1]}
-             - {1'b0, best_start[0], 1'b0} - {2'b0, best_length[0]};
+    // A run's centre is only known to half a slot, and with runs of equal
+    // length every other distance between the centres falls exactly between
+    // two h1 codes. The slots just outside the run tell which way the eye
+    // reaches further, so each centre leans a quarter slot toward the
+    // neighbour with fewer hits. A run that ends at the DAC range does not lean.
+    for (int p = 0; p < 2; p++) begin
+      if (!best_known[p] || best_below[p] == best_above[p])
+        lean[p] = 2'sd0;
+      else if (best_below[p] < best_above[p])
+        lean[p] = -2'sd1;
+      else
+        lean[p] = 2'sd1;
+    end
+    // h1 code k has (2k - 15) x 5.5 mV, half the distance between the centres,
+    // here in quarter slots
+    h1_sum = 7'd64 + {1'b0, best_start[1], 2'b0} + {2'b0, best_length[1], 1'b0}
+             - {1'b0, best_start[0], 2'b0} - {2'b0, best_length[0], 1'b0}
+             + {{5{lean[1][1]}}, lean[1]} - {{5{lean[0][1]}}, lean[0]};
   end
+
+  // middle of the codes that share the best area, rounded up
+  assign plateau_sum = {1'b0, best_ctle} + {1'b0, last_best} + 5'd1;
 
   // binary search for the outermost clean phase on one side
   assign edge_clean = clean[edge_index[1]];
@@ -317,6 +352,9 @@ module sequencer (
       scan_phase <= '0;
       scan_slot <= '0;
       best_area <= '0;
+      last_best <= '0;
+      plateau_open <= 1'b0;
+      confirm <= 1'b0;
       scored_area <= '0;
       best_ctle <= '0;
       best_h1 <= 4'd8;
@@ -342,6 +380,12 @@ module sequencer (
         run_from_bottom[p] <= 1'b0;
         best_length[p] <= '0;
         best_start[p] <= '0;
+        last_hits[p] <= '0;
+        run_below[p] <= '0;
+        run_known[p] <= 1'b0;
+        best_below[p] <= '0;
+        best_above[p] <= '0;
+        best_known[p] <= 1'b0;
         early_edge[p] <= 5'd16;
         late_edge[p] <= 5'd0;
         mask_low[p] <= '0;
@@ -428,6 +472,9 @@ module sequencer (
               cal_fail <= 1'b0;
               cal_fail_mask <= '0;
               best_area <= '0;
+              last_best <= '0;
+              plateau_open <= 1'b0;
+              confirm <= 1'b0;
               trim <= {8{5'd16}};
               cal <= 1'b1;
               calvh <= 1'b1;
@@ -565,6 +612,9 @@ module sequencer (
                     ctle <= '0;
                     slot <= '0;
                     best_area <= '0;
+                    last_best <= '0;
+                    plateau_open <= 1'b0;
+                    confirm <= 1'b0;
                     edge_index <= '0;
                     edge_low <= '0;
                     edge_high <= 5'd16;
@@ -572,6 +622,7 @@ module sequencer (
                       run_length[p] <= '0;
                       best_length[p] <= '0;
                       best_start[p] <= '0;
+                      best_known[p] <= 1'b0;
                       early_edge[p] <= 5'd16;
                       late_edge[p] <= 5'd0;
                     end
@@ -599,20 +650,28 @@ module sequencer (
                     // previous-one eye must have a hit below it, and the previous-zero
                     // eye a hit above it, so other runs are never taken.
                     for (int p = 0; p < 2; p++) begin
+                      last_hits[p] <= slot_hits[p];
                       if (clean[p]) begin
                         run_length[p] <= run_length[p] + 4'd1;
-                        if (run_length[p] == '0)
+                        if (run_length[p] == '0) begin
                           run_from_bottom[p] <= slot == '0;
+                          run_below[p] <= last_hits[p];
+                          run_known[p] <= slot != '0;
+                        end
                         if (p == 1 && slot == 4'd14 && run_length[p] + 4'd1 > best_length[p]
                             && (run_length[p] == '0 ? slot != '0 : !run_from_bottom[p])) begin
                           best_length[p] <= run_length[p] + 4'd1;
                           best_start[p] <= slot - run_length[p];
+                          best_known[p] <= 1'b0;
                         end
                       end else begin
                         run_length[p] <= '0;
                         if (run_length[p] > best_length[p] && (p == 0 || !run_from_bottom[p])) begin
                           best_length[p] <= run_length[p];
                           best_start[p] <= slot - run_length[p];
+                          best_below[p] <= run_below[p];
+                          best_above[p] <= slot_hits[p];
+                          best_known[p] <= run_known[p];
                         end
                       end
                     end
@@ -644,8 +703,8 @@ module sequencer (
                   early_edge[1] <= 5'd16;
                   step <= AREA;
                 end else begin
-                  estimate_h1 <= h1_sum[5:2];
-                  h1 <= h1_sum[5:2];
+                  estimate_h1 <= h1_sum[6:3];
+                  h1 <= h1_sum[6:3];
                   for (int p = 0; p < 2; p++) begin
                     mask_low[p] <= placed_low[p];
                     mask_high[p] <= placed_low[p] + half_height[p];
@@ -675,7 +734,7 @@ module sequencer (
               end
               SCORE: begin
                 // score this CTLE code, then the next code or the end of a pass
-                if (scored_area > best_area) begin
+                if (confirm ? scored_area >= min_area && scored_area != '0 : scored_area > best_area) begin
                   best_area <= scored_area;
                   best_ctle <= ctle;
                   best_h1 <= estimate_h1;
@@ -683,6 +742,13 @@ module sequencer (
                   best_vl <= mask_low[1];
                   best_early <= early_edge[1][3:0];
                   best_late <= late_edge[1][3:0] - 4'd1;
+                end
+                if (!confirm && scored_area != '0 && (scored_area > best_area
+                    || (scored_area == best_area && plateau_open))) begin
+                  last_best <= ctle;
+                  plateau_open <= 1'b1;
+                end else if (!confirm) begin
+                  plateau_open <= 1'b0;
                 end
                 slot <= '0;
                 edge_index <= '0;
@@ -692,6 +758,7 @@ module sequencer (
                   run_length[p] <= '0;
                   best_length[p] <= '0;
                   best_start[p] <= '0;
+                  best_known[p] <= 1'b0;
                   early_edge[p] <= 5'd16;
                   late_edge[p] <= 5'd0;
                 end
@@ -701,10 +768,22 @@ module sequencer (
                 end else begin
                   step <= DECIDE;
                 end
+                // a repeated code ends the search, whatever its number
+                if (confirm)
+                  step <= DECIDE;
               end
               DECIDE: begin
                 step <= SETUP;
-                if (best_area >= min_area && best_area != '0) begin
+                if (best_area >= min_area && best_area != '0 && !confirm
+                    && plateau_sum[4:1] != best_ctle) begin
+                  // The area is coarse, so several codes often share the best
+                  // one and the first of them is the lowest boost. Run the code
+                  // in the middle of them again and train on it if it still
+                  // reaches the minimum, else on the first.
+                  ctle <= plateau_sum[4:1];
+                  confirm <= 1'b1;
+                end else if (best_area >= min_area && best_area != '0) begin
+                  confirm <= 1'b0;
                   state <= MISSION;
                   training <= 1'b0;
                   train_cycles <= train_timer;
@@ -720,6 +799,9 @@ module sequencer (
                   // nothing above the minimum: another pass until the time-out
                   ctle <= 4'd0;
                   best_area <= '0;
+                  last_best <= '0;
+                  plateau_open <= 1'b0;
+                  confirm <= 1'b0;
                 end
               end
               default: step <= SETUP;

@@ -95,3 +95,82 @@ def test_a_mask_must_lie_between_the_rails():
     assert bench.inside_rails(plant, 0, 60e-3, 45e-3, 1)
     assert not bench.inside_rails(plant, 0, 90e-3, 85e-3, 1)
     assert not bench.inside_rails(plant, 0, -50e-3, -60e-3, 1)
+
+
+class LaneStub:
+    """Stands in for benches.lane: records the codes it was given, or fails."""
+
+    def __init__(self, failure=None):
+        self.calls = []
+        self.failure = failure
+
+    def run(self, header, cells, folder, codes, phase, insertion_s, bits):
+        self.calls.append(codes)
+        self.bits = bits
+        if self.failure:
+            raise self.failure
+        pulse = bumps({0: 60e-3, 1: 10e-3, -1: 8e-3})
+        result = lane_run(pulse, 1.0)
+        result.figures.update({"errors": 0, "bits": 120, "cpu_s": 321.0, "power_mw": 300.0})
+        return result
+
+
+def lane_inputs(tmp_path, trained):
+    figures = {"ctle": 0, "h1": 9, "vh": 11, "vl": 7, "pi_early": 7, "pi_late": 6, "trained": trained}
+    pulse = bumps({0: 60e-3, 1: 10e-3, -1: 8e-3})
+    plant = SimpleNamespace(pulses=[pulse], dfe_time=lambda ctle: PEAK)
+    run = {"clocks": [{"insertion": 40e-12}, {"insertion": 44e-12}]}
+    return tmp_path, figures, plant, run
+
+
+@pytest.fixture
+def lane_stub(monkeypatch):
+    from benches import lane
+    stub = LaneStub()
+    monkeypatch.setattr(lane, "run", stub.run)
+    return stub
+
+
+def test_lane_runs_the_trained_codes(tmp_path, lane_stub):
+    folder, figures, plant, run = lane_inputs(tmp_path, 1)
+    found = bench.lane_figures("header", "cells", folder, figures, plant, run)
+    assert lane_stub.calls[0]["h1"] == 9 and lane_stub.calls[0]["vh"] == 11
+    assert lane_stub.bits == bench.LANE_BITS
+    # the lane's own CPU time is kept apart from the whole bench's
+    assert found["lane_cpu_s"] == 321.0 and "cpu_s" not in found
+    assert found["eye_height_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lane_refuses_codes_that_were_not_trained(tmp_path, lane_stub):
+    folder, figures, plant, run = lane_inputs(tmp_path, 0)
+    with pytest.raises(RuntimeError, match="training"):
+        bench.lane_figures("header", "cells", folder, figures, plant, run)
+    assert lane_stub.calls == []
+
+
+def test_a_failed_lane_run_fails_the_lane_figures(tmp_path, monkeypatch):
+    from benches import lane
+    monkeypatch.setattr(lane, "run", LaneStub(RuntimeError("ngspice failed")).run)
+    folder, figures, plant, run = lane_inputs(tmp_path, 1)
+    with pytest.raises(RuntimeError, match="ngspice"):
+        bench.lane_figures("header", "cells", folder, figures, plant, run)
+
+
+def test_the_lane_mode_exits_non_zero_without_its_environment(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+    script = Path(bench.__file__)
+    env = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
+    result = subprocess.run([sys.executable, str(script), "lane"], capture_output=True, text=True,
+                            env=env, cwd=tmp_path)
+    assert result.returncode == 1
+    assert "model bench failed" in result.stderr
+
+
+def test_lane_bits_cover_a_prbs7_period_after_the_pipeline():
+    from benches import lane
+    compared = bench.LANE_BITS - lane.LATENCY_BITS
+    assert compared >= 127 and compared % 8 == 0
+    # DFE instants run from EYE_AFTER_BITS to 4 UI before the end
+    assert bench.LANE_BITS - 4 - lane.EYE_AFTER_BITS >= 127

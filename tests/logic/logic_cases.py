@@ -53,11 +53,28 @@ async def train_fifteen_db(dut):
 
     areas = [plants.reference_area(plant, code) for code in range(16)]
     assert areas[codes["ctle"]] >= 0.85 * max(areas), f"ctle {codes['ctle']} area {areas}"
-    assert abs(codes["h1"] - plants.h1_code(plant, codes["ctle"])) <= 1
+    assert codes["h1"] == plants.h1_code(plant, codes["ctle"]), f"h1 {codes['h1']} at ctle {codes['ctle']}"
     result = await read(dut, RESULT)
     assert (result >> 16) & 15 == codes["ctle"] and (result >> 20) & 15 == codes["h1"]
     assert result & 0xFFFF >= 40
     dut._log.info("trained in %d clocks: %s", cycles, codes)
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def train_flat_top(dut):
+    plant = plant_file(plants.flat_top)
+    await start(dut, plant, SEED)
+    await wait_rest(dut, 2_600_000)
+    assert int(dut.state.value) == MISSION, f"ended in state {int(dut.state.value)}"
+    codes = codes_found(dut)
+    # codes 5 to 11 share the best area, so the middle one is trained, not the first
+    areas = [plants.reference_area(plant, code) for code in range(16)]
+    shared = [code for code, area in enumerate(areas) if area == max(areas)]
+    middle = (shared[0] + shared[-1] + 1) // 2
+    assert abs(codes["ctle"] - middle) <= 1, f"ctle {codes['ctle']}, shared {shared}"
+    assert codes["h1"] == plants.h1_code(plant, codes["ctle"])
+    result = await read(dut, RESULT)
+    assert (result >> 16) & 15 == codes["ctle"] and (result >> 20) & 15 == codes["h1"]
 
 
 @cocotb.test(timeout_time=30, timeout_unit="ms")

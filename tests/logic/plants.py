@@ -150,7 +150,7 @@ def fifteen_db(name="synthetic 15 dB"):
                     "mhe": 11.0, "mle": -7.3, "mhl": 0.8, "mll": 14.6},
         trim_signs={"dep": 1, "dem": 1, "dop": -1, "dom": 1,
                     "mhe": -1, "mle": 1, "mhl": 1, "mll": -1},
-        trim_lsb_mv=2.0,
+        trim_lsb_mv=4.0,
         cal_noise_mv=1.2,
         main_mv=_curve(lambda c: 58.0 + 0.4 * c),
         h1_mv=_curve(lambda c: 42.0 - 2.4 * c),
@@ -169,9 +169,18 @@ def twenty_two_db(name="synthetic 22 dB"):
     return plant
 
 
+def flat_top(name="synthetic 15 dB, flat top"):
+    """The 15 dB plant with codes 5 to 11 all given the eye of code 9, so they share one area."""
+    plant = fifteen_db(name)
+    for key in ("main_mv", "h1_mv", "isi_mv", "half_width_ps"):
+        curve = getattr(plant, key)
+        setattr(plant, key, [curve[9] if 5 <= code <= 11 else value for code, value in enumerate(curve)])
+    return plant
+
+
 def offset_beyond_trim(name="synthetic offset beyond trim"):
     plant = fifteen_db(name)
-    plant.offsets_mv = dict(plant.offsets_mv, dom=-41.0)
+    plant.offsets_mv = dict(plant.offsets_mv, dom=-82.0)
     return plant
 
 
@@ -185,5 +194,6 @@ PLANTS = {
     "fifteen_db": fifteen_db,
     "twenty_two_db": twenty_two_db,
     "offset_beyond_trim": offset_beyond_trim,
+    "flat_top": flat_top,
     "far_end_sending": far_end_sending,
 }

@@ -76,10 +76,10 @@ def test_decode_follows_the_harness_concatenation():
 
 def test_plant_known_answers():
     plant = plants.fifteen_db()
-    # offset 6 mV, sign +1, 2 mV a code: code 13 leaves 0, code 14 leaves one sigma less 0.8 mV
-    assert plant.ones_probability("dep", 13) == pytest.approx(0.5)
-    assert plant.ones_probability("dep", 14) == pytest.approx(0.5 * math.erfc(-2.0 / 1.2 / math.sqrt(2)))
-    assert plant.ones_probability("dop", 18) < 0.5 < plant.ones_probability("dop", 17)
+    # offset 6 mV, sign +1, 4 mV a code: code 15 leaves +2 mV and code 14 leaves -2 mV
+    assert plant.ones_probability("dep", 15) == pytest.approx(0.5 * math.erfc(-2.0 / 1.2 / math.sqrt(2)))
+    assert plant.ones_probability("dep", 14) == pytest.approx(0.5 * math.erfc(2.0 / 1.2 / math.sqrt(2)))
+    assert plant.ones_probability("dop", 17) < 0.5 < plant.ones_probability("dop", 16)
     # previous one at CTLE 9: levels at 20.4 +- 61.6 mV, sigma 2.5 mV, so a mask from
     # -82.5 to +71.5 mV holds the lower level alone, and from -71.5 mV the previous-zero
     # eye (levels at 41.2 and -82.0 mV) leaves only its upper level inside
