@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cleom.toml
 CORNER ?= typical
 
-.PHONY: all channel circuits test lane lane-sweep signoff clean
+.PHONY: all channel circuits test lane lane-committed lane-sweep signoff clean
 
 all: channel circuits
 
@@ -23,6 +23,10 @@ test: all
 lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+# the lane alone on the committed codes of benches/lane_codes.toml
+lane-committed: all
+	signoff sim benches/long.toml lane_committed --corner $(CORNER) --out build/long/lane_committed-$(CORNER)
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -34,7 +38,8 @@ SWEEP_CODES ?= 2 5 8 11 14
 lane-sweep: all
 	mkdir -p build
 	for code in $(SWEEP_CODES); do \
-	  LANE_CTLE=$$code LANE_PULSE_ONLY=1 signoff sim $(CONFIG) lane --corner typical; \
+	  LANE_CTLE=$$code LANE_PULSE_ONLY=1 signoff sim benches/long.toml lane_committed --corner typical \
+	    --out build/long/lane-sweep-$$code; \
 	done | tee build/lane-sweep.txt
 
 # monitor-path check and comparator at speed, too long for CI; results recorded in doc/monitor.rst

@@ -3,10 +3,19 @@ Transistor lane
 
 The lane bench (``benches/lane.py``) runs the whole receiver slice on
 transistors in ngspice, from the far-end source through the channel, the pads
-and every block of ``rx_slice`` to the CMOS lanes. The sign-off tool runs it as
-the command bench ``lane`` at each corner, with every block listed as a cell.
-A lane run is two ngspice runs in one process: a small front-end deck that
-places the sampling phase, then the PRBS7 run of the whole slice.
+and every block of ``rx_slice`` to the CMOS lanes. A lane run is two ngspice
+runs in one process: a small front-end deck that places the sampling phase,
+then the PRBS7 run of the whole slice.
+
+The sign-off tool runs the lane as the command bench ``lane`` at each corner
+through ``model/bench.py lane``. That command first builds the model of the
+corner and trains the logic on it, then calls ``run()`` of this bench with the
+trained codes and 176 bits (136 compared), and compares the eye with the
+model's (``doc/model.rst``). ``make lane`` runs that bench at one corner.
+``make lane-committed`` runs ``benches/lane.py`` on its own (bench
+``lane_committed`` of ``benches/long.toml``), on the committed codes of
+``benches/lane_codes.toml`` with 296 bits, which is the run described below,
+and ``make lane-sweep`` runs its pulse runs over CTLE codes.
 
 Stimulus
 --------
