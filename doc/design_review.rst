@@ -272,8 +272,11 @@ typical. D4 comes with the layout of the early interpolator.
      - major
      - No whole-slice pulse run (a front-end deck gives the phase), start-up
        of 4 ns, a 4 ps step chosen against a 2 ps reference (eye 0.85 mV
-       lower, same bits), B sources, 256 of 296 bits compared.
-     - ``lane.cpu_s_per_bit``, recorded in the README (2.9 at typical).
+       lower, same bits), B sources. The sign-off lane compares 136 of 176
+       bits, one PRBS7 period past the pipeline.
+     - ``lane.cpu_s_per_bit``, recorded in the README (2.28 at typical in
+       the CI run of commit 604e565). CI as a whole is still over its 3 CPU
+       hour aim (pending ``ci-cost``).
    * - A5
      - Figures named no identifiable run.
      - minor

@@ -567,9 +567,10 @@ file for the model bench. The trace below is the 15 dB training, drawn by
 ``python3 benches/train.py PLANT FOLDER 7 plants:SyntheticPlant --plot
 doc/training_typical.png`` with the plant written by ``plants.fifteen_db()``.
 It shows every dwell of the search, with the CTLE code stepping through a
-pass and h1 following the eye centres. It was drawn before the h1 lean was
-added, so its h1 trace sits one code higher at some CTLE codes, and it ends
-without the repeated middle code.
+pass and h1 following the eye centres. On this plant no two codes tie for
+the best area, so the search ends without the repeated middle code (redrawn
+2026-12-20 with the RTL of commit 604e565, mission at CTLE 9 and h1 9 after
+541,622 clocks).
 
 .. image:: training_typical.png
 

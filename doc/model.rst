@@ -302,19 +302,16 @@ These figures come from the model part of the lane comparison run at typical
 computes exactly what the ``model`` bench does. The model part took 234 CPU s,
 of which the block runs took 208 s.
 
-The bathtub at typical was drawn from the plant file of an earlier run of the
-same morning (``python3 model/plot.py PLANT.json 4 10
-doc/bathtub_typical.png``), with h1 at code 10 (28.1 mV against a channel h1
-of 13.8 mV), before the search's h1 estimate was corrected. It shows that the
-DFE clock, placed at the pulse peak, sits about 0.1 UI after the centre of the
-bathtub. The training now gives h1 code 9 (16.9 mV).
+The bathtub at typical was drawn from the plant file of the model bench at
+typical in the CI run of commit 604e565 on 2026-12-20 (``python3
+model/plot.py PLANT.json 4 9 doc/bathtub_typical.png``), at the trained
+codes CTLE 4 and h1 9. Its opening at 1e-12 is 0.53 UI with 10 ps
+peak-to-peak SJ, the bench's ``margin_ui`` at that corner.
 
 .. image:: bathtub_typical.png
 
-The typical and slow columns below come from the two lane comparison runs of
-2026-12-20 at 16:13 UTC. The cold and fast columns are older model bench runs
-of the same morning, before the search's h1 estimate was corrected, on a
-``cml_comp`` with half the preamp load (gain 0.42 to 0.46).
+The columns below come from the ``model`` bench in the CI run of commit
+604e565 on 2026-12-20 (schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -325,45 +322,45 @@ of the same morning, before the search's h1 estimate was corrected, on a
      - cold
      - fast
    * - ``margin_ui``
-     - 0.53
-     - 0.51
-     - 0.50
-     - 0.52
+     - 0.530
+     - 0.508
+     - 0.524
+     - 0.533
    * - ``opening_fall_codes``
      - 3
      - 3
+     - 2
      - 4
-     - 3
    * - ``train_ms``
      - 2.17
      - 2.17
-     - 2.17
-     - 2.17
+     - 2.30
+     - 2.30
    * - CTLE, h1 codes found
      - 4, 9
      - 3, 9
-     - 4, 9
-     - 6, 9
+     - 3, 9
+     - 7, 9
    * - Noise σ (mV)
      - 1.50
      - 1.66
-     - 2.07
-     - 1.99
+     - 1.45
+     - 1.44
    * - R8 reach against limit (mV)
      - 57.1 / 75.6
      - 57.1 / 71.3
-     - 54.7 / 72.4
-     - 57.0 / 79.3
+     - 56.5 / 71.9
+     - 50.6 / 79.7
    * - R9 masks, 15 dB and 22 dB (mV·ps)
      - 1287 / 584
      - 1141 / 566
-     - 1234 / 515
-     - 1365 / 571
+     - 1230 / 563
+     - 1341 / 560
    * - Model CPU s
-     - 234
-     - 2,131
-     - 321
-     - 333
+     - 240
+     - 2,216
+     - 230
+     - 233
 
 At slow every CTLE code's operating point goes through gmin stepping, 40 to
 110 s a code and about twice that at the noise codes, depending on the
@@ -385,9 +382,9 @@ conditioned eye at the DFE clock, because a mask above or below every sample
 also reads no errors. The largest mask is taken over every pair of DAC codes
 and every CTLE code, the smaller of the two conditioned eyes, with its width
 from the clean run of interpolator phases around the DFE clock. The ratio of
-the two areas is 2.2 at typical, 2.0 at slow and 2.4 at cold and fast, so a minimum
-area with 1.5 times of room each way (a ratio of 2.25) fits at cold and fast
-and just misses at typical and slow on this measure. The logic's own search uses its own
+the two areas is 2.2 at typical and cold, 2.0 at slow and 2.4 at fast (CI run
+above), so a minimum area with 1.5 times of room each way (a ratio of 2.25)
+fits at fast and just misses at the other corners on this measure. The logic's own search uses its own
 rule: on a 22 dB plant of typical (an earlier block run of the same morning) it
 ended in its flagged time-out after 5.1 ms, and on the 15 dB plant it reached
 mission mode.

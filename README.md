@@ -9,15 +9,13 @@ four comparators sample a high and a low threshold at an early and a late
 interpolator phase.
 
 The slice exists as transistor netlists of every data-path block, with the
-channel, the lane bench that carries PRBS7 through it at every corner, block
-benches for the interpolators, the threshold DAC, the DFE and the comparator
-offsets, the statistical model that the training runs on, and the
-SystemVerilog logic with its cocotb and Icarus benches. The logic calibrates
-and trains on the model of each corner, but the lane still runs the committed
-codes, the comparator offset row is missed, the monitor-path check is too long
-for CI, and the early interpolator is not drawn. These and the flop tree, the
-logic's flow and the datasheet stand in `signoff/pending`, so the sign-off
-verdict is SIGNOFF OPEN, not PASS.
+channel, block benches for the interpolators, the threshold DAC, the DFE, the
+monitor path and the comparator offsets, the statistical model, and the
+SystemVerilog logic with its cocotb and Icarus benches. At every corner the
+logic calibrates and trains on that corner's model, and the transistor lane
+carries PRBS7 on the trained codes. The early interpolator is not drawn yet,
+and the flop tree, the logic's flow and the datasheet are not built. These
+stand in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN, not PASS.
 
 ## Block diagram
 
@@ -40,48 +38,51 @@ lane bench, not listed as a cell. `circuits/pi_late.sp` and
 Every figure below is from schematic netlists (no block is drawn yet), from
 the model, or from the channel model, as marked. Unless a row says otherwise,
 the figures come from the CI run of `bash .ci/run` on a fresh clone of commit
-f4096f2 on 2026-12-20 (`signoff run signoff/cleom.toml`, whose spec check was
-OPEN with 24 of 35 items passed and every failure on the pending list; report
-in `build/signoff/cleom/report.json`). A lane run compares
-256 bits and the DFE case 127, which proves no low error rate. A rate from
-the model is an estimate with 1 ps rms random and 10 ps peak-to-peak
-sinusoidal jitter and the noise of the block runs (`doc/model.rst`).
+604e565 on 2026-12-20 (`signoff run signoff/cleom.toml`, whose spec check was
+OPEN with 29 of 35 items passed and every failure on the pending list; report
+in `build/signoff/cleom/report.json`). The lane runs on the CTLE, h1,
+threshold and interpolator codes that the logic trained on the same corner's
+model in the same bench. A lane run compares 136 bits and the DFE case 127,
+which proves no low error rate. A rate from the model is an estimate with
+1 ps rms random and 10 ps peak-to-peak sinusoidal jitter and the noise of the
+block runs (`doc/model.rst`).
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 | schematic lane | 0 errors, ≥ 127 bits |
-| Eye height after h1 at the DFE input (mVppd) | 84.0 | 73.8 | 79.7 | 85.7 | schematic lane | ≥ 60 at slow |
-| h1 DAC output in the lane (mV) | 5.52 | 5.79 | 5.30 | 5.75 | schematic lane | |
-| Lane power, vcc and vdd (mW) | 307.6 | 257.8 | 214.9 | 391.8 | schematic lane | ≤ 400 at typical |
-| DFE clock to late interpolator at code 0 (ps) | 0.26 | 0.53 | 0.64 | −0.09 | schematic lane | within one code (2.1 ps) |
-| Highest npn13G2 Vce (V) | 1.28 | 1.16 | 1.30 | 1.45 | schematic lane | ≤ 1.5 (project budget) |
+| PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | schematic lane, trained codes | 0 errors, ≥ 127 bits |
+| Trained CTLE / h1 codes | 4 / 9 | 3 / 9 | 3 / 9 | 7 / 9 | model with logic | |
+| Eye height after h1 at the DFE input (mVppd) | 84.7 | 75.6 | 80.7 | 82.3 | schematic lane | ≥ 60 at slow |
+| Model against lane, eye height / width (%) | 1.85 / 0.17 | 1.29 / 0.21 | 1.59 / 0.20 | 1.48 / 0.92 | model and schematic lane | ≤ 20 |
+| h1 DAC output in the lane (mV) | 16.7 | 17.2 | 16.1 | 17.3 | schematic lane | |
+| Lane power, vcc and vdd (mW) | 307.6 | 257.9 | 215.1 | 391.7 | schematic lane | ≤ 400 at typical |
+| DFE clock to late interpolator at code 0 (ps) | 0.25 | 0.50 | 0.62 | −0.09 | schematic lane | within one code (2.1 ps) |
+| Highest npn13G2 Vce (V) | 1.28 | 1.16 | 1.30 | 1.46 | schematic lane | ≤ 1.5 (project budget) |
 | Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | 1.30 | schematic lane | ≤ 1.32 |
 | DFE case errors / bits, h1 at its code | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | schematic DFE case | 0 errors, ≥ 127 bits |
-| DFE case errors / bits, h1 at the wrong sign | 18 / 48 | 18 / 48 | 18 / 48 | 18 / 48 | schematic DFE case | ≥ 1 error |
-| Worst comparator offset after trim, 8 samples (mV) | 20.1 | 24.7 | 18.3 | 17.5 | schematic, fixed-seed mismatch | ≤ 8 (missed) |
-| Timing margin at a BER estimate of 1e-12 (UI) | 0.538 | 0.519 | 0.535 | 0.549 | model | ≥ 0.25 |
-| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 3 | 3 | model | ≥ 1 |
-| Training time, reset to mission (ms) | 2.17 | 2.17 | 2.17 | 2.17 | model with logic | ≤ 10 |
-| Trained CTLE / h1 codes | 4 / 10 | 3 / 10 | 3 / 10 | 6 / 9 | model with logic | |
+| DFE case errors / bits, h1 at the wrong sign | 19 / 48 | 19 / 48 | 19 / 48 | 19 / 48 | schematic DFE case | ≥ 1 error |
+| DFE case h1 from its pulse runs (mV) | 33.1 | 33.1 | 34.5 | 34.8 | schematic DFE case | ≥ 30 post-cursor |
+| Monitor path mismatches / error bits compared | 0 / 648 | 0 / 638 | 0 / 642 | 0 / 655 | schematic monitor path | 0, ≥ 600 (≥ 100 a code) |
+| Worst comparator offset after trim, 8 samples (mV) | 5.35 | 4.61 | 3.61 | 5.62 | schematic, fixed-seed mismatch | ≤ 8 |
+| Timing margin at a BER estimate of 1e-12 (UI) | 0.530 | 0.508 | 0.524 | 0.533 | model | ≥ 0.25 |
+| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 2 | 4 | model | ≥ 1 |
+| Training time, reset to mission (ms) | 2.17 | 2.17 | 2.30 | 2.30 | model with logic | ≤ 10 |
 | Lowest MER the eye scan resolves | 9.3e-10 | 9.3e-10 | 9.3e-10 | 9.3e-10 | logic's longest dwell | ≤ 1e-7 (stretch) |
 | Early interpolator range / largest step (ps) | 31.4 / 2.66 | 31.3 / 2.39 | 31.3 / 2.44 | 31.5 / 2.98 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Late interpolator range / largest step (ps) | 31.6 / 2.66 | 31.5 / 2.40 | 31.5 / 2.45 | 31.6 / 2.99 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
-| Threshold DAC lowest / highest (mV) | −83.8 / 84.1 | −80.0 / 80.2 | −79.8 / 80.3 | −87.6 / 87.8 | schematic | ≤ −75 / ≥ 75 |
+| Threshold DAC lowest / highest (mV) | −83.8 / 84.0 | −81.0 / 79.2 | −80.1 / 79.9 | −86.9 / 88.5 | schematic | ≤ −75 / ≥ 75 |
 | Threshold DAC smallest / largest step (mV) | 11.18 / 11.21 | 10.67 / 10.70 | 10.65 / 10.70 | 11.69 / 11.72 | schematic | 7.5 to 12.5 |
 | Threshold DAC settling, code 1 to 14 within 1 mV (ns) | 6.7 | 8.6 | 7.3 | 5.7 | schematic | |
-| Logic bench failures / cases, reset unknowns | 0 / 11, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
+| Logic bench failures / cases, reset unknowns | 0 / 12, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
 | Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
 
-The lane runs the committed codes (CTLE 8, h1 8), not those that the logic
-trains on each corner's model. `model/bench.py lane` runs the lane with the
-trained codes, and at slow it met the model agreement rows (2.8% on height,
-0.4% on width) but read an eye of 55.0 mV, below the specification's 60 mV
-(`doc/model.rst`). The search settles on low boost and on an h1 one DAC code
-above the eye centre, so this stays open in `signoff/pending` with the model
-agreement rows. The comparator offset misses because the comparator and CTLE
-offsets overrun the trim range (`doc/offset.rst`). The monitor-path check
-(`doc/monitor.rst`) takes about 2,700 CPU seconds a corner and runs outside
-CI as `make monitor`.
+The DFE case runs a channel with a second mode group one UI late at CTLE
+code 8, so that its post-cursor at the DFE input is above 30 mV
+(`doc/dfe.rst`). The monitor-path check runs the monitor comparators, DACs,
+XORs, error mux, dividers, error demux and converters with the real clock
+path, and drives the DFE input directly (`doc/monitor.rst`). The comparator
+offset is read with the CTLE ahead of the comparators and the far end quiet;
+the search with the far end sending is not simulated yet (`doc/offset.rst`,
+pending `bench-offset`).
 
 The specification asks for the PRBS7 and early-interpolator rows with the early
 interpolator's extracted layout in the lane. It is not drawn yet, so those rows
@@ -111,20 +112,28 @@ from `benches/train.py --plot`):
 
 ### Cost
 
-In the CI run the lane took 731 CPU seconds at typical, 2.86 CPU s a compared
-bit (679 to 859 CPU s and 2.65 to 3.36 s a bit at the other corners), with
-884 s of wall time. The model bench took 256 to 266 CPU s at typical, cold
-and fast and 2,271 CPU s at slow, where every CTLE code's operating point
-needs gmin stepping. A comparator offset sample took 121 to 162 CPU s, the DFE
-case 448 to 589 CPU s, the interpolator sweeps 77 to 120 s and the logic bench
-about 80 CPU s with the Verilator model built (a separate run). The spec check took 3,424 s of wall time on eight cores, and the benches
-that print their CPU time add up to 13,113 CPU s in it (the DAC and logic
-benches print none). The planted faults then run the DFE case and the model
-at every corner again, and the model at slow alone takes about 38 minutes, so
-the whole CI run took about 104 minutes (faults 2,633 s, verdict SIGNOFF OPEN) and about 5 CPU hours. That is far
-over the 30 minute and 3 CPU hour aims and close to CI's two-hour limit. The
-32 offset samples and the model at slow, whose every CTLE code needs gmin
-stepping, are the largest parts.
+In the CI run above the whole of `.ci/run` took 82 minutes of wall time on
+eight cores (17:11 to 18:33 UTC) and about 18,000 CPU seconds, 5.0 CPU hours.
+That is over the aims of 35 minutes and 3 CPU hours. The spec check took
+2,837 s of wall time and the planted faults 2,061 s. The largest part is the
+model's block runs at slow, about 2,100 to 2,200 CPU s each time, where every
+CTLE code's operating point needs gmin stepping (`doc/model.rst`). CI runs
+them three times: in the `model` bench, in the `lane` bench and in the
+planted CTLE fault. The other corners take about 200 CPU s each time.
+
+| Bench (CPU s a run) | typical | slow | cold | fast |
+|---|---|---|---|---|
+| `lane` (model block runs, lane run) | 504 (168, 311) | 2,446 (2,097, 321) | 508 (157, 327) | 559 (163, 372) |
+| lane CPU s a compared bit | 2.28 | 2.36 | 2.41 | 2.74 |
+| `model` | 240 | 2,216 | 230 | 233 |
+| `monitor` | 933 | 846 | 1,011 | 1,148 |
+| `offset`, eight samples | 474 | 469 | 605 | 559 |
+| `dfe` | 179 | 173 | 180 | 172 |
+| `pi_early_sweep`, `pi_late_sweep` | 47, 59 | 71, 75 | 57, 60 | 52, 62 |
+
+The `dac` and `logic` benches print no CPU time. In the faults the DFE case
+took 154 to 224 CPU s a corner and the model 157 to 248 s, and 2,054 s at
+slow.
 
 ## Running it
 
@@ -148,11 +157,14 @@ make test
 ```
 
 `bash .ci/run` does both and then runs `signoff run` on every configuration in
-`signoff/`. `make signoff` runs the sign-off alone. Two benches are too long
-for CI and run by make targets at `CORNER` (default typical), with their last
-results in `doc/monitor.rst`: `make monitor` (the monitor-path check, about
-2,700 CPU s a corner) and `make comp-speed` (the comparator at speed, about
-850 CPU s).
+`signoff/`. `make signoff` runs the sign-off alone. Three benches run outside
+CI by make targets at `CORNER` (default typical), from `benches/long.toml`:
+`make monitor` (the monitor path with the pads, CTLE and DFE data path, which
+places each error bit beside its data bit, about 2,700 CPU s), `make
+comp-speed` (the comparator at speed, about 500 CPU s) and `make
+lane-committed` (the lane alone on the committed codes of
+`benches/lane_codes.toml`). Their last results are in `doc/monitor.rst` and
+`doc/lane.rst`.
 
 ## Layout of the project
 
