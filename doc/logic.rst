@@ -256,10 +256,55 @@ always lies inside the DAC range, so that eye's run must have a hit below it,
 and the previous-zero eye's run must have a hit above it. Other runs are never
 taken.
 
-The default minimum area of 40 units was set on the bench's synthetic plants
-(130 units at the best code of the 15 dB plant, 4 on the 22 dB plant). It
-still has to be chosen on the model at every corner, at least 1.5 times below
-the 15 dB area and 1.5 times above the 22 dB area.
+The default minimum area of 34 units was chosen on the model's plants. The
+table gives the best area over the 16 CTLE codes by the sequencer's rule on
+exact probabilities (``reference_area`` in ``tests/logic/plants.py``), computed
+on the plant files of the ``model`` bench in the CI run of commit 604e565
+(schematic block runs, 2026-12-20). The last columns come from
+``benches/train.py`` on the same files with seed 7 and the RTL of the working
+tree of 2026-12-20 at the new value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 15 dB area
+     - 22 dB area
+     - 15 dB training
+     - 22 dB training
+   * - typical
+     - 56 (codes 3, 4)
+     - 24
+     - mission, CTLE 4, h1 9
+     - search time-out
+   * - slow
+     - 48 (codes 3, 4)
+     - 20
+     - mission, CTLE 3, h1 9
+     - search time-out
+   * - cold
+     - 52 (codes 2 to 4)
+     - 24
+     - mission, CTLE 4, h1 9
+     - search time-out
+   * - fast
+     - 56 (codes 6, 7)
+     - 24
+     - mission, CTLE 7, h1 9
+     - search time-out
+
+Every 15 dB training took 574,610 clocks (2.30 ms) and every 22 dB one timed
+out after 1,264,135 clocks. The smallest 15 dB area (48 at slow) and the
+largest 22 dB area (24) are only a factor of 2.0 apart, short of the 2.25
+that 1.5 times of room each way would need. We therefore took a value near
+their geometric middle, which leaves 1.41 times below the slow 15 dB area and
+1.42 times above the 22 dB areas. The earlier value of 40 had been set on the
+synthetic plants (130 units at the best code of the 15 dB plant, 4 on the
+22 dB plant) and left only 1.2 times below the slow 15 dB area. With 34 the
+``model`` bench at typical, cold and fast and the ``lane`` bench at cold
+(``signoff sim``, 2026-12-20) gave the same trained codes, training times and
+figures as in that CI run with 40, because their own trainings reached areas
+above 40 at the chosen code. The slow corner was not rerun.
 
 Eye scan
 ~~~~~~~~
@@ -354,7 +399,7 @@ register that ``reg_addr`` named two clocks before.
      - MIN_AREA
      - RW
      - 15:0 minimum mask area in slot-steps
-     - 40
+     - 34
    * - 0x0A to 0x0D
      - CAL_LIMIT, SEARCH_LIMIT, TRAIN_LIMIT, SCAN_LIMIT
      - RW
@@ -555,7 +600,9 @@ cases = 12 and reset_unknowns = 0, on the working tree of 2026-12-20 after the
 h1 lean and the repeated middle code were added (``-j 1``). An earlier run of the same bench took 82 CPU seconds (84 s
 of wall time) with the model already built. When a change of the RTL makes Verilator
 rebuild it, that adds about 40 CPU seconds. These are results of the RTL on the synthetic plants, not on the
-model.
+model. With the minimum area at 34 the bench again gave failures = 0,
+cases = 12 and reset_unknowns = 0 (working tree of 2026-12-20, ``-j 1``), in
+76 CPU seconds including a Verilator rebuild.
 
 On the synthetic 15 dB plant, training took 541,622 clocks (2.17 ms of link
 time), which is 13,830 clocks of calibration and one search pass. It chose CTLE 9 (the
@@ -577,4 +624,5 @@ the best area, so the search ends without the repeated middle code (redrawn
 The planted fault ``tests/faults/logic_search_timer.patch`` restarts the
 search timer at every CTLE code, so the search never times out. On a copy of
 the tree with the patch applied, the bench gave failures = 1: the 22 dB case
-timed out after 2,499,585 clocks, at the training limit.
+timed out after 2,499,585 clocks, at the training limit. The same result was
+found again with the minimum area at 34.

@@ -56,7 +56,7 @@ async def train_fifteen_db(dut):
     assert codes["h1"] == plants.h1_code(plant, codes["ctle"]), f"h1 {codes['h1']} at ctle {codes['ctle']}"
     result = await read(dut, RESULT)
     assert (result >> 16) & 15 == codes["ctle"] and (result >> 20) & 15 == codes["h1"]
-    assert result & 0xFFFF >= 40
+    assert result & 0xFFFF >= 34
     dut._log.info("trained in %d clocks: %s", cycles, codes)
 
 

@@ -100,8 +100,8 @@ def test_reference_area_picks_the_open_eye():
     fifteen = [plants.reference_area(plants.fifteen_db(), code) for code in range(16)]
     twenty_two = [plants.reference_area(plants.twenty_two_db(), code) for code in range(16)]
     assert fifteen.index(max(fifteen)) == 9
-    # the default minimum area of 40 lies 1.5 times inside both
-    assert max(fifteen) >= 1.5 * 40 and 1.5 * max(twenty_two) <= 40
+    # the default minimum area of 34 lies 1.5 times inside both
+    assert max(fifteen) >= 1.5 * 34 and 1.5 * max(twenty_two) <= 34
 
 
 def test_plant_file_round_trip_and_bad_files(tmp_path):
