@@ -303,8 +303,7 @@ synthetic plants (130 units at the best code of the 15 dB plant, 4 on the
 22 dB plant) and left only 1.2 times below the slow 15 dB area. With 34 the
 ``model`` bench at typical, cold and fast and the ``lane`` bench at cold
 (``signoff sim``, 2026-12-20) gave the same trained codes, training times and
-figures as in that CI run with 40, because their own trainings reached areas
-above 40 at the chosen code. The slow corner was not rerun.
+figures as in that CI run with 40. The slow corner was not rerun.
 
 Eye scan
 ~~~~~~~~
