@@ -353,6 +353,17 @@ ignored while the timer has just been cleared, and the case
 **Concurrent Verilator builds.** Two builds in one folder broke each other's
 precompiled header. The build takes a file lock.
 
+**Minimum area set on synthetic plants.** The reset value of 40 came from the
+synthetic plants and left only 1.2 times of room below the best 15 dB area of
+the model at slow (48 units). It is now 34, near the geometric middle of that
+area and the largest 22 dB area of the model (24 units), which leaves about
+1.4 times each way. The model's areas are too close for 1.5 each way.
+
+**Trim step of the plants.** The synthetic plants kept a 2 mV trim step after
+the comparator's step was doubled, so the case of an offset beyond the trim
+put its offset at −41 mV, inside the new range, and the logic bench failed.
+The plants now use 4 mV and that case −82 mV.
+
 Monitor-path bench
 ------------------
 
