@@ -45,7 +45,11 @@ threshold and interpolator codes that the logic trained on the same corner's
 model in the same bench. A lane run compares 136 bits and the DFE case 127,
 which proves no low error rate. A rate from the model is an estimate with
 1 ps rms random and 10 ps peak-to-peak sinusoidal jitter and the noise of the
-block runs (`doc/model.rst`).
+block runs (`doc/model.rst`). A later commit lowered the logic's minimum
+mask area from 40 to 34 (`doc/logic.rst`). With it, `signoff sim` of the
+`model` bench at typical, cold and fast and of the `lane` bench at cold
+(2026-12-20) gave the same trained codes and figures as below. Slow was not
+rerun.
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
