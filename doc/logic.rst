@@ -260,50 +260,83 @@ The default minimum area of 34 units was chosen on the model's plants. The
 table gives the best area over the 16 CTLE codes by the sequencer's rule on
 exact probabilities (``reference_area`` in ``tests/logic/plants.py``), computed
 on the plant files of the ``model`` bench in the CI run of commit 604e565
-(schematic block runs, 2026-12-20). The last columns come from
-``benches/train.py`` on the same files with seed 7 and the RTL of the working
-tree of 2026-12-20 at the new value.
+(schematic block runs, 2026-12-20), with the clean run, mask half-height and
+width of each eye at the best code. The reduced copies of those files in
+``tests/cases/`` give the same best areas at every corner. The last two
+columns are what the RTL measured in the logic bench run of 2026-12-20 below:
+the area of the code it trained on (``RESULT``), and the largest area that any
+code scored during the 22 dB search.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - 15 dB area
+     - 15 dB eyes, previous 0 and 1 (run, half-height × width)
      - 22 dB area
-     - 15 dB training
-     - 22 dB training
+     - 22 dB eyes, previous 0 and 1
+     - RTL, 15 dB trained
+     - RTL, 22 dB largest
    * - typical
      - 56 (codes 3, 4)
+     - 7 slots, 4 × 14; 7 slots, 4 × 14
+     - 24 (codes 12, 13)
+     - 3 slots, 2 × 13; 3 slots, 2 × 12
+     - 48 at CTLE 4
      - 24
-     - mission, CTLE 4, h1 9
-     - search time-out
    * - slow
      - 48 (codes 3, 4)
-     - 20
-     - mission, CTLE 3, h1 9
-     - search time-out
+     - 6 slots, 3 × 16; 7 slots, 4 × 13
+     - 20 (code 13)
+     - 3 slots, 2 × 12; 3 slots, 2 × 10
+     - 52 at CTLE 3
+     - not run
    * - cold
      - 52 (codes 2 to 4)
-     - 24
-     - mission, CTLE 4, h1 9
-     - search time-out
+     - 7 slots, 4 × 13 or 4 × 14 (both eyes)
+     - 24 (code 11)
+     - 3 slots, 2 × 13; 3 slots, 2 × 12
+     - 56 at CTLE 3
+     - not run
    * - fast
      - 56 (codes 6, 7)
+     - 7 slots, 4 × 14; 7 slots, 4 × 14
+     - 24 (codes 13 to 15)
+     - 3 slots, 2 × 12; 3 slots, 2 × 12
+     - 56 at CTLE 3
      - 24
-     - mission, CTLE 7, h1 9
-     - search time-out
 
-Every 15 dB training took 574,610 clocks (2.30 ms) and every 22 dB one timed
-out after 1,264,135 clocks. The smallest 15 dB area (48 at slow) and the
-largest 22 dB area (24) are only a factor of 2.0 apart, short of the 2.25
-that 1.5 times of room each way would need. We therefore took a value near
-their geometric middle, which leaves 1.41 times below the slow 15 dB area and
-1.42 times above the 22 dB areas. The earlier value of 40 had been set on the
-synthetic plants (130 units at the best code of the 15 dB plant, 4 on the
-22 dB plant) and left only 1.2 times below the slow 15 dB area. With 34 the
-``model`` bench at typical, cold and fast and the ``lane`` bench at cold
-(``signoff sim``, 2026-12-20) gave the same trained codes, training times and
-figures as in that CI run with 40. The slow corner was not rerun.
+The smallest 15 dB area (48 at slow) and the largest 22 dB area (24) are a
+factor of 2.0 apart, so no minimum area can leave more than 1.41 times of room
+each way. Their geometric middle is 33.9, and 34 leaves 1.41 times below the
+slow 15 dB area and 1.42 times above the 22 dB areas, which is the most the
+model allows. The architecture (section Monitor and training) asks for at
+least 1.5 times each way, so that stays open. The earlier value of 40 had been
+set on the synthetic plants and left only 1.2 times below the slow 15 dB area.
+
+The slow 15 dB area is low because of the rounding of the half-height. Its
+previous-zero eye is clean over 6 slots instead of 7, and half of 6 is 3
+slots where half of 7, rounded up, is 4. So that eye scores 3 × 16 = 48
+although it is the widest eye of the table. The 22 dB eyes are clean over
+3 slots (a half-height of 2) and 10 to 13 steps wide. The rule on the area is
+fixed in the RTL and ``MIN_AREA`` is its only setting, so within the logic as
+specified no better criterion exists than the value in the middle. A longer
+search dwell (``DWELL``) makes each clean decision less noisy, but it does not
+move the exact areas apart. If the search scored an eye by its whole clean
+run times the width of its half-height mask, the best areas would be 91 to 98
+units at 15 dB and 34 to 36 units at 22 dB (exact rule on the reduced model
+plants of every corner), a factor of 2.5 apart, and a minimum of 57 would
+leave 1.59 times each way. That would be a change of the RTL, not of a
+setting.
+
+In the logic's own units the room is easier to read in slots and steps. A
+15 dB eye still passes with a run of 5 slots (a half-height of 3) if it is
+12 steps wide, and with a run of 4 slots only at 17 steps. A 22 dB eye would
+need a run of 5 slots at 12 steps, two slots more than the model gives, or
+17 steps at its present height, four more than the widest. The RTL's clean
+decisions are noisy near 1e-3, and its measured areas differed from the exact
+ones by −14% (typical) to +17% (fast, at code 3) on the 15 dB plants. On the
+two 22 dB plants that the bench runs they equalled the exact ones.
 
 Eye scan
 ~~~~~~~~
@@ -523,12 +556,45 @@ probability for its previous bit. With ``cal`` high the data bits are instead
 the chosen DFE comparators' decisions with the input shorted, and the error
 bit follows the monitor comparators. Python queries the plant only when the
 codes change, once per dwell, so a training of 540,000 clocks takes about
-9 s.
+7 s on a synthetic plant and about 20 s on a model plant, whose eyes are built
+from pulses.
 
-The plants follow the model's plant interface. Until the model's plant files
-exist, the cases use synthetic plants from ``tests/logic/plants.py``: per
-CTLE code a Gaussian eye with main cursor, h1, residual ISI and noise, and
-each comparator with an offset and a 4 mV trim step (the comparator's step is 2.6 to 5.6 mV over the corners, schematic).
+The training and time-out cases run on the model's own plants. The ``model``
+bench writes a plant file of about 3 MB a corner and channel, with each CTLE
+code's pulse in 8001 samples at 0.5 ps. ``model/reduce_plant.py`` turns it
+into a file of about 140 kB in ``tests/cases/`` that the same plant class
+reads. It keeps the span that the eye reads at any interpolator code and
+jitter offset (3 UI ahead of the earliest sample to 24 UI after the latest,
+with 20 ps to spare), stores it at a 1.5 ps step in whole microvolts, and
+leaves the other fields as they are apart from the comparator's bandwidth.
+The plant runs the comparator's pole as a recursion on the stored samples, and
+at the coarser step that recursion gives a different pulse. So the stored
+values are chosen to give the source's filtered pulse exactly at every stored
+sample, and the bandwidth is set by bisection so that the stored pulses peak
+where the source's do (on average over the codes), because the peak sets the
+DFE clock. On the eight files of the CI run of 604e565 the DFE clock of a code
+moved by at most 0.053 ps, and every cursor within ±36 ps of it by at most
+0.032 mV.
+
+``python3 model/reduce_plant.py compare SOURCE REDUCED`` checks a reduced
+file against its source. Every probability that decided a code's area must
+agree within 10% (plus 1e-6), as must the thin-slot MER map of the best code
+over all 32 phases. The best CTLE and h1 codes must be identical. A code's
+area may differ only where one of its deciding probabilities lies within 10%
+of 1e-3 in the source, where the logic's dwells cannot tell the two apart.
+On the eight files of the CI run of 604e565 every best code, h1 code and
+22 dB area came out identical. Two 15 dB areas away from the best moved by one
+step of the rule (slow code 1 from 42 to 45, on a probability of 1.0085e-3,
+and fast code 15 from 36 to 39, on 1.0069e-3). The largest difference in the
+MER maps was 5.2% (typical 22 dB). ``tests/test_reduce_plant.py`` repeats the
+check for both typical files against the answers that the source files gave,
+which are kept in ``tests/cases/``.
+
+The other cases use synthetic plants from ``tests/logic/plants.py``, which
+can be bent to cases that no model corner shows: per CTLE code a Gaussian eye
+with main cursor, h1, residual ISI and noise, and each comparator with an
+offset and a 4 mV trim step (the comparator's step is 2.6 to 5.6 mV over the
+corners, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -537,24 +603,26 @@ each comparator with an offset and a 4 mV trim step (the comparator's step is 2.
    * - Case
      - Plant
      - Checks
-   * - train_fifteen_db
-     - synthetic 15 dB
-     - mission within 10 ms, every trim within one code of the ideal, the CTLE
-       code within 85% of the best area by the same rule on exact
-       probabilities, and h1 at the code nearest the plant's h1
+   * - train_fifteen_db, at typical, slow, cold and fast
+     - model 15 dB of the corner
+     - mission within 10 ms, every trim within one code of the one that
+       leaves the model's comparator nearest zero, the CTLE code within 85%
+       of the best area by the same rule on exact probabilities, and h1 at
+       the DAC code nearest the model's h1 at the DFE clock, behind the
+       comparator's pole
    * - train_flat_top
      - synthetic 15 dB with codes 5 to 11 given the eye of code 9
      - the CTLE code within one of the middle of the codes that share the
        best area (code 8), not the first of them, and h1 at the nearest code
-   * - timeout_twenty_two_db
-     - synthetic 22 dB
+   * - timeout_twenty_two_db, at typical and fast
+     - model 22 dB of the corner
      - timeout flagged in the search state, 1221 units after the search began
    * - cal_far_end_sending
-     - 15 dB with ±9 mV of residual data at the comparators
+     - synthetic 15 dB with ±9 mV of residual data at the comparators
      - every trim within one code of the ideal, although the count stays near
        50% over about eight codes
    * - cal_fail_offset
-     - 15 dB with dom at −82 mV, beyond the ±64 mV trim
+     - synthetic 15 dB with dom at −82 mV, beyond the ±64 mV trim
      - cal_fail flagged with only dom in the fail mask, dom at 16, the other
        trims found
    * - prbs31_burst
@@ -587,6 +655,11 @@ each comparator with an offset and a 4 mV trim step (the comparator's step is 2.
        an unread scan point ends in a timeout flagged in the scan state with
        the mask codes restored
 
+A time-out case runs 1.26 million clocks, about 20 CPU s, so the 22 dB case
+runs at the two corners with the most codes at the largest 22 dB area of 24
+units (typical and fast) to hold the bench near three CPU minutes. The slow
+22 dB plant has the most room (20 units), and cold has one code at 24.
+
 The reset test drives known random inputs, asserts ``rst_n`` between clock
 edges, reads every register address and runs 2000 clocks of training. It
 counts the output bits that were ever unknown after the reset was asserted.
@@ -594,23 +667,74 @@ counts the output bits that were ever unknown after the reset was asserted.
 Results
 ~~~~~~~
 
-``signoff sim signoff/cleom.toml logic --corner typical`` gave failures = 0,
-cases = 12 and reset_unknowns = 0, on the working tree of 2026-12-20 after the
-h1 lean and the repeated middle code were added (``-j 1``). An earlier run of the same bench took 82 CPU seconds (84 s
-of wall time) with the model already built. When a change of the RTL makes Verilator
-rebuild it, that adds about 40 CPU seconds. These are results of the RTL on the synthetic plants, not on the
-model. With the minimum area at 34 the bench again gave failures = 0,
-cases = 12 and reset_unknowns = 0 (working tree of 2026-12-20, ``-j 1``), in
-76 CPU seconds including a Verilator rebuild.
+``signoff sim signoff/cleom.toml logic -j 1`` on the working tree of
+2026-12-20 (RTL of commit 604e565 with the minimum area at 34, model plants
+reduced from the CI run of 604e565) gave failures = 0, cases = 16 and
+reset_unknowns = 0 in 168 CPU seconds (170 s of wall time) with the Verilator
+model already built. An earlier run found that a Verilator rebuild after a
+change of the RTL adds about 40 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model plant
+     - Result
+     - Clocks
+     - CTLE (model's best)
+     - h1
+     - Area read by the RTL
+   * - typical 15 dB
+     - mission
+     - 574,610 (2.30 ms)
+     - 4 (4)
+     - 9
+     - 48
+   * - slow 15 dB
+     - mission
+     - 541,622 (2.17 ms)
+     - 3 (4)
+     - 9
+     - 52
+   * - cold 15 dB
+     - mission
+     - 574,610 (2.30 ms)
+     - 3 (3)
+     - 9
+     - 56
+   * - fast 15 dB
+     - mission
+     - 541,622 (2.17 ms)
+     - 3 (7)
+     - 9
+     - 56
+   * - typical 22 dB
+     - search time-out
+     - 1,264,135
+     -
+     -
+     - 24 at most
+   * - fast 22 dB
+     - search time-out
+     - 1,264,135
+     -
+     -
+     - 24 at most
+
+Every trim came out within one code of the model's best. At fast the RTL's
+dwells scored code 3 at 56 units, above its reading of codes 6 and 7, and it
+trained there. By the exact rule code 3 has 48 units, 86% of the best, so it
+passes the 85% test with little to spare. The ``model`` bench of the same CI
+run trained at CTLE 7 with another seed. These are results of the RTL on the
+model, not on transistors.
 
 On the synthetic 15 dB plant, training took 541,622 clocks (2.17 ms of link
-time), which is 13,830 clocks of calibration and one search pass. It chose CTLE 9 (the
-best code of the plant) with h1 code 9 (+16.5 mV, the code nearest the
-plant's 20.4 mV) and every trim within one code of the ideal. The case now
-asks for exactly the nearest h1 code. The synthetic 22 dB plant
-timed out at 5.06 ms. ``benches/train.py`` runs the same harness on a plant
-file for the model bench. The trace below is the 15 dB training, drawn by
-``python3 benches/train.py PLANT FOLDER 7 plants:SyntheticPlant --plot
+time), which is 13,830 clocks of calibration and one search pass. It chose
+CTLE 9 (the best code of the plant) with h1 code 9 (+16.5 mV, the code nearest
+the plant's 20.4 mV) and every trim within one code of the ideal. That plant
+no longer has a case of its own, but the other synthetic cases train on it.
+``benches/train.py`` runs the same harness on a plant file for the model
+bench. The trace below is the synthetic 15 dB training, drawn by ``python3
+benches/train.py PLANT FOLDER 7 plants:SyntheticPlant --plot
 doc/training_typical.png`` with the plant written by ``plants.fifteen_db()``.
 It shows every dwell of the search, with the CTLE code stepping through a
 pass and h1 following the eye centres. On this plant no two codes tie for
@@ -622,6 +746,6 @@ the best area, so the search ends without the repeated middle code (redrawn
 
 The planted fault ``tests/faults/logic_search_timer.patch`` restarts the
 search timer at every CTLE code, so the search never times out. On a copy of
-the tree with the patch applied, the bench gave failures = 1: the 22 dB case
-timed out after 2,499,585 clocks, at the training limit. The same result was
-found again with the minimum area at 34.
+the working tree of 2026-12-20 with the patch applied, the bench gave
+failures = 2 (``-j 1``, 197 CPU seconds with the Verilator build). Both
+22 dB cases timed out after 2,499,585 clocks, at the training limit.

@@ -8,8 +8,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 
 import plants
-from loop import (ALIGN, BAD_WRITE, CODES, CONTROL, DWELL, SCAN_LIMIT, DWELL_MASK0, DWELL_MASK1, DWELL_SAMPLES0,
-                  DWELL_SAMPLES1, PRBS, PRBS_ERRORS, PRBS_WORDS, RESULT, SCAN_POINT, STATUS,
+from loop import (ALIGN, BAD_WRITE, CODES, CONTROL, DWELL, MIN_AREA, SCAN_LIMIT, DWELL_MASK0, DWELL_MASK1,
+                  DWELL_SAMPLES0, DWELL_SAMPLES1, PRBS, PRBS_ERRORS, PRBS_WORDS, RESULT, SCAN_POINT, STATUS,
                   TRAIN_CYCLES, TRIM_ORDER, codes_found, load_plant, read, start, wait_rest, write)
 
 SEED = 20261220
@@ -19,6 +19,11 @@ IDLE, CAL_DFE, CAL_MON, SEARCH, MISSION, SCAN, CAL_FAIL, TIMEOUT = range(8)
 BAD_RANGE, BAD_BUSY, BAD_ADDRESS = 1, 2, 3
 # CTLE 9, h1 9, full mask at the centre phases
 GOOD_CODES = 9 | 9 << 4 | 15 << 8 | 15 << 16
+CASES = Path(__file__).resolve().parents[1] / "cases"
+MODEL_CORNERS = ["typical", "slow", "cold", "fast"]
+# Each time-out case runs 1.26 million clocks, so only the corners with the most codes at the
+# largest 22 dB area (24) run it, to keep the bench near three CPU minutes.
+TIMEOUT_CORNERS = ["typical", "fast"]
 
 
 def plant_file(factory):
@@ -30,6 +35,14 @@ def plant_file(factory):
     return load_plant(path, "plants:SyntheticPlant")
 
 
+def model_plant_path(corner, loss):
+    """Reduced plant file of the model bench at one corner; a missing file fails the case."""
+    path = CASES / f"model_plant_{corner}_{loss}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no model plant {path}")
+    return path
+
+
 def check_trims(plant, trims, skip=()):
     for name in TRIM_ORDER:
         if name in skip:
@@ -39,9 +52,10 @@ def check_trims(plant, trims, skip=()):
 
 
 @cocotb.test(timeout_time=30, timeout_unit="ms")
-async def train_fifteen_db(dut):
-    plant = plant_file(plants.fifteen_db)
-    await start(dut, plant, SEED)
+@cocotb.parametrize(corner=MODEL_CORNERS)
+async def train_fifteen_db(dut, corner):
+    plant = load_plant(model_plant_path(corner, "15db"))
+    await start(dut, plant, SEED + 11 + MODEL_CORNERS.index(corner))
     await wait_rest(dut, 2_600_000)
     assert int(dut.state.value) == MISSION, f"ended in state {int(dut.state.value)}"
     assert int(dut.timeout.value) == 0 and int(dut.cal_fail.value) == 0
@@ -49,15 +63,19 @@ async def train_fifteen_db(dut):
     cycles = await read(dut, TRAIN_CYCLES)
     assert cycles / CLOCK_HZ * 1e3 < TRAIN_LIMIT_MS
     codes = codes_found(dut)
-    check_trims(plant, codes["trim"])
+    for name in TRIM_ORDER:
+        ideal = plants.model_ideal_trim(plant, name)
+        assert abs(codes["trim"][name] - ideal) <= 1, f"{name} trim {codes['trim'][name]}, ideal {ideal}"
 
+    # the dwells are noisy near 1e-3, so another code with nearly the best area can win
     areas = [plants.reference_area(plant, code) for code in range(16)]
-    assert areas[codes["ctle"]] >= 0.85 * max(areas), f"ctle {codes['ctle']} area {areas}"
-    assert codes["h1"] == plants.h1_code(plant, codes["ctle"]), f"h1 {codes['h1']} at ctle {codes['ctle']}"
+    assert areas[codes["ctle"]] >= 0.85 * max(areas), \
+        f"ctle {codes['ctle']}, model's best {plants.model_best_ctle(areas)}, areas {areas}"
+    assert codes["h1"] == plants.model_h1_code(plant, codes["ctle"]), f"h1 {codes['h1']} at ctle {codes['ctle']}"
     result = await read(dut, RESULT)
     assert (result >> 16) & 15 == codes["ctle"] and (result >> 20) & 15 == codes["h1"]
-    assert result & 0xFFFF >= 34
-    dut._log.info("trained in %d clocks: %s", cycles, codes)
+    assert result & 0xFFFF >= await read(dut, MIN_AREA)
+    dut._log.info("%s: trained in %d clocks, area %d: %s", corner, cycles, result & 0xFFFF, codes)
 
 
 @cocotb.test(timeout_time=30, timeout_unit="ms")
@@ -78,11 +96,22 @@ async def train_flat_top(dut):
 
 
 @cocotb.test(timeout_time=30, timeout_unit="ms")
-async def timeout_twenty_two_db(dut):
-    plant = plant_file(plants.twenty_two_db)
-    await start(dut, plant, SEED + 1)
+@cocotb.parametrize(corner=TIMEOUT_CORNERS)
+async def timeout_twenty_two_db(dut, corner):
+    plant = load_plant(model_plant_path(corner, "22db"))
+    await start(dut, plant, SEED + 21 + MODEL_CORNERS.index(corner))
+    scored = dut.slice_logic.control.scored_area
+    largest = 0
+
+    async def watch():
+        nonlocal largest
+        while True:
+            await ValueChange(scored)
+            largest = max(largest, int(scored.value))
+
+    cocotb.start_soon(watch())
     await wait_rest(dut, 2_600_000)
-    assert int(dut.state.value) == TIMEOUT
+    assert int(dut.state.value) == TIMEOUT, f"ended in state {int(dut.state.value)}"
     assert int(dut.timeout.value) == 1 and int(dut.cal_fail.value) == 0
     status = await read(dut, STATUS)
     assert (status >> 24) & 15 == SEARCH, f"timed out in state {(status >> 24) & 15}"
@@ -91,6 +120,7 @@ async def timeout_twenty_two_db(dut):
     assert search_clocks < cycles < search_clocks + 40_000, f"time-out after {cycles} clocks"
     codes = codes_found(dut)
     assert codes["cal"] == 0 and codes["dfe_open"] == 0
+    dut._log.info("%s: timed out after %d clocks, largest code area %d", corner, cycles, largest)
 
 
 @cocotb.test(timeout_time=10, timeout_unit="ms")

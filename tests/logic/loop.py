@@ -2,7 +2,9 @@
 
 import importlib
 import os
+import sys
 from functools import lru_cache
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -20,6 +22,12 @@ DWELL, MIN_AREA, CAL_LIMIT, SEARCH_LIMIT, TRAIN_LIMIT, SCAN_LIMIT = 0x08, 0x09, 
 RESULT, TRAIN_CYCLES, SCAN_POINT = 0x10, 0x11, 0x14
 DWELL_MASK0, DWELL_MASK1, DWELL_SAMPLES0, DWELL_SAMPLES1 = 0x15, 0x16, 0x17, 0x18
 PRBS, PRBS_ERRORS, PRBS_WORDS, BAD_WRITE = 0x20, 0x21, 0x22, 0x30
+
+# The cocotb runner sets the simulator's PYTHONPATH from the caller's sys.path and drops the
+# harness's own, so the project root goes in here for the model's plant.
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.append(str(ROOT))
 
 
 def load_plant(path, spec=None):

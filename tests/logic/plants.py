@@ -160,15 +160,6 @@ def fifteen_db(name="synthetic 15 dB"):
     )
 
 
-def twenty_two_db(name="synthetic 22 dB"):
-    plant = fifteen_db(name)
-    plant.main_mv = _curve(lambda c: 30.0 + 0.3 * c)
-    plant.h1_mv = _curve(lambda c: 50.0 - 2.0 * c)
-    plant.isi_mv = _curve(lambda c: 7.0 + 1.5 * abs(c - 11))
-    plant.half_width_ps = _curve(lambda c: 30.0 - 1.0 * abs(c - 11))
-    return plant
-
-
 def flat_top(name="synthetic 15 dB, flat top"):
     """The 15 dB plant with codes 5 to 11 all given the eye of code 9, so they share one area."""
     plant = fifteen_db(name)
@@ -192,8 +183,30 @@ def far_end_sending(name="synthetic 15 dB, far end sending"):
 
 PLANTS = {
     "fifteen_db": fifteen_db,
-    "twenty_two_db": twenty_two_db,
     "offset_beyond_trim": offset_beyond_trim,
     "flat_top": flat_top,
     "far_end_sending": far_end_sending,
 }
+
+
+def model_best_ctle(areas):
+    """CTLE code the sequencer settles on: the middle, rounded up, of the consecutive codes
+    that share the best area from the first of them."""
+    first = areas.index(max(areas))
+    last = first
+    while last + 1 < len(areas) and areas[last + 1] == areas[first]:
+        last += 1
+    return (first + last + 1) // 2
+
+
+def model_h1_code(plant, ctle):
+    """DAC code nearest the model's h1 at the DFE clock, behind the comparator's pole."""
+    from model import eye
+
+    cursors = plant.eye(ctle).pulse.cursors(plant.dfe_time(ctle))[0]
+    return int(min(range(16), key=lambda code: abs(plant.dac_levels[code] - cursors[eye.PRE + 1])))
+
+
+def model_ideal_trim(plant, comparator):
+    """Trim code that leaves the model's comparator nearest zero offset."""
+    return min(range(32), key=lambda code: abs(plant.offsets[comparator] + plant.trim_shift[code]))

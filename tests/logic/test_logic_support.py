@@ -98,10 +98,48 @@ def test_plant_known_answers():
 
 def test_reference_area_picks_the_open_eye():
     fifteen = [plants.reference_area(plants.fifteen_db(), code) for code in range(16)]
-    twenty_two = [plants.reference_area(plants.twenty_two_db(), code) for code in range(16)]
     assert fifteen.index(max(fifteen)) == 9
-    # the default minimum area of 34 lies 1.5 times inside both
-    assert max(fifteen) >= 1.5 * 34 and 1.5 * max(twenty_two) <= 34
+    assert max(fifteen) >= 1.5 * 34
+
+
+def test_model_best_ctle_takes_the_middle_of_the_first_plateau():
+    assert plants.model_best_ctle([1, 5, 5, 2, 5, 5, 5, 0]) == 2
+    assert plants.model_best_ctle([0, 3, 3, 3, 3, 1]) == 3
+    assert plants.model_best_ctle([9, 1, 2]) == 0
+    assert plants.model_best_ctle([1, 2, 9]) == 2
+
+
+class ModelLike:
+    """Just enough of the model's plant for the h1 and trim references."""
+
+    def __init__(self, h1):
+        self.dac_levels = [(2 * code - 15) * 5.5e-3 for code in range(16)]
+        self.offsets = {"dep": 9e-3, "dem": -9e-3}
+        self.trim_shift = [(code - 16) * 4e-3 for code in range(32)]
+        self.h1 = h1
+
+    def dfe_time(self, ctle):
+        return 100e-12
+
+    def eye(self, ctle):
+        from model import eye
+        h1 = self.h1
+
+        class Eye:
+            pulse = eye.Pulse(0.0, 1e-12, [60e-3 if abs(k - 100) < 3 else h1 if abs(k - 162) < 3 else 0.0
+                                           for k in range(400)])
+        return Eye()
+
+
+def test_model_h1_code_and_trim():
+    # +18 mV lies between codes 9 (16.5 mV) and 10 (27.5 mV), nearer 9; -18 mV nearer code 6
+    assert plants.model_h1_code(ModelLike(18e-3), 3) == 9
+    assert plants.model_h1_code(ModelLike(-18e-3), 3) == 6
+    assert plants.model_h1_code(ModelLike(23e-3), 3) == 10
+    # an offset of +9 mV needs -9 mV of trim: code 14 leaves +1 mV, code 13 leaves -3 mV
+    plant = ModelLike(0.0)
+    assert plants.model_ideal_trim(plant, "dep") == 14
+    assert plants.model_ideal_trim(plant, "dem") == 18
 
 
 def test_plant_file_round_trip_and_bad_files(tmp_path):
