@@ -140,14 +140,26 @@ All runs use the sign-off header and cell netlists of the corner.
      - DFE clock insertion from the source, and each early and late code's
        delay from the DFE clock
 
-The AC deck needs an operating point, and ngspice finds none for the chain with
-eight comparators (gmin and source stepping fail, with the latch master
-tracking or not). It does find one for the chain without comparators and for a
-comparator alone at the same common mode, and every comparator sits at the
-same point, so each code first runs those two and seeds the full chain with
-their node voltages as nodesets. After a second ``alterparam`` or an ``alter``
-of the code bits in the same session Newton no longer converged, so each code
-is its own run.
+The AC deck needs an operating point, and ngspice finds none for the chain
+without help (gmin and source stepping fail, with the latch master tracking or
+not). It does find one for the chain without comparators and for a comparator
+alone at the same common mode, and every comparator sits at the same point, so
+each code first runs those two and seeds the full chain with their node
+voltages as nodesets. After a second ``alterparam`` or an ``alter`` of the
+code bits in the same session Newton no longer converged, so each code is its
+own run.
+
+The eight comparators of the chain are identical and hang on the same nets
+(data, references, clocks and ``vbt``), so the deck carries one of them and
+draws its pin currents seven times more through current-controlled sources
+(``model.blocks.chain_lines()``). The operating point and the AC response are
+those of eight comparators: against the deck with all eight, the AC response
+at slow, code 6, agreed to 1.6e-9 and the pad ratio to 2e-11. The noise of the
+seven copies is coherent with the one, which reads the noise at the DFE input
+high: at typical, code 5, the density was at most 3.0% high and its rms behind
+a 10 GHz pole 0.97% high, and the model's noise figure rose from 1.5033 to
+1.5056 mV. We keep that small pessimism because the deck with eight
+comparators costs ten times as much at slow (below).
 
 The DFE samples each code at the peak of its pulse, which is also where the
 lane places its clock. ``model.blocks.sampling_phase()`` gives that peak from
@@ -362,20 +374,23 @@ The columns below come from the ``model`` bench in the CI run of commit
      - 230
      - 233
 
-At slow every CTLE code's operating point goes through gmin stepping, 40 to
-110 s a code and about twice that at the noise codes, depending on the
-comparator netlist. The block runs took 2,110 CPU s at slow in the lane run
-above against 208 s at typical, and 1,019 s in a run of the same morning on an
-earlier ``cml_comp``. The cause is the npn13G2
-model at 100 °C. Newton from ngspice's junction starting point does not
-converge for it at all, so even one npn13G2 biased at 0.8 V needs gmin
-stepping from about 50 °C up, with self-heating on or off, while it converges
-in 11 iterations at 27 °C. Nodesets from the chain's own converged point do
-not help, because the failure is not in the start. For the chain with eight
-comparators the dynamic gmin stepping fails and the true gmin stepping that
-follows takes most of the time. None of the deck changes tried (listed under
-design failures) brought the cost down without changing the result, so this
-is still open.
+At slow every CTLE code's operating point goes through gmin stepping. The
+cause is the npn13G2 model at 100 °C. Newton from ngspice's junction starting
+point does not converge for it at all, so even one npn13G2 biased at 0.8 V
+needs gmin stepping from about 50 °C up, with self-heating on or off, while it
+converges in 11 iterations at 27 °C. Nodesets from the chain's own converged
+point do not help, because the failure is not in the start. With eight
+comparators in the deck the dynamic gmin stepping failed and the true gmin
+stepping that followed took 40 to 110 s a code, 2,110 CPU s for the block runs
+at slow against 208 s at typical. With one comparator carrying the others the
+true gmin stepping takes about a tenth of that (code 6: 12.8 s against 124 s),
+and the model bench took 422 CPU s at slow and 225 s at typical
+(``signoff sim`` of the model bench on 2026-12-20, before the commit that
+brought it in). A transient operating point (ngspice's ``optran``) was faster
+still but not used: it leaves every master latch latched to one side, its AC
+response lay 1.3% (slow, code 6) and 2.6 to 3.6% (typical, code 6) below that
+of the balanced point, and it moved by 2 to 3% between a 200 ns and a 1 µs
+ramp.
 
 A mask counts toward the R9 area only when it lies between the two rails of its
 conditioned eye at the DFE clock, because a mask above or below every sample

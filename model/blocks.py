@@ -44,7 +44,15 @@ def code_bits(code, width=4):
 
 
 def chain_lines(prefix, padp, padn, comparators=8):
-    """Pads, both CTLE stages and the eight comparator inputs of one chain, as in rx_slice."""
+    """Pads, both CTLE stages and the comparator load of one chain, as in rx_slice.
+
+    The comparators of the chain are identical and see the same nets, so one comparator stands
+    for all of them: current-controlled sources draw its pin currents again for the others. At
+    the slow corner ngspice needs true gmin stepping for the chain with eight comparators (about
+    two minutes a code) and converges in a tenth of that with one. The AC response is the same to
+    1e-9, and .noise counts the copies' noise as coherent, which reads the noise density at the
+    DFE input about 1% high.
+    """
     p = prefix
     lines = [
         f"Xterm{p} {padp} {padn} 0 vcc 0 rx_term",
@@ -53,11 +61,19 @@ def chain_lines(prefix, padp, padn, comparators=8):
         f"Cwire_din{p}p din{p}p 0 40f",
         f"Cwire_din{p}n din{p}n 0 40f",
     ]
+    if comparators == 0:
+        return lines
+
+    # pin currents of the one comparator, drawn again for the others
+    pins = [f"din{p}p", f"din{p}n", "refp", "refn", "ckhp", "ckhn", "vbt"]
+    for net in pins:
+        lines += [f"Vsense_{net}{p} {net} {net}_c{p} 0",
+                  f"Fcopy_{net}{p} {net} 0 Vsense_{net}{p} {comparators - 1}"]
+
     # Every comparator holds its clock high (master latched), because with the master tracking
     # ngspice finds no operating point for the chain.
-    for k in range(comparators):
-        lines.append(f"Xcomp{p}{k} din{p}p din{p}n refp refn ckhp ckhn q{p}{k}p q{p}{k}n "
-                     "0 0 0 0 t4 vbt vdd vcc 0 cml_comp")
+    sensed = " ".join(f"{net}_c{p}" for net in pins[:6])
+    lines.append(f"Xcomp{p}0 {sensed} q{p}0p q{p}0n 0 0 0 0 t4 vbt_c{p} vdd vcc 0 cml_comp")
     return lines
 
 
@@ -117,12 +133,12 @@ def read_raw(path):
     return {name.lower(): value for name, value in zip(names, last) if not name.startswith("i(")}
 
 
-def nodesets(point, comparators=8):
+def nodesets(point, comparators=1):
     """Nodesets for the full chain, the node voltages of xcomp0 copied to every comparator.
 
-    ngspice finds no operating point for the chain with all eight comparators (gmin and source
-    stepping fail). Every comparator sits at the same point, so one comparator's voltages start
-    Newton close to home for all of them.
+    Without them ngspice finds no operating point for the chain at the slow corner (gmin and
+    source stepping fail). Every comparator sits at the same point, so one comparator's voltages
+    start Newton close to home for all of them.
     """
     lines = []
     for name, value in sorted(point.items()):

@@ -80,3 +80,20 @@ def test_interpolation_holds_magnitude_and_phase():
     exact = 0.7 * np.exp(-2j * np.pi * grid * 20e-12) / (1 + 1j * grid / 10e9)
     assert np.allclose(blocks.interpolate(grid, f, h), exact, rtol=1e-3, atol=1e-5)
     assert blocks.interpolate([60e9], f, h)[0] == 0
+
+
+def test_one_comparator_carries_the_chain_load():
+    lines = blocks.chain_lines("", "padp", "padn", comparators=8)
+    comparators = [line for line in lines if line.endswith("cml_comp")]
+    assert len(comparators) == 1
+    copies = {line.split()[1]: line.split()[3:] for line in lines if line.startswith("Fcopy_")}
+    assert set(copies) == {"dinp", "dinn", "refp", "refn", "ckhp", "ckhn", "vbt"}
+    assert all(source == [f"Vsense_{net}", "7"] for net, source in copies.items())
+    # the comparator hangs on the sensed side of every pin
+    pins = comparators[0].split()[1:7] + [comparators[0].split()[14]]
+    assert pins == [f"{net}_c" for net in ("dinp", "dinn", "refp", "refn", "ckhp", "ckhn", "vbt")]
+
+
+def test_bare_chain_has_no_comparator():
+    lines = blocks.chain_lines("a", "pp", "pn", comparators=0)
+    assert not any("cml_comp" in line or line.startswith(("Fcopy", "Vsense")) for line in lines)
