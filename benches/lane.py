@@ -49,6 +49,15 @@ PRINT_STEP = 4e-12
 FRONT_END_CLOCK_START = 0.75e-9
 FRONT_END_LAUNCH = 4.0e-9
 
+# Every lshift output is held at its level through the ramp and let go at CODE_RELEASE.
+# Started from zero, the output inverters charge some 300 fF of switch gates each, and
+# calh came within 10 mV of 0 V only at 6.4 ns (typical). The codes are static in use.
+CODE_RELEASE = 3.0e-9
+CODE_RELEASE_TAU = 50e-12
+CODE_HOLD_OHMS = 100
+# 25 mV (1% of vcc) on a CTLE switch gate moves its on-resistance by about 1%
+CODE_SETTLE = 25e-3
+
 # The lane's sources are B sources with tanh edges, because every PWL knot is a
 # breakpoint that cuts the time step tenfold. Both keep the 20 to 80% times of
 # the linear edges (12 ps for the clocks, 15 ps for the data).
@@ -83,8 +92,8 @@ def code_bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def slice_ports(codes):
-    """Top-level connection of rx_slice and the static code sources behind it."""
+def static_bits(codes):
+    """Bit on each static code port of rx_slice."""
     static = {name: codes[name] for name in ("cal", "err_late", "calvh", "calvl", "dfe_open", "dfe_pick")}
     for prefix, key in (("ctle", "ctle"), ("h1c", "h1"), ("vhc", "vh"), ("vlc", "vl"),
                         ("pie", "pi_early"), ("pil", "pi_late")):
@@ -93,6 +102,12 @@ def slice_ports(codes):
     for name in COMPARATORS:
         for k, bit in enumerate(code_bits(codes["trim"][TRIM_NAMES[name]], 5)):
             static[f"{name}_t{k}"] = bit
+    return static
+
+
+def slice_ports(codes):
+    """Top-level connection of rx_slice and the static code sources behind it."""
+    static = static_bits(codes)
     order = ["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "cal", "err_late",
              "calvh", "calvl", "dfe_open", "dfe_pick"]
     order += [f"{p}{k}" for p in ("ctle", "h1c", "vhc", "vlc", "pie", "pil") for k in range(4)]
@@ -106,6 +121,55 @@ def slice_ports(codes):
 def dac_steps(codes):
     """Nominal refp - refn of each threshold DAC, in volts."""
     return {name: (2 * codes[key] - 15) * 5.5e-3 for name, key in (("h1", "h1"), ("vh", "vh"), ("vl", "vl"))}
+
+
+def code_lines(cells, codes, slice_path=None):
+    """Flat names of the lshift outputs in rx_slice, each with True where it settles high."""
+    tree = netlist.load([cells, slice_path or ROOT / "circuits" / "rx_slice.sp"])
+    top = [n.lower() for n in slice_ports(codes)[0]]
+    bits = {f"code_{name}".lower(): bit for name, bit in static_bits(codes).items()}
+    lines = []
+    for path, _, nodes in netlist.devices(tree, "rx_slice", top, {"lshift"}, "xdut."):
+        if nodes[0] not in bits:
+            raise ValueError(f"{path} shifts {nodes[0]}, which is no static code")
+        lines += [(nodes[1], bool(bits[nodes[0]])), (nodes[2], not bits[nodes[0]])]
+    return lines
+
+
+def hold_lines(lines, release=CODE_RELEASE):
+    """B sources that pull each code line to vcc or 0 through CODE_HOLD_OHMS until `release`."""
+    fade = f"(1 - tanh((time - {release:.4e}) / {CODE_RELEASE_TAU:.4e}))"
+    sources = []
+    for k, (node, high) in enumerate(lines):
+        error = f"v({node}) - v(vcc)" if high else f"v({node})"
+        sources.append(f"Bhold_{k} {node} 0 I = ({error}) * {fade} / {2 * CODE_HOLD_OHMS}")
+    return sources
+
+
+def code_settling(path, lines, start):
+    """Largest distance of any code line from its level at the end of the run, from `start` on.
+
+    A line that ends on the wrong side of vcc / 2 raises, as does one that is
+    still moving by more than CODE_SETTLE after `start`.
+    """
+    names = [f"v({node})" for node, _ in lines]
+    t, wave = spice.read_wrdata(path, names + ["v(vcc)"])
+    window = t >= start
+    if np.count_nonzero(window) < 2:
+        raise RuntimeError(f"no code line samples after {start:.3e} s")
+    half = wave["v(vcc)"][-1] / 2
+    worst, worst_name = 0.0, None
+    for name, (_, high) in zip(names, lines):
+        final = wave[name][-1]
+        if (final > half) != high:
+            raise RuntimeError(f"code line {name} ends at {final:.3f} V, on the wrong side of vcc / 2")
+        distance = float(np.max(np.abs(wave[name][window] - final)))
+        if distance > worst or worst_name is None:
+            worst, worst_name = distance, name
+    if worst > CODE_SETTLE:
+        raise RuntimeError(f"code line {worst_name} moves by {worst * 1e3:.1f} mV after {start:.3e} s, "
+                           f"over {CODE_SETTLE * 1e3:.0f} mV")
+    return worst, worst_name
 
 
 def pwl(points):
@@ -225,7 +289,7 @@ def source_lines(sequence, clock_rise, stop, start, clock_start, idle=0.0, smoot
 
 
 def deck(header, cells, codes, sequence, clock_rise, stop, extra="", *, start=START,
-         clock_start=CLOCK_START, ramp=RAMP, slice_path=None, smooth=False):
+         clock_start=CLOCK_START, ramp=RAMP, slice_path=None, smooth=False, holds=()):
     nodes, sources = slice_ports(codes)
     slice_path = slice_path or ROOT / "circuits" / "rx_slice.sp"
     lines = [
@@ -238,6 +302,7 @@ def deck(header, cells, codes, sequence, clock_rise, stop, extra="", *, start=ST
         f"Vcc vcc 0 PWL(0 0 {ramp:.3e} {{vcc}})",
         f"Vdd vdd 0 PWL(0 0 {ramp / 2:.3e} {{vdd}})",
         *sources,
+        *(["* code lines held at their levels through the start", *holds] if holds else []),
         *source_lines(sequence, clock_rise, stop, start, clock_start, smooth=smooth),
         "* lane outputs into a flop input and its wire",
         *[f"Cload_{n} {n} 0 10f" for n in LANES + ERRORS + ["ck2o"]],
@@ -365,16 +430,20 @@ def run(header, cells, folder, codes, phase_s, *, insertion_s, step=STEP, bits=R
     stop = LANE_START + bits * UI
     clock_rise = clock_rise_for(phase_s, insertion_s, LANE_START)
     stress, hbt, lv = stress_lines(cells, codes, LANE_START, slice_path)
+    shifted = code_lines(cells, codes, slice_path)
+    vectors = VECTORS + ([f"v({node})" for node, _ in shifted] + ["v(vcc)"] if shifted else [])
     wave_file = f"{name}.txt"
     text = deck(header, cells, codes, sent, clock_rise, stop,
-                control(stop, VECTORS, wave_file, stress, step=step, window=LANE_START, options=options,
+                control(stop, vectors, wave_file, stress, step=step, window=LANE_START, options=options,
                         saves=stress_nodes(cells, codes, slice_path)),
                 start=LANE_START, clock_start=LANE_CLOCK_START, ramp=LANE_RAMP, slice_path=slice_path,
-                smooth=True)
+                smooth=True, holds=hold_lines(shifted))
     log = spice.run(text, folder, name, outputs=[wave_file])
     values = spice.measures(log, ["power_vcc", "power_vdd", "lane_done"] + hbt + lv)
 
     figures, trace = analyse(folder / wave_file, codes, phase_s, vdd, bits=bits)
+    if shifted:
+        figures["code_settle_mv"] = code_settling(folder / wave_file, shifted, LANE_START)[0] * 1e3
     figures["power_mw"] = (values["power_vcc"] + values["power_vdd"]) * 1e3
     figures["max_vce_v"] = max(values[n] for n in hbt)
     figures["max_lv_v"] = max(values[n] for n in lv)
@@ -451,6 +520,10 @@ def front_end_deck(header, cells, codes, stop, launch, extra):
     # coupling capacitors for a microsecond and read as ISI.
     pulse = [(0.0, 0.0), (launch, 0.0), (launch + EDGE, 2 * FAR_END_PPD), (launch + UI, 2 * FAR_END_PPD),
              (launch + UI + EDGE, 0.0), (stop, 0.0)]
+    shifted = [("calh", False), ("calhb", True)]
+    for prefix, key in (("b{}h", "ctle"), ("h1c{}h", "h1")):
+        for k, bit in enumerate(code_bits(codes[key], 4)):
+            shifted += [(prefix.format(k), bool(bit)), (prefix.format(k) + "b", not bit)]
     lines = [
         "* cleom front end and DFE clock path, sampling phase",
         f".include {header}",
@@ -467,6 +540,8 @@ def front_end_deck(header, cells, codes, stop, launch, extra):
           for k, bit in enumerate(code_bits(codes[key], 4))],
         "Vcode_cal cal 0 0",
         "Xlcal cal calh calhb vdd vcc 0 lshift",
+        "* code lines held at their levels through the start",
+        *hold_lines(shifted),
         *source_lines([], 200e-12, stop, launch, FRONT_END_CLOCK_START, smooth=True, far_points=pulse),
         "Xterm padp padn calh vcc 0 rx_term",
         "Xctle1 padp padn midp midn b0h b1h b2h b3h vbt vcc 0 ctle_stage",

@@ -48,6 +48,47 @@ about 4 ns. That swing is an artefact of the bench start, since the codes
 are static in use, but it would show up as errors and as a 2.4 V Vce on the
 comparator reference pairs if the data window began earlier.
 
+The code lines behind the ``lshift`` cells are held at their levels through
+the start. Each level shifter's output inverter drives up to about 300 fF of
+switch gates, and from zero supplies it is slow. Without the hold, at typical
+with the trained codes (CTLE 4, h1 9, VH 11, VL 7), ``calh`` still stood
+164 mV above 0 V and ``b2h`` 56 mV below vcc at 4.0 ns. The first compared
+bit is sampled at about 5.5 ns, when ``calh`` was still 29 mV off, and every
+line came within 25 mV of its level only at 5.6 ns and within 10 mV at
+6.4 ns. These times come from a deck of the whole slice with the lane's start
+and no clocks or data. A code with the top CTLE bit is worse, because
+``b3h`` drives the largest switches. In the front-end deck at CTLE code 8,
+``b3h`` stood at 1.99 V when the pulse was launched and at 2.38 V at the end
+of the run.
+
+Both decks therefore put a B source on every ``lshift`` output that pulls it
+to vcc or to 0 V through 100 ohm, and lets go over about 0.1 ns around 3.0 ns
+(a tanh fade, so no breakpoint is added). By then the level shifters' own
+latches have resolved, which took about 2 ns at typical. After the release
+the lines behind the threshold DACs sag by a few mV while the DACs settle.
+
+The lane fails unless every ``lshift`` output stays within 25 mV of its level
+at the end of the run from the first data bit on, and ends on the side of
+vcc / 2 that its bit sets. 25 mV is 1% of vcc and moves a CTLE switch's
+on-resistance by about 1%. The largest distance is the figure
+``code_settle_mv``. The front-end deck has the same holds but no check of its
+own.
+
+The hold was run on 2026-12-20 between 21:00 and 21:17 UTC on commit d39c1b0
+with the change in the tree (schematic, typical). The sign-off lane
+(``signoff sim signoff/cleom.toml lane --corner typical``) gave a
+``code_settle_mv`` of 6.8 (``calhb`` at 4.13 ns), with every CTLE line within
+0.7 mV. Against the same bench run just before without the hold, the errors
+stayed at 0 of 136, the eye after h1 went from 84.71 to 84.84 mV, the h1 DAC
+output from 16.69 to 16.58 mV and the model's eye height error from 1.85 to
+1.86%, at the same CPU time (351 s for the PRBS run). ``run()`` on the same
+trained codes without the holds failed the check, with ``calh`` moving by
+164 mV after 4.0 ns. ``run()`` on the committed codes of
+``benches/lane_codes.toml`` (CTLE 8) with the holds gave 6.8 mV and 0 errors in
+136 bits. The sign-off lane at cold and at fast gave 6.7 and 4.7 mV, 0 errors
+in 136 bits, and eyes after h1 of 81.06 and 82.44 mV (80.70 and 82.35 mV in
+earlier runs without the hold). The slow corner was not run with the hold.
+
 Sampling phase
 --------------
 
@@ -126,6 +167,11 @@ and prints the cursors at the DFE comparator inputs and an estimate of the
 eye after h1 (twice the main cursor less every cursor but h1). The table
 below comes from those runs, made with ``signoff sim`` on 2026-12-20 at about
 05:46 UTC on commit f52c286 with uncommitted changes (schematic, typical).
+They predate the code-line hold, so at codes 8, 11 and 14 the CTLE was still
+between codes. Two front-end deck runs at code 8 on commit d39c1b0
+(2026-12-20, about 20:58 UTC, typical) gave h1 of 7.00 mV without the hold
+and 6.61 mV with it, the main cursor 63.18 and 63.03 mV, and the peak 0.47 ps
+earlier with the hold.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +255,9 @@ PRBS7, searching the slip (126 at most, since the pattern repeats every
      - the DFE clock edge at the comparator pins from the start of the bit it
        samples at the far end, and the delay from the I source to those pins,
        both as measured in the PRBS run
+   * - ``code_settle_mv``
+     - largest distance of any ``lshift`` output from its level at the end of
+       the run, from the first data bit on (at most 25 mV, or the run fails)
    * - ``simulated_bits``, ``step_ps``
      - bits sent and the largest time step
    * - ``cpu_s``, ``cpu_s_per_bit``, ``wall_s``
