@@ -33,8 +33,8 @@ synthesisable SystemVerilog, one module a file under ``rtl/``:
    * - ``reset_sync``
      - reset with asynchronous assertion and synchronous release
 
-``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 13,790
-generic cells.
+``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 14,046
+generic cells (Yosys 0.69, 2026-12-20).
 
 Ports and bit order
 -------------------
@@ -234,21 +234,27 @@ The search visits CTLE codes 0 to 15. At each code it runs:
 4. For each eye and side, a binary search over the 16 codes of that
    interpolator for the outermost clean phase, at most five dwells each.
 
-The area of an eye is the mask height in DAC slots times its width in
-interpolator steps, from the early code to the late one. One unit is about
-11 mV × 2.08 ps (22.9 mV·ps). The CTLE code scores the smaller area of its two
-eyes. The area is coarse, so neighbouring codes often share the best score
-(codes 2 to 8 on the model of typical), and the first of them is the lowest
-boost. After code 15 the search takes the consecutive codes that share the
-best area, from the first best code on, and runs the code in their middle
-(rounded up) once more. If it still reaches ``MIN_AREA``, that code is applied
-with its h1 and the mask of its previous-one eye, otherwise the first best code
-with its own. For example, with codes 3 and 4 sharing the best area, code 4 is
-searched again and trained on. If the best area is below ``MIN_AREA`` another
-pass begins, so a channel with no usable mask ends in the search time-out. A
-pass takes at most 35 dwells a code, 16 × 35 × 1063 clocks (2.4 ms) with the
-reset settings, and the repeated code at most 35 dwells more (0.15 ms), which
-fits the 5 ms search budget.
+The area of an eye is its whole clean run from step 1, in DAC slots, times the
+width of its half-height mask in interpolator steps, from the early code to the
+late one. One unit is about 11 mV × 2.08 ps (22.9 mV·ps). For example, an eye
+clean over slots 4 to 9 (a run of 6) gets a mask of 3 slots, and if that mask
+is clean from early code 3 to late code 4 it is 16 steps wide, so the eye
+scores 6 × 16 = 96. The run counts rather than the mask's own height, because
+halving a run and rounding up gives a run of 6 the same mask as a run of 5, and
+the 15 dB and 22 dB areas would then lie too close for the minimum area
+(below). The CTLE code scores the smaller area of its two eyes. The area is
+coarse, so neighbouring codes often share the best score (codes 3 and 4 on the
+model of typical), and the first of them is the lowest boost. After code 15 the
+search takes the consecutive codes that share the best area, from the first
+best code on, and runs the code in their middle (rounded up) once more. If it
+still reaches ``MIN_AREA``, that code is applied with its h1 and the mask of
+its previous-one eye, otherwise the first best code with its own. For example,
+with codes 3 and 4 sharing the best area, code 4 is searched again and trained
+on. If the best area is below ``MIN_AREA`` another pass begins, so a channel
+with no usable mask ends in the search time-out. A pass takes at most 35 dwells
+a code, 16 × 35 × 1063 clocks (2.4 ms) with the reset settings, and the
+repeated code at most 35 dwells more (0.15 ms), which fits the 5 ms search
+budget.
 
 Note that a run of clean slots can lie outside an eye, beyond its outer rail,
 when the signal is small. The lower rail of the previous-one eye (h1 − h0)
@@ -256,87 +262,73 @@ always lies inside the DAC range, so that eye's run must have a hit below it,
 and the previous-zero eye's run must have a hit above it. Other runs are never
 taken.
 
-The default minimum area of 34 units was chosen on the model's plants. The
+The default minimum area of 57 units was chosen on the model's plants. The
 table gives the best area over the 16 CTLE codes by the sequencer's rule on
 exact probabilities (``reference_area`` in ``tests/logic/plants.py``), computed
-on the plant files of the ``model`` bench in the CI run of commit 604e565
-(schematic block runs, 2026-12-20), with the clean run, mask half-height and
-width of each eye at the best code. The reduced copies of those files in
-``tests/cases/`` give the same best areas at every corner. The last two
-columns are what the RTL measured in the logic bench run of 2026-12-20 below:
-the area of the code it trained on (``RESULT``), and the largest area that any
-code scored during the 22 dB search.
+on the reduced model plants in ``tests/cases/`` (from the plant files of the
+``model`` bench in the CI run of commit 604e565, schematic block runs), with
+the clean run and mask width of each eye at the best code.
+``reduce_plant.py compare`` of each reduced plant against its source gave the
+same best areas and codes at every corner (2026-12-20). The last two columns
+are what the RTL measured in the logic bench run of 2026-12-20 below: the area
+of the code it trained on (``RESULT``), and the largest area that any code
+scored during the 22 dB search.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - 15 dB area
-     - 15 dB eyes, previous 0 and 1 (run, half-height × width)
+     - 15 dB eyes, previous 0 and 1 (run in slots × width in steps)
      - 22 dB area
      - 22 dB eyes, previous 0 and 1
      - RTL, 15 dB trained
      - RTL, 22 dB largest
    * - typical
-     - 56 (codes 3, 4)
-     - 7 slots, 4 × 14; 7 slots, 4 × 14
-     - 24 (codes 12, 13)
-     - 3 slots, 2 × 13; 3 slots, 2 × 12
-     - 48 at CTLE 4
-     - 24
+     - 98 (codes 3, 4)
+     - 7 × 14; 7 × 14
+     - 36 (codes 12, 13)
+     - 3 × 13; 3 × 12
+     - 96 at CTLE 4
+     - 36
    * - slow
-     - 48 (codes 3, 4)
-     - 6 slots, 3 × 16; 7 slots, 4 × 13
-     - 20 (code 13)
-     - 3 slots, 2 × 12; 3 slots, 2 × 10
-     - 52 at CTLE 3
+     - 91 (codes 3, 4)
+     - 6 × 16; 7 × 13
+     - 34 (code 9)
+     - 3 × 12; 2 × 17
+     - 91 at CTLE 4
      - not run
    * - cold
-     - 52 (codes 2 to 4)
-     - 7 slots, 4 × 13 or 4 × 14 (both eyes)
-     - 24 (code 11)
-     - 3 slots, 2 × 13; 3 slots, 2 × 12
-     - 56 at CTLE 3
+     - 96 (code 5)
+     - 6 × 16; 6 × 16
+     - 36 (code 11)
+     - 3 × 13; 3 × 12
+     - 96 at CTLE 5
      - not run
    * - fast
-     - 56 (codes 6, 7)
-     - 7 slots, 4 × 14; 7 slots, 4 × 14
-     - 24 (codes 13 to 15)
-     - 3 slots, 2 × 12; 3 slots, 2 × 12
-     - 56 at CTLE 3
-     - 24
+     - 98 (codes 6, 7)
+     - 7 × 14; 7 × 14
+     - 36 (codes 13 to 15)
+     - 3 × 12; 3 × 12
+     - 98 at CTLE 3
+     - 36
 
-The smallest 15 dB area (48 at slow) and the largest 22 dB area (24) are a
-factor of 2.0 apart, so no minimum area can leave more than 1.41 times of room
-each way. Their geometric middle is 33.9, and 34 leaves 1.41 times below the
-slow 15 dB area and 1.42 times above the 22 dB areas, which is the most the
-model allows. The architecture (section Monitor and training) asks for at
-least 1.5 times each way, so that stays open. The earlier value of 40 had been
-set on the synthetic plants and left only 1.2 times below the slow 15 dB area.
+The smallest 15 dB area (91 at slow) and the largest 22 dB area (36 at
+typical, cold and fast) are a factor of 2.53 apart. Their geometric middle is
+57.2, and 57 leaves 1.60 times below the slow 15 dB area and 1.58 times above
+the 22 dB areas, so the 1.5 times each way that the architecture asks for
+(section Monitor and training) holds at every corner. Any minimum from 54 to
+60 would meet it. A longer search dwell (``DWELL``) makes each clean decision
+less noisy, but it does not move the exact areas.
 
-The slow 15 dB area is low because of the rounding of the half-height. Its
-previous-zero eye is clean over 6 slots instead of 7, and half of 6 is 3
-slots where half of 7, rounded up, is 4. So that eye scores 3 × 16 = 48
-although it is the widest eye of the table. The 22 dB eyes are clean over
-3 slots (a half-height of 2) and 10 to 13 steps wide. The rule on the area is
-fixed in the RTL and ``MIN_AREA`` is its only setting, so within the logic as
-specified no better criterion exists than the value in the middle. A longer
-search dwell (``DWELL``) makes each clean decision less noisy, but it does not
-move the exact areas apart. If the search scored an eye by its whole clean
-run times the width of its half-height mask, the best areas would be 91 to 98
-units at 15 dB and 34 to 36 units at 22 dB (exact rule on the reduced model
-plants of every corner), a factor of 2.5 apart, and a minimum of 57 would
-leave 1.59 times each way. That would be a change of the RTL, not of a
-setting.
-
-In the logic's own units the room is easier to read in slots and steps. A
-15 dB eye still passes with a run of 5 slots (a half-height of 3) if it is
-12 steps wide, and with a run of 4 slots only at 17 steps. A 22 dB eye would
-need a run of 5 slots at 12 steps, two slots more than the model gives, or
-17 steps at its present height, four more than the widest. The RTL's clean
-decisions are noisy near 1e-3, and its measured areas differed from the exact
-ones by −14% (typical) to +17% (fast, at code 3) on the 15 dB plants. On the
-two 22 dB plants that the bench runs they equalled the exact ones.
+In slots and steps, a 15 dB eye still passes with a run of 5 slots if it is
+12 steps wide, and with a run of 4 slots at 15 steps. A 22 dB eye would need
+19 steps at its present run of 3 slots, six more than the widest, or a run of
+4 slots at 15 steps. The RTL's clean decisions are noisy near 1e-3. In the
+bench run below its 15 dB areas differed from the exact ones of the same code
+by −2% (typical, 96 against 98 at CTLE 4) to +2% (fast, 98 against 96 at
+CTLE 3), and on the two 22 dB plants that the bench runs its largest area
+equalled the exact one.
 
 Eye scan
 ~~~~~~~~
@@ -431,7 +423,7 @@ register that ``reg_addr`` named two clocks before.
      - MIN_AREA
      - RW
      - 15:0 minimum mask area in slot-steps
-     - 34
+     - 57
    * - 0x0A to 0x0D
      - CAL_LIMIT, SEARCH_LIMIT, TRAIN_LIMIT, SCAN_LIMIT
      - RW
@@ -582,10 +574,11 @@ agree within 10% (plus 1e-6), as must the thin-slot MER map of the best code
 over all 32 phases. The best CTLE and h1 codes must be identical. A code's
 area may differ only where one of its deciding probabilities lies within 10%
 of 1e-3 in the source, where the logic's dwells cannot tell the two apart.
-On the eight files of the CI run of 604e565 every best code, h1 code and
-22 dB area came out identical. Two 15 dB areas away from the best moved by one
-step of the rule (slow code 1 from 42 to 45, on a probability of 1.0085e-3,
-and fast code 15 from 36 to 39, on 1.0069e-3). The largest difference in the
+On the eight files of the CI run of 604e565, with the area rule above
+(2026-12-20), every best code, h1 code and area came out identical but one
+15 dB area away from the best. Slow code 1 has 70 units in the source and 75
+in the reduced file, and one of its deciding probabilities lies within 10% of
+1e-3. The largest difference in the
 MER maps was 5.2% (typical 22 dB). ``tests/test_reduce_plant.py`` repeats the
 check for both typical files against the answers that the source files gave,
 which are kept in ``tests/cases/``.
@@ -656,9 +649,10 @@ corners, schematic).
        the mask codes restored
 
 A time-out case runs 1.26 million clocks, about 20 CPU s, so the 22 dB case
-runs at the two corners with the most codes at the largest 22 dB area of 24
-units (typical and fast) to hold the bench near three CPU minutes. The slow
-22 dB plant has the most room (20 units), and cold has one code at 24.
+runs at the two corners with the most codes at the largest 22 dB area of 36
+units (typical with two and fast with three) to hold the bench near three CPU
+minutes. The slow 22 dB plant has the most room (34 units at code 9), and cold
+has one code at 36.
 
 The reset test drives known random inputs, asserts ``rst_n`` between clock
 edges, reads every register address and runs 2000 clocks of training. It
@@ -668,11 +662,10 @@ Results
 ~~~~~~~
 
 ``signoff sim signoff/cleom.toml logic -j 1`` on the working tree of
-2026-12-20 (RTL of commit 604e565 with the minimum area at 34, model plants
-reduced from the CI run of 604e565) gave failures = 0, cases = 16 and
-reset_unknowns = 0 in 168 CPU seconds (170 s of wall time) with the Verilator
-model already built. An earlier run found that a Verilator rebuild after a
-change of the RTL adds about 40 CPU seconds.
+2026-12-20 (the area by the whole clean run and the minimum area at 57, model
+plants reduced from the CI run of 604e565) gave failures = 0, cases = 16 and
+reset_unknowns = 0 in 186 CPU seconds, which include the Verilator rebuild
+after the RTL change (368 s of wall time on a shared machine).
 
 .. list-table::
    :header-rows: 1
@@ -688,44 +681,43 @@ change of the RTL adds about 40 CPU seconds.
      - 574,610 (2.30 ms)
      - 4 (4)
      - 9
-     - 48
+     - 96
    * - slow 15 dB
      - mission
-     - 541,622 (2.17 ms)
-     - 3 (4)
+     - 574,610 (2.30 ms)
+     - 4 (4)
      - 9
-     - 52
+     - 91
    * - cold 15 dB
      - mission
-     - 574,610 (2.30 ms)
-     - 3 (3)
+     - 541,622 (2.17 ms)
+     - 5 (5)
      - 9
-     - 56
+     - 96
    * - fast 15 dB
      - mission
      - 541,622 (2.17 ms)
      - 3 (7)
      - 9
-     - 56
+     - 98
    * - typical 22 dB
      - search time-out
      - 1,264,135
      -
      -
-     - 24 at most
+     - 36 at most
    * - fast 22 dB
      - search time-out
      - 1,264,135
      -
      -
-     - 24 at most
+     - 36 at most
 
 Every trim came out within one code of the model's best. At fast the RTL's
-dwells scored code 3 at 56 units, above its reading of codes 6 and 7, and it
-trained there. By the exact rule code 3 has 48 units, 86% of the best, so it
-passes the 85% test with little to spare. The ``model`` bench of the same CI
-run trained at CTLE 7 with another seed. These are results of the RTL on the
-model, not on transistors.
+dwells scored code 3 at 98 units, no less than any later code, and it
+trained there. By the exact rule code 3 has 96 units, 98% of the best. The
+``model`` bench has not been run with this area rule. These are results of the
+RTL on the model, not on transistors.
 
 On the synthetic 15 dB plant, training took 541,622 clocks (2.17 ms of link
 time), which is 13,830 clocks of calibration and one search pass. It chose
@@ -746,6 +738,7 @@ the best area, so the search ends without the repeated middle code (redrawn
 
 The planted fault ``tests/faults/logic_search_timer.patch`` restarts the
 search timer at every CTLE code, so the search never times out. On a copy of
-the working tree of 2026-12-20 with the patch applied, the bench gave
-failures = 2 (``-j 1``, 197 CPU seconds with the Verilator build). Both
-22 dB cases timed out after 2,499,585 clocks, at the training limit.
+the working tree of 2026-12-20 with the area by the whole clean run and the
+patch applied, the bench gave failures = 2 (``-j 1``, 234 CPU seconds with the
+Verilator build). Both 22 dB cases timed out after 2,499,585 clocks, at the
+training limit.

@@ -132,7 +132,6 @@ module sequencer (
   logic [4:0] late_edge [2];
   logic [3:0] mask_low [2];
   logic [3:0] mask_high [2];
-  logic [3:0] mask_height [2];
   logic [3:0] estimate_h1;
   logic [3:0] best_vh;
   logic [3:0] best_vl;
@@ -275,11 +274,13 @@ module sequencer (
     end
   end
 
-  // mask area in DAC slots times interpolator steps, the smaller eye counts
+  // Area of an eye in slot-steps: its whole clean run times the width of its
+  // half-height mask, and the smaller eye counts. The run is used, not the mask
+  // height, because the rounded half-height scores a 6-slot run like a 5-slot one.
   always_comb begin
     for (int p = 0; p < 2; p++) begin
       if (early_edge[p] <= 5'd15 && late_edge[p] >= 5'd1)
-        area[p] = {12'b0, mask_height[p]} * (16'd15 - {11'b0, early_edge[p]} + {11'b0, late_edge[p]} - 16'd1);
+        area[p] = {12'b0, height[p]} * (16'd15 - {11'b0, early_edge[p]} + {11'b0, late_edge[p]} - 16'd1);
       else
         area[p] = '0;
     end
@@ -390,7 +391,6 @@ module sequencer (
         late_edge[p] <= 5'd0;
         mask_low[p] <= '0;
         mask_high[p] <= '0;
-        mask_height[p] <= '0;
       end
     end else begin
       dwell_start <= 1'b0;
@@ -708,7 +708,6 @@ module sequencer (
                   for (int p = 0; p < 2; p++) begin
                     mask_low[p] <= placed_low[p];
                     mask_high[p] <= placed_low[p] + half_height[p];
-                    mask_height[p] <= half_height[p];
                   end
                   edge_index <= '0;
                   edge_low <= '0;

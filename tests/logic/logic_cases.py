@@ -22,7 +22,7 @@ GOOD_CODES = 9 | 9 << 4 | 15 << 8 | 15 << 16
 CASES = Path(__file__).resolve().parents[1] / "cases"
 MODEL_CORNERS = ["typical", "slow", "cold", "fast"]
 # Each time-out case runs 1.26 million clocks, so only the corners with the most codes at the
-# largest 22 dB area (24) run it, to keep the bench near three CPU minutes.
+# largest 22 dB area (36) run it, to keep the bench near three CPU minutes.
 TIMEOUT_CORNERS = ["typical", "fast"]
 
 

@@ -135,7 +135,7 @@ def reference_area(plant, ctle):
                 if clean(plant.mask_error_probability(ctle, 8, high, low, code, True, previous))]
         if not early or not late:
             return 0
-        areas.append(half * (15 - min(early) + max(late)))
+        areas.append(height * (15 - min(early) + max(late)))
     return min(areas)
 
 

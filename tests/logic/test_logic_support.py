@@ -99,7 +99,31 @@ def test_plant_known_answers():
 def test_reference_area_picks_the_open_eye():
     fifteen = [plants.reference_area(plants.fifteen_db(), code) for code in range(16)]
     assert fifteen.index(max(fifteen)) == 9
-    assert max(fifteen) >= 1.5 * 34
+    assert max(fifteen) >= 1.5 * 57
+
+
+class BoxPlant:
+    """Eyes that are clean inside a box of slots and phases and fully open nowhere else."""
+
+    def __init__(self, eyes):
+        # previous bit: (lowest clean slot, highest clean slot, first early code, last late code)
+        self.eyes = eyes
+
+    def mask_error_probability(self, ctle, h1, vh, vl, code, late, previous):
+        low, high, early, last = self.eyes[previous]
+        inside = low <= vl and vh <= high + 1 and (code <= last if late else code >= early)
+        return 0.0 if inside else 0.5
+
+
+def test_reference_area_is_the_run_times_the_mask_width():
+    # a run of 6 slots (mask of 3) and 20 steps against a run of 7 (mask of 4) and 22 steps
+    narrow = (2, 7, 4, 9)
+    wide = (6, 12, 3, 10)
+    assert plants.reference_area(BoxPlant({0: narrow, 1: wide}), 0) == 6 * 20
+    assert plants.reference_area(BoxPlant({0: wide, 1: narrow}), 0) == 6 * 20
+    # the previous-one eye needs a hit below its run, the previous-zero eye one above it
+    assert plants.reference_area(BoxPlant({0: (8, 14, 4, 9), 1: wide}), 0) == 0
+    assert plants.reference_area(BoxPlant({0: narrow, 1: (0, 6, 4, 9)}), 0) == 0
 
 
 def test_model_best_ctle_takes_the_middle_of_the_first_plateau():
