@@ -725,14 +725,14 @@ CTLE 9 (the best code of the plant) with h1 code 9 (+16.5 mV, the code nearest
 the plant's 20.4 mV) and every trim within one code of the ideal. That plant
 no longer has a case of its own, but the other synthetic cases train on it.
 ``benches/train.py`` runs the same harness on a plant file for the model
-bench. The trace below is the synthetic 15 dB training, drawn by ``python3
-benches/train.py PLANT FOLDER 7 plants:SyntheticPlant --plot
-doc/training_typical.png`` with the plant written by ``plants.fifteen_db()``.
-It shows every dwell of the search, with the CTLE code stepping through a
-pass and h1 following the eye centres. On this plant no two codes tie for
-the best area, so the search ends without the repeated middle code (redrawn
-2026-12-20 with the RTL of commit 604e565, mission at CTLE 9 and h1 9 after
-541,622 clocks).
+bench. The trace below is a training on the reduced model plant of typical at
+15 dB, drawn by ``python3 benches/train.py
+tests/cases/model_plant_typical_15db.json FOLDER 1 --plot
+doc/training_typical.png`` (2026-12-20, RTL with the minimum area at 57). It
+shows every dwell of the search, with the CTLE code stepping through a pass
+and h1 following the eye centres. Codes 3 and 4 tie for the best area, so the
+search runs code 4 once more after code 15 and ends in mission at CTLE 4 and
+h1 9 after 574,610 clocks (2.30 ms).
 
 .. image:: training_typical.png
 

@@ -106,8 +106,8 @@ clock edge after the first 40 bits, drawn by `benches/plot_eye.py`):
 
 The channel loss (channel model and its fit, from `channel/build.py`), the
 22 dB channel of the logic's time-out case, the bathtub at typical (model,
-from `model/plot.py`) and a training trace (RTL on a synthetic 15 dB plant,
-from `benches/train.py --plot`):
+from `model/plot.py`) and a training trace (RTL on the model plant of typical
+at 15 dB, from `benches/train.py --plot`):
 
 ![channel loss](channel/loss.png)
 ![22 dB channel loss](channel/loss_22db.png)
