@@ -107,10 +107,12 @@ Xmll dinp dinn vlp vln cklp ckln llp lln mll_t0 mll_t1 mll_t2 mll_t3 mll_t4 vbt 
 Xxor_e hep hen mlowp mlown ckep cken eep een vbt vcc vss err_xor
 Xxor_l hlp hln llp lln cklp ckln elp eln vbt vcc vss err_xor
 * static select at data level: vcc or vcc - 0.25 V from the shifted bit
-XRsel_p vcc selp vss rppd w=0.5u l=0.75u
-XRsel_pd selp selh vss rppd w=0.5u l=7.9u
-XRsel_n vcc seln vss rppd w=0.5u l=0.75u
-XRsel_nd seln selhb vss rppd w=0.5u l=7.9u
+* About 19 kohm a side, so lshift's 1 um output nmos pulls selh within 0.3 V of vss at slow.
+* At 4.5 kohm it sat at 1.28 V there and left 0.12 V of select.
+XRsel_p vcc selp vss rppd w=0.5u l=4u
+XRsel_pd selp selh vss rppd w=0.5u l=32u
+XRsel_n vcc seln vss rppd w=0.5u l=4u
+XRsel_nd seln selhb vss rppd w=0.5u l=32u
 Xmux_err elp eln eep een selp seln emp emn vss vss vbt vcc vss cml_mux
 
 * divider chain, clocked off the falling DFE edge so ck4 lands mid-window
