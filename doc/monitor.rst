@@ -243,6 +243,42 @@ with ``signoff sim`` on 2026-12-20, 503 CPU s) gave odd-bit shares of 8.3% to
 9.0% and a farthest wrong decision of 17.5 mV again, so the guard stays at
 18 mV. The other corners were not run.
 
+Cause of the memory and a mend not yet taken
+--------------------------------------------
+
+A one-comparator copy of the ``comp_speed`` deck (threshold +70.6 mV, 260
+samples, typical, preamp and master nodes saved) splits the memory into three
+parts. The preamp output still holds 6.7% of the bit before at the clock
+crossing, because its 378 ohm load works into about 29 fF, mostly the Miller
+capacitance of the master's sampling pair (11 ps). The master lags on top of
+that and holds 16.8% of it at the edge. When the slave opens, its outputs
+couple back through the Cbc of its sampling pair and push the master toward
+the previous decision, worth +2.25 mV at the input. With the slave driven
+through ideal buffers that term was gone. The bit two before acts only
+through the previous decision, self-heating changes nothing at speed (it
+accounts for about 2.3 mV of the trip-point spread on a slow ramp), and the
+clock feedthrough shows no dependence on history. The same deck shows a fixed
+error of about 3% of the threshold, because the reference pair carries the
+trim current and the data pair does not.
+
+A mend was simulated: preamp loads of 189 ohm and emitter resistors of
+129 ohm (gain near 0.93), 15 µA trim units on Nx=2 sources, copies of trim
+bit 4 held on at the data emitters so that both pairs carry the same current
+at code 16, and a base-collector junction from each slave output to the
+opposite master output to cancel the kickback. On ``comp_speed`` (schematic,
+2026-12-20) it cut the share of the bit before to 0.0225 to 0.0375 and the
+farthest wrong decision to 4.0 mV (typical), 4.7 (slow), 4.8 (cold) and 5.4
+(fast), against 17.5, 16.8, not run and 18.6 mV as built. With the odd bits
+up to 230 mV from the threshold the guard at typical came out at 6 mV. The
+offset bench at typical gave a worst offset of 4.1 mV, and the highest Vce at
+fast was 1.25 V. It was not taken, for two reasons found when the benches that
+carry the comparator were run on it (2026-12-20): the model's DAC deck at slow
+stopped with "timestep too small" in one of the crossed junctions after a
+self-heating NaN, and the lane drew 409.8 mW at fast (391.6 mW as built),
+because each comparator takes about 0.77 mA more from vcc. So the mask edges stay
+soft by up to 18 mV and the guard stays, which is pending as
+``monitor-soft-edges``.
+
 Calibration of the monitor comparators
 --------------------------------------
 
