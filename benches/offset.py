@@ -44,15 +44,44 @@ CLOCK_LOW = 1.18
 
 # timing of the run in ns, and far-end levels in volts of differential EMF
 RAMP_NS = (3.0, 5.0)
-START_AFTER_RAMP_NS = 6.0
+START_AFTER_RAMP_NS = 6.5
+# reltol=2e-3 took a nanosecond of the sending search from 4.4 to 2.9 CPU s at typical. A 40 ps
+# step stopped 3 of 8 runs at slow (timestep too small in a slave tail after a trim change with
+# the far end quiet), so the step stays at 20 ps.
 MAX_STEP = "20p"
+OPTIONS = ("klu", "reltol=2e-3")
 # the comparators settle about 2.5 ns after the supply ramp, so the guess ramp waits for that
 GUESS_AFTER_RAMP_NS = 3.0
 # A master output creeps for about 1 ns after a trim step (the low bits have slow sources),
 # and at 0.3 ns some decisions were taken on the wrong side.
-SLOT_NS = 1.0
-SLOTS = 4
+QUIET_SLOT_NS = 1.0
+QUIET_SLOTS = 4
 SETTLE_NS = 0.3
+# With the far end sending, each slot counts over its last nanosecond after 0.25 ns of settling.
+SLOT_NS = 1.25
+SLOTS = 12
+# the data reach the comparators 0.6 ns before the first slot starts
+DATA_LEAD_NS = 0.6
+# The far end sends through the search. The pattern repeats every nanosecond, and each master
+# is read at 128 instants an eighth of a UI apart over the last period of a slot, which gives
+# the count of a clock unlocked from the far end.
+UI_NS = 0.0625
+COUNT = 128
+COUNT_SPACING_NS = UI_NS / 8
+# A count is above half over 5/8 of its samples and below half under 3/8, as in the logic.
+BAND = (3, 5, 8)
+# codes a step while the search strides away from its guess
+STRIDE = 2
+# The second half of the pattern is the first inverted, so the residual data at the
+# comparators is as often above the CTLE's zero as below it, by the same amounts. EMF of
+# 800 mVppd as in the lane, tanh edges of 25 ps 10 to 90% (a PWL knot is a breakpoint).
+PATTERN = "1110001000011101"
+DATA_VOLTS = 0.4
+DATA_TAU_NS = 0.0114
+# from the far end to the comparator inputs through the channel, pads and CTLE
+CHANNEL_DELAY_NS = 0.5
+# the channel's tail and the CTLE after the last bit
+DATA_TAIL_NS = 1.0
 EDGE_NS = 0.3
 READ_VOLTS = 1.5
 READ_RAMP_NS = 1.0
@@ -87,20 +116,22 @@ def ones_count(decisions):
 def trim_state(counts, total):
     """Edges of the 50% region found so far, from {code: ones count} at one total.
 
-    Returns (above, low, high, below): the highest code whose count is above half, the lowest
-    and highest codes at exactly half (or the edges beside them), and the lowest code below half.
+    A count is above half over 5/8 of the total, below half under 3/8, and in the band
+    between. Returns (above, low, high, below): the highest code above half, the lowest and
+    highest codes in the band (or the edges beside them), and the lowest code below half.
     A higher code raises the threshold, so the count must not rise with the code.
     """
     total = integer("total", total, minimum=1)
+    lower, upper, parts = BAND
     above, below, equal = -1, TRIM_CODES, []
     for code, count in sorted(counts.items()):
         code = integer("code", code, minimum=0)
         count = integer("count", count, minimum=0)
         if code >= TRIM_CODES or count > total:
             raise ValueError(f"code {code} with count {count} of {total} is out of range")
-        if 2 * count > total:
+        if parts * count > upper * total:
             above = max(above, code)
-        elif 2 * count < total:
+        elif parts * count < lower * total:
             below = min(below, code)
         else:
             equal.append(code)
@@ -125,22 +156,25 @@ def next_code(counts, total):
     return None
 
 
-def probe(counts, guess=None):
-    """Next code to count with one decision a code, or None once both edges are known.
+def probe(counts, guess=None, total=1):
+    """Next code to count, or None once both edges of the 50% region are known.
 
-    With a guess the search counts the guessed code first and then walks a code a step
-    away from it until the decision changes. Without one it bisects.
+    With a guess the search counts the guessed code first, then strides upwards until a count
+    is below half and fills the code skipped before it, and then does the same downwards until
+    a count is above half. Without a guess it bisects.
     """
-    code = next_code(counts, 1)
+    code = next_code(counts, total)
     if code is None or guess is None:
         return code
     if not counts:
         return min(max(integer("guess", guess, minimum=-TRIM_CODES), 0), TRIM_CODES - 1)
-    above, _, _, below = trim_state(counts, 1)
+    above, _, high, below = trim_state(counts, total)
     if below == TRIM_CODES:
-        return max(counts) + 1
+        return min(max(counts) + STRIDE, TRIM_CODES - 1)
+    if 0 <= high < below - 1:
+        return (high + below + 1) // 2
     if above < 0:
-        return min(counts) - 1
+        return max(min(counts) - STRIDE, 0)
     return code
 
 
@@ -150,6 +184,17 @@ def guess_code(threshold, step):
     if step <= 0:
         raise ValueError(f"trim step {step} must be positive")
     return int(np.ceil(NO_TRIM - number("threshold", threshold) / step))
+
+
+def end_code(counts, total):
+    """Code kept by a comparator that never brackets 50%: the end code where its count ran out,
+    or no trim when the count rose with the code."""
+    lower, upper, parts = BAND
+    if 0 in counts and parts * counts[0] <= upper * total:
+        return 0
+    if TRIM_CODES - 1 in counts and parts * counts[TRIM_CODES - 1] >= lower * total:
+        return TRIM_CODES - 1
+    return NO_TRIM
 
 
 def midpoint_trim(counts, total):
@@ -243,10 +288,13 @@ def own_clock(line):
 
 
 class Schedule:
-    """Fixed timeline of the run: a guess ramp at no trim, search slots, the read and the far reads.
+    """Fixed timeline of the run: a guess ramp at no trim, the search with the far end quiet
+    and its read, the search with the far end sending and its read, and the far reads.
 
-    Only the trims move by the search. Everything else is a PWL source, so the reads need
-    no stop in the run.
+    Only the trims move by the searches. Everything else follows the timeline in the deck,
+    so the reads need no stop in the run. Times are at the far end, and each read window is
+    moved on by the channel's delay. A sending search that ends early stops the far end and
+    moves the rest of the timeline forward by the slots it did not use (``shift``).
     """
 
     def __init__(self, ramp=RAMP_NS[0]):
@@ -260,8 +308,13 @@ class Schedule:
         if self.guess["end"] + SETTLE_NS > self.start:
             raise ValueError("the guess ramp runs into the search")
         self.slots = self.start
-        self.read = self.ramp(self.start + SLOTS * SLOT_NS + SETTLE_NS, READ_VOLTS, READ_RAMP_NS)
-        now = self.read["end"]
+        self.read = self.ramp(self.start + QUIET_SLOTS * QUIET_SLOT_NS + SETTLE_NS, READ_VOLTS, READ_RAMP_NS)
+        first = self.read["end"] - CHANNEL_DELAY_NS + SETTLE_NS
+        self.sending = first + CHANNEL_DELAY_NS + DATA_LEAD_NS
+        self.stop = self.sending + SLOTS * SLOT_NS
+        self.data = (first, self.stop)
+        self.sending_read = self.ramp(self.stop + DATA_TAIL_NS, READ_VOLTS, READ_RAMP_NS)
+        now = self.sending_read["end"]
         for vh_code, vl_code in FAR_SETTINGS:
             codes = {"calvh": 0, "calvl": 0}
             codes.update({f"vhc{bit}": vh_code >> bit & 1 for bit in range(4)})
@@ -279,23 +332,50 @@ class Schedule:
         down = up + length
         back = down + length
         self.far += [(start, 0.0), (up, -volts), (down, volts), (back, -volts), (back + EDGE_NS, 0.0)]
-        return {"zero": start, "up": (up, down), "down": (down, back), "end": back + EDGE_NS}
+        delay = CHANNEL_DELAY_NS
+        return {"zero": start, "up": (up + delay, down + delay), "down": (down + delay, back + delay),
+                "end": back + EDGE_NS + delay}
+
+    def levels(self):
+        """Far-end data level of every bit sent, in volts of differential EMF."""
+        first, last = self.data
+        bits = int(round((last - first) / UI_NS))
+        return [DATA_VOLTS if PATTERN[n % len(PATTERN)] == "1" else -DATA_VOLTS for n in range(bits)]
+
+    def sources(self):
+        """B sources of the far end and the scheduled code bits, on the shifted timeline.
+
+        The data stop where ``far_stop`` (ns) says, with the same tanh edge.
+        """
+        clock = "(time * 1e9 + v(far_shift))"
+
+        def pwl(points, scale):
+            # flat ends, because pwl() extrapolates its end segments
+            knots = [(-1e3, points[0][1]), *points, (1e4, points[-1][1])]
+            return f"pwl({clock}, " + ", ".join(f"{time:.4f}, {scale(value)}" for time, value in knots) + ")"
+
+        first = self.data[0]
+        terms, level = [], 0.0
+        for n, target in enumerate(self.levels() + [0.0]):
+            if target != level:
+                centre = first + n * UI_NS + DATA_TAU_NS * 1.0986
+                terms.append(f"{(target - level) / 2:.4g} * (1 + tanh((time * 1e9 - {centre:.4f}) / {DATA_TAU_NS}))")
+                level = target
+        lines = ["Vfar_shift far_shift 0 DC 0",
+                 f"Vfar_stop far_stop 0 DC {self.stop:.4f}",
+                 f"Bfar_ramp far_ramp 0 V = {pwl(self.far, lambda v: f'{v:.4f}')}",
+                 "Bfar_data far_data 0 V = " + " +\n+ ".join(terms),
+                 f"Bfar_gate far_gate 0 V = 0.5 * (1 - tanh((time * 1e9 - v(far_stop)) / {DATA_TAU_NS}))",
+                 "Bfar_p farp 0 V = 0.5 * (v(far_ramp) + v(far_gate) * v(far_data))",
+                 "Bfar_n farn 0 V = -0.5 * (v(far_ramp) + v(far_gate) * v(far_data))"]
+        lines += [f"B_{port} {port} 0 V = {{vdd}} * {pwl(points, str)}" for port, points in self.bits.items()]
+        return lines
 
     def set_bits(self, instant, values):
         for port, value in values.items():
             level = self.bits[port][-1][1]
             if value != level:
                 self.bits[port] += [(instant, level), (instant + 0.1, value)]
-
-    def sources(self):
-        """PWL cards of the far end and the scheduled code bits."""
-        def pwl(points, scale):
-            return "PWL(" + " ".join(f"{time:.4f}n {scale(value)}" for time, value in points) + ")"
-
-        lines = [f"Vfar farp farn {pwl(self.far, lambda v: f'{v:.4f}')}"]
-        lines += [f"V_{port} {port} 0 {pwl(points, lambda v: '{vdd}' if v else '0')}"
-                  for port, points in self.bits.items()]
-        return lines
 
 
 def deck(header, cells, slice_text, schedule):
@@ -311,6 +391,7 @@ def deck(header, cells, slice_text, schedule):
         "* comparator offset, slice without its clock chain and demultiplexers",
         f".include {header}",
         f".include {cells}",
+        f".include {ROOT / 'channel' / 'channel.sp'}",
         "Vss vss 0 0",
         f"Vcc vcc 0 PWL(0 0 {schedule.ramp_ns}n {{vcc}})",
         f"Vdd vdd 0 PWL(0 0 {schedule.ramp_ns}n {{vdd}})",
@@ -319,15 +400,19 @@ def deck(header, cells, slice_text, schedule):
         *[line for port in trims for line in (f"V_{port} s_{port} 0 DC {'{vdd}' if port in high else '0'}",
                                               f"Rs_{port} s_{port} {port} 2k", f"Cs_{port} {port} 0 10f")],
         *schedule.sources(),
-        "* far end through 50 ohm a side, floating so the pads keep their own common mode",
-        "Rfar_p farp padp 50",
-        "Rfar_n farn padn 50",
+        "* far end through 50 ohm a side, the channel and AC coupling, as in the lane",
+        "Rfar_p farp chp 50",
+        "Rfar_n farn chn 50",
+        "Xch_p chp linep channel",
+        "Xch_n chn linen channel",
+        "Cac_p linep padp 10n IC={-0.9 * vcc}",
+        "Cac_n linen padn 10n IC={-0.9 * vcc}",
         "* static clocks through 50 ohm, ramped with vcc",
         *[f"Vck_{net} sck_{net} 0 PWL(0 0 {schedule.ramp_ns}n {{vcc-{clock_level(net)}}})"
           for net in CLOCK_NETS],
         *[f"Rck_{net} sck_{net} {net} 50" for net in CLOCK_NETS],
         *body,
-        ".option klu",
+        f".option {' '.join(OPTIONS)}",
         f".save {' '.join(saved)}",
         ".end",
     ]
@@ -485,20 +570,25 @@ class Bench:
                 raise ValueError(f"no control port {port}")
             self.session.set(f"V_{port}", self.vdd if value >> bit & 1 else 0.0)
 
-    def sample(self):
-        """Run one slot, then read every master output."""
-        self.session.advance_to(self.session.now + SLOT_NS)
-        return self.session.read({name: f"v(x{name}.mp) - v(x{name}.mn)" for name in COMPARATORS})
+    def sample(self, length=SLOT_NS, count=COUNT):
+        """Run one slot, then read every master output at `count` instants at its end."""
+        self.session.advance_to(self.session.now + length)
+        instants = (self.session.now - COUNT_SPACING_NS * np.arange(count)[::-1]) * 1e-9
+        time, waves = spice.read_wrdata(self.session.write("slot.txt", MASTERS), MASTERS)
+        if time[0] > instants[0] or time[-1] < instants[-1]:
+            raise RuntimeError("the slot's waveform does not cover its count window")
+        return {name: np.interp(instants, time, waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"])
+                for name in COMPARATORS}
 
 
 # procedure
 
-def search(bench, group, guesses, slots=SLOTS):
-    """Trim every comparator of the group by the ones-count rule, one decision a step.
+def search(bench, group, guesses, slots=SLOTS, total=COUNT, length=SLOT_NS):
+    """Trim every comparator of the group by the ones-count rule, a count of decisions a step.
 
-    Devices are silent here, so a single decision per code stands for the count, and the
-    count is 1 or 0 of 1. A comparator that never brackets 50% keeps the end code nearest
-    to it and is flagged.
+    Each slot gives every comparator `total` decisions at its present code. A comparator that
+    never brackets 50% keeps the end code where its count ran out and is flagged. Returns the
+    trims, the flagged names, the counts and the number of slots used.
     """
     counts = {name: {} for name in group}
     final, flagged = {}, []
@@ -508,13 +598,13 @@ def search(bench, group, guesses, slots=SLOTS):
             if name in final:
                 continue
             try:
-                code = probe(counts[name], guesses.get(name))
+                code = probe(counts[name], guesses.get(name), total)
             except TrimError:
                 flagged.append(name)
-                final[name] = 0 if all(2 * count <= 1 for count in counts[name].values()) else TRIM_CODES - 1
+                final[name] = end_code(counts[name], total)
                 continue
             if code is None:
-                final[name] = midpoint_trim(counts[name], 1)
+                final[name] = midpoint_trim(counts[name], total)
             else:
                 codes[name] = code
         if not codes:
@@ -523,37 +613,59 @@ def search(bench, group, guesses, slots=SLOTS):
             raise RuntimeError(f"trim search did not end within {slots} slots")
         for name, code in codes.items():
             bench.trim(name, code)
-        reading = bench.sample()
+        reading = bench.sample(length, total)
         for name, code in codes.items():
-            counts[name][code] = ones_count([reading[name] > 0])
+            decisions = np.asarray(reading[name]) > 0
+            if decisions.size != total:
+                raise ValueError(f"{name} gave {decisions.size} decisions, not {total}")
+            counts[name][code] = ones_count(decisions)
     for name in group:
         bench.trim(name, final[name])
-    return final, flagged, counts
+    return final, flagged, counts, used
 
 
-VECTORS = (["v(dinp)", "v(dinn)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"]
-           + [f"v(x{name}.{node})" for name in COMPARATORS for node in ("mp", "mn")])
+MASTERS = [f"v(x{name}.{node})" for name in COMPARATORS for node in ("mp", "mn")]
+VECTORS = ["v(dinp)", "v(dinn)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"] + MASTERS
 
 
-def analyse(time, waves, schedule):
-    """Offsets after trim and far threshold errors from the waveforms of a finished run."""
+def analyse(time, waves, schedule, shift=0.0):
+    """Offsets after each search and far threshold errors from the waveforms of a finished run.
+
+    Everything after the sending search comes `shift` ns earlier than the schedule says.
+    """
     din = waves["v(dinp)"] - waves["v(dinn)"]
     dacs = {dac: waves[f"v({dac}p)"] - waves[f"v({dac}n)"] for dac in ("vh", "vl")}
     master = {name: waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"] for name in COMPARATORS}
-    instant = 1e-9
+    shift = number("shift", shift)
+    if not 0 <= shift <= schedule.stop - schedule.sending:
+        raise ValueError(f"shift of {shift} ns is outside the sending search")
+
+    def instant(edge):
+        return (edge - shift if edge >= schedule.stop else edge) * 1e-9
 
     def crossings(name, read):
-        windows = (tuple(edge * instant for edge in read[key]) for key in ("up", "down"))
+        windows = (tuple(instant(edge) for edge in read[key]) for key in ("up", "down"))
         return [ramp_threshold(time, din, master[name], window) for window in windows]
 
-    # the mean of the rising and the falling ramp takes out the comparator's lag
-    zero = value_at(time, din, schedule.read["zero"] * instant)
-    found = {"offsets": {}, "zero": zero, "errors": {}, "levels": {}, "moves": {}}
-    for name in COMPARATORS:
-        found["offsets"][name] = np.mean([level for _, level in crossings(name, schedule.read)]) - zero
+    def offsets(read):
+        # the mean of the rising and the falling ramp takes out the comparator's lag
+        zero = value_at(time, din, instant(read["zero"]))
+        return zero, {name: float(np.mean([level for _, level in crossings(name, read)]) - zero)
+                      for name in COMPARATORS}
+
+    zero, quiet = offsets(schedule.read)
+    found = {"offsets": quiet, "zero": zero, "errors": {}, "levels": {}, "moves": {}}
+    found["sending_offsets"] = offsets(schedule.sending_read)[1]
+    # residual data at the comparators once the channel has filled
+    first = instant(schedule.data[0] + CHANNEL_DELAY_NS + 1.0)
+    last = instant(schedule.stop + CHANNEL_DELAY_NS)
+    sending = (time >= first) & (time <= last)
+    if not sending.any():
+        raise ValueError("the run holds no samples while the far end sends")
+    found["residual"] = float(np.ptp(din[sending]))
     for codes, read in schedule.settings:
-        found["last_zero"] = zero = value_at(time, din, read["zero"] * instant)
-        window = (time >= read["zero"] * instant) & (time <= read["end"] * instant)
+        found["last_zero"] = zero = value_at(time, din, instant(read["zero"]))
+        window = (time >= instant(read["zero"])) & (time <= instant(read["end"]))
         for dac, code in codes.items():
             if np.ptp(dacs[dac][window]) > DAC_STEADY:
                 raise RuntimeError(f"{dac} at code {code} moves by {np.ptp(dacs[dac][window]) * 1e3:.2f} mV "
@@ -588,6 +700,23 @@ def guesses(time, waves, schedule, step):
     return found
 
 
+def widest_band(counts, total):
+    """Most codes that any comparator counted in the band between its two edges.
+
+    A comparator whose count rose with the code has no band, and is flagged by the search.
+    """
+    widths = []
+    for counted in counts.values():
+        try:
+            above, _, _, below = trim_state(counted, total)
+        except TrimError:
+            continue
+        widths.append(sum(1 for code in counted if above < code < below))
+    if not widths:
+        raise ValueError("no counts")
+    return max(widths)
+
+
 def report(result):
     """Figure lines of a finished measurement."""
     name, value = worst(result["offsets"])
@@ -597,6 +726,16 @@ def report(result):
     for key in COMPARATORS:
         lines.append(f"trim_{key} = {result['trims'][key]}")
     lines.append(f"trim_flagged = {len(result['flagged'])}")
+    name, value = worst(result["sending_offsets"])
+    lines += [f"sending_worst_mv = {abs(value) * 1e3:.3f}", f"sending_worst_comparator = {COMPARATORS.index(name)}"]
+    for key in COMPARATORS:
+        lines.append(f"sending_offset_mv_{key} = {result['sending_offsets'][key] * 1e3:.3f}")
+    for key in COMPARATORS:
+        lines.append(f"sending_trim_{key} = {result['sending_trims'][key]}")
+    lines.append(f"sending_trim_flagged = {len(result['sending_flagged'])}")
+    lines.append(f"search_slots = {result['slots']}")
+    lines.append(f"widest_band_codes = {result['band']}")
+    lines.append(f"residual_mvpp = {result['residual'] * 1e3:.1f}")
     lines.append(f"ctle_offset_mv = {result['zero'] * 1e3:.3f}")
     lines.append(f"ctle_offset_drift_mv = {(result['last_zero'] - result['zero']) * 1e3:.4f}")
     for key, value in sorted(result["errors"].items()):
@@ -610,14 +749,31 @@ def report(result):
 
 
 def measure(session, controls, schedule, output, step):
-    """Start-up and trim search with stops between slots, then the reads in one stretch."""
+    """Start-up and both trim searches with stops between slots, then the reads in one stretch.
+
+    When the sending search ends, the far end stops and the reads move forward to follow it.
+    The far reads come after the quiet search's trims are set again.
+    """
     bench = Bench(session, controls)
     bench.start(schedule.start)
     time_axis, waves = spice.read_wrdata(session.write("guess.txt", VECTORS), VECTORS)
-    trims, flagged, _ = search(bench, COMPARATORS, guesses(time_axis, waves, schedule, step))
-    session.advance_to(schedule.end)
+    first = guesses(time_axis, waves, schedule, step)
+    trims, flagged, _, _ = search(bench, COMPARATORS, first, QUIET_SLOTS, 1, QUIET_SLOT_NS)
+
+    session.advance_to(schedule.sending)
+    sending, sending_flagged, counts, used = search(bench, COMPARATORS, trims)
+    shift = round(schedule.stop - session.now, 4)
+    session.set("Vfar_stop", session.now)
+    session.set("Vfar_shift", shift)
+
+    session.advance_to(schedule.sending_read["end"] - shift)
+    for name, code in trims.items():
+        bench.trim(name, code)
+    session.advance_to(schedule.end - shift)
     time_axis, waves = spice.read_wrdata(session.write(output, VECTORS), VECTORS)
-    return {"trims": trims, "flagged": flagged, **analyse(time_axis, waves, schedule)}
+    return {"trims": trims, "flagged": flagged, "sending_trims": sending, "sending_flagged": sending_flagged,
+            "slots": used, "band": widest_band(counts, COUNT), "shift": shift,
+            **analyse(time_axis, waves, schedule, shift)}
 
 
 def run(header, cells, folder, step):
@@ -653,6 +809,9 @@ def main():
     for name in result["flagged"]:
         print(f"offset: {name} never brackets 50% of ones, trim left at {result['trims'][name]}",
               file=sys.stderr)
+    for name in result["sending_flagged"]:
+        print(f"offset: {name} never brackets 50% of ones with the far end sending, trim left at "
+              f"{result['sending_trims'][name]}", file=sys.stderr)
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system
     print("\n".join(report(result) + [f"restarts = {result['restarts']}", f"simulated_ns = {result['simulated_ns']:.1f}",

@@ -148,8 +148,9 @@ Second review
        codes 0 to 31 the error bit was exactly not H, then exactly L, both
        flipping between codes 15 and 16. The logic bench's cases
        ``train_fifteen_db`` and ``cal_far_end_sending``. The offset bench
-       still reads the comparators at their own outputs (pending
-       ``bench-offset``).
+       still reads the monitor comparators at their own master outputs, not
+       through the error XOR, because the XOR is not in its cell list
+       (pending ``bench-offset``).
    * - S2
      - With no latch after the DFE muxes, each decision is valid for one UI
        only, because the other path reselects the mux in the second UI.
@@ -177,8 +178,15 @@ Second review
        a range of codes. A one-off run at typical confirmed the case: the
        23 ohm switch leaves 0.32 of the swing at the pads (see Review runs).
      - The logic bench's ``cal_far_end_sending`` case (±9 mV of residual data,
-       trims within one code). The transistor offset bench with the far end
-       sending is not built (pending ``bench-offset``).
+       trims within one code). The ``offset`` bench runs a second trim search
+       with the far end sending through the channel and the closed switch
+       (53 to 79 mVpp at the comparators) after the search with the far end
+       quiet, on the same draw. ``sending_worst_mv`` reads 1.35 to 3.35 mV at
+       typical and 2.44 to 4.58 mV at fast, but sample 6 at slow and cold
+       keeps ``dop`` at code 0, flagged, at −8.76 and −9.44 mV, because the
+       residual takes about two codes off each end of the trim range (eight
+       samples a corner, ``signoff sim``, schematic, 2026-12-20). No row
+       judges these figures (pending ``bench-offset``).
 
 Review of the first lane
 ------------------------
@@ -230,13 +238,20 @@ typical. D4 comes with the layout of the early interpolator.
        dividers, off in mission mode.
      - ``dfe.override_forced_mv`` at every corner. Worst select-to-out moves
        by +0.27 ps (typical) and +0.51 ps (slow) with the pair present. Loop
-       at slow: clock to q 14.2 ps plus select to out 8.8 ps.
+       at slow: clock to q 14.2 ps plus select to out 8.8 ps. The offset
+       bench still reads each DFE comparator at its own master output, not
+       through the override, because the muxes and latches are not in its
+       cell list (pending ``bench-offset``).
    * - D5
      - Samples up to 20 mV outside the mask read as hits.
      - major
      - Cause found on ``comp_speed``: the comparator keeps 8.3 to 9.0% of the
-       bit before its sample (preamp load and master latch). The fixes tried
-       added latch memory, so none was kept.
+       bit before its sample, through the preamp's RC into the master's
+       Miller load, the master's lag and the slave's kickback (+2.25 mV toward
+       the previous decision). A mend (lower preamp load, balanced pair
+       currents, crossed junctions on the slave) cut it to 2 to 4% and 4.0 to
+       5.4 mV at every corner, but stopped a DAC deck at slow and adds about
+       0.77 mA a comparator, so it is not taken (``doc/monitor.rst``).
      - ``comp_speed`` (``make comp-speed``) and the 18 mV guard of the
        ``monitor`` bench. Pending as ``monitor-soft-edges``.
    * - D6

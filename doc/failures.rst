@@ -321,11 +321,16 @@ Model
 
 **No operating point for the chain with eight comparators.** The model's
 CTLE decks seed the full chain with nodesets from the chain without
-comparators and from one comparator alone. At slow every code still goes
-through gmin stepping, about 80 s a code, so the model bench takes about
-1,640 CPU s there against about 330 s at the other corners (open). Seeding
-every code from the first code's whole operating point was tried and made
-it worse.
+comparators and from one comparator alone. At slow every code still went
+through true gmin stepping, about 80 s a code, so the model bench took about
+2,200 CPU s there against about 240 s at the other corners, three times in CI
+(model, lane and the planted CTLE fault). Seeding every code from the first
+code's whole operating point was tried and made it worse, and so were KLU,
+gmin settings, source stepping and a transient operating point (different
+latch state). Fix: the deck carries one comparator and draws its pin currents
+seven times more through current-controlled sources, which gives the same
+operating point and AC response to 1e-9 in a tenth of the time (422 CPU s for
+the model bench at slow).
 
 **Second alter of the code bits does not converge.** One ngspice run a code.
 
@@ -357,7 +362,8 @@ precompiled header. The build takes a file lock.
 synthetic plants and left only 1.2 times of room below the best 15 dB area of
 the model at slow (48 units). It is now 34, near the geometric middle of that
 area and the largest 22 dB area of the model (24 units), which leaves about
-1.4 times each way. The model's areas are too close for 1.5 each way.
+1.4 times each way. On that area rule the model's areas were too close for
+1.5 each way, which the new rule under "Mask area rule" mends.
 
 **Trim step of the plants.** The synthetic plants kept a 2 mV trim step after
 the comparator's step was doubled, so the case of an offset beyond the trim
@@ -411,7 +417,7 @@ interpolator steps, so on the model of typical codes 2 to 8 scored the same
 best area and the first of them, the lowest boost, was trained. The search
 now runs the middle code of the tied run once more and trains on it.
 
-**Every operating point at slow needs gmin stepping (open).** With npn13G2 at
+**Every operating point at slow needs gmin stepping.** With npn13G2 at
 100 °C, ngspice's Newton iteration does not converge from its junction
 starting point. One npn13G2 at Vbe = 0.8 V behind 500 ohm already runs 5,000
 iterations without converging at 50 °C and above, with self-heating on or
@@ -424,7 +430,9 @@ them), gmin of 1e-10, gminfactor 3 (it passed at one code and failed at
 others), spice3 gmin stepping and source stepping (both fail), the comparator
 clocks balanced, and ``optran``. The last found a point in 6 to 12 s, but the
 AC response after it was 13% low at slow and 34% low at typical at 1 MHz, so
-it cannot stand in for the operating point.
+it cannot stand in for the operating point. Fix: the chain's decks carry one
+comparator for the eight (see Model above), and the true gmin stepping then
+takes a tenth of the time.
 
 DFE case cost
 -------------
@@ -442,3 +450,144 @@ runs sit at the 4 ps step limit. At 6 ps the PRBS run stopped at 2.75 ns with
 "timestep too small" in the tail transistor of a demux input latch
 (``xdmx_ob.xqt``) after a NaN in its self-heating, and a trial at 8 ps
 stopped a pulse run the same way (typical). The limit stays at 4 ps.
+
+Code lines at the lane start
+----------------------------
+
+**Lane data met code lines that were still moving.** The lane and its
+front-end deck start from zero supplies, and the ``lshift`` output inverters
+take nanoseconds to charge the switch gates behind them. At typical with the
+trained codes, ``calh`` was 164 mV and ``b2h`` 56 mV from their levels when
+the data started at 4.0 ns, and at CTLE code 8 ``b3h`` stood at 1.99 V when
+the front-end deck launched its pulse. Both decks now hold every ``lshift``
+output at its level through 100 ohm until 3.0 ns, and the lane fails when a
+line moves by more than 25 mV after the first data bit.
+
+Reduced model plants
+--------------------
+
+**Coarse pulses moved the eye.** The first reduced plants took every fourth
+sample of the model's pulses (2 ps). The plant runs the comparator's pole as a
+recursion on the stored samples, which lags about half a step less than the
+pole, so h1 at the DFE clock moved by 0.6 mV (typical 15 dB). With the
+bandwidth slowed to match that delay, the typical 15 dB area at CTLE 3 and 4
+still fell from 56 to 52 and 48 units. The reducer now stores values that
+give the source's filtered pulse at every sample, sets the bandwidth so that
+the peaks stay in place, and uses a 1.5 ps step.
+
+**Model plant class not found in the simulator.** ``benches/train.py`` run by
+hand on a model plant stopped with no module ``model``, because the cocotb
+runner sets the simulator's ``PYTHONPATH`` from the caller's ``sys.path``.
+``tests/logic/loop.py`` now adds the project root itself.
+
+Offset search with the far end sending
+--------------------------------------
+
+**Counts out of step with the pattern.** The first search with the far end
+sending counted 32 master decisions, 33/64 of a UI apart, at the end of each
+1.5 ns slot, while the far end sent a 16-bit pattern with unequal halves that
+repeated every nanosecond. Successive slots saw different parts of the
+pattern, so the counts moved by a few samples from slot to slot and the edges
+of the band moved with them. Every offset came out positive, and sample 2 at
+typical read 8.77 mV. The pattern's second half is now the first inverted,
+and each slot counts 128 decisions over exactly one period of it. The same two
+samples then read 3.31 and 2.24 mV.
+
+**Trim range lost to the residual data (open).** With only the search with
+the far end sending in the bench, sample 6 at slow left ``dop`` at code 0 with
+its count still inside the band there, flagged, at −8.46 mV (residual
+75 to 80 mVpp at slow, eight samples from 1.67 to 8.46 mV). The quiet search
+trims the same draw at code 2. The band must close about two codes beyond the
+true code on each side, so the data take that much off each end of the trim
+range. ``worst_mv`` is now judged after the quiet search, which is the
+specification's calibration with the inputs shorted, and the search with the
+far end sending runs after it in the same run and is reported beside it. There
+the same draw still keeps code 0 and reads −8.76 mV in ``sending_worst_mv``.
+
+**Reads shifted the wrong way.** A search that ends early moves the rest of
+the timeline forward, and the first version added the shift in the deck where
+the analysis took it away. The read ramps came 15 ns away from their windows
+and the run failed with no crossing. A test now evaluates the deck's timeline
+cards at the instants that the analysis reads.
+
+**Data through the channel were slow to simulate.** With PWL data behind the
+channel, a nanosecond of search cost 5.5 CPU s at typical, against 3.4 s with
+the far end on the pads and 1 to 2 s with the far end quiet. Tanh edges in B
+sources took it to 4.4 s, and reltol = 2e-3 to 2.9 s.
+
+**Trim changes at 40 ps steps stopped runs at slow.** With a 40 ps step, 3 of
+8 runs at slow stopped 0.12 ns after a trim change in the search with the far
+end quiet, with "timestep too small" in the slave tail of ``mll`` (samples 2,
+5 and 8). The default reltol and 100 ps trim edges did not help, and
+breakpoints every 20 ps after each change cost more than a 20 ps step. The
+step is back at 20 ps, with reltol = 2e-3, and samples 5 and 8 then passed.
+
+**Clocked read through the XOR stopped (open).** A trial deck with the XORs,
+muxes and latches and 8 GHz clocks started at 9.3 ns stopped 0.38 ns later
+with "timestep too small" in the tail of ``xxor_l``'s retiming latch, after a
+NaN in its self-heating (typical, 10 ps step). The latches had held static
+clocks until then, as in the DFE case before its clocks ran from t = 0. The
+offset bench still reads the masters.
+
+Mask area rule
+--------------
+
+**No minimum area with 1.5 times of room.** The search scored an eye by the
+height of its half-height mask times the mask's width. Halving the clean run
+and rounding up gave the slow 15 dB previous-zero eye, clean over 6 slots, the
+same 3-slot mask as a run of 5, so it scored 48 units against 24 for the
+22 dB plants (reduced model plants of the CI run of 604e565). A factor of 2.0
+leaves at most 1.41 times each way. The eye now scores its whole clean run
+times the width of the same mask, which gives 91 to 98 units at 15 dB and 34
+to 36 at 22 dB over the corners, and the minimum area of 57 leaves 1.60 and
+1.58 times.
+
+Error select levels
+-------------------
+
+**Error select swing short at every corner.** The lane's code-line check
+stopped the lane at slow because ``selh``, the shifted ``err_late`` bit, ended
+at 1.28 V with the bit at 0. The select dividers drew about 0.5 mA through
+4.5 kohm from vcc, more than the 1 µm output nmos of ``lshift`` sinks at slow,
+so the select between the two error streams was 0.12 V at slow and 0.14 to
+0.18 V at the other corners against the intended 0.25 V (operating points of
+``lshift`` and the dividers alone). The monitor bench missed it because its
+error mux still switched cleanly at 0.12 V. The dividers are now about
+19 kohm a side (4 µm and 32 µm of rppd), which pulls ``selh`` to 0.21 to
+0.30 V and gives 0.24 to 0.28 V of select at every corner.
+
+Comparator memory at speed
+--------------------------
+
+**The slave kicked the master towards the previous decision.** When the slave
+opens at the clock edge, its outputs swing back from the held decision and
+couple through the Cbc of its sampling pair into the regenerating master.
+That moved the threshold by about 2 mV at the input towards the previous
+decision (one-comparator copy of the ``comp_speed`` deck, typical), and with
+the slave driven through ideal buffers the term was gone. A base-collector
+junction from each slave output back to the opposite master output cancels
+it on ``comp_speed``, but at slow the model's DAC deck, which starts from zero
+supplies, stopped with "timestep too small" in one of those junctions after a
+self-heating NaN. Not taken yet.
+
+**A shorter preamp read the high threshold 9 mV high.** Halving the preamp
+load and cutting the emitter resistors to 129 ohm made the emitter resistance
+of the transistors matter, and the reference pair, which also carries the trim
+current, then had more gain than the data pair. A threshold at +70.6 mV read
+about 9 mV high. Copies of trim bit 4, held on at the data emitters, gave both
+pairs the same current at code 16.
+
+**The data-emitter sources reached 1.35 V Vce at fast.** Their collectors
+sit on the data emitters, which rise up to 80 mV above the reference ones.
+With the inputs at vcc − 0.05 V at fast the worst source reached 1.35 V, and
+0.34 V of rppd in each collector brought it to 1.25 V.
+
+**Crossed junctions on the master's sampling pair slowed the slowest
+decisions.** Neutralising the Miller capacitance of the master's sampling pair
+took the share of the bit before a sample from 0.035 to 0.0275, but the
+latest output crossing after the clock went from 18.6 to 24.1 ps, so it was not
+kept.
+
+**The mend cost power.** The balanced pair currents and the larger trim units
+add about 0.77 mA a comparator, and the lane drew 409.8 mW at fast against
+391.6 mW as built (typical was not run with it).

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +10,13 @@ LSB = 4e-3
 
 
 class Comparators:
-    """Bench stand-in: comparators with known offsets behind a quiet far end, and their trims."""
+    """Bench stand-in: comparators with known offsets and their trims, behind a far end that
+    leaves `residual` (a list of input levels, one a decision) at their inputs."""
 
-    def __init__(self, offsets, zero=5e-3, master=2.7):
+    def __init__(self, offsets, zero=5e-3, master=2.7, residual=(0.0,)):
         self.offsets = offsets
         self.zero, self.master = zero, master
+        self.residual = np.asarray(residual)
         self.codes = {name: offset.NO_TRIM for name in offsets}
 
     def trim(self, name, code):
@@ -24,8 +27,15 @@ class Comparators:
         """Data-input threshold: the CTLE zero plus offset, raised by each code above 16."""
         return self.zero + self.offsets[name] + (self.codes[name] - offset.NO_TRIM) * LSB
 
-    def sample(self):
-        return {name: self.master * (self.zero - self.threshold(name)) for name in self.offsets}
+    def sample(self, length, count):
+        assert length in (offset.SLOT_NS, offset.QUIET_SLOT_NS)
+        residual = self.residual if self.residual.size > 1 else np.zeros(count)
+        return {name: self.master * (self.zero + residual - self.threshold(name)) for name in self.offsets}
+
+
+# residual data that holds the count near half over a range of codes: levels spread evenly
+# from -30 to +30 mV, as many above zero as below
+RESIDUAL = np.linspace(-30e-3, 30e-3, offset.COUNT)
 
 
 def search_with(counts_of, total):
@@ -103,33 +113,98 @@ def test_trim_state_rejects_garbled_counts(counts):
 
 def test_search_trims_each_comparator_to_its_own_code():
     bench = Comparators({"dep": 14.1e-3, "dem": -18.1e-3, "mhe": 0.3e-3})
-    trims, flagged, counts = offset.search(bench, ["dep", "dem", "mhe"], {}, slots=6)
+    trims, flagged, counts, used = offset.search(bench, ["dep", "dem", "mhe"], {}, slots=6, total=1,
+                                                 length=offset.QUIET_SLOT_NS)
     # the code that takes the threshold nearest zero from below, rounded up by the rule
     assert trims == {"dep": 13, "dem": 21, "mhe": 16}
     assert flagged == []
     assert bench.codes == trims
-    assert max(len(tried) for tried in counts.values()) <= 6
+    assert max(len(tried) for tried in counts.values()) == used <= 6
+
+
+@pytest.mark.parametrize("true_offset", [14.1e-3, -18.1e-3, 0.3e-3, 41.7e-3])
+def test_search_with_residual_data_lands_within_a_code(true_offset):
+    # the count stays inside 3/8 to 5/8 over about six codes around the right one
+    bench = Comparators({"dep": true_offset}, residual=RESIDUAL)
+    guess = offset.guess_code(true_offset, LSB)
+    trims, flagged, counts, used = offset.search(bench, ["dep"], {"dep": guess})
+    ideal = offset.NO_TRIM - true_offset / LSB
+    assert flagged == [] and abs(trims["dep"] - ideal) <= 1
+    inside = [code for code, count in counts["dep"].items() if 3 * 128 <= 8 * count <= 5 * 128]
+    assert len(inside) >= 3
+    assert used <= offset.SLOTS
+
+
+def test_search_with_residual_data_moves_with_a_doubled_step():
+    # the same offset with twice the step needs half the codes
+    offsets = {"dep": 20.3e-3}
+    narrow = offset.search(Comparators(offsets, residual=RESIDUAL), ["dep"], {"dep": 11})[0]["dep"]
+    global LSB
+    saved, LSB = LSB, 2 * LSB
+    try:
+        wide = offset.search(Comparators(offsets, residual=RESIDUAL), ["dep"], {"dep": 13})[0]["dep"]
+    finally:
+        LSB = saved
+    assert abs((offset.NO_TRIM - narrow) - 2 * (offset.NO_TRIM - wide)) <= 2
+    assert narrow < wide
+
+
+def test_a_band_that_runs_past_code_zero_is_flagged_at_code_zero():
+    # 58 mV above zero: the count is still inside the band at code 0
+    bench = Comparators({"dep": 58e-3, "dem": -58e-3}, residual=RESIDUAL)
+    trims, flagged, _, _ = offset.search(bench, ["dep", "dem"], {"dep": 2, "dem": 30})
+    assert sorted(flagged) == ["dem", "dep"]
+    assert trims == {"dep": 0, "dem": offset.TRIM_CODES - 1}
+
+
+def test_search_refuses_a_reading_of_the_wrong_size():
+    bench = Comparators({"dep": 1e-3}, residual=RESIDUAL[:100])
+    with pytest.raises(ValueError):
+        offset.search(bench, ["dep"], {"dep": 16})
 
 
 def test_search_stops_at_its_slot_budget():
     with pytest.raises(RuntimeError):
-        offset.search(Comparators({"dep": 14.1e-3}), ["dep"], {}, slots=3)
+        offset.search(Comparators({"dep": 14.1e-3}), ["dep"], {}, slots=3, total=1, length=offset.QUIET_SLOT_NS)
 
 
 def test_search_from_the_end_codes_flags_at_once():
     bench = Comparators({"dep": 70e-3, "dem": -70e-3})
-    trims, flagged, counts = offset.search(bench, ["dep", "dem"], {"dep": 0, "dem": 31}, slots=2)
+    trims, flagged, counts, used = offset.search(bench, ["dep", "dem"], {"dep": 0, "dem": 31}, slots=2, total=1,
+                                                 length=offset.QUIET_SLOT_NS)
     assert trims == {"dep": 0, "dem": 31} and sorted(flagged) == ["dem", "dep"]
     assert counts == {"dep": {0: 0}, "dem": {31: 1}}
+    assert used == 1
 
 
 def test_search_flags_a_comparator_beyond_the_trim_range():
     bench = Comparators({"dep": 70e-3, "dem": -70e-3, "dop": 1e-3})
-    trims, flagged, _ = offset.search(bench, ["dep", "dem", "dop"], {}, slots=7)
+    trims, flagged, _, _ = offset.search(bench, ["dep", "dem", "dop"], {}, slots=7, total=1,
+                                         length=offset.QUIET_SLOT_NS)
     assert sorted(flagged) == ["dem", "dep"]
     assert trims["dep"] == 0
     assert trims["dem"] == offset.TRIM_CODES - 1
     assert trims["dop"] == 16
+
+
+def test_end_code_follows_the_end_where_the_count_ran_out():
+    total = 128
+    assert offset.end_code({0: 70, 2: 64}, total) == 0
+    assert offset.end_code({31: 60, 29: 64}, total) == 31
+    # a count rising with the code keeps no trim
+    assert offset.end_code({10: 20, 20: 100}, total) == offset.NO_TRIM
+
+
+def test_widest_band_counts_the_codes_inside_in_both_orders():
+    total = 128
+    one = {10: 90, 11: 70, 12: 64, 13: 50, 14: 20}
+    two = {20: 100, 21: 60, 22: 10}
+    assert offset.widest_band({"dep": one, "dem": two}, total) == 3
+    assert offset.widest_band({"dem": two, "dep": one}, total) == 3
+    # a count that rises with the code has no band
+    assert offset.widest_band({"dep": one, "dom": {4: 10, 9: 120}}, total) == 3
+    with pytest.raises(ValueError):
+        offset.widest_band({}, total)
 
 
 def test_worst_picks_the_largest_magnitude_in_both_orders():
@@ -153,14 +228,35 @@ def test_probe_without_a_guess_bisects():
     assert offset.probe({16: 1}) == 24
 
 
-def test_probe_walks_from_the_guess_until_the_decision_changes():
+def test_probe_strides_from_the_guess_and_fills_the_skipped_code():
     assert offset.probe({}, 11) == 11
-    assert offset.probe({11: 1}, 11) == 12
-    assert offset.probe({11: 1, 12: 1}, 11) == 13
-    assert offset.probe({11: 0}, 11) == 10
-    assert offset.probe({11: 1, 12: 0}, 11) is None
+    assert offset.probe({11: 1}, 11) == 13
+    assert offset.probe({11: 1, 13: 1}, 11) == 15
+    # a decision of 0 two codes up leaves the code between to count
+    assert offset.probe({11: 1, 13: 0}, 11) == 12
+    assert offset.probe({11: 1, 12: 1, 13: 0}, 11) is None
+    assert offset.probe({11: 0}, 11) == 9
+    assert offset.probe({11: 0, 9: 1}, 11) == 10
+    # the stride stops at the end codes
+    assert offset.probe({30: 1}, 30) == 31 and offset.probe({1: 0}, 1) == 0
     # a guess beyond the range starts at the end code
     assert offset.probe({}, 40) == 31 and offset.probe({}, -3) == 0
+
+
+def test_probe_strides_through_the_band_on_both_sides():
+    total = 128
+    counts = {16: 64}
+    assert offset.probe(counts, 16, total) == 18
+    counts.update({18: 60, 20: 30})
+    assert offset.probe(counts, 16, total) == 19
+    counts[19] = 50
+    assert offset.probe(counts, 16, total) == 14
+    counts.update({14: 70, 12: 100})
+    assert offset.probe(counts, 16, total) == 13
+    counts[13] = 84
+    assert offset.probe(counts, 16, total) is None
+    # last above at 13, first below at 20
+    assert offset.midpoint_trim(counts, total) == 17
 
 
 def test_probe_flags_a_walk_that_runs_off_the_range():
@@ -181,6 +277,12 @@ def test_guess_code_is_the_first_code_that_lifts_the_threshold_above_zero():
     for threshold, step in ((float("nan"), 4e-3), (1e-3, 0.0), (1e-3, -4e-3)):
         with pytest.raises(ValueError):
             offset.guess_code(threshold, step)
+
+
+def test_a_count_covers_exactly_one_period_of_the_pattern_inside_its_slot():
+    assert offset.COUNT * offset.COUNT_SPACING_NS == pytest.approx(len(offset.PATTERN) * offset.UI_NS)
+    assert offset.COUNT_SPACING_NS * (offset.COUNT - 1) < offset.SLOT_NS
+    assert offset.COUNT_SPACING_NS == pytest.approx(offset.UI_NS / 8)
 
 
 def test_every_corner_has_a_trim_step():
@@ -204,12 +306,14 @@ def test_an_unknown_corner_fails(monkeypatch, tmp_path):
 @pytest.mark.parametrize("error", [-2, -1, 0, 1, 2])
 def test_search_from_a_guess_finds_the_same_trims_as_bisection(error):
     values = {"dep": 14.1e-3, "dem": -18.1e-3, "mhe": 0.3e-3, "mll": -39.9e-3}
-    bisected = offset.search(Comparators(dict(values)), list(values), {}, slots=7)[0]
+    bisected = offset.search(Comparators(dict(values)), list(values), {}, slots=7, total=1,
+                             length=offset.QUIET_SLOT_NS)[0]
     bench = Comparators(dict(values))
-    trims, flagged, counts = offset.search(bench, list(values), {name: code + error for name, code in bisected.items()})
+    guesses = {name: code + error for name, code in bisected.items()}
+    trims, flagged, counts, _ = offset.search(bench, list(values), guesses, total=1, length=offset.QUIET_SLOT_NS)
     assert trims == bisected and flagged == []
-    # the walk counts the guess, then a code a slot until the decision changes
-    assert max(len(tried) for tried in counts.values()) == (error + 2 if error >= 0 else 1 - error)
+    # the guess, the strides until the decision changes and the code skipped before it
+    assert max(len(tried) for tried in counts.values()) <= 4
 
 
 SLICE = """* test slice
@@ -286,15 +390,19 @@ def test_schedule_reads_every_comparator_then_both_far_settings():
     assert times == sorted(times)
     assert schedule.guess["end"] + offset.SETTLE_NS <= schedule.slots == schedule.start
     assert schedule.start == offset.RAMP_NS[0] + offset.START_AFTER_RAMP_NS
-    assert schedule.slots + offset.SLOTS * offset.SLOT_NS < schedule.read["zero"]
+    assert schedule.slots + offset.QUIET_SLOTS * offset.QUIET_SLOT_NS < schedule.read["zero"]
+    # the sending search after the quiet read, its own read after the data stop
+    assert schedule.read["end"] - offset.CHANNEL_DELAY_NS < schedule.data[0] < schedule.sending
+    assert schedule.sending + offset.SLOTS * offset.SLOT_NS == schedule.stop == schedule.data[1]
+    assert schedule.stop + offset.DATA_TAIL_NS == schedule.sending_read["zero"]
     assert [codes for codes, _ in schedule.settings] == [{"vh": 15, "vl": 0}, {"vh": 0, "vl": 15}]
     first, second = (read for _, read in schedule.settings)
-    assert schedule.read["end"] + offset.DAC_RELEASE_NS <= first["zero"] < first["end"]
+    assert schedule.sending_read["end"] + offset.DAC_RELEASE_NS <= first["zero"] < first["end"]
     assert first["end"] + offset.DAC_SETTLE_NS <= second["zero"] < second["end"] < schedule.end
     # the input switch stays closed; VH and VL leave calibration after the read
     assert schedule.bits["cal"] == [(0.0, 1)]
     times, values = zip(*schedule.bits["calvh"])
-    assert np.interp(schedule.read["end"], times, values) == 1
+    assert np.interp(schedule.sending_read["end"], times, values) == 1
     assert np.interp(first["zero"], times, values) == 0
     # VH and VL hold the logic's codes in calibration, so the first setting only leaves it
     times, values = zip(*schedule.bits["vhc3"])
@@ -308,10 +416,73 @@ def test_schedule_reads_every_comparator_then_both_far_settings():
 
 def test_schedule_sources_drive_the_far_codes_through_vdd():
     cards = "\n".join(offset.Schedule().sources())
-    assert "V_vhc3 vhc3 0 PWL(0.0000n {vdd} " in cards
-    assert "V_vlc3 vlc3 0 PWL(0.0000n 0 " in cards
-    assert "{vdd}" in cards
-    assert cards.count("Vfar farp farn") == 1
+    assert "B_vhc3 vhc3 0 V = {vdd} * pwl((time * 1e9 + v(far_shift)), -1000.0000, 1, 0.0000, 1, " in cards
+    assert "B_vlc3 vlc3 0 V = {vdd} * pwl((time * 1e9 + v(far_shift)), -1000.0000, 0, " in cards
+    assert cards.count("Bfar_p farp 0") == 1 and cards.count("Bfar_n farn 0") == 1
+    assert "Vfar_shift far_shift 0 DC 0" in cards
+
+
+def pwl_value(card, at):
+    """Value of a pwl() card of the schedule at a timeline instant (ns)."""
+    inner = card[card.index("pwl(") + 4:card.rindex(")")]
+    numbers = [float(word) for word in inner.split(",")[1:]]
+    return float(np.interp(at, numbers[0::2], numbers[1::2]))
+
+
+def data_value(card, at):
+    """Far-end data level of the tanh card at an instant (ns)."""
+    terms = re.findall(r"([-\d.e]+) \* \(1 \+ tanh\(\(time \* 1e9 - ([\d.]+)\) / ([\d.]+)\)\)", card)
+    assert terms
+    return sum(float(step) * (1 + np.tanh((at - float(centre)) / float(tau))) for step, centre, tau in terms)
+
+
+def test_far_end_sends_the_balanced_pattern_between_the_guess_and_the_read():
+    schedule = offset.Schedule()
+    cards = {card.split()[0]: card for card in schedule.sources()}
+    first, last = schedule.data
+    assert schedule.read["end"] - offset.CHANNEL_DELAY_NS < first and last == schedule.stop
+    # one level a bit, mid-bit, in the pattern's order, and nothing before or after
+    middles = first + offset.UI_NS * (np.arange(48) + 0.5)
+    levels = [data_value(cards["Bfar_data"], at) for at in middles]
+    # mid-bit, the tanh edge of 25 ps has covered 96% of a change of level
+    assert np.allclose(levels, [0.4 if bit == "1" else -0.4 for bit in offset.PATTERN * 3], atol=0.04)
+    assert abs(data_value(cards["Bfar_data"], first - 0.1)) < 1e-3
+    assert abs(data_value(cards["Bfar_data"], last + 0.1)) < 1e-3
+    assert sum(levels) == pytest.approx(0, abs=0.05)
+    # the second half of the pattern is the first inverted
+    half = len(offset.PATTERN) // 2
+    assert all(a != b for a, b in zip(offset.PATTERN[:half], offset.PATTERN[half:]))
+    # the ramps stay quiet while the data run
+    assert pwl_value(cards["Bfar_ramp"], (first + last) / 2) == 0
+
+
+def card_at(card, instant, shift):
+    """A pwl() card of the deck evaluated at a run instant (ns) with far_shift at `shift`."""
+    inner = card[card.index("pwl(") + 4:card.rindex(")")]
+    argument, *numbers = inner.split(", ")
+    moment = eval(argument.replace("v(far_shift)", repr(shift)), {"time": instant * 1e-9})
+    numbers = [float(number) for number in numbers]
+    return float(np.interp(moment, numbers[0::2], numbers[1::2]))
+
+
+def test_shifted_deck_ramps_where_analyse_reads():
+    schedule = offset.Schedule()
+    cards = {card.split()[0]: card for card in schedule.sources()}
+    shift = 4.5
+    # analyse takes the read's rising window as schedule time less the shift
+    rising = schedule.read["up"][0] - offset.CHANNEL_DELAY_NS - shift
+    assert card_at(cards["Bfar_ramp"], rising, shift) == pytest.approx(-offset.READ_VOLTS)
+    assert card_at(cards["Bfar_ramp"], rising + offset.READ_RAMP_NS, shift) == pytest.approx(offset.READ_VOLTS)
+    # and nothing moves at the instant of the shift
+    for name in ("Bfar_ramp", "B_calvh", "B_vlc0"):
+        before = card_at(cards[name], schedule.stop - shift, 0.0)
+        assert card_at(cards[name], schedule.stop - shift, shift) == before
+
+
+def test_far_end_ramps_keep_flat_ends():
+    cards = {card.split()[0]: card for card in offset.Schedule().sources()}
+    assert pwl_value(cards["Bfar_ramp"], -50) == 0 and pwl_value(cards["Bfar_ramp"], 5e3) == 0
+    assert pwl_value(cards["B_calvh"], 5e3) == 0 and pwl_value(cards["B_calvh"], -50) == 1
 
 
 def test_deck_holds_every_master_in_track_and_starts_at_no_trim():
@@ -325,7 +496,8 @@ def test_deck_holds_every_master_in_track_and_starts_at_no_trim():
     dop = next(line for line in text.splitlines() if line.lower().startswith("xdop "))
     assert dop.split()[5:7] == list(offset.ODD_CLOCKS)
     for port in controls:
-        assert f"V_{port} " in text
+        assert f"V_{port} " in text or f"B_{port} " in text
+    assert "Xch_p chp linep channel" in text and "Cac_n linen padn 10n" in text
 
 
 def test_ramp_threshold_interpolates_in_time():
@@ -349,14 +521,27 @@ def test_ramp_threshold_rejects_no_or_several_crossings(shape):
         offset.ramp_threshold(time, din, master, window)
 
 
-def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, drift=0.0):
-    """Waveforms of a run that follows the schedule, with known thresholds and a lagging master."""
-    time = np.arange(0, schedule.end * 1e-9, 5e-12)
+def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, drift=0.0, shift=0.0,
+              residual=20e-3, moved=None):
+    """Waveforms of a run that follows the schedule, with known thresholds and a lagging master.
 
-    def level(points):
-        return np.interp(time, *np.array(points).T * [[1e-9], [1]])
+    The far end reaches the comparators after the channel's delay, sends a 4 GHz sine of
+    `residual` amplitude there while it sends data, and the timeline after the sending search
+    runs `shift` ns early. Each offset changes by `moved` during the sending search and back
+    after its read.
+    """
+    time = np.arange(0, (schedule.end - shift) * 1e-9, 5e-12)
+    stop = (schedule.stop - shift) * 1e-9
+    timeline = np.where(time < stop, time, time + shift * 1e-9)
+    delay = offset.CHANNEL_DELAY_NS * 1e-9
 
-    din = zero + 0.07 * level(schedule.far)
+    def level(points, moment=timeline):
+        return np.interp(moment, *np.array(points).T * [[1e-9], [1]])
+
+    arrival = np.interp(time - delay, time, timeline)
+    din = zero + 0.07 * level(schedule.far, arrival)
+    sending = (time - delay >= schedule.data[0] * 1e-9) & (time - delay <= stop)
+    din = din + np.where(sending, residual * np.sin(2 * np.pi * 4e9 * time), 0.0)
     codes = {dac: sum(level(schedule.bits[f"{dac}c{bit}"]) * 2 ** bit for bit in range(4)) for dac in ("vh", "vl")}
     dacs = {dac: np.where(level(schedule.bits[f"cal{dac}"]) > 0.5, 0.0, (2 * codes[dac] - 15) * dac_step)
             for dac in codes}
@@ -366,9 +551,11 @@ def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, 
         waves[f"v({dac}p)"] = 1.2 + value / 2
         waves[f"v({dac}n)"] = 1.2 - value / 2
     late = np.interp(time - lag, time, din)
+    searching = (timeline >= schedule.sending * 1e-9) & (timeline <= schedule.sending_read["end"] * 1e-9)
     for name in offset.COMPARATORS:
         reference = dacs[offset.MONITOR_DAC[name]] if name in offset.MONITOR_DAC else 0.0
-        threshold = zero + offsets[name] + reference * (1 + bends.get(name, 0.0))
+        change = np.where(searching, (moved or {}).get(name, 0.0), 0.0)
+        threshold = zero + offsets[name] + change + reference * (1 + bends.get(name, 0.0))
         master = np.clip(2.7 * (late - threshold), -0.3, 0.3)
         waves[f"v(x{name}.mp)"] = 2.0 + master / 2
         waves[f"v(x{name}.mn)"] = 2.0 - master / 2
@@ -420,6 +607,48 @@ def test_analyse_fails_on_a_missing_crossing_or_a_moving_dac():
         offset.analyse(time[:half], {key: value[:half] for key, value in waves.items()}, schedule)
 
 
+def test_analyse_reads_each_search_in_its_own_window():
+    schedule = offset.Schedule()
+    moved = dict(zip(offset.COMPARATORS, [3e-3, -2e-3, 0, 1e-3, -4e-3, 0, 2.5e-3, -1e-3]))
+    found = offset.analyse(*synthetic(schedule, OFFSETS, BENDS, shift=2.0, moved=moved), schedule, 2.0)
+    assert found["offsets"] == pytest.approx(OFFSETS, abs=2e-5)
+    assert found["sending_offsets"] == pytest.approx({name: OFFSETS[name] + moved[name] for name in OFFSETS},
+                                                     abs=2e-5)
+    # the far reads come after the quiet trims are back
+    assert found["errors"]["mhe_code0"] == pytest.approx(OFFSETS["mhe"] - 0.05 * 15 * 5.6e-3, abs=2e-5)
+
+
+def test_analyse_follows_a_search_that_ended_early():
+    schedule = offset.Schedule()
+    shift = 4.5
+    time, waves = synthetic(schedule, OFFSETS, BENDS, shift=shift)
+    found = offset.analyse(time, waves, schedule, shift)
+    assert found["offsets"] == pytest.approx(OFFSETS, abs=2e-5)
+    assert found["errors"]["mll_code15"] == pytest.approx(OFFSETS["mll"] + 0.1 * 15 * 5.6e-3, abs=2e-5)
+    # a sine of 20 mV while the far end sends
+    assert found["residual"] == pytest.approx(40e-3, abs=0.5e-3)
+    # read as if the search had used every slot, the ramps are not where the windows are
+    with pytest.raises((ValueError, RuntimeError)):
+        offset.analyse(time, waves, schedule, 0.0)
+
+
+def test_analyse_refuses_a_shift_outside_the_search():
+    schedule = offset.Schedule()
+    time, waves = synthetic(schedule, OFFSETS, BENDS)
+    for shift in (-0.5, schedule.stop - schedule.sending + 0.5, float("nan")):
+        with pytest.raises(ValueError):
+            offset.analyse(time, waves, schedule, shift)
+
+
+def test_analyse_needs_the_channel_delay():
+    schedule = offset.Schedule()
+    time, waves = synthetic(schedule, OFFSETS, BENDS)
+    # the same waves half a nanosecond early cross outside the read windows
+    early = {key: np.interp(time + offset.CHANNEL_DELAY_NS * 1e-9, time, value) for key, value in waves.items()}
+    with pytest.raises(ValueError):
+        offset.analyse(time, early, schedule)
+
+
 def test_guesses_come_from_the_ramp_at_no_trim():
     schedule = offset.Schedule()
     untrimmed = {**OFFSETS, "dep": 14.1e-3, "dem": -18.1e-3, "mll": 0.3}
@@ -444,8 +673,15 @@ def test_report_prints_the_worst_as_a_magnitude_in_mv():
     done = {"trims": dict.fromkeys(values, 16), "flagged": ["dep"], "offsets": values,
             "zero": 5e-3, "last_zero": 5.01e-3,
             "errors": {"mhe_code15": -2e-3, "mle_code0": 4e-3}, "levels": {"vh_code15": 0.0823},
-            "moves": {"vh_code15": 1.5e-3, "vl_code0": 0.5e-3}}
+            "moves": {"vh_code15": 1.5e-3, "vl_code0": 0.5e-3}, "slots": 7, "band": 5, "residual": 0.0612,
+            "sending_offsets": {**values, "dem": 1e-3, "mll": -6.25e-3}, "sending_trims": dict.fromkeys(values, 15),
+            "sending_flagged": []}
     lines = offset.report(done)
+    assert "sending_worst_mv = 6.250" in lines and "sending_worst_comparator = 7" in lines
+    assert "sending_offset_mv_dem = 1.000" in lines and "sending_trim_dop = 15" in lines
+    assert "sending_trim_flagged = 0" in lines
+    assert "search_slots = 7" in lines and "widest_band_codes = 5" in lines
+    assert "residual_mvpp = 61.2" in lines
     assert "worst_mv = 7.500" in lines
     assert "worst_comparator = 1" in lines
     assert "offset_mv_dem = -7.500" in lines
@@ -463,6 +699,62 @@ def test_a_slower_ramp_moves_the_whole_schedule():
     assert slow.guess["zero"] == pytest.approx(quick.guess["zero"] + shift)
     assert slow.end == pytest.approx(quick.end + shift)
     assert slow.settings[1][1]["zero"] == pytest.approx(quick.settings[1][1]["zero"] + shift)
+
+
+class RecordingSession:
+    """Session stand-in that records what measure() asks of it."""
+
+    def __init__(self):
+        self.now, self.calls = 0.0, []
+
+    def advance_to(self, nanoseconds):
+        assert nanoseconds >= self.now
+        self.now = nanoseconds
+        self.calls.append(("advance", round(nanoseconds, 4)))
+
+    def read(self, expressions):
+        return {"vdd": 1.2}
+
+    def set(self, source, value):
+        self.calls.append((source, round(value, 4)))
+
+    def write(self, name, vectors):
+        return name
+
+
+def test_measure_runs_the_quiet_search_then_the_sending_search(monkeypatch):
+    schedule = offset.Schedule()
+    session = RecordingSession()
+    quiet = dict.fromkeys(offset.COMPARATORS, 12)
+    searches = []
+
+    def search(bench, group, guesses, slots=offset.SLOTS, total=offset.COUNT, length=offset.SLOT_NS):
+        searches.append((dict(guesses), slots, total, length, session.now))
+        if total == 1:
+            return dict(quiet), [], {}, 3
+        session.now += 5 * offset.SLOT_NS
+        return dict.fromkeys(group, 19), ["dom"], {"dep": {13: 100, 14: 64, 15: 20}}, 5
+
+    monkeypatch.setattr(offset, "search", search)
+    monkeypatch.setattr(offset, "guesses", lambda *args: dict.fromkeys(offset.COMPARATORS, 16))
+    monkeypatch.setattr(offset.spice, "read_wrdata", lambda path, vectors: (path, {}))
+    monkeypatch.setattr(offset, "analyse", lambda time, waves, schedule, shift: {"shift_seen": shift})
+    result = offset.measure(session, [f"{name}_t{bit}" for name in offset.COMPARATORS for bit in range(5)],
+                            schedule, "offset.txt", 4e-3)
+    (first, slots, total, length, _), (second, _, count, _, begun) = searches
+    assert (slots, total, length) == (offset.QUIET_SLOTS, 1, offset.QUIET_SLOT_NS)
+    assert second == quiet and count == offset.COUNT and begun == schedule.sending
+    shift = round(schedule.stop - (schedule.sending + 5 * offset.SLOT_NS), 4)
+    assert result["shift"] == result["shift_seen"] == shift
+    assert result["trims"] == quiet and result["sending_trims"]["dep"] == 19
+    assert result["sending_flagged"] == ["dom"] and result["band"] == 1
+    stop = session.calls.index(("Vfar_stop", round(schedule.sending + 5 * offset.SLOT_NS, 4)))
+    assert session.calls[stop + 1] == ("Vfar_shift", shift)
+    # the quiet trims are set again after the sending read, before the far reads
+    restored = session.calls.index(("advance", round(schedule.sending_read["end"] - shift, 4)))
+    after = session.calls[restored:]
+    assert ("V_dep_t2", 1.2) in after and ("V_dep_t3", 1.2) in after and ("V_dep_t0", 0.0) in after
+    assert session.calls[-1] == ("advance", round(schedule.end - shift, 4))
 
 
 class FakeSession:
