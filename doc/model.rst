@@ -314,8 +314,8 @@ These figures come from the model part of the lane comparison run at typical
 computes exactly what the ``model`` bench does. The model part took 234 CPU s,
 of which the block runs took 208 s.
 
-The bathtub at typical was drawn from the plant file of the model bench at
-typical in the CI run of commit 604e565 on 2026-12-20 (``python3
+The bathtub at typical was drawn from the plant file of the lane bench at
+typical in the CI run of commit 725c586 on 2026-12-20 (``python3
 model/plot.py PLANT.json 4 9 doc/bathtub_typical.png``), at the trained
 codes CTLE 4 and h1 9. Its opening at 1e-12 is 0.53 UI with 10 ps
 peak-to-peak SJ, the bench's ``margin_ui`` at that corner.
@@ -323,7 +323,7 @@ peak-to-peak SJ, the bench's ``margin_ui`` at that corner.
 .. image:: bathtub_typical.png
 
 The columns below come from the ``model`` bench in the CI run of commit
-604e565 on 2026-12-20 (schematic block runs).
+725c586 on 2026-12-20 (schematic block runs, the minimum area at 57 units).
 
 .. list-table::
    :header-rows: 1
@@ -335,33 +335,33 @@ The columns below come from the ``model`` bench in the CI run of commit
      - fast
    * - ``margin_ui``
      - 0.530
-     - 0.508
-     - 0.524
+     - 0.518
+     - 0.514
      - 0.533
    * - ``opening_fall_codes``
      - 3
      - 3
-     - 2
+     - 4
      - 4
    * - ``train_ms``
      - 2.17
-     - 2.17
      - 2.30
+     - 2.17
      - 2.30
    * - CTLE, h1 codes found
      - 4, 9
-     - 3, 9
-     - 3, 9
+     - 4, 9
+     - 5, 9
      - 7, 9
    * - Noise σ (mV)
-     - 1.50
-     - 1.66
+     - 1.51
+     - 1.67
      - 1.45
      - 1.44
    * - R8 reach against limit (mV)
      - 57.1 / 75.6
-     - 57.1 / 71.3
-     - 56.5 / 71.9
+     - 53.7 / 71.3
+     - 49.0 / 71.9
      - 50.6 / 79.7
    * - R9 masks, 15 dB and 22 dB (mV·ps)
      - 1287 / 584
@@ -369,10 +369,10 @@ The columns below come from the ``model`` bench in the CI run of commit
      - 1230 / 563
      - 1341 / 560
    * - Model CPU s
-     - 240
-     - 2,216
-     - 230
-     - 233
+     - 215
+     - 449
+     - 200
+     - 205
 
 At slow every CTLE code's operating point goes through gmin stepping. The
 cause is the npn13G2 model at 100 °C. Newton from ngspice's junction starting
@@ -399,10 +399,11 @@ and every CTLE code, the smaller of the two conditioned eyes, with its width
 from the clean run of interpolator phases around the DFE clock. The ratio of
 the two areas is 2.2 at typical and cold, 2.0 at slow and 2.4 at fast (CI run
 above), so a minimum area with 1.5 times of room each way (a ratio of 2.25)
-fits at fast and just misses at the other corners on this measure. The logic's own search uses its own
-rule: on a 22 dB plant of typical (an earlier block run of the same morning) it
-ended in its flagged time-out after 5.1 ms, and on the 15 dB plant it reached
-mission mode.
+fits at fast and just misses at the other corners on this measure. The
+logic's own search scores an eye by its clean run of DAC slots times the width
+of its mask, and on that rule the model plants of every corner leave 1.60
+times of room below the 15 dB areas and 1.58 times above the 22 dB areas for
+the minimum area of 57 units (``doc/logic.rst``).
 
 Planted fault
 -------------

@@ -38,45 +38,43 @@ lane bench, not listed as a cell. `circuits/pi_late.sp` and
 Every figure below is from schematic netlists (no block is drawn yet), from
 the model, or from the channel model, as marked. Unless a row says otherwise,
 the figures come from the CI run of `bash .ci/run` on a fresh clone of commit
-604e565 on 2026-12-20 (`signoff run signoff/cleom.toml`, whose spec check was
+725c586 on 2026-12-20 (`signoff run signoff/cleom.toml`, whose spec check was
 OPEN with 29 of 35 items passed and every failure on the pending list; report
 in `build/signoff/cleom/report.json`). The lane runs on the CTLE, h1,
 threshold and interpolator codes that the logic trained on the same corner's
 model in the same bench. A lane run compares 136 bits and the DFE case 127,
 which proves no low error rate. A rate from the model is an estimate with
 1 ps rms random and 10 ps peak-to-peak sinusoidal jitter and the noise of the
-block runs (`doc/model.rst`). A later commit lowered the logic's minimum
-mask area from 40 to 34 (`doc/logic.rst`). With it, `signoff sim` of the
-`model` bench at typical, cold and fast and of the `lane` bench at cold
-(2026-12-20) gave the same trained codes and figures as below. Slow was not
-rerun.
+block runs (`doc/model.rst`).
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | schematic lane, trained codes | 0 errors, ≥ 127 bits |
-| Trained CTLE / h1 codes | 4 / 9 | 3 / 9 | 3 / 9 | 7 / 9 | model with logic | |
-| Eye height after h1 at the DFE input (mVppd) | 84.7 | 75.6 | 80.7 | 82.3 | schematic lane | ≥ 60 at slow |
-| Model against lane, eye height / width (%) | 1.85 / 0.17 | 1.29 / 0.21 | 1.59 / 0.20 | 1.48 / 0.92 | model and schematic lane | ≤ 20 |
-| h1 DAC output in the lane (mV) | 16.7 | 17.2 | 16.1 | 17.3 | schematic lane | |
-| Lane power, vcc and vdd (mW) | 307.6 | 257.9 | 215.1 | 391.7 | schematic lane | ≤ 400 at typical |
+| Trained CTLE / h1 codes | 4 / 9 | 4 / 9 | 5 / 9 | 7 / 9 | model with logic | |
+| Eye height after h1 at the DFE input (mVppd) | 84.8 | 74.4 | 74.4 | 82.4 | schematic lane | ≥ 60 at slow |
+| Model against lane, eye height / width (%) | 1.86 / 0.18 | 1.17 / 0.30 | 1.39 / 1.06 | 1.48 / 0.91 | model and schematic lane | ≤ 20 |
+| h1 DAC output in the lane (mV) | 16.6 | 16.1 | 15.9 | 17.3 | schematic lane | |
+| Lane power, vcc and vdd (mW) | 307.0 | 257.3 | 214.6 | 391.0 | schematic lane | ≤ 400 at typical |
 | DFE clock to late interpolator at code 0 (ps) | 0.25 | 0.50 | 0.62 | −0.09 | schematic lane | within one code (2.1 ps) |
 | Highest npn13G2 Vce (V) | 1.28 | 1.16 | 1.30 | 1.46 | schematic lane | ≤ 1.5 (project budget) |
+| Largest move of a code line after the data start (mV) | 6.8 | 11.3 | 6.7 | 4.7 | schematic lane | ≤ 25 (bench check) |
 | Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | 1.30 | schematic lane | ≤ 1.32 |
 | DFE case errors / bits, h1 at its code | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | schematic DFE case | 0 errors, ≥ 127 bits |
 | DFE case errors / bits, h1 at the wrong sign | 19 / 48 | 19 / 48 | 19 / 48 | 19 / 48 | schematic DFE case | ≥ 1 error |
 | DFE case h1 from its pulse runs (mV) | 33.1 | 33.1 | 34.5 | 34.8 | schematic DFE case | ≥ 30 post-cursor |
 | Monitor path mismatches / error bits compared | 0 / 648 | 0 / 638 | 0 / 642 | 0 / 655 | schematic monitor path | 0, ≥ 600 (≥ 100 a code) |
-| Worst comparator offset after trim, 8 samples (mV) | 5.35 | 4.61 | 3.61 | 5.62 | schematic, fixed-seed mismatch | ≤ 8 |
-| Timing margin at a BER estimate of 1e-12 (UI) | 0.530 | 0.508 | 0.524 | 0.533 | model | ≥ 0.25 |
-| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 2 | 4 | model | ≥ 1 |
-| Training time, reset to mission (ms) | 2.17 | 2.17 | 2.30 | 2.30 | model with logic | ≤ 10 |
+| Worst comparator offset after trim, 8 samples (mV) | 5.35 | 4.54 | 3.65 | 5.67 | schematic, fixed-seed mismatch, far end quiet | ≤ 8 |
+| Same, trims searched with the far end sending (mV) | 3.35 | 8.76, 1 of 8 flagged | 9.44, 1 of 8 flagged | 4.58 | schematic, same draws | not a row (pending `bench-offset`) |
+| Timing margin at a BER estimate of 1e-12 (UI) | 0.530 | 0.518 | 0.514 | 0.533 | model | ≥ 0.25 |
+| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 4 | 4 | model | ≥ 1 |
+| Training time, reset to mission (ms) | 2.17 | 2.30 | 2.17 | 2.30 | model with logic | ≤ 10 |
 | Lowest MER the eye scan resolves | 9.3e-10 | 9.3e-10 | 9.3e-10 | 9.3e-10 | logic's longest dwell | ≤ 1e-7 (stretch) |
 | Early interpolator range / largest step (ps) | 31.4 / 2.66 | 31.3 / 2.39 | 31.3 / 2.44 | 31.5 / 2.98 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Late interpolator range / largest step (ps) | 31.6 / 2.66 | 31.5 / 2.40 | 31.5 / 2.45 | 31.6 / 2.99 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Threshold DAC lowest / highest (mV) | −83.8 / 84.0 | −81.0 / 79.2 | −80.1 / 79.9 | −86.9 / 88.5 | schematic | ≤ −75 / ≥ 75 |
 | Threshold DAC smallest / largest step (mV) | 11.18 / 11.21 | 10.67 / 10.70 | 10.65 / 10.70 | 11.69 / 11.72 | schematic | 7.5 to 12.5 |
 | Threshold DAC settling, code 1 to 14 within 1 mV (ns) | 6.7 | 8.6 | 7.3 | 5.7 | schematic | |
-| Logic bench failures / cases, reset unknowns | 0 / 12, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
+| Logic bench failures / cases, reset unknowns | 0 / 16, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
 | Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
 
 The DFE case runs a channel with a second mode group one UI late at CTLE
@@ -84,9 +82,12 @@ code 8, so that its post-cursor at the DFE input is above 30 mV
 (`doc/dfe.rst`). The monitor-path check runs the monitor comparators, DACs,
 XORs, error mux, dividers, error demux and converters with the real clock
 path, and drives the DFE input directly (`doc/monitor.rst`). The comparator
-offset is read with the CTLE ahead of the comparators and the far end quiet;
-the search with the far end sending is not simulated yet (`doc/offset.rst`,
-pending `bench-offset`).
+offset is searched twice on each mismatch draw with the CTLE ahead of the
+comparators, first with the far end quiet (the row) and then with it sending
+through the channel and the closed calibration switch. With the far end
+sending one draw at slow and cold runs out of trim range. Each comparator is
+still read at its own master output, not through the error XOR or the DFE
+select override (`doc/offset.rst`, pending `bench-offset`).
 
 The specification asks for the PRBS7 and early-interpolator rows with the early
 interpolator's extracted layout in the lane. It is not drawn yet, so those rows
@@ -116,28 +117,27 @@ at 15 dB, from `benches/train.py --plot`):
 
 ### Cost
 
-In the CI run above the whole of `.ci/run` took 82 minutes of wall time on
-eight cores (17:11 to 18:33 UTC) and about 18,000 CPU seconds, 5.0 CPU hours.
-That is over the aims of 35 minutes and 3 CPU hours. The spec check took
-2,837 s of wall time and the planted faults 2,061 s. The largest part is the
-model's block runs at slow, about 2,100 to 2,200 CPU s each time, where every
-CTLE code's operating point needs gmin stepping (`doc/model.rst`). CI runs
-them three times: in the `model` bench, in the `lane` bench and in the
-planted CTLE fault. The other corners take about 200 CPU s each time.
+In the CI run above the whole of `.ci/run` took 48 minutes of wall time on
+eight cores (22:49 to 23:38 UTC) and about 15,800 CPU seconds, 4.4 CPU hours.
+That is over the aims of 35 minutes and 3 CPU hours (pending `ci-cost`). The
+spec check took 2,388 s of wall time and the planted faults 428 s. The
+model's CTLE decks now carry one comparator for the eight, which took the
+model at slow from about 2,200 to 449 CPU s (`doc/model.rst`), but the offset
+bench's second search with the far end sending doubled its cost.
 
 | Bench (CPU s a run) | typical | slow | cold | fast |
 |---|---|---|---|---|
-| `lane` (model block runs, lane run) | 504 (168, 311) | 2,446 (2,097, 321) | 508 (157, 327) | 559 (163, 372) |
-| lane CPU s a compared bit | 2.28 | 2.36 | 2.41 | 2.74 |
-| `model` | 240 | 2,216 | 230 | 233 |
-| `monitor` | 933 | 846 | 1,011 | 1,148 |
-| `offset`, eight samples | 474 | 469 | 605 | 559 |
-| `dfe` | 179 | 173 | 180 | 172 |
-| `pi_early_sweep`, `pi_late_sweep` | 47, 59 | 71, 75 | 57, 60 | 52, 62 |
+| `lane` (model block runs, lane run) | 564 (158, 375) | 794 (405, 357) | 600 (155, 414) | 622 (149, 445) |
+| lane CPU s a compared bit | 2.75 | 2.62 | 3.04 | 3.27 |
+| `model` | 215 | 449 | 200 | 205 |
+| `monitor` | 945 | 908 | 1,034 | 1,139 |
+| `offset`, eight samples | 1,128 | 1,170 | 1,269 | 1,082 |
+| `dfe` | 214 | 199 | 224 | 235 |
+| `pi_early_sweep`, `pi_late_sweep` | 57, 70 | 75, 95 | 63, 75 | 68, 79 |
 
 The `dac` and `logic` benches print no CPU time. In the faults the DFE case
-took 154 to 224 CPU s a corner and the model 157 to 248 s, and 2,054 s at
-slow.
+took 602 CPU s over the four corners and the model with the planted CTLE slip
+740 s.
 
 ## Running it
 
