@@ -290,8 +290,9 @@ typical. D4 comes with the layout of the early interpolator.
        lower, same bits), B sources. The sign-off lane compares 136 of 176
        bits, one PRBS7 period past the pipeline.
      - ``lane.cpu_s_per_bit``, recorded in the README (2.28 at typical in
-       the CI run of commit 604e565). CI as a whole is still over its 3 CPU
-       hour aim (pending ``ci-cost``).
+       the CI run of commit 604e565, 2.75 in that of 725c586, with the code
+       lines saved and checked). CI as a whole is still over its 3 CPU hour
+       aim (pending ``ci-cost``).
    * - A5
      - Figures named no identifiable run.
      - minor
