@@ -223,14 +223,19 @@ esac
 """
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def install_ngspice(tmp_path, monkeypatch, text):
+    """Put a shell script named ngspice first on PATH."""
     tools = tmp_path / "bin"
     tools.mkdir()
     script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
+    script.write_text(text)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
     folder = tmp_path / "run"
     folder.mkdir()
     return folder

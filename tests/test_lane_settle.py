@@ -1,12 +1,10 @@
-import os
 import re
-import stat
 
 import numpy as np
 import pytest
 
 from benches import lane
-from test_lane import BITS, CODES, INSERTION, PHASE, slice_text, synthetic_run
+from test_lane import BITS, CODES, INSERTION, PHASE, install_ngspice, slice_text, synthetic_run
 
 VCC = 2.5
 
@@ -137,12 +135,7 @@ echo "lane_done = 1"
 
 @pytest.fixture
 def lane_with_shifters(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
     cells = tmp_path / "cells.spice"
     cells.write_text("* empty\n")
     top = tmp_path / "rx_slice.sp"
