@@ -173,7 +173,10 @@ The transient check runs two identical chains (channel, pads, CTLE, eight
 comparators) from one operating point, one of them sent a lone 1, and takes
 half their difference, so that start-up and thermal settling cancel (design
 review A7). At typical, CTLE code 8, ``model.blocks.tran_pulse()`` over 7 ns at
-a 1 ps step (803 CPU s, run by hand) against the AC pulse of the same code:
+a 1 ps step (803 CPU s, run by hand) against the AC pulse of the same code
+gave the table below. That run had all eight comparators in each chain; the
+deck now carries one comparator a chain with copied pin currents, as the AC
+deck does, and was not run again.
 
 .. list-table::
    :header-rows: 1
