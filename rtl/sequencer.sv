@@ -1,11 +1,8 @@
-// Training sequencer. After reset, or on command, it calibrates the offsets
-// with the input shorted (DFE comparators two at a time on the data lanes,
-// monitor comparators one at a time through the error bit), then searches
-// every CTLE code for the largest mask that holds MER 1e-3 in both
-// conditioned eyes, takes the middle of the codes that share it, sets h1 from
-// the two eye centres and enters mission mode.
-// Every state that waits on the slice has a time-out, and the eye scan steps
-// the whole grid one point at a time, holding each result until it is read.
+// Training sequencer. It holds the state, the time-outs and every code
+// register of the slice, and hands the steps of each state to its own unit:
+// calibration of the comparator offsets, the CTLE and h1 search, and the eye
+// scan. A unit asks for code changes through load strobes, which take effect
+// on the same clock edge as the unit's own step.
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -83,97 +80,14 @@ module sequencer (
   localparam logic [3:0] CAL_FAIL = 4'd6;
   localparam logic [3:0] TIMEOUT = 4'd7;
 
-  localparam logic [3:0] SETUP = 4'd0;
-  localparam logic [3:0] WAIT = 4'd1;
-  localparam logic [3:0] FINISH = 4'd2;
-  localparam logic [3:0] MASKS = 4'd3;
-  localparam logic [3:0] AREA = 4'd4;
-  localparam logic [3:0] HOLD = 4'd5;
-  localparam logic [3:0] DECIDE = 4'd6;
-  localparam logic [3:0] EDGE = 4'd7;
-  localparam logic [3:0] SCORE = 4'd8;
-
-  // trim fields, 5 bits each, in this order
-  localparam int DEP = 0;
-  localparam int DEM = 1;
-  localparam int DOP = 2;
-  localparam int DOM = 3;
-  localparam int MHE = 4;
-  localparam int MLE = 5;
-  localparam int MHL = 6;
-  localparam int MLL = 7;
-
-  logic [3:0] step;
-  logic [1:0] sweep;
-  logic [4:0] code;
   logic start_pending;
+  logic training;
   logic [31:0] state_timer;
   logic [31:0] train_timer;
-  logic training;
-
-  // search
-  logic [3:0] slot;
-  logic [3:0] run_length [2];
-  logic run_from_bottom [2];
-  logic [3:0] best_length [2];
-  logic [3:0] best_start [2];
-  logic [15:0] slot_hits [2];
-  logic [15:0] last_hits [2];
-  logic [15:0] run_below [2];
-  logic run_known [2];
-  logic [15:0] best_below [2];
-  logic [15:0] best_above [2];
-  logic best_known [2];
-  logic signed [1:0] lean [2];
-  logic [1:0] edge_index;
-  logic [4:0] edge_low;
-  logic [4:0] edge_high;
-  logic [4:0] early_edge [2];
-  logic [4:0] late_edge [2];
-  logic [3:0] mask_low [2];
-  logic [3:0] mask_high [2];
-  logic [3:0] estimate_h1;
-  logic [3:0] best_vh;
-  logic [3:0] best_vl;
-  logic [3:0] best_early;
-  logic [3:0] best_late;
-  logic [3:0] last_best;
-  logic plateau_open;
-  logic [4:0] plateau_sum;
-  logic confirm;
-
-  // scan
   logic [3:0] return_state;
-  logic [3:0] saved_vh;
-  logic [3:0] saved_vl;
-  logic [3:0] saved_early;
-  logic [3:0] saved_late;
-  logic saved_err_late;
-
-  logic clean [2];
-  logic edge_clean;
-  logic [4:0] edge_mid;
-  logic [4:0] next_low;
-  logic [4:0] next_high;
-  logic [15:0] area [2];
-  logic [15:0] code_area;
-  logic [15:0] scored_area;
-  logic [6:0] h1_sum;
-  logic [3:0] height [2];
-  logic [3:0] half_height [2];
-  logic [3:0] placed_low [2];
-
-  logic even_update;
-  logic odd_update;
-  logic [31:0] even_count;
-  logic [31:0] odd_count;
-  logic [4:0] even_trim;
-  logic [4:0] odd_trim;
-  logic even_found;
-  logic odd_found;
-  logic tracker_clear;
 
   logic resting;
+  logic calibrating;
   logic cal_time_up;
   logic search_time_up;
   logic train_time_up;
@@ -182,113 +96,72 @@ module sequencer (
   logic search_over;
   logic train_over;
   logic scan_over;
+  logic timing_out;
+  logic hold;
+  logic begin_training;
+  logic begin_scan;
 
-  assign clean[0] = clean0;
-  assign clean[1] = clean1;
-  assign slot_hits[0] = (mask0[31:16] != '0) ? 16'hFFFF : mask0[15:0];
-  assign slot_hits[1] = (mask1[31:16] != '0) ? 16'hFFFF : mask1[15:0];
+  // calibration requests
+  logic cal_dwell;
+  logic cal_even_load;
+  logic [2:0] cal_even_field;
+  logic [4:0] cal_even_value;
+  logic cal_odd_load;
+  logic [2:0] cal_odd_field;
+  logic [4:0] cal_odd_value;
+  logic cal_pick_load;
+  logic cal_pick;
+  logic cal_park_load;
+  logic cal_park_vh;
+  logic cal_park_vl;
+  logic cal_park_late;
+  logic cal_dfe_done;
+  logic cal_done;
+  logic cal_failed;
 
-  // calibration trackers, on counts registered during the dwell's drain
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      even_count <= '0;
-      odd_count <= '0;
-    end else begin
-      even_count <= (state == CAL_DFE) ? ones_even : hits;
-      odd_count <= ones_odd;
-    end
-  end
-  assign even_update = (state == CAL_DFE || state == CAL_MON) && step == WAIT && dwell_done;
-  assign odd_update = (state == CAL_DFE) && step == WAIT && dwell_done;
+  // search requests
+  logic search_dwell;
+  logic search_ctle_load;
+  logic [3:0] search_ctle;
+  logic search_h1_load;
+  logic [3:0] search_h1;
+  logic search_mask_load;
+  logic [3:0] search_vh;
+  logic [3:0] search_vl;
+  logic search_phase_load;
+  logic search_late;
+  logic [3:0] search_phase;
+  logic search_found;
+  // The testbench watches each code's score at this level.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] scored_area;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [3:0] best_vh;
+  logic [3:0] best_vl;
+  logic [3:0] best_early;
+  logic [3:0] best_late;
 
-  trim_tracker even_tracker (
-    .clk(clk),
-    .rst_n(rst_n),
-    .clear(tracker_clear),
-    .update(even_update),
-    .code(code),
-    .count(even_count),
-    .length_log2(cal_log2),
-    .trim(even_trim),
-    .found(even_found)
-  );
-
-  trim_tracker odd_tracker (
-    .clk(clk),
-    .rst_n(rst_n),
-    .clear(tracker_clear),
-    .update(odd_update),
-    .code(code),
-    .count(odd_count),
-    .length_log2(cal_log2),
-    .trim(odd_trim),
-    .found(odd_found)
-  );
-
-  // eye centres, h1 and the half-height masks from the vertical scan
-  always_comb begin
-    for (int p = 0; p < 2; p++) begin
-      height[p] = best_length[p];
-      half_height[p] = (height[p] + 4'd1) >> 1;
-      placed_low[p] = best_start[p] + ((height[p] - half_height[p]) >> 1);
-    end
-    // A run's centre is only known to half a slot, and with runs of equal
-    // length every other distance between the centres falls exactly between
-    // two h1 codes. The slots just outside the run tell which way the eye
-    // reaches further, so each centre leans a quarter slot toward the
-    // neighbour with fewer hits. A run that ends at the DAC range does not lean.
-    for (int p = 0; p < 2; p++) begin
-      if (!best_known[p] || best_below[p] == best_above[p])
-        lean[p] = 2'sd0;
-      else if (best_below[p] < best_above[p])
-        lean[p] = -2'sd1;
-      else
-        lean[p] = 2'sd1;
-    end
-    // h1 code k has (2k - 15) x 5.5 mV, half the distance between the centres,
-    // here in quarter slots
-    h1_sum = 7'd64 + {1'b0, best_start[1], 2'b0} + {2'b0, best_length[1], 1'b0}
-             - {1'b0, best_start[0], 2'b0} - {2'b0, best_length[0], 1'b0}
-             + {{5{lean[1][1]}}, lean[1]} - {{5{lean[0][1]}}, lean[0]};
-  end
-
-  // middle of the codes that share the best area, rounded up
-  assign plateau_sum = {1'b0, best_ctle} + {1'b0, last_best} + 5'd1;
-
-  // binary search for the outermost clean phase on one side
-  assign edge_clean = clean[edge_index[1]];
-  assign edge_mid = (edge_low + edge_high) >> 1;
-  always_comb begin
-    next_low = edge_low;
-    next_high = edge_high;
-    if (edge_index[0] == 1'b0) begin
-      if (edge_clean)
-        next_high = edge_mid;
-      else
-        next_low = edge_mid + 5'd1;
-    end else begin
-      if (edge_clean)
-        next_low = edge_mid + 5'd1;
-      else
-        next_high = edge_mid;
-    end
-  end
-
-  // Area of an eye in slot-steps: its whole clean run times the width of its
-  // half-height mask, and the smaller eye counts. The run is used, not the mask
-  // height, because the rounded half-height scores a 6-slot run like a 5-slot one.
-  always_comb begin
-    for (int p = 0; p < 2; p++) begin
-      if (early_edge[p] <= 5'd15 && late_edge[p] >= 5'd1)
-        area[p] = {12'b0, height[p]} * (16'd15 - {11'b0, early_edge[p]} + {11'b0, late_edge[p]} - 16'd1);
-      else
-        area[p] = '0;
-    end
-    code_area = (area[0] < area[1]) ? area[0] : area[1];
-  end
+  // scan requests
+  logic scan_dwell;
+  logic scan_mask_load;
+  logic [3:0] scan_vh;
+  logic [3:0] scan_vl;
+  logic scan_phase_load;
+  logic scan_late;
+  logic [3:0] scan_code;
+  logic scan_timer_clear;
+  logic scan_finished;
+  logic scan_timed_out;
+  logic [3:0] saved_vh;
+  logic [3:0] saved_vl;
+  logic [3:0] saved_early;
+  logic [3:0] saved_late;
+  logic saved_err_late;
 
   assign resting = state == IDLE || state == MISSION || state == CAL_FAIL || state == TIMEOUT;
   assign busy = !resting;
+  assign calibrating = state == CAL_DFE || state == CAL_MON;
+
   // Time-outs are compared a clock late. In the first clock after a timer is
   // cleared the flag still belongs to the state before, so it is ignored there.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -309,6 +182,14 @@ module sequencer (
   assign train_time_up = train_over && train_timer != '0;
   assign scan_time_up = scan_over && state_timer != '0;
 
+  // An abort or a time-out wins over the step that a unit would take on the
+  // same clock, so the units are held for that clock.
+  assign timing_out = (calibrating || state == SEARCH)
+                      && (train_time_up || (state == SEARCH ? search_time_up : cal_time_up));
+  assign hold = abort || timing_out;
+  assign begin_training = !abort && resting && (train || (state == IDLE && start_pending));
+  assign begin_scan = !abort && resting && !begin_training && scan;
+
   always_comb begin
     case (state)
       CAL_DFE, CAL_MON: dwell_log2 = cal_log2;
@@ -317,85 +198,124 @@ module sequencer (
     endcase
   end
 
+  calibration calibrate (
+    .clk(clk),
+    .rst_n(rst_n),
+    .restart(begin_training),
+    .clear_flags(clear_flags),
+    .dfe_sweeps(state == CAL_DFE),
+    .monitor_sweeps(state == CAL_MON),
+    .hold(hold),
+    .dwell_done(dwell_done),
+    .cal_log2(cal_log2),
+    .ones_even(ones_even),
+    .ones_odd(ones_odd),
+    .hits(hits),
+    .dwell_request(cal_dwell),
+    .even_load(cal_even_load),
+    .even_field(cal_even_field),
+    .even_value(cal_even_value),
+    .odd_load(cal_odd_load),
+    .odd_field(cal_odd_field),
+    .odd_value(cal_odd_value),
+    .pick_load(cal_pick_load),
+    .pick(cal_pick),
+    .park_load(cal_park_load),
+    .park_vh(cal_park_vh),
+    .park_vl(cal_park_vl),
+    .park_late(cal_park_late),
+    .dfe_done(cal_dfe_done),
+    .done(cal_done),
+    .failed(cal_failed),
+    .fail_mask(cal_fail_mask)
+  );
+
+  search search_codes (
+    .clk(clk),
+    .rst_n(rst_n),
+    .restart(begin_training || (cal_done && !cal_failed)),
+    .active(state == SEARCH && !hold),
+    .ctle(ctle),
+    .min_area(min_area),
+    .dwell_done(dwell_done),
+    .mask0(mask0),
+    .mask1(mask1),
+    .clean0(clean0),
+    .clean1(clean1),
+    .dwell_request(search_dwell),
+    .ctle_load(search_ctle_load),
+    .ctle_value(search_ctle),
+    .h1_load(search_h1_load),
+    .h1_value(search_h1),
+    .mask_load(search_mask_load),
+    .mask_vh(search_vh),
+    .mask_vl(search_vl),
+    .phase_load(search_phase_load),
+    .phase_late(search_late),
+    .phase_code(search_phase),
+    .found(search_found),
+    .scored_area(scored_area),
+    .best_area(best_area),
+    .best_ctle(best_ctle),
+    .best_h1(best_h1),
+    .best_vh(best_vh),
+    .best_vl(best_vl),
+    .best_early(best_early),
+    .best_late(best_late)
+  );
+
+  eye_scan scan_grid (
+    .clk(clk),
+    .rst_n(rst_n),
+    .restart(begin_scan),
+    .active(state == SCAN && !abort),
+    .abort(abort),
+    .scan_next(scan_next),
+    .time_up(scan_time_up),
+    .dwell_done(dwell_done),
+    .vh(vh),
+    .vl(vl),
+    .pi_early(pi_early),
+    .pi_late(pi_late),
+    .err_late(err_late),
+    .dwell_request(scan_dwell),
+    .mask_load(scan_mask_load),
+    .mask_vh(scan_vh),
+    .mask_vl(scan_vl),
+    .phase_load(scan_phase_load),
+    .phase_late(scan_late),
+    .phase_code(scan_code),
+    .timer_clear(scan_timer_clear),
+    .finished(scan_finished),
+    .timed_out(scan_timed_out),
+    .saved_vh(saved_vh),
+    .saved_vl(saved_vl),
+    .saved_early(saved_early),
+    .saved_late(saved_late),
+    .saved_err_late(saved_err_late),
+    .scan_ready(scan_ready),
+    .scan_phase(scan_phase),
+    .scan_slot(scan_slot)
+  );
+
+  // state, timers and flags
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
-      step <= SETUP;
-      sweep <= '0;
-      code <= '0;
+      return_state <= IDLE;
       start_pending <= 1'b1;
+      training <= 1'b0;
       state_timer <= '0;
       train_timer <= '0;
-      training <= 1'b0;
+      train_cycles <= '0;
       dwell_start <= 1'b0;
       dwell_abort <= 1'b0;
-      tracker_clear <= 1'b0;
-
-      ctle <= 4'd0;
-      h1 <= 4'd8;
-      vh <= 4'd15;
-      vl <= 4'd0;
-      pi_early <= 4'd15;
-      pi_late <= 4'd0;
-      trim <= {8{5'd16}};
-      cal <= 1'b0;
-      calvh <= 1'b0;
-      calvl <= 1'b0;
-      dfe_open <= 1'b0;
-      dfe_pick <= 1'b0;
-      err_late <= 1'b0;
-
       timeout <= 1'b0;
       timeout_state <= IDLE;
       cal_fail <= 1'b0;
-      cal_fail_mask <= '0;
-      scan_ready <= 1'b0;
-      scan_phase <= '0;
-      scan_slot <= '0;
-      best_area <= '0;
-      last_best <= '0;
-      plateau_open <= 1'b0;
-      confirm <= 1'b0;
-      scored_area <= '0;
-      best_ctle <= '0;
-      best_h1 <= 4'd8;
-      train_cycles <= '0;
-
-      slot <= '0;
-      edge_index <= '0;
-      edge_low <= '0;
-      edge_high <= 5'd16;
-      estimate_h1 <= 4'd8;
-      best_vh <= 4'd15;
-      best_vl <= 4'd0;
-      best_early <= 4'd15;
-      best_late <= 4'd0;
-      return_state <= IDLE;
-      saved_vh <= 4'd15;
-      saved_vl <= 4'd0;
-      saved_early <= 4'd15;
-      saved_late <= 4'd0;
-      saved_err_late <= 1'b0;
-      for (int p = 0; p < 2; p++) begin
-        run_length[p] <= '0;
-        run_from_bottom[p] <= 1'b0;
-        best_length[p] <= '0;
-        best_start[p] <= '0;
-        last_hits[p] <= '0;
-        run_below[p] <= '0;
-        run_known[p] <= 1'b0;
-        best_below[p] <= '0;
-        best_above[p] <= '0;
-        best_known[p] <= 1'b0;
-        early_edge[p] <= 5'd16;
-        late_edge[p] <= 5'd0;
-        mask_low[p] <= '0;
-        mask_high[p] <= '0;
-      end
     end else begin
-      dwell_start <= 1'b0;
+      dwell_start <= cal_dwell || search_dwell || scan_dwell;
       dwell_abort <= 1'b0;
-      tracker_clear <= 1'b0;
       if (state_timer != 32'hFFFF_FFFF)
         state_timer <= state_timer + 32'd1;
       if (training && train_timer != 32'hFFFF_FFFF)
@@ -403,10 +323,87 @@ module sequencer (
       if (clear_flags) begin
         timeout <= 1'b0;
         cal_fail <= 1'b0;
-        cal_fail_mask <= '0;
       end
 
-      // writes from the registers, which accept them only at rest
+      if (abort) begin
+        state <= IDLE;
+        state_timer <= '0;
+        training <= 1'b0;
+        start_pending <= 1'b0;
+        if (busy)
+          dwell_abort <= 1'b1;
+      end else if (timing_out) begin
+        state <= TIMEOUT;
+        timeout <= 1'b1;
+        timeout_state <= state;
+        train_cycles <= train_timer;
+        training <= 1'b0;
+        state_timer <= '0;
+        dwell_abort <= 1'b1;
+      end else if (begin_training) begin
+        state <= CAL_DFE;
+        start_pending <= 1'b0;
+        state_timer <= '0;
+        train_timer <= '0;
+        training <= 1'b1;
+        timeout <= 1'b0;
+        cal_fail <= 1'b0;
+      end else if (begin_scan) begin
+        state <= SCAN;
+        return_state <= state;
+        state_timer <= '0;
+      end else if (cal_dfe_done) begin
+        state <= CAL_MON;
+        state_timer <= '0;
+      end else if (cal_done) begin
+        state_timer <= '0;
+        if (cal_failed) begin
+          state <= CAL_FAIL;
+          cal_fail <= 1'b1;
+          training <= 1'b0;
+          train_cycles <= train_timer;
+        end else begin
+          state <= SEARCH;
+        end
+      end else if (search_found) begin
+        state <= MISSION;
+        training <= 1'b0;
+        train_cycles <= train_timer;
+        state_timer <= '0;
+      end else if (scan_timer_clear) begin
+        state_timer <= '0;
+      end else if (scan_finished) begin
+        state <= return_state;
+        state_timer <= '0;
+      end else if (scan_timed_out) begin
+        state <= TIMEOUT;
+        timeout <= 1'b1;
+        timeout_state <= SCAN;
+        state_timer <= '0;
+      end else if (state > TIMEOUT) begin
+        state <= IDLE;
+      end
+    end
+  end
+
+  // code registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ctle <= 4'd0;
+      h1 <= 4'd8;
+      vh <= 4'd15;
+      vl <= 4'd0;
+      pi_early <= 4'd15;
+      pi_late <= 4'd0;
+      err_late <= 1'b0;
+      trim <= {8{5'd16}};
+      cal <= 1'b0;
+      calvh <= 1'b0;
+      calvl <= 1'b0;
+      dfe_open <= 1'b0;
+      dfe_pick <= 1'b0;
+    end else begin
+      // register writes, accepted only at rest
       if (codes_we) begin
         ctle <= codes_wdata[3:0];
         h1 <= codes_wdata[7:4];
@@ -428,446 +425,90 @@ module sequencer (
         dfe_pick <= statics_wdata[4];
       end
 
-      if (abort) begin
-        state <= IDLE;
-        step <= SETUP;
-        state_timer <= '0;
-        training <= 1'b0;
-        start_pending <= 1'b0;
-        scan_ready <= 1'b0;
+      // start and stop
+      if (hold) begin
         cal <= 1'b0;
         calvh <= 1'b0;
         calvl <= 1'b0;
         dfe_open <= 1'b0;
-        if (busy)
-          dwell_abort <= 1'b1;
-      end else if ((state == CAL_DFE || state == CAL_MON || state == SEARCH) &&
-                   (train_time_up || (state == SEARCH ? search_time_up : cal_time_up))) begin
-        state <= TIMEOUT;
-        timeout <= 1'b1;
-        timeout_state <= state;
-        train_cycles <= train_timer;
-        training <= 1'b0;
-        state_timer <= '0;
-        dwell_abort <= 1'b1;
-        step <= SETUP;
+      end else if (begin_training) begin
+        trim <= {8{5'd16}};
+        cal <= 1'b1;
+        calvh <= 1'b1;
+        calvl <= 1'b1;
+        dfe_open <= 1'b1;
+        dfe_pick <= 1'b0;
+        err_late <= 1'b0;
+      end
+
+      // calibration
+      if (cal_even_load)
+        trim[5*cal_even_field +: 5] <= cal_even_value;
+      if (cal_odd_load)
+        trim[5*cal_odd_field +: 5] <= cal_odd_value;
+      if (cal_pick_load)
+        dfe_pick <= cal_pick;
+      if (cal_park_load) begin
+        calvh <= cal_park_vh;
+        calvl <= cal_park_vl;
+        vh <= 4'd15;
+        vl <= 4'd0;
+        err_late <= cal_park_late;
+      end
+      if (cal_done) begin
         cal <= 1'b0;
         calvh <= 1'b0;
         calvl <= 1'b0;
         dfe_open <= 1'b0;
-      end else begin
-        case (state)
-          IDLE, MISSION, CAL_FAIL, TIMEOUT: begin
-            if (train || (state == IDLE && start_pending)) begin
-              state <= CAL_DFE;
-              step <= SETUP;
-              sweep <= '0;
-              code <= '0;
-              start_pending <= 1'b0;
-              state_timer <= '0;
-              train_timer <= '0;
-              training <= 1'b1;
-              tracker_clear <= 1'b1;
-              timeout <= 1'b0;
-              cal_fail <= 1'b0;
-              cal_fail_mask <= '0;
-              best_area <= '0;
-              last_best <= '0;
-              plateau_open <= 1'b0;
-              confirm <= 1'b0;
-              trim <= {8{5'd16}};
-              cal <= 1'b1;
-              calvh <= 1'b1;
-              calvl <= 1'b1;
-              dfe_open <= 1'b1;
-              dfe_pick <= 1'b0;
-              err_late <= 1'b0;
-            end else if (scan) begin
-              state <= SCAN;
-              step <= SETUP;
-              return_state <= state;
-              state_timer <= '0;
-              scan_phase <= '0;
-              scan_slot <= '0;
-              saved_vh <= vh;
-              saved_vl <= vl;
-              saved_early <= pi_early;
-              saved_late <= pi_late;
-              saved_err_late <= err_late;
-            end
-          end
+        err_late <= 1'b0;
+        if (!cal_failed)
+          ctle <= 4'd0;
+      end
 
-          CAL_DFE: begin
-            case (step)
-              SETUP: begin
-                dfe_pick <= sweep[0];
-                if (sweep[0] == 1'b0) begin
-                  trim[5*DEP +: 5] <= code;
-                  trim[5*DOP +: 5] <= code;
-                end else begin
-                  trim[5*DEM +: 5] <= code;
-                  trim[5*DOM +: 5] <= code;
-                end
-                dwell_start <= 1'b1;
-                step <= WAIT;
-              end
-              WAIT: begin
-                if (dwell_done) begin
-                  if (code == 5'd31)
-                    step <= FINISH;
-                  else begin
-                    code <= code + 5'd1;
-                    step <= SETUP;
-                  end
-                end
-              end
-              default: begin
-                if (sweep[0] == 1'b0) begin
-                  trim[5*DEP +: 5] <= even_trim;
-                  trim[5*DOP +: 5] <= odd_trim;
-                  cal_fail_mask[DEP] <= !even_found;
-                  cal_fail_mask[DOP] <= !odd_found;
-                  sweep <= 2'd1;
-                end else begin
-                  trim[5*DEM +: 5] <= even_trim;
-                  trim[5*DOM +: 5] <= odd_trim;
-                  cal_fail_mask[DEM] <= !even_found;
-                  cal_fail_mask[DOM] <= !odd_found;
-                  sweep <= 2'd0;
-                  state <= CAL_MON;
-                  state_timer <= '0;
-                end
-                tracker_clear <= 1'b1;
-                code <= '0;
-                step <= SETUP;
-              end
-            endcase
-          end
+      // search
+      if (search_ctle_load)
+        ctle <= search_ctle;
+      if (search_h1_load)
+        h1 <= search_h1;
+      if (search_mask_load) begin
+        vh <= search_vh;
+        vl <= search_vl;
+      end
+      if (search_phase_load) begin
+        err_late <= search_late;
+        if (search_late)
+          pi_late <= search_phase;
+        else
+          pi_early <= search_phase;
+      end
+      if (search_found) begin
+        ctle <= best_ctle;
+        h1 <= best_h1;
+        vh <= best_vh;
+        vl <= best_vl;
+        pi_early <= best_early;
+        pi_late <= best_late;
+        err_late <= 1'b0;
+      end
 
-          CAL_MON: begin
-            case (step)
-              SETUP: begin
-                // high comparators with VL far below, low ones with VH far above
-                calvh <= !sweep[1];
-                calvl <= sweep[1];
-                vl <= 4'd0;
-                vh <= 4'd15;
-                err_late <= sweep[0];
-                case (sweep)
-                  2'd0: trim[5*MHE +: 5] <= code;
-                  2'd1: trim[5*MHL +: 5] <= code;
-                  2'd2: trim[5*MLE +: 5] <= code;
-                  default: trim[5*MLL +: 5] <= code;
-                endcase
-                dwell_start <= 1'b1;
-                step <= WAIT;
-              end
-              WAIT: begin
-                if (dwell_done) begin
-                  if (code == 5'd31)
-                    step <= FINISH;
-                  else begin
-                    code <= code + 5'd1;
-                    step <= SETUP;
-                  end
-                end
-              end
-              default: begin
-                case (sweep)
-                  2'd0: begin
-                    trim[5*MHE +: 5] <= even_trim;
-                    cal_fail_mask[MHE] <= !even_found;
-                  end
-                  2'd1: begin
-                    trim[5*MHL +: 5] <= even_trim;
-                    cal_fail_mask[MHL] <= !even_found;
-                  end
-                  2'd2: begin
-                    trim[5*MLE +: 5] <= even_trim;
-                    cal_fail_mask[MLE] <= !even_found;
-                  end
-                  default: begin
-                    trim[5*MLL +: 5] <= even_trim;
-                    cal_fail_mask[MLL] <= !even_found;
-                  end
-                endcase
-                tracker_clear <= 1'b1;
-                code <= '0;
-                step <= SETUP;
-                sweep <= sweep + 2'd1;
-                if (sweep == 2'd3) begin
-                  cal <= 1'b0;
-                  calvh <= 1'b0;
-                  calvl <= 1'b0;
-                  err_late <= 1'b0;
-                  dfe_open <= 1'b0;
-                  state_timer <= '0;
-                  if (cal_fail_mask[6:0] != '0 || !even_found) begin
-                    state <= CAL_FAIL;
-                    cal_fail <= 1'b1;
-                    training <= 1'b0;
-                    train_cycles <= train_timer;
-                  end else begin
-                    state <= SEARCH;
-                    ctle <= '0;
-                    slot <= '0;
-                    best_area <= '0;
-                    last_best <= '0;
-                    plateau_open <= 1'b0;
-                    confirm <= 1'b0;
-                    edge_index <= '0;
-                    edge_low <= '0;
-                    edge_high <= 5'd16;
-                    for (int p = 0; p < 2; p++) begin
-                      run_length[p] <= '0;
-                      best_length[p] <= '0;
-                      best_start[p] <= '0;
-                      best_known[p] <= 1'b0;
-                      early_edge[p] <= 5'd16;
-                      late_edge[p] <= 5'd0;
-                    end
-                  end
-                end
-              end
-            endcase
-          end
-
-          SEARCH: begin
-            case (step)
-              SETUP: begin
-                // vertical scan of thin masks at the centre phase
-                vl <= slot;
-                vh <= slot + 4'd1;
-                pi_early <= 4'd15;
-                err_late <= 1'b0;
-                dwell_start <= 1'b1;
-                step <= WAIT;
-              end
-              WAIT: begin
-                if (dwell_done) begin
-                  if (slot != 4'd15) begin
-                    // Clean slots beyond an eye's outer rail look like an eye too. The
-                    // previous-one eye must have a hit below it, and the previous-zero
-                    // eye a hit above it, so other runs are never taken.
-                    for (int p = 0; p < 2; p++) begin
-                      last_hits[p] <= slot_hits[p];
-                      if (clean[p]) begin
-                        run_length[p] <= run_length[p] + 4'd1;
-                        if (run_length[p] == '0) begin
-                          run_from_bottom[p] <= slot == '0;
-                          run_below[p] <= last_hits[p];
-                          run_known[p] <= slot != '0;
-                        end
-                        if (p == 1 && slot == 4'd14 && run_length[p] + 4'd1 > best_length[p]
-                            && (run_length[p] == '0 ? slot != '0 : !run_from_bottom[p])) begin
-                          best_length[p] <= run_length[p] + 4'd1;
-                          best_start[p] <= slot - run_length[p];
-                          best_known[p] <= 1'b0;
-                        end
-                      end else begin
-                        run_length[p] <= '0;
-                        if (run_length[p] > best_length[p] && (p == 0 || !run_from_bottom[p])) begin
-                          best_length[p] <= run_length[p];
-                          best_start[p] <= slot - run_length[p];
-                          best_below[p] <= run_below[p];
-                          best_above[p] <= slot_hits[p];
-                          best_known[p] <= run_known[p];
-                        end
-                      end
-                    end
-                    slot <= slot + 4'd1;
-                    step <= (slot == 4'd14) ? MASKS : SETUP;
-                  end else begin
-                    edge_low <= next_low;
-                    edge_high <= next_high;
-                    if (next_low == next_high) begin
-                      case (edge_index)
-                        2'd0: early_edge[0] <= next_low;
-                        2'd1: late_edge[0] <= next_low;
-                        2'd2: early_edge[1] <= next_low;
-                        default: late_edge[1] <= next_low;
-                      endcase
-                      edge_index <= edge_index + 2'd1;
-                      edge_low <= '0;
-                      edge_high <= 5'd16;
-                      step <= (edge_index == 2'd3) ? AREA : EDGE;
-                    end else begin
-                      step <= EDGE;
-                    end
-                  end
-                end
-              end
-              MASKS: begin
-                if (best_length[0] == '0 || best_length[1] == '0) begin
-                  early_edge[0] <= 5'd16;
-                  early_edge[1] <= 5'd16;
-                  step <= AREA;
-                end else begin
-                  estimate_h1 <= h1_sum[6:3];
-                  h1 <= h1_sum[6:3];
-                  for (int p = 0; p < 2; p++) begin
-                    mask_low[p] <= placed_low[p];
-                    mask_high[p] <= placed_low[p] + half_height[p];
-                  end
-                  edge_index <= '0;
-                  edge_low <= '0;
-                  edge_high <= 5'd16;
-                  step <= EDGE;
-                end
-              end
-              EDGE: begin
-                // next dwell of an edge search
-                vl <= mask_low[edge_index[1]];
-                vh <= mask_high[edge_index[1]];
-                err_late <= edge_index[0];
-                if (edge_index[0] == 1'b0)
-                  pi_early <= edge_mid[3:0];
-                else
-                  pi_late <= edge_mid[3:0];
-                dwell_start <= 1'b1;
-                step <= WAIT;
-              end
-              AREA: begin
-                scored_area <= code_area;
-                step <= SCORE;
-              end
-              SCORE: begin
-                // score this CTLE code, then the next code or the end of a pass
-                if (confirm ? scored_area >= min_area && scored_area != '0 : scored_area > best_area) begin
-                  best_area <= scored_area;
-                  best_ctle <= ctle;
-                  best_h1 <= estimate_h1;
-                  best_vh <= mask_high[1];
-                  best_vl <= mask_low[1];
-                  best_early <= early_edge[1][3:0];
-                  best_late <= late_edge[1][3:0] - 4'd1;
-                end
-                if (!confirm && scored_area != '0 && (scored_area > best_area
-                    || (scored_area == best_area && plateau_open))) begin
-                  last_best <= ctle;
-                  plateau_open <= 1'b1;
-                end else if (!confirm) begin
-                  plateau_open <= 1'b0;
-                end
-                slot <= '0;
-                edge_index <= '0;
-                edge_low <= '0;
-                edge_high <= 5'd16;
-                for (int p = 0; p < 2; p++) begin
-                  run_length[p] <= '0;
-                  best_length[p] <= '0;
-                  best_start[p] <= '0;
-                  best_known[p] <= 1'b0;
-                  early_edge[p] <= 5'd16;
-                  late_edge[p] <= 5'd0;
-                end
-                if (ctle != 4'd15) begin
-                  ctle <= ctle + 4'd1;
-                  step <= SETUP;
-                end else begin
-                  step <= DECIDE;
-                end
-                // a repeated code ends the search, whatever its number
-                if (confirm)
-                  step <= DECIDE;
-              end
-              DECIDE: begin
-                step <= SETUP;
-                if (best_area >= min_area && best_area != '0 && !confirm
-                    && plateau_sum[4:1] != best_ctle) begin
-                  // The area is coarse, so several codes often share the best
-                  // one and the first of them is the lowest boost. Run the code
-                  // in the middle of them again and train on it if it still
-                  // reaches the minimum, else on the first.
-                  ctle <= plateau_sum[4:1];
-                  confirm <= 1'b1;
-                end else if (best_area >= min_area && best_area != '0) begin
-                  confirm <= 1'b0;
-                  state <= MISSION;
-                  training <= 1'b0;
-                  train_cycles <= train_timer;
-                  state_timer <= '0;
-                  ctle <= best_ctle;
-                  h1 <= best_h1;
-                  vh <= best_vh;
-                  vl <= best_vl;
-                  pi_early <= best_early;
-                  pi_late <= best_late;
-                  err_late <= 1'b0;
-                end else begin
-                  // nothing above the minimum: another pass until the time-out
-                  ctle <= 4'd0;
-                  best_area <= '0;
-                  last_best <= '0;
-                  plateau_open <= 1'b0;
-                  confirm <= 1'b0;
-                end
-              end
-              default: step <= SETUP;
-            endcase
-          end
-
-          SCAN: begin
-            case (step)
-              SETUP: begin
-                vl <= scan_slot;
-                vh <= scan_slot + 4'd1;
-                err_late <= scan_phase[4];
-                if (scan_phase[4] == 1'b0)
-                  pi_early <= scan_phase[3:0];
-                else
-                  pi_late <= scan_phase[3:0];
-                dwell_start <= 1'b1;
-                step <= WAIT;
-              end
-              WAIT: begin
-                if (dwell_done) begin
-                  scan_ready <= 1'b1;
-                  state_timer <= '0;
-                  step <= HOLD;
-                end
-              end
-              default: begin
-                if (scan_next) begin
-                  scan_ready <= 1'b0;
-                  step <= SETUP;
-                  if (scan_slot != 4'd14) begin
-                    scan_slot <= scan_slot + 4'd1;
-                  end else begin
-                    scan_slot <= '0;
-                    scan_phase <= scan_phase + 5'd1;
-                    if (scan_phase == 5'd31) begin
-                      state <= return_state;
-                      state_timer <= '0;
-                      vh <= saved_vh;
-                      vl <= saved_vl;
-                      pi_early <= saved_early;
-                      pi_late <= saved_late;
-                      err_late <= saved_err_late;
-                    end
-                  end
-                end else if (scan_time_up) begin
-                  state <= TIMEOUT;
-                  timeout <= 1'b1;
-                  timeout_state <= SCAN;
-                  state_timer <= '0;
-                  scan_ready <= 1'b0;
-                  step <= SETUP;
-                  vh <= saved_vh;
-                  vl <= saved_vl;
-                  pi_early <= saved_early;
-                  pi_late <= saved_late;
-                  err_late <= saved_err_late;
-                end
-              end
-            endcase
-          end
-
-          default: begin
-            state <= IDLE;
-            step <= SETUP;
-          end
-        endcase
+      // eye scan
+      if (scan_mask_load) begin
+        vh <= scan_vh;
+        vl <= scan_vl;
+      end
+      if (scan_phase_load) begin
+        err_late <= scan_late;
+        if (scan_late)
+          pi_late <= scan_code;
+        else
+          pi_early <= scan_code;
+      end
+      if (scan_finished || scan_timed_out) begin
+        vh <= saved_vh;
+        vl <= saved_vl;
+        pi_early <= saved_early;
+        pi_late <= saved_late;
+        err_late <= saved_err_late;
       end
     end
   end
