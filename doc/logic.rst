@@ -17,9 +17,15 @@ synthesisable SystemVerilog, one module a file under ``rtl/``:
    * - ``rx_logic``
      - top level, input registers, alignment, registers
    * - ``sequencer``
-     - calibration, search, mission and eye-scan states with their time-outs
+     - state, time-outs and code registers, with the three units below
+   * - ``calibration``
+     - offset sweeps of the eight comparators with the input shorted
    * - ``trim_tracker``
      - trim decision from one ones count over a 32-code sweep
+   * - ``search``
+     - CTLE and h1 search, eye acceptance, mask area and the best code
+   * - ``eye_scan``
+     - grid stepping for software, with the codes it displaced kept aside
    * - ``dwell``
      - settling wait, the counts of one dwell and its MER test
    * - ``accumulator``
@@ -33,8 +39,8 @@ synthesisable SystemVerilog, one module a file under ``rtl/``:
    * - ``reset_sync``
      - reset with asynchronous assertion and synchronous release
 
-``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 14,046
-generic cells (Yosys 0.69, 2026-12-20).
+``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 13,626
+generic cells (Yosys 0.69, 2026-12-21).
 
 Ports and bit order
 -------------------
@@ -90,272 +96,6 @@ The tree must be wired so that the bit order above holds. The logic can take
 out a residual slip: ``ALIGN`` delays the error stream by 0 to 31 even bits,
 or the data that conditions it by 0 to 31 bit pairs, and shifts the word
 boundary by 0 to 63 bits.
-
-Sequencer
----------
-
-Training starts by itself when reset is released, and again on a ``train``
-command. It goes through calibration and the search and ends in mission mode,
-or in a flagged stop.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 14 44 36
-
-   * - Code
-     - State
-     - What it does
-     - Time-out (register, reset value)
-   * - 0
-     - idle
-     - rests until ``train`` or ``scan``
-     - none, nothing is pending
-   * - 1
-     - cal_dfe
-     - trims the four DFE comparators, two at a time
-     - ``CAL_LIMIT``, 64 units (262 µs)
-   * - 2
-     - cal_monitor
-     - trims the four monitor comparators, one at a time
-     - ``CAL_LIMIT``, counted again from entry
-   * - 3
-     - search
-     - CTLE and h1 search, pass after pass until a mask reaches the minimum area
-     - ``SEARCH_LIMIT``, 1221 units (5.0 ms)
-   * - 4
-     - mission
-     - trained codes applied, monitor left on the best mask
-     - none
-   * - 5
-     - scan
-     - eye scan, one grid point at a time
-     - ``SCAN_LIMIT``, 4096 units (16.8 ms) of waiting for software per point
-   * - 6
-     - cal_fail
-     - stop after a calibration that found no trim for some comparator
-     - none, flagged by ``cal_fail``
-   * - 7
-     - timeout
-     - stop after any time-out
-     - none, flagged by ``timeout``
-
-A unit is 1024 clocks (4.096 µs). Besides the per-state limits, the whole
-training from its start to mission mode is held to ``TRAIN_LIMIT``, 2441 units
-(10.0 ms). ``STATUS`` records which state timed out. On a stop the input short,
-the DAC calibration settings and the static DFE select are released and the
-other codes stay as they were. ``abort`` returns to idle from any state.
-
-Every code change is followed by ``settle`` clocks (32 by default, 128 ns)
-before a dwell counts, so the DACs and the interpolators settle and the tree's
-pipeline is flushed. A dwell then counts 2^n monitored samples, 32 a clock.
-
-Calibration
-~~~~~~~~~~~
-
-During calibration ``cal`` shorts the CTLE input and puts the h1 DAC at 0 V,
-and ``dfe_open`` breaks the DFE loop. With ``dfe_pick`` = 0 the even data bits
-are the decisions of dep and the odd ones those of dop, and with
-``dfe_pick`` = 1 those of dem and dom, so one sweep trims two comparators. The
-monitor comparators are seen only through H XOR L, so each is trimmed with the
-other threshold of its phase parked where its decision is certain:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 17 17 17 34
-
-   * - Comparator
-     - ``calvh``, ``calvl``
-     - Other DAC
-     - ``err_late``
-     - Error bit
-   * - mhe
-     - 1, 0
-     - VL at code 0
-     - 0
-     - not H (L reads 1)
-   * - mhl
-     - 1, 0
-     - VL at code 0
-     - 1
-     - not H
-   * - mle
-     - 0, 1
-     - VH at code 15
-     - 0
-     - L (H reads 0)
-   * - mll
-     - 0, 1
-     - VH at code 15
-     - 1
-     - L
-
-A sweep steps the trim from code 0 to 31 with one dwell of 2^10 samples each
-(``cal_log2``). A count is low below 3/8 of the samples and high above 5/8.
-The trim is the midpoint between the first code where the count leaves the
-side it started on and the last code before it reaches the other side,
-rounded up. For example, with counts low up to code 11, in the band at 12 to
-14 and high from 15, the trim is 13. If the count moves from low to high
-between codes 11 and 12 with nothing in the band, the trim is 12. The rule
-does not care which way the trim moves the count, and with the far end
-sending it still finds the middle of the range of codes where residual data
-holds the count near 50%. A comparator whose count is not low at one end and
-high at the other has no trim. Its trim stays at 16 and its bit is set in the
-calibration fail mask, the other comparators are still trimmed, and the
-sequencer ends in cal_fail. Calibration takes 13,830 clocks (55 µs) at the
-reset settings. A longer calibration dwell needs a larger ``CAL_LIMIT``,
-because each calibration state makes up to 128 dwells.
-
-Search
-~~~~~~
-
-The search visits CTLE codes 0 to 15. At each code it runs:
-
-1. A vertical scan at the centre phase (early interpolator at code 15). Slot v
-   is the thin mask from VL = v to VH = v + 1, for v = 0 to 14. A slot is
-   clean for one conditioned eye when its mask hits are at most 1e-3 of its
-   samples, and it needs at least 1024 samples. The test runs over four
-   clocks after the dwell and holds for dwells up to 2^20 samples, the
-   longest that the search accepts. The longest run of clean
-   slots gives each eye's opening.
-2. The h1 estimate. Eye p spans slots lo_p to hi_p, so its centre is
-   (lo_p + hi_p − 14) × 5.5 mV, known to half a slot. The two slots just
-   outside the run (lo_p − 1 and hi_p + 1) tell which way the eye reaches
-   further, so the centre leans a quarter slot toward the one with fewer mask
-   hits (counts compared saturated at 16 bits). A run that ends at the DAC
-   range, or whose two neighbours read the same count, does not lean. In
-   quarter slots the centre is Q_p = 2 (lo_p + hi_p + 1) + lean_p, with lean_p
-   of −1, 0 or +1, and h1 is half the distance between the two centres. The
-   h1 code k gives (2k − 15) × 5.5 mV, so k = (64 + Q1 − Q0) / 8 rounded down.
-   For example, eyes at slots 6 to 12 (previous bit 1) and 2 to 8 (previous
-   bit 0) put the centres exactly between codes 9 and 10. If slot 5 has fewer
-   hits than slot 13, and slot 9 fewer than slot 1, both centres lean toward
-   zero, Q1 − Q0 = 14 and k = 9, which is +16.5 mV.
-3. For each eye, a mask half the eye's height (rounded up), centred on it.
-4. For each eye and side, a binary search over the 16 codes of that
-   interpolator for the outermost clean phase, at most five dwells each.
-
-The area of an eye is its whole clean run from step 1, in DAC slots, times the
-width of its half-height mask in interpolator steps, from the early code to the
-late one. One unit is about 11 mV × 2.08 ps (22.9 mV·ps). For example, an eye
-clean over slots 4 to 9 (a run of 6) gets a mask of 3 slots, and if that mask
-is clean from early code 3 to late code 4 it is 16 steps wide, so the eye
-scores 6 × 16 = 96. The run counts rather than the mask's own height, because
-halving a run and rounding up gives a run of 6 the same mask as a run of 5, and
-the 15 dB and 22 dB areas would then lie too close for the minimum area
-(below). The CTLE code scores the smaller area of its two eyes. The area is
-coarse, so neighbouring codes often share the best score (codes 3 and 4 on the
-model of typical), and the first of them is the lowest boost. After code 15 the
-search takes the consecutive codes that share the best area, from the first
-best code on, and runs the code in their middle (rounded up) once more. If it
-still reaches ``MIN_AREA``, that code is applied with its h1 and the mask of
-its previous-one eye, otherwise the first best code with its own. For example,
-with codes 3 and 4 sharing the best area, code 4 is searched again and trained
-on. If the best area is below ``MIN_AREA`` another pass begins, so a channel
-with no usable mask ends in the search time-out. A pass takes at most 35 dwells
-a code, 16 × 35 × 1063 clocks (2.4 ms) with the reset settings, and the
-repeated code at most 35 dwells more (0.15 ms), which fits the 5 ms search
-budget.
-
-Note that a run of clean slots can lie outside an eye, beyond its outer rail,
-when the signal is small. The lower rail of the previous-one eye (h1 − h0)
-always lies inside the DAC range, so that eye's run must have a hit below it,
-and the previous-zero eye's run must have a hit above it. Other runs are never
-taken.
-
-The default minimum area of 57 units was chosen on the model's plants. The
-table gives the best area over the 16 CTLE codes by the sequencer's rule on
-exact probabilities (``reference_area`` in ``tests/logic/plants.py``), computed
-on the reduced model plants in ``tests/cases/`` (from the plant files of the
-``model`` bench in the CI run of commit 604e565, schematic block runs), with
-the clean run and mask width of each eye at the best code.
-``reduce_plant.py compare`` of each reduced plant against its source gave the
-same best areas and codes at every corner (2026-12-20). The last two columns
-are what the RTL measured in the logic bench run of 2026-12-20 below: the area
-of the code it trained on (``RESULT``), and the largest area that any code
-scored during the 22 dB search.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 15 dB area
-     - 15 dB eyes, previous 0 and 1 (run in slots × width in steps)
-     - 22 dB area
-     - 22 dB eyes, previous 0 and 1
-     - RTL, 15 dB trained
-     - RTL, 22 dB largest
-   * - typical
-     - 98 (codes 3, 4)
-     - 7 × 14; 7 × 14
-     - 36 (codes 12, 13)
-     - 3 × 13; 3 × 12
-     - 96 at CTLE 4
-     - 36
-   * - slow
-     - 91 (codes 3, 4)
-     - 6 × 16; 7 × 13
-     - 34 (code 9)
-     - 3 × 12; 2 × 17
-     - 91 at CTLE 4
-     - not run
-   * - cold
-     - 96 (code 5)
-     - 6 × 16; 6 × 16
-     - 36 (code 11)
-     - 3 × 13; 3 × 12
-     - 96 at CTLE 5
-     - not run
-   * - fast
-     - 98 (codes 6, 7)
-     - 7 × 14; 7 × 14
-     - 36 (codes 13 to 15)
-     - 3 × 12; 3 × 12
-     - 98 at CTLE 3
-     - 36
-
-The smallest 15 dB area (91 at slow) and the largest 22 dB area (36 at
-typical, cold and fast) are a factor of 2.53 apart. Their geometric middle is
-57.2, and 57 leaves 1.60 times below the slow 15 dB area and 1.58 times above
-the 22 dB areas, so the 1.5 times each way that the architecture asks for
-(section Monitor and training) holds at every corner. Any minimum from 54 to
-60 would meet it. A longer search dwell (``DWELL``) makes each clean decision
-less noisy, but it does not move the exact areas.
-
-In slots and steps, a 15 dB eye still passes with a run of 5 slots if it is
-12 steps wide, and with a run of 4 slots at 15 steps. A 22 dB eye would need
-19 steps at its present run of 3 slots, six more than the widest, or a run of
-4 slots at 15 steps. The RTL's clean decisions are noisy near 1e-3. In the
-bench run below its 15 dB areas differed from the exact ones of the same code
-by −2% (typical, 96 against 98 at CTLE 4) to +2% (fast, 98 against 96 at
-CTLE 3), and on the two 22 dB plants that the bench runs its largest area
-equalled the exact one.
-
-Eye scan
-~~~~~~~~
-
-A ``scan`` command (from idle, mission, cal_fail or timeout) steps the whole
-grid: 32 phases (early codes 0 to 15, then late codes 0 to 15) and the 15 thin
-slots of each, 480 points in order of phase and then slot. Each point is one
-dwell of 2^n samples with n from 10 to 30 (``scan_log2``, 20 at reset). The
-sequencer then holds the counts and sets ``scan_ready``. Software reads
-``SCAN_POINT`` and the four ``DWELL_*`` counts and writes ``scan_next``. After
-the last point the sequencer returns to its previous state and restores the
-mask codes. The counters are 32 bits wide, so the longest dwell of 2^30
-samples resolves one error in 2^30 monitored samples (about 2^29 a
-conditioned eye). A point at that length takes 2^25 clocks (134 ms), and the
-whole grid about 64 s.
-
-PRBS and words
---------------
-
-The checker runs on the received data as it comes. While it searches, each
-bit is predicted from the 31 bits before it on the line, and two clean
-non-zero words in a row load its generator from the line. Locked, it compares
-against its own generator, counts every differing bit, and drops the lock
-after four words in a row with more than 16 errors each. The polynomials are
-x^7 + x^6 + 1 and x^31 + x^28 + 1, not inverted. A single bit error counts
-once. With ``PRBS`` bit 2 set, the generator replaces the data on the word
-output.
 
 Registers
 ---------
@@ -499,8 +239,326 @@ address and reason in ``BAD_WRITE`` until the next one.
 
 ``abort`` and the ``PRBS`` register are accepted at any time.
 
+Sequencer
+---------
+
+Training starts by itself when reset is released, and again on a ``train``
+command. It goes through calibration and the search and ends in mission mode,
+or in a flagged stop.
+
+``sequencer`` holds the state, the timers, the flags and every code register.
+The steps of each state run in a unit of their own (``calibration``,
+``search`` and ``eye_scan``), which asks for code changes through load
+strobes. The sequencer applies them on the same clock edge as the unit's own
+step, so a code change and the dwell start that follows it keep the timing of
+a single state machine. An abort or a time-out holds the units for the clock
+on which it acts, and each unit is restarted when its state is entered. The
+testbench reads ``scored_area`` and ``scan_ready`` on ``sequencer``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 44 36
+
+   * - Code
+     - State
+     - What it does
+     - Time-out (register, reset value)
+   * - 0
+     - idle
+     - rests until ``train`` or ``scan``
+     - none, nothing is pending
+   * - 1
+     - cal_dfe
+     - trims the four DFE comparators, two at a time
+     - ``CAL_LIMIT``, 64 units (262 µs)
+   * - 2
+     - cal_monitor
+     - trims the four monitor comparators, one at a time
+     - ``CAL_LIMIT``, counted again from entry
+   * - 3
+     - search
+     - CTLE and h1 search, pass after pass until a mask reaches the minimum area
+     - ``SEARCH_LIMIT``, 1221 units (5.0 ms)
+   * - 4
+     - mission
+     - trained codes applied, monitor left on the best mask
+     - none
+   * - 5
+     - scan
+     - eye scan, one grid point at a time
+     - ``SCAN_LIMIT``, 4096 units (16.8 ms) of waiting for software per point
+   * - 6
+     - cal_fail
+     - stop after a calibration that found no trim for some comparator
+     - none, flagged by ``cal_fail``
+   * - 7
+     - timeout
+     - stop after any time-out
+     - none, flagged by ``timeout``
+
+A unit is 1024 clocks (4.096 µs). Besides the per-state limits, the whole
+training from its start to mission mode is held to ``TRAIN_LIMIT``, 2441 units
+(10.0 ms). ``STATUS`` records which state timed out. On a stop the input short,
+the DAC calibration settings and the static DFE select are released and the
+other codes stay as they were. ``abort`` returns to idle from any state.
+
+Every code change is followed by ``settle`` clocks (32 by default, 128 ns)
+before a dwell counts, so the DACs and the interpolators settle and the tree's
+pipeline is flushed. A dwell then counts 2^n monitored samples, 32 a clock.
+
+Calibration
+~~~~~~~~~~~
+
+During calibration ``cal`` shorts the CTLE input and puts the h1 DAC at 0 V,
+and ``dfe_open`` breaks the DFE loop. With ``dfe_pick`` = 0 the even data bits
+are the decisions of dep and the odd ones those of dop, and with
+``dfe_pick`` = 1 those of dem and dom, so one sweep trims two comparators. The
+monitor comparators are seen only through H XOR L, so each is trimmed with the
+other threshold of its phase parked where its decision is certain:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 17 17 17 34
+
+   * - Comparator
+     - ``calvh``, ``calvl``
+     - Other DAC
+     - ``err_late``
+     - Error bit
+   * - mhe
+     - 1, 0
+     - VL at code 0
+     - 0
+     - not H (L reads 1)
+   * - mhl
+     - 1, 0
+     - VL at code 0
+     - 1
+     - not H
+   * - mle
+     - 0, 1
+     - VH at code 15
+     - 0
+     - L (H reads 0)
+   * - mll
+     - 0, 1
+     - VH at code 15
+     - 1
+     - L
+
+A sweep steps the trim from code 0 to 31 with one dwell of 2^10 samples each
+(``cal_log2``). A count is low below 3/8 of the samples and high above 5/8.
+The trim is the midpoint between the first code where the count leaves the
+side it started on and the last code before it reaches the other side,
+rounded up. For example, with counts low up to code 11, in the band at 12 to
+14 and high from 15, the trim is 13. If the count moves from low to high
+between codes 11 and 12 with nothing in the band, the trim is 12. The rule
+does not care which way the trim moves the count, and with the far end
+sending it still finds the middle of the range of codes where residual data
+holds the count near 50%. A comparator whose count is not low at one end and
+high at the other has no trim. Its trim stays at 16 and its bit is set in the
+calibration fail mask, the other comparators are still trimmed, and the
+sequencer ends in cal_fail. Calibration takes 13,830 clocks (55 µs) at the
+reset settings. A longer calibration dwell needs a larger ``CAL_LIMIT``,
+because each calibration state makes up to 128 dwells.
+
+Search
+~~~~~~
+
+The search visits CTLE codes 0 to 15. At each code it runs:
+
+1. A vertical scan at the centre phase (early interpolator at code 15). Slot v
+   is the thin mask from VL = v to VH = v + 1, for v = 0 to 14. A slot is
+   clean for one conditioned eye when its mask hits are at most 1e-3 of its
+   samples, and it needs at least 1024 samples. The test runs over four
+   clocks after the dwell and holds for dwells up to 2^20 samples, the
+   longest that the search accepts. Each eye's opening is its longest run
+   of clean slots that has a slot that is not clean just below its first
+   slot and just above its last slot, both in its own conditioned eye. A run
+   that reaches slot 0 or slot 14 is never taken. If either eye has no such
+   run, the code scores 0.
+2. The h1 estimate. Eye p spans slots lo_p to hi_p, so its centre is
+   (lo_p + hi_p − 14) × 5.5 mV, known to half a slot. The two slots just
+   outside the run (lo_p − 1 and hi_p + 1) tell which way the eye reaches
+   further, so the centre leans a quarter slot toward the one with fewer mask
+   hits (counts compared saturated at 16 bits). A taken run always has both
+   neighbours, and one whose neighbours read the same count does not lean. In
+   quarter slots the centre is Q_p = 2 (lo_p + hi_p + 1) + lean_p, with lean_p
+   of −1, 0 or +1, and h1 is half the distance between the two centres. The
+   h1 code k gives (2k − 15) × 5.5 mV, so k = (64 + Q1 − Q0) / 8 rounded down.
+   For example, eyes at slots 6 to 12 (previous bit 1) and 2 to 8 (previous
+   bit 0) put the centres exactly between codes 9 and 10. If slot 5 has fewer
+   hits than slot 13, and slot 9 fewer than slot 1, both centres lean toward
+   zero, Q1 − Q0 = 14 and k = 9, which is +16.5 mV.
+3. For each eye, a mask half the eye's height (rounded up), centred on it.
+4. For each eye and side, a binary search over the 16 codes of that
+   interpolator for the outermost clean phase, at most five dwells each.
+
+The area of an eye is its whole clean run from step 1, in DAC slots, times the
+width of its half-height mask in interpolator steps, from the early code to the
+late one. One unit is about 11 mV × 2.08 ps (22.9 mV·ps). For example, an eye
+clean over slots 4 to 9 (a run of 6) gets a mask of 3 slots, and if that mask
+is clean from early code 3 to late code 4 it is 16 steps wide, so the eye
+scores 6 × 16 = 96. The run counts rather than the mask's own height, because
+halving a run and rounding up gives a run of 6 the same mask as a run of 5, and
+the 15 dB and 22 dB areas would then lie too close for the minimum area
+(below). The CTLE code scores the smaller area of its two eyes. The area is
+coarse, so neighbouring codes often share the best score (codes 3 and 4 on the
+model of typical), and the first of them is the lowest boost. After code 15 the
+search takes the consecutive codes that share the best area, from the first
+best code on, and runs the code in their middle (rounded up) once more. If it
+still reaches ``MIN_AREA``, that code is applied with its h1 and the mask of
+its previous-one eye, otherwise the first best code with its own. For example,
+with codes 3 and 4 sharing the best area, code 4 is searched again and trained
+on. If the best area is below ``MIN_AREA`` another pass begins, so a channel
+with no usable mask ends in the search time-out. A pass takes at most 35 dwells
+a code, 16 × 35 × 1063 clocks (2.4 ms) with the reset settings, and the
+repeated code at most 35 dwells more (0.15 ms), which fits the 5 ms search
+budget.
+
+A clean run is not always an eye. When the signal is small, the band beyond
+an eye's outer rail is clean as well, and it can be wider than the eye
+itself. That band always reaches an end of the DAC range, which is why a run
+must be bounded by mask hits on both sides. For example, take the model plant
+of typical at 15 dB with every pulse value multiplied by 0.32 (main cursor
+20.5 mV). At CTLE 8 and h1 code 8 its exact probabilities give these clean
+runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Eye
+     - Clean slots
+     - Taken
+   * - previous bit 1
+     - 0 to 4, 7, 11 to 14
+     - 7
+   * - previous bit 0
+     - 0 to 3, 7, 10 to 14
+     - 7
+
+Only slot 7 lies between the rails in both eyes, so each eye gets a one-slot
+mask, 11 and 10 steps wide, and the code scores 10 units. No code of this
+plant scores more than 16, far below ``MIN_AREA``, so every pass ends without
+a code and the search times out. The RTL did so after 1,264,135 clocks
+(``python3 benches/train.py`` on the scaled copy, 2026-12-21). A rule that
+took the previous-one run with a hit below it and the previous-zero run with
+a hit above it would take slots 11 to 14 and 0 to 3 here. That puts h1 at
+code 13 (61.6 mV) and the mask above every sample, and the search would
+enter mission mode where the model's BER estimate is 0.5. With the pulses
+multiplied by 0.5 the eyes are real but small (36 units at best), and the
+search again ends in the time-out.
+
+The rule has a cost at the other end. An eye whose outer rail lies beyond
+the threshold DAC range, about ±82.5 mV at the DFE input, has no mask hits
+beyond it, so its run reaches slot 14 (or slot 0) and is not taken at that
+CTLE code. On the model plant of typical at 15 dB the upper rail of the
+previous-one eye already lies in slots 13 and 14 at the low codes. With every
+pulse multiplied by 1.5, six of the codes up to 7 lose an eye this way, and
+with 2.0 no code reaches ``MIN_AREA`` (exact probabilities, 2026-12-21), so a
+channel with that much less loss ends in the search time-out.
+
+The default minimum area of 57 units was chosen on the model's plants. The
+table gives the best area over the 16 CTLE codes by the sequencer's rule on
+exact probabilities (``reference_area`` in ``tests/logic/plants.py``),
+computed on the reduced model plants in ``tests/cases/`` (from the plant files
+of the ``model`` bench in the CI run of commit 604e565, schematic block runs),
+with the clean run and mask width of each eye at the best code.
+``reference_area`` still takes a run with a hit on one side only, but on these
+eight plants it gives the same area at every code as the rule of step 1
+(exact probabilities, 2026-12-21).
+``reduce_plant.py compare`` of each reduced plant against its source gave the
+same best areas and codes at every corner (2026-12-20). The last two columns
+are what the RTL measured in the logic bench run of 2026-12-20 below: the area
+of the code it trained on (``RESULT``), and the largest area that any code
+scored during the 22 dB search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 15 dB area
+     - 15 dB eyes, previous 0 and 1 (run in slots × width in steps)
+     - 22 dB area
+     - 22 dB eyes, previous 0 and 1
+     - RTL, 15 dB trained
+     - RTL, 22 dB largest
+   * - typical
+     - 98 (codes 3, 4)
+     - 7 × 14; 7 × 14
+     - 36 (codes 12, 13)
+     - 3 × 13; 3 × 12
+     - 96 at CTLE 4
+     - 36
+   * - slow
+     - 91 (codes 3, 4)
+     - 6 × 16; 7 × 13
+     - 34 (code 9)
+     - 3 × 12; 2 × 17
+     - 91 at CTLE 4
+     - not run
+   * - cold
+     - 96 (code 5)
+     - 6 × 16; 6 × 16
+     - 36 (code 11)
+     - 3 × 13; 3 × 12
+     - 96 at CTLE 5
+     - not run
+   * - fast
+     - 98 (codes 6, 7)
+     - 7 × 14; 7 × 14
+     - 36 (codes 13 to 15)
+     - 3 × 12; 3 × 12
+     - 98 at CTLE 3
+     - 36
+
+The smallest 15 dB area (91 at slow) and the largest 22 dB area (36 at
+typical, cold and fast) are a factor of 2.53 apart. Their geometric middle is
+57.2, and 57 leaves 1.60 times below the slow 15 dB area and 1.58 times above
+the 22 dB areas, so the 1.5 times each way that the architecture asks for
+(section Monitor and training) holds at every corner. Any minimum from 54 to
+60 would meet it. A longer search dwell (``DWELL``) makes each clean decision
+less noisy, but it does not move the exact areas.
+
+In slots and steps, a 15 dB eye still passes with a run of 5 slots if it is
+12 steps wide, and with a run of 4 slots at 15 steps. A 22 dB eye would need
+19 steps at its present run of 3 slots, six more than the widest, or a run of
+4 slots at 15 steps. The RTL's clean decisions are noisy near 1e-3. In the
+bench run below its 15 dB areas differed from the exact ones of the same code
+by −2% (typical, 96 against 98 at CTLE 4) to +2% (fast, 98 against 96 at
+CTLE 3), and on the two 22 dB plants that the bench runs its largest area
+equalled the exact one.
+
+Eye scan
+~~~~~~~~
+
+A ``scan`` command (from idle, mission, cal_fail or timeout) steps the whole
+grid: 32 phases (early codes 0 to 15, then late codes 0 to 15) and the 15 thin
+slots of each, 480 points in order of phase and then slot. Each point is one
+dwell of 2^n samples with n from 10 to 30 (``scan_log2``, 20 at reset). The
+sequencer then holds the counts and sets ``scan_ready``. Software reads
+``SCAN_POINT`` and the four ``DWELL_*`` counts and writes ``scan_next``. After
+the last point the sequencer returns to its previous state and restores the
+mask codes. The counters are 32 bits wide, so the longest dwell of 2^30
+samples resolves one error in 2^30 monitored samples (about 2^29 a
+conditioned eye). A point at that length takes 2^25 clocks (134 ms), and the
+whole grid about 64 s.
+
+PRBS and words
+--------------
+
+The checker runs on the received data as it comes. While it searches, each
+bit is predicted from the 31 bits before it on the line, and two clean
+non-zero words in a row load its generator from the line. Locked, it compares
+against its own generator, counts every differing bit, and drops the lock
+after four words in a row with more than 16 errors each. The polynomials are
+x^7 + x^6 + 1 and x^31 + x^28 + 1, not inverted. A single bit error counts
+once. With ``PRBS`` bit 2 set, the generator replaces the data on the word
+output.
+
 Latencies
-~~~~~~~~~
+---------
 
 The figures below count clock edges and follow from the RTL.
 
@@ -522,7 +580,7 @@ The figures below count clock edges and follow from the RTL.
      - 2
 
 Timing
-~~~~~~
+------
 
 The logic has to close at 250 MHz in the sg13g2 cells at the slow corner,
 which leaves about 4 ns a path. To help that, the register bus is registered
