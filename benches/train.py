@@ -9,12 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import run as harness  # noqa: E402
+from loop import CYCLE_SLACK, cycles_agree  # noqa: E402
 
 CLOCK_HZ = 250e6
+RESULT_FIELDS = ("timeout", "timeout_state", "cal_fail", "harness_cycles", "ber_estimate")
 
 
 class TrainingFailed(RuntimeError):
-    """Training ended in cal_fail or timeout; the result is kept on the exception."""
+    """Training ended anywhere but mission mode; the result is kept on the exception."""
 
     def __init__(self, result):
         super().__init__(f"training on {result['plant']} ended in {result['state']}")
@@ -22,8 +24,9 @@ class TrainingFailed(RuntimeError):
 
 
 def train(plant_json_path, folder, seed, plant_class="model.plant:Plant"):
-    """Codes, trims, cycles, train_ms and the dwell trace of one training; raises
-    TrainingFailed unless the logic reaches mission mode."""
+    """Codes, trims, cycles, train_ms, the end flags, the harness's own clock count, the BER
+    estimate at the codes held and the dwell trace of one training; raises TrainingFailed
+    unless the logic reaches mission mode."""
     plant = Path(plant_json_path).resolve()
     if not plant.is_file():
         raise FileNotFoundError(f"no plant file {plant}")
@@ -42,11 +45,25 @@ def train(plant_json_path, folder, seed, plant_class="model.plant:Plant"):
     if failures or not output.exists():
         raise RuntimeError(f"training run failed, see {folder / 'train.log'}")
     result = json.loads(output.read_text())
-    if abs(result["train_ms"] - result["cycles"] / CLOCK_HZ * 1e3) > 1e-9:
-        raise RuntimeError("train_ms does not follow from the clock count")
+    check_cycles(result)
     if result["state"] != "mission":
         raise TrainingFailed(result)
     return result
+
+
+def check_cycles(result):
+    """Fails unless the logic's TRAIN_CYCLES agrees with the harness's own clock count."""
+    missing = [key for key in ("cycles",) + RESULT_FIELDS if key not in result]
+    if missing:
+        raise RuntimeError(f"training result lacks {missing}")
+    cycles, counted = result["cycles"], result["harness_cycles"]
+    try:
+        agree = cycles_agree(cycles, counted)
+    except ValueError as error:
+        raise RuntimeError(f"training result has clock counts {cycles!r} and {counted!r}") from error
+    if not agree:
+        raise RuntimeError(f"TRAIN_CYCLES reads {cycles} clocks where the harness counted {counted}, "
+                           f"more than {CYCLE_SLACK} apart")
 
 
 def plot(result, path):

@@ -544,12 +544,38 @@ no result. ``make logic`` builds the model under ``build/logic/``.
 The harness holds a seeded line source (random bits, PRBS7 or PRBS31) and an
 error source. Each data bit is flipped with the plant's bit error probability,
 and each even bit's mask error is drawn with the plant's mask error
-probability for its previous bit. With ``cal`` high the data bits are instead
-the chosen DFE comparators' decisions with the input shorted, and the error
-bit follows the monitor comparators. Python queries the plant only when the
-codes change, once per dwell, so a training of 540,000 clocks takes about
-7 s on a synthetic plant and about 20 s on a model plant, whose eyes are built
-from pulses.
+probability for the bit that was sent before it, because h1 acts on the line.
+With ``cal`` high the data bits are instead the chosen DFE comparators'
+decisions with the input shorted, and the error bit follows the monitor
+comparators. Python queries the plant only when the codes change, once per
+dwell, so a training of 540,000 clocks takes about 7 s on a synthetic plant
+and about 20 s on a model plant, whose eyes are built from pulses. The
+simulation runs with ``OPENBLAS_NUM_THREADS=1``, because OpenBLAS threads
+only spin on the plant's small NumPy calls.
+
+The logic files each hit under the previous bit that it decided, and the
+harness has flipped that bit with the bit error probability *w*. So the logic
+mixes the two conditioned eyes exactly as the slice does, once: under decided
+bit *k* it reads (1 − *w*) *m*\ :sub:`k` + *w* *m*\ :sub:`1−k`, where
+*m*\ :sub:`k` is the MER of the eye after a sent *k*. For that the plant gives
+each conditioned eye unmixed. A plant that mixed them as well would bring the
+mix in twice, and a harness that drew the hit by the decided bit would leave
+it out. For example, with *w* = 0.2, one eye at 0.43 and the other at 0, the
+logic must read 0.344 and 0.086, where a double mix gives 0.292 and 0.138.
+
+The harness also keeps its own count of a training's clocks, from
+``bits_sent``: from the edge on which the state enters cal_dfe to the one on
+which it rests. ``TRAIN_CYCLES`` holds the logic's timer as it stood before
+that last edge, one clock less. The training cases and ``benches/train.py``
+fail when the two differ by more than 4 clocks, which leaves room for where
+the harness samples the state, while a timer that loses its enable or counts
+in the wrong unit is thousands of clocks off.
+
+A training that ends in mission mode must leave the plant's BER estimate at
+the trained CTLE and h1 codes below 1e-12, and every case that reaches mission
+mode logs that estimate and asserts it. A training case on a model plant must
+end there or in a search time-out with ``timeout`` set and the search state in
+``STATUS``.
 
 The training and time-out cases run on the model's own plants. The ``model``
 bench writes a plant file of about 3 MB a corner and channel, with each CTLE
@@ -598,18 +624,30 @@ corners, schematic).
      - Checks
    * - train_fifteen_db, at typical, slow, cold and fast
      - model 15 dB of the corner
-     - mission within 10 ms, every trim within one code of the one that
-       leaves the model's comparator nearest zero, the CTLE code within 85%
-       of the best area by the same rule on exact probabilities, and h1 at
-       the DAC code nearest the model's h1 at the DFE clock, behind the
-       comparator's pole
+     - mission within 10 ms below the BER limit, every trim within one code
+       of the one that leaves the model's comparator nearest zero, the CTLE
+       code within 85% of the best area by the same rule on exact
+       probabilities, h1 at the DAC code nearest the model's h1 at the DFE
+       clock, behind the comparator's pole, and ``TRAIN_CYCLES`` within
+       4 clocks of the harness's count
+   * - train_scaled_fifteen_db, at 0.32 and 0.5
+     - model typical 15 dB with every pulse scaled by 0.32 (main cursor
+       20.5 mV) or 0.5, noise unchanged
+     - mission below the BER limit or a flagged search time-out, never a
+       clean band beyond an outer rail taken for an eye, and
+       ``TRAIN_CYCLES`` within 4 clocks of the harness's count
+   * - train_ctle_slip
+     - model typical 15 dB with the planted CTLE slip
+       (``tests/faults/ctle_degeneration.patch``), reduced like the others
+     - as train_scaled_fifteen_db
    * - train_flat_top
      - synthetic 15 dB with codes 5 to 11 given the eye of code 9
      - the CTLE code within one of the middle of the codes that share the
        best area (code 8), not the first of them, and h1 at the nearest code
    * - timeout_twenty_two_db, at typical and fast
      - model 22 dB of the corner
-     - timeout flagged in the search state, 1221 units after the search began
+     - timeout flagged in the search state, 1221 units after the search
+       began, and ``TRAIN_CYCLES`` within 4 clocks of the harness's count
    * - cal_far_end_sending
      - synthetic 15 dB with ±9 mV of residual data at the comparators
      - every trim within one code of the ideal, although the count stays near
@@ -629,7 +667,14 @@ corners, schematic).
    * - eye_scan_scaled
      - synthetic 15 dB
      - 480 points in order with dwells of 2^10 samples, each count within
-       5 sigma of the plant's probability, mission codes restored
+       5 sigma of the plant's probability mixed once by the bit error
+       probability, mission codes restored
+   * - conditioned_eyes_mixed_once
+     - synthetic 15 dB with a bit error probability of 0.2
+     - a scan at CTLE 9 and h1 9 with dwells of 2^14 samples, each count by
+       decided bit within 5 sigma of the single mix, and at the centre phase
+       slots 3 and 11 (each holding one eye's rail alone) more than 5 sigma
+       from both the unmixed MER and the MER mixed twice
    * - reset_during_training
      - synthetic 15 dB
      - reset asserted between clock edges in the search: outputs at their

@@ -56,8 +56,12 @@ thresholds (H xor L). For samples whose previous bit is *b*,
 
    \mathrm{MER}(t, b) = \tfrac12 \sum_{a_0} \left| P(v > V_L) - P(v > V_H) \right|
 
-at the interpolator's phase *t*. The plant mixes the two conditioned eyes by
-the bit error rate, because the logic conditions on the decided bit.
+at the interpolator's phase *t*. The plant gives each conditioned eye as it
+is, with *b* the bit that was sent, because h1 acts on the line. The logic
+files a hit under the bit that it decided, which is wrong at the bit error
+rate, so it reads (1 − BER) MER(*t*, *b*) + BER MER(*t*, 1 − *b*). The logic
+bench's harness brings that mix in once, through its own bit errors (Logic,
+section Logic bench).
 
 Jitter is a distribution of sampling offsets, the convolution of a Gaussian
 (random jitter, rms) and an arcsine density on ±A (sinusoidal jitter of

@@ -124,9 +124,10 @@ class Plant:
         time = self.monitor_time(ctle, self._code(code, CODES, "interpolator"), bool(late))
         if previous not in (0, 1):
             raise ValueError(f"previous bit must be 0 or 1, got {previous!r}")
+        self._code(h1, CODES, "h1")
+        # The eye is conditioned on the bit sent before, because h1 acts on the line. The
+        # logic files each hit under its own decided bit, and the harness brings in that mix
+        # through its bit errors, so it is not applied here.
         the_eye = self.eye(ctle)
-        inside = [float(eye.jittered(lambda t: the_eye.mask_error(t, high, low, bit), time,
-                                     self.jitter)[0]) for bit in (0, 1)]
-        # the logic conditions on the decided previous bit, which is wrong at the bit error rate
-        wrong = self.bit_error_probability(ctle, h1)
-        return (1 - wrong) * inside[previous] + wrong * inside[1 - previous]
+        return float(eye.jittered(lambda t: the_eye.mask_error(t, high, low, previous), time,
+                                  self.jitter)[0])

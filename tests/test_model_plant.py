@@ -73,6 +73,24 @@ def test_mask_error_conditions_on_the_previous_bit():
     assert after_zero < 1e-6
 
 
+def test_mask_error_is_the_eye_as_sent_whatever_the_bit_errors():
+    # main 14 mV: h1 code 7 (-5.5 mV) against a 6 mV h1 gives a bit error rate near 1e-3,
+    # and that must not leak into either conditioned eye
+    plant = Plant(**fields(pulses=[bump_record(main=14e-3, h1=6e-3)] * 16))
+    assert plant.bit_error_probability(8, 7) > 1e-4
+    high, low = plant.dac_levels[10], plant.dac_levels[9]
+    for previous in (0, 1):
+        centre = 6e-3 if previous else -6e-3
+        expected = 0.5 * sum(ndtr((high - level) / SIGMA) - ndtr((low - level) / SIGMA)
+                             for level in (centre + 14e-3, centre - 14e-3))
+        assert plant.mask_error_probability(8, 7, 10, 9, 0, True, previous) == pytest.approx(expected, rel=1e-3)
+        assert plant.mask_error_probability(8, 7, 10, 9, 0, True, previous) == \
+            plant.mask_error_probability(8, 8, 10, 9, 0, True, previous)
+    # the slot from 16.5 to 27.5 mV holds the upper rail of the previous-one eye (20 mV) alone
+    assert plant.mask_error_probability(8, 7, 10, 9, 0, True, 1) > 0.4
+    assert plant.mask_error_probability(8, 7, 10, 9, 0, True, 0) < 1e-4
+
+
 def test_mask_error_grows_away_from_the_centre():
     plant = Plant(**fields())
     centre = plant.mask_error_probability(8, 10, 10, 7, 15, False, 1)
@@ -130,6 +148,7 @@ def test_missing_and_unknown_fields_fail(tmp_path):
     lambda p: p.mask_error_probability(16, 8, 9, 6, 3, True, 0),
     lambda p: p.mask_error_probability(5, 8, 9, 6, 3, True, 2),
     lambda p: p.bit_error_probability(5, -1),
+    lambda p: p.mask_error_probability(5, 16, 9, 6, 3, True, 0),
 ])
 def test_codes_out_of_range_fail(call):
     with pytest.raises(ValueError):

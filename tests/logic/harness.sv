@@ -144,7 +144,7 @@ module harness (
                     ^ (position >= burst_at && position < burst_at + {48'b0, burst_length});
         end
 
-        // mask hit of an even bit, conditioned on the bit before
+        // mask hit of an even bit, conditioned on the bit sent before it
         if (i % 2 == 0) begin
           rng = xorshift(rng);
           if (cal)

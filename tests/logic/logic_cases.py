@@ -8,9 +8,10 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 
 import plants
-from loop import (ALIGN, BAD_WRITE, CODES, CONTROL, DWELL, MIN_AREA, SCAN_LIMIT, DWELL_MASK0, DWELL_MASK1,
-                  DWELL_SAMPLES0, DWELL_SAMPLES1, PRBS, PRBS_ERRORS, PRBS_WORDS, RESULT, SCAN_POINT, STATUS,
-                  TRAIN_CYCLES, TRIM_ORDER, codes_found, load_plant, read, start, wait_rest, write)
+from loop import (ALIGN, BAD_WRITE, BER_LIMIT, CODES, CONTROL, DWELL, MIN_AREA, SCAN_LIMIT, DWELL_MASK0,
+                  DWELL_MASK1, DWELL_SAMPLES0, DWELL_SAMPLES1, PRBS, PRBS_ERRORS, PRBS_WORDS, RESULT, SCAN_POINT,
+                  STATUS, TRAIN_CYCLES, TRIM_ORDER, ber_estimate, check_end, codes_found, cycles_agree,
+                  expected_count, load_plant, read, start, wait_rest, write)
 
 SEED = 20261220
 CLOCK_HZ = 250e6
@@ -24,6 +25,7 @@ MODEL_CORNERS = ["typical", "slow", "cold", "fast"]
 # Each time-out case runs 1.26 million clocks, so only the corners with the most codes at the
 # largest 22 dB area (36) run it, to keep the bench near three CPU minutes.
 TIMEOUT_CORNERS = ["typical", "fast"]
+PULSE_SCALES = [0.32, 0.5]
 
 
 def plant_file(factory):
@@ -35,12 +37,36 @@ def plant_file(factory):
     return load_plant(path, "plants:SyntheticPlant")
 
 
-def model_plant_path(corner, loss):
+def model_plant_path(corner, loss, variant=""):
     """Reduced plant file of the model bench at one corner; a missing file fails the case."""
-    path = CASES / f"model_plant_{corner}_{loss}.json"
+    path = CASES / f"model_plant_{variant}{corner}_{loss}.json"
     if not path.is_file():
         raise FileNotFoundError(f"no model plant {path}")
     return path
+
+
+async def check_cycles(dut, loop):
+    cycles = await read(dut, TRAIN_CYCLES)
+    assert cycles_agree(cycles, loop.clock.cycles), \
+        f"TRAIN_CYCLES {cycles} against {loop.clock.cycles} clocks counted by the harness"
+    return cycles
+
+
+async def train_to_end(dut, plant, seed, name):
+    """Trains to rest and accepts only mission mode below the BER limit or a flagged search
+    time-out; logs one line for the results table."""
+    loop = await start(dut, plant, seed)
+    await wait_rest(dut, 2_600_000)
+    cycles = await check_cycles(dut, loop)
+    status = await read(dut, STATUS)
+    result = await read(dut, RESULT)
+    codes = codes_found(dut)
+    ber = ber_estimate(dut, plant)
+    dut._log.info("%s: state %d after %d clocks (harness %d), CTLE %d, h1 %d, BER estimate %.3g, area %d",
+                  name, int(dut.state.value), cycles, loop.clock.cycles, codes["ctle"], codes["h1"], ber,
+                  result & 0xFFFF)
+    end = check_end(int(dut.state.value), int(dut.timeout.value), int(dut.cal_fail.value), status, ber)
+    return end, cycles, codes
 
 
 def check_trims(plant, trims, skip=()):
@@ -55,14 +81,9 @@ def check_trims(plant, trims, skip=()):
 @cocotb.parametrize(corner=MODEL_CORNERS)
 async def train_fifteen_db(dut, corner):
     plant = load_plant(model_plant_path(corner, "15db"))
-    await start(dut, plant, SEED + 11 + MODEL_CORNERS.index(corner))
-    await wait_rest(dut, 2_600_000)
-    assert int(dut.state.value) == MISSION, f"ended in state {int(dut.state.value)}"
-    assert int(dut.timeout.value) == 0 and int(dut.cal_fail.value) == 0
-
-    cycles = await read(dut, TRAIN_CYCLES)
+    end, cycles, codes = await train_to_end(dut, plant, SEED + 11 + MODEL_CORNERS.index(corner), corner)
+    assert end == "mission"
     assert cycles / CLOCK_HZ * 1e3 < TRAIN_LIMIT_MS
-    codes = codes_found(dut)
     for name in TRIM_ORDER:
         ideal = plants.model_ideal_trim(plant, name)
         assert abs(codes["trim"][name] - ideal) <= 1, f"{name} trim {codes['trim'][name]}, ideal {ideal}"
@@ -79,11 +100,26 @@ async def train_fifteen_db(dut, corner):
 
 
 @cocotb.test(timeout_time=30, timeout_unit="ms")
+@cocotb.parametrize(scale=PULSE_SCALES)
+async def train_scaled_fifteen_db(dut, scale):
+    # a small eye puts clean slots beyond its outer rail, which must never be taken for the eye
+    plant = plants.scaled_model_plant(model_plant_path("typical", "15db"), scale)
+    await train_to_end(dut, plant, SEED + 31 + PULSE_SCALES.index(scale), f"typical 15 dB times {scale}")
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def train_ctle_slip(dut):
+    plant = load_plant(model_plant_path("typical", "15db", "ctle_slip_"))
+    await train_to_end(dut, plant, SEED + 33, "CTLE slip, typical 15 dB")
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
 async def train_flat_top(dut):
     plant = plant_file(plants.flat_top)
     await start(dut, plant, SEED)
     await wait_rest(dut, 2_600_000)
     assert int(dut.state.value) == MISSION, f"ended in state {int(dut.state.value)}"
+    assert ber_estimate(dut, plant) < BER_LIMIT
     codes = codes_found(dut)
     # codes 5 to 11 share the best area, so the middle one is trained, not the first
     areas = [plants.reference_area(plant, code) for code in range(16)]
@@ -99,7 +135,7 @@ async def train_flat_top(dut):
 @cocotb.parametrize(corner=TIMEOUT_CORNERS)
 async def timeout_twenty_two_db(dut, corner):
     plant = load_plant(model_plant_path(corner, "22db"))
-    await start(dut, plant, SEED + 21 + MODEL_CORNERS.index(corner))
+    loop = await start(dut, plant, SEED + 21 + MODEL_CORNERS.index(corner))
     scored = dut.slice_logic.control.scored_area
     largest = 0
 
@@ -115,12 +151,15 @@ async def timeout_twenty_two_db(dut, corner):
     assert int(dut.timeout.value) == 1 and int(dut.cal_fail.value) == 0
     status = await read(dut, STATUS)
     assert (status >> 24) & 15 == SEARCH, f"timed out in state {(status >> 24) & 15}"
-    cycles = await read(dut, TRAIN_CYCLES)
+    cycles = await check_cycles(dut, loop)
     search_clocks = 1221 * 1024
     assert search_clocks < cycles < search_clocks + 40_000, f"time-out after {cycles} clocks"
     codes = codes_found(dut)
     assert codes["cal"] == 0 and codes["dfe_open"] == 0
-    dut._log.info("%s: timed out after %d clocks, largest code area %d", corner, cycles, largest)
+    ber = ber_estimate(dut, plant)
+    dut._log.info("%s 22 dB: state %d after %d clocks (harness %d), CTLE %d, h1 %d, BER estimate %.3g, "
+                  "largest code area %d", corner, int(dut.state.value), cycles, loop.clock.cycles, codes["ctle"],
+                  codes["h1"], ber, largest)
 
 
 @cocotb.test(timeout_time=10, timeout_unit="ms")
@@ -230,17 +269,13 @@ async def word_alignment(dut):
         assert (found[-1] + slip) % 64 == 0, f"slip {slip} lands at bit {found[-1] % 64}"
 
 
-@cocotb.test(timeout_time=20, timeout_unit="ms")
-async def eye_scan_scaled(dut):
-    plant = plant_file(plants.fifteen_db)
-    await start(dut, plant, SEED + 5)
-    await wait_rest(dut, 2_600_000)
-    assert int(dut.state.value) == MISSION
-    before = codes_found(dut)
-    await write(dut, DWELL, (32 << 24) | (10 << 16) | (10 << 8) | 15)
+async def scan_points(dut, log2):
+    """Runs a scan with dwells of 2^log2 samples and yields every point's phase, slot, mask hits
+    and samples, each pair by decided previous bit, stepping on once the caller is done."""
+    dwell = await read(dut, DWELL)
+    await write(dut, DWELL, dwell & ~(31 << 16) | log2 << 16)
     await write(dut, CONTROL, 2)
     points = 0
-    worst = 0.0
     while True:
         ready = dut.slice_logic.control.scan_ready
         if not int(ready.value) and int(dut.state.value) == SCAN:
@@ -253,21 +288,64 @@ async def eye_scan_scaled(dut):
         assert (phase, slot) == divmod(points, 15), f"point {points} is {phase}, {slot}"
         hits = [await read(dut, DWELL_MASK0), await read(dut, DWELL_MASK1)]
         samples = [await read(dut, DWELL_SAMPLES0), await read(dut, DWELL_SAMPLES1)]
-        assert sum(samples) == 2**10, f"dwell of {sum(samples)} samples"
-        late = phase >= 16
-        for previous in (0, 1):
-            p = plant.mask_error_probability(before["ctle"], before["h1"], slot + 1, slot,
-                                             phase & 15, late, previous)
-            mean = p * samples[previous]
-            spread = 5 * (mean * (1 - p)) ** 0.5 + 2
-            worst = max(worst, abs(hits[previous] - mean) / spread)
-            assert abs(hits[previous] - mean) <= spread, f"point {phase},{slot}: {hits[previous]} against {mean:.1f}"
+        assert sum(samples) == 2**log2, f"dwell of {sum(samples)} samples"
+        yield phase, slot, hits, samples
         points += 1
         await write(dut, CONTROL, 8)
-    assert points == 32 * 15
+    assert points == 32 * 15, f"scan ended after {points} points"
+
+
+@cocotb.test(timeout_time=20, timeout_unit="ms")
+async def eye_scan_scaled(dut):
+    plant = plant_file(plants.fifteen_db)
+    await start(dut, plant, SEED + 5)
+    await wait_rest(dut, 2_600_000)
+    assert int(dut.state.value) == MISSION
+    assert ber_estimate(dut, plant) < BER_LIMIT
+    before = codes_found(dut)
+    async for phase, slot, hits, samples in scan_points(dut, 10):
+        for previous in (0, 1):
+            p = plants.decided_mask_probability(plant, before["ctle"], before["h1"], slot + 1, slot,
+                                                phase & 15, phase >= 16, previous)
+            mean, spread = expected_count(p, samples[previous])
+            assert abs(hits[previous] - mean) <= spread, f"point {phase},{slot}: {hits[previous]} against {mean:.1f}"
     assert int(dut.state.value) == MISSION
     after = codes_found(dut)
     assert after == before, "scan did not restore the mission codes"
+
+
+@cocotb.test(timeout_time=30, timeout_unit="ms")
+async def conditioned_eyes_mixed_once(dut):
+    # Every fifth decision is wrong, so the logic files a fifth of each eye's hits under the
+    # other eye. At the centre phase, slot 3 holds the lower rail of the previous-one eye
+    # alone and slot 11 the upper rail of the previous-zero eye alone.
+    plant = plant_file(plants.wrong_decisions)
+    await start(dut, plant, SEED + 12)
+    await write(dut, CONTROL, 4)
+    await write(dut, CODES, GOOD_CODES)
+    wrong = plant.bit_error_probability(9, 9)
+    shown = 0
+    async for phase, slot, hits, samples in scan_points(dut, 14):
+        late = phase >= 16
+        sent = [plant.mask_error_probability(9, 9, slot + 1, slot, phase & 15, late, previous)
+                for previous in (0, 1)]
+        once = plants.mix(sent, wrong)
+        for previous in (0, 1):
+            mean, spread = expected_count(once[previous], samples[previous])
+            assert abs(hits[previous] - mean) <= spread, \
+                f"point {phase},{slot}, previous {previous}: {hits[previous]} against {mean:.1f}"
+        if (phase, slot) in ((15, 3), (15, 11)):
+            twice = plants.mix(plants.mix(sent, wrong), wrong)
+            for previous in (0, 1):
+                for name, other in (("unmixed", sent), ("mixed twice", twice)):
+                    mean, spread = expected_count(other[previous], samples[previous])
+                    assert abs(hits[previous] - mean) > spread, \
+                        f"point {phase},{slot}, previous {previous}: {hits[previous]} fits {name} {mean:.1f}"
+            dut._log.info("slot %d: hits %s of %s, mixed once %s, unmixed %s, mixed twice %s", slot, hits,
+                          samples, [round(value, 4) for value in once], [round(value, 4) for value in sent],
+                          [round(value, 4) for value in twice])
+            shown += 1
+    assert shown == 2
 
 
 @cocotb.test(timeout_time=30, timeout_unit="ms")
@@ -295,6 +373,7 @@ async def reset_during_training(dut):
 
     await wait_rest(dut, 2_600_000)
     assert int(dut.state.value) == MISSION
+    assert ber_estimate(dut, plant) < BER_LIMIT
     check_trims(plant, codes_found(dut)["trim"])
 
 
@@ -317,6 +396,7 @@ async def bad_writes(dut):
     # out of range at rest, and an address with no register
     await wait_rest(dut, 2_600_000)
     assert int(dut.state.value) == MISSION
+    assert ber_estimate(dut, plant) < BER_LIMIT
     await write(dut, CONTROL, 16)
     for address, value in ((DWELL, dwell & ~31 | 31), (DWELL, dwell & ~31 | 9), (CONTROL, 3),
                            (CODES, 1 << 25), (PRBS, 8)):
@@ -375,4 +455,5 @@ async def train_after_idle(dut):
     assert int(dut.state.value) == CAL_DFE
     await wait_rest(dut, 2_600_000)
     assert int(dut.state.value) == MISSION, f"ended in state {int(dut.state.value)}"
+    assert ber_estimate(dut, plant) < BER_LIMIT
     check_trims(plant, codes_found(dut)["trim"])

@@ -14,6 +14,12 @@ CLOCK_NS = 4
 STATES = {0: "idle", 1: "cal_dfe", 2: "cal_monitor", 3: "search", 4: "mission",
           5: "scan", 6: "cal_fail", 7: "timeout"}
 RESTING = (4, 6, 7)
+IDLE_STATE, CAL_DFE_STATE, SEARCH_STATE, MISSION_STATE, TIMEOUT_STATE = 0, 1, 3, 4, 7
+BER_LIMIT = 1e-12
+# The logic stores its timer on the edge that ends training, one behind the harness's count
+# of edges from the start, and the harness reads the state on the falling edge after each
+# change. A timer that is wrong in earnest (a lost enable, a wrong unit) is off by thousands.
+CYCLE_SLACK = 4
 TRIM_ORDER = ("dep", "dem", "dop", "dom", "mhe", "mle", "mhl", "mll")
 
 # register addresses
@@ -70,6 +76,7 @@ class Loop:
         self.plant = plant
         self.trace = []
         self.updates = 0
+        self.clock = TrainingClock()
         self.ones = lru_cache(maxsize=None)(plant.ones_probability)
         self.mask = lru_cache(maxsize=None)(plant.mask_error_probability)
         self.flips = lru_cache(maxsize=None)(plant.bit_error_probability)
@@ -123,8 +130,78 @@ class Loop:
         return rows
 
 
+class TrainingClock:
+    """Clocks of the last training as the harness counts them, from bits_sent, apart from
+    the logic's own timer."""
+
+    def __init__(self):
+        self.started = None
+        self.rested = None
+
+    def note(self, state, cycle):
+        if state == CAL_DFE_STATE and (self.started is None or self.rested is not None):
+            self.started, self.rested = cycle, None
+        elif state in RESTING and self.started is not None and self.rested is None:
+            self.rested = cycle
+        elif state == IDLE_STATE and self.rested is None:
+            self.started = None
+
+    @property
+    def cycles(self):
+        if self.started is None or self.rested is None:
+            raise ValueError("the harness saw no training from its start to a rest")
+        return self.rested - self.started
+
+    async def watch(self, dut):
+        while True:
+            await ValueChange(dut.state)
+            await FallingEdge(dut.clk)
+            self.note(int(dut.state.value), int(dut.bits_sent.value) // 64)
+
+
+def ber_estimate(dut, plant):
+    """The plant's BER estimate at the CTLE and h1 codes that the logic holds, logged."""
+    codes = decode(dut.controls.value)
+    estimate = plant.bit_error_probability(codes["ctle"], codes["h1"])
+    if not 0.0 <= estimate <= 1.0:
+        raise ValueError(f"plant gave BER {estimate}")
+    dut._log.info("BER estimate %.3g at CTLE %d, h1 %d", estimate, codes["ctle"], codes["h1"])
+    return estimate
+
+
+def cycles_agree(register, counted):
+    """TRAIN_CYCLES against the harness's count, within CYCLE_SLACK clocks."""
+    for value in (register, counted):
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise ValueError(f"clock count {value!r}")
+    return abs(register - counted) <= CYCLE_SLACK
+
+
+def expected_count(probability, samples):
+    """Mean count of a dwell and the spread allowed around it, 5 sigma and two counts."""
+    if not 0.0 <= probability <= 1.0 or samples < 0:
+        raise ValueError(f"probability {probability} over {samples} samples")
+    mean = probability * samples
+    return mean, 5 * (mean * (1 - probability)) ** 0.5 + 2
+
+
+def check_end(state, timeout, cal_fail, status, ber):
+    """A training ends in mission mode below BER_LIMIT or in a search time-out with its flag;
+    returns the end's name and raises AssertionError on any other."""
+    if state == MISSION_STATE:
+        assert timeout == 0 and cal_fail == 0, f"mission with timeout {timeout}, cal_fail {cal_fail}"
+        assert ber < BER_LIMIT, f"mission with the plant's BER estimate at {ber:.3g}"
+        return "mission"
+    if state == TIMEOUT_STATE:
+        assert timeout == 1 and cal_fail == 0, f"time-out state with timeout {timeout}, cal_fail {cal_fail}"
+        timed_out = (status >> 24) & 15
+        assert timed_out == SEARCH_STATE, f"timed out in {STATES.get(timed_out, timed_out)}"
+        return "search time-out"
+    raise AssertionError(f"training ended in {STATES.get(state, state)}")
+
+
 async def start(dut, plant, seed, source=0):
-    """Clock, seed and reset; returns the running loop."""
+    """Clock, seed and reset; returns the running loop, whose clock holds the training count."""
     cocotb.start_soon(Clock(dut.clk, CLOCK_NS, unit="ns").start())
     for name in ("p_dep", "p_dem", "p_dop", "p_dom", "p_err_cal", "p_mask0", "p_mask1", "p_flip"):
         getattr(dut, name).value = 0
@@ -141,8 +218,9 @@ async def start(dut, plant, seed, source=0):
         await RisingEdge(dut.clk)
     dut.seed_load.value = 0
     await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
     loop = Loop(dut, plant)
+    cocotb.start_soon(loop.clock.watch(dut))
+    dut.rst_n.value = 1
     cocotb.start_soon(loop.run())
     # the logic leaves reset two clocks after rst_n
     for _ in range(3):

@@ -26,10 +26,11 @@ class SyntheticPlant:
     code, a Gaussian eye with main cursor, h1, residual ISI and noise."""
 
     KEYS = ("name", "offsets_mv", "trim_signs", "trim_lsb_mv", "cal_noise_mv",
-            "main_mv", "h1_mv", "isi_mv", "half_width_ps", "noise_mv", "residual_mv")
+            "main_mv", "h1_mv", "isi_mv", "half_width_ps", "noise_mv", "residual_mv", "bit_error")
 
     def __init__(self, **fields):
         fields.setdefault("residual_mv", 0.0)
+        fields.setdefault("bit_error", None)
         missing = [key for key in self.KEYS if key not in fields]
         extra = [key for key in fields if key not in self.KEYS]
         if missing or extra:
@@ -41,6 +42,8 @@ class SyntheticPlant:
                 raise ValueError(f"{key} needs one value for each of the 16 CTLE codes")
         if set(self.offsets_mv) != set(COMPARATORS) or set(self.trim_signs) != set(COMPARATORS):
             raise ValueError("offsets_mv and trim_signs need every comparator")
+        if self.bit_error is not None and not 0.0 <= self.bit_error <= 0.5:
+            raise ValueError(f"bit_error {self.bit_error} is outside 0 to 0.5")
 
     @classmethod
     def from_json(cls, path):
@@ -76,6 +79,9 @@ class SyntheticPlant:
         return 0.5 * inside
 
     def bit_error_probability(self, ctle, h1):
+        # a fixed rate, when given, stands in for the eye's own
+        if self.bit_error is not None:
+            return float(self.bit_error)
         sigma = self.sigma_mv(ctle)
         errors = 0.0
         for previous in (0, 1):
@@ -103,8 +109,25 @@ def clean(probability):
     return probability <= 1e-3
 
 
+def mix(conditioned, wrong):
+    """Mask error rates filed under the decided previous bit, from the rates conditioned on
+    the bit sent (previous 0, previous 1) and the probability that the decision is wrong."""
+    low, high = conditioned
+    if not 0.0 <= wrong <= 1.0 or not 0.0 <= low <= 1.0 or not 0.0 <= high <= 1.0:
+        raise ValueError(f"probabilities {conditioned} and {wrong} are outside 0 to 1")
+    return ((1 - wrong) * low + wrong * high, (1 - wrong) * high + wrong * low)
+
+
+def decided_mask_probability(plant, ctle, h1, vh, vl, code, late, decided):
+    """Mask error rate that the logic reads under its decided previous bit."""
+    conditioned = tuple(plant.mask_error_probability(ctle, h1, vh, vl, code, late, previous)
+                        for previous in (0, 1))
+    return mix(conditioned, plant.bit_error_probability(ctle, h1))[decided]
+
+
 def reference_area(plant, ctle):
-    """Mask area of one CTLE code by the sequencer's rule, from the exact probabilities."""
+    """Mask area of one CTLE code by the sequencer's rule, from the exact probabilities of the
+    eyes as sent, at h1 code 8."""
     areas = []
     for previous in (0, 1):
         flags = [clean(plant.mask_error_probability(ctle, 8, slot + 1, slot, 15, False, previous))
@@ -118,9 +141,8 @@ def reference_area(plant, ctle):
             end = slot
             while end < 15 and flags[end]:
                 end += 1
-            # the previous-one eye has a hit below it, the previous-zero eye one above it
-            bounded = slot > 0 if previous else end < 15
-            if bounded and end - slot > best[1]:
+            # a run that reaches slot 0 or 14 may lie beyond the outer rail
+            if slot > 0 and end < 15 and end - slot > best[1]:
                 best = (slot, end - slot)
             slot = end
         start, height = best
@@ -137,6 +159,19 @@ def reference_area(plant, ctle):
             return 0
         areas.append(height * (15 - min(early) + max(late)))
     return min(areas)
+
+
+def scaled_model_plant(path, factor):
+    """The model's plant from a file with every pulse scaled by factor, noise unchanged."""
+    from model.plant import Plant
+
+    if not 0.0 < factor < math.inf:
+        raise ValueError(f"pulse scale {factor} must be positive")
+    record = json.loads(Path(path).read_text())
+    for pulse in record["pulses"]:
+        pulse["values"] = [factor * value for value in pulse["values"]]
+    record["name"] = f"{record['name']}, pulses times {factor:g}"
+    return Plant(**record)
 
 
 def _curve(function):
@@ -181,11 +216,18 @@ def far_end_sending(name="synthetic 15 dB, far end sending"):
     return plant
 
 
+def wrong_decisions(name="synthetic 15 dB, a fifth of the decisions wrong"):
+    plant = fifteen_db(name)
+    plant.bit_error = 0.2
+    return plant
+
+
 PLANTS = {
     "fifteen_db": fifteen_db,
     "offset_beyond_trim": offset_beyond_trim,
     "flat_top": flat_top,
     "far_end_sending": far_end_sending,
+    "wrong_decisions": wrong_decisions,
 }
 
 

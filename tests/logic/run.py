@@ -65,7 +65,9 @@ def run(cases=None, folder=BUILD, results=None, env=None, log=None, module="logi
     if results.exists():
         results.unlink()
     work = Path(results).parent
-    extra = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tests" / "logic"), str(ROOT)])}
+    # OpenBLAS threads spin on the plant's small NumPy calls and multiply the CPU time
+    extra = {"PYTHONPATH": os.pathsep.join([str(ROOT / "tests" / "logic"), str(ROOT)]),
+             "OPENBLAS_NUM_THREADS": "1"}
     extra.update(env or {})
     runner = get_runner("verilator")
     runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder,

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -13,6 +14,7 @@ import plants  # noqa: E402
 import run as harness  # noqa: E402
 import logic as bench  # noqa: E402
 import train as training  # noqa: E402
+from model.plant import Plant  # noqa: E402
 
 
 def write_xml(path, body):
@@ -121,9 +123,177 @@ def test_reference_area_is_the_run_times_the_mask_width():
     wide = (6, 12, 3, 10)
     assert plants.reference_area(BoxPlant({0: narrow, 1: wide}), 0) == 6 * 20
     assert plants.reference_area(BoxPlant({0: wide, 1: narrow}), 0) == 6 * 20
-    # the previous-one eye needs a hit below its run, the previous-zero eye one above it
-    assert plants.reference_area(BoxPlant({0: (8, 14, 4, 9), 1: wide}), 0) == 0
-    assert plants.reference_area(BoxPlant({0: narrow, 1: (0, 6, 4, 9)}), 0) == 0
+
+
+@pytest.mark.parametrize("open_eye", [(8, 14, 4, 9), (0, 6, 4, 9), (1, 14, 4, 9), (0, 13, 4, 9)])
+@pytest.mark.parametrize("previous", [0, 1])
+def test_reference_area_takes_only_runs_with_hits_on_both_sides(open_eye, previous):
+    # a run that reaches slot 0 or slot 14 scores nothing in either eye
+    wide = (6, 12, 3, 10)
+    eyes = {previous: open_eye, 1 - previous: wide}
+    assert plants.reference_area(BoxPlant(eyes), 0) == 0
+    eyes[previous] = (1, 13, 4, 9)
+    assert plants.reference_area(BoxPlant(eyes), 0) == 7 * 22
+
+
+class SlotPlant:
+    """Clean slots given per eye, with one fully open eye elsewhere at every phase."""
+
+    def __init__(self, clean_slots):
+        self.clean_slots = clean_slots
+
+    def mask_error_probability(self, ctle, h1, vh, vl, code, late, previous):
+        return 0.0 if all(slot in self.clean_slots[previous] for slot in range(vl, vh)) else 0.5
+
+
+def test_reference_area_prefers_a_bounded_run_to_a_longer_open_one():
+    # five clean slots beyond the outer rail (10 to 14) and a real eye of four (3 to 6)
+    outer = {3, 4, 5, 6, 10, 11, 12, 13, 14}
+    area = plants.reference_area(SlotPlant({0: outer, 1: outer}), 0)
+    assert area == 4 * 30
+    assert plants.reference_area(SlotPlant({0: {10, 11, 12, 13, 14}, 1: outer}), 0) == 0
+
+
+def test_mix_files_a_share_of_each_eye_under_the_other():
+    assert plants.mix((0.4, 0.0), 0.2) == pytest.approx((0.32, 0.08))
+    assert plants.mix((0.0, 0.4), 0.2) == pytest.approx((0.08, 0.32))
+    assert plants.mix((0.3, 0.1), 0.0) == (0.3, 0.1)
+    twice = plants.mix(plants.mix((0.4, 0.0), 0.2), 0.2)
+    assert twice == pytest.approx((0.272, 0.128))
+    for bad in (((0.4, 0.0), -0.1), ((0.4, 0.0), 1.5), ((1.2, 0.0), 0.1), ((0.4, float("nan")), 0.1)):
+        with pytest.raises(ValueError):
+            plants.mix(*bad)
+
+
+class FixedPlant:
+    def __init__(self, rates, wrong):
+        self.rates, self.wrong = rates, wrong
+
+    def mask_error_probability(self, ctle, h1, vh, vl, code, late, previous):
+        return self.rates[previous]
+
+    def bit_error_probability(self, ctle, h1):
+        return self.wrong
+
+
+def test_decided_mask_probability_mixes_once():
+    plant = FixedPlant((0.5, 0.1), 0.25)
+    assert plants.decided_mask_probability(plant, 9, 9, 10, 9, 15, False, 0) == pytest.approx(0.4)
+    assert plants.decided_mask_probability(plant, 9, 9, 10, 9, 15, False, 1) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        plants.decided_mask_probability(FixedPlant((0.5, 0.1), 2.0), 9, 9, 10, 9, 15, False, 0)
+
+
+def test_wrong_decisions_plant_keeps_its_eyes():
+    plant = plants.wrong_decisions()
+    reference = plants.fifteen_db()
+    assert plant.bit_error_probability(9, 9) == 0.2
+    assert reference.bit_error_probability(9, 9) < 1e-12
+    for previous in (0, 1):
+        assert plant.mask_error_probability(9, 9, 12, 11, 15, False, previous) == \
+            reference.mask_error_probability(9, 9, 12, 11, 15, False, previous)
+    with pytest.raises(ValueError):
+        plants.SyntheticPlant(**dict(vars(reference), bit_error=0.7))
+
+
+def test_scaled_model_plant_scales_pulses_alone():
+    path = ROOT / "tests" / "cases" / "model_plant_typical_15db.json"
+    source = Plant.from_json(path)
+    scaled = plants.scaled_model_plant(path, 0.32)
+    for code in (0, 8, 15):
+        assert np.allclose(scaled.pulses[code].values, 0.32 * np.asarray(source.pulses[code].values))
+    assert np.array_equal(scaled.sigma, source.sigma) and scaled.bandwidth == source.bandwidth
+    assert "0.32" in scaled.name
+    for factor in (0.0, -0.5, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            plants.scaled_model_plant(path, factor)
+    with pytest.raises(FileNotFoundError):
+        plants.scaled_model_plant(path.with_name("none.json"), 0.5)
+
+
+def test_training_clock_counts_from_calibration_to_rest():
+    import loop
+    clock = loop.TrainingClock()
+    with pytest.raises(ValueError):
+        clock.cycles
+    for state, cycle in ((1, 100), (2, 13_900), (3, 13_930), (4, 574_710)):
+        clock.note(state, cycle)
+    assert clock.cycles == 574_610
+    # a scan from mission and back leaves the count alone, a new training restarts it
+    clock.note(5, 600_000)
+    clock.note(4, 700_000)
+    assert clock.cycles == 574_610
+    clock.note(1, 800_000)
+    with pytest.raises(ValueError):
+        clock.cycles
+    clock.note(7, 2_064_135)
+    assert clock.cycles == 1_264_135
+    # a reset or abort before rest drops the training
+    clock.note(1, 3_000_000)
+    clock.note(0, 3_000_500)
+    clock.note(4, 3_100_000)
+    with pytest.raises(ValueError):
+        clock.cycles
+
+
+def test_cycles_agree_within_the_slack():
+    import loop
+    assert loop.cycles_agree(574_609, 574_610)
+    assert loop.cycles_agree(574_610 + loop.CYCLE_SLACK, 574_610)
+    assert not loop.cycles_agree(574_610 + loop.CYCLE_SLACK + 1, 574_610)
+    assert not loop.cycles_agree(574_610, 574_610 + loop.CYCLE_SLACK + 1)
+    assert not loop.cycles_agree(574_610 // 2, 574_610)
+    for bad in ((0, 5), (5, None), (5.0, 5), (True, 5), (5, -3)):
+        with pytest.raises(ValueError):
+            loop.cycles_agree(*bad)
+
+
+def test_check_end_takes_mission_below_the_limit_or_a_search_time_out():
+    import loop
+    search = loop.SEARCH_STATE << 24
+    assert loop.check_end(4, 0, 0, 4, 3.5e-17) == "mission"
+    assert loop.check_end(7, 1, 0, search | 7, 0.5) == "search time-out"
+    for args in ((4, 0, 0, 4, 0.5), (4, 0, 0, 4, 2e-12), (4, 1, 0, 4, 1e-20), (7, 0, 0, search, 0.5),
+                 (7, 1, 0, 1 << 24, 0.5), (6, 0, 1, 6, 0.5), (3, 0, 0, 3, 0.0)):
+        with pytest.raises(AssertionError):
+            loop.check_end(*args)
+
+
+def test_expected_count_spread():
+    import loop
+    assert loop.expected_count(0.25, 4096) == pytest.approx((1024, 5 * (1024 * 0.75) ** 0.5 + 2))
+    assert loop.expected_count(0.0, 4096) == (0.0, 2.0)
+    for bad in ((-0.1, 100), (1.1, 100), (0.5, -1)):
+        with pytest.raises(ValueError):
+            loop.expected_count(*bad)
+
+
+class FakeLog:
+    def __init__(self):
+        self.lines = []
+
+    def info(self, text, *args):
+        self.lines.append(text % args)
+
+
+class FakeDut:
+    def __init__(self, ctle, h1):
+        self.controls = type("Value", (), {"value": (ctle << 66) | (h1 << 62)})()
+        self._log = FakeLog()
+
+
+def test_ber_estimate_reads_the_held_codes():
+    import loop
+    plant = FixedPlant((0.0, 0.0), 0.0)
+    asked = []
+    plant.bit_error_probability = lambda ctle, h1: asked.append((ctle, h1)) or 3e-13
+    dut = FakeDut(12, 5)
+    assert loop.ber_estimate(dut, plant) == 3e-13
+    assert asked == [(12, 5)]
+    assert "BER estimate 3e-13 at CTLE 12, h1 5" in dut._log.lines[0]
+    plant.bit_error_probability = lambda ctle, h1: float("nan")
+    with pytest.raises(ValueError):
+        loop.ber_estimate(dut, plant)
 
 
 def test_model_best_ctle_takes_the_middle_of_the_first_plateau():
@@ -191,3 +361,33 @@ def test_bench_fails_without_rtl(tmp_path):
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "out")})
     assert done.returncode != 0
     assert "failures" not in done.stdout
+
+
+def test_check_cycles_needs_both_counts_in_agreement():
+    fields = {"cycles": 574_609, "harness_cycles": 574_610, "timeout": 0, "timeout_state": None,
+              "cal_fail": 0, "ber_estimate": 1e-20}
+    training.check_cycles(fields)
+    for changes in ({"cycles": 574_610 - training.CYCLE_SLACK - 1}, {"harness_cycles": 2 * 574_610},
+                    {"harness_cycles": 0}, {"cycles": "574609"}):
+        with pytest.raises(RuntimeError):
+            training.check_cycles(dict(fields, **changes))
+    for key in ("harness_cycles", "timeout_state", "ber_estimate"):
+        with pytest.raises(RuntimeError):
+            training.check_cycles({name: value for name, value in fields.items() if name != key})
+
+
+def test_run_keeps_the_simulation_on_one_openblas_thread(tmp_path, monkeypatch):
+    import cocotb_tools.runner
+
+    seen = {}
+
+    class Runner:
+        def test(self, **arguments):
+            seen.update(arguments["extra_env"])
+
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda simulator: Runner())
+    (tmp_path / harness.TOP).write_text("")
+    harness.run(folder=tmp_path, results=tmp_path / "r.xml", env={"LOGIC_WORK": "x"})
+    assert seen["OPENBLAS_NUM_THREADS"] == "1" and seen["LOGIC_WORK"] == "x"
+    with pytest.raises(FileNotFoundError):
+        harness.run(folder=tmp_path / "none")

@@ -5,7 +5,7 @@ import os
 
 import cocotb
 
-from loop import TRAIN_CYCLES, STATES, codes_found, load_plant, read, start, wait_rest
+from loop import STATUS, TRAIN_CYCLES, STATES, codes_found, load_plant, ber_estimate, read, start, wait_rest
 
 
 @cocotb.test(timeout_time=40, timeout_unit="ms")
@@ -14,7 +14,10 @@ async def train_on_plant(dut):
     loop = await start(dut, plant, int(os.environ["LOGIC_SEED"]))
     await wait_rest(dut, 5_000_000)
     cycles = await read(dut, TRAIN_CYCLES)
+    status = await read(dut, STATUS)
     codes = codes_found(dut)
+    timeout = int(dut.timeout.value)
+    ber = ber_estimate(dut, plant)
     result = {
         "plant": plant.name,
         "state": STATES[int(dut.state.value)],
@@ -23,6 +26,11 @@ async def train_on_plant(dut):
         "trims": codes["trim"],
         "cycles": cycles,
         "train_ms": cycles / 250e6 * 1e3,
+        "timeout": timeout,
+        "timeout_state": STATES[(status >> 24) & 15] if timeout else None,
+        "cal_fail": int(dut.cal_fail.value),
+        "harness_cycles": loop.clock.cycles,
+        "ber_estimate": ber,
         "trace": loop.dwell_trace(),
     }
     with open(os.environ["LOGIC_RESULT"], "w") as handle:

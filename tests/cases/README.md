@@ -15,6 +15,7 @@ edits, from the plant files (`plant_15db.json`, `plant_22db.json`) that
 | `model_plant_cold_22db.json` | `reduce_plant.py` from `plant_22db.json` of the `model` bench at cold, commit 604e565 |
 | `model_plant_fast_15db.json` | `reduce_plant.py` from `plant_15db.json` of the `model` bench at fast, commit 604e565 |
 | `model_plant_fast_22db.json` | `reduce_plant.py` from `plant_22db.json` of the `model` bench at fast, commit 604e565 |
+| `model_plant_ctle_slip_typical_15db.json` | `reduce_plant.py` from `plant_15db.json` of the `model` bench at typical, on a copy of the project with `tests/faults/ctle_degeneration.patch` applied |
 | `model_plant_typical_15db_answers.json` | `reduce_plant.py answers` from `plant_15db.json` of the `model` bench at typical, commit 604e565 |
 | `model_plant_typical_22db_answers.json` | `reduce_plant.py answers` from `plant_22db.json` of the `model` bench at typical, commit 604e565 |
 
