@@ -127,7 +127,7 @@ def decided_mask_probability(plant, ctle, h1, vh, vl, code, late, decided):
 
 def reference_area(plant, ctle):
     """Mask area of one CTLE code by the sequencer's rule, from the exact probabilities of the
-    eyes as sent, at h1 code 8."""
+    eyes as sent."""
     areas = []
     for previous in (0, 1):
         flags = [clean(plant.mask_error_probability(ctle, 8, slot + 1, slot, 15, False, previous))
