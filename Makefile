@@ -49,3 +49,33 @@ monitor: all
 
 comp-speed: all
 	signoff sim benches/long.toml comp_speed --corner $(CORNER) --out build/long/comp_speed-$(CORNER)
+
+# Reduced model plants of the logic bench in tests/cases, from the plants bench at every corner,
+# and the typical 15 dB plant of a copy with the planted CTLE slip. make -j3 plants runs three
+# corners at once.
+PLANT_CORNERS := typical slow cold fast
+PLANT_RUNS := build/long/plants
+SLIP_COPY := build/slip
+.PHONY: plants plants-slip $(addprefix plants-,$(PLANT_CORNERS))
+plants: $(addprefix plants-,$(PLANT_CORNERS)) plants-slip
+	for loss in 15db 22db; do \
+	  $(PYTHON) model/reduce_plant.py answers $(PLANT_RUNS)-typical/spec/plants/typical/plant_$$loss.json \
+	    tests/cases/model_plant_typical_$${loss}_answers.json || exit 1; \
+	done
+
+$(addprefix plants-,$(PLANT_CORNERS)): plants-%: all
+	signoff sim benches/long.toml plants --corner $* --out $(PLANT_RUNS)-$*
+	for loss in 15db 22db; do \
+	  $(PYTHON) model/reduce_plant.py $(PLANT_RUNS)-$*/spec/plants/$*/plant_$$loss.json \
+	    tests/cases/model_plant_$*_$$loss.json || exit 1; \
+	done
+
+# the copy takes the tracked files of the working tree
+plants-slip: all
+	rm -rf $(SLIP_COPY)
+	mkdir -p $(SLIP_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(SLIP_COPY)
+	patch -p1 -d $(SLIP_COPY) < tests/faults/ctle_degeneration.patch
+	cd $(SLIP_COPY) && signoff sim benches/long.toml plants --corner typical --out build/long/plants-typical
+	$(PYTHON) model/reduce_plant.py $(SLIP_COPY)/build/long/plants-typical/spec/plants/typical/plant_15db.json \
+	  tests/cases/model_plant_ctle_slip_typical_15db.json

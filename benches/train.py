@@ -2,8 +2,11 @@
 """Training of the RTL on a plant file, under the logic bench's harness."""
 
 import json
+import os
 import sys
 from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))

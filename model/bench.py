@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 from benches import dac as dac_bench  # noqa: E402
 from benches import spice  # noqa: E402
 from channel import model as channel  # noqa: E402
-from model import blocks, eye, plant as plant_model  # noqa: E402
+from model import blocks, eye, plant as plant_model, reduce_plant  # noqa: E402
 
 CODES = range(16)
 TARGET_BER = 1e-12
@@ -29,11 +29,8 @@ LONGEST_DWELL_LOG2 = 30
 TRAIN_SEED = 1
 OFFSET_SEED = 1
 
-# The transient pulse (half the difference of two chains, typical, CTLE code 8) carries a slow
-# tail that the AC response lacks: about 0.14 mV decaying over 3.2 ns, which looks thermal. Every
-# pulse gets it from 2 UI after its peak, since a run of 31 equal bits builds it up to about 3 mV.
-SLOW_TAIL = 0.14e-3
-SLOW_TAIL_TAU = 3.2e-9
+CASES = ROOT / "tests" / "cases"
+LOSSES = ("15db", "22db")
 
 # Untrimmed offsets are a fixed-seed draw: two CTLE pairs give 3.9 mV rms at the CTLE output and a
 # comparator pair 3.7 mV (npn13G2 mismatch at 27 C), so 5.4 mV rms referred to the comparator input.
@@ -57,7 +54,8 @@ def dac_levels(header, cells, folder):
 def measure(header, cells, folder):
     """Every block run the model takes, at the corner of the header."""
     lengths = (channel.TRACE_LENGTH, channel.long_trace_length())
-    pulses, noise = blocks.ctle_responses(header, cells, folder / "ctle", CODES, lengths)
+    pulses, noise, tail = blocks.ctle_responses(header, cells, folder / "ctle", CODES, lengths,
+                                                blocks.TAIL_CODE)
     comparator = blocks.comparator(header, cells, folder / "comparator")
     levels = dac_levels(header, cells, folder / "dac")
     clocks = [blocks.clock_run(header, cells, folder / "clock", code) for code in CODES]
@@ -69,21 +67,24 @@ def measure(header, cells, folder):
     sigma = np.hypot(ctle_rms, comparator["noise"])
 
     return {"pulses": pulses, "lengths": lengths, "comparator": comparator, "levels": levels,
-            "clocks": clocks, "sigma": sigma, "ctle_noise": ctle_rms}
+            "clocks": clocks, "sigma": sigma, "ctle_noise": ctle_rms, "tail": tail}
 
 
 def build_plant(blocks_run, length, name, seed=OFFSET_SEED):
     rng = np.random.default_rng(seed)
     offsets = {name: float(value) for name, value in
                zip(plant_model.COMPARATORS, rng.normal(0.0, OFFSET_SIGMA, len(plant_model.COMPARATORS)))}
+    # The AC run gets the npn13G2 self-heating wrong below about 100 MHz, so every pulse takes
+    # the slow tail of the step run, scaled by its own level and timed from its rising edge.
+    tail = blocks_run["tail"]
     records = []
     for code in CODES:
         record = blocks_run["pulses"][length][code]
         pulse = eye.Pulse(record["start"], record["step"], record["values"])
-        after = pulse.times - pulse.peak_time()
-        tail = np.where(after >= 2 * eye.UI, SLOW_TAIL * np.exp(-after / SLOW_TAIL_TAU), 0.0)
+        slow = blocks.tail_values(pulse.times, pulse.peak_time() - eye.UI / 2, tail["ratio"], tail["tau"],
+                                  record["level"])
         records.append({"start": record["start"], "step": record["step"],
-                        "values": [float(v) for v in pulse.values + tail]})
+                        "values": [float(v) for v in pulse.values + slow]})
     return plant_model.Plant(
         name=name, pulses=records, sigma=blocks_run["sigma"].tolist(),
         bandwidth=blocks_run["comparator"]["bandwidth"], dac_levels=blocks_run["levels"].tolist(),
@@ -161,16 +162,68 @@ def best_area(plant):
     return max(min(mask_area(plant, ctle, previous) for previous in (0, 1)) for ctle in CODES)
 
 
-def model_figures(header, cells, folder, run=None):
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "bench")
+
+
+def write_plants(run, folder):
+    """Both plants of the corner, written beside the block runs."""
+    plants = []
+    for loss, length in zip(LOSSES, run["lengths"]):
+        plant = build_plant(run, length, f"{corner()} {loss[:2]} dB")
+        plant.to_json(folder / f"plant_{loss}.json")
+        plants.append(plant)
+    return plants
+
+
+def tail_figures(run):
+    tail = run["tail"]
+    return {"slow_tail_pct": 100 * tail["ratio"], "slow_tail_tau_ns": tail["tau"] * 1e9,
+            "slow_tail_fit_uv": tail["residual"] * 1e6}
+
+
+def long_training(plant_path, folder):
+    """Training on the 22 dB plant, which must end in a flagged time-out of the search."""
+    from benches import train as training
+    from loop import STATES
+    try:
+        result = training.train(plant_path, folder, TRAIN_SEED)
+    except training.TrainingFailed as failure:
+        result = failure.result
+    codes = {name: code for code, name in STATES.items()}
+    figures = {"train_22db_state": codes[result["state"]], "train_22db_cycles": int(result["cycles"])}
+    # without the flag fields the time-out cannot be judged, so its figure is left out and fails
+    missing = [key for key in ("timeout", "timeout_state") if key not in result]
+    if missing:
+        print(f"model bench: the 22 dB training result has no {', '.join(missing)}, so no timeout_22db",
+              file=sys.stderr)
+    else:
+        figures["timeout_22db"] = int(result["timeout"] == 1 and result["timeout_state"] == "search")
+    return figures
+
+
+def plants_agree(folder, name):
+    """1 when both reduced plants of the corner equal the committed files, else 0."""
+    problems = []
+    for loss in LOSSES:
+        committed = CASES / f"model_plant_{name}_{loss}.json"
+        try:
+            found = reduce_plant.check_committed(folder / f"plant_{loss}.json", committed, folder / "reduced")
+        except (OSError, ValueError) as failure:
+            found = [f"not reduced: {failure}"]
+        problems += [f"{committed.name}: {line}" for line in found]
+    for line in problems:
+        print(f"model bench: {line}", file=sys.stderr)
+    return int(not problems)
+
+
+def model_figures(header, cells, folder, run=None, checks=True):
     started = cpu_seconds()
     if run is None:
         run = measure(header, cells, folder)
     block_cpu = cpu_seconds() - started
-    fifteen = build_plant(run, run["lengths"][0], f"{os.environ.get('SIGNOFF_CORNER', 'bench')} 15 dB")
+    fifteen, twenty_two = write_plants(run, folder)
     plant_path = folder / "plant_15db.json"
-    fifteen.to_json(plant_path)
-    twenty_two = build_plant(run, run["lengths"][1], f"{os.environ.get('SIGNOFF_CORNER', 'bench')} 22 dB")
-    twenty_two.to_json(folder / "plant_22db.json")
 
     # A training that ends in a time-out or a calibration failure gives no link time, so
     # train_ms is left out and its row fails, while the eye is still judged at the codes held.
@@ -233,7 +286,17 @@ def model_figures(header, cells, folder, run=None):
     figures["trim_residual_mv"] = max(abs(value) for value in residual) * 1e3
     figures["dfe_insertion_ps"] = float(np.mean([clock["insertion"] for clock in run["clocks"]])) * 1e12
     figures["sample_phase_ps"] = fifteen.dfe_time(ctle) * 1e12
+    figures.update(tail_figures(run))
     figures["block_cpu_s"] = block_cpu
+
+    # 22 dB time-out and the committed plants, in the model bench only
+    if checks:
+        started = cpu_seconds()
+        figures.update(long_training(folder / "plant_22db.json", folder / "train_22db"))
+        figures["train_22db_cpu_s"] = cpu_seconds() - started
+        started = cpu_seconds()
+        figures["plants_agree"] = plants_agree(folder, corner())
+        figures["plants_check_cpu_s"] = cpu_seconds() - started
     return figures, fifteen, run
 
 
@@ -325,12 +388,17 @@ def lane_figures(header, cells, folder, figures, plant, run):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "lane"):
-        print("usage: bench.py model|lane", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("model", "lane", "plants"):
+        print("usage: bench.py model|lane|plants", file=sys.stderr)
         return 2
     started = cpu_seconds(), time.time()
     header, cells, folder = (path.resolve() for path in spice.environment())
-    figures, plant, run = model_figures(header, cells, folder)
+    if argv[1] == "plants":
+        run = measure(header, cells, folder)
+        figures = {"block_cpu_s": cpu_seconds() - started[0], **tail_figures(run)}
+        write_plants(run, folder)
+    else:
+        figures, plant, run = model_figures(header, cells, folder, checks=argv[1] == "model")
     if argv[1] == "lane":
         lane_part = lane_figures(header, cells, folder, figures, plant, run)
         figures = {**{f"model_{name}": value for name, value in figures.items()}, **lane_part}

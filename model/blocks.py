@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import curve_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -37,6 +38,15 @@ NOISE_CODES = (0, 5, 10, 15)
 PULSE_START = 0.3e-9
 PULSE_STOP = 7e-9
 TRAN_STEP = 1e-12
+
+# slow tail: a step through the chain at one code from its operating point, against the AC step
+TAIL_CODE = 8
+TAIL_EMF = 0.2
+TAIL_START = 0.2e-9
+TAIL_STOP = 16e-9
+TAIL_TRAN_STEP = 10e-12
+TAIL_FIT_AFTER = 8 * UI
+TAIL_FFT_POINTS = 1 << 18
 
 
 def code_bits(code, width=4):
@@ -104,12 +114,15 @@ def common_lines(title, header, cells):
     return lines
 
 
-def chain_deck(header, cells, comparators=8, code=8):
+def chain_deck(header, cells, comparators=8, code=8, step=False):
     lines = common_lines(f"CTLE at code {code} from the pads to the DFE comparator inputs", header, cells)
     lines[lines.index(".param code=8")] = f".param code={code}"
+    source = "Vsrc srcp srcn dc 0 ac 1"
+    if step:
+        source += f" pwl(0 0 {TAIL_START:.4g} 0 {TAIL_START + EDGE:.4g} {TAIL_EMF:.4g})"
     lines += [
         "* far end as a floating 50 ohm differential source, noiseless so that .noise sees the slice",
-        "Vsrc srcp srcn dc 0 ac 1",
+        source,
         "Rsp srcp padp 50 noisy=0",
         "Rsn srcn padn 50 noisy=0",
         *chain_lines("", "padp", "padn", comparators),
@@ -173,7 +186,7 @@ def seeded_deck(header, cells, folder, body, name):
     return body(8) + nodesets(point)
 
 
-def ctle_ac_lines(code, noise):
+def ctle_ac_lines(code, noise, step=False):
     # every analysis repeats the operating point, which costs more than the sweep itself
     lines = [
         ".control",
@@ -187,6 +200,9 @@ def ctle_ac_lines(code, noise):
     if noise:
         lines += [f"noise v(dinp,dinn) vsrc {NOISE_SWEEP}", "setplot previous",
                   f"wrdata noise_{code}.txt onoise_spectrum"]
+    if step:
+        lines += [f"tran {TAIL_TRAN_STEP:.3g} {TAIL_STOP:.4g} 0 {TAIL_TRAN_STEP:.3g}",
+                  f"wrdata step_{code}.txt v(dinp)-v(dinn)"]
     return lines + [".endc", ".end"]
 
 
@@ -243,8 +259,10 @@ def pulse_record(transfer):
     grid = peak_time + np.arange(-PULSE_BEFORE, PULSE_AFTER + PULSE_STEP / 2, PULSE_STEP)
     if grid[0] < t[0] or grid[-1] > t[-1]:
         raise RuntimeError("the pulse record does not fit the FFT window")
+    # level of a long run of ones, which scales the slow tail
+    level = CURSOR_SCALE * abs(transfer(np.zeros(1))[0])
     return {"start": float(grid[0]), "step": PULSE_STEP, "values": np.interp(grid, t, v),
-            "peak_time": float(peak_time)}
+            "peak_time": float(peak_time), "level": float(level)}
 
 
 def noise_density_file(path):
@@ -262,22 +280,24 @@ def filtered_rms(f, density, bandwidth):
     return float(np.sqrt(np.trapezoid(density ** 2 * weight, f)))
 
 
-def ctle_responses(header, cells, folder, codes=CODES, lengths=(channel.TRACE_LENGTH,)):
-    """Pulse records at the DFE input for each code and channel length, and noise densities.
+def ctle_responses(header, cells, folder, codes=CODES, lengths=(channel.TRACE_LENGTH,), tail_code=None):
+    """Pulse records at the DFE input for each code and channel length, noise densities, and
+    the slow tail fitted at tail_code (None when no code is given).
 
     Noise is run at NOISE_CODES only, because each noise run repeats the operating point.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for code in codes:
-        for name in (f"ac_{code}.txt", f"noise_{code}.txt"):
+        for name in (f"ac_{code}.txt", f"noise_{code}.txt", f"step_{code}.txt"):
             (folder / name).unlink(missing_ok=True)
 
     # one run a code, each seeded from its own one-comparator operating point
     for code in codes:
-        lines = seeded_deck(header, cells, folder, lambda count: chain_deck(header, cells, count, code),
-                            f"ctle_{code}")
-        spice.run("\n".join(lines + ctle_ac_lines(code, code in NOISE_CODES)) + "\n", folder,
+        step = code == tail_code
+        lines = seeded_deck(header, cells, folder,
+                            lambda count: chain_deck(header, cells, count, code, step), f"ctle_{code}")
+        spice.run("\n".join(lines + ctle_ac_lines(code, code in NOISE_CODES, step)) + "\n", folder,
                   f"ctle_ac_{code}")
 
     pulses = {length: {} for length in lengths}
@@ -288,7 +308,84 @@ def ctle_responses(header, cells, folder, codes=CODES, lengths=(channel.TRACE_LE
             pulses[length][code] = pulse_record(slice_transfer(f, dfe, pad, length))
         if code in NOISE_CODES:
             noise[code] = noise_density(folder, code)
-    return pulses, noise
+
+    tail = None
+    if tail_code is not None:
+        f, dfe, _ = ac_response(folder, tail_code)
+        data = read_columns(folder / f"step_{tail_code}.txt", 2)
+        x, difference, level = step_difference(data[:, 0], data[:, 1], f, dfe)
+        tail = fit_tail(x, difference)
+        tail.update({"code": tail_code, "ratio": tail["amplitude"] / level, "level": level})
+    return pulses, noise, tail
+
+
+def ac_step(f, dfe, times, emf=TAIL_EMF, start=TAIL_START, edge=EDGE):
+    """Step response at the DFE input that the AC run gives for the source of the step deck."""
+    # a pulse twice the run's length keeps the ringing of its falling edge out of the run
+    t, v = channel.pulse_from_transfer(lambda grid: interpolate(grid, f, dfe), 2 * TAIL_STOP, edge, emf,
+                                       FFT_STEP, TAIL_FFT_POINTS)
+    # the FFT puts the ramp's 50% point at 0
+    return np.interp(times, t + start + edge / 2, v)
+
+
+def step_difference(t, v, f, dfe, emf=TAIL_EMF, start=TAIL_START):
+    """Transient step less the AC step, timed from the step's 50% point at the DFE input.
+
+    Returns the times from that point, the difference and the AC run's level of the step.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 100 or not np.all(np.isfinite(v)):
+        raise RuntimeError("garbled step run")
+    if np.any(np.diff(t) <= 0) or t[0] > 0 or t[-1] < TAIL_STOP * 0.999:
+        raise RuntimeError(f"the step run covers {t[0]:.3g} to {t[-1]:.3g} s, not 0 to {TAIL_STOP:.3g} s")
+    before = t < start
+    if np.count_nonzero(before) < 2:
+        raise RuntimeError("the step run holds no point before the step")
+    # the operating point's own offset
+    v = v - v[before].mean()
+    sign = np.sign(emf)
+    level = emf * abs(dfe[0])
+    crossed = np.flatnonzero((t > start) & (sign * v >= abs(level) / 2))
+    if crossed.size == 0:
+        raise RuntimeError("the step never reaches half its level at the DFE input")
+    k = crossed[0]
+    edge = np.interp(abs(level) / 2, sign * v[[k - 1, k]], t[[k - 1, k]])
+    return t - edge, v - ac_step(f, dfe, t, emf, start), level
+
+
+def settling(x, amplitude, tau):
+    return amplitude * (1 - np.exp(-np.clip(x, 0, None) / tau)) * (np.asarray(x) > 0)
+
+
+def fit_tail(x, difference, after=TAIL_FIT_AFTER):
+    """Amplitude and time constant of amplitude (1 - exp(-x / tau)) fitted to a step difference.
+
+    Only x beyond after is fitted, where the fast part of the step has settled. A fit that
+    leaves more than a tenth of the difference unexplained fails.
+    """
+    x, difference = np.asarray(x, dtype=float), np.asarray(difference, dtype=float)
+    if x.ndim != 1 or x.shape != difference.shape or not np.all(np.isfinite(difference)):
+        raise RuntimeError("garbled step difference")
+    keep = x > after
+    if np.count_nonzero(keep) < 20 or x[-1] < after + 20 * UI:
+        raise RuntimeError("the step difference is too short to fit a slow tail")
+    x, difference = x[keep], difference[keep]
+    guess = (difference[-1] / (1 - np.exp(-1)), x[-1])
+    try:
+        (amplitude, tau), _ = curve_fit(settling, x, difference, p0=guess, maxfev=2000)
+    except (RuntimeError, ValueError) as failure:
+        raise RuntimeError(f"no slow tail fits the step difference: {failure}") from failure
+    residual = float(np.sqrt(np.mean((difference - settling(x, amplitude, tau)) ** 2)))
+    if not (np.isfinite(amplitude) and 0 < tau < 1e-6) or residual > 0.1 * np.sqrt(np.mean(difference ** 2)):
+        raise RuntimeError(f"no slow tail fits the step difference (amplitude {amplitude:.3g} V, "
+                           f"tau {tau:.3g} s, residual {residual:.3g} V)")
+    return {"amplitude": float(amplitude), "tau": float(tau), "residual": residual}
+
+
+def tail_values(times, edge, ratio, tau, level):
+    """Slow tail of one bit, from the step fit: the bit's rise at edge less its fall one UI later."""
+    x = np.asarray(times, dtype=float) - edge
+    return ratio * level * (settling(x, 1.0, tau) - settling(x - UI, 1.0, tau))
 
 
 def tran_pulse_deck(header, cells, code):
@@ -393,7 +490,7 @@ def sampling_phase(header, cells, folder, ctle):
     bit start and the clock source crossing, and phase = peak - insertion.
     """
     folder = Path(folder)
-    pulses, _ = ctle_responses(header, cells, folder / "ctle", [ctle])
+    pulses, _, _ = ctle_responses(header, cells, folder / "ctle", [ctle])
     peak = pulses[channel.TRACE_LENGTH][ctle]["peak_time"]
     insertion = clock_run(header, cells, folder / "clock", 0)["insertion"]
     return {"peak_s": peak, "insertion_s": insertion, "phase_s": peak - insertion}

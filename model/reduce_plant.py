@@ -116,6 +116,65 @@ def reduce(source, target, factor=FACTOR):
     return Path(target).stat().st_size
 
 
+def pulse_differences(made, committed):
+    lines = []
+    if len(made) != len(committed):
+        return [f"{len(made)} pulses made, {len(committed)} committed"]
+    for code, (new, old) in enumerate(zip(made, committed)):
+        for key in ("start", "step"):
+            if new.get(key) != old.get(key):
+                lines.append(f"CTLE {code}: {key} {new.get(key)!r} made, {old.get(key)!r} committed")
+        values = [np.asarray(record.get("values", []), dtype=float) for record in (new, old)]
+        if values[0].shape != values[1].shape:
+            lines.append(f"CTLE {code}: {values[0].size} values made, {values[1].size} committed")
+        elif np.any(values[0] != values[1]):
+            changed = np.flatnonzero(values[0] != values[1])
+            largest = np.max(np.abs(values[0] - values[1]))
+            lines.append(f"CTLE {code}: {changed.size} values differ from sample {changed[0]}, "
+                         f"at most by {largest * 1e6:.0f} uV")
+    return lines
+
+
+def record_differences(made, committed):
+    """One line for every field in which two reduced plant records differ; none when equal."""
+    lines = []
+    for key in sorted(set(made) | set(committed)):
+        if key not in made or key not in committed:
+            lines.append(f"{key} only {'made' if key in made else 'committed'}")
+        elif key == "pulses":
+            lines += pulse_differences(made[key], committed[key])
+        elif made[key] != committed[key]:
+            lines.append(f"{key}: {field_difference(made[key], committed[key])}")
+    return lines
+
+
+def field_difference(made, committed):
+    if isinstance(made, dict) and isinstance(committed, dict):
+        names = sorted(name for name in set(made) | set(committed) if made.get(name) != committed.get(name))
+        return f"differs at {', '.join(names)}"
+    if isinstance(made, list) and isinstance(committed, list) and len(made) == len(committed):
+        try:
+            new, old = np.asarray(made, dtype=float), np.asarray(committed, dtype=float)
+        except (TypeError, ValueError):
+            return "lists differ"
+        changed = np.flatnonzero(new != old)
+        return f"{changed.size} of {new.size} differ from entry {changed[0]}, at most by {np.max(np.abs(new - old)):.3g}"
+    return f"{made!r} made, {committed!r} committed"[:200]
+
+
+def check_committed(source, committed, folder):
+    """Reduces a source plant file into folder and compares it exactly with a committed reduced
+    file; returns the differences, and a missing committed file is one."""
+    committed = Path(committed)
+    if not committed.is_file():
+        return [f"no committed file {committed}"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / committed.name
+    reduce(source, target)
+    return record_differences(json.loads(target.read_text()), json.loads(committed.read_text()))
+
+
 def mer_map(plant, ctle, h1=8):
     """Thin-slot MER at every early and late code, as the eye scan visits them."""
     return np.array([[[plant.mask_error_probability(ctle, h1, slot + 1, slot, code, late, previous)

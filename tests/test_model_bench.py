@@ -1,3 +1,4 @@
+import json
 from types import SimpleNamespace
 
 import numpy as np
@@ -174,3 +175,100 @@ def test_lane_bits_cover_a_prbs7_period_after_the_pipeline():
     assert compared >= 127 and compared % 8 == 0
     # DFE instants run from EYE_AFTER_BITS to 4 UI before the end
     assert bench.LANE_BITS - 4 - lane.EYE_AFTER_BITS >= 127
+
+
+def plant_folder(tmp_path, monkeypatch, corner="typical", losses=("15db", "22db")):
+    """Source plant files in a run folder, and committed reduced copies of those named."""
+    from test_reduce_plant import fields
+    from model import reduce_plant
+    run, cases = tmp_path / "run", tmp_path / "cases"
+    run.mkdir()
+    cases.mkdir()
+    for loss in ("15db", "22db"):
+        (run / f"plant_{loss}.json").write_text(json.dumps(fields(name=f"{corner} {loss}")))
+        if loss in losses:
+            reduce_plant.reduce(run / f"plant_{loss}.json", cases / f"model_plant_{corner}_{loss}.json")
+    monkeypatch.setattr(bench, "CASES", cases)
+    return run, cases
+
+
+def test_plants_agree_with_their_committed_copies(tmp_path, monkeypatch, capsys):
+    run, _ = plant_folder(tmp_path, monkeypatch)
+    assert bench.plants_agree(run, "typical") == 1
+    assert capsys.readouterr().err == ""
+
+
+def test_a_missing_committed_plant_fails(tmp_path, monkeypatch, capsys):
+    run, _ = plant_folder(tmp_path, monkeypatch, losses=("15db",))
+    assert bench.plants_agree(run, "typical") == 0
+    assert "model_plant_typical_22db.json: no committed file" in capsys.readouterr().err
+    # a corner with no committed plants at all
+    assert bench.plants_agree(run, "bench") == 0
+
+
+def test_a_changed_committed_plant_fails(tmp_path, monkeypatch, capsys):
+    run, cases = plant_folder(tmp_path, monkeypatch)
+    path = cases / "model_plant_typical_22db.json"
+    record = json.loads(path.read_text())
+    record["dac_levels"][3] += 1e-6
+    path.write_text(json.dumps(record))
+    assert bench.plants_agree(run, "typical") == 0
+    assert "model_plant_typical_22db.json: dac_levels" in capsys.readouterr().err
+
+
+def test_a_missing_source_plant_fails(tmp_path, monkeypatch):
+    run, _ = plant_folder(tmp_path, monkeypatch)
+    (run / "plant_15db.json").unlink()
+    assert bench.plants_agree(run, "typical") == 0
+
+
+@pytest.mark.parametrize("result, flagged", [
+    ({"state": "timeout", "timeout": 1, "timeout_state": "search"}, 1),
+    ({"state": "timeout", "timeout": 1, "timeout_state": "scan"}, 0),
+    ({"state": "mission", "timeout": 0, "timeout_state": None}, 0),
+    ({"state": "cal_fail", "timeout": 0, "timeout_state": None}, 0),
+])
+def test_the_22db_time_out_counts_only_in_the_search(tmp_path, monkeypatch, result, flagged):
+    from benches import train
+    result = dict(result, cycles=1_264_135, plant="typical 22 dB")
+
+    def fake(path, folder, seed):
+        if result["state"] != "mission":
+            raise train.TrainingFailed(result)
+        return result
+
+    monkeypatch.setattr(train, "train", fake)
+    figures = bench.long_training(tmp_path / "plant_22db.json", tmp_path)
+    assert figures["timeout_22db"] == flagged
+    assert figures["train_22db_cycles"] == 1_264_135
+    assert figures["train_22db_state"] == {"timeout": 7, "mission": 4, "cal_fail": 6}[result["state"]]
+
+
+def test_a_training_result_without_the_flags_gives_no_time_out_figure(tmp_path, monkeypatch, capsys):
+    from benches import train
+
+    def fake(path, folder, seed):
+        raise train.TrainingFailed({"state": "timeout", "cycles": 1_264_135, "plant": "typical 22 dB"})
+
+    monkeypatch.setattr(train, "train", fake)
+    figures = bench.long_training(tmp_path / "plant_22db.json", tmp_path)
+    assert "timeout_22db" not in figures
+    assert "no timeout, timeout_state" in capsys.readouterr().err
+
+
+def test_every_pulse_takes_the_slow_tail_at_its_own_level():
+    pulse = bumps({0: 60e-3, 1: 10e-3})
+    record = {"start": pulse.start, "step": pulse.step, "values": pulse.values, "level": 0.05}
+    half = dict(record, level=0.025)
+    run = {"pulses": {0.06: {code: (record if code % 2 else half) for code in range(16)}},
+           "tail": {"ratio": 0.13, "tau": 12e-9}, "sigma": np.full(16, 1.5e-3),
+           "comparator": {"bandwidth": 25e9, "trim_shift": np.linspace(-64e-3, 60e-3, 32)},
+           "levels": np.linspace(-84e-3, 84e-3, 16),
+           "clocks": [{"early": -1e-12 * k, "late": 1e-12 * k} for k in range(16)]}
+    plant = bench.build_plant(run, 0.06, "test")
+    added = [plant.pulses[code].values - pulse.values for code in (1, 2)]
+    assert added[0].max() == pytest.approx(0.13 * 0.05 * (1 - np.exp(-UI / 12e-9)), rel=1e-3)
+    assert np.allclose(added[1], added[0] / 2)
+    # nothing ahead of the bit's rising edge, half a UI before the peak
+    early = plant.pulses[1].times < PEAK - UI / 2
+    assert np.all(added[0][early] == 0)

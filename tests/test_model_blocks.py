@@ -97,3 +97,92 @@ def test_one_comparator_carries_the_chain_load():
 def test_bare_chain_has_no_comparator():
     lines = blocks.chain_lines("a", "pp", "pn", comparators=0)
     assert not any("cml_comp" in line or line.startswith(("Fcopy", "Vsense")) for line in lines)
+
+
+# slow tail from the step run
+
+def settling_difference(amplitude, tau, stop=blocks.TAIL_STOP, step=10e-12):
+    x = np.arange(-0.3e-9, stop, step)
+    # a fast ring in the first few UI that the fit must leave alone
+    ring = 0.4e-3 * np.exp(-np.clip(x, 0, None) / 40e-12) * np.cos(x / 20e-12) * (x > 0)
+    return x, blocks.settling(x, amplitude, tau) + ring
+
+
+@pytest.mark.parametrize("amplitude, tau", [(5.4e-3, 12e-9), (-3e-3, 6e-9), (0.5e-3, 40e-9)])
+def test_fit_tail_recovers_a_known_exponential(amplitude, tau):
+    x, difference = settling_difference(amplitude, tau)
+    noise = np.random.default_rng(1).normal(0, 5e-6, x.size)
+    found = blocks.fit_tail(x, difference + noise)
+    # a time constant beyond the run, under noise of 1% of the tail, comes out about 4% off
+    assert found["amplitude"] == pytest.approx(amplitude, rel=0.05)
+    assert found["tau"] == pytest.approx(tau, rel=0.05)
+    assert found["residual"] < 10e-6
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "shape", "noise"])
+def test_fit_tail_fails_on_garbled_input(garble):
+    x, difference = settling_difference(5e-3, 12e-9)
+    if garble == "nan":
+        difference[len(x) // 2] = np.nan
+    elif garble == "short":
+        x, difference = x[:100], difference[:100]
+    elif garble == "shape":
+        difference = difference[:-1]
+    else:
+        difference = np.random.default_rng(2).normal(0, 1e-4, x.size)
+    with pytest.raises(RuntimeError):
+        blocks.fit_tail(x, difference)
+
+
+def flat_step_run(amplitude, tau, gain=0.2, stop=blocks.TAIL_STOP, start=blocks.TAIL_START):
+    """A chain with a flat response of gain, plus a slow settling that the AC run lacks."""
+    f = np.geomspace(1e6, 50e9, 1001)
+    dfe = np.full(f.size, gain + 0j)
+    t = np.arange(0, stop + 5e-12, 5e-12)
+    ramp = np.clip((t - start) / blocks.EDGE, 0, 1) * blocks.TAIL_EMF * gain
+    middle = start + blocks.EDGE / 2
+    return t, 0.7 + ramp + blocks.settling(t - middle, amplitude, tau), f, dfe
+
+
+def test_step_difference_of_a_flat_chain_leaves_the_slow_part():
+    t, v, f, dfe = flat_step_run(4e-3, 12e-9)
+    x, difference, level = blocks.step_difference(t, v, f, dfe)
+    assert level == pytest.approx(blocks.TAIL_EMF * 0.2)
+    # the step crosses half its level at the ramp's middle
+    assert (t - x)[0] == pytest.approx(blocks.TAIL_START + blocks.EDGE / 2, abs=0.5e-12)
+    late = x > 2e-9
+    assert np.allclose(difference[late], blocks.settling(x[late], 4e-3, 12e-9), atol=20e-6)
+    found = blocks.fit_tail(x, difference)
+    assert found["amplitude"] / level == pytest.approx(0.1, rel=0.03)
+    assert found["tau"] == pytest.approx(12e-9, rel=0.03)
+
+
+@pytest.mark.parametrize("garble", ["short", "nothing_before", "no_step", "nan"])
+def test_step_difference_fails_on_a_broken_run(garble):
+    t, v, f, dfe = flat_step_run(4e-3, 12e-9)
+    if garble == "short":
+        t, v = t[:len(t) // 2], v[:len(v) // 2]
+    elif garble == "nothing_before":
+        t, v = t[t > blocks.TAIL_START], v[t > blocks.TAIL_START]
+    elif garble == "no_step":
+        v = np.full(v.size, 0.7)
+    else:
+        v[100] = np.nan
+    with pytest.raises(RuntimeError):
+        blocks.step_difference(t, v, f, dfe)
+
+
+def test_tail_of_a_run_of_bits_adds_up_to_the_step():
+    ratio, tau, level = 0.13, 12e-9, 0.04
+    times = np.arange(0, 6e-9, 0.5e-12)
+    bits = 31
+    run = sum(blocks.tail_values(times, k * blocks.UI, ratio, tau, level) for k in range(bits))
+    expected = ratio * level * (blocks.settling(times, 1.0, tau) - blocks.settling(times - bits * blocks.UI, 1.0, tau))
+    assert np.allclose(run, expected, atol=1e-12)
+    # one bit: nothing before its edge, rising over its UI, then a decay with tau
+    single = blocks.tail_values(times, 1e-9, ratio, tau, level)
+    assert np.all(single[times < 1e-9] == 0)
+    peak = ratio * level * (1 - np.exp(-blocks.UI / tau))
+    assert single.max() == pytest.approx(peak, rel=1e-3)
+    later = np.interp([2e-9, 4e-9], times, single)
+    assert later[1] / later[0] == pytest.approx(np.exp(-2e-9 / tau), rel=1e-3)

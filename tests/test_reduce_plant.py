@@ -158,3 +158,45 @@ def test_stored_typical_plant_agrees_with_its_source(loss):
     found = reducer.answers(reduced, list(source["maps"]))
     assert reducer.disagreements(source, found, reduced) == []
     assert found["ctle"] == source["ctle"] and found["h1"] == source["h1"]
+
+
+# committed plants against the generator
+
+@pytest.fixture
+def committed(tmp_path):
+    (tmp_path / "full.json").write_text(json.dumps(fields()))
+    reducer.reduce(tmp_path / "full.json", tmp_path / "model_plant_typical_15db.json")
+    return tmp_path / "full.json", tmp_path / "model_plant_typical_15db.json"
+
+
+def test_a_plant_equal_to_its_committed_copy_agrees(committed, tmp_path):
+    source, target = committed
+    assert reducer.check_committed(source, target, tmp_path / "made") == []
+
+
+def test_a_changed_value_fails(committed, tmp_path):
+    source, target = committed
+    record = json.loads(target.read_text())
+    record["pulses"][5]["values"][40] += 1e-6
+    target.write_text(json.dumps(record))
+    found = reducer.check_committed(source, target, tmp_path / "made")
+    assert len(found) == 1 and found[0].startswith("CTLE 5: 1 values differ from sample 40, at most by 1 uV")
+
+
+def test_a_changed_field_fails_in_both_orders(committed):
+    _, target = committed
+    record = json.loads(target.read_text())
+    other = dict(record, sigma=record["sigma"][:15] + [record["sigma"][15] * 2])
+    for first, second in ((record, other), (other, record)):
+        found = reducer.record_differences(first, second)
+        assert len(found) == 1 and found[0].startswith("sigma:")
+    shorter = dict(record, pulses=record["pulses"][:15])
+    assert reducer.record_differences(record, shorter) == ["16 pulses made, 15 committed"]
+    assert reducer.record_differences(record, {k: v for k, v in record.items() if k != "name"}) == ["name only made"]
+
+
+def test_a_missing_committed_file_fails(committed, tmp_path):
+    source, target = committed
+    target.unlink()
+    found = reducer.check_committed(source, target, tmp_path / "made")
+    assert len(found) == 1 and "no committed file" in found[0]
