@@ -95,16 +95,19 @@ Assumptions
      - fixed-seed draw, 5.4 mV rms
      - two CTLE pairs (3.9 mV at the CTLE output) and one comparator pair
        (3.7 mV), from the kit's npn13G2 mismatch at 27 °C
-   * - Slow tail added to every pulse from 2 UI after its peak
-     - 0.14 mV, decaying with 3.2 ns
-     - the transient pulse at typical, CTLE code 8 (below)
+   * - Slow tail (npn13G2 self-heating) added to every pulse from its rising edge
+     - fitted at each corner, about 13% of the pulse level settling with about 12 ns
+     - a step run at CTLE code 8 in the bench (below)
    * - Decision errors
      - not propagated through the DFE
      - error bursts are not modelled
 
 The model leaves out the latch's own noise and metastability, the monitor's soft
 mask edges (design review D5), and the residual data that a far end keeps
-sending through the calibration switch.
+sending through the calibration switch. It also leaves out the slow tail
+beyond h24, because the eye takes cursors h−3 to h24 only. At typical that is
+88% of the tail of each bit, about 0.55 mV rms on random data and up to
+10.8 mV on an endless run of one bit (arithmetic on the fit at typical).
 
 Block runs
 ----------
@@ -122,10 +125,10 @@ All runs use the sign-off header and cell netlists of the corner.
      - 50 ohm differential source, ``rx_term``, both ``ctle_stage`` with the
        code through ``lshift``, 40 fF of wire and eight ``cml_comp`` inputs;
        ``.op``, ``.ac`` from 1 MHz to 50 GHz at every code, ``.noise`` at codes
-       0, 5, 10 and 15
+       0, 5, 10 and 15, and at code 8 a ``.tran`` step from the operating point
      - DFE input over pad voltage, and the pads' reflection, cascaded with the
        channel's S21 and S22 into the pulse at each code (22 dB channel too);
-       the noise density at the DFE input
+       the noise density at the DFE input; the slow tail from the step
    * - Comparator
      - one ``cml_comp`` behind 50 ohm, loaded by a ``cml_latch``
      - preamp gain and −3 dB bandwidth, input-referred noise (output noise over
@@ -159,58 +162,118 @@ seven copies is coherent with the one, which reads the noise at the DFE input
 high: at typical, code 5, the density was at most 3.0% high and its rms behind
 a 10 GHz pole 0.97% high, and the model's noise figure rose from 1.5033 to
 1.5056 mV. We keep that small pessimism because the deck with eight
-comparators costs ten times as much at slow (below).
+comparators costs ten times as much at slow (below). These comparisons were
+run on 2026-12-20, when the deck with one comparator came in, and were not
+repeated.
 
 The DFE samples each code at the peak of its pulse, which is also where the
 lane places its clock. ``model.blocks.sampling_phase()`` gives that peak from
 the far-end bit start, the DFE clock insertion, and their difference, for the
 lane bench.
 
-AC response against a transient pulse
--------------------------------------
+Self-heating and the slow tail
+------------------------------
 
-The transient check runs two identical chains (channel, pads, CTLE, eight
-comparators) from one operating point, one of them sent a lone 1, and takes
-half their difference, so that start-up and thermal settling cancel (design
-review A7). At typical, CTLE code 8, ``model.blocks.tran_pulse()`` over 7 ns at
-a 1 ps step (803 CPU s, run by hand) against the AC pulse of the same code
-gave the table below. That run had all eight comparators in each chain; the
-deck now carries one comparator a chain with copied pin currents, as the AC
-deck does, and was not run again.
+The npn13G2 model has self-heating on, and ngspice 45 gets it wrong in the AC
+analysis. A one-transistor deck at typical shows it:
+
+.. code-block:: spice
+
+   Vcc vcc 0 2.5
+   Vb b 0 dc 0.88 ac 1
+   Rc vcc c 300
+   XQ c b 0 0 npn13G2 Nx=1
+   * ac dec 10 1e3 1e11, then dc vb 0.879 0.881 0.001
+
+The AC gain is −4.10 at 1 kHz and −5.14 at 100 MHz, while the slope of the DC
+sweep at the same point is −6.90. With ``selft=0`` on the device all three
+read −4.59. So at low frequency the AC run puts the heating in with the wrong
+sign. The CTLE chain shows the same thing. At typical, CTLE code 8, the AC run
+gives 0.2025 from source EMF to DFE input at 1 MHz, where two operating points
+at ±0.2 V give 0.2288 (0.2167 with self-heating off). Every pulse of the model
+comes from the AC run, so every pulse carries this error below about 100 MHz.
+A transient from the operating point gets it right and heads for the DC value.
+
+To find where the slow tail of the old transient pulse check came from, we ran
+the parts apart at typical. The channel's SPICE macromodel alone, driven with
+one bit behind 50 ohm and loaded by the pads, gives the pulse of the FFT of its
+S21 within 8 µV from h20 to h100 (h5 to h59 sum to 6.05 mV against 6.07 mV),
+so the channel makes no tail. The CTLE chain alone, stepped from its operating
+point, leaves its AC step response by 2.55 mV after 7.7 ns with self-heating
+on, and by a constant 0.07 mV with it off. The tail is therefore the chain's
+self-heating, missed by the AC run. It settles with about 12 ns, slower than
+the 4.9 ns of one npn13G2's own thermal time constant. These runs were made on
+2026-12-21 with scripts that are not kept in the project.
+
+The model bench measures the tail at every corner. The AC run of CTLE code 8
+also carries a step: the source rises by 0.2 V of EMF (differential, behind
+2 × 50 ohm) at 0.2 ns with a 25 ps edge, and ``tran 10p 16n`` runs from the
+operating point. The same code's AC response times the spectrum of the same
+ramp gives the step that the AC run predicts. Their difference is timed from
+the step's 50% point at the DFE input and fitted from 8 UI on with
+*A* (1 − exp(−*x*/τ)) (``model.blocks.fit_tail()``). A fit that leaves more
+than a tenth of the difference unexplained fails the bench. Each pulse then
+gets
+
+.. math::
+
+   p_\mathrm{slow}(t) = \frac{A}{S} L \left[ g(x) - g(x - T) \right], \qquad
+   g(x) = 1 - e^{-x/\tau}, \quad x = t - t_\mathrm{peak} + T/2
+
+where *S* is the level of the step in the AC run and *L* is the pulse's own
+level for a long run of ones (the cursor scale times the DC transfer of its
+channel and code). One step from the operating point is enough because the
+output of the symmetric chain is odd in its input. The opposite step gave the
+mirror image within 2 µV, and a quarter of the step gave a difference 2.8%
+larger in proportion. A 10 ps time step moved the difference at 7.7 ns by 6 µV
+from that of a 1 ps step. The ratio *A*/*S* hardly depends on the code: at
+typical, codes 0, 8 and 15 gave 12.9%, 13.3% and 13.6% (fitted from 4 UI, the
+same runs as above), so code 8 stands for all of them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cursor
-     - h−1
-     - h0
-     - h1
-     - h2
-     - h3
-     - h5
-   * - AC and channel (mV)
-     - 13.90
-     - 63.95
-     - 6.12
-     - −3.00
-     - 0.53
-     - 0.27
-   * - Transient difference (mV)
-     - 14.04
-     - 62.72
-     - 6.26
-     - −2.85
-     - 0.64
-     - 0.38
+   * - Figure
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``slow_tail_pct``, *A*/*S* (%)
+     - 13.34
+     - 11.35
+     - 13.72
+     - 14.38
+   * - ``slow_tail_tau_ns``, τ (ns)
+     - 12.07
+     - 12.68
+     - 12.73
+     - 11.80
+   * - ``slow_tail_fit_uv``, rms left by the fit (µV)
+     - 13.6
+     - 18.8
+     - 23.4
+     - 10.5
+   * - CPU s of the step in the code-8 run
+     - 5.5
+     - 13
+     - 6.5
+     - 5.4
 
-The peaks lie at 562.2 and 562.6 ps from the far-end bit start, and every
-cursor from h−2 to h59 agrees within 1.23 mV (the main cursor, 1.9%). The
-transient pulse also carries a slow tail that the AC response lacks, about
-0.1 mV at 0.3 ns after the peak and 0.02 mV at 6 ns, which sums to 4.5 mV over
-h5 to h59. It decays with about 3.2 ns, close to the npn13G2 thermal time
-constant. The model adds it to every pulse as stated above, which is an
-extrapolation from one code at one corner. The run costs too much for the
-bench, so the bench does not repeat it.
+The figures come from the ``plants`` bench in ``make -j3 plants`` on commit
+d35b126 (2026-12-21), and the ``model`` bench printed the same in the runs
+below. The CPU seconds are the difference between the code-8 deck with and
+without the step on the same day, the mean of two pairs of runs (one pair at
+cold). At the trained
+codes of typical (CTLE 4) a lone bit leaves 0.063 mV of tail one UI after its
+peak, and the tail sums to 2.97 mV over h5 to h59.
+
+The tail replaces an older estimate of 0.14 mV decaying with 3.2 ns, taken from
+a transient pulse check (``model.blocks.tran_pulse()``, two chains with eight
+comparators each behind the channel macromodel, typical, code 8, 7 ns at a
+1 ps step, 803 CPU s). That check found every cursor from h−2 to h59 of the AC
+pulse within 1.23 mV of the transient one (the main cursor 63.95 against
+62.72 mV), with the peaks at 562.2 and 562.6 ps. It was not repeated on the
+present deck.
 
 22 dB channel
 -------------
@@ -252,6 +315,11 @@ untrimmed offsets, the trim shifts and the jitter.
 Figures
 -------
 
+The figures below come from the ``model`` bench, ``signoff sim
+signoff/cleom.toml model --corner CORNER --out build/model-CORNER``, run at
+every corner on 2026-12-21 on commit f91f0fd (schematic block runs, the
+reduced plants of ``make plants`` committed, the minimum area at 57 units).
+
 .. list-table::
    :header-rows: 1
    :widths: 45 20 35
@@ -260,16 +328,16 @@ Figures
      - Typical
      - Note
    * - ``train_ms``, reset to mission mode
-     - 2.17 ms
+     - 2.30 ms
      - the logic (``benches/train.py``) on the 15 dB plant, seed 1
    * - Codes found: CTLE, h1, VH, VL, early, late
      - 4, 9, 11, 7, 7, 6
      -
    * - ``margin_ui`` at 1e-12, 10 ps pp SJ and 1 ps rms RJ
-     - 0.53
+     - 0.538
      - at the codes found; limit 0.25, stretch 0.35
-   * - BER at the DFE clock, same jitter
-     - 4.5e-90
+   * - ``ber_at_dfe_clock``, same jitter
+     - 6.1e-95
      - an estimate, with the noise below
    * - Horizontal opening at MER 1e-3 with 0, 10 and 20 ps pp SJ
      - 15, 12, 7 codes
@@ -281,13 +349,13 @@ Figures
      - 9.3e-10
      - one error in a dwell of 2^30 samples, the logic's longest
    * - Cursors h−1, h0, h1, h2 at the codes found
-     - 15.2, 63.1, 13.7, 0.3 mV
+     - 15.2, 63.1, 13.8, 0.2 mV
      -
-   * - Tail, h5 to h59 summed
-     - 5.7 mV
-     - mostly the slow tail added from the transient pulse
-   * - Noise σ at the comparator
-     - 1.50 mV
+   * - ``tail_mv``, h5 to h59 summed
+     - 4.4 mV
+     - 3.0 mV of it is the slow tail
+   * - ``noise_mv``, σ at the comparator
+     - 1.51 mV
      - 1.42 mV of it is the comparator's own
    * - Comparator gain, bandwidth
      - 0.88, 25.6 GHz
@@ -295,38 +363,43 @@ Figures
    * - Trim step, worst residual after training
      - 4.11 mV, 3.14 mV
      - residual on the drawn offsets
-   * - Eye height after h1 at the DFE input, worst case
-     - 86.3 mV
-     - no noise or jitter, h1 at the DAC level of the code found
+   * - ``eye_height_mv``, eye after h1 at the DFE input, worst case
+     - 80.1 mV
+     - no noise or jitter, h1 at the DAC level of the code found, every
+       cursor from h−3 to h24 at its worst; the lane comparison below reads
+       the model's eye on PRBS7 instead
    * - R8: h1 + half the eye + 3σ, against 0.9 of the top threshold
-     - 57.1 mV, 75.6 mV
+     - 58.3 mV, 75.6 mV
      -
    * - R9: largest clean mask inside the eye, 15 dB and 22 dB
-     - 1287, 584 mV·ps
+     - 1314, 584 mV·ps
      - see below
    * - DFE clock insertion from the source
      - 42.3 ps
      - capacitor clock loads
    * - Sampling phase, far-end bit start to pulse peak
-     - 566.0 ps
+     - 566.1 ps
      - at the CTLE code found
+   * - ``timeout_22db``, and the state and clock count at the end
+     - 1, time-out (7) after 1,264,135 clocks
+     - the logic on the 22 dB plant, seed 1; 1 only for a flagged time-out of
+       the search
+   * - ``plants_agree``
+     - 1
+     - the bench's reduced 15 and 22 dB plants equal the committed ones
+   * - ``cpu_s``, of it ``block_cpu_s``
+     - 150, 111
+     - 14.7 s of 22 dB training, 4.1 s of plant check
 
-These figures come from the model part of the lane comparison run at typical
-(``signoff sim`` of the ``lane`` bench pointed at ``model/bench.py lane``, ``-j
-1``, schematic netlists of the working tree of 2026-12-20 at 16:13 UTC), which
-computes exactly what the ``model`` bench does. The model part took 234 CPU s,
-of which the block runs took 208 s.
-
-The bathtub at typical was drawn from the plant file of the lane bench at
-typical in the CI run of commit 725c586 on 2026-12-20 (``python3
-model/plot.py PLANT.json 4 9 doc/bathtub_typical.png``), at the trained
-codes CTLE 4 and h1 9. Its opening at 1e-12 is 0.53 UI with 10 ps
-peak-to-peak SJ, the bench's ``margin_ui`` at that corner.
-
-.. image:: bathtub_typical.png
-
-The columns below come from the ``model`` bench in the CI run of commit
-725c586 on 2026-12-20 (schematic block runs, the minimum area at 57 units).
+The time-out flag is read from the training result's ``timeout`` and
+``timeout_state`` fields. Without them the bench prints no ``timeout_22db``,
+so its row fails. The plant check reduces the bench's own
+``plant_15db.json`` and ``plant_22db.json`` with ``model/reduce_plant.py`` and
+compares every field of the records exactly with
+``tests/cases/model_plant_CORNER_LOSS.json``. A missing file or any difference
+gives 0, with the differences on stderr. Exact comparison holds: ngspice and
+NumPy gave the same records in the ``plants`` bench of ``make plants`` and in
+the ``model`` bench at all four corners.
 
 .. list-table::
    :header-rows: 1
@@ -337,45 +410,74 @@ The columns below come from the ``model`` bench in the CI run of commit
      - cold
      - fast
    * - ``margin_ui``
-     - 0.530
-     - 0.518
-     - 0.514
-     - 0.533
+     - 0.538
+     - 0.507
+     - 0.545
+     - 0.541
    * - ``opening_fall_codes``
      - 3
+     - 4
      - 3
      - 4
-     - 4
    * - ``train_ms``
-     - 2.17
      - 2.30
      - 2.17
+     - 2.30
      - 2.30
    * - CTLE, h1 codes found
      - 4, 9
+     - 2, 10
      - 4, 9
-     - 5, 9
      - 7, 9
-   * - Noise σ (mV)
+   * - ``eye_height_mv``
+     - 80.1
+     - 56.4
+     - 75.7
+     - 75.0
+   * - ``noise_mv``
      - 1.51
-     - 1.67
+     - 1.66
      - 1.45
      - 1.44
    * - R8 reach against limit (mV)
-     - 57.1 / 75.6
-     - 53.7 / 71.3
-     - 49.0 / 71.9
-     - 50.6 / 79.7
+     - 58.3 / 75.6
+     - 49.5 / 71.3
+     - 54.3 / 71.9
+     - 51.6 / 79.7
    * - R9 masks, 15 dB and 22 dB (mV·ps)
-     - 1287 / 584
-     - 1141 / 566
-     - 1230 / 563
-     - 1341 / 560
-   * - Model CPU s
-     - 215
-     - 449
-     - 200
-     - 205
+     - 1314 / 584
+     - 1167 / 566
+     - 1280 / 563
+     - 1355 / 600
+   * - ``timeout_22db``, clocks
+     - 1, 1,264,135
+     - 1, 1,264,135
+     - 1, 1,264,135
+     - 1, 1,264,135
+   * - ``plants_agree``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``cpu_s`` (``block_cpu_s``)
+     - 150 (111)
+     - 338 (287)
+     - 146 (102)
+     - 164 (115)
+
+The slow tail moved the slow corner's training from CTLE 4 and h1 9 (eye 72.0
+mV, ``margin_ui`` 0.518, the same bench on commit 927fec7 on 2026-12-21) to
+CTLE 2 and h1 10, where the worst-case eye after h1 is 56.4 mV. The logic
+chooses by its score of the mask area, not by the eye height. The transistor
+lane at slow on these codes is given under Lane comparison below.
+
+The bathtub below was drawn from the plant file of the lane bench at typical
+in the CI run of commit 725c586 on 2026-12-20 (``python3 model/plot.py
+PLANT.json 4 9 doc/bathtub_typical.png``), before the slow tail was fitted,
+and was not redrawn. Its opening at 1e-12 is 0.53 UI with 10 ps peak-to-peak
+SJ, the bench's ``margin_ui`` at that corner in that run.
+
+.. image:: bathtub_typical.png
 
 At slow every CTLE code's operating point goes through gmin stepping. The
 cause is the npn13G2 model at 100 °C. Newton from ngspice's junction starting
@@ -400,13 +502,15 @@ conditioned eye at the DFE clock, because a mask above or below every sample
 also reads no errors. The largest mask is taken over every pair of DAC codes
 and every CTLE code, the smaller of the two conditioned eyes, with its width
 from the clean run of interpolator phases around the DFE clock. The ratio of
-the two areas is 2.2 at typical and cold, 2.0 at slow and 2.4 at fast (CI run
-above), so a minimum area with 1.5 times of room each way (a ratio of 2.25)
-fits at fast and just misses at the other corners on this measure. The
+the two areas is 2.25 at typical, 2.06 at slow, 2.28 at cold and 2.26 at fast
+(runs above), so a minimum area with 1.5 times of room each way (a ratio of
+2.25) fits at typical, cold and fast and misses at slow on this measure. The
 logic's own search scores an eye by its clean run of DAC slots times the width
-of its mask, and on that rule the model plants of every corner leave 1.60
-times of room below the 15 dB areas and 1.58 times above the 22 dB areas for
-the minimum area of 57 units (``doc/logic.rst``).
+of its mask. On that rule the model plants of every corner left 1.60 times of
+room below the 15 dB areas and 1.58 times above the 22 dB areas for the
+minimum area of 57 units (``doc/logic.rst``), on the plants before the slow
+tail was fitted. That was not repeated on the present plants, but the 22 dB
+training timed out in the search at every corner above.
 
 Planted fault
 -------------
@@ -414,14 +518,19 @@ Planted fault
 ``tests/faults/ctle_degeneration.patch`` draws the CTLE degeneration resistor
 2.1 um long instead of 0.7 um, about three times its resistance, a slip in
 sizing that the model must catch. The sign-off plants it in a copy and expects
-``timing_margin`` to fail. On a copy of the tree at typical the main cursor at
-CTLE code 0 fell from 62.5 to 19.9 mV, the logic still reached mission mode
-(2.07 ms) but with h1 at code 13 (about 62 mV) against a channel h1 of
-2.4 mV, and ``margin_ui`` was 0 (``opening_fall_codes`` 0 as well).
-With h1 at the better of the two codes nearest the channel's h1, the margin at
-CTLE codes 0, 2, 4 and 8 came out at 0.20, 0.13, 0.18 and 0.14 UI (hand runs of
-the CTLE decks on the patched cells, with the other block runs of typical), so
-the row fails at any of those codes even when h1 is right.
+``timing_margin`` to fail. ``make plants`` builds the typical 15 dB plant of
+such a copy (``tests/cases/model_plant_ctle_slip_typical_15db.json``). In its
+source plant (commit d35b126, 2026-12-21) the main cursor at CTLE code 0 is
+19.98 mV against 62.61 mV without the slip. The logic trained on that plant
+(``python3 benches/train.py``, seed 1, same day) still reached mission mode in
+2.21 ms, with CTLE 2, h1 at code 13 (about 62 mV), VH 14 and VL 12, and no
+flag. An earlier fault run on a copy of the tree ended the same way (h1 code
+13, ``margin_ui`` 0 and ``opening_fall_codes`` 0). With h1 at the better of the
+two codes nearest the channel's h1, the margin at CTLE codes 0, 2, 4 and 8 came
+out at 0.20, 0.13, 0.18 and 0.14 UI (runs of the CTLE decks on the patched
+cells, with the other block runs of typical), so the row fails at any of those
+codes even when h1 is right. Those runs predate the slow tail and were not
+repeated.
 
 Lane comparison
 ---------------
@@ -438,11 +547,9 @@ width is the span of sampling offsets where that eye stays open.
 ``eye_height_error_pct`` and ``eye_width_error_pct`` are the model's difference
 from the lane in percent of the lane. The specification allows 20%.
 
-The lane bench is meant to run this mode, so that the lane rows judge the
-codes that the logic trains on each corner's model. Until ``signoff/cleom.toml``
-points its ``lane`` bench at ``model/bench.py lane``, CI runs
-``benches/lane.py`` on the committed codes and the two agreement rows stay
-open. A training that ends short of mission mode, a failed block run and a
+The ``lane`` bench of the sign-off runs this mode, so that the lane rows judge
+the codes that the logic trains on each corner's model. The mode leaves out
+the 22 dB training and the plant check of the ``model`` bench. A training that ends short of mission mode, a failed block run and a
 failed lane run all end the mode with a non-zero exit, so none of them can
 pass a lane row. The mode prints every figure of ``benches/lane.py`` that the
 lane rows and the README read (errors, bits, eye after h1, h1 DAC output,
@@ -478,9 +585,10 @@ block runs:
 The shorter run saves about 116 CPU s a corner and stays under the 3 CPU s a
 compared bit of the cost aim.
 
-Both corners were run through ``signoff sim`` with the ``lane`` bench pointed
-at ``model/bench.py lane`` (``-j 1``, schematic netlists of the working tree of
-2026-12-20 at 16:13 UTC):
+Both corners were run through ``signoff sim signoff/cleom.toml lane --corner
+CORNER`` on 2026-12-21, on commit f91f0fd with the fitted slow tail. The
+columns marked 12-20 are the same bench on the working tree of 2026-12-20 at
+16:13 UTC, before the slow tail was fitted, and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -488,45 +596,83 @@ at ``model/bench.py lane`` (``-j 1``, schematic netlists of the working tree of
    * - Figure
      - typical
      - slow
+     - typical, 12-20
+     - slow, 12-20
    * - Trained CTLE, h1, VH, VL, early codes
+     - 4, 9, 11, 7, 7
+     - 2, 10, 11, 8, 6
      - 4, 9, 11, 7, 7
      - 3, 9, 11, 7, 9
    * - Errors / bits compared
      - 0 / 136
      - 0 / 136
+     - 0 / 136
+     - 0 / 136
    * - Eye height after h1, lane / model (mV)
+     - 84.8 / 87.0
+     - 55.9 / 58.0
      - 84.7 / 86.3
      - 75.6 / 76.6
    * - ``eye_height_error_pct``
+     - 2.6%
+     - 3.7%
      - 1.8%
      - 1.3%
    * - Eye width after h1, lane / model (ps)
+     - 59.1 / 59.5
+     - 58.8 / 59.2
      - 59.1 / 59.2
      - 59.3 / 59.5
    * - ``eye_width_error_pct``
+     - 0.55%
+     - 0.65%
      - 0.17%
      - 0.21%
    * - h1 DAC output in the lane (mV)
+     - 16.6
+     - 26.8
      - 16.7
      - 17.2
    * - Sampling phase, measured / placed (ps)
+     - 565.5 / 566.1
+     - 571.7 / 571.4
      - 565.5 / 566.0
      - 570.6 / 570.3
    * - Lane power (mW)
+     - 307.0
+     - 257.2
      - 307.6
      - 257.9
    * - DFE clock to late interpolator at code 0 (ps)
      - 0.25
      - 0.50
+     - 0.25
+     - 0.50
    * - Highest npn13G2 Vce, widest sg13_lv difference (V)
      - 1.28, 1.24
      - 1.16, 1.19
+     - 1.28, 1.24
+     - 1.16, 1.19
    * - CPU s: whole run, block runs, lane
+     - 438, 123, 286
+     - 611, 313, 265
      - 520, 208, 286
      - 2,373, 2,110, 242
 
-At slow the eye after h1 is 75.6 mV on transistors, over the specification's
-60 mV, where the codes trained before the search was corrected (CTLE 3, h1 10)
-gave 55.0 mV. Every lane row is met at both corners. The slow run still spends
-2,110 of its 2,373 CPU s in the block runs (see the cost at slow above).
+At slow the lane misses the specification's 60 mV eye after h1 on the codes
+that the logic now trains (55.9 mV). CTLE codes 2, 3 and 4 tie on the
+reference area of the slow 15 dB plant (91, against 90, 91 and 91 before the
+slow tail), and the logic took code 2. There h1 behind the comparator's pole
+is 21.8 mV, so the logic sets h1 code 10 (26.8 mV in the lane), while h1 at
+the DFE input, where the row reads the eye, is 16.3 mV. The 12-20 run at slow
+trained CTLE 3 and h1 9 and gave 75.6 mV, and the CI run of commit 725c586
+trained CTLE 4 and h1 9 and gave 74.4 mV.
 
+With the slow tail the model's eye after h1 at typical moved from 86.3 to
+87.0 mV against the lane's 84.8 mV, so the agreement is a little worse than
+before (2.6% against 1.8%). Two things differ between the sides, and we have
+not run which of them moves the agreement. The lane starts from zero supplies
+and sends its data from 4 ns, so its devices are still heating up over the
+bits it compares, while the model's devices sit at their operating point. And the
+model's pulse records end 60 UI after the peak, while the tail settles with
+about 12 ns.
