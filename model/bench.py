@@ -387,6 +387,13 @@ def lane_figures(header, cells, folder, figures, plant, run):
     return found
 
 
+def figure_line(name, value):
+    # counts such as clock cycles print whole, since six digits would round them
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return f"{name} = {int(value)}"
+    return f"{name} = {value:.6g}"
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "lane", "plants"):
         print("usage: bench.py model|lane|plants", file=sys.stderr)
@@ -405,7 +412,7 @@ def main(argv):
     figures["cpu_s"] = cpu_seconds() - started[0]
     figures["wall_s"] = time.time() - started[1]
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(figure_line(name, value))
     return 0
 
 

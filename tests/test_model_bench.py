@@ -272,3 +272,9 @@ def test_every_pulse_takes_the_slow_tail_at_its_own_level():
     # nothing ahead of the bit's rising edge, half a UI before the peak
     early = plant.pulses[1].times < PEAK - UI / 2
     assert np.all(added[0][early] == 0)
+
+
+def test_counts_print_whole_and_measures_to_six_digits():
+    assert bench.figure_line("train_22db_cycles", 1_264_135) == "train_22db_cycles = 1264135"
+    assert bench.figure_line("margin_ui", 0.5376064) == "margin_ui = 0.537606"
+    assert bench.figure_line("cpu_s", 149.675) == "cpu_s = 149.675"
