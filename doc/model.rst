@@ -319,6 +319,8 @@ The figures below come from the ``model`` bench, ``signoff sim
 signoff/cleom.toml model --corner CORNER --out build/model-CORNER``, run at
 every corner on 2026-12-21 on commit f91f0fd (schematic block runs, the
 reduced plants of ``make plants`` committed, the minimum area at 57 units).
+The CPU seconds of the same decks vary by about a third with the load of the
+machine, which other runs shared.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +391,8 @@ reduced plants of ``make plants`` committed, the minimum area at 57 units).
      - the bench's reduced 15 and 22 dB plants equal the committed ones
    * - ``cpu_s``, of it ``block_cpu_s``
      - 150, 111
-     - 14.7 s of 22 dB training, 4.1 s of plant check
+     - 14.7 s of 22 dB training, 4.1 s of plant check; 188 and 145 in a
+       second run on commit f1cb9a6 with every other figure the same
 
 The time-out flag is read from the training result's ``timeout`` and
 ``timeout_state`` fields. Without them the bench prints no ``timeout_22db``,
