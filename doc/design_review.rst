@@ -312,3 +312,153 @@ typical. D4 comes with the layout of the early interpolator.
        bench takes its pulse as such a difference.
      - ``model.tail_mv`` (4.6 mV at typical) and the model agreement rows,
        pending until the lane runs the trained codes.
+
+Review of the trained lane
+--------------------------
+
+The lane as trained on each corner's model was reviewed by reading its
+netlists, benches, model and logic, by runs of the RTL on modified plants, and
+by a held-out statistical bathtub on a transistor pulse run at typical. A
+second reading of the changes to the plan added T12 to T16. Rows marked open
+stand in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - On the typical 15 dB plant with every pulse scaled by 0.32, the search
+       entered mission mode with h1 code 13 and the mask above every sample,
+       where the model's BER estimate is 0.5. The planted CTLE slip ended the
+       same way.
+     - blocker
+     - A clean run counts as an eye only when slots with mask hits bound it
+       on both sides in its own conditioned eye at the centre phase, so the
+       clean band beyond an outer rail is never taken and a code without an
+       eye scores 0 (``rtl/search.sv``). An eye whose outer rail lies beyond
+       the threshold DAC range is not taken either, so a channel whose eye
+       is about twice the 15 dB one ends in the time-out (``doc/logic.rst``,
+       Search).
+     - Logic-bench cases on the scaled plants (0.32 and 0.5) and on the
+       model plant of the planted CTLE slip, each ending in a flagged search
+       time-out; every case that reaches mission asserts the model's BER
+       estimate below 1e-12 at the trained codes. Planted fault
+       ``search-one-sided-eye`` (``spec:logic_failures``).
+   * - T2
+     - The 22 dB time-out was checked only on frozen reduced plants, at
+       typical and fast.
+     - major
+     - The ``model`` bench trains the logic on the 22 dB plant as well as the
+       15 dB plant at every corner. ``make plants`` makes the reduced plants
+       from the model, and the ``model`` bench compares the committed ones
+       exactly with those reduced from its own run.
+     - Rows ``timeout_22db`` and ``plants_agree`` at every corner.
+   * - T3
+     - Comparator memory of 8.3 to 9.0% of the bit before moves the mask
+       edges by more than a DAC step, and the model carries none of it.
+     - blocker
+     - Open (``monitor-soft-edges``).
+     - Not built yet.
+   * - T4
+     - Trims are found and read at the master outputs with static clocks,
+       not through the paths that the logic reads.
+     - major
+     - Open (``bench-offset``).
+     - Not built yet.
+   * - T5
+     - The monitor bench places no sample within the guard band, and the
+       DFE case crosses h1 through ideal switches.
+     - major
+     - Open (``monitor-soft-edges``, ``dfe-case-switches``).
+     - Not built yet.
+   * - T6
+     - The DFE loop margin has no bound at the overdrive of a 1e-12 error
+       rate, and hold is unchecked.
+     - major
+     - Open (``dfe-loop-bound``).
+     - Not built yet.
+   * - T7
+     - The bias follows vcc and Vbe, so swing and power spread 1.8:1 over
+       the corners.
+     - major
+     - Open (``bias-reference``).
+     - Not built yet.
+   * - T8
+     - The model's slow tail was a constant from one hand-run transient at
+       typical, and ``doc/model.rst`` quoted figures that the bench no longer
+       printed.
+     - minor
+     - The ``model`` bench steps the CTLE chain of code 8 from its operating
+       point at every corner and fits the tail that the AC run lacks, because
+       ngspice's AC analysis gets npn13G2 self-heating wrong at low
+       frequency. Every figure in ``doc/model.rst`` names its run.
+     - ``model.slow_tail_pct``, ``model.slow_tail_tau_ns`` and
+       ``model.slow_tail_fit_uv`` at every corner, with tests of the fit on
+       synthetic steps.
+   * - T9
+     - ``train_ms`` was checked against the same formula on both sides, and
+       the conditioned eyes were mixed by the BER twice.
+     - minor
+     - The harness keeps its own clock count, and ``benches/train.py`` fails
+       when ``TRAIN_CYCLES`` differs from it by more than 4 clocks. The
+       plant gives each conditioned eye unmixed, as conditioned on the bit
+       sent, and the harness chooses by the bit sent, so the logic's own
+       conditioning on its decided bit mixes them once through the harness's
+       bit errors. The fix as first written (choose the unmixed eyes by the
+       decided bit) would drop the mix altogether, because a sample's eye
+       follows the bit that was sent.
+     - Every training case checks the clock counts (a copy of the RTL whose
+       timer ran during the search only failed all four 15 dB cases), and
+       the case ``conditioned_eyes_mixed_once`` reads the logic's conditioned
+       counts at a bit error rate of 0.2 against the single mix (a copy of
+       the harness that chose by the decided bit failed it).
+   * - T10
+     - The lane runs 15 minutes silent, and its results land where nothing
+       names them.
+     - minor
+     - Open (``lane-new-user``).
+     - Not built yet.
+   * - T11
+     - The sequencer was one always block of about 550 lines, the benches
+       build their own sources and decks, and the slice has no port table.
+     - minor
+     - The sequencer is split into ``calibration``, ``search`` and
+       ``eye_scan`` units under ``sequencer``, which keeps the state, the
+       timers and the code registers. The bench plumbing and the port table
+       are open (``bench-plumbing``).
+     - The logic bench, unchanged in its clock counts and codes on the model
+       plants, and an equivalence run of the split against the old RTL
+       (16 seeds of 2 million clocks, 0 mismatches on every output).
+   * - T12
+     - Followers between preamp and master do not fit the cold corner, and a
+       master reset alone leaves the preamp's share.
+     - blocker
+     - Open, with T3 (``monitor-soft-edges``).
+     - Not built yet.
+   * - T13
+     - A ΔVbe/R core alone cannot hold I·R within ±10%.
+     - major
+     - Open, with T7 (``bias-reference``).
+     - Not built yet.
+   * - T14
+     - A clocked trim search of every draw cannot fit CI.
+     - major
+     - Open, with T4 (``bench-offset``).
+     - Not built yet.
+   * - T15
+     - The first CPU budget table did not add up.
+     - major
+     - Open (``ci-cost``). The README's cost table gives every bench's
+       measured CPU time.
+     - The README's cost table.
+   * - T16
+     - With the far end sending, one fixed-seed draw runs out of trim at slow
+       and cold.
+     - major
+     - Open, with T4 (``bench-offset``).
+     - Not built yet.

@@ -163,7 +163,7 @@ register that ``reg_addr`` named two clocks before.
      - MIN_AREA
      - RW
      - 15:0 minimum mask area in slot-steps
-     - 57
+     - 60
    * - 0x0A to 0x0D
      - CAL_LIMIT, SEARCH_LIMIT, TRAIN_LIMIT, SCAN_LIMIT
      - RW
@@ -402,15 +402,28 @@ is clean from early code 3 to late code 4 it is 16 steps wide, so the eye
 scores 6 × 16 = 96. The run counts rather than the mask's own height, because
 halving a run and rounding up gives a run of 6 the same mask as a run of 5, and
 the 15 dB and 22 dB areas would then lie too close for the minimum area
-(below). The CTLE code scores the smaller area of its two eyes. The area is
-coarse, so neighbouring codes often share the best score (codes 3 and 4 on the
-model of typical), and the first of them is the lowest boost. After code 15 the
-search takes the consecutive codes that share the best area, from the first
-best code on, and runs the code in their middle (rounded up) once more. If it
-still reaches ``MIN_AREA``, that code is applied with its h1 and the mask of
-its previous-one eye, otherwise the first best code with its own. For example,
-with codes 3 and 4 sharing the best area, code 4 is searched again and trained
-on. If the best area is below ``MIN_AREA`` another pass begins, so a channel
+(below). The CTLE code scores the smaller area of its two eyes.
+
+The area is coarse, and the RTL's clean decisions are noisy near 1e-3, so
+neighbouring codes often score within a unit or two of each other even where
+their exact areas are equal. The first of them is the lowest boost, which is
+rarely the best place to sit. After code 15 the search forms a plateau around
+the first code with the best area: the consecutive codes on either side whose
+areas are at least the best minus a sixteenth of it (``best − (best >> 4)``).
+It walks down and then up from the best code, one code a clock. The code in
+the middle of the plateau (rounded up) is searched once more. If it still
+reaches ``MIN_AREA``, that code is applied with its h1 and the mask of its
+previous-one eye, otherwise the best code with its own. For example, the exact
+areas of the slow model plant at 15 dB are 91 at codes 2 to 4 and 90 at codes
+5 and 6, so with a best of 91 the limit is 86, the plateau runs from code 2 to
+6, and code 4 is searched again and trained on. Before the tolerance, the
+training on that plant ended at code 2 with h1 code 10. At code 2, h1 is
+21.8 mV behind the comparator's pole but 16.3 mV at the DFE input, so the
+lane's eye after h1 at slow came out at 55.9 mV, below the specification's
+60 mV (``signoff sim`` lane at slow, 2026-12-21). At code 4 the model's
+worst-case eye at the DFE input is 74.7 mV with h1 code 9.
+
+If the best area is below ``MIN_AREA`` another pass begins, so a channel
 with no usable mask ends in the search time-out. A pass takes at most 35 dwells
 a code, 16 × 35 × 1063 clocks (2.4 ms) with the reset settings, and the
 repeated code at most 35 dwells more (0.15 ms), which fits the 5 ms search
@@ -459,72 +472,73 @@ pulse multiplied by 1.5, six of the codes up to 7 lose an eye this way, and
 with 2.0 no code reaches ``MIN_AREA`` (exact probabilities, 2026-12-21), so a
 channel with that much less loss ends in the search time-out.
 
-The default minimum area of 57 units was chosen on the model's plants. The
+The default minimum area of 60 units was chosen on the model's plants. The
 table gives the best area over the 16 CTLE codes by the sequencer's rule on
 exact probabilities (``reference_area`` in ``tests/logic/plants.py``),
-computed on the reduced model plants in ``tests/cases/`` (from the plant files
-of the ``model`` bench in the CI run of commit 604e565, schematic block runs),
-with the clean run and mask width of each eye at the best code.
-``reference_area`` still takes a run with a hit on one side only, but on these
-eight plants it gives the same area at every code as the rule of step 1
-(exact probabilities, 2026-12-21).
-``reduce_plant.py compare`` of each reduced plant against its source gave the
-same best areas and codes at every corner (2026-12-20). The last two columns
-are what the RTL measured in the logic bench run of 2026-12-20 below: the area
-of the code it trained on (``RESULT``), and the largest area that any code
-scored during the 22 dB search.
+computed on the reduced model plants in ``tests/cases/`` (made by ``make
+plants`` on 2026-12-21, schematic block runs), with the clean run and mask
+width of each eye at the first best code and the plateau that the search
+forms around it. The last two columns are what the RTL measured in the logic
+bench run of 2026-12-21 below: the area of the code it trained on
+(``RESULT``), and the largest area that any code scored during the 22 dB
+search.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 15 dB area
+     - 15 dB area (codes), plateau
      - 15 dB eyes, previous 0 and 1 (run in slots × width in steps)
-     - 22 dB area
+     - 22 dB area (codes)
      - 22 dB eyes, previous 0 and 1
      - RTL, 15 dB trained
      - RTL, 22 dB largest
    * - typical
-     - 98 (codes 3, 4)
-     - 7 × 14; 7 × 14
-     - 36 (codes 12, 13)
+     - 102 (5), 3 to 5
+     - 6 × 17; 6 × 17
+     - 36 (12 to 14)
      - 3 × 13; 3 × 12
-     - 96 at CTLE 4
-     - 36
+     - RTL_TYP
+     - RTL22_TYP
    * - slow
-     - 91 (codes 3, 4)
-     - 6 × 16; 7 × 13
-     - 34 (code 9)
-     - 3 × 12; 2 × 17
-     - 91 at CTLE 4
+     - 91 (2 to 4), 2 to 6
+     - 7 × 13; 6 × 16
+     - 39 (9, 10)
+     - 3 × 13; 3 × 13
+     - RTL_SLOW
      - not run
    * - cold
-     - 96 (code 5)
-     - 6 × 16; 6 × 16
-     - 36 (code 11)
+     - 98 (3, 4), 3 to 5
+     - 7 × 14; 7 × 14
+     - 36 (10 to 12)
      - 3 × 13; 3 × 12
-     - 96 at CTLE 5
+     - RTL_COLD
      - not run
    * - fast
-     - 98 (codes 6, 7)
+     - 98 (6, 7), 5 to 7
      - 7 × 14; 7 × 14
-     - 36 (codes 13 to 15)
-     - 3 × 12; 3 × 12
-     - 98 at CTLE 3
-     - 36
+     - 39 (14)
+     - 3 × 13; 3 × 13
+     - RTL_FAST
+     - RTL22_FAST
 
-The smallest 15 dB area (91 at slow) and the largest 22 dB area (36 at
-typical, cold and fast) are a factor of 2.53 apart. Their geometric middle is
-57.2, and 57 leaves 1.60 times below the slow 15 dB area and 1.58 times above
-the 22 dB areas, so the 1.5 times each way that the architecture asks for
-(section Monitor and training) holds at every corner. Any minimum from 54 to
-60 would meet it. A longer search dwell (``DWELL``) makes each clean decision
-less noisy, but it does not move the exact areas.
+The smallest 15 dB area (91 at slow) and the largest 22 dB area (39 at slow
+and fast) are a factor of 2.33 apart. Their geometric middle is 59.6, and 60
+leaves 1.52 times below the slow 15 dB area and 1.54 times above the 22 dB
+areas, so the 1.5 times each way that the architecture asks for (section
+Monitor and training) holds at every corner. Only 59 and 60 meet it, so a
+model change that moves these areas by a unit or two can break it.
+``test_min_area_leaves_room_each_way_on_the_model_plants`` checks the reset
+value against the committed plants, and the model bench checks that those
+plants are current. The minimum was 57 on the plants of the CI run of
+commit 604e565, whose 22 dB areas were at most 36. A longer search dwell
+(``DWELL``) makes each clean decision less noisy, but it does not move the
+exact areas.
 
 In slots and steps, a 15 dB eye still passes with a run of 5 slots if it is
 12 steps wide, and with a run of 4 slots at 15 steps. A 22 dB eye would need
-19 steps at its present run of 3 slots, six more than the widest, or a run of
-4 slots at 15 steps. The RTL's clean decisions are noisy near 1e-3. In the
+20 steps at its present run of 3 slots, seven more than the widest, or a run
+of 4 slots at 15 steps. The RTL's clean decisions are noisy near 1e-3. In the
 bench run below its 15 dB areas differed from the exact ones of the same code
 by −2% (typical, 96 against 98 at CTLE 4) to +2% (fast, 98 against 96 at
 CTLE 3), and on the two 22 dB plants that the bench runs its largest area

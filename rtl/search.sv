@@ -2,8 +2,9 @@
 // centre phase finds each conditioned eye as the longest clean run of slots
 // with mask hits on both sides, the two eye centres give h1, and a binary
 // search per eye and side finds how wide a half-height mask stays clean.
-// The code scores the smaller area of its two eyes, and after a pass the
-// middle of the codes that share the best area is run again and trained on.
+// The code scores the smaller area of its two eyes. After a pass the codes
+// next to the best one whose areas lie within a sixteenth of it form a
+// plateau, and the middle of the plateau is run again and trained on.
 module search (
   input  logic        clk,
   input  logic        rst_n,
@@ -48,6 +49,7 @@ module search (
   localparam logic [2:0] AREA = 3'd4;
   localparam logic [2:0] SCORE = 3'd5;
   localparam logic [2:0] DECIDE = 3'd6;
+  localparam logic [2:0] PLATEAU = 3'd7;
 
   logic [2:0] step;
 
@@ -90,8 +92,12 @@ module search (
   // scores
   logic [15:0] area [2];
   logic [15:0] code_area;
-  logic [3:0] last_best;
-  logic plateau_open;
+  logic [15:0] code_scores [16];
+  logic [15:0] near_limit;
+  logic [3:0] plateau_low;
+  logic [3:0] plateau_high;
+  logic grow_low;
+  logic grow_high;
   logic [4:0] plateau_sum;
   logic [3:0] plateau_middle;
   logic confirm;
@@ -166,8 +172,15 @@ module search (
     code_area = (area[0] < area[1]) ? area[0] : area[1];
   end
 
-  // middle of the codes that share the best area, rounded up
-  assign plateau_sum = {1'b0, best_ctle} + {1'b0, last_best} + 5'd1;
+  // The dwells are noisy near 1e-3, so codes with the same exact area often
+  // score a unit or two apart, and the first code of a near tie is the lowest
+  // boost. Codes within a sixteenth of the best join the plateau.
+  assign near_limit = best_area - (best_area >> 4);
+  assign grow_low = plateau_low != 4'd0 && code_scores[plateau_low - 4'd1] >= near_limit;
+  assign grow_high = plateau_high != 4'd15 && code_scores[plateau_high + 4'd1] >= near_limit;
+
+  // middle of the plateau, rounded up
+  assign plateau_sum = {1'b0, plateau_low} + {1'b0, plateau_high} + 5'd1;
   assign plateau_middle = plateau_sum[4:1];
   assign passed = best_area >= min_area && best_area != '0;
 
@@ -235,9 +248,11 @@ module search (
       best_vl <= 4'd0;
       best_early <= 4'd15;
       best_late <= 4'd0;
-      last_best <= '0;
-      plateau_open <= 1'b0;
+      plateau_low <= '0;
+      plateau_high <= '0;
       confirm <= 1'b0;
+      for (int code = 0; code < 16; code++)
+        code_scores[code] <= '0;
       for (int p = 0; p < 2; p++) begin
         last_hits[p] <= '0;
         run_length[p] <= '0;
@@ -259,8 +274,6 @@ module search (
       edge_low <= '0;
       edge_high <= 5'd16;
       best_area <= '0;
-      last_best <= '0;
-      plateau_open <= 1'b0;
       confirm <= 1'b0;
       for (int p = 0; p < 2; p++) begin
         run_length[p] <= '0;
@@ -354,13 +367,10 @@ module search (
             best_early <= early_edge[1][3:0];
             best_late <= late_edge[1][3:0] - 4'd1;
           end
-          if (!confirm && scored_area != '0 && (scored_area > best_area
-              || (scored_area == best_area && plateau_open))) begin
-            last_best <= ctle;
-            plateau_open <= 1'b1;
-          end else if (!confirm) begin
-            plateau_open <= 1'b0;
-          end
+          if (!confirm)
+            code_scores[ctle] <= scored_area;
+          plateau_low <= (!confirm && scored_area > best_area) ? ctle : best_ctle;
+          plateau_high <= (!confirm && scored_area > best_area) ? ctle : best_ctle;
           slot <= '0;
           edge_index <= '0;
           edge_low <= '0;
@@ -373,24 +383,35 @@ module search (
             late_edge[p] <= 5'd0;
           end
           // a repeated code ends the pass, whatever its number
-          step <= (ctle == 4'd15 || confirm) ? DECIDE : SETUP;
+          if (confirm)
+            step <= DECIDE;
+          else if (ctle == 4'd15)
+            step <= PLATEAU;
+          else
+            step <= SETUP;
+        end
+
+        PLATEAU: begin
+          // one code a clock, down from the best and then up
+          if (grow_low)
+            plateau_low <= plateau_low - 4'd1;
+          else if (grow_high)
+            plateau_high <= plateau_high + 4'd1;
+          else
+            step <= DECIDE;
         end
 
         DECIDE: begin
           step <= SETUP;
           if (passed && !confirm && plateau_middle != best_ctle) begin
-            // The area is coarse, so several codes often share the best one
-            // and the first of them is the lowest boost. Run the code in the
-            // middle of them again and train on it if it still reaches the
-            // minimum, else on the first.
+            // Run the middle of the plateau again and train on it if it
+            // still reaches the minimum, else on the best code.
             confirm <= 1'b1;
           end else if (passed) begin
             confirm <= 1'b0;
           end else begin
             // nothing reached the minimum, so another pass until the time-out
             best_area <= '0;
-            last_best <= '0;
-            plateau_open <= 1'b0;
             confirm <= 1'b0;
           end
         end

@@ -121,11 +121,10 @@ async def train_flat_top(dut):
     assert int(dut.state.value) == MISSION, f"ended in state {int(dut.state.value)}"
     assert ber_estimate(dut, plant) < BER_LIMIT
     codes = codes_found(dut)
-    # codes 5 to 11 share the best area, so the middle one is trained, not the first
+    # codes 5 to 11 share the best area, so the middle of the plateau is trained, not the first
     areas = [plants.reference_area(plant, code) for code in range(16)]
-    shared = [code for code, area in enumerate(areas) if area == max(areas)]
-    middle = (shared[0] + shared[-1] + 1) // 2
-    assert abs(codes["ctle"] - middle) <= 1, f"ctle {codes['ctle']}, shared {shared}"
+    middle = plants.model_best_ctle(areas)
+    assert abs(codes["ctle"] - middle) <= 1, f"ctle {codes['ctle']}, plateau {plants.plateau(areas)}, areas {areas}"
     assert codes["h1"] == plants.h1_code(plant, codes["ctle"])
     result = await read(dut, RESULT)
     assert (result >> 16) & 15 == codes["ctle"] and (result >> 20) & 15 == codes["h1"]

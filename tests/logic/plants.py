@@ -231,14 +231,25 @@ PLANTS = {
 }
 
 
+def plateau(areas):
+    """First and last code of the sequencer's plateau: the consecutive codes around the first
+    best one whose areas lie within a sixteenth of the best (integer areas, as the RTL has them)."""
+    if not areas or any(int(area) != area or area < 0 for area in areas):
+        raise ValueError(f"areas must be whole and not negative, got {areas!r}")
+    best = max(areas)
+    limit = best - best // 16
+    low = high = areas.index(best)
+    while low > 0 and areas[low - 1] >= limit:
+        low -= 1
+    while high + 1 < len(areas) and areas[high + 1] >= limit:
+        high += 1
+    return low, high
+
+
 def model_best_ctle(areas):
-    """CTLE code the sequencer settles on: the middle, rounded up, of the consecutive codes
-    that share the best area from the first of them."""
-    first = areas.index(max(areas))
-    last = first
-    while last + 1 < len(areas) and areas[last + 1] == areas[first]:
-        last += 1
-    return (first + last + 1) // 2
+    """CTLE code the sequencer settles on: the middle of its plateau, rounded up."""
+    low, high = plateau(areas)
+    return (low + high + 1) // 2
 
 
 def model_h1_code(plant, ctle):

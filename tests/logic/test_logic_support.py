@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -101,7 +102,7 @@ def test_plant_known_answers():
 def test_reference_area_picks_the_open_eye():
     fifteen = [plants.reference_area(plants.fifteen_db(), code) for code in range(16)]
     assert fifteen.index(max(fifteen)) == 9
-    assert max(fifteen) >= 1.5 * 57
+    assert max(fifteen) >= 1.5 * 60
 
 
 class BoxPlant:
@@ -303,6 +304,26 @@ def test_model_best_ctle_takes_the_middle_of_the_first_plateau():
     assert plants.model_best_ctle([1, 2, 9]) == 2
 
 
+def test_plateau_takes_codes_within_a_sixteenth_of_the_best():
+    # exact areas of the slow 15 dB model plant: 91 - 91 // 16 = 86, so 90 joins and 84 does not
+    slow = [70, 75, 91, 91, 91, 90, 90, 84, 78, 72, 60, 55, 55, 50, 50, 45]
+    assert plants.plateau(slow) == (2, 6)
+    assert plants.model_best_ctle(slow) == 4
+    # a later, higher best pulls in the near codes below it
+    assert plants.plateau([90, 90, 91, 98, 98, 102, 91, 91]) == (3, 5)
+    assert plants.plateau([102, 98, 98, 91]) == (0, 2)
+    assert plants.model_best_ctle([96, 100, 0]) == 1
+    # 96 - 6 = 90 is inside, 89 is not
+    assert plants.plateau([89, 96, 90]) == (1, 2)
+    assert plants.plateau([90, 96, 89]) == (0, 1)
+
+
+@pytest.mark.parametrize("areas", [[], [3, -1, 2], [2.5, 1]])
+def test_plateau_refuses_bad_areas(areas):
+    with pytest.raises(ValueError):
+        plants.plateau(areas)
+
+
 class ModelLike:
     """Just enough of the model's plant for the h1 and trim references."""
 
@@ -391,3 +412,27 @@ def test_run_keeps_the_simulation_on_one_openblas_thread(tmp_path, monkeypatch):
     assert seen["OPENBLAS_NUM_THREADS"] == "1" and seen["LOGIC_WORK"] == "x"
     with pytest.raises(FileNotFoundError):
         harness.run(folder=tmp_path / "none")
+
+
+def reset_min_area():
+    found = re.findall(r"min_area <= 16'd(\d+);", (ROOT / "rtl" / "rx_logic.sv").read_text())
+    if len(found) != 1:
+        raise ValueError(f"rx_logic.sv has {len(found)} reset values of min_area")
+    return int(found[0])
+
+
+def test_reset_min_area_is_read_from_the_rtl():
+    assert reset_min_area() == 60
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "cold", "fast"])
+def test_min_area_leaves_room_each_way_on_the_model_plants(corner):
+    # the committed plants are regenerated with the model, so the minimum must still sit
+    # 1.5 times below the 15 dB area and 1.5 times above the 22 dB area of every corner
+    best = {}
+    for loss in ("15db", "22db"):
+        plant = Plant.from_json(ROOT / "tests" / "cases" / f"model_plant_{corner}_{loss}.json")
+        best[loss] = max(plants.reference_area(plant, code) for code in range(16))
+    minimum = reset_min_area()
+    assert best["15db"] >= 1.5 * minimum, f"{corner}: 15 dB area {best['15db']}"
+    assert best["22db"] * 1.5 <= minimum, f"{corner}: 22 dB area {best['22db']}"
