@@ -433,8 +433,8 @@ A clean run is not always an eye. When the signal is small, the band beyond
 an eye's outer rail is clean as well, and it can be wider than the eye
 itself. That band always reaches an end of the DAC range, which is why a run
 must be bounded by mask hits on both sides. For example, take the model plant
-of typical at 15 dB with every pulse value multiplied by 0.32 (main cursor
-20.5 mV). At CTLE 8 and h1 code 8 its exact probabilities give these clean
+of typical at 15 dB (``make plants``, 2026-12-21) with every pulse value
+multiplied by 0.32 (main cursor 20.2 mV). At CTLE 8 and h1 code 8 its exact probabilities give these clean
 runs:
 
 .. list-table::
@@ -468,9 +468,11 @@ the threshold DAC range, about ±82.5 mV at the DFE input, has no mask hits
 beyond it, so its run reaches slot 14 (or slot 0) and is not taken at that
 CTLE code. On the model plant of typical at 15 dB the upper rail of the
 previous-one eye already lies in slots 13 and 14 at the low codes. With every
-pulse multiplied by 1.5, six of the codes up to 7 lose an eye this way, and
-with 2.0 no code reaches ``MIN_AREA`` (exact probabilities, 2026-12-21), so a
-channel with that much less loss ends in the search time-out.
+pulse multiplied by 1.5, codes 0 to 7 score 30 units at most, but codes 8 to
+15 still score 110 to 140 and the search trains on code 8 or 9. With 2.0 only
+code 0 keeps an eye (30 units), so no code reaches ``MIN_AREA`` and a channel
+with that much less loss ends in the search time-out (exact probabilities on
+the committed typical plant, 2026-12-21).
 
 The default minimum area of 60 units was chosen on the model's plants. The
 table gives the best area over the 16 CTLE codes by the sequencer's rule on
@@ -704,7 +706,7 @@ corners, schematic).
        4 clocks of the harness's count
    * - train_scaled_fifteen_db, at 0.32 and 0.5
      - model typical 15 dB with every pulse scaled by 0.32 (main cursor
-       20.5 mV) or 0.5, noise unchanged
+       20.2 mV) or 0.5, noise unchanged
      - mission below the BER limit or a flagged search time-out, never a
        clean band beyond an outer rail taken for an eye, and
        ``TRAIN_CYCLES`` within 4 clocks of the harness's count
@@ -714,8 +716,8 @@ corners, schematic).
      - as train_scaled_fifteen_db
    * - train_flat_top
      - synthetic 15 dB with codes 5 to 11 given the eye of code 9
-     - the CTLE code within one of the middle of the codes that share the
-       best area (code 8), not the first of them, and h1 at the nearest code
+     - the CTLE code within one of the middle of the plateau around the best
+       area (code 8), not the first code of it, and h1 at the nearest code
    * - timeout_twenty_two_db, at typical and fast
      - model 22 dB of the corner
      - timeout flagged in the search state, 1221 units after the search
@@ -765,11 +767,10 @@ corners, schematic).
        an unread scan point ends in a timeout flagged in the scan state with
        the mask codes restored
 
-A time-out case runs 1.26 million clocks, about 20 CPU s, so the 22 dB case
-runs at the two corners with the most codes at the largest 22 dB area of 36
-units (typical with two and fast with three) to hold the bench near three CPU
-minutes. The slow 22 dB plant has the most room (34 units at code 9), and cold
-has one code at 36.
+A time-out case runs 1.26 million clocks, about 14 CPU s. The ``model`` bench
+trains the logic on the 22 dB plant of every corner (row ``timeout_22db``), so
+the logic bench runs the 22 dB case at typical and fast only, where the
+planted search-timer slip must show.
 
 The reset test drives known random inputs, asserts ``rst_n`` between clock
 edges, reads every register address and runs 2000 clocks of training. It
@@ -778,63 +779,106 @@ counts the output bits that were ever unknown after the reset was asserted.
 Results
 ~~~~~~~
 
-``signoff sim signoff/cleom.toml logic -j 1`` on the working tree of
-2026-12-20 (the area by the whole clean run and the minimum area at 57, model
-plants reduced from the CI run of 604e565) gave failures = 0, cases = 16 and
-reset_unknowns = 0 in 186 CPU seconds, which include the Verilator rebuild
-after the RTL change (368 s of wall time on a shared machine).
+``python3 benches/logic.py`` on commit ec5daaa (2026-12-21: runs with hits
+on both sides, the plateau within a sixteenth of the best, the minimum area at
+60, model plants of ``make plants`` of the same day) gave failures = 0,
+cases = 20 and reset_unknowns = 0 in 159 CPU seconds, with the Verilator model
+already built. Clocks are ``TRAIN_CYCLES``, and the harness counted one more
+in every case. The BER estimate is the plant's at the codes held when the
+training stopped. These are results of the RTL on the model, not on
+transistors.
 
 .. list-table::
    :header-rows: 1
 
-   * - Model plant
-     - Result
+   * - Case
+     - Plant
+     - End
      - Clocks
-     - CTLE (model's best)
-     - h1
+     - CTLE, h1
+     - BER estimate
      - Area read by the RTL
-   * - typical 15 dB
+   * - train_fifteen_db
+     - model typical 15 dB
      - mission
-     - 574,610 (2.30 ms)
-     - 4 (4)
-     - 9
-     - 96
-   * - slow 15 dB
-     - mission
-     - 574,610 (2.30 ms)
-     - 4 (4)
-     - 9
-     - 91
-   * - cold 15 dB
-     - mission
-     - 541,622 (2.17 ms)
-     - 5 (5)
-     - 9
-     - 96
-   * - fast 15 dB
-     - mission
-     - 541,622 (2.17 ms)
-     - 3 (7)
-     - 9
+     - 574,613 (2.30 ms)
+     - 4, 9
+     - 3.7e-160
      - 98
-   * - typical 22 dB
+   * - train_fifteen_db
+     - model slow 15 dB
+     - mission
+     - 574,615 (2.30 ms)
+     - 4, 9
+     - 7.0e-104
+     - 91
+   * - train_fifteen_db
+     - model cold 15 dB
+     - mission
+     - 574,612 (2.30 ms)
+     - 5, 9
+     - 1.0e-160
+     - 96
+   * - train_fifteen_db
+     - model fast 15 dB
+     - mission
+     - 541,623 (2.17 ms)
+     - 3, 9
+     - 4.4e-159
+     - 98
+   * - train_scaled_fifteen_db
+     - typical 15 dB × 0.32
      - search time-out
      - 1,264,135
-     -
-     -
-     - 36 at most
-   * - fast 22 dB
+     - 5, 8
+     - 2.7e-22
+     - 12
+   * - train_scaled_fifteen_db
+     - typical 15 dB × 0.5
      - search time-out
      - 1,264,135
-     -
-     -
+     - 5, 8
+     - 6.0e-40
+     - 36
+   * - train_ctle_slip
+     - CTLE slip, typical 15 dB
+     - search time-out
+     - 1,264,135
+     - 5, 7
+     - 6.3e-22
+     - 13
+   * - timeout_twenty_two_db
+     - model typical 22 dB
+     - search time-out
+     - 1,264,135
+     - 11, 9
+     - 4.2e-30
      - 36 at most
+   * - timeout_twenty_two_db
+     - model fast 22 dB
+     - search time-out
+     - 1,264,135
+     - 12, 9
+     - 1.3e-22
+     - 39 at most
 
-Every trim came out within one code of the model's best. At fast the RTL's
-dwells scored code 3 at 98 units, no less than any later code, and it
-trained there. By the exact rule code 3 has 96 units, 98% of the best. The
-``model`` bench has not been run with this area rule. These are results of the
-RTL on the model, not on transistors.
+At a time-out the area is ``RESULT`` when it struck, and for the 22 dB cases
+the largest area that any code scored. Every trim came out within one code of
+the model's best. At fast the RTL's dwells scored code 3 at 98 units, above
+its neighbours by more than a sixteenth, and it trained there. By the exact
+rule code 3 has 96 units, 98% of the best. In ``conditioned_eyes_mixed_once``,
+at the centre phase, slot 3 read 698 hits in 8,292 samples after a decided 0
+(0.084 against a single mix of 0.086, a double mix of 0.138 and 0 unmixed),
+and 2,826 in 8,092 after a decided 1 (0.349 against 0.344, 0.292 and 0.430).
+Slot 11 read the mirror image.
+
+The same bench on the RTL before the search took only runs with hits on both
+sides (commit c2ac21b, model plants of the CI run of 604e565) gave
+failures = 3 of 20 cases, and those three are the cases that this rule is
+for. The scaled plants and the slip plant all reached mission mode where the
+plant's BER estimate is 0.5: at 0.32 with CTLE 8 and h1 13 after 610,786
+clocks, at 0.5 with CTLE 6 and h1 14 after 603,338 clocks, and on the slip
+plant with CTLE 2 and h1 13 after 552,266 clocks.
 
 On the synthetic 15 dB plant, training took 541,622 clocks (2.17 ms of link
 time), which is 13,830 clocks of calibration and one search pass. It chose
@@ -845,17 +889,25 @@ no longer has a case of its own, but the other synthetic cases train on it.
 bench. The trace below is a training on the reduced model plant of typical at
 15 dB, drawn by ``python3 benches/train.py
 tests/cases/model_plant_typical_15db.json FOLDER 1 --plot
-doc/training_typical.png`` (2026-12-20, RTL with the minimum area at 57). It
-shows every dwell of the search, with the CTLE code stepping through a pass
-and h1 following the eye centres. Codes 3 and 4 tie for the best area, so the
-search runs code 4 once more after code 15 and ends in mission at CTLE 4 and
-h1 9 after 574,610 clocks (2.30 ms).
+doc/training_typical.png`` (2026-12-21, commit ec5daaa). It shows every
+dwell of the search, with the CTLE code stepping through a pass and h1
+following the eye centres. After code 15 the search runs code 4, the middle of
+its plateau, once more and ends in mission at CTLE 4 and h1 9 after 574,612
+clocks (2.30 ms).
 
 .. image:: training_typical.png
 
 The planted fault ``tests/faults/logic_search_timer.patch`` restarts the
 search timer at every CTLE code, so the search never times out. On a copy of
-the working tree of 2026-12-20 with the area by the whole clean run and the
-patch applied, the bench gave failures = 2 (``-j 1``, 234 CPU seconds with the
-Verilator build). Both 22 dB cases timed out after 2,499,585 clocks, at the
-training limit.
+commit ec5daaa with the patch applied, the bench gave failures = 2 (226 CPU
+seconds with the Verilator build, 2026-12-21). Both 22 dB cases timed out
+after 2,499,585 clocks, at the training limit. The scaled and slip cases also
+ran to the training limit, which they accept, because it is a flagged
+time-out.
+
+The planted fault ``tests/faults/search_one_sided_eye.patch`` takes a clean
+run with a mask hit on one side only as an eye. On a copy of the same commit
+with the patch applied, the bench gave failures = 3 (165 CPU seconds with the
+Verilator build, 2026-12-21): the 0.32 plant reached mission at CTLE 0 and
+h1 3, the 0.5 plant at CTLE 4 and h1 2, and the slip plant at CTLE 0 and h1 3,
+each where the plant's BER estimate is 0.5.
