@@ -591,3 +591,59 @@ kept.
 **The mend cost power.** The balanced pair currents and the larger trim units
 add about 0.77 mA a comparator, and the lane drew 409.8 mW at fast against
 391.6 mW as built (typical was not run with it).
+
+Training on a misread eye
+-------------------------
+
+**The search took the clean band beyond an outer rail for the eye.** The
+previous-one eye needed a clean run with a hit below it and the previous-zero
+eye one with a hit above it. On the typical 15 dB model plant with every pulse
+scaled by 0.32, the band above the previous-one eye's upper rail (slots 11
+to 14) and the one below the previous-zero eye's lower rail (slots 0 to 3)
+passed both tests and beat the one-slot inner eyes. Training reached mission
+at CTLE 8 with h1 code 13 (61.6 mV) and the mask above every sample, where
+the model's BER estimate is 0.5. The same happened at 0.5 and on the plant of
+the planted CTLE slip. A run now counts only with hits on both sides in its
+own conditioned eye, and a code without such a run in both eyes scores 0, so
+those plants end in the search time-out.
+
+**The harness mixed the conditioned eyes twice.** The plant mixed each
+conditioned MER with the other by the bit error rate, and the harness then
+drew the hit by the bit that was sent, so the logic's own conditioning on its
+decided bit mixed them a second time. The plant now gives each eye unmixed,
+and the mix comes once, from the harness's bit errors.
+
+**The training time was checked against itself.** ``train_ms`` was compared
+with ``TRAIN_CYCLES`` over 250 MHz, the same formula on both sides. The
+harness now counts the clocks of a training itself, and a copy of the RTL
+whose timer ran during the search only then failed every 15 dB case.
+
+**A noisy tie chose the lowest boost, and the eye row at slow fell to
+55.9 mV.** With the model's slow tail fitted at each corner, CTLE codes 2 to
+4 of the slow plant tie at 91 units and codes 5 and 6 score 90. The search
+took only codes with exactly the best score as its plateau, its dwells scored
+code 2 ahead of the others, and it trained there with h1 code 10. At code 2,
+h1 is 21.8 mV behind the comparator's pole but 16.3 mV at the DFE input, so
+the lane's eye after h1 at slow came out at 55.9 mV against the
+specification's 60 mV (0 errors in 136 bits). The plateau now takes every
+neighbouring code within a sixteenth of the best, the slow training ends at
+CTLE 4 with h1 code 9, and the lane's eye at slow is 74.3 mV.
+
+**The minimum area lost its room on the new plants.** With the fitted slow
+tail the slow and fast 22 dB plants score 39 units, so 57 was only 1.46 times
+above them. The reset value of ``MIN_AREA`` is now 60, and a test checks it
+against the committed plants.
+
+Model's slow tail
+-----------------
+
+**The AC run gets npn13G2 self-heating wrong.** The model's slow tail was a
+constant (0.14 mV, 3.2 ns) from one hand-run transient at typical, taken to
+be thermal. Run apart, the channel macromodel makes no tail, and the CTLE
+chain stepped from its operating point leaves its AC step response by
+2.55 mV after 7.7 ns with self-heating on and by a constant 0.07 mV with it
+off. A single npn13G2 reads an AC gain of −4.10 at 1 kHz against a DC slope of
+−6.90, and −4.59 for all three with ``selft=0``, so ngspice's AC analysis puts
+the heating in with the wrong sign at low frequency. The model bench now
+steps the code-8 chain at every corner and fits the tail, about 13% of the
+pulse level settling with about 12 ns.
