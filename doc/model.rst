@@ -322,9 +322,12 @@ Figures
 The figures below come from the ``model`` bench, ``signoff sim
 signoff/cleom.toml model --corner CORNER --out build/model-CORNER``, run at
 every corner on 2026-12-21 on commit f91f0fd (schematic block runs, the
-reduced plants of ``make plants`` committed, the minimum area at 57 units).
-The CPU seconds of the same decks vary by about a third with the load of the
-machine, which other runs shared.
+reduced plants of ``make plants`` committed, the minimum area at 57 units),
+except where a row names the ``lane`` runs of commit ec5daaa below, which
+trained on the search with the plateau within a sixteenth of the best and
+the minimum area at 60. At typical both runs gave the same codes and
+figures. The CPU seconds of the same decks vary by about a third with the
+load of the machine, which other runs shared.
 
 .. list-table::
    :header-rows: 1
@@ -416,29 +419,29 @@ the ``model`` bench at all four corners.
      - slow
      - cold
      - fast
-   * - ``margin_ui``
+   * - ``margin_ui`` (``lane`` runs of ec5daaa)
      - 0.538
-     - 0.507
+     - 0.527
      - 0.545
      - 0.541
-   * - ``opening_fall_codes``
+   * - ``opening_fall_codes`` (``lane`` runs of ec5daaa)
+     - 3
+     - 3
      - 3
      - 4
-     - 3
-     - 4
-   * - ``train_ms``
-     - 2.30
-     - 2.17
+   * - ``train_ms`` (``lane`` runs of ec5daaa)
      - 2.30
      - 2.30
-   * - CTLE, h1 codes found
+     - 2.30
+     - 2.30
+   * - CTLE, h1 codes found (``lane`` runs of ec5daaa)
      - 4, 9
-     - 2, 10
+     - 4, 9
      - 4, 9
      - 7, 9
-   * - ``eye_height_mv``
+   * - ``eye_height_mv`` at those codes (their plant files)
      - 80.1
-     - 56.4
+     - 74.7
      - 75.7
      - 75.0
    * - ``noise_mv``
@@ -472,11 +475,13 @@ the ``model`` bench at all four corners.
      - 146 (102)
      - 164 (115)
 
-The slow tail moved the slow corner's training from CTLE 4 and h1 9 (eye 72.0
-mV, ``margin_ui`` 0.518, the same bench on commit 927fec7 on 2026-12-21) to
-CTLE 2 and h1 10, where the worst-case eye after h1 is 56.4 mV. The logic
-chooses by its score of the mask area, not by the eye height. The transistor
-lane at slow on these codes is given under Lane comparison below.
+On commit f91f0fd the slow tail moved the slow corner's training from CTLE 4
+and h1 9 (eye 72.0 mV, ``margin_ui`` 0.518, the same bench on commit 927fec7
+on 2026-12-21) to CTLE 2 and h1 10, where the worst-case eye after h1 is
+56.4 mV and ``margin_ui`` 0.507. Codes 2 to 4 tie on the logic's area there,
+and its search took the first of them. The search now takes every
+neighbouring code within a sixteenth of the best into its plateau and trains
+on its middle, code 4 (Logic, section Search).
 
 The bathtub below was drawn from the plant file of the lane bench at typical
 in the CI run of commit 725c586 on 2026-12-20 (``python3 model/plot.py
@@ -592,10 +597,12 @@ block runs:
 The shorter run saves about 116 CPU s a corner and stays under the 3 CPU s a
 compared bit of the cost aim.
 
-Both corners were run through ``signoff sim signoff/cleom.toml lane --corner
-CORNER`` on 2026-12-21, on commit f91f0fd with the fitted slow tail. The
-columns marked 12-20 are the same bench on the working tree of 2026-12-20 at
-16:13 UTC, before the slow tail was fitted, and were not repeated.
+Every corner was run through ``signoff sim signoff/cleom.toml lane --corner
+CORNER`` on 2026-12-21, on commit ec5daaa with the fitted slow tail and the
+plateau search. The column marked f91f0fd is the slow corner on that commit,
+before the plateau, and the columns marked 12-20 are the same bench on the
+working tree of 2026-12-20 at 16:13 UTC, before the slow tail was fitted.
+Those were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -603,77 +610,103 @@ columns marked 12-20 are the same bench on the working tree of 2026-12-20 at
    * - Figure
      - typical
      - slow
-     - typical, 12-20
+     - cold
+     - fast
+     - slow, f91f0fd
      - slow, 12-20
    * - Trained CTLE, h1, VH, VL, early codes
      - 4, 9, 11, 7, 7
-     - 2, 10, 11, 8, 6
+     - 4, 9, 11, 7, 8
      - 4, 9, 11, 7, 7
+     - 7, 9, 10, 6, 8
+     - 2, 10, 11, 8, 6
      - 3, 9, 11, 7, 9
    * - Errors / bits compared
      - 0 / 136
      - 0 / 136
      - 0 / 136
      - 0 / 136
+     - 0 / 136
+     - 0 / 136
    * - Eye height after h1, lane / model (mV)
      - 84.8 / 87.0
+     - 74.3 / 75.9
+     - 78.4 / 80.0
+     - 82.4 / 84.3
      - 55.9 / 58.0
-     - 84.7 / 86.3
      - 75.6 / 76.6
    * - ``eye_height_error_pct``
      - 2.6%
+     - 2.2%
+     - 2.0%
+     - 2.3%
      - 3.7%
-     - 1.8%
      - 1.3%
    * - Eye width after h1, lane / model (ps)
      - 59.1 / 59.5
+     - 59.6 / 59.8
+     - 59.7 / 60.0
+     - 59.2 / 59.0
      - 58.8 / 59.2
-     - 59.1 / 59.2
      - 59.3 / 59.5
    * - ``eye_width_error_pct``
      - 0.55%
+     - 0.47%
+     - 0.57%
+     - 0.41%
      - 0.65%
-     - 0.17%
      - 0.21%
    * - h1 DAC output in the lane (mV)
      - 16.6
+     - 16.1
+     - 15.9
+     - 17.3
      - 26.8
-     - 16.7
      - 17.2
    * - Sampling phase, measured / placed (ps)
      - 565.5 / 566.1
+     - 569.7 / 569.4
+     - 567.4 / 567.3
+     - 559.5 / 560.4
      - 571.7 / 571.4
-     - 565.5 / 566.0
      - 570.6 / 570.3
    * - Lane power (mW)
      - 307.0
+     - 257.3
+     - 214.6
+     - 391.0
      - 257.2
-     - 307.6
      - 257.9
    * - DFE clock to late interpolator at code 0 (ps)
      - 0.25
      - 0.50
-     - 0.25
+     - 0.62
+     - −0.09
+     - 0.50
      - 0.50
    * - Highest npn13G2 Vce, widest sg13_lv difference (V)
      - 1.28, 1.24
      - 1.16, 1.19
-     - 1.28, 1.24
+     - 1.30, 1.20
+     - 1.46, 1.30
+     - 1.16, 1.19
      - 1.16, 1.19
    * - CPU s: whole run, block runs, lane
-     - 438, 123, 286
+     - 452, 122, 299
+     - 619, 351, 238
+     - 465, 114, 323
+     - 497, 118, 348
      - 611, 313, 265
-     - 520, 208, 286
      - 2,373, 2,110, 242
 
-At slow the lane misses the specification's 60 mV eye after h1 on the codes
-that the logic now trains (55.9 mV). CTLE codes 2, 3 and 4 tie on the
-reference area of the slow 15 dB plant (91, against 90, 91 and 91 before the
-slow tail), and the logic took code 2. There h1 behind the comparator's pole
-is 21.8 mV, so the logic sets h1 code 10 (26.8 mV in the lane), while h1 at
-the DFE input, where the row reads the eye, is 16.3 mV. The 12-20 run at slow
-trained CTLE 3 and h1 9 and gave 75.6 mV, and the CI run of commit 725c586
-trained CTLE 4 and h1 9 and gave 74.4 mV.
+On commit f91f0fd the lane at slow missed the specification's 60 mV eye
+after h1 on the codes that the logic trained then (55.9 mV). CTLE codes 2, 3
+and 4 tie on the reference area of the slow 15 dB plant (91, against 90, 91
+and 91 before the slow tail), and the logic took code 2. There h1 behind the
+comparator's pole is 21.8 mV, so the logic set h1 code 10 (26.8 mV in the
+lane), while h1 at the DFE input, where the row reads the eye, is 16.3 mV.
+With the plateau search the logic trains on code 4 with h1 code 9, and the
+lane's eye at slow is 74.3 mV.
 
 With the slow tail the model's eye after h1 at typical moved from 86.3 to
 87.0 mV against the lane's 84.8 mV, so the agreement is a little worse than
