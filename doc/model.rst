@@ -533,11 +533,17 @@ sizing that the model must catch. The sign-off plants it in a copy and expects
 ``timing_margin`` to fail. ``make plants`` builds the typical 15 dB plant of
 such a copy (``tests/cases/model_plant_ctle_slip_typical_15db.json``). In its
 source plant (commit d35b126, 2026-12-21) the main cursor at CTLE code 0 is
-19.98 mV against 62.61 mV without the slip. The logic trained on that plant
-(``python3 benches/train.py``, seed 1, same day) still reached mission mode in
+19.98 mV against 62.61 mV without the slip. Before the search took only
+runs with hits on both sides, the logic trained on that plant
+(``python3 benches/train.py``, seed 1, same day) reached mission mode in
 2.21 ms, with CTLE 2, h1 at code 13 (about 62 mV), VH 14 and VL 12, and no
-flag. An earlier fault run on a copy of the tree ended the same way (h1 code
-13, ``margin_ui`` 0 and ``opening_fall_codes`` 0). With h1 at the better of the
+flag, and an earlier fault run on a copy of the tree ended the same way (h1
+code 13, ``margin_ui`` 0 and ``opening_fall_codes`` 0). With the rule it ends
+in a flagged search time-out: in the logic bench's ``train_ctle_slip`` case
+after 1,264,135 clocks (Logic, section Results), and in the ``model`` bench on
+a copy of commit 29da329 with the patch applied (typical, 2026-12-21) with
+CTLE 5 and h1 7 held, where ``margin_ui`` is 0.149 and ``train_ms`` is not
+printed. With h1 at the better of the
 two codes nearest the channel's h1, the margin at CTLE codes 0, 2, 4 and 8 came
 out at 0.20, 0.13, 0.18 and 0.14 UI (runs of the CTLE decks on the patched
 cells, with the other block runs of typical), so the row fails at any of those
