@@ -13,7 +13,8 @@ channel, block benches for the interpolators, the threshold DAC, the DFE, the
 monitor path and the comparator offsets, the statistical model, and the
 SystemVerilog logic with its cocotb and Icarus benches. At every corner the
 logic calibrates and trains on that corner's model, and the transistor lane
-carries PRBS7 on the trained codes. The early interpolator is not drawn yet,
+carries PRBS7 on the trained codes. On the 22 dB channel the training ends in
+a flagged time-out at every corner. The early interpolator is not drawn yet,
 and the flop tree, the logic's flow and the datasheet are not built. These
 stand in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN, not PASS.
 
@@ -38,8 +39,8 @@ lane bench, not listed as a cell. `circuits/pi_late.sp` and
 Every figure below is from schematic netlists (no block is drawn yet), from
 the model, or from the channel model, as marked. Unless a row says otherwise,
 the figures come from the CI run of `bash .ci/run` on a fresh clone of commit
-725c586 on 2026-12-20 (`signoff run signoff/cleom.toml`, whose spec check was
-OPEN with 29 of 35 items passed and every failure on the pending list; report
+766a6a5 on 2026-12-21 (`signoff run signoff/cleom.toml`, whose spec check was
+OPEN with 31 of 37 items passed and every failure on the pending list; report
 in `build/signoff/cleom/report.json`). The lane runs on the CTLE, h1,
 threshold and interpolator codes that the logic trained on the same corner's
 model in the same bench. A lane run compares 136 bits and the DFE case 127,
@@ -50,9 +51,9 @@ block runs (`doc/model.rst`).
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | schematic lane, trained codes | 0 errors, ≥ 127 bits |
-| Trained CTLE / h1 codes | 4 / 9 | 4 / 9 | 5 / 9 | 7 / 9 | model with logic | |
-| Eye height after h1 at the DFE input (mVppd) | 84.8 | 74.4 | 74.4 | 82.4 | schematic lane | ≥ 60 at slow |
-| Model against lane, eye height / width (%) | 1.86 / 0.18 | 1.17 / 0.30 | 1.39 / 1.06 | 1.48 / 0.91 | model and schematic lane | ≤ 20 |
+| Trained CTLE / h1 codes | 4 / 9 | 4 / 9 | 4 / 9 | 7 / 9 | model with logic | |
+| Eye height after h1 at the DFE input (mVppd) | 84.8 | 74.3 | 78.4 | 82.4 | schematic lane | ≥ 60 at slow |
+| Model against lane, eye height / width (%) | 2.59 / 0.55 | 2.19 / 0.47 | 2.01 / 0.57 | 2.30 / 0.41 | model and schematic lane | ≤ 20 |
 | h1 DAC output in the lane (mV) | 16.6 | 16.1 | 15.9 | 17.3 | schematic lane | |
 | Lane power, vcc and vdd (mW) | 307.0 | 257.3 | 214.6 | 391.0 | schematic lane | ≤ 400 at typical |
 | DFE clock to late interpolator at code 0 (ps) | 0.25 | 0.50 | 0.62 | −0.09 | schematic lane | within one code (2.1 ps) |
@@ -65,17 +66,33 @@ block runs (`doc/model.rst`).
 | Monitor path mismatches / error bits compared | 0 / 648 | 0 / 638 | 0 / 642 | 0 / 655 | schematic monitor path | 0, ≥ 600 (≥ 100 a code) |
 | Worst comparator offset after trim, 8 samples (mV) | 5.35 | 4.54 | 3.65 | 5.67 | schematic, fixed-seed mismatch, far end quiet | ≤ 8 |
 | Same, trims searched with the far end sending (mV) | 3.35 | 8.76, 1 of 8 flagged | 9.44, 1 of 8 flagged | 4.58 | schematic, same draws | not a row (pending `bench-offset`) |
-| Timing margin at a BER estimate of 1e-12 (UI) | 0.530 | 0.518 | 0.514 | 0.533 | model | ≥ 0.25 |
-| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 4 | 4 | model | ≥ 1 |
-| Training time, reset to mission (ms) | 2.17 | 2.30 | 2.17 | 2.30 | model with logic | ≤ 10 |
+| Timing margin at a BER estimate of 1e-12 (UI) | 0.538 | 0.527 | 0.545 | 0.541 | model | ≥ 0.25 |
+| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 3 | 4 | model | ≥ 1 |
+| Training time, reset to mission (ms) | 2.30 | 2.30 | 2.30 | 2.30 | model with logic | ≤ 10 |
+| 22 dB training ends in a flagged search time-out (clocks) | yes (1,264,135) | yes (1,264,135) | yes (1,264,135) | yes (1,264,135) | model with logic | `timeout_22db` ≥ 1 |
+| Committed reduced plants match this run's | yes | yes | yes | yes | model | `plants_agree` ≥ 1 |
+| Slow tail of the CTLE chain, share of the step / time constant | 13.3% / 12.1 ns | 11.4% / 12.7 ns | 13.7% / 12.7 ns | 14.4% / 11.8 ns | schematic step run, fitted | |
 | Lowest MER the eye scan resolves | 9.3e-10 | 9.3e-10 | 9.3e-10 | 9.3e-10 | logic's longest dwell | ≤ 1e-7 (stretch) |
 | Early interpolator range / largest step (ps) | 31.4 / 2.66 | 31.3 / 2.39 | 31.3 / 2.44 | 31.5 / 2.98 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Late interpolator range / largest step (ps) | 31.6 / 2.66 | 31.5 / 2.40 | 31.5 / 2.45 | 31.6 / 2.99 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Threshold DAC lowest / highest (mV) | −83.8 / 84.0 | −81.0 / 79.2 | −80.1 / 79.9 | −86.9 / 88.5 | schematic | ≤ −75 / ≥ 75 |
 | Threshold DAC smallest / largest step (mV) | 11.18 / 11.21 | 10.67 / 10.70 | 10.65 / 10.70 | 11.69 / 11.72 | schematic | 7.5 to 12.5 |
 | Threshold DAC settling, code 1 to 14 within 1 mV (ns) | 6.7 | 8.6 | 7.3 | 5.7 | schematic | |
-| Logic bench failures / cases, reset unknowns | 0 / 16, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
+| Logic bench failures / cases, reset unknowns | 0 / 20, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
 | Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
+
+The search accepts an eye only where mask hits bound a clean run of slots on
+both sides in its own conditioned eye, so a weak or closed eye ends in a
+flagged time-out rather than in mission mode. The logic bench shows it on the
+typical 15 dB plant with every pulse scaled by 0.32 and by 0.5 and on the
+plant of the planted CTLE slip, which reached mission mode with a BER estimate
+of 0.5 before, and every case that reaches mission mode checks that the BER
+estimate at the trained codes is below 1e-12 (`doc/logic.rst`). The model's
+slow tail is now fitted at every corner from a step run of the CTLE chain,
+because ngspice's AC analysis gets the npn13G2 self-heating wrong at low
+frequency (`doc/model.rst`). With that tail three CTLE codes tie at slow, and
+the search trains on the middle of the codes within a sixteenth of the best
+area.
 
 The DFE case runs a channel with a second mode group one UI late at CTLE
 code 8, so that its post-cursor at the DFE input is above 30 mV
@@ -118,26 +135,40 @@ at 15 dB, from `benches/train.py --plot`):
 ### Cost
 
 In the CI run above the whole of `.ci/run` took 48 minutes of wall time on
-eight cores (22:49 to 23:38 UTC) and about 15,800 CPU seconds, 4.4 CPU hours.
-That is over the aims of 35 minutes and 3 CPU hours (pending `ci-cost`). The
-spec check took 2,388 s of wall time and the planted faults 428 s. The
-model's CTLE decks now carry one comparator for the eight, which took the
-model at slow from about 2,200 to 449 CPU s (`doc/model.rst`), but the offset
-bench's second search with the far end sending doubled its cost.
+eight cores (04:10 to 04:57 UTC). The benches' own CPU figures, with the
+logic bench and the two logic faults as measured on the same commit outside
+CI, add up to about 14,600 CPU seconds (4.1 CPU hours), which is over the
+aims of 35 minutes and 3 CPU hours (pending `ci-cost`). The `dac` bench
+prints no CPU time and is not in that sum. The spec check took 2,126 s of
+wall time and the four planted faults 548 s.
 
 | Bench (CPU s a run) | typical | slow | cold | fast |
 |---|---|---|---|---|
-| `lane` (model block runs, lane run) | 564 (158, 375) | 794 (405, 357) | 600 (155, 414) | 622 (149, 445) |
-| lane CPU s a compared bit | 2.75 | 2.62 | 3.04 | 3.27 |
-| `model` | 215 | 449 | 200 | 205 |
-| `monitor` | 945 | 908 | 1,034 | 1,139 |
-| `offset`, eight samples | 1,128 | 1,170 | 1,269 | 1,082 |
-| `dfe` | 214 | 199 | 224 | 235 |
-| `pi_early_sweep`, `pi_late_sweep` | 57, 70 | 75, 95 | 63, 75 | 68, 79 |
+| `lane` (model block runs, lane run) | 500 (144, 327) | 650 (354, 270) | 525 (131, 363) | 564 (129, 405) |
+| lane CPU s a compared bit | 2.40 | 1.98 | 2.67 | 2.98 |
+| `model` | 204 | 439 | 188 | 186 |
+| of which the 22 dB training and the plant check | 20, 6 | 26, 8 | 19, 6 | 21, 6 |
+| `monitor` | 929 | 875 | 1,003 | 1,081 |
+| `offset`, eight samples | 965 | 986 | 995 | 901 |
+| `dfe` | 174 | 150 | 175 | 218 |
+| `pi_early_sweep`, `pi_late_sweep` | 53, 56 | 68, 71 | 58, 59 | 62, 59 |
 
-The `dac` and `logic` benches print no CPU time. In the faults the DFE case
-took 602 CPU s over the four corners and the model with the planted CTLE slip
-740 s.
+The `logic` bench prints no CPU time. On commit ec5daaa it took 159 CPU s
+with its Verilator model built (`python3 benches/logic.py`, 2026-12-21). In
+the faults the DFE case took 600 CPU s over the four corners and the model
+with the planted CTLE slip 904 s. The two logic faults took 226 s
+(`logic-search-timer`) and 165 s (`search-one-sided-eye`) with their Verilator
+builds, in runs on copies of the same commit. The test suite took 161 s.
+
+The training that cannot lock on a misread eye added about 560 CPU s to the
+run: about 140 s in the `model` bench over the four corners (the 22 dB
+training, the plant check and the tail's step run of 5 to 13 s a corner),
+about as much again in the planted CTLE slip, which reruns the `model` bench, the new
+logic fault, and about 90 s of tests that score the minimum area on the
+committed plants. The logic bench and the tests now run NumPy with one
+OpenBLAS thread, which cut a 22 dB logic case from 57 to 13.6 CPU s. The
+earlier CI runs ran both with OpenBLAS threads and did not record their CPU
+time, so the net change of the whole run is not measured.
 
 ## Running it
 
@@ -168,7 +199,11 @@ places each error bit beside its data bit, about 2,700 CPU s), `make
 comp-speed` (the comparator at speed, about 500 CPU s) and `make
 lane-committed` (the lane alone on the committed codes of
 `benches/lane_codes.toml`). Their last results are in `doc/monitor.rst` and
-`doc/lane.rst`.
+`doc/lane.rst`. `make -j3 plants` makes the reduced model plants that the
+logic bench reads (`tests/cases/`, about 1,000 CPU s for the four corners and
+the plant of the planted CTLE slip). It must be run again after any change to
+the model or to a cell that the model runs, because the `model` bench fails
+its `plants_agree` row at every corner until the committed plants match.
 
 ## Layout of the project
 
