@@ -500,29 +500,29 @@ search.
      - 6 × 17; 6 × 17
      - 36 (12 to 14)
      - 3 × 13; 3 × 12
-     - RTL_TYP
-     - RTL22_TYP
+     - 98 at CTLE 4
+     - 36
    * - slow
      - 91 (2 to 4), 2 to 6
      - 7 × 13; 6 × 16
      - 39 (9, 10)
      - 3 × 13; 3 × 13
-     - RTL_SLOW
+     - 91 at CTLE 4
      - not run
    * - cold
      - 98 (3, 4), 3 to 5
      - 7 × 14; 7 × 14
      - 36 (10 to 12)
      - 3 × 13; 3 × 12
-     - RTL_COLD
+     - 96 at CTLE 5
      - not run
    * - fast
      - 98 (6, 7), 5 to 7
      - 7 × 14; 7 × 14
      - 39 (14)
      - 3 × 13; 3 × 13
-     - RTL_FAST
-     - RTL22_FAST
+     - 98 at CTLE 3
+     - 39
 
 The smallest 15 dB area (91 at slow) and the largest 22 dB area (39 at slow
 and fast) are a factor of 2.33 apart. Their geometric middle is 59.6, and 60
@@ -541,8 +541,8 @@ In slots and steps, a 15 dB eye still passes with a run of 5 slots if it is
 12 steps wide, and with a run of 4 slots at 15 steps. A 22 dB eye would need
 20 steps at its present run of 3 slots, seven more than the widest, or a run
 of 4 slots at 15 steps. The RTL's clean decisions are noisy near 1e-3. In the
-bench run below its 15 dB areas differed from the exact ones of the same code
-by −2% (typical, 96 against 98 at CTLE 4) to +2% (fast, 98 against 96 at
+bench run below its 15 dB areas equalled the exact ones of the same code at
+typical, slow and cold and came out 2% high at fast (98 against 96 at
 CTLE 3), and on the two 22 dB plants that the bench runs its largest area
 equalled the exact one.
 

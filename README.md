@@ -124,7 +124,7 @@ clock edge after the first 40 bits, drawn by `benches/plot_eye.py`):
 
 The channel loss (channel model and its fit, from `channel/build.py`), the
 22 dB channel of the logic's time-out case, the bathtub at typical (model,
-from `model/plot.py`) and a training trace (RTL on the model plant of typical
+on the plant of the CI run above, from `model/plot.py`) and a training trace (RTL on the model plant of typical
 at 15 dB, from `benches/train.py --plot`):
 
 ![channel loss](channel/loss.png)
