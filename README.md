@@ -163,12 +163,15 @@ builds, in runs on copies of the same commit. The test suite took 161 s.
 The training that cannot lock on a misread eye added about 560 CPU s to the
 run: about 140 s in the `model` bench over the four corners (the 22 dB
 training, the plant check and the tail's step run of 5 to 13 s a corner),
-about as much again in the planted CTLE slip, which reruns the `model` bench, the new
-logic fault, and about 90 s of tests that score the minimum area on the
+about as much again in the planted CTLE slip, which reruns the `model` bench,
+the new logic fault, and about 90 s of tests that score the minimum area on the
 committed plants. The logic bench and the tests now run NumPy with one
-OpenBLAS thread, which cut a 22 dB logic case from 57 to 13.6 CPU s. The
-earlier CI runs ran both with OpenBLAS threads and did not record their CPU
-time, so the net change of the whole run is not measured.
+OpenBLAS thread, as CI had not. Measured on a fresh clone of commit 927fec7,
+the last before these changes, with the environment of CI, the logic bench
+took 761 CPU s (143 s of wall time) against 159 s now, and the tests 158 CPU s
+(34 s of wall time) against 185 s (187 s) now (2026-12-21). The logic bench
+also runs in both logic faults, so the run as a whole costs less CPU than
+before, while the tests take about 2.5 minutes more of wall time.
 
 ## Running it
 
