@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cleom.toml
 CORNER ?= typical
 
-.PHONY: all channel circuits test lane lane-committed lane-sweep signoff clean
+.PHONY: all channel circuits tools test lane lane-committed lane-sweep signoff clean
 
 all: channel circuits
 
@@ -20,8 +20,24 @@ circuits: pi
 test: all
 	$(PYTHON) -m pytest -q
 
-lane: all
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+# tools that the benches need, checked before a long run
+tools:
+	@for tool in ngspice signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is missing (see Running it in README.md)"; exit 1; }; \
+	done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice" || \
+	  { echo "make: the IHP SG13G2 kit is missing under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, skrf, matplotlib" 2>/dev/null || \
+	  { echo "make: Python packages are missing (see Running it in README.md)"; exit 1; }
+
+# The lane's log is followed while it runs, since signoff prints the figures only at the end.
+LANE_RUN := build/signoff/cleom.sim.lane/spec
+LANE_LOG := $(LANE_RUN)/lane/$(CORNER)/command.log
+lane: tools all
+	@rm -f $(LANE_LOG)
+	@signoff sim $(CONFIG) lane --corner $(CORNER) & run=$$!; \
+	  tail --pid=$$run -n +1 -F $(LANE_LOG) 2>/dev/null & wait $$run; status=$$?; sleep 1; \
+	  echo "make: the lane's table is $(LANE_RUN)/table.md and its log $(LANE_LOG)"; exit $$status
 
 # the lane alone on the committed codes of benches/lane_codes.toml
 lane-committed: all

@@ -423,6 +423,7 @@ def run(header, cells, folder, codes, phase_s, *, insertion_s, step=STEP, bits=R
     to those pins."""
     folder = Path(folder)
     vdd = supply_vdd() if vdd is None else vdd
+    print(f"lane: PRBS7 run of the whole slice, {bits} bits", file=sys.stderr, flush=True)
     started = time.process_time()
     children = os.times()
 
@@ -615,6 +616,7 @@ def main():
         codes["ctle"] = int(os.environ["LANE_CTLE"])
         print(f"ctle_override = {codes['ctle']}")
 
+    print("lane: pulse run of the front end for the sampling phase", file=sys.stderr, flush=True)
     peak, insertion, cursors = front_end_phase(header, cells, folder, codes)
     for k, value in cursors.items():
         print(f"cursor_{'m' if k < 0 else ''}{abs(k)}_mv = {value * 1e3:.2f}")

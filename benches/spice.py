@@ -2,12 +2,16 @@
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PROGRESS_S = 60
 
 
 def environment():
@@ -43,6 +47,61 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def simulated_time(log):
+    """Last transient time point that ngspice reported in a log, or None."""
+    try:
+        text = Path(log).read_text(errors="replace")[-4000:]
+    except OSError:
+        return None
+    found = re.findall(rf"Reference value\s*:\s*({NUMBER})", text)
+    return float(found[-1]) if found else None
+
+
+class Progress:
+    """A line on stderr every minute while a bench runs ngspice: runs done, the current run and
+    how far it has simulated."""
+
+    def __init__(self, every=PROGRESS_S, stream=None):
+        self.every = every
+        self.stream = stream
+        self.started = time.monotonic()
+        self.done = 0
+        self.name = None
+        self.log = None
+        self.thread = None
+        self.lock = threading.Lock()
+
+    def begin(self, name, log):
+        with self.lock:
+            self.name, self.log = name, log
+        if self.thread is None:
+            self.thread = threading.Thread(target=self.loop, daemon=True)
+            self.thread.start()
+
+    def end(self):
+        with self.lock:
+            self.done += 1
+            self.name = self.log = None
+
+    def line(self):
+        with self.lock:
+            name, log, done = self.name, self.log, self.done
+        elapsed = time.monotonic() - self.started
+        text = f"ngspice: {done} runs done after {elapsed:.0f} s"
+        if name is not None:
+            reached = simulated_time(log)
+            text += f", {name} " + ("starting" if reached is None else f"at {reached * 1e9:.2f} ns")
+        return text
+
+    def loop(self):
+        while True:
+            time.sleep(self.every)
+            print(self.line(), file=self.stream or sys.stderr, flush=True)
+
+
+PROGRESS = Progress()
+
+
 def run(deck, folder, name, outputs=()):
     """Run one deck in batch mode; returns the log text, raises on any ngspice error.
 
@@ -57,16 +116,20 @@ def run(deck, folder, name, outputs=()):
         stale.unlink(missing_ok=True)
     path.write_text(deck)
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT)
+        PROGRESS.begin(name, log)
+        try:
+            process = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                     stdout=out, stderr=subprocess.STDOUT)
+        finally:
+            PROGRESS.end()
     # batch runs print a progress line with no newline, which would swallow the next figure
     text = re.sub(r"(?:\s*Reference value\s*:\s*\S+)+\s*", "\n", log.read_text(errors="replace"))
-    failed = result.returncode != 0 or re.search(
+    failed = process.returncode != 0 or re.search(
         r"^\s*error\b|fatal error|aborted|transient op failed|timestep too small|"
         r"iteration limit", text, re.MULTILINE | re.IGNORECASE)
     if failed:
         tail = "\n".join(text.splitlines()[-20:])
-        raise RuntimeError(f"ngspice failed on {path} (exit {result.returncode}):\n{tail}")
+        raise RuntimeError(f"ngspice failed on {path} (exit {process.returncode}):\n{tail}")
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:
         raise RuntimeError(f"ngspice wrote no {', '.join(missing)} for {path}")

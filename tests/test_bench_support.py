@@ -121,3 +121,29 @@ def test_figures_keep_every_line_of_a_block():
     table = spice.figures(text)
     assert len(table) == 21
     assert table["vce_19"] == 1.95 and table["lane_done"] == 1
+
+
+def test_simulated_time_reads_the_last_progress_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nReference value :  1.00000e-09\rReference value :  2.50000e-09\r")
+    assert spice.simulated_time(log) == pytest.approx(2.5e-9)
+    log.write_text("Circuit: x\nno progress yet\n")
+    assert spice.simulated_time(log) is None
+    assert spice.simulated_time(tmp_path / "missing.log") is None
+
+
+def test_progress_names_the_run_and_its_simulated_time(tmp_path):
+    import io
+    import time
+    log = tmp_path / "run.log"
+    log.write_text("Reference value :  4.00000e-09\r")
+    stream = io.StringIO()
+    progress = spice.Progress(every=0.1, stream=stream)
+    assert progress.line().startswith("ngspice: 0 runs done after")
+    progress.begin("prbs", log)
+    time.sleep(0.35)
+    assert progress.line().endswith("prbs at 4.00 ns")
+    progress.end()
+    assert "1 runs done" in progress.line() and "prbs" not in progress.line()
+    lines = stream.getvalue().splitlines()
+    assert len(lines) >= 2 and all(line.startswith("ngspice: ") for line in lines)
