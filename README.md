@@ -34,6 +34,53 @@ beside the device. `circuits/rx_slice.sp` connects them and is included by the
 lane bench, not listed as a cell. `circuits/pi_late.sp` and
 `circuits/pi_dfe.sp` are generated from `circuits/pi_early.sp` by `mk/pi.mk`.
 
+## Running it
+
+The project needs the `signoff` command, ngspice 45, Verilator 5.046, Icarus
+Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT` (the machine image
+provides them). `signoff` is the project's sign-off: only a last line of
+SIGNOFF PASS is signed off.
+
+Set up, build (channel, interpolator copies and the logic's Verilator model)
+and run the transistor lane at the typical corner (`CORNER=slow` and so on for
+another corner):
+
+```
+python3 -m pip install numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
+make lane
+```
+
+`make lane` first checks that ngspice, signoff, the kit and the Python
+packages are there. The lane takes 8 to 11 minutes of one core. While it
+runs, make follows its log, which gets a line at least every minute, and at
+the end `signoff sim` prints every figure. The table of figures stays in
+`build/signoff/cleom.sim.lane/spec/table.md` and the log with the figures in
+`build/signoff/cleom.sim.lane/spec/lane/typical/command.log` (the corner's
+name in place of typical). The lane's decks and waveforms are in the
+`lane/` folder beside that log, and
+`python3 benches/plot_eye.py build/signoff/cleom.sim.lane/spec/lane/typical/lane eye.png typical`
+draws the eye at the DFE input from them.
+
+Run the tests:
+
+```
+make test
+```
+
+`bash .ci/run` does both and then runs `signoff run` on every configuration in
+`signoff/`. `make signoff` runs the sign-off alone. Three benches run outside
+CI by make targets at `CORNER` (default typical), from `benches/long.toml`:
+`make monitor` (the monitor path with the pads, CTLE and DFE data path, which
+places each error bit beside its data bit, about 2,700 CPU s), `make
+comp-speed` (the comparator at speed, about 500 CPU s) and `make
+lane-committed` (the lane alone on the committed codes of
+`benches/lane_codes.toml`). Their last results are in `doc/monitor.rst` and
+`doc/lane.rst`. `make -j3 plants` makes the reduced model plants that the
+logic bench reads (`tests/cases/`, about 1,000 CPU s for the four corners and
+the plant of the planted CTLE slip). It must be run again after any change to
+the model or to a cell that the model runs, because the `model` bench fails
+its `plants_agree` row at every corner until the committed plants match.
+
 ## Results
 
 Every figure below is from schematic netlists (no block is drawn yet), from
@@ -172,41 +219,6 @@ took 761 CPU s (143 s of wall time) against 159 s now, and the tests 158 CPU s
 (34 s of wall time) against 185 s (187 s) now (2026-12-21). The logic bench
 also runs in both logic faults, so the run as a whole costs less CPU than
 before, while the tests take about 2.5 minutes more of wall time.
-
-## Running it
-
-The project needs the `signoff` command, ngspice 45, Verilator 5.046, Icarus
-Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT` (the machine image
-provides them). `signoff` is the project's sign-off: only a last line of
-SIGNOFF PASS is signed off.
-
-Set up, build (channel, interpolator copies and the logic's Verilator model)
-and run the transistor lane at the typical corner:
-
-```
-python3 -m pip install numpy==2.4.6 scipy==1.17.1 scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
-make lane
-```
-
-Run the tests:
-
-```
-make test
-```
-
-`bash .ci/run` does both and then runs `signoff run` on every configuration in
-`signoff/`. `make signoff` runs the sign-off alone. Three benches run outside
-CI by make targets at `CORNER` (default typical), from `benches/long.toml`:
-`make monitor` (the monitor path with the pads, CTLE and DFE data path, which
-places each error bit beside its data bit, about 2,700 CPU s), `make
-comp-speed` (the comparator at speed, about 500 CPU s) and `make
-lane-committed` (the lane alone on the committed codes of
-`benches/lane_codes.toml`). Their last results are in `doc/monitor.rst` and
-`doc/lane.rst`. `make -j3 plants` makes the reduced model plants that the
-logic bench reads (`tests/cases/`, about 1,000 CPU s for the four corners and
-the plant of the planted CTLE slip). It must be run again after any change to
-the model or to a cell that the model runs, because the `model` bench fails
-its `plants_agree` row at every corner until the committed plants match.
 
 ## Layout of the project
 
