@@ -42,13 +42,27 @@ lane-sweep: all
 	    --out build/long/lane-sweep-$$code; \
 	done | tee build/lane-sweep.txt
 
-# monitor-path check and comparator at speed, too long for CI; results recorded in doc/monitor.rst
-.PHONY: monitor comp-speed
+# monitor-path check with the full deck, too long for CI; results recorded in doc/monitor.rst
+.PHONY: monitor
 monitor: all
 	signoff sim benches/long.toml monitor --corner $(CORNER) --out build/long/monitor-$(CORNER)
 
+# comparator at speed, the CI bench at one corner, and the memory table from it at every corner.
+# make -j3 comp-memory runs three corners at once.
+COMP_RUNS := build/comp_speed
+COMP_CORNERS := typical slow cold fast
+.PHONY: comp-speed comp-memory $(addprefix comp-memory-,$(COMP_CORNERS))
 comp-speed: all
-	signoff sim benches/long.toml comp_speed --corner $(CORNER) --out build/long/comp_speed-$(CORNER)
+	signoff sim $(CONFIG) comp_speed --corner $(CORNER) --out $(COMP_RUNS)-$(CORNER)
+
+comp-memory: $(addprefix comp-memory-,$(COMP_CORNERS))
+	$(PYTHON) benches/comp_speed.py table benches/comp_memory.toml $(addprefix $(COMP_RUNS)-,$(COMP_CORNERS))
+
+# A run whose rows miss still gives its figures, so its exit status is left to the table step,
+# which fails on a run that printed none.
+$(addprefix comp-memory-,$(COMP_CORNERS)): comp-memory-%: all
+	rm -rf $(COMP_RUNS)-$*
+	-signoff sim $(CONFIG) comp_speed --corner $* --out $(COMP_RUNS)-$*
 
 # Reduced model plants of the logic bench in tests/cases, from the plants bench at every corner,
 # and the typical 15 dB plant of a copy with the planted CTLE slip. make -j3 plants runs three

@@ -2,36 +2,57 @@
 
 .subckt cml_comp dp dn rp rn ckp ckn qp qn t0 t1 t2 t3 t4 vbt vdd vcc vss
 
-* preamp loads, 378 ohm, common mode near vcc - 0.36 V
-* 2 um wide for half the mismatch sd of the 1 um loads, which were the largest part of the offset
-XRlp vcc prep vss rppd w=2u l=2.66u
-XRln vcc pren vss rppd w=2u l=2.66u
+* preamp loads, 189 ohm, common mode near vcc - 0.31 V
+* Half of the first 378 ohm, so the pole into the Miller capacitance of the master's sampling
+* pair is about 5 ps and leaves well under 1% of the bit before at the sampling edge.
+XRlp vcc prep vss rppd w=4u l=2.66u
+XRln vcc pren vss rppd w=4u l=2.66u
 
-* data pair, 0.83 mA; 327 ohm per emitter keeps it linear past 100 mV
+* data pair, 0.84 mA a device at balance; 163 ohm per emitter for a gain near 0.82
 XQdp pren dp edp vss npn13G2 Nx=1
 XQdn prep dn edn vss npn13G2 Nx=1
-XRdp edp taild vss rppd w=2u l=2.26u
-XRdn edn taild vss rppd w=2u l=2.26u
+XRdp edp taild vss rppd w=4u l=2.26u
+XRdn edn taild vss rppd w=4u l=2.26u
 
-* 0.36 V in series with each preamp tail keeps its Vce under 1.5 V at fast
-XRsd taild cold vss rppd w=1u l=1.4u
+* 0.99 mA tail; 0.36 V in series keeps its Vce under 1.5 V at fast
+XRsd taild cold vss rppd w=1.25u l=1.4u
 XQtd cold vbt etd vss npn13G2 Nx=2
-XRtd etd vss vss rppd w=1.5u l=0.5u
+XRtd etd vss vss rppd w=1.85u l=0.5u
+
+* copies of trim bit 4 held on at the data emitters
+* The reference pair carries 16 trim units a side at code 16. These give the data pair the same
+* current from the same cells, so both pairs have the same gain at every corner and a far
+* threshold is read without a gain error. The tails are cut by as much.
+XRcdp4a edp cdp4a vss rppd w=4u l=21.4u
+XQdp4a cdp4a vbt edp4a vss npn13G2 Nx=8
+XRedp4a edp4a sdp4 vss rppd w=4u l=16.9u
+XRcdp4b edp cdp4b vss rppd w=4u l=21.4u
+XQdp4b cdp4b vbt edp4b vss npn13G2 Nx=8
+XRedp4b edp4b sdp4 vss rppd w=4u l=16.9u
+XMdp4 sdp4 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+XRcdn4a edn cdn4a vss rppd w=4u l=21.4u
+XQdn4a cdn4a vbt edn4a vss npn13G2 Nx=8
+XRedn4a edn4a sdn4 vss rppd w=4u l=16.9u
+XRcdn4b edn cdn4b vss rppd w=4u l=21.4u
+XQdn4b cdn4b vbt edn4b vss npn13G2 Nx=8
+XRedn4b edn4b sdn4 vss rppd w=4u l=16.9u
+XMdn4 sdn4 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * reference pair, a copy of the data pair with the outputs crossed
 XQrp prep rp erp vss npn13G2 Nx=1
 XQrn pren rn ern vss npn13G2 Nx=1
-XRrp erp tailr vss rppd w=2u l=2.26u
-XRrn ern tailr vss rppd w=2u l=2.26u
-XRsr tailr colr vss rppd w=1u l=1.4u
+XRrp erp tailr vss rppd w=4u l=2.26u
+XRrn ern tailr vss rppd w=4u l=2.26u
+XRsr tailr colr vss rppd w=1.25u l=1.4u
 XQtr colr vbt etr vss npn13G2 Nx=2
-XRtr etr vss vss rppd w=1.5u l=0.5u
+XRtr etr vss vss rppd w=1.85u l=0.5u
 
-* trim bank, binary sources of about 6 uA a unit steered between the rp and rn emitters
-* A set bit puts its current on rp and a clear one the same current on rn, so a unit moves the
-* threshold twice as far as a one-sided bank, about +-64 mV in all, at the same common mode.
-* One fixed unit on rn makes code 16 zero.
-* Emitter resistors are sized for the Vbe of each bit current, not scaled from one unit.
+* trim bank, binary sources of about 20 uA a unit steered between the rp and rn emitters
+* A set bit puts its current on rp and a clear one the same current on rn. A unit moves the
+* threshold by 6.6 mV at typical and 5.5 mV at cold, where bias_gen runs 27% low, so that
+* codes 0 and 31 reach past +-80 mV at every corner. One fixed unit on rn makes code 16 zero.
+* Every bit is made of cells at 20 uA per Nx with emitter and collector resistors scaled in
+* width (bit 4 is two Nx=8 cells), so the bits keep their binary ratio at every corner.
 * The switches sit in the source emitters, so every lv node stays near vss.
 * About 0.25 V in each collector keeps the source Vce under 1.5 V with the inputs at vcc - 0.05 V at fast.
 
@@ -48,67 +69,75 @@ XMi4n tb4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi4p tb4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * rp side, on with the bit
-XRc0 erp cb0 vss rppd w=0.5u l=77.5u
-XQb0 cb0 vbt eb0 vss npn13G2 Nx=1
-XRb0 eb0 sb0 vss rppd w=0.5u l=73.3u
-XMb0 sb0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRc1 erp cb1 vss rppd w=0.5u l=38.6u
-XQb1 cb1 vbt eb1 vss npn13G2 Nx=1
-XRb1 eb1 sb1 vss rppd w=0.5u l=32.2u
-XMb1 sb1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRc2 erp cb2 vss rppd w=0.5u l=19.2u
-XQb2 cb2 vbt eb2 vss npn13G2 Nx=1
-XRb2 eb2 sb2 vss rppd w=0.5u l=14.6u
-XMb2 sb2 t2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XRc3 erp cb3 vss rppd w=0.5u l=9.5u
-XQb3 cb3 vbt eb3 vss npn13G2 Nx=1
-XRb3 eb3 sb3 vss rppd w=0.5u l=6.4u
-XMb3 sb3 t3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRc4 erp cb4 vss rppd w=0.5u l=4.6u
-XQb4 cb4 vbt eb4 vss npn13G2 Nx=1
-XRb4 eb4 sb4 vss rppd w=1u l=5.57u
-XMb4 sb4 t4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRcp0 erp cp0 vss rppd w=0.5u l=21.4u
+XQp0 cp0 vbt ep0 vss npn13G2 Nx=1
+XRep0 ep0 sp0 vss rppd w=0.5u l=16.9u
+XMp0 sp0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRcp1 erp cp1 vss rppd w=1u l=21.4u
+XQp1 cp1 vbt ep1 vss npn13G2 Nx=2
+XRep1 ep1 sp1 vss rppd w=1u l=16.9u
+XMp1 sp1 t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRcp2 erp cp2 vss rppd w=2u l=21.4u
+XQp2 cp2 vbt ep2 vss npn13G2 Nx=4
+XRep2 ep2 sp2 vss rppd w=2u l=16.9u
+XMp2 sp2 t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRcp3 erp cp3 vss rppd w=4u l=21.4u
+XQp3 cp3 vbt ep3 vss npn13G2 Nx=8
+XRep3 ep3 sp3 vss rppd w=4u l=16.9u
+XMp3 sp3 t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRcp4a erp cp4a vss rppd w=4u l=21.4u
+XQp4a cp4a vbt ep4a vss npn13G2 Nx=8
+XRep4a ep4a sp4 vss rppd w=4u l=16.9u
+XRcp4b erp cp4b vss rppd w=4u l=21.4u
+XQp4b cp4b vbt ep4b vss npn13G2 Nx=8
+XRep4b ep4b sp4 vss rppd w=4u l=16.9u
+XMp4 sp4 t4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * rn side, on with the complement
-XRcn0 ern cn0 vss rppd w=0.5u l=77.5u
+XRcn0 ern cn0 vss rppd w=0.5u l=21.4u
 XQn0 cn0 vbt en0 vss npn13G2 Nx=1
-XRbn0 en0 sn0 vss rppd w=0.5u l=73.3u
+XRen0 en0 sn0 vss rppd w=0.5u l=16.9u
 XMn0 sn0 tb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRcn1 ern cn1 vss rppd w=0.5u l=38.6u
-XQn1 cn1 vbt en1 vss npn13G2 Nx=1
-XRbn1 en1 sn1 vss rppd w=0.5u l=32.2u
-XMn1 sn1 tb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRcn2 ern cn2 vss rppd w=0.5u l=19.2u
-XQn2 cn2 vbt en2 vss npn13G2 Nx=1
-XRbn2 en2 sn2 vss rppd w=0.5u l=14.6u
-XMn2 sn2 tb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XRcn3 ern cn3 vss rppd w=0.5u l=9.5u
-XQn3 cn3 vbt en3 vss npn13G2 Nx=1
-XRbn3 en3 sn3 vss rppd w=0.5u l=6.4u
-XMn3 sn3 tb3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRcn4 ern cn4 vss rppd w=0.5u l=4.6u
-XQn4 cn4 vbt en4 vss npn13G2 Nx=1
-XRbn4 en4 sn4 vss rppd w=1u l=5.57u
-XMn4 sn4 tb4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRcn1 ern cn1 vss rppd w=1u l=21.4u
+XQn1 cn1 vbt en1 vss npn13G2 Nx=2
+XRen1 en1 sn1 vss rppd w=1u l=16.9u
+XMn1 sn1 tb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRcn2 ern cn2 vss rppd w=2u l=21.4u
+XQn2 cn2 vbt en2 vss npn13G2 Nx=4
+XRen2 en2 sn2 vss rppd w=2u l=16.9u
+XMn2 sn2 tb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRcn3 ern cn3 vss rppd w=4u l=21.4u
+XQn3 cn3 vbt en3 vss npn13G2 Nx=8
+XRen3 en3 sn3 vss rppd w=4u l=16.9u
+XMn3 sn3 tb3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRcn4a ern cn4a vss rppd w=4u l=21.4u
+XQn4a cn4a vbt en4a vss npn13G2 Nx=8
+XRen4a en4a sn4 vss rppd w=4u l=16.9u
+XRcn4b ern cn4b vss rppd w=4u l=21.4u
+XQn4b cn4b vbt en4b vss npn13G2 Nx=8
+XRen4b en4b sn4 vss rppd w=4u l=16.9u
+XMn4 sn4 tb4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * fixed unit on rn, a copy of bit 0 held on
-XRcfx ern cfx vss rppd w=0.5u l=77.5u
-XQfx cfx vbt efx vss npn13G2 Nx=1
-XRfx efx sfx vss rppd w=0.5u l=73.3u
-XMfx sfx vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRcf0 ern cf0 vss rppd w=0.5u l=21.4u
+XQf0 cf0 vbt ef0 vss npn13G2 Nx=1
+XRef0 ef0 sf0 vss rppd w=0.5u l=16.9u
+XMf0 sf0 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* master, follows while ck is low; 250 ohm at 1 mA gives data level
-* Nx=1 everywhere in the latches, near peak fT at 1 mA
-XRmp vcc mn vss rppd w=1u l=0.7u
-XRmn vcc mp vss rppd w=1u l=0.7u
+* master, follows while ck is low; 125 ohm at 2 mA gives data level
+* At twice the first current the master settles twice as fast from the last decision and from
+* the bit before. The hold pair stays at Nx=1: at Nx=2 its self-heating memory fell, but
+* comp_speed stopped at fast with a NaN in the self-heating limiter.
+XRmp vcc mn vss rppd w=2u l=0.7u
+XRmn vcc mp vss rppd w=2u l=0.7u
 XQmsp mn prep msam vss npn13G2 Nx=1
 XQmsn mp pren msam vss npn13G2 Nx=1
 XQmhp mn mp mhold vss npn13G2 Nx=1
 XQmhn mp mn mhold vss npn13G2 Nx=1
 XQmcs msam ckn mtail vss npn13G2 Nx=1
 XQmch mhold ckp mtail vss npn13G2 Nx=1
-XQmt mtail vbt emt vss npn13G2 Nx=2
-XRmt emt vss vss rppd w=2u l=0.5u
+XQmt mtail vbt emt vss npn13G2 Nx=4
+XRmt emt vss vss rppd w=4u l=0.5u
 
 * slave, follows while ck is high
 XRsp vcc qn vss rppd w=1u l=0.7u
@@ -121,6 +150,16 @@ XQscs ssam ckp stail vss npn13G2 Nx=1
 XQsch shold ckn stail vss npn13G2 Nx=1
 XQst stail vbt est vss npn13G2 Nx=2
 XRst est vss vss rppd w=2u l=0.5u
+
+* slave kickback cure
+* When the slave opens, its outputs swing and push the master back towards the last decision
+* through the Cbc of the slave's sampling pair (about 1 fF). A MIM capacitor from each slave
+* output to the master output of the same sign pushes the other way. The smallest MIM
+* (1.14 um square, about 2 fF) overshoots the Cbc, which leaves the last decision within
+* +-0.75 mV at the input at typical. Junctions were not used, because their bias follows
+* the outputs.
+XCkp qp mp cap_cmim w=1.14u l=1.14u
+XCkn qn mn cap_cmim w=1.14u l=1.14u
 
 * wire loads, preamp to master, master to slave, output to the next stage
 Cprep prep vss 5f

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import comp_speed, monitor
+from benches import monitor
 
 
 # mask hits and the guard
@@ -142,25 +142,6 @@ def test_serial_on_the_wrong_edge_reads_the_wrong_words():
     found, _ = monitor.serial(time, wave, [f"er{k}" for k in range(4)], 1.2 - clock, 1.2, 0.0)
     shifted = [bits[4:4 + found.size].tolist(), bits[:found.size].tolist()]
     assert found.tolist() not in shifted
-
-
-# sampling delay and guard from the comparator bench
-
-def test_soft_band_splits_misses_by_the_previous_decision():
-    values = np.array([0.004, -0.003, 0.02, -0.02, 0.001])
-    decided = np.array([False, True, True, False, True])
-    previous = np.array([False, True, False, True, True])
-    band = comp_speed.soft_band(values, decided, previous)
-    assert band["after_low"].tolist() == [0.004]
-    assert band["after_high"].tolist() == [-0.003]
-
-
-def test_guard_is_the_worst_miss_rounded_up_whatever_its_side():
-    first = [np.array([0.0042]), np.array([-0.0071])]
-    second = [np.array([-0.0071]), np.array([0.0042])]
-    assert comp_speed.guard(first) == pytest.approx(7.5e-3)
-    assert comp_speed.guard(second) == pytest.approx(7.5e-3)
-    assert comp_speed.guard([np.array([]), np.array([])]) == 0.0
 
 
 # stimulus of the CI deck
@@ -471,26 +452,3 @@ def test_evaluate_fails_when_a_code_is_short_of_bits():
     wave["v(vhp)"] = wave["v(vhp)"] + moving
     with pytest.raises(RuntimeError, match="early0"):
         monitor.evaluate(t, wave, vdd, stop)
-
-
-def test_odd_share_recovers_a_known_share_and_not_its_double():
-    rng = np.random.default_rng(5)
-    values = rng.uniform(-0.03, 0.03, 400)
-    odd = rng.choice([-1.0, 1.0], 400) * rng.uniform(0.06, 0.16, 400)
-    decided = values + 0.08 * (odd - values) > 0
-    share, left = comp_speed.odd_share(values, odd, decided)
-    assert share == pytest.approx(0.08, abs=0.005)
-    assert left == 0
-    # a comparator that follows the bit after, not the bit before, leaves wrong decisions
-    later = values + 0.08 * (np.roll(odd, 1) - values) > 0
-    assert comp_speed.odd_share(values, odd, later)[1] > 10
-
-
-def test_odd_share_is_zero_for_a_clean_comparator_and_rejects_bad_input():
-    values = np.linspace(-0.02, 0.02, 41) + 1e-4
-    assert comp_speed.odd_share(values, -values * 5, values > 0) == (0.0, 0)
-    with pytest.raises(ValueError):
-        comp_speed.odd_share(values, values[:-1], values > 0)
-    with pytest.raises(ValueError):
-        comp_speed.odd_share([], [], [])
-

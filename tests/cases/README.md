@@ -40,3 +40,12 @@ its corner, and `plants_agree` is 1 only when both match. A missing file fails
 the check, and the differences are printed to stderr. After any change to the
 model or to a cell that the model runs, `make plants` must be run again and
 the files committed with the change.
+
+## Comparator memory tables
+
+Written by hand for `tests/test_bench_comp_speed.py`, not generated.
+
+| File | Holds |
+|---|---|
+| `comp_memory_example.toml` | a memory table with every corner and key |
+| `comp_memory_garbled.toml` | slow missing, cold without `farthest_wrong_mv`, fast with `share` as text |
