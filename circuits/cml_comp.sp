@@ -8,7 +8,7 @@
 XRlp vcc prep vss rppd w=4u l=2.66u
 XRln vcc pren vss rppd w=4u l=2.66u
 
-* data pair, 0.84 mA a device at balance; 163 ohm per emitter for a gain near 0.82
+* data pair, 0.82 mA a device at balance; 163 ohm per emitter for a gain near 0.82
 XQdp pren dp edp vss npn13G2 Nx=1
 XQdn prep dn edn vss npn13G2 Nx=1
 XRdp edp taild vss rppd w=4u l=2.26u
@@ -23,19 +23,13 @@ XRtd etd vss vss rppd w=1.85u l=0.5u
 * The reference pair carries 16 trim units a side at code 16. These give the data pair the same
 * current from the same cells, so both pairs have the same gain at every corner and a far
 * threshold is read without a gain error. The tails are cut by as much.
-XRcdp4a edp cdp4a vss rppd w=4u l=21.4u
-XQdp4a cdp4a vbt edp4a vss npn13G2 Nx=8
-XRedp4a edp4a sdp4 vss rppd w=4u l=16.9u
-XRcdp4b edp cdp4b vss rppd w=4u l=21.4u
-XQdp4b cdp4b vbt edp4b vss npn13G2 Nx=8
-XRedp4b edp4b sdp4 vss rppd w=4u l=16.9u
+XRcdp4 edp cdp4 vss rppd w=1u l=2.68u
+XQdp4 cdp4 vbt edp4 vss npn13G2 Nx=4
+XRedp4 edp4 sdp4 vss rppd w=8u l=13.0u
 XMdp4 sdp4 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
-XRcdn4a edn cdn4a vss rppd w=4u l=21.4u
-XQdn4a cdn4a vbt edn4a vss npn13G2 Nx=8
-XRedn4a edn4a sdn4 vss rppd w=4u l=16.9u
-XRcdn4b edn cdn4b vss rppd w=4u l=21.4u
-XQdn4b cdn4b vbt edn4b vss npn13G2 Nx=8
-XRedn4b edn4b sdn4 vss rppd w=4u l=16.9u
+XRcdn4 edn cdn4 vss rppd w=1u l=2.68u
+XQdn4 cdn4 vbt edn4 vss npn13G2 Nx=4
+XRedn4 edn4 sdn4 vss rppd w=8u l=13.0u
 XMdn4 sdn4 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * reference pair, a copy of the data pair with the outputs crossed
@@ -49,12 +43,16 @@ XRtr etr vss vss rppd w=1.85u l=0.5u
 
 * trim bank, binary sources of about 20 uA a unit steered between the rp and rn emitters
 * A set bit puts its current on rp and a clear one the same current on rn. A unit moves the
-* threshold by 6.6 mV at typical and 5.5 mV at cold, where bias_gen runs 27% low, so that
+* threshold by 6.7 mV at typical and 5.5 mV at cold, where bias_gen runs 27% low, so that
 * codes 0 and 31 reach past +-80 mV at every corner. One fixed unit on rn makes code 16 zero.
-* Every bit is made of cells at 20 uA per Nx with emitter and collector resistors scaled in
-* width (bit 4 is two Nx=8 cells), so the bits keep their binary ratio at every corner.
+* Bits 2 to 4 run at 82 uA per Nx with emitter resistors scaled in width, so they keep their
+* ratio at every corner. Bits 0 and 1 are Nx=1 at a quarter and half that density, with the
+* emitter resistors sized for their Vbe. With every bit at 20 uA per Nx the bank put so much
+* Cbc on vbt that vbt overshot at start-up, and at fast bias_gen stayed with its reference
+* saturated until a run stopped in the self-heating limiter.
 * The switches sit in the source emitters, so every lv node stays near vss.
-* About 0.25 V in each collector keeps the source Vce under 1.5 V with the inputs at vcc - 0.05 V at fast.
+* About 0.25 V in each collector keeps the source Vce under 1.5 V with the inputs at vcc - 0.05 V
+* at fast. The collector resistors are short, because they hang on the pair emitters.
 
 * bit complements for the rn side, static, minimum size
 XMi0n tb0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -71,63 +69,56 @@ XMi4p tb4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * rp side, on with the bit
 XRcp0 erp cp0 vss rppd w=0.5u l=21.4u
 XQp0 cp0 vbt ep0 vss npn13G2 Nx=1
-XRep0 ep0 sp0 vss rppd w=0.5u l=16.9u
+XRep0 ep0 sp0 vss rppd w=0.5u l=16.3u
 XMp0 sp0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRcp1 erp cp1 vss rppd w=1u l=21.4u
-XQp1 cp1 vbt ep1 vss npn13G2 Nx=2
-XRep1 ep1 sp1 vss rppd w=1u l=16.9u
+XRcp1 erp cp1 vss rppd w=0.5u l=10.7u
+XQp1 cp1 vbt ep1 vss npn13G2 Nx=1
+XRep1 ep1 sp1 vss rppd w=1u l=14.6u
 XMp1 sp1 t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XRcp2 erp cp2 vss rppd w=2u l=21.4u
-XQp2 cp2 vbt ep2 vss npn13G2 Nx=4
-XRep2 ep2 sp2 vss rppd w=2u l=16.9u
+XRcp2 erp cp2 vss rppd w=0.5u l=5.35u
+XQp2 cp2 vbt ep2 vss npn13G2 Nx=1
+XRep2 ep2 sp2 vss rppd w=2u l=12.6u
 XMp2 sp2 t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRcp3 erp cp3 vss rppd w=4u l=21.4u
-XQp3 cp3 vbt ep3 vss npn13G2 Nx=8
-XRep3 ep3 sp3 vss rppd w=4u l=16.9u
+XRcp3 erp cp3 vss rppd w=1u l=5.35u
+XQp3 cp3 vbt ep3 vss npn13G2 Nx=2
+XRep3 ep3 sp3 vss rppd w=4u l=13.0u
 XMp3 sp3 t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XRcp4a erp cp4a vss rppd w=4u l=21.4u
-XQp4a cp4a vbt ep4a vss npn13G2 Nx=8
-XRep4a ep4a sp4 vss rppd w=4u l=16.9u
-XRcp4b erp cp4b vss rppd w=4u l=21.4u
-XQp4b cp4b vbt ep4b vss npn13G2 Nx=8
-XRep4b ep4b sp4 vss rppd w=4u l=16.9u
+XRcp4 erp cp4 vss rppd w=1u l=2.68u
+XQp4 cp4 vbt ep4 vss npn13G2 Nx=4
+XRep4 ep4 sp4 vss rppd w=8u l=13.0u
 XMp4 sp4 t4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * rn side, on with the complement
 XRcn0 ern cn0 vss rppd w=0.5u l=21.4u
 XQn0 cn0 vbt en0 vss npn13G2 Nx=1
-XRen0 en0 sn0 vss rppd w=0.5u l=16.9u
+XRen0 en0 sn0 vss rppd w=0.5u l=16.3u
 XMn0 sn0 tb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRcn1 ern cn1 vss rppd w=1u l=21.4u
-XQn1 cn1 vbt en1 vss npn13G2 Nx=2
-XRen1 en1 sn1 vss rppd w=1u l=16.9u
+XRcn1 ern cn1 vss rppd w=0.5u l=10.7u
+XQn1 cn1 vbt en1 vss npn13G2 Nx=1
+XRen1 en1 sn1 vss rppd w=1u l=14.6u
 XMn1 sn1 tb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XRcn2 ern cn2 vss rppd w=2u l=21.4u
-XQn2 cn2 vbt en2 vss npn13G2 Nx=4
-XRen2 en2 sn2 vss rppd w=2u l=16.9u
+XRcn2 ern cn2 vss rppd w=0.5u l=5.35u
+XQn2 cn2 vbt en2 vss npn13G2 Nx=1
+XRen2 en2 sn2 vss rppd w=2u l=12.6u
 XMn2 sn2 tb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRcn3 ern cn3 vss rppd w=4u l=21.4u
-XQn3 cn3 vbt en3 vss npn13G2 Nx=8
-XRen3 en3 sn3 vss rppd w=4u l=16.9u
+XRcn3 ern cn3 vss rppd w=1u l=5.35u
+XQn3 cn3 vbt en3 vss npn13G2 Nx=2
+XRen3 en3 sn3 vss rppd w=4u l=13.0u
 XMn3 sn3 tb3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XRcn4a ern cn4a vss rppd w=4u l=21.4u
-XQn4a cn4a vbt en4a vss npn13G2 Nx=8
-XRen4a en4a sn4 vss rppd w=4u l=16.9u
-XRcn4b ern cn4b vss rppd w=4u l=21.4u
-XQn4b cn4b vbt en4b vss npn13G2 Nx=8
-XRen4b en4b sn4 vss rppd w=4u l=16.9u
+XRcn4 ern cn4 vss rppd w=1u l=2.68u
+XQn4 cn4 vbt en4 vss npn13G2 Nx=4
+XRen4 en4 sn4 vss rppd w=8u l=13.0u
 XMn4 sn4 tb4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * fixed unit on rn, a copy of bit 0 held on
 XRcf0 ern cf0 vss rppd w=0.5u l=21.4u
 XQf0 cf0 vbt ef0 vss npn13G2 Nx=1
-XRef0 ef0 sf0 vss rppd w=0.5u l=16.9u
+XRef0 ef0 sf0 vss rppd w=0.5u l=16.3u
 XMf0 sf0 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * master, follows while ck is low; 125 ohm at 2 mA gives data level
 * At twice the first current the master settles twice as fast from the last decision and from
-* the bit before. The hold pair stays at Nx=1: at Nx=2 its self-heating memory fell, but
-* comp_speed stopped at fast with a NaN in the self-heating limiter.
+* the bit before.
 XRmp vcc mn vss rppd w=2u l=0.7u
 XRmn vcc mp vss rppd w=2u l=0.7u
 XQmsp mn prep msam vss npn13G2 Nx=1
