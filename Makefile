@@ -64,6 +64,14 @@ $(addprefix comp-memory-,$(COMP_CORNERS)): comp-memory-%: all
 	rm -rf $(COMP_RUNS)-$*
 	-signoff sim $(CONFIG) comp_speed --corner $* --out $(COMP_RUNS)-$*
 
+# trip points on slow ramps, and the trim range from a static deck, at one corner
+.PHONY: comp-ramp comp-trim
+comp-ramp: all
+	signoff sim benches/long.toml comp_ramp --corner $(CORNER) --out build/long/comp_ramp-$(CORNER)
+
+comp-trim: all
+	signoff sim benches/long.toml comp_trim --corner $(CORNER) --out build/long/comp_trim-$(CORNER)
+
 # Reduced model plants of the logic bench in tests/cases, from the plants bench at every corner,
 # and the typical 15 dB plant of a copy with the planted CTLE slip. make -j3 plants runs three
 # corners at once.
