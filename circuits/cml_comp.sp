@@ -22,15 +22,14 @@ XRtd etd vss vss rppd w=1.85u l=0.5u
 * copies of trim bit 4 held on at the data emitters
 * The reference pair carries 16 trim units a side at code 16. These give the data pair the same
 * current from the same cells, so both pairs have the same gain at every corner and a far
-* threshold is read without a gain error. The tails are cut by as much. The copies run at twice
-* the density of bit 4 (Nx=2) to keep Cbc off vbt, and match it within 1.5% at every corner.
+* threshold is read without a gain error. The tails are cut by as much.
 XRcdp4 edp cdp4 vss rppd w=1u l=2.68u
-XQdp4 cdp4 vbt edp4 vss npn13G2 Nx=2
-XRedp4 edp4 sdp4 vss rppd w=8u l=11.3u
+XQdp4 cdp4 vbt edp4 vss npn13G2 Nx=4
+XRedp4 edp4 sdp4 vss rppd w=8u l=13.0u
 XMdp4 sdp4 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 XRcdn4 edn cdn4 vss rppd w=1u l=2.68u
-XQdn4 cdn4 vbt edn4 vss npn13G2 Nx=2
-XRedn4 edn4 sdn4 vss rppd w=8u l=11.3u
+XQdn4 cdn4 vbt edn4 vss npn13G2 Nx=4
+XRedn4 edn4 sdn4 vss rppd w=8u l=13.0u
 XMdn4 sdn4 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
 
 * reference pair, a copy of the data pair with the outputs crossed
@@ -48,9 +47,9 @@ XRtr etr vss vss rppd w=1.85u l=0.5u
 * codes 0 and 31 reach past +-80 mV at every corner. One fixed unit on rn makes code 16 zero.
 * Bits 2 to 4 run at 82 uA per Nx with emitter resistors scaled in width, so they keep their
 * ratio at every corner. Bits 0 and 1 are Nx=1 at a quarter and half that density, with the
-* emitter resistors sized for their Vbe. Every Nx on vbt couples the rise of the pair emitters
-* into vbt at start-up. With every bit at 20 uA per Nx, vbt overshot and at fast bias_gen stayed
-* with its reference saturated until a run stopped in the self-heating limiter.
+* emitter resistors sized for their Vbe. With every bit at 20 uA per Nx the bank put so much
+* Cbc on vbt that vbt overshot at start-up, and at fast bias_gen stayed with its reference
+* saturated until a run stopped in the self-heating limiter.
 * The switches sit in the source emitters, so every lv node stays near vss.
 * About 0.25 V in each collector keeps the source Vce under 1.5 V with the inputs at vcc - 0.05 V
 * at fast. The collector resistors are short, because they hang on the pair emitters.
@@ -147,8 +146,8 @@ XRst est vss vss rppd w=2u l=0.5u
 * When the slave opens, its outputs swing and push the master back towards the last decision
 * through the Cbc of the slave's sampling pair (about 1 fF). A MIM capacitor from each slave
 * output to the master output of the same sign pushes the other way. The smallest MIM
-* (1.14 um square, about 2 fF) overshoots the Cbc and leaves the last decision within
-* +-1.25 mV at the input at every corner. Junctions were not used, because their bias follows
+* (1.14 um square, about 2 fF) overshoots the Cbc, which leaves the last decision within
+* +-0.75 mV at the input at typical. Junctions were not used, because their bias follows
 * the outputs.
 XCkp qp mp cap_cmim w=1.14u l=1.14u
 XCkn qn mn cap_cmim w=1.14u l=1.14u

@@ -11,77 +11,65 @@ is left must stay within the specification's 8 mV at every corner.
 Trim bank
 ---------
 
-The bank in ``cml_comp`` has five binary sources of about 20 µA a unit, each
+The bank in ``cml_comp`` has five binary sources of about 6 µA a unit, each
 steered by its bit between the ``rp`` and ``rn`` emitters of the reference
 pair. A set bit pulls its current from ``rp`` and a clear one the same current
 from ``rn``, so a unit moves the threshold twice as far as a bank on one side,
 and one fixed unit on ``rn`` makes code 16 zero. A higher code raises the
 threshold. The complements come from five minimum inverters on vdd inside the
-cell, so the trim ports stay t0 to t4. Bits 2 to 4 are built at the same
-current density with emitter resistors scaled in width, so the steps stay even
-at every corner.
+cell, so the trim ports stay t0 to t4.
 
-The range must reach ±80 mV at every corner, because with the far end sending
-the residual data take about two codes off each end of it. It is smallest at
-cold, where ``bias_gen``'s unit current is 27% low, so the unit is sized for a
-step of 5.5 mV there, and it is larger at the other corners.
-
-.. list-table:: Trim range and steps at the data input, ``signoff sim benches/long.toml comp_trim`` (``make comp-trim``), schematic, no mismatch, 2026-12-21 (mV)
+.. list-table:: Trim range and steps at the data input, ``benches/comp_trim.sp``, schematic, no mismatch, 2026-12-20 (mV)
    :header-rows: 1
 
    * - Corner
      - Code 0
      - Code 16
      - Code 31
-     - Mean step
      - Smallest step
      - Largest step
    * - typical
-     - +107.5
-     - +0.05
-     - −100.8
-     - 6.72
-     - 6.12
-     - 7.04
+     - +65.5
+     - 0.0
+     - −61.4
+     - 4.01
+     - 4.13
    * - slow
-     - +108.8
-     - +0.19
-     - −101.8
-     - 6.79
-     - 5.91
-     - 7.01
+     - +68.0
+     - +1.0
+     - −63.6
+     - 2.56
+     - 4.46
    * - cold
-     - +88.2
-     - +0.03
-     - −82.6
-     - 5.51
-     - 4.95
-     - 5.60
+     - +54.1
+     - +0.4
+     - −50.6
+     - 2.73
+     - 3.46
    * - fast
-     - +114.6
-     - −0.07
-     - −107.5
-     - 7.16
-     - 6.75
-     - 7.83
+     - +68.9
+     - −0.7
+     - −64.7
+     - 4.21
+     - 5.56
 
 With the far end quiet the search rule leaves each offset between 0 and one
-step above zero, and with the far end sending within about one step either
-side of zero (see Trim search). With steps of up to 7.8 mV at fast that
-comes close to the 8 mV of the ``comparator_offset`` row, and a search that
-rounds to the midpoint of the band would halve it.
+step above zero. With the far end sending it leaves it within about one step
+either side of zero (see Trim search), so a comparator that stays within the
+range ends below 5.6 mV plus drift. The range is smallest at cold, where
+``bias_gen``'s unit current is 27% low.
 
-The reference pair carries 16 units on each emitter at code 16, and two copies
-of bit 4 held on give the data pair the same, so both pairs run at the same
-current and gain at every corner. The preamp common mode is near vcc − 0.31 V.
-The highest comparator Vce at fast is 1.27 V, in the trim sources (inputs at
-vcc − 0.05 V, trim codes 0, 16 and 31, clock high and low, schematic
-operating points, 2026-12-21).
+The sources on ``rn`` carry the current that the one-sided bank put in its
+fixed copy of the top bit, so at code 16 each side still carries 16 units and
+the preamp common mode stays at vcc − 0.36 V. The highest comparator Vce at
+fast is 1.18 V, against 1.19 V before (master sampling pair, inputs at the top
+of their range, trim codes 0, 16 and 31, schematic).
 
-The first steered bank had sources of about 6 µA a unit and a range of
-+54.1/−50.6 mV at cold. Its bits had one device each, with emitter resistors
-sized for the Vbe of each bit current, and the steps spread from 2.56 to
-4.46 mV at slow.
+We first doubled the one-sided bank (Nx=2 sources at twice the width). That
+added 96 µA to each side at code 16 and took the preamp common mode down by
+37 mV, the comparator Vce at fast up to 1.25 V, and the low comparator's share
+of the bit before its sample from 0.09 to 0.105 (``comp_speed``, typical). The
+steered bank left ``comp_speed`` as it was (below).
 
 Where the offset comes from
 ---------------------------
