@@ -173,111 +173,378 @@ a deck of the DAC and its two comparator loads.
 Mask edges
 ----------
 
-A comparator at speed keeps part of the bit before the one it samples.
-``benches/comp_speed.py`` shows this with three monitor comparators on one
-early clock, each with its own ``ref_dac`` (codes 14, 8 and 1, which put the
-thresholds at +70.6, +5.4 and −70.7 mV). The data arrive through 50 ohm with
-25 ps edges at 16 Gb/s. Each sampled even bit is flat for about 18 ps either
-side of the clock crossing and follows an odd bit that lies 60 to 160 mV from
-the threshold on either side. Of 261 samples a threshold, 168 to 170 lie
-within 30 mV of it.
+A comparator at speed can keep part of the bit before the one it samples, and
+then a mask edge is only as sharp as that memory allows.
+``benches/comp_speed.py`` (bench ``comp_speed`` in CI at every corner, and
+``make comp-speed CORNER=...``) measures it with three monitor comparators on
+one early clock, each on its own ``ref_dac`` at codes 14, 8 and 1 (+70.6, +5.4
+and −70.7 mV nominal). The deck carries ``clk_rx`` for I and Q and
+``pi_early`` at code 8, and the DAC code bits and their 2.5 V lines are
+driven through 200 ohm, because the level shifters are static. The data reach
+each comparator through 50 ohm with the
+lane's tanh edges at 16 Gb/s, offset onto its nominal threshold. The bit before
+each sample lies anywhere within ±62.6 mV of the threshold (h0 at the lane's
+codes, uniform), and the sampled bit within 20 mV of it. The sampled bits are
+denser near the threshold (20 mV × u², u uniform) and lie on the far side of
+the bit before three times in four, where a memory can turn a decision. The
+run starts from zero supplies, and each comparator decides 150 samples from
+6 ns on. The input is read at the clock crossing on the comparator pins,
+against the DAC outputs as they are, and the decision 80 ps later at the
+slave outputs.
 
-Every wrong decision followed the odd bit before it. A fit of the decisions
-to the sample plus a share of the odd bit gives 8.3% to 9.0% of the
-difference between the odd bit and the threshold. Samples up to 17.5 mV
-beyond a threshold were read on the side of the odd bit. In the lane, the bit
-before a sample just beyond VH is nearly always well below it, so the mask
-grows outward, which is the soft edge that the review of the first lane saw.
-
-Reading the preamp and master nodes of one comparator at the clock edge
-(a deck with one comparator at +69 mV) puts about 6% of the odd bit at the
-preamp output, whose 378 ohm load works into the master's sampling pair, and
-the rest in the master, which tracks on 250 ohm at 1 mA. Three changes were
-simulated at typical. None was kept, because each made the comparator's own
-memory worse, which was found with a slow ramp of ±12 mV across the
-threshold at a fixed clock.
+Each comparator's decisions are fitted to the sign of
+v + share × b + memory × d − offset, where v is the sample and b the bit
+before, both taken from the threshold, and d is +1 or −1 for the previous
+decision. The fit takes the grid point with the fewest wrong decisions (share
+in steps of 0.0025, memory and offset in steps of 0.25 mV), the median share
+among ties. A negative share means that the comparator leans away from the
+bit before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 70
 
-   * - Comparator (schematic, typical)
-     - share of the odd bit
-     - farthest wrong decision (mV)
-     - trip points on a slow ramp up / down (mV)
-   * - as built (378 ohm preamp, 1 mA master)
-     - 0.095
-     - 20.2
-     - +6.1 / −0.4
-   * - master at 2 mA on 125 ohm
-     - 0.070
-     - 12.9
-     - +7.6 / +0.8
-   * - preamp at 190 ohm
-     - 0.040
-     - 11.7
-     - +9.1 / −2.2
-   * - both
-     - 0.015
-     - 7.2
-     - none within ±12 mV
+   * - Figure
+     - Meaning
+   * - ``share``
+     - fitted share of the bit before, of the comparator with the largest
+       magnitude
+   * - ``farthest_wrong_mv``
+     - farthest sample from its threshold that was decided on the side of the
+       bit before, worst comparator (row ``comp_farthest_wrong``, at most
+       5.5 mV, half a DAC step)
+   * - ``farthest_any_mv``
+     - the same for a wrong decision on either side, which includes the
+       comparator's offset at speed
+   * - ``samples``
+     - decisions behind the figures, all three comparators
+   * - ``memory_table_agrees``
+     - 1 when ``benches/comp_memory.toml`` holds this run's ``share``,
+       ``farthest_wrong_mv`` and ``samples`` at the corner (row
+       ``comp_memory_table``)
+   * - ``NAME_share``, ``NAME_previous_mv``, ``NAME_offset_mv``
+     - fitted share, memory of the previous decision and offset of comparator
+       ``high``, ``zero`` or ``low``
+   * - ``NAME_farthest_wrong_mv``, ``NAME_farthest_any_mv``, ``NAME_wrong``,
+       ``NAME_wrong_at_fit``
+     - the farthest wrong decisions, the wrong decisions, and those that the
+       fit leaves, of each comparator
+   * - ``restarts``
+     - 1 when the start-up stopped with "timestep too small" and the run was
+       repeated with a 2 ns supply ramp
+   * - ``cpu_s``
+     - CPU seconds of the bench with its ngspice process
 
-The first two columns come from one comparator at +69 mV with 300 samples,
-the last from the same comparator on a ramp. The lower preamp gain halves
-what is left of the odd bit but doubles the latch's memory referred to the
-input, and with both changes a decision held for the whole ramp. That memory
-matters more than the soft edge, because the offset calibration searches
-with a shorted input, where only the memory acts. Note that the comparator
-as built already trips 6.5 mV apart on a slow ramp, centred 2.9 mV above its
-static threshold.
+The memory table ``benches/comp_memory.toml`` holds ``share``,
+``farthest_wrong_mv`` and ``samples`` for each corner. It is generated by
+``make comp-memory`` (``make -j3`` runs three corners at once) from the
+``comp_speed`` bench, and its first line says so. The model reads ``share``
+for its corner, and the monitor bench takes its guard from
+``farthest_wrong_mv``. A reader fails when the file, the corner or a key is
+missing or not a number (``read_table`` in ``benches/comp_speed.py``).
 
-What remains is carried as a guard of 18 mV, the farthest wrong decision of
-``comp_speed`` (17.5 mV, rounded up to 0.5 mV). The model should treat a
-sample within 18 mV of a threshold as undecided. The monitor bench leaves such
-samples out (``GUARD_MV``). This is a schematic figure at the typical corner
-from 261 samples a threshold, so it bounds nothing rarer.
+.. list-table:: ``comp_speed``, schematic, ``signoff sim signoff/cleom.toml comp_speed`` (2026-12-21)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
 
-``cml_comp`` has since got larger preamp and emitter resistors and a steered
-trim bank (commit 3a8d465). ``comp_speed`` at typical on that version (run
-with ``signoff sim`` on 2026-12-20, 503 CPU s) gave odd-bit shares of 8.3% to
-9.0% and a farthest wrong decision of 17.5 mV again, so the guard stays at
-18 mV. The other corners were not run.
+   * - Figure
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``share``
+     - 0.0225
+     - 0.030
+     - 0.010
+     - 0.030
+   * - ``farthest_wrong_mv``
+     - 3.75
+     - 3.66
+     - 3.00
+     - 4.89
+   * - ``farthest_any_mv``
+     - 3.75
+     - 3.66
+     - 3.00
+     - 4.89
+   * - previous decision, largest magnitude (mV)
+     - 0.25
+     - 0.5
+     - 0.25
+     - 1.25
+   * - offset at speed, high / zero / low (mV)
+     - +3.5 / +3.0 / +1.0
+     - +1.0 / +2.5 / +1.75
+     - +1.5 / +2.5 / +1.75
+     - +5.25 / +2.5 / −0.75
+   * - ``samples``
+     - 450
+     - 450
+     - 450
+     - 450
+   * - ``restarts``
+     - 0
+     - 0
+     - 0
+     - 1
+   * - ``cpu_s``
+     - 144
+     - 132
+     - 150
+     - 281
 
-Cause of the memory and a mend not yet taken
---------------------------------------------
+Every row passes at every corner. The largest term left is the offset at
+speed, which the fit separates from the memory. It is 1 to 3.5 mV above the
+DAC output where a slow ramp puts the static threshold within 0.8 mV of it,
+and at fast it grows with the threshold (+5.25 mV at +70.6 mV), so the high
+comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet. The
+fast run stopped in its start-up once and was repeated with the slower supply
+ramp, which took its CPU seconds over the budget of 200.
 
-A one-comparator copy of the ``comp_speed`` deck (threshold +70.6 mV, 260
-samples, typical, preamp and master nodes saved) splits the memory into three
-parts. The preamp output still holds 6.7% of the bit before at the clock
-crossing, because its 378 ohm load works into about 29 fF, mostly the Miller
-capacitance of the master's sampling pair (11 ps). The master lags on top of
-that and holds 16.8% of it at the edge. When the slave opens, its outputs
-couple back through the Cbc of its sampling pair and push the master toward
-the previous decision, worth +2.25 mV at the input. With the slave driven
-through ideal buffers that term was gone. The bit two before acts only
-through the previous decision, self-heating changes nothing at speed (it
-accounts for about 2.3 mV of the trip-point spread on a slow ramp), and the
-clock feedthrough shows no dependence on history. The same deck shows a fixed
-error of about 3% of the threshold, because the reference pair carries the
-trim current and the data pair does not.
+The comparator as built, run on the same bench with 180 samples a comparator
+before the mend, gave:
 
-A mend was simulated: preamp loads of 189 ohm and emitter resistors of
-129 ohm (gain near 0.93), 15 µA trim units on Nx=2 sources, copies of trim
-bit 4 held on at the data emitters so that both pairs carry the same current
-at code 16, and a base-collector junction from each slave output to the
-opposite master output to cancel the kickback. On ``comp_speed`` (schematic,
-2026-12-20) it cut the share of the bit before to 0.0225 to 0.0375 and the
-farthest wrong decision to 4.0 mV (typical), 4.7 (slow), 4.8 (cold) and 5.4
-(fast), against 17.5, 16.8, not run and 18.6 mV as built. With the odd bits
-up to 230 mV from the threshold the guard at typical came out at 6 mV. The
-offset bench at typical gave a worst offset of 4.1 mV, and the highest Vce at
-fast was 1.25 V. It was not taken, for two reasons found when the benches that
-carry the comparator were run on it (2026-12-20): the model's DAC deck at slow
-stopped with "timestep too small" in one of the crossed junctions after a
-self-heating NaN, and the lane drew 409.8 mW at fast (391.6 mW as built),
-because each comparator takes about 0.77 mA more from vcc. So the mask edges stay
-soft by up to 18 mV and the guard stays, which is pending as
-``monitor-soft-edges``.
+.. list-table:: ``comp_speed`` on the comparator as built, schematic, 180 samples a comparator (2026-12-21)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``share``
+     - 0.1475
+     - 0.125
+     - 0.14
+     - 0.195
+   * - ``farthest_wrong_mv``
+     - 12.92
+     - 12.48
+     - 9.30
+     - 14.93
+   * - ``cpu_s``
+     - 123
+     - 132
+     - 148
+     - 146
+
+With bits before of ±62.6 mV the first comparator kept 12.5 to 19.5% of them,
+more than the 8.3 to 9.0% that an earlier version of the bench found with bits
+before of 60 to 160 mV, because the master saturates on the larger ones.
+
+The runs shared the machine with other simulations, and the CPU seconds move
+with that load. Against a budget of 200 CPU s a corner, a deck of 30 samples a
+comparator took 67.5 CPU s with the comparator as built and 72.4 CPU s with
+the mended one when both ran side by side (typical, 2026-12-21), so the
+mended cell costs about 7% more.
+
+Cause of the memory and the mend
+--------------------------------
+
+A one-comparator copy of the earlier ``comp_speed`` deck (threshold +70.6 mV,
+260 samples, typical, preamp and master nodes saved) split the memory of the
+first comparator into three parts. The preamp output still held 6.7% of the
+bit before at the clock crossing, because its 378 ohm load worked into about
+29 fF, mostly the Miller capacitance of the master's sampling pair (11 ps).
+The master lagged on top of that and held 16.8% of it at the edge, starting
+each time from the last full-swing decision. When the slave opened, its outputs
+coupled back through the Cbc of its sampling pair and pushed the master toward
+the previous decision, worth +2.25 mV at the input.
+
+The mended ``cml_comp`` attacks each part without adding a Vbe between the
+preamp and the master, because at the cold corner (2.375 V) a follower leaves
+too little for the clock pair and the tail:
+
+- The preamp loads are 189 ohm and the pairs run at twice the current of each
+  load, so the common mode stays near vcc − 0.31 V and the preamp pole is
+  about 5 ps. The emitter resistors are 163 ohm, for a gain of 0.78 to 0.86
+  over the corners.
+- The master runs at 2 mA on 125 ohm, with the same swing, so it settles twice
+  as fast from the last decision and from the bit before.
+- A MIM capacitor (1.14 µm square, about 2 fF) from each slave output to the
+  master output of the same sign cancels the kickback. It is the smallest MIM
+  of the kit and about twice the Cbc, and the fitted memory of the previous
+  decision is within ±1.25 mV at every corner.
+- Both pairs carry the same current at code 16 at every corner. The trim bank
+  puts 16 units on each reference emitter there, so two copies of bit 4 held
+  on put 16 units on each data emitter, and both tails are cut by as much.
+  Before this, the reference pair had more gain than the data pair, and a far
+  threshold read about 3% high.
+
+Each change was chosen by runs of ``benches/comp_speed.py`` (lane-like bits,
+180 samples a comparator, and the ramp deck described below) on copies of
+the cell at typical, with the sign-off tool's corner header, on 2026-12-21.
+The trip points are from a slow ramp of ±12 mV across each threshold at a
+fixed clock, 12 ns each way, and the static threshold from the same ramp
+with the clock held low, so that every master tracks. The table gives the
+worst comparator of the three.
+
+.. list-table:: Runs of the mend, schematic, typical (2026-12-21)
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Comparator
+     - share
+     - previous (mV)
+     - farthest wrong (mV)
+     - slow ramp, up − down (mV)
+     - CPU s
+   * - as built
+     - 0.1475
+     - 2.75
+     - 12.92
+     - 6.9
+     - 123
+   * - preamp 189 ohm at twice the current, master 2 mA on 125 ohm
+     - 0.0325
+     - 2.0
+     - 7.08
+     - 8.9
+     - 148
+   * - the same with 0.9 fF ideal kickback capacitors
+     - 0.035
+     - 1.25
+     - 5.78
+     -
+     - 136
+   * - pairs balanced by a smaller reference tail, no capacitors
+     - 0.0425
+     - 2.25
+     - 5.36
+     - 9.4
+     - 176
+   * - the same, hold pair Nx=2
+     - 0.0525
+     - 1.75
+     - 5.36
+     - 7.9
+     - 182
+   * - the same, master back at 1 mA on 250 ohm
+     - 0.08
+     - 3.25
+     - 5.35
+     -
+     - 178
+   * - master 150 ohm, hold pair Nx=2, 2 fF MIM capacitors
+     - 0.0775
+     - 0.5
+     - 4.73
+     - 4.2
+     -
+   * - the same, hold pair Nx=4
+     -
+     -
+     -
+     - 3.7
+     -
+   * - pairs balanced by data-emitter copies at 20 µA per Nx, master 125 ohm, 2 fF MIM
+     - −0.05
+     - 0.75
+     - 2.43
+     - 6.9
+     - 176
+   * - the mend as committed: bank at 82 µA per Nx, short collector resistors (CI bench, 150 samples)
+     - 0.0225
+     - 0.25
+     - 3.75
+     - 6.7
+     - 144
+
+The smaller reference tail balanced the pairs at typical only, and at fast a
+far threshold read 4 to 5 mV high. The copies of bit 4 at the data emitters
+balance them at every corner. The master at 150 ohm or with an Nx=2 hold pair
+stopped ``comp_speed`` at fast with "timestep too small" after a NaN in the
+self-heating limiter of the slave tail (see below), so the hold pair stays at
+Nx=1.
+
+With copies of bit 4 built of two Nx=8 cells and long collector resistors,
+the comparator leaned away from the bit before (share −0.05). That
+capacitance on the data emitters lifted the preamp's gain at high frequency.
+With short collector resistors and smaller copies the share is small and
+positive again.
+
+Trip points on a slow ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make comp-ramp`` runs the ramp deck (bench ``comp_ramp`` of
+``benches/long.toml``) at one corner. On the mended comparator at typical
+(``signoff sim benches/long.toml comp_ramp --corner typical``, 2026-12-21,
+229 CPU s):
+
+.. list-table:: Slow ramp, schematic, typical (mV)
+   :header-rows: 1
+
+   * - Comparator
+     - trip up
+     - trip down
+     - static
+     - farthest trip from static
+   * - high (+70.6)
+     - +5.19
+     - −1.47
+     - +0.24
+     - 4.95
+   * - zero (+5.4)
+     - +4.65
+     - −1.27
+     - +0.26
+     - 4.38
+   * - low (−70.7)
+     - +3.97
+     - −1.94
+     - +0.26
+     - 3.72
+
+Figures are relative to the DAC output. The target was trip points within
+about 1 mV of each other and of the static threshold, and it is not met. Most
+of the spread is self-heating of the master's hold pair: when a run of equal
+decisions keeps one hold transistor on, it warms and lowers its Vbe, which
+favours the same decision when the master next regenerates. With
+self-heating switched off in the master's hold pair only (a diagnostic copy,
+``selft=0``), an earlier version of the mend spread 3.9 mV instead of 9.4 mV,
+and with it off in every device of the comparator 2.9 mV. An Nx=2 hold pair
+halves its thermal resistance and took the spread from 9.4 to 7.9 mV, and
+Nx=4 from 4.2 to 3.7 mV on a later version, but an Nx=2 hold pair stopped the
+fast corner (below). On data like the lane's the decisions alternate and the
+hold pair's temperature averages out, which is why the fitted memory of the
+previous decision is within ±0.75 mV.
+
+Self-heating NaN at fast
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two states stopped ``comp_speed`` at fast with "timestep too small" after
+ngspice reported that the self-heating limiter received NaN. Both were found
+with a small deck, the ``comp_speed`` deck stopped at 5 to 9 ns with the bias
+and latch nodes and the thermal nodes of the latch transistors saved.
+
+The first came from the trim bank. With every bit built of cells at 20 µA per
+Nx (63 Nx a bank, plus 32 for the copies at the data emitters), their Cbc
+coupled the rise of the pair emitters into vbt during the supply ramp. vbt
+overshot to 1.09 V, the helper of ``bias_gen`` cut off, and its reference
+transistor sat saturated (Vce 0.16 V, Vbc +0.74 V) with nothing to pull vbt
+back but the 10 kohm pull-down. The run then stopped in ``bias_gen`` or in a
+slave tail. With bits 2 to 4 at 82 µA per Nx vbt peaked at 1.07 V (1.06 V
+with the first cell) and settled to 0.99 V by 4 ns, about 0.5 ns later than
+with the first cell, but the full deck at fast still stopped in its start-up,
+in the slave tail of the low comparator at 2.7 ns while vbt was 1.03 V. With
+the copies of bit 4 at Nx=2 as well (33 Nx of the comparator on vbt, against
+19 as built and 105 with the first bank) that deck ran through, and so did
+``comp_speed`` at fast without a restart. That version read the high
+threshold 5.75 mV high at speed, and its farthest wrong decision at fast was
+6.07 mV, so it was not kept, and the comparator as committed repeats its fast
+start-up once (``restarts`` 1).
+
+The second came with a master hold pair of Nx=2, or with 150 ohm master
+loads. The run stopped at 4 to 6.5 ns at a rising clock edge with trouble in
+the slave tail of the low comparator, once with vbt at its normal 0.99 V. The
+tail's temperature rose by less than 3 K, and its collector dipped to 0.67 V
+at the clock crossing, so its base-collector junction was forward biased by
+about 0.32 V (0.36 V in the start-up failure above), as in the comparator as
+built. So the state that ends in the NaN is a latch tail in soft saturation
+at the clock crossing at fast, and anything that raises vbt or deepens the
+dip brings it closer. We did not find what in the Nx=2 hold pair deepens it,
+so the hold pair stays at Nx=1.
 
 Calibration of the monitor comparators
 --------------------------------------
