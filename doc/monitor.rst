@@ -297,7 +297,10 @@ Every row passes at every corner. The largest term left is the offset at
 speed, which the fit separates from the memory. It is 1 to 3.5 mV above the
 DAC output where a slow ramp puts the static threshold within 0.8 mV of it,
 and at fast it grows with the threshold (+5.25 mV at +70.6 mV), so the high
-comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet. The
+comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet. It is
+not compression of the data pair, because at fast neither tails of 1.5 mA nor
+220 ohm emitter resistors changed it (+4.5 and +4.75 mV for the high
+comparator, copies of the cell run on ``comp_speed``, 2026-12-21). The
 fast run stopped in its start-up once and was repeated with the slower supply
 ramp, which took its CPU seconds over the budget of 200.
 
