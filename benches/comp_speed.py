@@ -36,7 +36,10 @@ INSERTION = 29.3e-12
 # within a few mV of their final values (about 2 mV at typical after 6 ns).
 RAMP = 1e-9
 RETRY_RAMP = 2e-9
-CLOCK_START = 1.5e-9
+# vbt overshoots by about 80 mV at start-up and takes until about 3 ns to settle at fast. A latch
+# tail clocked before then sits in soft saturation at the clock crossings, and the run stopped
+# there on a NaN in the self-heating limiter, so the clock fades in at 3 ns.
+CLOCK_START = 3e-9
 SETTLED = 6e-9
 SAMPLES = 150
 STEP = 4e-12
