@@ -187,8 +187,9 @@ each sample lies anywhere within ±62.6 mV of the threshold (h0 at the lane's
 codes, uniform), and the sampled bit within 20 mV of it. The sampled bits are
 denser near the threshold (20 mV × u², u uniform) and lie on the far side of
 the bit before three times in four, where a memory can turn a decision. The
-run starts from zero supplies, and each comparator decides 150 samples from
-6 ns on. The input is read at the clock crossing on the comparator pins,
+run starts from zero supplies with a 1 ns ramp, the clock fades in at 3 ns,
+after vbt has settled (see Self-heating NaN at fast), and each comparator
+decides 150 samples from 6 ns on. The input is read at the clock crossing on the comparator pins,
 against the DAC outputs as they are, and the decision 80 ps later at the
 slave outputs.
 
@@ -231,7 +232,7 @@ bit before.
        fit leaves, of each comparator
    * - ``restarts``
      - 1 when the start-up stopped with "timestep too small" and the run was
-       repeated with a 2 ns supply ramp
+       repeated with a 2 ns supply ramp (none in the runs below)
    * - ``cpu_s``
      - CPU seconds of the bench with its ngspice process
 
@@ -243,7 +244,7 @@ for its corner, and the monitor bench takes its guard from
 ``farthest_wrong_mv``. A reader fails when the file, the corner or a key is
 missing or not a number (``read_table`` in ``benches/comp_speed.py``).
 
-.. list-table:: ``comp_speed``, schematic, ``signoff sim signoff/cleom.toml comp_speed`` (2026-12-21)
+.. list-table:: ``comp_speed``, schematic, ``make -j3 comp-memory`` (2026-12-21)
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -253,7 +254,7 @@ missing or not a number (``read_table`` in ``benches/comp_speed.py``).
      - cold
      - fast
    * - ``share``
-     - 0.0225
+     - 0.0175
      - 0.030
      - 0.010
      - 0.030
@@ -261,22 +262,22 @@ missing or not a number (``read_table`` in ``benches/comp_speed.py``).
      - 3.75
      - 3.66
      - 3.00
-     - 4.89
+     - 4.81
    * - ``farthest_any_mv``
      - 3.75
      - 3.66
      - 3.00
-     - 4.89
+     - 4.81
    * - previous decision, largest magnitude (mV)
      - 0.25
      - 0.5
      - 0.25
-     - 1.25
+     - 0.5
    * - offset at speed, high / zero / low (mV)
-     - +3.5 / +3.0 / +1.0
+     - +3.5 / +2.5 / +1.0
      - +1.0 / +2.5 / +1.75
      - +1.5 / +2.5 / +1.75
-     - +5.25 / +2.5 / −0.75
+     - +4.25 / +2.5 / −0.5
    * - ``samples``
      - 450
      - 450
@@ -286,23 +287,22 @@ missing or not a number (``read_table`` in ``benches/comp_speed.py``).
      - 0
      - 0
      - 0
-     - 1
+     - 0
    * - ``cpu_s``
-     - 144
-     - 132
-     - 150
-     - 281
+     - 146
+     - 135
+     - 157
+     - 187
 
 Every row passes at every corner. The largest term left is the offset at
 speed, which the fit separates from the memory. It is 1 to 3.5 mV above the
 DAC output where a slow ramp puts the static threshold within 0.8 mV of it,
-and at fast it grows with the threshold (+5.25 mV at +70.6 mV), so the high
+and at fast it grows with the threshold (+4.25 mV at +70.6 mV), so the high
 comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet. It is
 not compression of the data pair, because at fast neither tails of 1.5 mA nor
 220 ohm emitter resistors changed it (+4.5 and +4.75 mV for the high
-comparator, copies of the cell run on ``comp_speed``, 2026-12-21). The
-fast run stopped in its start-up once and was repeated with the slower supply
-ramp, which took its CPU seconds over the budget of 200.
+comparator, copies of the cell run on ``comp_speed``, 2026-12-21). Every
+corner stays within the budget of 200 CPU s.
 
 The comparator as built, run on the same bench with 180 samples a comparator
 before the mend, gave:
@@ -359,16 +359,16 @@ The mended ``cml_comp`` attacks each part without adding a Vbe between the
 preamp and the master, because at the cold corner (2.375 V) a follower leaves
 too little for the clock pair and the tail:
 
-- The preamp loads are 189 ohm and the pairs run at twice the current of each
-  load, so the common mode stays near vcc − 0.31 V and the preamp pole is
-  about 5 ps. The emitter resistors are 163 ohm, for a gain of 0.78 to 0.86
-  over the corners.
+- The preamp loads are 189 ohm, half the first, and each carries about
+  1.64 mA instead of 0.93 mA, so the common mode stays near vcc − 0.31 V and
+  the preamp pole is about 5 ps. The emitter resistors are 163 ohm, for a gain
+  of 0.78 to 0.86 over the corners.
 - The master runs at 2 mA on 125 ohm, with the same swing, so it settles twice
   as fast from the last decision and from the bit before.
 - A MIM capacitor (1.14 µm square, about 2 fF) from each slave output to the
   master output of the same sign cancels the kickback. It is the smallest MIM
   of the kit and about twice the Cbc, and the fitted memory of the previous
-  decision is within ±1.25 mV at every corner.
+  decision is within ±0.5 mV at every corner.
 - Both pairs carry the same current at code 16 at every corner. The trim bank
   puts 16 units on each reference emitter there, so two copies of bit 4 held
   on put 16 units on each data emitter, and both tails are cut by as much.
@@ -448,11 +448,11 @@ worst comparator of the three.
      - 6.9
      - 176
    * - the mend as committed: bank at 82 µA per Nx, short collector resistors (CI bench, 150 samples)
-     - 0.0225
+     - 0.0175
      - 0.25
      - 3.75
      - 6.7
-     - 144
+     - 146
 
 The smaller reference tail balanced the pairs at typical only, and at fast a
 far threshold read 4 to 5 mV high. The copies of bit 4 at the data emitters
@@ -511,7 +511,7 @@ halves its thermal resistance and took the spread from 9.4 to 7.9 mV, and
 Nx=4 from 4.2 to 3.7 mV on a later version, but an Nx=2 hold pair stopped the
 fast corner (below). On data like the lane's the decisions alternate and the
 hold pair's temperature averages out, which is why the fitted memory of the
-previous decision is within ±0.75 mV.
+previous decision is within ±0.5 mV at every corner.
 
 Self-heating NaN at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -535,8 +535,7 @@ the copies of bit 4 at Nx=2 as well (33 Nx of the comparator on vbt, against
 19 as built and 105 with the first bank) that deck ran through, and so did
 ``comp_speed`` at fast without a restart. That version read the high
 threshold 5.75 mV high at speed, and its farthest wrong decision at fast was
-6.07 mV, so it was not kept, and the comparator as committed repeats its fast
-start-up once (``restarts`` 1).
+6.07 mV, so it was not kept.
 
 The second came with a master hold pair of Nx=2, or with 150 ohm master
 loads. The run stopped at 4 to 6.5 ns at a rising clock edge with trouble in
@@ -548,6 +547,13 @@ built. So the state that ends in the NaN is a latch tail in soft saturation
 at the clock crossing at fast, and anything that raises vbt or deepens the
 dip brings it closer. We did not find what in the Nx=2 hold pair deepens it,
 so the hold pair stays at Nx=1.
+
+``bias_gen`` itself lets vbt overshoot by about 80 mV at start-up, with every
+comparator, and at fast it settles by about 3 ns. ``comp_speed`` therefore
+fades its clock in at 3 ns, as the lane does at 3.5 ns or later. With the
+clock at 1.5 ns the fast run of the comparator as committed stopped once and
+ran through on its repeat with a 2 ns ramp (281 CPU s). Decks that clock the
+comparator while vbt is still high at fast can meet the same stop.
 
 Calibration of the monitor comparators
 --------------------------------------
