@@ -454,12 +454,16 @@ worst comparator of the three.
      - 6.7
      - 146
 
-The smaller reference tail balanced the pairs at typical only, and at fast a
-far threshold read 4 to 5 mV high. The copies of bit 4 at the data emitters
-balance them at every corner. The master at 150 ohm or with an Nx=2 hold pair
-stopped ``comp_speed`` at fast with "timestep too small" after a NaN in the
-self-heating limiter of the slave tail (see below), so the hold pair stays at
-Nx=1.
+The smaller reference tail matched the pair currents at typical only, and at
+fast the high comparator read its threshold 5 mV high at speed. The copies of
+bit 4 at the data emitters match the currents of the two pairs within 0.03%
+at every corner (operating points at code 16), which leaves the static
+threshold within 0.3 mV of the DAC output on the slow ramp at typical, but
+not the offset at speed at fast (see Mask edges).
+
+The master at 150 ohm or with an Nx=2 hold pair stopped ``comp_speed`` at
+fast with "timestep too small" after a NaN in the self-heating limiter of the
+slave tail (see below), so the hold pair stays at Nx=1.
 
 With copies of bit 4 built of two Nx=8 cells and long collector resistors,
 the comparator leaned away from the bit before (share −0.05). That
