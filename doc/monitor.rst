@@ -295,10 +295,11 @@ missing or not a number (``read_table`` in ``benches/comp_speed.py``).
      - 187
 
 Every row passes at every corner. The largest term left is the offset at
-speed, which the fit separates from the memory. It is 1 to 3.5 mV above the
-DAC output where a slow ramp puts the static threshold within 0.8 mV of it,
-and at fast it grows with the threshold (+4.25 mV at +70.6 mV), so the high
-comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet. It is
+speed, which the fit separates from the memory. At typical it is 1 to 3.5 mV,
+while a slow ramp puts the static threshold within 0.3 mV of the DAC output.
+At fast it grows with the threshold (+4.25 mV at +70.6 mV), so the high
+comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet, and
+a static trim search does not see it. It is
 not compression of the data pair, because at fast neither tails of 1.5 mA nor
 220 ohm emitter resistors changed it (+4.5 and +4.75 mV for the high
 comparator, copies of the cell run on ``comp_speed``, 2026-12-21). Every
