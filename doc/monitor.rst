@@ -476,11 +476,11 @@ Trip points on a slow ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make comp-ramp`` runs the ramp deck (bench ``comp_ramp`` of
-``benches/long.toml``) at one corner. On the mended comparator at typical
-(``signoff sim benches/long.toml comp_ramp --corner typical``, 2026-12-21,
-229 CPU s):
+``benches/long.toml``) at one corner. On the mended comparator
+(``signoff sim benches/long.toml comp_ramp``, 2026-12-21, 201 CPU s at typical
+and 251 CPU s at fast):
 
-.. list-table:: Slow ramp, schematic, typical (mV)
+.. list-table:: Slow ramp, schematic (mV)
    :header-rows: 1
 
    * - Comparator
@@ -488,21 +488,36 @@ Trip points on a slow ramp
      - trip down
      - static
      - farthest trip from static
-   * - high (+70.6)
+   * - high (+70.6), typical
      - +5.19
      - −1.47
      - +0.24
      - 4.95
-   * - zero (+5.4)
-     - +4.65
+   * - zero (+5.4), typical
+     - +4.90
      - −1.27
      - +0.26
-     - 4.38
-   * - low (−70.7)
+     - 4.64
+   * - low (−70.7), typical
      - +3.97
-     - −1.94
-     - +0.26
+     - −1.44
+     - +0.25
      - 3.72
+   * - high, fast
+     - +4.90
+     - +1.01
+     - +0.87
+     - 4.02
+   * - zero, fast
+     - +4.61
+     - −1.28
+     - +0.48
+     - 4.14
+   * - low, fast
+     - +3.25
+     - −2.90
+     - −0.02
+     - 3.27
 
 Figures are relative to the DAC output. The target was trip points within
 about 1 mV of each other and of the static threshold, and it is not met. Most
