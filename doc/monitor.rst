@@ -298,12 +298,18 @@ Every row passes at every corner. The largest term left is the offset at
 speed, which the fit separates from the memory. At typical it is 1 to 3.5 mV,
 while a slow ramp puts the static threshold within 0.3 mV of the DAC output.
 At fast it grows with the threshold (+4.25 mV at +70.6 mV), so the high
-comparator sets ``farthest_wrong_mv`` there. Its cause is not known yet, and
-a static trim search does not see it. It is
-not compression of the data pair, because at fast neither tails of 1.5 mA nor
-220 ohm emitter resistors changed it (+4.5 and +4.75 mV for the high
-comparator, copies of the cell run on ``comp_speed``, 2026-12-21). Every
-corner stays within the budget of 200 CPU s.
+comparator sets ``farthest_wrong_mv`` there. A static trim search does not
+see it. It comes with ``ref_dac``: with each reference input driven from an
+ideal source through 50 ohm instead, the offset at fast was −0.25 mV at all
+three thresholds and the farthest wrong decision 1.16 mV, although the DAC
+outputs at the pins move by only 0.2 mV rms. It is not compression of the
+data pair or the data source, because at fast neither tails of 1.5 mA, nor
+220 ohm emitter resistors, nor a 25 ohm data source changed it (+4.5, +4.75
+and +4.5 mV for the high comparator). These were runs of ``comp_speed`` on
+copies of the cell or the deck at fast, 2026-12-21, and what in the DAC
+causes it is not found yet. Every corner stays within the budget of
+200 CPU s. The three DACs are most of that cost, because the same deck with
+ideal references took 68 CPU s at fast.
 
 The comparator as built, run on the same bench with 180 samples a comparator
 before the mend, gave:
