@@ -45,27 +45,35 @@ OVERRIDE_STOP = 3e-9
 PULSE_BITS = 19
 PULSE_AT = 2
 
-# The h1 DAC starts from zero with the supplies and is still 7 mV high after 5 ns at the slow
-# corner, so the first compared bit comes 72 bits (4.5 ns) after the data start. A code change
-# would leave the DAC to settle again, so the wrong sign comes from crossing the DAC outputs at
-# the comparators in the same run, SWAP_GAP bits after the last bit compared at the right sign.
+# The h1 DAC comes up from zero supplies, and again after the code change to the wrong sign,
+# through the slice's level shifters, whose weak latches take nanoseconds. A short deck of the
+# level shifters and the DAC alone first finds how long it takes at this corner, and the PRBS run
+# compares bits only from SETTLE_MARGIN after that (Schedule in the DFE doc).
 PATTERN = 127
-FIRST_BIT = 72
-SWAP_GAP = 4
 WRONG_BITS = 48
-LATENCY_BITS = 14
+DAC_TOLERANCE = 1e-3
+SETTLE_MARGIN = 0.3e-9
+LEVEL_BITS = 16
 
-# the crossing is break before make, 20 ps apart, through 1 ohm
-SWAP_SPLIT = 20e-12
-SWAP_EDGE = 3e-12
-SWAP_SIEMENS = 1.0
+# DAC deck: no clock or data, so a coarse step will do
+DAC_DECK_STEP = 20e-12
+DAC_CHANGE = 14e-9
+DAC_STOP = 28e-9
 
 PULSE_PROBES = ["dinp", "dinn", "ckdp", "ckdn", "sck_ip", "sck_in"]
 RUN_PROBES = ["ckdp", "ckdn", "qepp", "qepn", "qemp", "qemn", "qopp", "qopn",
               "qomp", "qomn", "yep", "yen", "yop", "yon", "lep", "len", "lop", "lon", "h1p", "h1n",
-              "dinp", "dinn"]
+              "dinp", "dinn", "vcc", "b0h", "b1h", "b2h", "b3h", "calh", "calhb",
+              *[f"h1c{k}{side}" for k in range(4) for side in ("h", "hb")]]
 OVERRIDE_PREFIXES = ("Xlopen", "Xlpick", "XMforce", "XRforce", "Cwire_forcea", "Cwire_forceb")
 GLOBAL = {"vcc", "vdd", "vss", "0", "vbt"}
+
+# code bits at CMOS level through 200 ohm into the slice's level shifters, as the monitor bench
+CODE_OHMS = 200
+CODE_TAU = 20e-12
+RAIL_PAIRS = [("cal", "cal")] + [(f"ctle{k}", f"b{k}") for k in range(4)] + [(f"h1c{k}", f"h1c{k}") for k in range(4)]
+RAIL_CELLS = ("Xlcal", "Xlb0", "Xlb1", "Xlb2", "Xlb3", "Xlh10", "Xlh11", "Xlh12", "Xlh13")
+FRONT_CELLS = ("Xterm", "Xctle1", "Xctle2", "Cwire_dinp", "Cwire_dinn", "Xdac_h1")
 
 
 def code_bits(value, width=4):
@@ -277,15 +285,6 @@ def smooth_nrz(sequence, start, amplitude, echo=0.0):
     return " +\n+ ".join(terms)
 
 
-def swap_lines(at):
-    """Four switches from the h1 DAC outputs to the comparator references, crossed at `at`."""
-    straight = f"0.5 * (1 - tanh((time - {at - SWAP_SPLIT / 2:.6e}) / {SWAP_EDGE:.2e}))"
-    crossed = f"0.5 * (1 + tanh((time - {at + SWAP_SPLIT / 2:.6e}) / {SWAP_EDGE:.2e}))"
-    pairs = (("pp", "dacp", "h1p", straight), ("nn", "dacn", "h1n", straight),
-             ("pn", "dacp", "h1n", crossed), ("np", "dacn", "h1p", crossed))
-    return [f"Bswap_{tag} {a} {b} I = {SWAP_SIEMENS:g} * {gate} * v({a}, {b})" for tag, a, b, gate in pairs]
-
-
 def slice_lines(prefixes, suffix=""):
     """Lines of rx_slice.sp whose instance name is listed or starts with a listed name and _, vss as 0.
 
@@ -309,38 +308,50 @@ def slice_lines(prefixes, suffix=""):
 
 
 def rail_lines(codes):
-    """The static 2.5 V code lines as ideal rails, where the slice has lshift cells.
-
-    Nine level shifters that do nothing after start-up took a quarter of a pulse run's CPU time.
-    """
-    pairs = [("cal", "cal")] + [(f"ctle{k}", f"b{k}") for k in range(4)]
-    pairs += [(f"h1c{k}", f"h1c{k}") for k in range(4)]
+    """The static 2.5 V code lines as ideal rails at their settled levels, for the pulse runs."""
     lines = []
-    for low, high in pairs:
+    for low, high in RAIL_PAIRS:
         bit = codes[low]
         lines += [f"E{high}h {high}h 0 vcc 0 {bit}", f"E{high}hb {high}hb 0 vcc 0 {1 - bit}"]
     return lines
 
 
-def swap_time(phase):
-    """Midway between the sampling instants of the last bit at the right sign and the first at the wrong one."""
-    return DATA_START + phase + (FIRST_BIT + PATTERN - 1 + (SWAP_GAP + 1) / 2) * UI
+def code_lines(codes, change=None):
+    """Code bits at CMOS level through 200 ohm, following vdd up.
+
+    A bit given as a pair (before, after) steps from one to the other at `change`.
+    """
+    lines = []
+    for name, bit in codes.items():
+        before, after = bit if isinstance(bit, tuple) else (bit, bit)
+        level = f"{before}"
+        if before != after:
+            if change is None:
+                raise ValueError(f"code bit {name} changes with no time given")
+            level += f" + {after - before} * 0.5 * (1 + tanh((time - {change:.6e}) / {CODE_TAU:.2e}))"
+        lines += [f"Bcode_{name} s_{name} 0 V = v(vdd) * ({level})", f"Rcode_{name} s_{name} {name} {CODE_OHMS:g}"]
+    return lines
 
 
-def deck(header, cells, settings, sequence, clock_rise, control, swap=None):
+def deck(header, cells, settings, sequence, clock_rise, control, change=None):
     """The DFE of rx_slice with its clock path, fed from the far end through channel, pads and CTLE.
 
-    The h1 DAC reaches the comparators straight, or crossed from the time swap on.
+    With settings["h1_after"] the h1 code bits step to that code at `change`, and every code
+    line comes through the slice's level shifters. Without it the code lines are ideal rails.
     """
     codes = {"cal": 0, "dfe_open": 0, "dfe_pick": 0}
-    for prefix, key in (("ctle", "ctle"), ("h1c", "h1")):
-        for k, bit in enumerate(code_bits(settings[key])):
-            codes[f"{prefix}{k}"] = bit
-    far = smooth_nrz(sequence, DATA_START, FAR_END_PPD, settings["echo"])
-    if swap is None:
-        references = ["Rh1_p dacp h1p 1", "Rh1_n dacn h1n 1"]
+    after = settings.get("h1_after", settings["h1"])
+    for k, (bit, later) in enumerate(zip(code_bits(settings["h1"]), code_bits(after))):
+        codes[f"h1c{k}"] = (bit, later)
+    for k, bit in enumerate(code_bits(settings["ctle"])):
+        codes[f"ctle{k}"] = bit
+    shifted = "h1_after" in settings
+    if shifted:
+        rails = ["* level shifters, from the slice", *slice_lines(RAIL_CELLS)]
     else:
-        references = swap_lines(swap)
+        rails = ["* code lines at their settled levels", *rail_lines({k: v[0] if isinstance(v, tuple) else v
+                                                                       for k, v in codes.items()})]
+    far = smooth_nrz(sequence, DATA_START, FAR_END_PPD, settings["echo"])
 
     lines = [
         "* cleom DFE case",
@@ -354,8 +365,8 @@ def deck(header, cells, settings, sequence, clock_rise, control, swap=None):
         "Xbias vbt vcc 0 bias_gen",
         "",
         "* code bits",
-        *[f"Vcode_{name} {name} 0 {{{'vdd' if bit else '0'}}}" for name, bit in codes.items()],
-        *rail_lines(codes),
+        *code_lines(codes, change),
+        *rails,
         "",
         "* far end, 50 ohm per side, channel and AC coupling",
         *smooth_lines("far", "far_p", "far_n", far),
@@ -366,17 +377,8 @@ def deck(header, cells, settings, sequence, clock_rise, control, swap=None):
         "Cac_p line_p padp 10n IC={-0.9 * vcc}",
         "Cac_n line_n padn 10n IC={-0.9 * vcc}",
         "",
-        "* pads and CTLE",
-        "Xterm padp padn calh vcc 0 rx_term",
-        "Xctle1 padp padn midp midn b0h b1h b2h b3h vbt vcc 0 ctle_stage",
-        "Xctle2 midp midn dinp dinn b0h b1h b2h b3h vbt vcc 0 ctle_stage",
-        "Cwire_dinp dinp 0 40f",
-        "Cwire_dinn dinn 0 40f",
-        "",
-        "* h1 reference",
-        "Xdac_h1 h1c0 h1c1 h1c2 h1c3 h1c0h h1c0hb h1c1h h1c1hb h1c2h h1c2hb h1c3h h1c3hb"
-        " calh calhb cal dacp dacn vbt vcc 0 ref_dac",
-        *references,
+        "* pads, CTLE and the h1 DAC, from the slice",
+        *slice_lines(FRONT_CELLS),
         "",
         "* 8 GHz I and Q, 50 ohm per side, AC coupled",
         *smooth_lines("ck_i", "sck_ip", "sck_in", smooth_clock(clock_rise, CLOCK_PPD, CLOCK_START)),
@@ -439,16 +441,115 @@ def control(stop, out, probes, step=STEP):
     ])
 
 
-def simulate(header, cells, folder, name, settings, sequence, clock_rise, probes, swap=None, step=STEP):
+def simulate(header, cells, folder, name, settings, sequence, clock_rise, probes, change=None, step=STEP):
     stop = DATA_START + len(sequence) * UI
     out = folder / f"{name}.txt"
     out.unlink(missing_ok=True)
-    text = deck(header, cells, settings, sequence, clock_rise, control(stop, out.name, probes, step), swap)
+    text = deck(header, cells, settings, sequence, clock_rise, control(stop, out.name, probes, step), change)
     spice.measures(spice.run(text, folder, name), ["dfe_run_done"])
     t, wave = spice.read_wrdata(out, [f"v({name})" for name in probes])
     if t[-1] < stop * 0.999:
         raise RuntimeError(f"run {name} stops at {t[-1]:.3e} s")
     return t, wave
+
+
+def dac_deck(header, cells, settings, out):
+    """Level shifters of the h1 code and cal, the h1 DAC and the termination that shares calh.
+
+    The h1 code steps to settings["h1_after"] at DAC_CHANGE.
+    """
+    codes = {"cal": 0}
+    for k, (bit, later) in enumerate(zip(code_bits(settings["h1"]), code_bits(settings["h1_after"]))):
+        codes[f"h1c{k}"] = (bit, later)
+    lines = [
+        "* cleom h1 DAC settling",
+        f".include {header}",
+        f".include {cells}",
+        f"Vcc vcc 0 {spice.ramp('vcc', RAMP)}",
+        f"Vdd vdd 0 {spice.ramp('vdd', RAMP / 2)}",
+        "Xbias vbt vcc 0 bias_gen",
+        *code_lines(codes, DAC_CHANGE),
+        *slice_lines(("Xlcal", "Xlh10", "Xlh11", "Xlh12", "Xlh13", "Xterm", "Xdac_h1")),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "option klu",
+        f"tran {DAC_DECK_STEP:.3e} {DAC_STOP:.6e} 0 {DAC_DECK_STEP:.3e} uic",
+        f"wrdata {out} v(h1p) v(h1n)",
+        "echo dac_run_done = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_since(instants, values, start, end, tolerance=DAC_TOLERANCE):
+    """First instant from `start` on after which the samples up to `end` stay within tolerance of
+    their level, the median of the last LEVEL_BITS samples up to `end`. Returns that instant and
+    the level.
+    """
+    instants, values = vector("instants", instants), vector("values", values)
+    same_length(instants=instants, values=values)
+    window = (instants >= start) & (instants <= end)
+    if np.count_nonzero(window) <= LEVEL_BITS:
+        raise ValueError("too few samples to judge settling")
+    times, samples = instants[window], values[window]
+    level = float(np.median(samples[-LEVEL_BITS:]))
+    outside = np.flatnonzero(np.abs(samples - level) > tolerance)
+    if outside.size == 0:
+        return float(times[0]), level
+    if outside[-1] >= times.size - LEVEL_BITS:
+        raise ValueError(f"the DAC is still moving at {times[outside[-1]] * 1e9:.2f} ns")
+    return float(times[outside[-1] + 1]), level
+
+
+def dac_settling(header, cells, folder, settings):
+    """Times for the DAC to come within tolerance, from the start and from the code change."""
+    out = folder / "dac.txt"
+    out.unlink(missing_ok=True)
+    spice.measures(spice.run(dac_deck(header, cells, settings, out.name), folder, "dac"), ["dac_run_done"])
+    t, wave = spice.read_wrdata(out, ["v(h1p)", "v(h1n)"])
+    if t[-1] < DAC_STOP * 0.999:
+        raise RuntimeError(f"DAC run stops at {t[-1]:.3e} s")
+    instants = np.arange(RAMP, DAC_STOP, UI)
+    h1 = np.interp(instants, t, differential(wave, "h1"))
+    before = settled_since(instants, h1, 0.0, DAC_CHANGE)[0]
+    after = settled_since(instants, h1, DAC_CHANGE, DAC_STOP)[0]
+    return before, after - DAC_CHANGE
+
+
+def tail_bits(phase):
+    """Bits sent after the last compared one, so that its path latch has held it for a read."""
+    return int(np.ceil(phase / UI)) + 2
+
+
+def schedule(phase, settled, resettled):
+    """First bit at each sign, and the code change between them, from the DAC's settling times."""
+    def bit_after(time):
+        return int(np.ceil((time - DATA_START - phase) / UI))
+
+    first = bit_after(settled + SETTLE_MARGIN)
+    change = DATA_START + phase + (first + PATTERN - 1 + 2.5) * UI
+    wrong_first = bit_after(change + resettled + SETTLE_MARGIN)
+    return first, change, wrong_first
+
+
+def rail_error(t, wave, instants, levels):
+    """Largest distance of a code line from its level (1 at vcc, 0 at 0) at the given instants."""
+    vcc = np.interp(instants, t, wave["v(vcc)"])
+    return max(float(np.max(np.abs(np.interp(instants, t, wave[f"v({node})"]) - vcc * level)))
+               for node, level in levels.items())
+
+
+def rail_levels(settings, h1):
+    levels = {"calh": 0, "calhb": 1}
+    for k, bit in enumerate(code_bits(settings["ctle"])):
+        levels[f"b{k}h"] = bit
+    for k, bit in enumerate(code_bits(h1)):
+        levels.update({f"h1c{k}h": bit, f"h1c{k}hb": 1 - bit})
+    return levels
 
 
 def differential(wave, name):
@@ -509,16 +610,16 @@ def run_errors(t, wave, sent, phase, first, count):
     instants = np.concatenate([path[0] for path in paths])
     bits = np.concatenate([path[1] for path in paths])
 
-    # edges during start-up are not locked yet and decide nothing compared
-    settled = instants > DATA_START + phase + (FIRST_BIT - 4) * UI
+    # edges long before the window are not locked yet and decide nothing compared
+    settled = instants > DATA_START + phase + (first - 4) * UI
     index = bit_index(instants[settled], DATA_START, phase)
     return compare(sent, index, bits[settled], first, count)
 
 
-def loop_timing(t, wave, phase, until):
+def loop_timing(t, wave, since, until):
     """Comparator clock to q, clock to the other path's select, select to out and the settling margin."""
     figures = {}
-    keep = (t > DATA_START + phase + (FIRST_BIT - 4) * UI) & (t < until)
+    keep = (t > since) & (t < until)
     t = t[keep]
     wave = {key: value[keep] for key, value in wave.items()}
     clock = differential(wave, "ckd")
@@ -611,33 +712,53 @@ def main(argv):
                     "phase_ps": phase * 1e12, "peak_offset_ps": (chosen["time"] - peak) * 1e12,
                     "insertion_ps": insertion * 1e12})
 
-    # PRBS7 with h1 at its code, then the DAC outputs crossed for the wrong sign
-    clock_rise = DATA_START + phase - insertion
+    # PRBS7 with h1 at its code, then the code that gives the wrong sign
     if mode != "pulse":
         check_h1(cursors)
-        settings["h1"] = code
-        wrong_first = FIRST_BIT + PATTERN + SWAP_GAP
-        count = wrong_first + WRONG_BITS if mode == "case" else FIRST_BIT + PATTERN
-        sent = prbs7(count + LATENCY_BITS)
-        swap = swap_time(phase)
-        t, wave = simulate(header, cells, folder, "prbs", settings, sent, clock_rise, RUN_PROBES,
-                           swap if mode == "case" else None, step)
-        errors, bits = run_errors(t, wave, sent, phase, FIRST_BIT, PATTERN)
-        figures.update({"errors": errors, "bits": bits})
-        h1 = differential(wave, "h1")
-        figures["h1_dac_mv"] = float(np.interp(swap - 2 * UI, t, h1)) * 1e3
-        figures.update(loop_timing(t, wave, phase, swap - UI))
+        settings.update({"h1": code, "h1_after": DAC_CODES - 1 - code if mode == "case" else code})
+        settled, resettled = dac_settling(header, cells, folder, settings)
+        first, change, wrong_first = schedule(phase, settled, resettled)
+        progress(f"pulse runs and DAC deck done, the right sign from bit {first}, the wrong sign from bit "
+                 f"{wrong_first}", started)
+        figures.update({"first_bit": first, "wrong_first_bit": wrong_first, "change_ns": change * 1e9,
+                        "predicted_settled_ns": settled * 1e9, "predicted_resettled_ns": resettled * 1e9})
+        count = wrong_first + WRONG_BITS if mode == "case" else first + PATTERN
+        sent = prbs7(count + tail_bits(phase))
+        t, wave = simulate(header, cells, folder, "prbs", settings, sent, DATA_START + phase - insertion,
+                           RUN_PROBES, change, step)
+        figures.update(dict(zip(("errors", "bits"), run_errors(t, wave, sent, phase, first, PATTERN))))
+        figures.update(loop_timing(t, wave, DATA_START + phase + (first - 4) * UI, change - UI))
+
+        # DAC at every sampling instant, and the code lines at the compared bits
+        instants = DATA_START + phase + np.arange(count) * UI
+        h1 = np.interp(instants, t, differential(wave, "h1"))
+        last = instants[first + PATTERN - 1]
+        settled, level = settled_since(instants, h1, 0.0, last)
+        slack = instants[first] - settled
+        figures.update({"h1_dac_mv": level * 1e3, "dac_settled_ns": settled * 1e9})
+        right = instants[first:first + PATTERN]
+        figures["rail_error_mv"] = rail_error(t, wave, right, rail_levels(settings, settings["h1"])) * 1e3
         if mode == "case":
-            errors, bits = run_errors(t, wave, sent, phase, wrong_first, WRONG_BITS)
-            figures.update({"wrong_sign_errors": errors, "wrong_sign_bits": bits,
-                            "wrong_sign_h1_mv": float(np.interp(t[-1] - UI, t, h1)) * 1e3})
-        write_samples(folder / "din_samples.txt", t, differential(wave, "din"),
-                      DATA_START + phase + np.arange(FIRST_BIT, count) * UI)
+            figures.update(dict(zip(("wrong_sign_errors", "wrong_sign_bits"),
+                                    run_errors(t, wave, sent, phase, wrong_first, WRONG_BITS))))
+            resettled, level = settled_since(instants, h1, change, instants[-1])
+            slack = min(slack, instants[wrong_first] - resettled)
+            wrong = instants[wrong_first:]
+            figures.update({"wrong_sign_h1_mv": level * 1e3, "dac_resettled_ns": (resettled - change) * 1e9})
+            figures["rail_error_mv"] = max(figures["rail_error_mv"], 1e3 * rail_error(
+                t, wave, wrong, rail_levels(settings, settings["h1_after"])))
+        figures["dac_slack_ns"] = slack * 1e9
+        write_samples(folder / "din_samples.txt", t, differential(wave, "din"), instants[first:])
 
     figures["cpu_s"] = time.process_time() - started + os.times().children_user
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def progress(text, started):
+    print(f"dfe: {text} ({time.process_time() - started + os.times().children_user:.0f} CPU s)",
+          file=sys.stderr, flush=True)
 
 
 def write_samples(path, t, din, instants):

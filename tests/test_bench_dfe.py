@@ -25,9 +25,12 @@ def held(t, changes, levels, edge=4e-12):
     return v
 
 
-def dfe_outputs(bits, start, phase, delay=30e-12, step=1e-12):
-    """Clock at the comparators and both path latch outputs for a run of sent bits."""
-    stop = start + (len(bits) + 4) * UI
+def dfe_outputs(bits, start, phase, delay=30e-12, step=1e-12, tail=4):
+    """Clock at the comparators and both path latch outputs for a run of sent bits.
+
+    The record ends tail UI after the last bit sent, as a run does with tail=0.
+    """
+    stop = start + (len(bits) + tail) * UI
     t = np.arange(0.0, stop, step)
     first_rise = start + phase
     clock = square(t, first_rise)
@@ -80,20 +83,20 @@ def test_a_one_bit_shift_makes_errors():
 
 
 def test_errors_are_counted_in_their_own_window():
-    wrong_first = dfe.FIRST_BIT + dfe.PATTERN + dfe.SWAP_GAP
-    sent = prbs7(wrong_first + dfe.WRONG_BITS + dfe.LATENCY_BITS)
+    first, wrong_first = 72, 72 + dfe.PATTERN + 4
+    phase = 0.57e-9
+    sent = prbs7(wrong_first + dfe.WRONG_BITS + dfe.tail_bits(phase))
     received = sent.copy()
     # one error at the right sign, one in the gap, three at the wrong sign
     for n in (100, wrong_first - 2, wrong_first, wrong_first + 1, wrong_first + 30):
         received[n] ^= 1
-    phase = 0.57e-9
-    t, clock, lep, lop = dfe_outputs(received, dfe.DATA_START, phase)
+    t, clock, lep, lop = dfe_outputs(received, dfe.DATA_START, phase, tail=0)
     wave = {"v(ckdp)": clock / 2, "v(ckdn)": -clock / 2, "v(lep)": lep / 2, "v(len)": -lep / 2,
             "v(lop)": lop / 2, "v(lon)": -lop / 2}
-    assert dfe.run_errors(t, wave, sent, phase, dfe.FIRST_BIT, dfe.PATTERN) == (1, 127)
+    assert dfe.run_errors(t, wave, sent, phase, first, dfe.PATTERN) == (1, 127)
     assert dfe.run_errors(t, wave, sent, phase, wrong_first, dfe.WRONG_BITS) == (3, 48)
     with pytest.raises(ValueError, match="outside"):
-        dfe.run_errors(t, wave, sent, phase, wrong_first, dfe.WRONG_BITS + dfe.LATENCY_BITS + 1)
+        dfe.run_errors(t, wave, sent, phase, wrong_first, dfe.WRONG_BITS + dfe.tail_bits(phase) + 1)
 
 
 def test_unlocked_instants_fail():
@@ -335,36 +338,149 @@ def test_far_end_edges_keep_the_linear_edge_times():
     assert rise[1] == pytest.approx(dfe.EDGE / 2, abs=0.1e-12)
 
 
-def swap_gates(at, t):
-    """Conductance factor of each reference switch at the times t, by the nodes it joins."""
-    gates = {}
-    for line in dfe.swap_lines(at):
+# code bits, level shifters and the DAC's settling
+
+def code_level(line, t, vdd=1.2):
+    """Value of a code bit B source at the times t."""
+    expression = line.split("V = ", 1)[1].replace("v(vdd)", str(vdd))
+    return far_end(expression, t) * np.ones_like(t)
+
+
+def test_code_bits_step_at_the_change_through_200_ohm():
+    at = 15e-9
+    lines = dfe.code_lines({"cal": 0, "h1c0": (1, 0), "h1c2": (0, 1), "ctle3": 1}, at)
+    sources = {line.split()[0]: line for line in lines}
+    assert sources["Rcode_h1c0"].split()[1:] == ["s_h1c0", "h1c0", "200"]
+    t = np.array([at - 100e-12, at + 100e-12])
+    assert code_level(sources["Bcode_h1c0"], t) == pytest.approx([1.2, 0], abs=1e-3)
+    assert code_level(sources["Bcode_h1c2"], t) == pytest.approx([0, 1.2], abs=1e-3)
+    assert code_level(sources["Bcode_ctle3"], t) == pytest.approx([1.2, 1.2])
+    assert code_level(sources["Bcode_cal"], t) == pytest.approx([0, 0])
+    with pytest.raises(ValueError, match="no time"):
+        dfe.code_lines({"h1c0": (1, 0)})
+
+
+def case_deck(settings, change=15e-9):
+    return dfe.deck("header.spice", "cells.spice", settings, [0, 1, 1, 0], 1.5e-9, ".control\n.endc", change)
+
+
+def nodes_of(text):
+    """Nodes of each element line, by element name."""
+    found = {}
+    for line in text.splitlines():
         words = line.split()
-        expression = line.split("I = ", 1)[1].replace(f"v({words[1]}, {words[2]})", "1")
-        gates[(words[1], words[2])] = far_end(expression, t)
-    return gates
+        if words and words[0][0] in "XRCBEV":
+            found[words[0]] = [w for w in words[1:] if "=" not in w and not w.startswith("{")]
+    return found
 
 
-def test_reference_swap_crosses_the_dac_outputs_break_before_make():
-    at = 10e-9
-    gates = swap_gates(at, np.array([at - 30e-12, at + 30e-12]))
-    assert set(gates) == {("dacp", "h1p"), ("dacn", "h1n"), ("dacp", "h1n"), ("dacn", "h1p")}
-    for straight in (("dacp", "h1p"), ("dacn", "h1n")):
-        assert gates[straight] == pytest.approx([1, 0], abs=1e-4)
-    for crossed in (("dacp", "h1n"), ("dacn", "h1p")):
-        assert gates[crossed] == pytest.approx([0, 1], abs=1e-4)
-    t = np.arange(at - 50e-12, at + 50e-12, 0.1e-12)
-    gates = swap_gates(at, t)
-    assert np.max(gates[("dacp", "h1p")] * gates[("dacp", "h1n")]) < 1e-3
+def test_case_deck_takes_the_h1_code_through_the_slice_level_shifters():
+    text = case_deck({"ctle": 8, "echo": 0.5, "h1": 11, "h1_after": 4})
+    elements = nodes_of(text)
+    for name in ("Xlcal", "Xlb0", "Xlb3", "Xlh10", "Xlh13", "Xdac_h1", "Xterm", "Xctle2"):
+        assert name in elements
+    assert not any(name.startswith(("E", "Bswap")) for name in elements)
+    # the DAC outputs reach the comparators and nothing else
+    for node in ("h1p", "h1n"):
+        touching = sorted(name for name, nodes in elements.items() if node in nodes)
+        assert touching == ["Xdac_h1", "Xdem", "Xdep", "Xdom", "Xdop"]
+    change = dfe.code_lines({"h1c0": (1, 0)}, 15e-9)[0].split("V = ", 1)[1]
+    assert change in text
 
 
-def test_swap_falls_between_the_right_and_the_wrong_bits():
-    phase = 0.58e-9
-    at = dfe.swap_time(phase)
-    last = dfe.DATA_START + phase + (dfe.FIRST_BIT + dfe.PATTERN - 1) * UI
-    first_wrong = dfe.DATA_START + phase + (dfe.FIRST_BIT + dfe.PATTERN + dfe.SWAP_GAP) * UI
-    assert at - last >= 2 * UI
-    assert first_wrong - at >= 2 * UI
+def test_pulse_deck_keeps_ideal_rails_at_the_settled_code():
+    elements = nodes_of(case_deck({"ctle": 8, "echo": 0.5, "h1": 11}, None))
+    assert "Xlh10" not in elements and "Xlb3" not in elements
+    assert "Eh1c0h" in elements and "Eb3h" in elements
+    assert "Xdac_h1" in elements
+
+
+def test_dac_deck_holds_the_h1_shifters_the_dac_and_the_change():
+    text = dfe.dac_deck("header.spice", "cells.spice", {"h1": 11, "h1_after": 4}, "dac.txt")
+    elements = nodes_of(text)
+    for name in ("Xlcal", "Xlh10", "Xlh13", "Xterm", "Xdac_h1"):
+        assert name in elements
+    assert "Xlb0" not in elements and "Xdep" not in elements
+    assert f"{dfe.DAC_CHANGE:.6e}" in text
+
+
+def settling(tau, start=1e-9, error=0.04, level=0.038, stop=12e-9):
+    instants = np.arange(0.0, stop, UI)
+    values = level + error * np.exp(-np.clip(instants - start, 0, None) / tau)
+    return instants, values
+
+
+def test_settling_is_the_last_sample_outside_a_millivolt():
+    instants, values = settling(1.2e-9)
+    at, level = dfe.settled_since(instants, values, 0.0, instants[-1])
+    # 40 mV falls to 1 mV in 1.2 ns times ln 40
+    assert at == pytest.approx(1e-9 + 1.2e-9 * np.log(40), abs=UI)
+    assert level == pytest.approx(0.038, abs=1e-4)
+    slower = dfe.settled_since(*settling(2.4e-9, stop=20e-9), 0.0, 20e-9)[0]
+    assert slower == pytest.approx(1e-9 + 2.4e-9 * np.log(40), abs=UI)
+    # a negative step settles from below the same way
+    assert dfe.settled_since(instants, -values, 0.0, instants[-1])[0] == pytest.approx(at)
+
+
+def test_a_late_excursion_moves_the_settling_past_it():
+    instants, values = settling(1.2e-9)
+    values[120] += 1.5e-3
+    assert dfe.settled_since(instants, values, 0.0, instants[-1])[0] == pytest.approx(instants[121])
+
+
+def test_settling_counts_only_from_its_start():
+    instants, values = settling(1.2e-9)
+    assert dfe.settled_since(instants, values, 8e-9, instants[-1])[0] == pytest.approx(instants[instants >= 8e-9][0])
+
+
+def test_a_dac_still_moving_or_garbled_fails():
+    instants, values = settling(3e-9, stop=6e-9)
+    with pytest.raises(ValueError, match="still moving"):
+        dfe.settled_since(instants, values, 0.0, instants[-1])
+    with pytest.raises(ValueError, match="too few"):
+        dfe.settled_since(instants, values, 5.5e-9, instants[-1])
+    instants, values = settling(1.2e-9)
+    values[10] = np.nan
+    with pytest.raises(ValueError):
+        dfe.settled_since(instants, values, 0.0, instants[-1])
+    with pytest.raises(ValueError):
+        dfe.settled_since(instants, values[:-1], 0.0, instants[-1])
+
+
+def test_schedule_leaves_each_sign_its_settling_and_margin():
+    phase = 0.57e-9
+    first, change, wrong_first = dfe.schedule(phase, 8.1e-9, 7.6e-9)
+
+    def instant(n):
+        return dfe.DATA_START + phase + n * UI
+
+    assert instant(first) >= 8.1e-9 + dfe.SETTLE_MARGIN > instant(first - 1)
+    assert change - instant(first + dfe.PATTERN - 1) == pytest.approx(2.5 * UI)
+    assert instant(wrong_first) >= change + 7.6e-9 + dfe.SETTLE_MARGIN > instant(wrong_first - 1)
+    # each settling time moves only what follows it
+    later = dfe.schedule(phase, 8.1e-9, 9.6e-9)
+    assert later[:2] == (first, change) and later[2] == wrong_first + 32
+    earlier = dfe.schedule(phase, 6.1e-9, 7.6e-9)
+    assert earlier[0] == first - 32 and earlier[2] == wrong_first - 32
+
+
+def test_rail_error_takes_the_worst_line_from_its_own_level():
+    t = np.array([0.0, 10e-9])
+    wave = {"v(vcc)": np.array([2.5, 2.5]), "v(b3h)": np.array([2.45, 2.45]), "v(calh)": np.array([0.02, 0.02])}
+    assert dfe.rail_error(t, wave, [5e-9], {"b3h": 1, "calh": 0}) == pytest.approx(0.05)
+    wave["v(calh)"] = np.array([0.07, 0.07])
+    assert dfe.rail_error(t, wave, [5e-9], {"b3h": 1, "calh": 0}) == pytest.approx(0.07)
+    # a line at the other rail is the whole supply away
+    assert dfe.rail_error(t, wave, [5e-9], {"b3h": 0}) == pytest.approx(2.45)
+    with pytest.raises(KeyError):
+        dfe.rail_error(t, wave, [5e-9], {"h1c0h": 1})
+
+
+def test_rail_levels_follow_the_codes():
+    levels = dfe.rail_levels({"ctle": 8}, 11)
+    assert levels["b3h"] == 1 and levels["b0h"] == 0
+    assert levels["h1c0h"] == 1 and levels["h1c2h"] == 0 and levels["h1c2hb"] == 1
+    assert levels["calh"] == 0 and levels["calhb"] == 1
 
 
 def test_code_rails_follow_the_code_bits():
