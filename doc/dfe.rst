@@ -411,6 +411,121 @@ The DAC outputs are the medians of the last 16 samples of each sign. The
 CPU times were taken on a shared machine under a load average of 5 to 9, and
 Cost gives what they suggest for CI.
 
+On the mended comparator
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from the same bench on the comparator of commit 452553c
+(merge 9da7134), one run a corner through ``signoff sim signoff/cleom.toml
+dfe --corner CORNER --out build/DIR`` on 2026-12-21, typical, slow, cold and
+fast one after another from 08:24 to 08:45 UTC. The override figures did not
+move (254.7, 242.3, 200.7 and 285.2 mV in mission mode) and are left out.
+Both h0 and h1 moved by up to 0.6 mV, and the code and the schedule are those
+of the first table at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - cold
+     - fast
+   * - h0 at the sampling instant (mV)
+     - 42.1
+     - 38.8
+     - 39.6
+     - 44.6
+   * - h1 at the sampling instant (mV)
+     - 33.6
+     - 33.4
+     - 34.8
+     - 35.2
+   * - h−1 at the sampling instant (mV)
+     - 9.6
+     - 7.8
+     - 7.0
+     - 11.1
+   * - sampling instant from the pulse peak (ps)
+     - −18.2
+     - −21.2
+     - −22.2
+     - −19.2
+   * - h1 code k
+     - 11
+     - 11
+     - 11
+     - 11
+   * - eye after the DFE at code k, estimate (mVpp)
+     - 52.2
+     - 46.3
+     - 52.4
+     - 56.2
+   * - DAC settled from the start, DAC deck / PRBS run (ns)
+     - 6.75 / 6.75
+     - 8.13 / 8.07
+     - 7.25 / 7.25
+     - 6.00 / 6.00
+   * - DAC settled after the code step, DAC deck / PRBS run (ns)
+     - 5.88 / 5.78
+     - 7.63 / 7.53
+     - 6.38 / 6.28
+     - 5.00 / 4.91
+   * - ``dac_slack_ns``
+     - 0.31
+     - 0.38
+     - 0.31
+     - 0.31
+   * - h1 DAC output, code k / 15 − k (mV)
+     - 38.0 / −37.9
+     - 35.9 / −35.8
+     - 36.0 / −36.0
+     - 39.9 / −39.9
+   * - ``rail_error_mv``
+     - 89.8
+     - 129.0
+     - 105.0
+     - 62.7
+   * - errors / bits, h1 at code k
+     - 0 / 127
+     - 0 / 127
+     - 0 / 127
+     - 0 / 127
+   * - errors / bits, h1 at code 15 − k
+     - 16 / 48
+     - 15 / 48
+     - 18 / 48
+     - 16 / 48
+   * - clock_to_q_ps
+     - 8.2
+     - 13.0
+     - 10.1
+     - 6.3
+   * - clock_to_select_ps
+     - 16.9
+     - 24.2
+     - 20.6
+     - 13.5
+   * - select_to_out_ps
+     - 6.7
+     - 8.9
+     - 8.3
+     - 5.2
+   * - loop_ps
+     - 23.6
+     - 33.1
+     - 28.8
+     - 18.7
+   * - settle_margin_ps
+     - 50.8
+     - 44.9
+     - 48.2
+     - 53.1
+   * - CPU time of the bench (s)
+     - 314
+     - 278
+     - 275
+     - 317
+
 Loop timing
 -----------
 
