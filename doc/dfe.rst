@@ -73,7 +73,7 @@ The DFE case
 The specification's channel at the lane's codes leaves h1 near 5 mV at the
 DFE input, so both comparators of a path nearly always agree and a wrong
 select or a wrong h1 sign goes unseen. The ``dfe`` bench therefore runs its
-own channel, with an h1 of 33 to 35 mV. The bench stops with an error if the
+own channel, with an h1 of 33 to 35 mV at the DFE input. The bench stops with an error if the
 pulse runs give less than 30 mV, since the case would then show little.
 
 The channel is the specification's channel (far end, fibre, trace, pads) with
@@ -86,8 +86,9 @@ far end (a second pole at 3 GHz, CTLE code 2) gave only 23 mV of h1 with a
 17.5 mV pre-cursor, and a 2 GHz pole left a tail that closed the eye after
 one tap. The same copy at CTLE code 2 gave 38 mV of h1 but only 40 mVpp of
 eye. Those trials ran with level shifters on the code lines of the pulse
-deck, so the CTLE was still between codes (see Code lines and the h1 step). ``python3 benches/dfe.py pulse CTLE ECHO``
-stops after the pulse runs and prints the cursors for such a trial.
+deck, so the CTLE was still between codes (see Code lines and the h1 step).
+``python3 benches/dfe.py pulse CTLE ECHO`` stops after the pulse runs and
+prints the cursors for such a trial.
 
 The deck holds the DFE of the slice exactly as ``rx_slice.sp`` wires it. The
 bench reads from that file the lines of the four comparators, both muxes, the
