@@ -614,4 +614,7 @@ through ``signoff sim`` (07:58 to 08:04 UTC) gave 37 errors in the 127 bits
 compared at code k, so ``dfe_errors`` failed. With code 15 − k it gave 15
 errors in 48 bits, and the run took 323 CPU s. The pulse runs and the DAC
 deck do not pass through the faulted select, so h1, its code and the
-schedule (bits 80 and 308) were the same as without the fault.
+schedule (bits 80 and 308) were the same as without the fault. The same
+patch on a copy of merge 9da7134, with the mended comparator, gave 37 errors
+in 127 and 15 in 48 at typical (08:45 to 08:50 UTC, 266 CPU s), so
+``dfe_errors`` failed there too.
