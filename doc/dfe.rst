@@ -73,8 +73,9 @@ The DFE case
 The specification's channel at the lane's codes leaves h1 near 5 mV at the
 DFE input, so both comparators of a path nearly always agree and a wrong
 select or a wrong h1 sign goes unseen. The ``dfe`` bench therefore runs its
-own channel, with an h1 of 33 to 35 mV at the DFE input. The bench stops with an error if the
-pulse runs give less than 30 mV, since the case would then show little.
+own channel, with an h1 of 33 to 35 mV at the DFE input. The bench stops
+with an error if the pulse runs give less than 30 mV, since the case would
+then show little.
 
 The channel is the specification's channel (far end, fibre, trace, pads) with
 a second mode group of the fibre that arrives one UI after the first and
@@ -148,8 +149,8 @@ Schedule
 Every bit compared must see a settled DAC. Before the PRBS run the bench runs
 a short deck of the h1 and ``cal`` level shifters, ``rx_term`` (which shares
 ``calh``) and the DAC alone, from zero supplies and with the same code step
-at 14 ns. It has no clock and no data, so it runs at a 20 ps step for 3 to
-5 CPU s. From it the bench reads when the DAC output comes within 1 mV of its
+at 14 ns. It has no clock and no data, so it runs at a 20 ps step for 5 to
+7 CPU s. From it the bench reads when the DAC output comes within 1 mV of its
 final level for good, counted from the start and from the step, and the PRBS
 run compares bits from 0.3 ns after each of those times. The first compared
 bit therefore moves with the corner (bit 68 at fast, 102 at slow).
