@@ -71,7 +71,8 @@ GLOBAL = {"vcc", "vdd", "vss", "0", "vbt"}
 # code bits at CMOS level through 200 ohm into the slice's level shifters, as the monitor bench
 CODE_OHMS = 200
 CODE_TAU = 20e-12
-RAIL_PAIRS = [("cal", "cal")] + [(f"ctle{k}", f"b{k}") for k in range(4)] + [(f"h1c{k}", f"h1c{k}") for k in range(4)]
+RAIL_PAIRS = ([("cal", "cal")] + [(f"ctle{k}", f"b{k}") for k in range(4)]
+              + [(f"h1c{k}", f"h1c{k}") for k in range(4)])
 RAIL_CELLS = ("Xlcal", "Xlb0", "Xlb1", "Xlb2", "Xlb3", "Xlh10", "Xlh11", "Xlh12", "Xlh13")
 FRONT_CELLS = ("Xterm", "Xctle1", "Xctle2", "Cwire_dinp", "Cwire_dinn", "Xdac_h1")
 
@@ -329,7 +330,8 @@ def code_lines(codes, change=None):
             if change is None:
                 raise ValueError(f"code bit {name} changes with no time given")
             level += f" + {after - before} * 0.5 * (1 + tanh((time - {change:.6e}) / {CODE_TAU:.2e}))"
-        lines += [f"Bcode_{name} s_{name} 0 V = v(vdd) * ({level})", f"Rcode_{name} s_{name} {name} {CODE_OHMS:g}"]
+        lines += [f"Bcode_{name} s_{name} 0 V = v(vdd) * ({level})",
+                  f"Rcode_{name} s_{name} {name} {CODE_OHMS:g}"]
     return lines
 
 

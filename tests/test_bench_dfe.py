@@ -430,7 +430,8 @@ def test_a_late_excursion_moves_the_settling_past_it():
 
 def test_settling_counts_only_from_its_start():
     instants, values = settling(1.2e-9)
-    assert dfe.settled_since(instants, values, 8e-9, instants[-1])[0] == pytest.approx(instants[instants >= 8e-9][0])
+    first = instants[instants >= 8e-9][0]
+    assert dfe.settled_since(instants, values, 8e-9, instants[-1])[0] == pytest.approx(first)
 
 
 def test_a_dac_still_moving_or_garbled_fails():
@@ -466,7 +467,8 @@ def test_schedule_leaves_each_sign_its_settling_and_margin():
 
 def test_rail_error_takes_the_worst_line_from_its_own_level():
     t = np.array([0.0, 10e-9])
-    wave = {"v(vcc)": np.array([2.5, 2.5]), "v(b3h)": np.array([2.45, 2.45]), "v(calh)": np.array([0.02, 0.02])}
+    wave = {"v(vcc)": np.array([2.5, 2.5]), "v(b3h)": np.array([2.45, 2.45]),
+            "v(calh)": np.array([0.02, 0.02])}
     assert dfe.rail_error(t, wave, [5e-9], {"b3h": 1, "calh": 0}) == pytest.approx(0.05)
     wave["v(calh)"] = np.array([0.07, 0.07])
     assert dfe.rail_error(t, wave, [5e-9], {"b3h": 1, "calh": 0}) == pytest.approx(0.07)
