@@ -4,6 +4,7 @@
 import os
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -31,6 +32,7 @@ OFFSET_SEED = 1
 
 CASES = ROOT / "tests" / "cases"
 LOSSES = ("15db", "22db")
+MEMORY_TABLE = ROOT / "benches" / "comp_memory.toml"
 
 # Untrimmed offsets are a fixed-seed draw: two CTLE pairs give 3.9 mV rms at the CTLE output and a
 # comparator pair 3.7 mV (npn13G2 mismatch at 27 C), so 5.4 mV rms referred to the comparator input.
@@ -43,6 +45,21 @@ def cpu_seconds():
     return own + children.children_user + children.children_system
 
 
+def comp_share(corner, table=MEMORY_TABLE):
+    """Share of the bit before in every decision at the corner, from the comparator's memory table."""
+    path = Path(table)
+    try:
+        record = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise RuntimeError(f"no readable memory table {path}: {failure}") from failure
+    if corner not in record:
+        raise RuntimeError(f"memory table {path.name} has no corner {corner}")
+    share = record[corner].get("share") if isinstance(record[corner], dict) else None
+    if isinstance(share, bool) or not isinstance(share, (int, float)):
+        raise RuntimeError(f"memory table {path.name} gives no number for share at {corner}: {share!r}")
+    return eye.check_share(share)
+
+
 def dac_levels(header, cells, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
@@ -52,7 +69,8 @@ def dac_levels(header, cells, folder):
 
 
 def measure(header, cells, folder):
-    """Every block run the model takes, at the corner of the header."""
+    """Every block run the model takes, at the corner of the header, and the comparator's share."""
+    share = comp_share(corner())
     lengths = (channel.TRACE_LENGTH, channel.long_trace_length())
     pulses, noise, tail = blocks.ctle_responses(header, cells, folder / "ctle", CODES, lengths,
                                                 blocks.TAIL_CODE)
@@ -67,7 +85,7 @@ def measure(header, cells, folder):
     sigma = np.hypot(ctle_rms, comparator["noise"])
 
     return {"pulses": pulses, "lengths": lengths, "comparator": comparator, "levels": levels,
-            "clocks": clocks, "sigma": sigma, "ctle_noise": ctle_rms, "tail": tail}
+            "clocks": clocks, "sigma": sigma, "ctle_noise": ctle_rms, "tail": tail, "share": share}
 
 
 def build_plant(blocks_run, length, name, seed=OFFSET_SEED):
@@ -91,7 +109,7 @@ def build_plant(blocks_run, length, name, seed=OFFSET_SEED):
         early_delays=[clock["early"] for clock in blocks_run["clocks"]],
         late_delays=[clock["late"] for clock in blocks_run["clocks"]],
         offsets=offsets, trim_shift=blocks_run["comparator"]["trim_shift"].tolist(),
-        rj_rms=RJ_RMS, sj_pp=0.0)
+        rj_rms=RJ_RMS, sj_pp=0.0, share=blocks_run["share"])
 
 
 def monitor_phases(plant):
@@ -129,7 +147,7 @@ def inside_rails(plant, ctle, high, low, previous):
 
     A mask above or below every sample also reads no errors, so it must not count as open.
     """
-    cursors = plant.pulses[ctle].cursors(plant.dfe_time(ctle))[0]
+    cursors = eye.decided_cursors(plant.pulses[ctle], plant.dfe_time(ctle), plant.share)[0]
     centre = (2 * previous - 1) * cursors[eye.PRE + 1]
     main = cursors[eye.PRE]
     return centre - main < min(low, high) and max(low, high) < centre + main
@@ -270,6 +288,7 @@ def model_figures(header, cells, folder, run=None, checks=True):
     figures["noise_mv"] = fifteen.sigma[ctle] * 1e3
     height = statistical_height(fifteen, ctle, level)
     figures["eye_height_mv"] = height * 1e3
+    figures["eye_height_decided_mv"] = statistical_height(fifteen, ctle, level, fifteen.share) * 1e3
     figures["r8_reach_mv"] = (abs(cursors[eye.PRE + 1]) + height / 2 + 3 * fifteen.sigma[ctle]) * 1e3
     figures["r8_limit_mv"] = 0.9 * fifteen.dac_levels[15] * 1e3
     figures["mask_area_15db"] = best_area(fifteen)
@@ -287,6 +306,7 @@ def model_figures(header, cells, folder, run=None, checks=True):
     figures["dfe_insertion_ps"] = float(np.mean([clock["insertion"] for clock in run["clocks"]])) * 1e12
     figures["sample_phase_ps"] = fifteen.dfe_time(ctle) * 1e12
     figures.update(tail_figures(run))
+    figures["comp_share"] = run["share"]
     figures["block_cpu_s"] = block_cpu
 
     # 22 dB time-out and the committed plants, in the model bench only
@@ -300,9 +320,12 @@ def model_figures(header, cells, folder, run=None, checks=True):
     return figures, fifteen, run
 
 
-def statistical_height(plant, ctle, level):
-    """Worst-case eye after h1 at the DFE instant, at the DFE input, no noise or jitter."""
-    cursors = plant.pulses[ctle].cursors(plant.dfe_time(ctle))[0]
+def statistical_height(plant, ctle, level, share=0.0):
+    """Worst-case eye after h1 at the DFE instant, at the DFE input, no noise or jitter.
+
+    With a share the eye is the one that the comparators decide (eye.decided_cursors).
+    """
+    cursors = eye.decided_cursors(plant.pulses[ctle], plant.dfe_time(ctle), share)[0]
     residual = np.abs(np.delete(cursors, [eye.PRE, eye.PRE + 1])).sum()
     main, h1 = cursors[eye.PRE], cursors[eye.PRE + 1]
     return 2 * (main - residual - abs(h1 - level))
@@ -402,7 +425,7 @@ def main(argv):
     header, cells, folder = (path.resolve() for path in spice.environment())
     if argv[1] == "plants":
         run = measure(header, cells, folder)
-        figures = {"block_cpu_s": cpu_seconds() - started[0], **tail_figures(run)}
+        figures = {"block_cpu_s": cpu_seconds() - started[0], **tail_figures(run), "comp_share": run["share"]}
         write_plants(run, folder)
     else:
         figures, plant, run = model_figures(header, cells, folder, checks=argv[1] == "model")

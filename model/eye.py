@@ -135,26 +135,58 @@ def above(grid, pmf, threshold, sigma, sign=1):
     return np.sum(pmf * chance, axis=1)
 
 
+def check_share(share):
+    share = number("share", share)
+    if not 0 <= share < 1:
+        raise ValueError(f"comparator share {share} is outside 0 to 1")
+    return share
+
+
+def decided_cursors(pulse, times, share, pre=PRE, post=POST):
+    """Cursors as a comparator that keeps share of the bit before decides them.
+
+    The comparator decides v(t) + share (v(t - UI) - threshold) against the threshold, which is
+    (v(t) + share v(t - UI)) / (1 + share) against the threshold. So cursor k takes share of
+    cursor k - 1, and all of them are referred to the threshold by 1 + share.
+    """
+    share = check_share(share)
+    wide = pulse.cursors(times, pre + 1, post)
+    return (wide[:, 1:] + share * wide[:, :-1]) / (1 + share)
+
+
+def decided_sigma(sigma, share):
+    """Noise as the comparator decides it: the sample's and share of the bit before's, which
+    lie one UI apart and are taken as independent, referred to the threshold."""
+    return sigma * np.hypot(1.0, share) / (1 + share)
+
+
 class Eye:
     """Conditioned eye of one pulse at the DFE comparator inputs.
 
     sigma is the input-referred rms noise at the comparator, and offsets shift every threshold.
-    The pulse may first pass a single pole at the comparator's bandwidth.
+    The pulse may first pass a single pole at the comparator's bandwidth. share is the fraction
+    of the bit before that every decision carries (decided_cursors), 0 for none.
     """
 
-    def __init__(self, pulse, sigma, bandwidth=None, step=VALUE_STEP):
+    def __init__(self, pulse, sigma, bandwidth=None, step=VALUE_STEP, share=0.0):
         self.sigma = number("sigma", sigma)
         if self.sigma < 0:
             raise ValueError("sigma must not be negative")
+        self.share = check_share(share)
+        self.decided_sigma = decided_sigma(self.sigma, self.share)
         self.step = step
         self.pulse = pulse if bandwidth is None else single_pole(pulse, bandwidth)
         self._cache = {}
+
+    def cursors(self, times):
+        """Cursor matrix as the comparators decide it, behind the pole."""
+        return decided_cursors(self.pulse, times, self.share)
 
     def residual(self, times):
         """Grid and residual ISI rows at the sample times, with c_0 and c_1 taken out."""
         key = tuple(np.round(np.atleast_1d(times) * 1e15).astype(np.int64))
         if key not in self._cache:
-            cursors = self.pulse.cursors(times)
+            cursors = self.cursors(times)
             main = cursors[:, PRE].copy()
             h1 = cursors[:, PRE + 1].copy()
             cursors[:, PRE] = 0
@@ -170,7 +202,7 @@ class Eye:
         """
         grid, pmf, main, h1 = self.residual(times)
         centre = (2 * current - 1) * main + (2 * previous - 1) * h1
-        return above(grid, pmf, threshold - centre, self.sigma, sign)
+        return above(grid, pmf, threshold - centre, self.decided_sigma, sign)
 
     def bit_error(self, times, h1_level, offsets=(0.0, 0.0)):
         """DFE bit error probability at each time, averaged over the four bit pairs.
@@ -194,10 +226,11 @@ class Eye:
         key = ("survival",) + tuple(np.round(np.atleast_1d(times) * 1e15).astype(np.int64))
         if key not in self._cache:
             grid, pmf, main, h1 = self.residual(times)
-            reach = 8 * self.sigma + self.step
+            sigma = self.decided_sigma
+            reach = 8 * sigma + self.step
             x = np.arange(grid[0] - reach, grid[-1] + reach + self.step / 8, self.step / 4)
-            if self.sigma > 0:
-                kernel = ndtr((grid[:, None] - x[None, :]) / self.sigma)
+            if sigma > 0:
+                kernel = ndtr((grid[:, None] - x[None, :]) / sigma)
             else:
                 kernel = (grid[:, None] > x[None, :]).astype(float)
             self._cache[key] = (x, pmf @ kernel, main, h1)

@@ -18,7 +18,7 @@ PLANT_VALUE_STEP = 0.2e-3
 PLANT_JITTER_SIGMAS = 4.0
 
 FIELDS = ("name", "pulses", "sigma", "bandwidth", "dac_levels", "early_delays", "late_delays",
-          "offsets", "trim_shift", "rj_rms", "sj_pp")
+          "offsets", "trim_shift", "rj_rms", "sj_pp", "share")
 
 
 class Plant:
@@ -29,6 +29,8 @@ class Plant:
     at the comparators per CTLE code, dac_levels the measured threshold of each DAC code,
     early_delays and late_delays each interpolator code's delay from the DFE clock, offsets
     each comparator's untrimmed offset and trim_shift the threshold shift of every trim code.
+    share is the fraction of the bit before that every DFE and monitor decision carries, from the
+    comparator's memory table of the corner.
     """
 
     def __init__(self, **fields):
@@ -46,6 +48,7 @@ class Plant:
         self.bandwidth = float(fields["bandwidth"])
         self.rj_rms = float(fields["rj_rms"])
         self.sj_pp = float(fields["sj_pp"])
+        self.share = eye.check_share(fields["share"])
         self.offsets = {name: float(fields["offsets"][name]) for name in COMPARATORS}
         if len(self.pulses) != CODES:
             raise ValueError(f"pulses needs {CODES} records, one a CTLE code")
@@ -74,7 +77,7 @@ class Plant:
             "dac_levels": self.dac_levels.tolist(),
             "early_delays": self.early_delays.tolist(), "late_delays": self.late_delays.tolist(),
             "offsets": self.offsets, "trim_shift": self.trim_shift.tolist(),
-            "rj_rms": self.rj_rms, "sj_pp": self.sj_pp,
+            "rj_rms": self.rj_rms, "sj_pp": self.sj_pp, "share": self.share,
         }
         Path(path).write_text(json.dumps(record))
 
@@ -83,7 +86,7 @@ class Plant:
     def eye(self, ctle):
         if ctle not in self._eyes:
             self._eyes[ctle] = eye.Eye(self.pulses[ctle], self.sigma[ctle], self.bandwidth,
-                                       step=PLANT_VALUE_STEP)
+                                       step=PLANT_VALUE_STEP, share=self.share)
         return self._eyes[ctle]
 
     def dfe_time(self, ctle):

@@ -30,9 +30,10 @@ def window(plant):
     delays = np.concatenate([plant.early_delays, plant.late_delays, [0.0]])
     jitter = PLANT_JITTER_SIGMAS * plant.rj_rms + plant.sj_pp / 2 + 1e-12
     spans = []
+    # one UI more ahead, for the bit before the first pre-cursor, which the comparators remember
     for ctle in range(CODES):
         peak = plant.dfe_time(ctle)
-        spans.append((peak + delays.min() - jitter - eye.PRE * eye.UI,
+        spans.append((peak + delays.min() - jitter - (eye.PRE + 1) * eye.UI,
                       peak + delays.max() + jitter + eye.POST * eye.UI))
     return min(first for first, _ in spans) - GUARD, max(last for _, last in spans) + GUARD
 

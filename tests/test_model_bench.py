@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -88,7 +89,7 @@ def test_lane_codes_keep_trims_and_late_code():
 
 
 def test_a_mask_must_lie_between_the_rails():
-    plant = SimpleNamespace(pulses=[bumps({0: 60e-3, 1: 20e-3})], dfe_time=lambda ctle: PEAK)
+    plant = SimpleNamespace(pulses=[bumps({0: 60e-3, 1: 20e-3})], dfe_time=lambda ctle: PEAK, share=0.0)
     # after a 1 the rails sit at 80 and -40 mV, after a 0 at 40 and -80 mV
     assert bench.inside_rails(plant, 0, 30e-3, 10e-3, 1)
     assert bench.inside_rails(plant, 0, 30e-3, 10e-3, 0)
@@ -96,6 +97,56 @@ def test_a_mask_must_lie_between_the_rails():
     assert bench.inside_rails(plant, 0, 60e-3, 45e-3, 1)
     assert not bench.inside_rails(plant, 0, 90e-3, 85e-3, 1)
     assert not bench.inside_rails(plant, 0, -50e-3, -60e-3, 1)
+
+
+def test_the_rails_are_those_that_the_comparators_decide():
+    # a quarter of the bit before decides main as 60 / 1.25 = 48 mV and h1 as (20 + 15) / 1.25
+    # = 28 mV: rails at 76 and -20 mV after a 1, at 20 and -76 mV after a 0
+    plant = SimpleNamespace(pulses=[bumps({0: 60e-3, 1: 20e-3})], dfe_time=lambda ctle: PEAK, share=0.25)
+    assert bench.inside_rails(plant, 0, -10e-3, -18e-3, 1)
+    assert not bench.inside_rails(plant, 0, -10e-3, -22e-3, 1)
+    assert bench.inside_rails(plant, 0, 18e-3, -70e-3, 0)
+    assert not bench.inside_rails(plant, 0, 22e-3, 10e-3, 0)
+
+
+def test_statistical_height_as_decided():
+    plant = SimpleNamespace(pulses=[bumps({0: 60e-3, 1: 20e-3, -1: 5e-3})], dfe_time=lambda ctle: PEAK)
+    # cursors (5, 60, 20, 0) mV become (5, 61, 32, 4) / 1.2 with a fifth of the bit before
+    level = 32e-3 / 1.2
+    height = 2 * (61 - 5 - 4) / 1.2 * 1e-3
+    assert bench.statistical_height(plant, 0, level, 0.2) == pytest.approx(height, abs=1e-6)
+    assert bench.statistical_height(plant, 0, 20e-3, 0.0) == bench.statistical_height(plant, 0, 20e-3)
+
+
+# comparator memory table
+
+TABLE = Path(__file__).resolve().parent / "cases" / "comp_memory_two_corners.toml"
+
+
+def test_share_is_read_for_its_own_corner():
+    assert bench.comp_share("typical", TABLE) == 0.0312
+    assert bench.comp_share("slow", TABLE) == 0.0471
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("[slow]", "[cold]"),
+    lambda text: text.replace("share = 0.0471", "shares = 0.0471"),
+    lambda text: text.replace("share = 0.0471", 'share = "0.0471"'),
+    lambda text: text.replace("share = 0.0471", "share = true"),
+    lambda text: text.replace("share = 0.0471", "share = -0.0471"),
+    lambda text: text.replace("share = 0.0471", "share = nan"),
+    lambda text: text.replace("[slow]", "[slow"),
+])
+def test_a_table_without_a_share_for_the_corner_fails(tmp_path, change):
+    table = tmp_path / "comp_memory.toml"
+    table.write_text(change(TABLE.read_text()))
+    with pytest.raises((RuntimeError, ValueError)):
+        bench.comp_share("slow", table)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        bench.comp_share("typical", tmp_path / "comp_memory.toml")
 
 
 class LaneStub:
@@ -264,8 +315,9 @@ def test_every_pulse_takes_the_slow_tail_at_its_own_level():
            "tail": {"ratio": 0.13, "tau": 12e-9}, "sigma": np.full(16, 1.5e-3),
            "comparator": {"bandwidth": 25e9, "trim_shift": np.linspace(-64e-3, 60e-3, 32)},
            "levels": np.linspace(-84e-3, 84e-3, 16),
-           "clocks": [{"early": -1e-12 * k, "late": 1e-12 * k} for k in range(16)]}
+           "clocks": [{"early": -1e-12 * k, "late": 1e-12 * k} for k in range(16)], "share": 0.09}
     plant = bench.build_plant(run, 0.06, "test")
+    assert plant.share == 0.09
     added = [plant.pulses[code].values - pulse.values for code in (1, 2)]
     assert added[0].max() == pytest.approx(0.13 * 0.05 * (1 - np.exp(-UI / 12e-9)), rel=1e-3)
     assert np.allclose(added[1], added[0] / 2)

@@ -105,6 +105,83 @@ def test_residual_isi_widens_the_eye_distribution():
     assert dirty > 1e6 * clean
 
 
+# comparator memory
+
+def test_memory_moves_the_edge_by_its_share_of_the_bit_before():
+    # after a 0 the bit before sits at -main, so the sample of a 1 is decided high only above
+    # threshold + share (threshold + main): the edge lies at main (1 - share) / (1 + share)
+    main, sigma, share = 50e-3, 0.2e-3, 0.1
+    the_eye = eye.Eye(bumps({0: main}), sigma, share=share)
+    edge = main * (1 - share) / (1 + share)
+    assert the_eye.prob_above(PEAK, edge, 1, 0)[0] == pytest.approx(0.5, abs=1e-9)
+    spread = sigma * np.hypot(1, share) / (1 + share)
+    assert the_eye.prob_above(PEAK, edge - 3 * spread, 1, 0)[0] == pytest.approx(1 - q(3.0), rel=1e-6)
+    assert the_eye.prob_above(PEAK, edge + 3 * spread, 1, 0)[0] == pytest.approx(q(3.0), rel=1e-3)
+    # after a 1 the bit before equals the sample, and the edge stays at main
+    assert the_eye.prob_above(PEAK, main, 1, 1)[0] == pytest.approx(0.5, abs=1e-9)
+    # the opposite sign would put the edge near 61 mV and read a 41 mV threshold as passed
+    assert the_eye.prob_above(PEAK, 45e-3, 1, 0)[0] < 1e-9
+
+
+@pytest.mark.parametrize("previous", [0, 1])
+@pytest.mark.parametrize("threshold", [20e-3, -7e-3])
+def test_memory_decides_as_its_equation(previous, threshold):
+    # v + share (v' - threshold) against threshold, v' one UI earlier, averaged over the bit
+    # before the previous one
+    # a quarter puts every decided cursor on the 0.1 mV bins: 32, 10, 5 and 2.5 mV
+    main, h1, pre, sigma, share = 40e-3, 12.5e-3, 6.25e-3, 2e-3, 0.25
+    the_eye = eye.Eye(bumps({-1: pre, 0: main, 1: h1}), sigma, share=share)
+    sign = 2 * previous - 1
+    for current in (0, 1):
+        level = 2 * current - 1
+        expected = 0.0
+        for before in (-1, 1):
+            for after in (-1, 1):
+                sample = level * main + sign * h1 + after * pre
+                earlier = sign * main + before * h1 + level * pre
+                decided = sample + share * (earlier - threshold) - threshold
+                expected += 0.25 * ndtr(decided / (sigma * np.hypot(1, share)))
+        found = the_eye.prob_above(PEAK, threshold, current, previous)[0]
+        assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_memory_of_the_dfe_tells_the_sign():
+    # main alone, so the bit before is +-main: the decided input v + share v' is main (1 + share)
+    # after the same bit and main (1 - share) after the other, against level (1 + share)
+    main, sigma, share, level = 14e-3, 1.5e-3, 0.1, 4e-3
+
+    def expected(share):
+        spread = sigma * np.hypot(1, share)
+        high, low, threshold = main * (1 + share), main * (1 - share), level * (1 + share)
+        return 0.5 * (q((high - threshold) / spread) + q((low + threshold) / spread))
+
+    found = eye.Eye(bumps({0: main}), sigma, share=share).bit_error(PEAK, level)[0]
+    assert found == pytest.approx(expected(share), rel=1e-6)
+    assert expected(-share) > 2 * expected(share)
+
+
+def test_no_share_is_the_eye_without_memory():
+    pulse = bumps({-1: 6e-3, 0: 40e-3, 1: 12e-3, 2: -3e-3})
+    times = PEAK + np.array([-20e-12, 0.0, 15e-12])
+    assert np.array_equal(eye.decided_cursors(pulse, times, 0.0), pulse.cursors(times))
+    assert eye.decided_sigma(1.5e-3, 0.0) == 1.5e-3
+    the_eye = eye.Eye(pulse, 1.5e-3, share=0.0)
+    assert np.array_equal(the_eye.cursors(times), pulse.cursors(times))
+
+
+def test_share_takes_the_cursor_before():
+    pulse = bumps({-1: 6e-3, 0: 40e-3, 1: 12e-3})
+    decided = eye.decided_cursors(pulse, PEAK, 0.1)[0]
+    assert decided[eye.PRE - 1:eye.PRE + 3] == pytest.approx(
+        [6e-3 / 1.1, (40e-3 + 0.6e-3) / 1.1, (12e-3 + 4e-3) / 1.1, 1.2e-3 / 1.1], abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [-0.01, 1.0, np.nan, "a tenth"])
+def test_bad_share_fails(share):
+    with pytest.raises(ValueError):
+        eye.Eye(bumps({0: 1e-3}), 1e-3, share=share)
+
+
 # bathtub and opening
 
 def bump_width(main, sigma, target):

@@ -31,6 +31,7 @@ def fields(**changes):
         "trim_shift": [(k - 16) * 2.5e-3 for k in range(32)],
         "rj_rms": 0.0,
         "sj_pp": 0.0,
+        "share": 0.0,
     }
     record.update(changes)
     return record
@@ -100,6 +101,39 @@ def test_mask_error_grows_away_from_the_centre():
     assert early > 1e-3 and late > 1e-3
 
 
+@pytest.mark.parametrize("previous, vh, vl", [(0, 13, 10), (1, 14, 12)])
+def test_mask_error_carries_the_share_of_the_bit_before(previous, vh, vl):
+    # the bit before at the DFE clock is +-main plus h1 times the one before it; a decision
+    # reads (v + share v') / (1 + share) against its threshold. Each mask has an edge near the
+    # upper rail of its eye (28 or 52 mV without the share).
+    share = 0.09
+    plant = Plant(**fields(share=share))
+    high, low = plant.dac_levels[vh], plant.dac_levels[vl]
+    sign = 2 * previous - 1
+    spread = SIGMA * np.hypot(1, share) / (1 + share)
+    expected = 0.0
+    for current in (-1, 1):
+        for before in (-1, 1):
+            level = (current * MAIN + sign * H1 + share * (sign * MAIN + before * H1)) / (1 + share)
+            expected += 0.25 * (ndtr((high - level) / spread) - ndtr((low - level) / spread))
+    # the decided cursors fall between the plant's 0.2 mV bins, which costs a few 1e-3
+    found = plant.mask_error_probability(8, 10, vh, vl, 0, True, previous)
+    assert found == pytest.approx(expected, rel=1e-2)
+    assert found != pytest.approx(Plant(**fields()).mask_error_probability(8, 10, vh, vl, 0, True, previous),
+                                  rel=0.1)
+
+
+def test_bit_error_carries_the_share():
+    # main alone: after the same bit the decided sample is main, after the other main (1 - s) / (1 + s)
+    share = 0.1
+    plant = Plant(**fields(pulses=[bump_record(main=14e-3, h1=0.0)] * 16, share=share))
+    level = plant.dac_levels[8]
+    spread = SIGMA * np.hypot(1, share) / (1 + share)
+    low = 14e-3 * (1 - share) / (1 + share)
+    expected = 0.5 * (ndtr(-(14e-3 - level) / spread) + ndtr(-(low + level) / spread))
+    assert plant.bit_error_probability(8, 8) == pytest.approx(expected, rel=1e-3)
+
+
 def test_bit_error_prefers_the_right_h1_sign():
     plant = Plant(**fields(pulses=[bump_record(main=14e-3, h1=6e-3)] * 16))
     right = plant.bit_error_probability(8, 8)
@@ -116,6 +150,9 @@ def test_json_round_trip(tmp_path):
     assert again.name == "bumps"
     assert again.mask_error_probability(5, 8, 9, 6, 3, True, 0) == plant.mask_error_probability(5, 8, 9, 6, 3, True, 0)
     assert again.ones_probability("mhe", 20) == plant.ones_probability("mhe", 20)
+    with_share = Plant(**fields(share=0.09))
+    with_share.to_json(tmp_path / "shared.json")
+    assert Plant.from_json(tmp_path / "shared.json").share == 0.09
 
 
 @pytest.mark.parametrize("changes", [
@@ -124,6 +161,10 @@ def test_json_round_trip(tmp_path):
     {"pulses": [bump_record()] * 15},
     {"dac_levels": [np.nan] * 16},
     {"offsets": {"dep": 0.0}},
+    {"share": -0.05},
+    {"share": 1.2},
+    {"share": "nine percent"},
+    {"share": None},
 ])
 def test_garbled_fields_fail(changes):
     with pytest.raises((ValueError, KeyError)):
@@ -137,6 +178,9 @@ def test_missing_and_unknown_fields_fail(tmp_path):
         Plant(**record)
     with pytest.raises(ValueError):
         Plant(**fields(colour="blue"))
+    del record["share"]
+    with pytest.raises(ValueError):
+        Plant(**dict(record, trim_shift=fields()["trim_shift"]))
     (tmp_path / "broken.json").write_text("{\"name\": ")
     with pytest.raises(json.JSONDecodeError):
         Plant.from_json(tmp_path / "broken.json")

@@ -36,6 +36,7 @@ def fields(**changes):
         "trim_shift": [(k - 16) * 4e-3 for k in range(32)],
         "rj_rms": 1e-12,
         "sj_pp": 0.0,
+        "share": 0.0,
     }
     record.update(changes)
     return record
@@ -72,14 +73,25 @@ def test_reduced_plant_answers_like_its_source(pair):
     assert small.bit_error_probability(4, 9) == pytest.approx(full.bit_error_probability(4, 9), rel=0.1, abs=1e-12)
 
 
+def test_reduced_plant_keeps_the_share(tmp_path):
+    (tmp_path / "full.json").write_text(json.dumps(fields(share=0.09)))
+    reducer.reduce(tmp_path / "full.json", tmp_path / "small.json")
+    full, small = Plant.from_json(tmp_path / "full.json"), Plant.from_json(tmp_path / "small.json")
+    assert small.share == 0.09
+    for args in ((4, 9, 12, 11, 15, False, 0), (4, 9, 9, 8, 3, True, 1)):
+        assert small.mask_error_probability(*args) == pytest.approx(full.mask_error_probability(*args),
+                                                                   rel=reducer.MER_RELATIVE, abs=reducer.MER_FLOOR)
+
+
 def test_window_keeps_what_the_eye_reads_and_drops_the_rest():
     plant = Plant(**fields())
     first, last = reducer.window(plant)
     peak = plant.dfe_time(0)
     # three pre-cursors ahead of the earliest early code, 24 post-cursors after the latest late code
-    assert first < peak - 3 * UI - 31.25e-12 - 4e-12
+    # four pre-cursors, because the comparators remember the bit before the third
+    assert first < peak - 4 * UI - 31.25e-12 - 4e-12
     assert last > peak + 24 * UI + 31.25e-12 + 4e-12
-    assert last < peak + 25 * UI and first > peak - 4 * UI
+    assert last < peak + 25 * UI and first > peak - 5 * UI
 
 
 def test_spike_outside_the_window_is_dropped(tmp_path):

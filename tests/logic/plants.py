@@ -253,10 +253,11 @@ def model_best_ctle(areas):
 
 
 def model_h1_code(plant, ctle):
-    """DAC code nearest the model's h1 at the DFE clock, behind the comparator's pole."""
+    """DAC code nearest the model's h1 at the DFE clock, behind the comparator's pole, as the
+    comparators decide it (with their share of the bit before)."""
     from model import eye
 
-    cursors = plant.eye(ctle).pulse.cursors(plant.dfe_time(ctle))[0]
+    cursors = plant.eye(ctle).cursors(plant.dfe_time(ctle))[0]
     return int(min(range(16), key=lambda code: abs(plant.dac_levels[code] - cursors[eye.PRE + 1])))
 
 

@@ -327,8 +327,9 @@ def test_plateau_refuses_bad_areas(areas):
 class ModelLike:
     """Just enough of the model's plant for the h1 and trim references."""
 
-    def __init__(self, h1):
+    def __init__(self, h1, share=0.0):
         self.dac_levels = [(2 * code - 15) * 5.5e-3 for code in range(16)]
+        self.share = share
         self.offsets = {"dep": 9e-3, "dem": -9e-3}
         self.trim_shift = [(code - 16) * 4e-3 for code in range(32)]
         self.h1 = h1
@@ -340,10 +341,9 @@ class ModelLike:
         from model import eye
         h1 = self.h1
 
-        class Eye:
-            pulse = eye.Pulse(0.0, 1e-12, [60e-3 if abs(k - 100) < 3 else h1 if abs(k - 162) < 3 else 0.0
-                                           for k in range(400)])
-        return Eye()
+        pulse = eye.Pulse(0.0, 1e-12, [60e-3 if abs(k - 100) < 3 else h1 if abs(k - 162) < 3 else 0.0
+                                       for k in range(400)])
+        return eye.Eye(pulse, 1e-3, share=self.share)
 
 
 def test_model_h1_code_and_trim():
@@ -351,6 +351,8 @@ def test_model_h1_code_and_trim():
     assert plants.model_h1_code(ModelLike(18e-3), 3) == 9
     assert plants.model_h1_code(ModelLike(-18e-3), 3) == 6
     assert plants.model_h1_code(ModelLike(23e-3), 3) == 10
+    # a fifth of the bit before decides h1 as (18 + 0.2 * 60) / 1.2 = 25 mV, nearer code 10
+    assert plants.model_h1_code(ModelLike(18e-3, 0.2), 3) == 10
     # an offset of +9 mV needs -9 mV of trim: code 14 leaves +1 mV, code 13 leaves -3 mV
     plant = ModelLike(0.0)
     assert plants.model_ideal_trim(plant, "dep") == 14

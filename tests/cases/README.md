@@ -40,3 +40,10 @@ its corner, and `plants_agree` is 1 only when both match. A missing file fails
 the check, and the differences are printed to stderr. After any change to the
 model or to a cell that the model runs, `make plants` must be run again and
 the files committed with the change.
+
+## Comparator memory table
+
+`comp_memory_two_corners.toml` is written by hand for `tests/test_model_bench.py`.
+It has the layout of the comparator's memory table with a different share at
+typical and slow, so that the model bench's reader is seen to take its own
+corner. Its figures are test inputs, not measurements.
