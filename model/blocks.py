@@ -173,14 +173,19 @@ def operating_point(lines, folder, name):
     return read_raw(raw)
 
 
-def seeded_deck(header, cells, folder, body, name):
+def comparator_point(header, cells, folder):
+    """Node voltages of one comparator alone at the chain's common mode, the same for every code."""
+    return operating_point(comparator_circuit(header, cells), folder, "comparator_alone")
+
+
+def seeded_deck(folder, body, name, alone):
     """Deck lines of the full chain with nodesets from two smaller operating points.
 
-    The chain without comparators and one comparator alone at the same common mode both
-    converge, so their node voltages seed the full chain, the comparator's for every copy.
+    The chain without comparators and one comparator alone at the same common mode (alone,
+    from comparator_point()) both converge, so their node voltages seed the full chain, the
+    comparator's for every copy.
     """
     point = operating_point(body(0), folder, f"{name}_bare")
-    alone = operating_point(comparator_circuit(header, cells), folder, f"{name}_comparator")
     point.update({name.replace("xcomp.", "xcomp0.", 1): value for name, value in alone.items()
                   if name.startswith("v(xcomp.")})
     return body(8) + nodesets(point)
@@ -292,11 +297,12 @@ def ctle_responses(header, cells, folder, codes=CODES, lengths=(channel.TRACE_LE
         for name in (f"ac_{code}.txt", f"noise_{code}.txt", f"step_{code}.txt"):
             (folder / name).unlink(missing_ok=True)
 
-    # one run a code, each seeded from its own one-comparator operating point
+    # one run a code, each seeded from its own bare chain and the one comparator
+    alone = comparator_point(header, cells, folder)
     for code in codes:
         step = code == tail_code
-        lines = seeded_deck(header, cells, folder,
-                            lambda count: chain_deck(header, cells, count, code, step), f"ctle_{code}")
+        lines = seeded_deck(folder, lambda count: chain_deck(header, cells, count, code, step), f"ctle_{code}",
+                            alone)
         spice.run("\n".join(lines + ctle_ac_lines(code, code in NOISE_CODES, step)) + "\n", folder,
                   f"ctle_ac_{code}")
 
