@@ -75,6 +75,117 @@ The comparator's preamp bandwidth acts on the pulse as a single pole for the
 BER and the MER. The eye compared with the transistor lane is taken at the DFE
 input itself, without that pole.
 
+Comparator memory
+-----------------
+
+A comparator at speed keeps part of the bit before the one it samples
+(Monitor, section Mask edges). The model takes that part as a share *s* of the
+input one UI earlier at the same phase. A comparator with threshold θ decides
+as if its input were
+
+.. math::
+
+   v(t) + s \left[ v(t - T) - \theta \right]
+
+so it decides 1 when (v(t) + s v(t − T)) / (1 + s) exceeds θ. In the cursors of
+the equations above, every cursor *c*\ :sub:`k` becomes
+(*c*\ :sub:`k` + *s c*\ :sub:`k−1`) / (1 + *s*), and σ becomes
+σ √(1 + *s*\ :sup:`2`) / (1 + *s*), because the noise of two samples one UI
+apart is taken as independent. The main cursor gains *s* times h−1 and h1 gains
+*s* times the main cursor, so the two conditioned eyes move apart. With the
+cursors of the typical corner in the table below (h−1 15.2, h0 63.1, h1
+13.8 mV) and *s* = 0.09, the comparators decide h0 as 59.1 mV and h1 as
+17.9 mV. The DFE comparators carry the same share as the monitor's, so the h1
+that the DFE needs is the decided one, and that is also the one that the
+monitor's conditioned eyes show the logic.
+
+The share acts on both conditioned eyes, so on the MER of the bench and on the
+MER that the logic reads through the plant, on the DFE decisions, the BER and
+the bathtub, and on the rails between which a mask must lie
+(``model.eye.decided_cursors()``). Three things are left as they were. The eye
+after h1 that is compared with the lane (``eye_height_mv`` and the lane
+comparison) is the waveform at the DFE input, and ``eye_height_decided_mv``
+gives the same worst-case eye as the comparators decide it. R8 reads the
+waveform too. The calibration with shorted inputs (``ones_probability``) keeps
+its σ, because the share does not move the threshold at which half of the
+decisions are ones.
+
+*s* comes from the comparator's memory table ``benches/comp_memory.toml``,
+which ``make comp-memory`` fits from the ``comp_speed`` bench at each corner
+(schematic). The model bench reads ``share`` for its corner and prints it as
+``comp_share``. A missing file, corner or key, or a share that is not a number
+from 0 to 1, fails the bench. With *s* = 0 the model is the one without memory:
+the model bench at typical with a local table of share 0 (code of commit
+43fd251, 2026-12-21) printed every figure of the same bench on commit 64770bd
+to the last digit, apart from the CPU seconds and ``plants_agree``, which
+compares with plant files that carry no share.
+
+The comparator before its mend kept 8.3% to 9.0% of the bit before at typical
+(Monitor, section Mask edges). To see what such a share does, we ran the model
+bench at every corner with local tables of share 0 and 0.09, the typical figure
+taken for all four corners (code of commit 7f3a0d5, at typical 43fd251, which
+gives the same figures, 2026-12-21, and at slow with share 0 the bench on
+64770bd). The reference areas are the logic's own score of the best CTLE code
+(Logic, section Search), at share 0 on the committed reduced plants and at
+0.09 on the bench's plant files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share 0 → 0.09
+     - typical
+     - slow
+     - cold
+     - fast
+   * - CTLE, h1, VH, VL codes found
+     - 4, 9, 11, 7 → 7, 9, 10, 7
+     - 4, 9, 11, 7 → 6, 9, 10, 7
+     - 4, 9, 11, 7 → 6, 9, 10, 7
+     - 7, 9, 10, 6 → 8, 9, 10, 7
+   * - h1 at the DFE input at those codes (mV)
+     - 13.8 → 7.8
+     - 12.7 → 9.3
+     - 12.0 → 8.0
+     - 9.8 → 8.0
+   * - ``margin_ui``
+     - 0.538 → 0.550
+     - 0.527 → 0.520
+     - 0.545 → 0.543
+     - 0.541 → 0.559
+   * - ``eye_height_mv`` (DFE input)
+     - 80.1 → 69.2
+     - 74.7 → 67.9
+     - 75.7 → 68.0
+     - 75.0 → 71.2
+   * - ``eye_height_decided_mv``
+     - 80.1 → 74.6
+     - 74.7 → 73.4
+     - 75.7 → 73.6
+     - 75.0 → 76.2
+   * - Horizontal opening with 0, 10, 20 ps pp SJ (codes)
+     - 15, 12, 7 → 17, 13, 10
+     - 14, 11, 7 → 16, 12, 8
+     - 15, 12, 8 → 17, 13, 9
+     - 15, 11, 7 → 17, 14, 10
+   * - R9 masks, 15 dB and 22 dB (mV·ps)
+     - 1314 / 584 → 1285 / 640
+     - 1167 / 566 → 1058 / 567
+     - 1280 / 563 → 1238 / 615
+     - 1355 / 600 → 1332 / 542
+   * - Reference area, 15 dB and 22 dB
+     - 102 / 36 → 96 / 36
+     - 91 / 39 → 90 / 39
+     - 98 / 36 → 98 / 42
+     - 98 / 39 → 96 / 33
+
+The share adds to h1 what the DFE must cancel, so the logic trains a stronger
+CTLE (less h1 on the line) with the same h1 code. The eye on the line gets
+smaller by 4 to 11 mV, the decided eye changes by 1.2 to 5.5 mV, and the timing
+margin hardly moves. The
+22 dB training still times out at every corner. At cold the 22 dB reference
+area of 42 leaves the minimum area of 60 only 1.43 times of room above it,
+short of the 1.5 that the logic's test asks.
+
 Assumptions
 -----------
 
@@ -105,6 +216,9 @@ Assumptions
    * - Decision errors
      - not propagated through the DFE
      - error bursts are not modelled
+   * - Comparator memory
+     - share *s* of the input one UI earlier, the same for every comparator
+     - the comparator's memory table of the corner (``comp_speed``, schematic)
 
 The model leaves out the latch's own noise and metastability, the monitor's soft
 mask edges (design review D5), and the residual data that a far end keeps
@@ -298,7 +412,8 @@ Plant
 ``model.plant.Plant`` is the slice as the logic's harness sees it. It is written
 to and read from JSON, and it holds the pulse of every CTLE code, σ per code,
 the comparator bandwidth, the measured DAC levels, the interpolator delays, the
-untrimmed offsets, the trim shifts and the jitter.
+untrimmed offsets, the trim shifts, the jitter and the comparator's share of
+the bit before, which every answer below except ``ones_probability`` carries.
 
 .. list-table::
    :header-rows: 1
@@ -508,6 +623,48 @@ still but not used: it leaves every master latch latched to one side, its AC
 response lay 1.3% (slow, code 6) and 2.6 to 3.6% (typical, code 6) below that
 of the balanced point, and it moved by 2 to 3% between a 200 ns and a 1 µs
 ramp.
+
+That operating point is still why the bench costs twice as much at slow as at
+the other corners. The model bench on commit 64770bd took 402 CPU s at slow
+(323 s of block runs) and 172 s at typical (124 s), and the CTLE runs alone
+took 217 s against 39 s (wall time of their ngspice runs, ``signoff sim`` on
+2026-12-21). The other block runs, the training and the eye differ little.
+Each CTLE run needs its operating point once for the AC sweep, and again for
+``.noise`` at four codes and for the step at code 8, so 21 times. At slow
+every one of them takes about 2,200 Newton iterations: the first 100 fail,
+dynamic gmin stepping stalls near 4.5e-5 S and fails, and true gmin stepping
+converges. At typical the same deck converges in 14 iterations. The code-1
+deck costs 7 to 9 CPU s at slow against 1.0 s at typical, and the AC sweep
+itself 0.2 s of it. We tried these on the code-1 deck at slow (2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change to the deck
+     - Result
+   * - ``option noopiter`` (no first Newton attempt)
+     - 0.5 s less of about 7 s, and it would force gmin stepping at every
+       corner
+   * - ``option gminsteps=0`` (source stepping only)
+     - 2.9 to 4.0 s, but at code 11 source stepping failed after 43 s and the
+       run found no operating point
+   * - ``option gminfactor=100``
+     - dynamic gmin stepping succeeded at some codes, but the 16 codes took
+       181 s against about 188 s, within the spread of the machine's load
+   * - ``option itl2=20``
+     - 2,462 iterations
+   * - ``option gmin`` of 1e-9 or 1e-6
+     - no fewer iterations, and 1e-6 moved the AC response by 1.3%
+   * - nodesets on every node of the converged point, device-internal nodes
+       included
+     - the same ladder, 2,635 iterations
+   * - no nodesets
+     - no operating point
+
+None of them is kept. What was cut is the comparator's own operating point,
+which seeds every code and now runs once a corner instead of sixteen times
+(0.45 CPU s a run at typical, 0.85 s at slow).
 
 A mask counts toward the R9 area only when it lies between the two rails of its
 conditioned eye at the DFE clock, because a mask above or below every sample
