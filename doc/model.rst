@@ -114,7 +114,8 @@ decisions are ones.
 which ``make comp-memory`` fits from the ``comp_speed`` bench at each corner
 (schematic). The model bench reads ``share`` for its corner and prints it as
 ``comp_share``. A missing file, corner or key, or a share that is not a number
-from 0 to 1, fails the bench. With *s* = 0 the model is the one without memory:
+between −1 and 1, fails the bench. A negative share is a comparator whose
+decision leans away from the bit before, and the same equations hold for it. With *s* = 0 the model is the one without memory:
 the model bench at typical with a local table of share 0 (code of commit
 43fd251, 2026-12-21) printed every figure of the same bench on commit 64770bd
 to the last digit, apart from the CPU seconds and ``plants_agree``, which

@@ -136,9 +136,10 @@ def above(grid, pmf, threshold, sigma, sign=1):
 
 
 def check_share(share):
+    # a negative share, where the decision leans away from the bit before, is allowed
     share = number("share", share)
-    if not 0 <= share < 1:
-        raise ValueError(f"comparator share {share} is outside 0 to 1")
+    if not -1 < share < 1:
+        raise ValueError(f"comparator share {share} is outside -1 to 1")
     return share
 
 

@@ -123,9 +123,13 @@ def test_statistical_height_as_decided():
 TABLE = Path(__file__).resolve().parent / "cases" / "comp_memory_two_corners.toml"
 
 
-def test_share_is_read_for_its_own_corner():
+def test_share_is_read_for_its_own_corner(tmp_path):
     assert bench.comp_share("typical", TABLE) == 0.0312
     assert bench.comp_share("slow", TABLE) == 0.0471
+    # a decision may lean away from the bit before
+    table = tmp_path / "comp_memory.toml"
+    table.write_text(TABLE.read_text().replace("share = 0.0471", "share = -0.055"))
+    assert bench.comp_share("slow", table) == -0.055
 
 
 @pytest.mark.parametrize("change", [
@@ -133,7 +137,7 @@ def test_share_is_read_for_its_own_corner():
     lambda text: text.replace("share = 0.0471", "shares = 0.0471"),
     lambda text: text.replace("share = 0.0471", 'share = "0.0471"'),
     lambda text: text.replace("share = 0.0471", "share = true"),
-    lambda text: text.replace("share = 0.0471", "share = -0.0471"),
+    lambda text: text.replace("share = 0.0471", "share = -1.5"),
     lambda text: text.replace("share = 0.0471", "share = nan"),
     lambda text: text.replace("[slow]", "[slow"),
 ])

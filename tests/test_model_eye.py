@@ -123,6 +123,16 @@ def test_memory_moves_the_edge_by_its_share_of_the_bit_before():
     assert the_eye.prob_above(PEAK, 45e-3, 1, 0)[0] < 1e-9
 
 
+def test_a_negative_share_moves_the_edge_the_other_way():
+    # leaning away from a 0 before, a 1 is decided high up to main (1 + 0.05) / (1 - 0.05)
+    main, sigma, share = 50e-3, 0.2e-3, -0.05
+    the_eye = eye.Eye(bumps({0: main}), sigma, share=share)
+    edge = main * (1 - share) / (1 + share)
+    assert edge == pytest.approx(55.263e-3, abs=1e-6)
+    assert the_eye.prob_above(PEAK, edge, 1, 0)[0] == pytest.approx(0.5, abs=1e-9)
+    assert the_eye.prob_above(PEAK, 53e-3, 1, 0)[0] > 1 - 1e-9
+
+
 @pytest.mark.parametrize("previous", [0, 1])
 @pytest.mark.parametrize("threshold", [20e-3, -7e-3])
 def test_memory_decides_as_its_equation(previous, threshold):
@@ -176,7 +186,7 @@ def test_share_takes_the_cursor_before():
         [6e-3 / 1.1, (40e-3 + 0.6e-3) / 1.1, (12e-3 + 4e-3) / 1.1, 1.2e-3 / 1.1], abs=1e-9)
 
 
-@pytest.mark.parametrize("share", [-0.01, 1.0, np.nan, "a tenth"])
+@pytest.mark.parametrize("share", [-1.0, 1.0, np.nan, "a tenth"])
 def test_bad_share_fails(share):
     with pytest.raises(ValueError):
         eye.Eye(bumps({0: 1e-3}), 1e-3, share=share)

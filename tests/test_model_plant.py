@@ -123,9 +123,9 @@ def test_mask_error_carries_the_share_of_the_bit_before(previous, vh, vl):
                                   rel=0.1)
 
 
-def test_bit_error_carries_the_share():
+@pytest.mark.parametrize("share", [0.1, -0.05])
+def test_bit_error_carries_the_share(share):
     # main alone: after the same bit the decided sample is main, after the other main (1 - s) / (1 + s)
-    share = 0.1
     plant = Plant(**fields(pulses=[bump_record(main=14e-3, h1=0.0)] * 16, share=share))
     level = plant.dac_levels[8]
     spread = SIGMA * np.hypot(1, share) / (1 + share)
@@ -161,7 +161,7 @@ def test_json_round_trip(tmp_path):
     {"pulses": [bump_record()] * 15},
     {"dac_levels": [np.nan] * 16},
     {"offsets": {"dep": 0.0}},
-    {"share": -0.05},
+    {"share": -1.2},
     {"share": 1.2},
     {"share": "nine percent"},
     {"share": None},
