@@ -41,9 +41,13 @@ the check, and the differences are printed to stderr. After any change to the
 model or to a cell that the model runs, `make plants` must be run again and
 the files committed with the change.
 
-## Comparator memory table
+## Comparator memory tables
 
-`comp_memory_two_corners.toml` is written by hand for `tests/test_model_bench.py`.
-It has the layout of the comparator's memory table with a different share at
-typical and slow, so that the model bench's reader is seen to take its own
-corner. Its figures are test inputs, not measurements.
+Written by hand, not generated. Their figures are test inputs, not
+measurements.
+
+| File | Holds |
+|---|---|
+| `comp_memory_example.toml` | a memory table with every corner and key (`tests/test_bench_comp_speed.py`) |
+| `comp_memory_garbled.toml` | slow missing, cold without `farthest_wrong_mv`, fast with `share` as text (`tests/test_bench_comp_speed.py`) |
+| `comp_memory_two_corners.toml` | typical and slow with different shares, so that the model bench's reader is seen to take its own corner (`tests/test_model_bench.py`) |
