@@ -435,7 +435,130 @@ the bit before, which every answer below except ``ones_probability`` carries.
 Figures
 -------
 
-The figures below come from the ``model`` bench, ``signoff sim
+The mended comparator (larger preamp current on 189 ohm, a 2 mA master, a
+kickback cure and a trim range of about ±80 mV) came in with its memory table.
+After ``make -j2 plants`` on it (commit ecf30fc, 2026-12-21), the ``model``
+bench, ``signoff sim signoff/cleom.toml model --corner CORNER --out
+build/model-CORNER``, gave the figures below at every corner on commit ecf30fc
+the same day. The columns marked share 0 come from the logic trained on the
+same bench's 15 dB plant file with its share set to 0
+(``benches/train.py``, seed 1), and the margin and eyes of ``model.eye`` at
+the codes found, so they show what the share alone does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``comp_share`` (memory table, ``comp_speed``, schematic)
+     - 0.0225
+     - 0.030
+     - 0.010
+     - 0.030
+   * - Codes found: CTLE, h1, VH, VL, early, late
+     - 4, 9, 10, 7, 6, 7
+     - 4, 9, 10, 7, 6, 8
+     - 4, 9, 10, 6, 8, 7
+     - 7, 9, 10, 6, 7, 6
+   * - The same with share 0
+     - 4, 9, 10, 6, 8, 7
+     - 3, 9, 10, 7, 6, 8
+     - 2, 9, 11, 7, 6, 5
+     - 5, 9, 10, 6, 7, 6
+   * - ``margin_ui`` (share 0)
+     - 0.537 (0.539)
+     - 0.527 (0.521)
+     - 0.546 (0.519)
+     - 0.555 (0.545)
+   * - ``eye_height_mv``, DFE input (share 0)
+     - 80.3 (80.3)
+     - 73.0 (76.3)
+     - 75.0 (77.5)
+     - 76.3 (81.7)
+   * - ``eye_height_decided_mv``
+     - 80.4
+     - 74.8
+     - 75.6
+     - 78.1
+   * - ``train_ms``
+     - 2.30
+     - 2.30
+     - 2.30
+     - 2.30
+   * - Horizontal opening with 0, 10, 20 ps pp SJ (codes)
+     - 17, 14, 11
+     - 18, 14, 10
+     - 15, 12, 7
+     - 15, 12, 8
+   * - ``opening_fall_codes``
+     - 3
+     - 4
+     - 3
+     - 3
+   * - R9 masks, 15 dB and 22 dB (mV·ps)
+     - 1359 / 575
+     - 1195 / 597
+     - 1289 / 596
+     - 1429 / 601
+   * - Reference area of the best code, 15 dB and 22 dB (the same with share 0)
+     - 98 / 39
+     - 96 / 36
+     - 98 / 39
+     - 102 / 39
+   * - ``timeout_22db``, clocks
+     - 1, 1,264,135
+     - 1, 1,264,135
+     - 1, 1,264,135
+     - 1, 1,264,135
+   * - ``plants_agree``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``noise_mv``
+     - 1.53
+     - 1.71
+     - 1.50
+     - 1.45
+   * - Comparator gain, bandwidth (GHz)
+     - 0.81, 56.9
+     - 0.77, 46.1
+     - 0.78, 49.1
+     - 0.85, 68.7
+   * - Trim step, worst residual after training (mV)
+     - 6.81, 4.89
+     - 6.86, 4.89
+     - 5.60, 4.89
+     - 7.26, 4.89
+   * - ``cpu_s`` (``block_cpu_s``)
+     - 244 (178)
+     - 368 (305)
+     - 190 (134)
+     - 175 (127)
+
+The reference areas are the logic's own score (Logic, section Search) on the
+committed reduced plants, and ``tests/logic/test_logic_support.py`` checks
+that the minimum area of 60 lies 1.5 times below the 15 dB area and 1.5 times
+above the 22 dB area at every corner. It passed on these plants (2026-12-21),
+with 1.63, 1.60, 1.63 and 1.70 times of room below the 15 dB areas and 1.54,
+1.67, 1.54 and 1.54 times above the 22 dB areas. The worst trim residual is
+4.89 mV at every corner because the logic settles within one code of the
+ideal trim and one comparator (``mhe``, 4.89 mV untrimmed) stays at code 16,
+where the ideal is 15.
+
+At these shares the trained CTLE code moves by up to two codes from where it
+would be without the memory, the h1 code does not move, and the margin moves
+by −0.002 to +0.027 UI. The comparator deck costs more than before at typical
+and slow (45 and 40 s of wall time against 9 and 12 s), because 32 and 35 of
+its 35 operating points now need gmin stepping, while it takes 2 s at cold and
+7 s at fast. The DAC deck, which also holds the comparator, went from 24 to
+30 s to 36 to 43 s.
+
+The tables below are from the comparator before its mend. The figures in them
+come from the ``model`` bench, ``signoff sim
 signoff/cleom.toml model --corner CORNER --out build/model-CORNER``, run at
 every corner on 2026-12-21 on commit f91f0fd (schematic block runs, the
 reduced plants of ``make plants`` committed, the minimum area at 57 units),
@@ -862,6 +985,44 @@ Those were not repeated.
      - 497, 118, 348
      - 611, 313, 265
      - 2,373, 2,110, 242
+
+On the mended comparator, with its share of the bit before in the model,
+``signoff sim signoff/cleom.toml lane --corner typical --out build/lane-typical``
+ran on commit ecf30fc (2026-12-21). The other corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane bench, typical, ecf30fc)
+     - Value
+   * - ``model_comp_share``
+     - 0.0225
+   * - Trained CTLE, h1, VH, VL, early codes
+     - 4, 9, 10, 7, 6
+   * - Errors / bits compared
+     - 0 / 136
+   * - Eye height after h1, lane / model (mV), ``eye_height_error_pct``
+     - 84.3 / 86.2, 2.25%
+   * - Eye width after h1, lane / model (ps), ``eye_width_error_pct``
+     - 59.1 / 59.4, 0.59%
+   * - h1 DAC output in the lane (mV)
+     - 16.6
+   * - Sampling phase, measured / placed (ps)
+     - 566.0 / 566.4
+   * - Lane power (mW)
+     - 353.6
+   * - DFE clock to late interpolator at code 0 (ps)
+     - 0.19
+   * - Highest npn13G2 Vce, widest sg13_lv difference (V)
+     - 1.25, 1.24
+   * - ``model_margin_ui``, ``model_train_ms``
+     - 0.537, 2.30 ms
+   * - CPU s: whole run, block runs, lane
+     - 574, 163, 382
+
+The lane draws 47 mW more than on commit ec5daaa (307.0 mW). The mend
+raised the comparator's preamp and master currents, but the power was not
+split by block in this run.
 
 On commit f91f0fd the lane at slow missed the specification's 60 mV eye
 after h1 on the codes that the logic trained then (55.9 mV). CTLE codes 2, 3
