@@ -436,7 +436,8 @@ Figures
 -------
 
 The mended comparator (larger preamp current on 189 ohm, a 2 mA master, a
-kickback cure and a trim range of about ±80 mV) came in with its memory table.
+kickback cure and a trim range of about ±80 mV) came in with its memory table
+(commit 452553c).
 After ``make -j2 plants`` on it (commit ecf30fc, 2026-12-21), the ``model``
 bench, ``signoff sim signoff/cleom.toml model --corner CORNER --out
 build/model-CORNER``, gave the figures below at every corner on commit ecf30fc
