@@ -93,9 +93,9 @@ the equations above, every cursor *c*\ :sub:`k` becomes
 σ √(1 + *s*\ :sup:`2`) / (1 + *s*), because the noise of two samples one UI
 apart is taken as independent. The main cursor gains *s* times h−1 and h1 gains
 *s* times the main cursor, so the two conditioned eyes move apart. With the
-cursors of the typical corner in the table below (h−1 15.2, h0 63.1, h1
-13.8 mV) and *s* = 0.09, the comparators decide h0 as 59.1 mV and h1 as
-17.9 mV. The DFE comparators carry the same share as the monitor's, so the h1
+cursors of the typical corner at CTLE code 4 (h−1 15.2, h0 63.1, h1 13.8 mV,
+section Figures) and *s* = 0.09, the comparators decide h0 as 59.1 mV and h1
+as 17.9 mV. The DFE comparators carry the same share as the monitor's, so the h1
 that the DFE needs is the decided one, and that is also the one that the
 monitor's conditioned eyes show the logic.
 
@@ -115,11 +115,12 @@ which ``make comp-memory`` fits from the ``comp_speed`` bench at each corner
 (schematic). The model bench reads ``share`` for its corner and prints it as
 ``comp_share``. A missing file, corner or key, or a share that is not a number
 between −1 and 1, fails the bench. A negative share is a comparator whose
-decision leans away from the bit before, and the same equations hold for it. With *s* = 0 the model is the one without memory:
-the model bench at typical with a local table of share 0 (code of commit
-43fd251, 2026-12-21) printed every figure of the same bench on commit 64770bd
-to the last digit, apart from the CPU seconds and ``plants_agree``, which
-compares with plant files that carry no share.
+decision leans away from the bit before, and the same equations hold for it.
+With *s* = 0 the model is the one without memory: the model bench at typical
+with a local table of share 0 (code of commit 43fd251, 2026-12-21) printed
+every figure of the same bench on commit 64770bd to the last digit, apart from
+the CPU seconds and ``plants_agree``, which compares with plant files that
+carry no share.
 
 The comparator before its mend kept 8.3% to 9.0% of the bit before at typical
 (Monitor, section Mask edges). To see what such a share does, we ran the model
@@ -181,9 +182,9 @@ gives the same figures, 2026-12-21, and at slow with share 0 the bench on
 
 The share adds to h1 what the DFE must cancel, so the logic trains a stronger
 CTLE (less h1 on the line) with the same h1 code. The eye on the line gets
-smaller by 4 to 11 mV, the decided eye changes by 1.2 to 5.5 mV, and the timing
-margin hardly moves. The
-22 dB training still times out at every corner. At cold the 22 dB reference
+smaller by 4 to 11 mV, the decided eye changes by 1.2 to 5.5 mV, and the
+timing margin hardly moves. The 22 dB training still times out at every
+corner. At cold the 22 dB reference
 area of 42 leaves the minimum area of 60 only 1.43 times of room above it,
 short of the 1.5 that the logic's test asks.
 
