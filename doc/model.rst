@@ -438,11 +438,13 @@ Figures
 
 The mended comparator (larger preamp current on 189 ohm, a 2 mA master, a
 kickback cure and a trim range of about ±80 mV) came in with its memory table
-(commit 452553c).
-After ``make -j2 plants`` on it (commit ecf30fc, 2026-12-21), the ``model``
-bench, ``signoff sim signoff/cleom.toml model --corner CORNER --out
-build/model-CORNER``, gave the figures below at every corner on commit ecf30fc
-the same day. The columns marked share 0 come from the logic trained on the
+(commit 452553c). A later table (commit f0a4ebf, the same ``cml_comp``)
+changed only the typical share, from 0.0225 to 0.0175. After ``make -j2
+plants`` (commit ecf30fc, 2026-12-21, and the typical and slip plants again on
+commit 2c0c1a0), the ``model`` bench, ``signoff sim signoff/cleom.toml model
+--corner CORNER --out build/model-CORNER``, gave the figures below on commit
+ecf30fc at slow, cold and fast and on commit 2c0c1a0 at typical, the same
+day. The columns marked share 0 come from the logic trained on the
 same bench's 15 dB plant file with its share set to 0
 (``benches/train.py``, seed 1), and the margin and eyes of ``model.eye`` at
 the codes found, so they show what the share alone does.
@@ -456,12 +458,12 @@ the codes found, so they show what the share alone does.
      - cold
      - fast
    * - ``comp_share`` (memory table, ``comp_speed``, schematic)
-     - 0.0225
+     - 0.0175
      - 0.030
      - 0.010
      - 0.030
    * - Codes found: CTLE, h1, VH, VL, early, late
-     - 4, 9, 10, 7, 6, 7
+     - 4, 9, 10, 7, 5, 7
      - 4, 9, 10, 7, 6, 8
      - 4, 9, 10, 6, 8, 7
      - 7, 9, 10, 6, 7, 6
@@ -486,7 +488,7 @@ the codes found, so they show what the share alone does.
      - 75.6
      - 78.1
    * - ``train_ms``
-     - 2.30
+     - 2.17
      - 2.30
      - 2.30
      - 2.30
@@ -536,7 +538,7 @@ the codes found, so they show what the share alone does.
      - 5.60, 4.89
      - 7.26, 4.89
    * - ``cpu_s`` (``block_cpu_s``)
-     - 244 (178)
+     - 272 (205)
      - 368 (305)
      - 190 (134)
      - 175 (127)
@@ -557,7 +559,10 @@ by −0.002 to +0.027 UI. The comparator deck costs more than before at typical
 and slow (45 and 40 s of wall time against 9 and 12 s), because 32 and 35 of
 its 35 operating points now need gmin stepping, while it takes 2 s at cold and
 7 s at fast. The DAC deck, which also holds the comparator, went from 24 to
-30 s to 36 to 43 s.
+30 s to 36 to 43 s. The CPU seconds follow the load of the machine: at typical
+the bench took 244 CPU s (178 s of block runs) on commit ecf30fc with the
+share of 0.0225, which trained the same codes except early code 6, and 272 s
+on 2c0c1a0 while the logic bench ran beside it.
 
 The tables below are from the comparator before its mend. The figures in them
 come from the ``model`` bench, ``signoff sim
