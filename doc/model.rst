@@ -561,8 +561,8 @@ its 35 operating points now need gmin stepping, while it takes 2 s at cold and
 7 s at fast. The DAC deck, which also holds the comparator, went from 24 to
 30 s to 36 to 43 s. The CPU seconds follow the load of the machine: at typical
 the bench took 244 CPU s (178 s of block runs) on commit ecf30fc with the
-share of 0.0225, which trained the same codes except early code 6, and 272 s
-on 2c0c1a0 while the logic bench ran beside it.
+share of 0.0225 (codes 4, 9, 10, 7, 6 and 7, trained in 2.30 ms, margin
+0.537), and 272 s on 2c0c1a0 while the logic bench ran beside it.
 
 The tables below are from the comparator before its mend. The figures in them
 come from the ``model`` bench, ``signoff sim
