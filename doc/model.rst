@@ -1041,8 +1041,8 @@ both on 2026-12-21. The other corners were not run.
      - 667, 204, 421
      - 574, 163, 382
 
-The two runs differ only in the early code, which the lane uses for its
-monitor and not for its data. The lane draws 47 mW more than on commit
+Between the two runs only the early code changed, and the lane's figures
+agree to the digits shown. The lane draws 47 mW more than on commit
 ec5daaa (307.0 mW). The mend raised the comparator's preamp and master
 currents, but the power was not split by block in these runs.
 
