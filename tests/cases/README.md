@@ -43,9 +43,11 @@ the files committed with the change.
 
 ## Comparator memory tables
 
-Written by hand for `tests/test_bench_comp_speed.py`, not generated.
+Written by hand, not generated. Their figures are test inputs, not
+measurements.
 
 | File | Holds |
 |---|---|
-| `comp_memory_example.toml` | a memory table with every corner and key |
-| `comp_memory_garbled.toml` | slow missing, cold without `farthest_wrong_mv`, fast with `share` as text |
+| `comp_memory_example.toml` | a memory table with every corner and key (`tests/test_bench_comp_speed.py`) |
+| `comp_memory_garbled.toml` | slow missing, cold without `farthest_wrong_mv`, fast with `share` as text (`tests/test_bench_comp_speed.py`) |
+| `comp_memory_two_corners.toml` | typical and slow with different shares, so that the model bench's reader is seen to take its own corner (`tests/test_model_bench.py`) |
