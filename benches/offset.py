@@ -27,6 +27,8 @@ NO_TRIM = 16
 CTLE_CODE = 8
 # DAC codes that the logic holds from reset through calibration
 CAL_CODES = {"h1": 8, "vh": 15, "vl": 0}
+# the CI search runs with the far end sending; the search with it quiet is a make target
+MODES = ("sending", "quiet")
 
 # Everything behind the comparators goes, and so does the clock chain. In this bench the
 # comparator slaves only hold, so the muxes, latches and XORs they drive load nothing that is
@@ -36,6 +38,13 @@ CAL_CODES = {"h1": 8, "vh": 15, "vl": 0}
 DROPPED = re.compile(r"x(div|dmx|cv|clk|pi|mux|lat|xor)_?\w*$")
 CLOCK_NETS = ("ckdp", "ckdn", "ckep", "cken", "cklp", "ckln", *ODD_CLOCKS)
 CUT_LOAD = "15f"
+# The level shifters' 2.5 V lines are driven through 200 ohm instead, as in the monitor bench.
+# Their outputs are static, and the 20 cells took a third of the devices of the deck.
+SHIFTER = "lshift"
+LINE_OHM = 200
+# nets that tie the kept blocks together into one circuit; a group of elements joined by no
+# other net drives nothing that is read, and goes
+COMMON_NETS = {"vbt", "vcc", "vdd", "vss", "0"}
 
 # static clock levels below vcc at the comparator pins, the pi follower outputs with 0.3 V of
 # buffer swing
@@ -44,7 +53,6 @@ CLOCK_LOW = 1.18
 
 # timing of the run in ns, and far-end levels in volts of differential EMF
 RAMP_NS = (3.0, 5.0)
-START_AFTER_RAMP_NS = 6.5
 # reltol=2e-3 took a nanosecond of the sending search from 4.4 to 2.9 CPU s at typical. A 40 ps
 # step stopped 3 of 8 runs at slow (timestep too small in a slave tail after a trim change with
 # the far end quiet), so the step stays at 20 ps.
@@ -263,20 +271,52 @@ def element_nets(line):
 
 
 def reduced_slice(text):
-    """rx_slice flattened one level, without the blocks that DROPPED names."""
+    """rx_slice flattened one level, without the blocks that DROPPED names.
+
+    Returns the ports, the kept lines with a capacitor on every cut net, the cut nets, and the
+    level shifters as (input, output, complement), whose outputs the deck drives instead.
+    """
     ports, body = slice_body(text)
     kept = [line for line in body if not DROPPED.match(line.split()[0].lower())]
     dropped = [line for line in body if DROPPED.match(line.split()[0].lower())]
+    shifters = [line for line in kept if line.split()[-1].lower() == SHIFTER]
+    kept = [line for line in kept if line not in shifters]
+    kept, idle = connected(kept)
     names = {line.split()[0].lower() for line in kept}
     missing = [f"x{name}" for name in COMPARATORS if f"x{name}" not in names]
     if missing or not {"xterm", "xctle1", "xctle2"} <= names:
         raise ValueError(f"rx_slice lacks a block that the bench needs: {missing or 'xterm, xctle1, xctle2'}")
-    shared = {net for line in kept for net in element_nets(line)}
-    shared &= {net for line in dropped for net in element_nets(line)}
-    cut = sorted(shared - {"vbt", "vcc", "vdd", "vss", *CLOCK_NETS})
+    used = {net for line in kept for net in element_nets(line)}
+    lines = []
+    for line in shifters:
+        words = line.lower().split()
+        if len(words) != 8:
+            raise ValueError(f"unexpected level shifter line: {line}")
+        outputs = tuple(net if net in used else None for net in words[2:4])
+        if any(outputs):
+            lines.append((words[1], *outputs))
+    shared = used & {net for line in dropped + idle for net in element_nets(line)}
+    cut = sorted(shared - COMMON_NETS - set(CLOCK_NETS))
     kept = [own_clock(line) if line.split()[0].lower() in {f"x{name}" for name in ODD} else line
             for line in kept]
-    return ports, kept + [f"Ccut_{net} {net} vss {CUT_LOAD}" for net in cut], cut
+    return ports, kept + [f"Ccut_{net} {net} vss {CUT_LOAD}" for net in cut], cut, lines
+
+
+def connected(lines):
+    """Lines joined to a comparator through nets other than the supplies and the bias, and the rest."""
+    nets = [set(element_nets(line)) - COMMON_NETS for line in lines]
+    reached = {net for line, own in zip(lines, nets) if line.split()[0].lower() in
+               {f"x{name}" for name in COMPARATORS} for net in own}
+    grown = True
+    while grown:
+        grown = False
+        for own in nets:
+            if own & reached and not own <= reached:
+                reached |= own
+                grown = True
+    inside = [not own or bool(own & reached) for own in nets]
+    return ([line for line, keep in zip(lines, inside) if keep],
+            [line for line, keep in zip(lines, inside) if not keep])
 
 
 def own_clock(line):
@@ -288,33 +328,39 @@ def own_clock(line):
 
 
 class Schedule:
-    """Fixed timeline of the run: a guess ramp at no trim, the search with the far end quiet
-    and its read, the search with the far end sending and its read, and the far reads.
+    """Fixed timeline of the run: a guess ramp at no trim, one trim search and its read, and
+    with the far end quiet the far reads.
 
-    Only the trims move by the searches. Everything else follows the timeline in the deck,
-    so the reads need no stop in the run. Times are at the far end, and each read window is
-    moved on by the channel's delay. A sending search that ends early stops the far end and
-    moves the rest of the timeline forward by the slots it did not use (``shift``).
+    Only the trims move by the search. Everything else follows the timeline in the deck, so
+    the reads need no stop in the run. Times are at the far end, and each read window is moved
+    on by the channel's delay. A sending search that ends early stops the far end and moves the
+    rest of the timeline forward by the slots it did not use (``shift``).
     """
 
-    def __init__(self, ramp=RAMP_NS[0]):
-        self.ramp_ns = ramp
-        self.start = ramp + START_AFTER_RAMP_NS
+    def __init__(self, ramp=RAMP_NS[0], mode=MODES[0]):
+        if mode not in MODES:
+            raise ValueError(f"unknown mode {mode}")
+        self.ramp_ns, self.mode = ramp, mode
         self.far = [(0.0, 0.0)]
         self.bits = {"cal": [(0.0, 1)], "calvh": [(0.0, 1)], "calvl": [(0.0, 1)]}
         self.bits.update({f"{dac}c{bit}": [(0.0, CAL_CODES[dac] >> bit & 1)] for dac in ("vh", "vl") for bit in range(4)})
         self.settings = []
         self.guess = self.ramp(ramp + GUESS_AFTER_RAMP_NS, READ_VOLTS, READ_RAMP_NS)
-        if self.guess["end"] + SETTLE_NS > self.start:
-            raise ValueError("the guess ramp runs into the search")
-        self.slots = self.start
-        self.read = self.ramp(self.start + QUIET_SLOTS * QUIET_SLOT_NS + SETTLE_NS, READ_VOLTS, READ_RAMP_NS)
-        first = self.read["end"] - CHANNEL_DELAY_NS + SETTLE_NS
+        self.start = self.guess["end"] + SETTLE_NS
+        if mode == "quiet":
+            self.sending = self.start
+            self.stop = self.data = None
+            self.read = self.ramp(self.start + QUIET_SLOTS * QUIET_SLOT_NS + SETTLE_NS, READ_VOLTS, READ_RAMP_NS)
+            self.far_reads(self.read["end"])
+            return
+        first = self.guess["end"] - CHANNEL_DELAY_NS + SETTLE_NS
         self.sending = first + CHANNEL_DELAY_NS + DATA_LEAD_NS
         self.stop = self.sending + SLOTS * SLOT_NS
         self.data = (first, self.stop)
-        self.sending_read = self.ramp(self.stop + DATA_TAIL_NS, READ_VOLTS, READ_RAMP_NS)
-        now = self.sending_read["end"]
+        self.read = self.ramp(self.stop + DATA_TAIL_NS, READ_VOLTS, READ_RAMP_NS)
+        self.end = self.read["end"] + SETTLE_NS
+
+    def far_reads(self, now):
         for vh_code, vl_code in FAR_SETTINGS:
             codes = {"calvh": 0, "calvl": 0}
             codes.update({f"vhc{bit}": vh_code >> bit & 1 for bit in range(4)})
@@ -338,14 +384,18 @@ class Schedule:
 
     def levels(self):
         """Far-end data level of every bit sent, in volts of differential EMF."""
+        if self.data is None:
+            return []
         first, last = self.data
         bits = int(round((last - first) / UI_NS))
         return [DATA_VOLTS if PATTERN[n % len(PATTERN)] == "1" else -DATA_VOLTS for n in range(bits)]
 
-    def sources(self):
+    def sources(self, shifted=()):
         """B sources of the far end and the scheduled code bits, on the shifted timeline.
 
-        The data stop where ``far_stop`` (ns) says, with the same tanh edge.
+        The data stop where ``far_stop`` (ns) says, with the same tanh edge. Each level
+        shifter's output lines, given as (schedule of its input, output, complement), follow
+        that schedule at vcc.
         """
         clock = "(time * 1e9 + v(far_shift))"
 
@@ -354,21 +404,27 @@ class Schedule:
             knots = [(-1e3, points[0][1]), *points, (1e4, points[-1][1])]
             return f"pwl({clock}, " + ", ".join(f"{time:.4f}, {scale(value)}" for time, value in knots) + ")"
 
-        first = self.data[0]
         terms, level = [], 0.0
         for n, target in enumerate(self.levels() + [0.0]):
             if target != level:
-                centre = first + n * UI_NS + DATA_TAU_NS * 1.0986
+                centre = self.data[0] + n * UI_NS + DATA_TAU_NS * 1.0986
                 terms.append(f"{(target - level) / 2:.4g} * (1 + tanh((time * 1e9 - {centre:.4f}) / {DATA_TAU_NS}))")
                 level = target
+        stop = self.stop if self.stop is not None else 1e4
         lines = ["Vfar_shift far_shift 0 DC 0",
-                 f"Vfar_stop far_stop 0 DC {self.stop:.4f}",
+                 f"Vfar_stop far_stop 0 DC {stop:.4f}",
                  f"Bfar_ramp far_ramp 0 V = {pwl(self.far, lambda v: f'{v:.4f}')}",
-                 "Bfar_data far_data 0 V = " + " +\n+ ".join(terms),
+                 "Bfar_data far_data 0 V = " + (" +\n+ ".join(terms) if terms else "0"),
                  f"Bfar_gate far_gate 0 V = 0.5 * (1 - tanh((time * 1e9 - v(far_stop)) / {DATA_TAU_NS}))",
                  "Bfar_p farp 0 V = 0.5 * (v(far_ramp) + v(far_gate) * v(far_data))",
                  "Bfar_n farn 0 V = -0.5 * (v(far_ramp) + v(far_gate) * v(far_data))"]
         lines += [f"B_{port} {port} 0 V = {{vdd}} * {pwl(points, str)}" for port, points in self.bits.items()]
+        for points, high, low in shifted:
+            for net, invert in ((high, False), (low, True)):
+                if net is None:
+                    continue
+                level = pwl(points, (lambda v: str(1 - v)) if invert else str)
+                lines += [f"B_{net} s_{net} 0 V = v(vcc) * {level}", f"R_{net} s_{net} {net} {LINE_OHM}"]
         return lines
 
     def set_bits(self, instant, values):
@@ -380,11 +436,12 @@ class Schedule:
 
 def deck(header, cells, slice_text, schedule):
     """Deck text and the control ports; every comparator starts at no trim."""
-    ports, body, _ = reduced_slice(slice_text)
+    ports, body, _, shifters = reduced_slice(slice_text)
     controls = code_ports(ports)
     high = initial_levels(controls)
-    steady = [port for port in controls if port not in schedule.bits]
     trims = {f"{name}_t{bit}" for name in COMPARATORS for bit in range(TRIM_BITS)}
+    shifted = [(schedule.bits.get(port, [(0.0, int(port in high))]), *outputs) for port, *outputs in shifters]
+    steady = [port for port in controls if port not in schedule.bits]
     saved = ["v(dinp)", "v(dinn)", "v(vdd)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"]
     saved += [f"v(x{name}.{node})" for name in COMPARATORS for node in ("mp", "mn")]
     lines = [
@@ -397,9 +454,10 @@ def deck(header, cells, slice_text, schedule):
         f"Vdd vdd 0 PWL(0 0 {schedule.ramp_ns}n {{vdd}})",
         *[f"V_{port} {port} 0 DC {'{vdd}' if port in high else '0'}" for port in steady if port not in trims],
         "* trim bits through 20 ps of RC, as from a logic gate",
-        *[line for port in trims for line in (f"V_{port} s_{port} 0 DC {'{vdd}' if port in high else '0'}",
-                                              f"Rs_{port} s_{port} {port} 2k", f"Cs_{port} {port} 0 10f")],
-        *schedule.sources(),
+        *[line for port in sorted(trims) for line in (f"V_{port} s_{port} 0 DC {'{vdd}' if port in high else '0'}",
+                                                      f"Rs_{port} s_{port} {port} 2k", f"Cs_{port} {port} 0 10f")],
+        "* code bits, and the level shifters' 2.5 V lines through 200 ohm",
+        *schedule.sources(shifted),
         "* far end through 50 ohm a side, the channel and AC coupling, as in the lane",
         "Rfar_p farp chp 50",
         "Rfar_n farn chn 50",
@@ -458,8 +516,9 @@ VALUE = re.compile(rf"^\s*([a-z_]\w*)\s*=\s*({spice.NUMBER})\s*$", re.MULTILINE 
 class Session:
     """One ngspice process in pipe mode, so the trim search can act between stretches of a run."""
 
-    def __init__(self, text, folder, name):
+    def __init__(self, text, folder, name, step=MAX_STEP):
         self.folder = Path(folder)
+        self.step = step
         spice.write_spiceinit(self.folder)
         (self.folder / f"{name}.sp").write_text(text)
         self.log = open(self.folder / f"{name}.log", "w")
@@ -502,7 +561,7 @@ class Session:
         self.now = nanoseconds
         self.command("delete all")
         self.command(f"stop when time > {self.now:.4f}n")
-        self.command(f"tran 10p 1u 0 {MAX_STEP} uic" if first else "resume")
+        self.command(f"tran {self.step} 1u 0 {self.step} uic" if first else "resume")
         reached = self.read({"now": "time"})["now"]
         if reached < self.now * 1e-9:
             raise RuntimeError(f"the run stopped at {reached:.4e} s, short of {self.now} ns")
@@ -629,40 +688,42 @@ VECTORS = ["v(dinp)", "v(dinn)", "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)"] + MASTE
 
 
 def analyse(time, waves, schedule, shift=0.0):
-    """Offsets after each search and far threshold errors from the waveforms of a finished run.
+    """Offsets after the search, and the residual data or the far threshold errors, from the
+    waveforms of a finished run.
 
-    Everything after the sending search comes `shift` ns earlier than the schedule says.
+    Everything after a sending search comes `shift` ns earlier than the schedule says.
     """
     din = waves["v(dinp)"] - waves["v(dinn)"]
-    dacs = {dac: waves[f"v({dac}p)"] - waves[f"v({dac}n)"] for dac in ("vh", "vl")}
     master = {name: waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"] for name in COMPARATORS}
     shift = number("shift", shift)
-    if not 0 <= shift <= schedule.stop - schedule.sending:
-        raise ValueError(f"shift of {shift} ns is outside the sending search")
+    span = schedule.stop - schedule.sending if schedule.stop is not None else 0.0
+    if not 0 <= shift <= span:
+        raise ValueError(f"shift of {shift} ns is outside the search")
 
     def instant(edge):
-        return (edge - shift if edge >= schedule.stop else edge) * 1e-9
+        return (edge - shift if schedule.stop is not None and edge >= schedule.stop else edge) * 1e-9
 
     def crossings(name, read):
         windows = (tuple(instant(edge) for edge in read[key]) for key in ("up", "down"))
         return [ramp_threshold(time, din, master[name], window) for window in windows]
 
-    def offsets(read):
-        # the mean of the rising and the falling ramp takes out the comparator's lag
-        zero = value_at(time, din, instant(read["zero"]))
-        return zero, {name: float(np.mean([level for _, level in crossings(name, read)]) - zero)
-                      for name in COMPARATORS}
+    # the mean of the rising and the falling ramp takes out the comparator's lag
+    zero = value_at(time, din, instant(schedule.read["zero"]))
+    offsets = {name: float(np.mean([level for _, level in crossings(name, schedule.read)]) - zero)
+               for name in COMPARATORS}
+    found = {"offsets": offsets, "zero": zero}
+    if schedule.mode == "sending":
+        # residual data at the comparators once the channel has filled
+        first = instant(schedule.data[0] + CHANNEL_DELAY_NS + 1.0)
+        last = instant(schedule.stop + CHANNEL_DELAY_NS)
+        sending = (time >= first) & (time <= last)
+        if not sending.any():
+            raise ValueError("the run holds no samples while the far end sends")
+        found["residual"] = float(np.ptp(din[sending]))
+        return found
 
-    zero, quiet = offsets(schedule.read)
-    found = {"offsets": quiet, "zero": zero, "errors": {}, "levels": {}, "moves": {}}
-    found["sending_offsets"] = offsets(schedule.sending_read)[1]
-    # residual data at the comparators once the channel has filled
-    first = instant(schedule.data[0] + CHANNEL_DELAY_NS + 1.0)
-    last = instant(schedule.stop + CHANNEL_DELAY_NS)
-    sending = (time >= first) & (time <= last)
-    if not sending.any():
-        raise ValueError("the run holds no samples while the far end sends")
-    found["residual"] = float(np.ptp(din[sending]))
+    dacs = {dac: waves[f"v({dac}p)"] - waves[f"v({dac}n)"] for dac in ("vh", "vl")}
+    found.update({"errors": {}, "levels": {}, "moves": {}})
     for codes, read in schedule.settings:
         found["last_zero"] = zero = value_at(time, din, instant(read["zero"]))
         window = (time >= instant(read["zero"])) & (time <= instant(read["end"]))
@@ -726,17 +787,12 @@ def report(result):
     for key in COMPARATORS:
         lines.append(f"trim_{key} = {result['trims'][key]}")
     lines.append(f"trim_flagged = {len(result['flagged'])}")
-    name, value = worst(result["sending_offsets"])
-    lines += [f"sending_worst_mv = {abs(value) * 1e3:.3f}", f"sending_worst_comparator = {COMPARATORS.index(name)}"]
-    for key in COMPARATORS:
-        lines.append(f"sending_offset_mv_{key} = {result['sending_offsets'][key] * 1e3:.3f}")
-    for key in COMPARATORS:
-        lines.append(f"sending_trim_{key} = {result['sending_trims'][key]}")
-    lines.append(f"sending_trim_flagged = {len(result['sending_flagged'])}")
     lines.append(f"search_slots = {result['slots']}")
-    lines.append(f"widest_band_codes = {result['band']}")
-    lines.append(f"residual_mvpp = {result['residual'] * 1e3:.1f}")
     lines.append(f"ctle_offset_mv = {result['zero'] * 1e3:.3f}")
+    if "residual" in result:
+        lines.append(f"widest_band_codes = {result['band']}")
+        lines.append(f"residual_mvpp = {result['residual'] * 1e3:.1f}")
+        return lines
     lines.append(f"ctle_offset_drift_mv = {(result['last_zero'] - result['zero']) * 1e3:.4f}")
     for key, value in sorted(result["errors"].items()):
         lines.append(f"threshold_error_mv_{key} = {value * 1e3:.3f}")
@@ -749,37 +805,34 @@ def report(result):
 
 
 def measure(session, controls, schedule, output, step):
-    """Start-up and both trim searches with stops between slots, then the reads in one stretch.
+    """Start-up and the trim search with stops between slots, then the reads in one stretch.
 
-    When the sending search ends, the far end stops and the reads move forward to follow it.
-    The far reads come after the quiet search's trims are set again.
+    When a sending search ends, the far end stops and the read moves forward to follow it.
     """
     bench = Bench(session, controls)
     bench.start(schedule.start)
     time_axis, waves = spice.read_wrdata(session.write("guess.txt", VECTORS), VECTORS)
     first = guesses(time_axis, waves, schedule, step)
-    trims, flagged, _, _ = search(bench, COMPARATORS, first, QUIET_SLOTS, 1, QUIET_SLOT_NS)
-
-    session.advance_to(schedule.sending)
-    sending, sending_flagged, counts, used = search(bench, COMPARATORS, trims)
-    shift = round(schedule.stop - session.now, 4)
-    session.set("Vfar_stop", session.now)
-    session.set("Vfar_shift", shift)
-
-    session.advance_to(schedule.sending_read["end"] - shift)
-    for name, code in trims.items():
-        bench.trim(name, code)
+    if schedule.mode == "quiet":
+        trims, flagged, _, used = search(bench, COMPARATORS, first, QUIET_SLOTS, 1, QUIET_SLOT_NS)
+        shift, band = 0.0, None
+    else:
+        session.advance_to(schedule.sending)
+        trims, flagged, counts, used = search(bench, COMPARATORS, first)
+        shift = round(schedule.stop - session.now, 4)
+        session.set("Vfar_stop", session.now)
+        session.set("Vfar_shift", shift)
+        band = widest_band(counts, COUNT)
     session.advance_to(schedule.end - shift)
     time_axis, waves = spice.read_wrdata(session.write(output, VECTORS), VECTORS)
-    return {"trims": trims, "flagged": flagged, "sending_trims": sending, "sending_flagged": sending_flagged,
-            "slots": used, "band": widest_band(counts, COUNT), "shift": shift,
+    return {"trims": trims, "flagged": flagged, "slots": used, "band": band, "shift": shift,
             **analyse(time_axis, waves, schedule, shift)}
 
 
-def run(header, cells, folder, step):
+def run(header, cells, folder, step, mode=MODES[0]):
     """The run, started again with a slower supply ramp if the first start-up stops."""
     for attempt, ramp in enumerate(RAMP_NS):
-        schedule = Schedule(ramp)
+        schedule = Schedule(ramp, mode)
         text, controls = deck(header, cells, (ROOT / "circuits" / "rx_slice.sp").read_text(), schedule)
         session = Session(text, folder, f"offset_{attempt}")
         try:
@@ -799,19 +852,19 @@ def run(header, cells, folder, step):
         return result
 
 
-def main():
+def main(argv=()):
     started = time.process_time()
+    mode = argv[0] if argv else MODES[0]
+    if len(argv) > 1 or mode not in MODES:
+        raise ValueError(f"usage: offset.py [{'|'.join(MODES)}]")
     header, cells, folder = spice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in TRIM_LSB:
         raise RuntimeError(f"no trim step for corner '{corner}'")
-    result = run(header, cells, folder, TRIM_LSB[corner])
+    result = run(header, cells, folder, TRIM_LSB[corner], mode)
     for name in result["flagged"]:
         print(f"offset: {name} never brackets 50% of ones, trim left at {result['trims'][name]}",
               file=sys.stderr)
-    for name in result["sending_flagged"]:
-        print(f"offset: {name} never brackets 50% of ones with the far end sending, trim left at "
-              f"{result['sending_trims'][name]}", file=sys.stderr)
     children = os.times()
     cpu = time.process_time() - started + children.children_user + children.children_system
     print("\n".join(report(result) + [f"restarts = {result['restarts']}", f"simulated_ns = {result['simulated_ns']:.1f}",
@@ -821,7 +874,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as failure:
         print(f"offset bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

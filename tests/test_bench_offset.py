@@ -317,12 +317,20 @@ def test_search_from_a_guess_finds_the_same_trims_as_bisection(error):
 
 
 SLICE = """* test slice
-.subckt rx_slice padp padn cal calvh dep_t0 de0 vcc vdd vss
+.subckt rx_slice padp padn cal calvh dfe_open dfe_pick dep_t0 de0 vcc vdd vss
+Xbias vbt vcc vss bias_gen
+Xlcal cal calh calhb vdd vcc vss lshift
+Xlopen dfe_open openh openhb vdd vcc vss lshift
+Xlpick dfe_pick pickh pickhb vdd vcc vss lshift
 Xterm padp padn calh vcc vss rx_term
 Xctle1 padp padn midp midn b0 b1 b2 b3 vbt vcc vss ctle_stage
 Xctle2 midp midn dinp dinn b0 b1 b2 b3 vbt vcc vss ctle_stage
 Cwire_dinp dinp vss 40f
 {comparators}
+XMforce_ao forceat openhb vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1
+XMforce_ap forcea pickh forceat vcc sg13_hv_pmos w=8u l=0.45u ng=1
+Cwire_forcea forcea vss 10f
+Xmux_e lep len lep len lop lon yep yen forcea vss vbt vcc vss cml_mux
 Xdiv4 ckdn ckdp ck4p ck4n m4p m4n vbt vcc vss cml_div2
 Xdmx_e lep len ck4p ck4n
 + ck2p ck2n q0p q0n vbt vcc vss demux_1to4
@@ -342,14 +350,40 @@ ODD_LINES = "\n".join(
 
 
 def test_reduced_slice_drops_the_demux_side_and_loads_the_cut_nets():
-    ports, lines, cut = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
+    ports, lines, cut, shifters = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
     assert ports[:3] == ["padp", "padn", "cal"]
     names = [line.split()[0].lower() for line in lines]
     assert "xdiv4" not in names and "xdmx_e" not in names and "xpi_dfe" not in names
-    assert "xdep" in names and "cwire_dinp" in names
+    assert "xdep" in names and "cwire_dinp" in names and "xbias" in names
     # the clock nets are the bench's own, the demux input gets a load
     assert cut == ["len", "lep"]
     assert "Ccut_lep lep vss 15f" in lines
+
+
+def test_reduced_slice_drives_the_shifted_lines_that_a_kept_block_reads():
+    _, lines, _, shifters = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
+    names = [line.split()[0].lower() for line in lines]
+    assert not any(name.startswith("xl") for name in names)
+    # calh reaches rx_term, calhb nothing that is kept
+    assert shifters == [("cal", "calh", None)]
+
+
+def test_reduced_slice_drops_the_select_override_that_only_the_muxes_read():
+    _, lines, cut, _ = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
+    names = [line.split()[0].lower() for line in lines]
+    assert "xmforce_ao" not in names and "xmforce_ap" not in names and "cwire_forcea" not in names
+    assert "forcea" not in cut
+
+
+def test_connected_keeps_whatever_reaches_a_comparator_through_a_chain():
+    lines = ["Xdep dinp dinn rp rn ckdp ckdn qp qn t0 t1 t2 t3 t4 vbt vdd vcc vss cml_comp",
+             "R1 rp mid 1k", "R2 mid far 1k", "R3 lone vss 1k", "Xbias vbt vcc vss bias_gen"]
+    kept, idle = offset.connected(lines)
+    assert [line.split()[0] for line in kept] == ["Xdep", "R1", "R2", "Xbias"]
+    assert idle == ["R3 lone vss 1k"]
+    # the order of the lines does not matter
+    kept, idle = offset.connected(lines[::-1])
+    assert sorted(line.split()[0] for line in kept) == ["R1", "R2", "Xbias", "Xdep"]
 
 
 def test_reduced_slice_refuses_a_slice_without_every_comparator():
@@ -359,6 +393,12 @@ def test_reduced_slice_refuses_a_slice_without_every_comparator():
         offset.reduced_slice(SLICE.replace(".ends rx_slice", ""))
 
 
+def test_reduced_slice_refuses_a_garbled_level_shifter():
+    garbled = SLICE.replace("Xlcal cal calh calhb vdd vcc vss lshift", "Xlcal cal calh vdd vcc vss lshift")
+    with pytest.raises(ValueError):
+        offset.reduced_slice(garbled.format(comparators=ODD_LINES))
+
+
 def test_code_ports_need_every_trim_port():
     ports = ["padp", "padn", "cal", "de0", "vcc"]
     with pytest.raises(ValueError):
@@ -366,7 +406,7 @@ def test_code_ports_need_every_trim_port():
 
 
 def test_odd_comparators_get_clock_nets_of_their_own():
-    _, lines, _ = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
+    _, lines, _, _ = offset.reduced_slice(SLICE.format(comparators=ODD_LINES))
     dop = next(line for line in lines if line.lower().startswith("xdop "))
     dep = next(line for line in lines if line.lower().startswith("xdep "))
     assert dop.split()[5:7] == list(offset.ODD_CLOCKS)
@@ -384,25 +424,40 @@ def test_clock_levels_put_every_master_in_track():
     assert offset.clock_level("ckop") == offset.CLOCK_LOW and offset.clock_level("ckon") == offset.CLOCK_HIGH
 
 
-def test_schedule_reads_every_comparator_then_both_far_settings():
+def test_sending_schedule_guesses_then_searches_with_the_far_end_sending():
     schedule = offset.Schedule()
+    assert schedule.mode == "sending"
     times = [time for time, _ in schedule.far]
     assert times == sorted(times)
-    assert schedule.guess["end"] + offset.SETTLE_NS <= schedule.slots == schedule.start
-    assert schedule.start == offset.RAMP_NS[0] + offset.START_AFTER_RAMP_NS
-    assert schedule.slots + offset.QUIET_SLOTS * offset.QUIET_SLOT_NS < schedule.read["zero"]
-    # the sending search after the quiet read, its own read after the data stop
-    assert schedule.read["end"] - offset.CHANNEL_DELAY_NS < schedule.data[0] < schedule.sending
+    assert schedule.guess["zero"] == offset.RAMP_NS[0] + offset.GUESS_AFTER_RAMP_NS
+    assert schedule.start == schedule.guess["end"] + offset.SETTLE_NS
+    # the data start after the guess ramp has passed the channel and reach the comparators first
+    assert schedule.guess["end"] - offset.CHANNEL_DELAY_NS < schedule.data[0]
+    assert schedule.data[0] + offset.CHANNEL_DELAY_NS < schedule.sending
     assert schedule.sending + offset.SLOTS * offset.SLOT_NS == schedule.stop == schedule.data[1]
-    assert schedule.stop + offset.DATA_TAIL_NS == schedule.sending_read["zero"]
+    assert schedule.stop + offset.DATA_TAIL_NS == schedule.read["zero"]
+    assert schedule.read["end"] < schedule.end
+    # calibration holds throughout, and there are no far reads
+    assert schedule.settings == []
+    for port in ("cal", "calvh", "calvl"):
+        assert schedule.bits[port] == [(0.0, 1)]
+
+
+def test_quiet_schedule_reads_every_comparator_then_both_far_settings():
+    schedule = offset.Schedule(mode="quiet")
+    times = [time for time, _ in schedule.far]
+    assert times == sorted(times)
+    assert schedule.data is None and schedule.stop is None and schedule.levels() == []
+    assert schedule.sending == schedule.start == schedule.guess["end"] + offset.SETTLE_NS
+    assert schedule.start + offset.QUIET_SLOTS * offset.QUIET_SLOT_NS < schedule.read["zero"]
     assert [codes for codes, _ in schedule.settings] == [{"vh": 15, "vl": 0}, {"vh": 0, "vl": 15}]
     first, second = (read for _, read in schedule.settings)
-    assert schedule.sending_read["end"] + offset.DAC_RELEASE_NS <= first["zero"] < first["end"]
+    assert schedule.read["end"] + offset.DAC_RELEASE_NS <= first["zero"] < first["end"]
     assert first["end"] + offset.DAC_SETTLE_NS <= second["zero"] < second["end"] < schedule.end
     # the input switch stays closed; VH and VL leave calibration after the read
     assert schedule.bits["cal"] == [(0.0, 1)]
     times, values = zip(*schedule.bits["calvh"])
-    assert np.interp(schedule.sending_read["end"], times, values) == 1
+    assert np.interp(schedule.read["end"], times, values) == 1
     assert np.interp(first["zero"], times, values) == 0
     # VH and VL hold the logic's codes in calibration, so the first setting only leaves it
     times, values = zip(*schedule.bits["vhc3"])
@@ -414,12 +469,30 @@ def test_schedule_reads_every_comparator_then_both_far_settings():
     assert np.interp(second["zero"], times, values) == 1
 
 
+def test_unknown_mode_is_refused():
+    with pytest.raises(ValueError):
+        offset.Schedule(mode="both")
+
+
 def test_schedule_sources_drive_the_far_codes_through_vdd():
-    cards = "\n".join(offset.Schedule().sources())
+    cards = "\n".join(offset.Schedule(mode="quiet").sources())
     assert "B_vhc3 vhc3 0 V = {vdd} * pwl((time * 1e9 + v(far_shift)), -1000.0000, 1, 0.0000, 1, " in cards
     assert "B_vlc3 vlc3 0 V = {vdd} * pwl((time * 1e9 + v(far_shift)), -1000.0000, 0, " in cards
     assert cards.count("Bfar_p farp 0") == 1 and cards.count("Bfar_n farn 0") == 1
     assert "Vfar_shift far_shift 0 DC 0" in cards
+    assert "Bfar_data far_data 0 V = 0" in cards
+
+
+def test_shifted_lines_follow_their_input_at_vcc_and_the_complement_inverts():
+    schedule = offset.Schedule(mode="quiet")
+    cards = {card.split()[0]: card for card in schedule.sources([(schedule.bits["calvh"], "cvhh", "cvhhb"),
+                                                                  ([(0.0, 1)], "calh", None)])}
+    assert cards["B_cvhh"].startswith("B_cvhh s_cvhh 0 V = v(vcc) * pwl(")
+    assert cards["R_cvhh"] == f"R_cvhh s_cvhh cvhh {offset.LINE_OHM}"
+    first = schedule.settings[0][1]["zero"]
+    assert pwl_value(cards["B_cvhh"], 0.0) == 1 and pwl_value(cards["B_cvhh"], first) == 0
+    assert pwl_value(cards["B_cvhhb"], 0.0) == 0 and pwl_value(cards["B_cvhhb"], first) == 1
+    assert "B_calh" in cards and "B_calhb" not in cards
 
 
 def pwl_value(card, at):
@@ -440,7 +513,7 @@ def test_far_end_sends_the_balanced_pattern_between_the_guess_and_the_read():
     schedule = offset.Schedule()
     cards = {card.split()[0]: card for card in schedule.sources()}
     first, last = schedule.data
-    assert schedule.read["end"] - offset.CHANNEL_DELAY_NS < first and last == schedule.stop
+    assert schedule.guess["end"] - offset.CHANNEL_DELAY_NS < first and last == schedule.stop
     # one level a bit, mid-bit, in the pattern's order, and nothing before or after
     middles = first + offset.UI_NS * (np.arange(48) + 0.5)
     levels = [data_value(cards["Bfar_data"], at) for at in middles]
@@ -480,7 +553,7 @@ def test_shifted_deck_ramps_where_analyse_reads():
 
 
 def test_far_end_ramps_keep_flat_ends():
-    cards = {card.split()[0]: card for card in offset.Schedule().sources()}
+    cards = {card.split()[0]: card for card in offset.Schedule(mode="quiet").sources()}
     assert pwl_value(cards["Bfar_ramp"], -50) == 0 and pwl_value(cards["Bfar_ramp"], 5e3) == 0
     assert pwl_value(cards["B_calvh"], 5e3) == 0 and pwl_value(cards["B_calvh"], -50) == 1
 
@@ -498,6 +571,11 @@ def test_deck_holds_every_master_in_track_and_starts_at_no_trim():
     for port in controls:
         assert f"V_{port} " in text or f"B_{port} " in text
     assert "Xch_p chp linep channel" in text and "Cac_n linen padn 10n" in text
+    # the level shifters go, and their 2.5 V lines come through 200 ohm at vcc
+    assert " lshift" not in text
+    assert f"R_calh s_calh calh {offset.LINE_OHM}" in text and "B_calh s_calh 0 V = v(vcc) * pwl(" in text
+    assert "B_b3h s_b3h 0 V = v(vcc) * pwl(" in text
+    assert "xmforce" not in text.lower() and "xrsel" not in text.lower()
 
 
 def test_ramp_threshold_interpolates_in_time():
@@ -521,17 +599,17 @@ def test_ramp_threshold_rejects_no_or_several_crossings(shape):
         offset.ramp_threshold(time, din, master, window)
 
 
-def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, drift=0.0, shift=0.0,
-              residual=20e-3, moved=None):
+def synthetic(schedule, offsets, bends=None, lag=20e-12, zero=5e-3, dac_step=5.6e-3, drift=0.0, shift=0.0,
+              residual=20e-3):
     """Waveforms of a run that follows the schedule, with known thresholds and a lagging master.
 
     The far end reaches the comparators after the channel's delay, sends a 4 GHz sine of
-    `residual` amplitude there while it sends data, and the timeline after the sending search
-    runs `shift` ns early. Each offset changes by `moved` during the sending search and back
-    after its read.
+    `residual` amplitude there while it sends data, and the timeline after a sending search
+    runs `shift` ns early.
     """
+    bends = bends or {}
     time = np.arange(0, (schedule.end - shift) * 1e-9, 5e-12)
-    stop = (schedule.stop - shift) * 1e-9
+    stop = (schedule.stop - shift) * 1e-9 if schedule.stop is not None else np.inf
     timeline = np.where(time < stop, time, time + shift * 1e-9)
     delay = offset.CHANNEL_DELAY_NS * 1e-9
 
@@ -540,8 +618,9 @@ def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, 
 
     arrival = np.interp(time - delay, time, timeline)
     din = zero + 0.07 * level(schedule.far, arrival)
-    sending = (time - delay >= schedule.data[0] * 1e-9) & (time - delay <= stop)
-    din = din + np.where(sending, residual * np.sin(2 * np.pi * 4e9 * time), 0.0)
+    if schedule.data is not None:
+        sending = (time - delay >= schedule.data[0] * 1e-9) & (time - delay <= stop)
+        din = din + np.where(sending, residual * np.sin(2 * np.pi * 4e9 * time), 0.0)
     codes = {dac: sum(level(schedule.bits[f"{dac}c{bit}"]) * 2 ** bit for bit in range(4)) for dac in ("vh", "vl")}
     dacs = {dac: np.where(level(schedule.bits[f"cal{dac}"]) > 0.5, 0.0, (2 * codes[dac] - 15) * dac_step)
             for dac in codes}
@@ -551,11 +630,9 @@ def synthetic(schedule, offsets, bends, lag=20e-12, zero=5e-3, dac_step=5.6e-3, 
         waves[f"v({dac}p)"] = 1.2 + value / 2
         waves[f"v({dac}n)"] = 1.2 - value / 2
     late = np.interp(time - lag, time, din)
-    searching = (timeline >= schedule.sending * 1e-9) & (timeline <= schedule.sending_read["end"] * 1e-9)
     for name in offset.COMPARATORS:
         reference = dacs[offset.MONITOR_DAC[name]] if name in offset.MONITOR_DAC else 0.0
-        change = np.where(searching, (moved or {}).get(name, 0.0), 0.0)
-        threshold = zero + offsets[name] + change + reference * (1 + bends.get(name, 0.0))
+        threshold = zero + offsets[name] + reference * (1 + bends.get(name, 0.0))
         master = np.clip(2.7 * (late - threshold), -0.3, 0.3)
         waves[f"v(x{name}.mp)"] = 2.0 + master / 2
         waves[f"v(x{name}.mn)"] = 2.0 - master / 2
@@ -566,34 +643,36 @@ OFFSETS = dict(zip(offset.COMPARATORS, [1.1e-3, -0.9e-3, 1.7e-3, 0.2e-3, -1.3e-3
 BENDS = {"mhe": 0.05, "mle": -0.03, "mhl": 0.0, "mll": 0.1}
 
 
-def test_analyse_recovers_every_offset_against_the_ctle_zero():
-    schedule = offset.Schedule()
+@pytest.mark.parametrize("mode", offset.MODES)
+def test_analyse_recovers_every_offset_against_the_ctle_zero(mode):
+    schedule = offset.Schedule(mode=mode)
     found = offset.analyse(*synthetic(schedule, OFFSETS, BENDS), schedule)
     assert found["offsets"] == pytest.approx(OFFSETS, abs=2e-5)
     assert found["zero"] == pytest.approx(5e-3)
-    assert found["last_zero"] == pytest.approx(5e-3)
 
 
 def test_analyse_reads_far_errors_against_the_measured_dac():
-    schedule = offset.Schedule()
+    schedule = offset.Schedule(mode="quiet")
     found = offset.analyse(*synthetic(schedule, OFFSETS, BENDS), schedule)
+    assert found["last_zero"] == pytest.approx(5e-3)
     assert found["levels"] == pytest.approx({"vh_code15": 84e-3, "vh_code0": -84e-3,
                                             "vl_code0": -84e-3, "vl_code15": 84e-3}, abs=1e-9)
     for name, bend in BENDS.items():
         for code in (0, 15):
             expected = OFFSETS[name] + bend * (2 * code - 15) * 5.6e-3
             assert found["errors"][f"{name}_code{code}"] == pytest.approx(expected, abs=2e-5)
+    assert "residual" not in found
 
 
 def test_far_errors_follow_a_dac_that_still_drifts():
-    schedule = offset.Schedule()
-    found = offset.analyse(*synthetic(schedule, OFFSETS, {}, drift=0.8e-3), schedule)
+    schedule = offset.Schedule(mode="quiet")
+    found = offset.analyse(*synthetic(schedule, OFFSETS, drift=0.8e-3), schedule)
     assert found["errors"]["mhl_code15"] == pytest.approx(OFFSETS["mhl"], abs=2e-5)
     assert found["errors"]["mhe_code0"] == pytest.approx(OFFSETS["mhe"], abs=2e-5)
 
 
 def test_analyse_fails_on_a_missing_crossing_or_a_moving_dac():
-    schedule = offset.Schedule()
+    schedule = offset.Schedule(mode="quiet")
     time, waves = synthetic(schedule, {**OFFSETS, "dop": 0.2}, BENDS)
     with pytest.raises(ValueError):
         offset.analyse(time, waves, schedule)
@@ -607,42 +686,40 @@ def test_analyse_fails_on_a_missing_crossing_or_a_moving_dac():
         offset.analyse(time[:half], {key: value[:half] for key, value in waves.items()}, schedule)
 
 
-def test_analyse_reads_each_search_in_its_own_window():
+def test_sending_analyse_fails_on_a_comparator_beyond_the_read_ramp():
     schedule = offset.Schedule()
-    moved = dict(zip(offset.COMPARATORS, [3e-3, -2e-3, 0, 1e-3, -4e-3, 0, 2.5e-3, -1e-3]))
-    found = offset.analyse(*synthetic(schedule, OFFSETS, BENDS, shift=2.0, moved=moved), schedule, 2.0)
-    assert found["offsets"] == pytest.approx(OFFSETS, abs=2e-5)
-    assert found["sending_offsets"] == pytest.approx({name: OFFSETS[name] + moved[name] for name in OFFSETS},
-                                                     abs=2e-5)
-    # the far reads come after the quiet trims are back
-    assert found["errors"]["mhe_code0"] == pytest.approx(OFFSETS["mhe"] - 0.05 * 15 * 5.6e-3, abs=2e-5)
+    time, waves = synthetic(schedule, {**OFFSETS, "mll": -0.2})
+    with pytest.raises(ValueError):
+        offset.analyse(time, waves, schedule)
 
 
 def test_analyse_follows_a_search_that_ended_early():
     schedule = offset.Schedule()
     shift = 4.5
-    time, waves = synthetic(schedule, OFFSETS, BENDS, shift=shift)
+    time, waves = synthetic(schedule, OFFSETS, shift=shift)
     found = offset.analyse(time, waves, schedule, shift)
     assert found["offsets"] == pytest.approx(OFFSETS, abs=2e-5)
-    assert found["errors"]["mll_code15"] == pytest.approx(OFFSETS["mll"] + 0.1 * 15 * 5.6e-3, abs=2e-5)
     # a sine of 20 mV while the far end sends
     assert found["residual"] == pytest.approx(40e-3, abs=0.5e-3)
-    # read as if the search had used every slot, the ramps are not where the windows are
+    # read as if the search had used every slot, the ramp is not where the windows are
     with pytest.raises((ValueError, RuntimeError)):
         offset.analyse(time, waves, schedule, 0.0)
 
 
 def test_analyse_refuses_a_shift_outside_the_search():
     schedule = offset.Schedule()
-    time, waves = synthetic(schedule, OFFSETS, BENDS)
+    time, waves = synthetic(schedule, OFFSETS)
     for shift in (-0.5, schedule.stop - schedule.sending + 0.5, float("nan")):
         with pytest.raises(ValueError):
             offset.analyse(time, waves, schedule, shift)
+    quiet = offset.Schedule(mode="quiet")
+    with pytest.raises(ValueError):
+        offset.analyse(*synthetic(quiet, OFFSETS), quiet, 1.0)
 
 
 def test_analyse_needs_the_channel_delay():
     schedule = offset.Schedule()
-    time, waves = synthetic(schedule, OFFSETS, BENDS)
+    time, waves = synthetic(schedule, OFFSETS)
     # the same waves half a nanosecond early cross outside the read windows
     early = {key: np.interp(time + offset.CHANNEL_DELAY_NS * 1e-9, time, value) for key, value in waves.items()}
     with pytest.raises(ValueError):
@@ -652,53 +729,58 @@ def test_analyse_needs_the_channel_delay():
 def test_guesses_come_from_the_ramp_at_no_trim():
     schedule = offset.Schedule()
     untrimmed = {**OFFSETS, "dep": 14.1e-3, "dem": -18.1e-3, "mll": 0.3}
-    guesses = offset.guesses(*synthetic(schedule, untrimmed, {}), schedule, 4e-3)
+    guesses = offset.guesses(*synthetic(schedule, untrimmed), schedule, 4e-3)
     assert guesses["dep"] == 13 and guesses["dem"] == 21
     # a comparator that never crosses on the ramp is guessed at the end code on its side
     assert guesses["mll"] == 0
-    assert offset.guesses(*synthetic(schedule, {**untrimmed, "mll": -0.3}, {}), schedule, 4e-3)["mll"] == 31
+    assert offset.guesses(*synthetic(schedule, {**untrimmed, "mll": -0.3}), schedule, 4e-3)["mll"] == 31
 
 
 def test_guesses_fail_on_a_ramp_with_several_crossings():
     schedule = offset.Schedule()
-    time, waves = synthetic(schedule, OFFSETS, {})
+    time, waves = synthetic(schedule, OFFSETS)
     inside = (time > schedule.guess["up"][0] * 1e-9) & (time < schedule.guess["down"][1] * 1e-9)
     waves["v(xdep.mp)"] = np.where(inside, 2.0 + 0.1 * np.sin(time / 20e-12), waves["v(xdep.mp)"])
     with pytest.raises(ValueError):
         offset.guesses(time, waves, schedule, 4e-3)
 
 
-def test_report_prints_the_worst_as_a_magnitude_in_mv():
+def test_sending_report_prints_the_worst_as_a_magnitude_in_mv():
     values = dict(zip(offset.COMPARATORS, [1e-3, -7.5e-3, 2e-3, 0, 0, 0, 0, 3e-3]))
-    done = {"trims": dict.fromkeys(values, 16), "flagged": ["dep"], "offsets": values,
-            "zero": 5e-3, "last_zero": 5.01e-3,
-            "errors": {"mhe_code15": -2e-3, "mle_code0": 4e-3}, "levels": {"vh_code15": 0.0823},
-            "moves": {"vh_code15": 1.5e-3, "vl_code0": 0.5e-3}, "slots": 7, "band": 5, "residual": 0.0612,
-            "sending_offsets": {**values, "dem": 1e-3, "mll": -6.25e-3}, "sending_trims": dict.fromkeys(values, 15),
-            "sending_flagged": []}
+    done = {"trims": dict.fromkeys(values, 16), "flagged": ["dep"], "offsets": values, "zero": 5e-3,
+            "slots": 7, "band": 5, "residual": 0.0612}
     lines = offset.report(done)
-    assert "sending_worst_mv = 6.250" in lines and "sending_worst_comparator = 7" in lines
-    assert "sending_offset_mv_dem = 1.000" in lines and "sending_trim_dop = 15" in lines
-    assert "sending_trim_flagged = 0" in lines
+    assert "worst_mv = 7.500" in lines and "worst_comparator = 1" in lines
+    assert "offset_mv_dem = -7.500" in lines and "trim_dop = 16" in lines
+    assert "trim_flagged = 1" in lines
     assert "search_slots = 7" in lines and "widest_band_codes = 5" in lines
     assert "residual_mvpp = 61.2" in lines
-    assert "worst_mv = 7.500" in lines
-    assert "worst_comparator = 1" in lines
-    assert "offset_mv_dem = -7.500" in lines
-    assert "trim_flagged = 1" in lines
+    assert not any(line.startswith(("threshold_error", "dac_", "ctle_offset_drift")) for line in lines)
+
+
+def test_quiet_report_prints_the_far_reads():
+    values = dict(zip(offset.COMPARATORS, [1e-3, 0, 2e-3, 0, 0, 0, 0, -3e-3]))
+    done = {"trims": dict.fromkeys(values, 16), "flagged": [], "offsets": values, "zero": 5e-3, "slots": 3,
+            "band": None, "last_zero": 5.01e-3, "errors": {"mhe_code15": -2e-3, "mle_code0": 4e-3},
+            "levels": {"vh_code15": 0.0823}, "moves": {"vh_code15": 1.5e-3, "vl_code0": 0.5e-3}}
+    lines = offset.report(done)
+    assert "worst_mv = 3.000" in lines and "worst_comparator = 7" in lines
+    assert "trim_flagged = 0" in lines and "search_slots = 3" in lines
     assert "ctle_offset_drift_mv = 0.0100" in lines
     assert "worst_threshold_error_mv = 4.000" in lines
     assert "dac_mv_vh_code15 = 82.300" in lines
     assert "dac_move_mv = 1.500" in lines
+    assert not any(line.startswith(("residual", "widest_band")) for line in lines)
 
 
 def test_a_slower_ramp_moves_the_whole_schedule():
-    quick, slow = offset.Schedule(), offset.Schedule(ramp=offset.RAMP_NS[-1])
-    shift = offset.RAMP_NS[-1] - offset.RAMP_NS[0]
-    assert slow.start == pytest.approx(quick.start + shift)
-    assert slow.guess["zero"] == pytest.approx(quick.guess["zero"] + shift)
-    assert slow.end == pytest.approx(quick.end + shift)
-    assert slow.settings[1][1]["zero"] == pytest.approx(quick.settings[1][1]["zero"] + shift)
+    for mode in offset.MODES:
+        quick, slow = offset.Schedule(mode=mode), offset.Schedule(ramp=offset.RAMP_NS[-1], mode=mode)
+        shift = offset.RAMP_NS[-1] - offset.RAMP_NS[0]
+        assert slow.start == pytest.approx(quick.start + shift)
+        assert slow.guess["zero"] == pytest.approx(quick.guess["zero"] + shift)
+        assert slow.end == pytest.approx(quick.end + shift)
+        assert slow.read["zero"] == pytest.approx(quick.read["zero"] + shift)
 
 
 class RecordingSession:
@@ -722,39 +804,54 @@ class RecordingSession:
         return name
 
 
-def test_measure_runs_the_quiet_search_then_the_sending_search(monkeypatch):
-    schedule = offset.Schedule()
+def recorded_measure(monkeypatch, mode):
+    schedule = offset.Schedule(mode=mode)
     session = RecordingSession()
-    quiet = dict.fromkeys(offset.COMPARATORS, 12)
     searches = []
 
     def search(bench, group, guesses, slots=offset.SLOTS, total=offset.COUNT, length=offset.SLOT_NS):
         searches.append((dict(guesses), slots, total, length, session.now))
-        if total == 1:
-            return dict(quiet), [], {}, 3
-        session.now += 5 * offset.SLOT_NS
+        session.now += 5 * length
         return dict.fromkeys(group, 19), ["dom"], {"dep": {13: 100, 14: 64, 15: 20}}, 5
 
     monkeypatch.setattr(offset, "search", search)
-    monkeypatch.setattr(offset, "guesses", lambda *args: dict.fromkeys(offset.COMPARATORS, 16))
+    monkeypatch.setattr(offset, "guesses", lambda *args: dict.fromkeys(offset.COMPARATORS, 11))
     monkeypatch.setattr(offset.spice, "read_wrdata", lambda path, vectors: (path, {}))
     monkeypatch.setattr(offset, "analyse", lambda time, waves, schedule, shift: {"shift_seen": shift})
     result = offset.measure(session, [f"{name}_t{bit}" for name in offset.COMPARATORS for bit in range(5)],
                             schedule, "offset.txt", 4e-3)
-    (first, slots, total, length, _), (second, _, count, _, begun) = searches
-    assert (slots, total, length) == (offset.QUIET_SLOTS, 1, offset.QUIET_SLOT_NS)
-    assert second == quiet and count == offset.COUNT and begun == schedule.sending
+    return schedule, session, searches, result
+
+
+def test_measure_searches_once_with_the_far_end_sending(monkeypatch):
+    schedule, session, searches, result = recorded_measure(monkeypatch, "sending")
+    [(first, slots, total, length, begun)] = searches
+    assert first == dict.fromkeys(offset.COMPARATORS, 11)
+    assert (slots, total, length) == (offset.SLOTS, offset.COUNT, offset.SLOT_NS) and begun == schedule.sending
     shift = round(schedule.stop - (schedule.sending + 5 * offset.SLOT_NS), 4)
     assert result["shift"] == result["shift_seen"] == shift
-    assert result["trims"] == quiet and result["sending_trims"]["dep"] == 19
-    assert result["sending_flagged"] == ["dom"] and result["band"] == 1
+    assert result["trims"]["dep"] == 19 and result["flagged"] == ["dom"] and result["band"] == 1
+    assert result["slots"] == 5
     stop = session.calls.index(("Vfar_stop", round(schedule.sending + 5 * offset.SLOT_NS, 4)))
     assert session.calls[stop + 1] == ("Vfar_shift", shift)
-    # the quiet trims are set again after the sending read, before the far reads
-    restored = session.calls.index(("advance", round(schedule.sending_read["end"] - shift, 4)))
-    after = session.calls[restored:]
-    assert ("V_dep_t2", 1.2) in after and ("V_dep_t3", 1.2) in after and ("V_dep_t0", 0.0) in after
     assert session.calls[-1] == ("advance", round(schedule.end - shift, 4))
+
+
+def test_measure_searches_once_with_the_far_end_quiet(monkeypatch):
+    schedule, session, searches, result = recorded_measure(monkeypatch, "quiet")
+    [(first, slots, total, length, begun)] = searches
+    assert (slots, total, length) == (offset.QUIET_SLOTS, 1, offset.QUIET_SLOT_NS) and begun == schedule.start
+    assert result["shift"] == result["shift_seen"] == 0.0 and result["band"] is None
+    assert not any(call[0].startswith("Vfar") for call in session.calls)
+    assert session.calls[-1] == ("advance", round(schedule.end, 4))
+
+
+def test_main_refuses_an_unknown_mode(monkeypatch):
+    monkeypatch.setattr(offset, "run", lambda *args: pytest.fail("ran in an unknown mode"))
+    with pytest.raises(ValueError):
+        offset.main(["both"])
+    with pytest.raises(ValueError):
+        offset.main(["quiet", "sending"])
 
 
 class FakeSession:
