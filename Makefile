@@ -50,6 +50,17 @@ monitor: all
 comp-speed: all
 	signoff sim benches/long.toml comp_speed --corner $(CORNER) --out build/long/comp_speed-$(CORNER)
 
+# offset searches outside CI (doc/offset.rst), on mismatch draws 1 to SAMPLES (at least 2)
+SAMPLES ?= 8
+.PHONY: offset-quiet offset-clocked
+offset-quiet: all
+	signoff sim benches/long.toml offset_quiet --corner $(CORNER) --samples $(SAMPLES) -j 2 \
+	  --out build/long/offset_quiet-$(CORNER)
+
+offset-clocked: all
+	signoff sim benches/long.toml offset_clocked --corner $(CORNER) --samples $(SAMPLES) -j 2 \
+	  --out build/long/offset_clocked-$(CORNER)
+
 # Reduced model plants of the logic bench in tests/cases, from the plants bench at every corner,
 # and the typical 15 dB plant of a copy with the planted CTLE slip. make -j3 plants runs three
 # corners at once.

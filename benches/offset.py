@@ -270,15 +270,15 @@ def element_nets(line):
     return [word.lower() for word in words[1:3]]
 
 
-def reduced_slice(text):
-    """rx_slice flattened one level, without the blocks that DROPPED names.
+def reduced_slice(text, dropped=DROPPED, own_clocks=True):
+    """rx_slice flattened one level, without the blocks that `dropped` names.
 
     Returns the ports, the kept lines with a capacitor on every cut net, the cut nets, and the
     level shifters as (input, output, complement), whose outputs the deck drives instead.
     """
     ports, body = slice_body(text)
-    kept = [line for line in body if not DROPPED.match(line.split()[0].lower())]
-    dropped = [line for line in body if DROPPED.match(line.split()[0].lower())]
+    kept = [line for line in body if not dropped.match(line.split()[0].lower())]
+    removed = [line for line in body if dropped.match(line.split()[0].lower())]
     shifters = [line for line in kept if line.split()[-1].lower() == SHIFTER]
     kept = [line for line in kept if line not in shifters]
     kept, idle = connected(kept)
@@ -295,10 +295,11 @@ def reduced_slice(text):
         outputs = tuple(net if net in used else None for net in words[2:4])
         if any(outputs):
             lines.append((words[1], *outputs))
-    shared = used & {net for line in dropped + idle for net in element_nets(line)}
+    shared = used & {net for line in removed + idle for net in element_nets(line)}
     cut = sorted(shared - COMMON_NETS - set(CLOCK_NETS))
-    kept = [own_clock(line) if line.split()[0].lower() in {f"x{name}" for name in ODD} else line
-            for line in kept]
+    if own_clocks:
+        kept = [own_clock(line) if line.split()[0].lower() in {f"x{name}" for name in ODD} else line
+                for line in kept]
     return ports, kept + [f"Ccut_{net} {net} vss {CUT_LOAD}" for net in cut], cut, lines
 
 
@@ -740,15 +741,16 @@ def analyse(time, waves, schedule, shift=0.0):
     return found
 
 
-def guesses(time, waves, schedule, step):
-    """First code to count for each comparator, from the ramp at no trim during the start-up.
+def guesses(time, waves, ramp, step):
+    """First code to count for each comparator, from the ramp at no trim during the start-up
+    (the windows of Schedule.ramp).
 
     A comparator that does not cross on that ramp lies beyond the trim range, and its guess is
     the end code on its side.
     """
     din = waves["v(dinp)"] - waves["v(dinn)"]
-    zero = value_at(time, din, schedule.guess["zero"] * 1e-9)
-    windows = [tuple(edge * 1e-9 for edge in schedule.guess[key]) for key in ("up", "down")]
+    zero = value_at(time, din, ramp["zero"] * 1e-9)
+    windows = [tuple(edge * 1e-9 for edge in ramp[key]) for key in ("up", "down")]
     inside = (time >= windows[0][0]) & (time <= windows[1][1])
     found = {}
     for name in COMPARATORS:
@@ -812,7 +814,7 @@ def measure(session, controls, schedule, output, step):
     bench = Bench(session, controls)
     bench.start(schedule.start)
     time_axis, waves = spice.read_wrdata(session.write("guess.txt", VECTORS), VECTORS)
-    first = guesses(time_axis, waves, schedule, step)
+    first = guesses(time_axis, waves, schedule.guess, step)
     if schedule.mode == "quiet":
         trims, flagged, _, used = search(bench, COMPARATORS, first, QUIET_SLOTS, 1, QUIET_SLOT_NS)
         shift, band = 0.0, None

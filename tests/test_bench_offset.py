@@ -729,11 +729,11 @@ def test_analyse_needs_the_channel_delay():
 def test_guesses_come_from_the_ramp_at_no_trim():
     schedule = offset.Schedule()
     untrimmed = {**OFFSETS, "dep": 14.1e-3, "dem": -18.1e-3, "mll": 0.3}
-    guesses = offset.guesses(*synthetic(schedule, untrimmed), schedule, 4e-3)
+    guesses = offset.guesses(*synthetic(schedule, untrimmed), schedule.guess, 4e-3)
     assert guesses["dep"] == 13 and guesses["dem"] == 21
     # a comparator that never crosses on the ramp is guessed at the end code on its side
     assert guesses["mll"] == 0
-    assert offset.guesses(*synthetic(schedule, {**untrimmed, "mll": -0.3}), schedule, 4e-3)["mll"] == 31
+    assert offset.guesses(*synthetic(schedule, {**untrimmed, "mll": -0.3}), schedule.guess, 4e-3)["mll"] == 31
 
 
 def test_guesses_fail_on_a_ramp_with_several_crossings():
@@ -742,7 +742,7 @@ def test_guesses_fail_on_a_ramp_with_several_crossings():
     inside = (time > schedule.guess["up"][0] * 1e-9) & (time < schedule.guess["down"][1] * 1e-9)
     waves["v(xdep.mp)"] = np.where(inside, 2.0 + 0.1 * np.sin(time / 20e-12), waves["v(xdep.mp)"])
     with pytest.raises(ValueError):
-        offset.guesses(time, waves, schedule, 4e-3)
+        offset.guesses(time, waves, schedule.guess, 4e-3)
 
 
 def test_sending_report_prints_the_worst_as_a_magnitude_in_mv():
