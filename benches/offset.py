@@ -97,9 +97,9 @@ READ_RAMP_NS = 1.0
 # more, and a step from code 15 to 0 takes about 10 ns.
 DAC_RELEASE_NS = 8.0
 DAC_SETTLE_NS = 10.0
-# mean trim step at the data input by corner (benches/comp_trim.sp, schematic), used only to
-# pick the first code to count
-TRIM_LSB = {"typical": 4.1e-3, "slow": 4.2e-3, "cold": 3.4e-3, "fast": 4.3e-3}
+# mean trim step at the data input by corner (make comp-trim, schematic, no mismatch), used only
+# to pick the first code to count
+TRIM_LSB = {"typical": 6.72e-3, "slow": 6.79e-3, "cold": 5.51e-3, "fast": 7.16e-3}
 FAR_VOLTS = 2.4
 FAR_RAMP_NS = 1.0
 FAR_SETTINGS = ((15, 0), (0, 15))

@@ -287,7 +287,8 @@ def test_a_count_covers_exactly_one_period_of_the_pattern_inside_its_slot():
 
 def test_every_corner_has_a_trim_step():
     assert sorted(offset.TRIM_LSB) == ["cold", "fast", "slow", "typical"]
-    assert all(3e-3 < step < 5e-3 for step in offset.TRIM_LSB.values())
+    # 31 steps must span at least +-80 mV, and no step may exceed the 8 mV limit
+    assert all(160e-3 / 31 < step < 8e-3 for step in offset.TRIM_LSB.values())
 
 
 def test_an_unknown_corner_fails(monkeypatch, tmp_path):
