@@ -37,6 +37,8 @@ SLOTS = 12
 SWITCH_NS = 1.5
 # decisions are compared with the demux lanes away from a change of setting
 GUARD_NS = 1.5
+MAX_LATENCY = 24
+MARGIN = 3
 
 # The logic's order: the DFE pairs with dfe_pick, and the monitor comparators one at a time
 # through the error bit. Each DFE pair is searched beside a monitor comparator of the same
@@ -53,12 +55,24 @@ SLAVES = {"dep": "qepp qepn", "dem": "qemp qemn", "dop": "qopp qopn", "dom": "qo
 CLOCK_OF = {"dep": "ckd", "dem": "ckd", "dop": "cko", "dom": "cko", "mhe": "cke", "mle": "cke",
             "mhl": "ckl", "mll": "ckl"}
 LANES = {"even": "qe", "odd": "qo", "error": "qr"}
+# Each demux input holds a decision for the second half of the period after its edge: lep from
+# lat_e, lop from lat_o, and emp from the error select behind the XOR's retiming latch. A count
+# is read there, because a decision that resolves late can reach the path other than the slave
+# shows it later; only the demux itself is left to the check after the run.
+INPUTS = {"even": "lep len", "odd": "lop lon", "error": "emp emn"}
+PATH_OF = {"dep": "even", "dem": "even", "dop": "odd", "dom": "odd",
+           "mhe": "error", "mle": "error", "mhl": "error", "mll": "error"}
+# a monitor comparator's own decision is the error bit less the parked one: L is 1 under calvh,
+# H is 0 under calvl
+PARKED = {"mhe": 1, "mhl": 1, "mle": 0, "mll": 0}
 CLOCK_VECTORS = ["v(ckdp)", "v(ckdn)", "v(ckep)", "v(cken)", "v(cklp)", "v(ckln)", "v(ckop)", "v(ckon)"]
 VECTORS = (offset.VECTORS + CLOCK_VECTORS
            + [f"v({node})" for pair in SLAVES.values() for node in pair.split()]
            + [f"v({prefix}{k}{side})" for prefix in LANES.values() for k in range(trip_agree.LANES)
-              for side in "pn"])
+              for side in "pn"]
+           + [f"v({node})" for pair in INPUTS.values() for node in pair.split()])
 SLAVE_VECTORS = CLOCK_VECTORS + [f"v({node})" for pair in SLAVES.values() for node in pair.split()]
+INPUT_VECTORS = CLOCK_VECTORS + [f"v({node})" for pair in INPUTS.values() for node in pair.split()]
 
 
 def far_lines():
@@ -183,9 +197,9 @@ class ClockedBench(offset.Bench):
 
     def sample(self, length=SLOT_NS, count=COUNT):
         self.session.advance_to(self.session.now + length)
-        time_axis, waves = spice.read_wrdata(self.session.write("slot.txt", SLAVE_VECTORS), SLAVE_VECTORS)
+        time_axis, waves = spice.read_wrdata(self.session.write("slot.txt", INPUT_VECTORS), INPUT_VECTORS)
         return {name: np.where(decisions, 1.0, -1.0) for name, decisions in
-                slave_decisions(time_axis, waves, count, self.session.now * 1e-9).items()}
+                path_decisions(time_axis, waves, count, self.session.now * 1e-9).items()}
 
 
 class StaticView:
@@ -210,17 +224,20 @@ def slave(time_axis, waves, name, instants):
     return np.interp(instants, time_axis, waves[f"v({plus})"] - waves[f"v({minus})"]) > 0
 
 
-def slave_decisions(time_axis, waves, count, now):
-    """The last `count` decisions of every comparator, each read from its slave after its edge."""
+def path_decisions(time_axis, waves, count, now):
+    """The last `count` decisions of every comparator as its read path holds them at the demux
+    input, a monitor comparator's with the parked one taken out."""
     clocks = clock_waves(waves)
     lag = trip_agree.SLAVE_READ * PERIOD_NS * 1e-9
     found = {}
-    for name in SLAVES:
+    for name, path in PATH_OF.items():
         edges = crossings(time_axis, clocks[CLOCK_OF[name]], 0.0, "rise")
         edges = edges[edges + lag <= now][-count:]
         if edges.size != count:
             raise RuntimeError(f"{name} took {edges.size} decisions in the slot, not {count}")
-        found[name] = slave(time_axis, waves, name, edges + lag)
+        plus, minus = INPUTS[path].split()
+        held = np.interp(edges + lag, time_axis, waves[f"v({plus})"] - waves[f"v({minus})"]) > 0
+        found[name] = held ^ bool(PARKED.get(name, 0))
     return found
 
 
@@ -250,39 +267,72 @@ PATHS = {"even": ("ckd", ("dep", "dem"), "dfe_pick"),
          "error": ("cke", (("mhe", "mle"), ("mhl", "mll")), "err_late")}
 
 
-def read_paths(time_axis, waves, window, history, align_ns=4.0):
-    """Misses of every demux lane against the decisions that its path passes, and the number of
-    decisions compared.
+def align_lanes(lanes, edges, expected, usable, window, spacing=trip_agree.LANES * PERIOD_NS * 1e-9):
+    """Decisions read at the demux lanes by edge index (-1 where no lane reads an edge).
 
-    Each path is aligned on the first `align_ns` of the window, and the edges within GUARD_NS
-    after a change of setting are left out.
+    The far end's pattern repeats every eight decisions, so no short stretch fixes a lane's
+    latency. Each lane takes the latency with the fewest misses over the `usable` edges of the
+    whole search, which must beat every other latency by MARGIN misses, and the four lanes must
+    then read every usable edge exactly once.
+    """
+    read = np.full(edges.size, -1)
+    for time_axis, wave in lanes:
+        instants, values = trip_agree.lane_reads(time_axis, wave, window, spacing)
+        last = np.searchsorted(edges, instants, side="right") - 1
+        last[instants >= edges[-1] + PERIOD_NS * 1e-9] = -MAX_LATENCY - 1
+        scored = []
+        for latency in range(1, MAX_LATENCY + 1):
+            index = last - latency
+            kept = np.isin(index, usable)
+            if kept.sum() >= len(usable) // (2 * trip_agree.LANES):
+                scored.append((int(np.sum(values[kept] != expected[index[kept]])), latency, index, kept))
+        scored.sort(key=lambda item: item[0])
+        if len(scored) < 2 or scored[1][0] < scored[0][0] + MARGIN:
+            raise ValueError("a demux lane matches the comparators' decisions at no single latency")
+        _, _, index, kept = scored[0]
+        if np.any(read[index[kept]] >= 0):
+            raise ValueError("two demux lanes read the same decision")
+        read[index[kept]] = values[kept].astype(int)
+    if np.any(read[usable] < 0):
+        raise ValueError("the demux lanes leave decisions of the search unread")
+    return read
+
+
+def read_paths(time_axis, waves, window, history):
+    """Misses of every demux lane against the decisions held at its input, the decisions
+    compared, and the decisions at the demux inputs that differ from the slave of the comparator
+    that the path passes.
+
+    The edges from 0.2 ns before to GUARD_NS after a change of setting are left out.
     """
     clocks = clock_waves(waves)
-    span = (window[0] * 1e-9, window[1] * 1e-9)
+    span = ((window[0] + 2 * PERIOD_NS) * 1e-9, window[1] * 1e-9)
     lag = trip_agree.SLAVE_READ * PERIOD_NS * 1e-9
     changes = np.array([instant for instant, _ in history[1:]]) * 1e-9
-    misses, compared = 0, 0
+    misses, compared, late = 0, 0, 0
     for path, (clock, sources, select) in PATHS.items():
         edges, _ = trip_agree.edge_decisions(time_axis, clocks[clock], np.ones_like(time_axis), span)
         picks = np.array([setting[select] for setting in setting_at(history, edges * 1e9)])
-        expected = np.zeros(edges.size, dtype=int)
+        plus, minus = INPUTS[path].split()
+        held = (np.interp(edges + lag, time_axis, waves[f"v({plus})"] - waves[f"v({minus})"]) > 0).astype(int)
+        passed = np.zeros(edges.size, dtype=int)
         for choice, source in enumerate(sources):
             if isinstance(source, tuple):
                 value = slave(time_axis, waves, source[0], edges + lag) ^ slave(time_axis, waves, source[1], edges + lag)
             else:
                 value = slave(time_axis, waves, source, edges + lag)
-            expected = np.where(picks == choice, value, expected)
+            passed = np.where(picks == choice, value, passed)
         near = np.zeros(edges.size, dtype=bool)
         for change in changes:
             near |= (edges > change - 0.2e-9) & (edges < change + GUARD_NS * 1e-9)
-        fixed = np.flatnonzero((edges > span[0] + 1e-9) & (edges < span[0] + align_ns * 1e-9) & ~near)
+        usable = np.flatnonzero(~near & (edges > span[0] + 1e-9) & (edges < span[1] - trip_agree.FLUSH_NS * 1e-9))
         lanes = [(time_axis, waves[f"v({LANES[path]}{k}p)"] - waves[f"v({LANES[path]}{k}n)"])
                  for k in range(trip_agree.LANES)]
-        read, _ = trip_agree.read_decisions(lanes, edges, expected, fixed, span)
-        checked = (read >= 0) & ~near & (edges > span[0] + 1e-9)
-        misses += int(np.sum(read[checked] != expected[checked]))
-        compared += int(checked.sum())
-    return misses, compared
+        read = align_lanes(lanes, edges, held, usable, span)
+        misses += int(np.sum(read[usable] != held[usable]))
+        late += int(np.sum(held[usable] != passed[usable]))
+        compared += usable.size
+    return misses, compared, late
 
 
 def measure(session, controls, step):
@@ -325,9 +375,10 @@ def measure(session, controls, step):
     session.advance_to(clocked_read["end"] + offset.SETTLE_NS)
 
     time_axis, waves = spice.read_wrdata(session.write("offset_clocked.txt", VECTORS), VECTORS)
-    misses, compared = read_paths(time_axis, waves, (start, stop), bench.history)
+    misses, compared, late = read_paths(time_axis, waves, (start, stop), bench.history)
     return {"static_trims": static, "static_flagged": static_flagged, "static_slots": static_slots,
             "trims": trims, "flagged": flagged, "slots": slots, "misses": misses, "compared": compared,
+            "late": late,
             "static_offsets": offsets(time_axis, waves, static_read),
             "offsets": offsets(time_axis, waves, clocked_read)}
 
@@ -346,7 +397,7 @@ def report(result):
     moves = [abs(result["trims"][key] - result["static_trims"][key]) for key in offset.COMPARATORS]
     lines += [f"trim_moved_codes = {max(moves)}", f"search_slots = {result['slots']}",
               f"static_search_slots = {result['static_slots']}", f"read_misses = {result['misses']}",
-              f"decisions_compared = {result['compared']}"]
+              f"decisions_compared = {result['compared']}", f"late_decisions = {result['late']}"]
     return lines
 
 

@@ -53,16 +53,17 @@ def test_setting_at_follows_the_history():
     assert picks == [0, 1, 1, 0]
 
 
-def slave_waves(decisions, first=1e-9):
-    """Waves of a run whose every comparator decides `decisions` on its own clock's rising edges."""
+def path_waves(decisions, first=1e-9):
+    """Waves of a run whose every demux input holds `decisions`, one a rising edge of its clock,
+    from 30 ps after the edge."""
     time = np.arange(0, first + (len(decisions) - 0.2) * PERIOD, 1e-12)
     ckd = np.where(time < first - PERIOD / 4, -1.0, np.sin(2 * np.pi * (time - first) / PERIOD))
     waves = {}
     for prefix, wave in (("ckd", ckd), ("cke", ckd), ("ckl", ckd), ("cko", -ckd)):
         waves[f"v({prefix}p)"], waves[f"v({prefix}n)"] = 1 + wave / 2, 1 - wave / 2
-    for name, pair in offset_clocked.SLAVES.items():
+    for path, pair in offset_clocked.INPUTS.items():
         plus, minus = pair.split()
-        shift = PERIOD / 2 if offset_clocked.CLOCK_OF[name] == "cko" else 0.0
+        shift = PERIOD / 2 if path == "odd" else 0.0
         edges = first + shift + PERIOD * np.arange(len(decisions))
         index = np.searchsorted(edges + 30e-12, time) - 1
         value = np.where(index >= 0, np.where(np.asarray(decisions)[np.clip(index, 0, None)], 0.2, -0.2), -0.2)
@@ -70,21 +71,42 @@ def slave_waves(decisions, first=1e-9):
     return time, waves
 
 
-def test_slave_decisions_take_the_last_count_of_each_comparator():
+def test_path_decisions_take_the_last_count_at_each_demux_input():
     wanted = [1, 0, 1, 1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
-    time, waves = slave_waves(wanted)
-    found = offset_clocked.slave_decisions(time, waves, 16, time[-1])
-    # the slave of the last edge is read 0.75 of a period after it, just before the end
-    assert list(found["dep"].astype(int)) == wanted[-16:]
-    assert list(found["mll"].astype(int)) == wanted[-16:]
-    # the odd ones decide half a period later, so their last decision is not read yet
+    time, waves = path_waves(wanted)
+    found = offset_clocked.path_decisions(time, waves, 16, time[-1])
+    # the input of the last edge is read 0.75 of a period after it, just before the end
+    assert list(found["dep"].astype(int)) == wanted[-16:] == list(found["dem"].astype(int))
+    # the odd path decides half a period later, so its last decision is not read yet
     assert list(found["dop"].astype(int)) == wanted[-17:-1]
+    # the error bit is L under calvl and the inverse of H under calvh
+    assert list(found["mle"].astype(int)) == wanted[-16:] == list(found["mll"].astype(int))
+    assert list(found["mhe"].astype(int)) == [1 - bit for bit in wanted[-16:]]
 
 
-def test_slave_decisions_refuse_a_short_slot():
-    time, waves = slave_waves([1, 0, 1])
+def test_path_decisions_refuse_a_short_slot():
+    time, waves = path_waves([1, 0, 1])
     with pytest.raises(RuntimeError):
-        offset_clocked.slave_decisions(time, waves, 16, time[-1])
+        offset_clocked.path_decisions(time, waves, 16, time[-1])
+
+
+def test_align_lanes_reads_every_usable_decision_once():
+    time = np.arange(0, 12e-9, 2e-12)
+    edges = 0.2e-9 + PERIOD * np.arange(80)
+    held = np.random.default_rng(5).integers(0, 2, edges.size)
+    lanes = []
+    for lane, latency in enumerate((5, 6, 7, 8)):
+        taken = np.arange(lane, edges.size, 4)
+        changes = edges[taken] + (latency + 0.3) * PERIOD
+        index = np.searchsorted(changes, time, side="right") - 1
+        lanes.append((time, np.where(index >= 0, np.where(held[taken][np.clip(index, 0, None)], 0.25, -0.25), -0.25)))
+    usable = np.arange(8, 70)
+    read = offset_clocked.align_lanes(lanes, edges, held, usable, (0.1e-9, 11.5e-9))
+    assert np.array_equal(read[usable], held[usable])
+    # a lane that reads nothing but ones matches at no single latency
+    stuck = [(time, np.full_like(time, 0.25))] + lanes[1:]
+    with pytest.raises(ValueError):
+        offset_clocked.align_lanes(stuck, edges, held, usable, (0.1e-9, 11.5e-9))
 
 
 def test_deck_keeps_the_read_paths_and_drives_the_settings_by_level():
@@ -126,9 +148,9 @@ def test_report_gives_both_searches_and_the_largest_trim_move():
               "trims": dict.fromkeys(offset.COMPARATORS, 16), "static_trims": {**dict.fromkeys(offset.COMPARATORS, 16),
                                                                              "mhl": 13},
               "flagged": [], "static_flagged": ["dep"], "slots": 24, "static_slots": 7, "misses": 0,
-              "compared": 1500}
+              "compared": 1500, "late": 12}
     lines = offset_clocked.report(result)
     assert "worst_mv = 4.000" in lines and "worst_comparator = 7" in lines
     assert "static_worst_mv = 6.000" in lines and "static_worst_comparator = 1" in lines
     assert "trim_moved_codes = 3" in lines and "static_trim_flagged = 1" in lines
-    assert "read_misses = 0" in lines and "decisions_compared = 1500" in lines
+    assert "read_misses = 0" in lines and "decisions_compared = 1500" in lines and "late_decisions = 12" in lines
