@@ -52,14 +52,14 @@ CLOCK_HIGH = 0.88
 CLOCK_LOW = 1.18
 
 # timing of the run in ns, and far-end levels in volts of differential EMF
-RAMP_NS = (3.0, 5.0)
+RAMP_NS = (1.5, 5.0)
 # reltol=2e-3 took a nanosecond of the sending search from 4.4 to 2.9 CPU s at typical. A 40 ps
 # step stopped 3 of 8 runs at slow (timestep too small in a slave tail after a trim change with
 # the far end quiet), so the step stays at 20 ps.
 MAX_STEP = "20p"
 OPTIONS = ("klu", "reltol=2e-3")
-# the comparators settle about 2.5 ns after the supply ramp, so the guess ramp waits for that
-GUESS_AFTER_RAMP_NS = 3.0
+# the comparators settle about 2 ns after a 1.5 ns supply ramp, so the guess ramp waits for that
+GUESS_AFTER_RAMP_NS = 2.0
 # A master output creeps for about 1 ns after a trim step (the low bits have slow sources),
 # and at 0.3 ns some decisions were taken on the wrong side.
 QUIET_SLOT_NS = 1.0
@@ -92,7 +92,7 @@ CHANNEL_DELAY_NS = 0.5
 DATA_TAIL_NS = 1.0
 EDGE_NS = 0.3
 READ_VOLTS = 1.5
-READ_RAMP_NS = 1.0
+READ_RAMP_NS = 0.7
 # At slow VH and VL start to move about 4.5 ns after they leave calibration and need about 3 ns
 # more, and a step from code 15 to 0 takes about 10 ns.
 DAC_RELEASE_NS = 8.0

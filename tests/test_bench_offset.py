@@ -565,8 +565,8 @@ def test_deck_holds_every_master_in_track_and_starts_at_no_trim():
     assert "V_dep_t4 s_dep_t4 0 DC {vdd}" in text and "V_dep_t3 s_dep_t3 0 DC 0" in text
     assert "V_h1c3 h1c3 0 DC {vdd}" in text and "V_h1c2 h1c2 0 DC 0" in text
     assert "Rs_dep_t0 s_dep_t0 dep_t0 2k" in text
-    assert f"Vck_ckop sck_ckop 0 PWL(0 0 3.0n {{vcc-{offset.CLOCK_LOW}}})" in text
-    assert f"Vck_ckdn sck_ckdn 0 PWL(0 0 3.0n {{vcc-{offset.CLOCK_HIGH}}})" in text
+    assert f"Vck_ckop sck_ckop 0 PWL(0 0 {offset.RAMP_NS[0]}n {{vcc-{offset.CLOCK_LOW}}})" in text
+    assert f"Vck_ckdn sck_ckdn 0 PWL(0 0 {offset.RAMP_NS[0]}n {{vcc-{offset.CLOCK_HIGH}}})" in text
     dop = next(line for line in text.splitlines() if line.lower().startswith("xdop "))
     assert dop.split()[5:7] == list(offset.ODD_CLOCKS)
     for port in controls:
