@@ -123,7 +123,10 @@ class Timeline:
             self.phases.append({**phase, "begin": now, "up": (low, top), "down": (top, bottom)})
             now = bottom + EDGE_NS
         self.off = self.clock_instant(now + FLUSH_NS)
-        self.end = self.off + 0.1
+        # a second static ramp once the clocks stop, for the comparators whose reference is
+        # still at calibration
+        self.last = self.ramp(self.off + 0.1, STATIC_MV, STATIC_RAMP_NS)
+        self.end = self.last["end"] + 0.1
 
     def ramp(self, start, millivolts, length):
         """Input down to -millivolts, up to +millivolts, down again and back to zero."""
@@ -383,17 +386,28 @@ def inputs(waves):
             for name, reference in REFERENCES.items()}
 
 
-def statics(time, waves, timeline):
-    """Static trip point of every comparator on the ramp with the clocks held."""
-    windows = [tuple(edge * 1e-9 for edge in timeline.static[key]) for key in ("up", "down")]
-    return {name: static_trip(time, level, waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"], windows)
-            for name, level in inputs(waves).items()}
+def statics(time, waves, ramp, names=tuple(SLAVES)):
+    """Static trip points of the named comparators on a ramp with the clocks held."""
+    windows = [tuple(edge * 1e-9 for edge in ramp[key]) for key in ("up", "down")]
+    levels = inputs(waves)
+    return {name: static_trip(time, levels[name], waves[f"v(x{name}.mp)"] - waves[f"v(x{name}.mn)"], windows)
+            for name in names}
+
+
+def nearest_static(before, after, phase, ramps):
+    """The static trip point measured nearer in time to the clocked ramps of a phase."""
+    middle = (phase["up"][0] + phase["down"][1]) / 2
+    first, last = ((ramp["up"][0] + ramp["down"][1]) / 2 for ramp in ramps)
+    return after if after is not None and abs(last - middle) < abs(first - middle) else before
 
 
 def analyse(time, waves, timeline):
     """Static and clocked trip points of each comparator under test, in volts of input."""
     levels = inputs(waves)
-    found = {name: {"static": value} for name, value in statics(time, waves, timeline).items()}
+    before = statics(time, waves, timeline.static)
+    # after the clocks stop VL is parked, so mle has no second static trip point
+    after = statics(time, waves, timeline.last, ("dep", "mhe"))
+    found = {name: {"before": value, "after": after.get(name)} for name, value in before.items()}
     window = (timeline.on * 1e-9, timeline.off * 1e-9)
     clocks = {"dfe": waves["v(ckdp)"] - waves["v(ckdn)"], "monitor": waves["v(ckep)"] - waves["v(cken)"]}
     slaves = {name: waves[f"v({pair.split()[0]})"] - waves[f"v({pair.split()[1]})"] for name, pair in SLAVES.items()}
@@ -435,6 +449,8 @@ def analyse(time, waves, timeline):
             if path == "monitor":
                 read = np.where(read >= 0, read ^ int(parked[0]), -1)
             at = np.interp(edges[path], time, levels[name])
+            found[name]["static"] = nearest_static(found[name]["before"], found[name]["after"], phase,
+                                                   (timeline.static, timeline.last))
             for direction in ("up", "down"):
                 inside = (edges[path] >= phase[direction][0] * 1e-9) & (edges[path] <= phase[direction][1] * 1e-9)
                 found[name][direction] = clocked_trip(at[inside], read[inside], direction == "up")
@@ -447,6 +463,8 @@ def report(result):
     lines = [f"worst_mv = {gap * 1e3:.3f}"]
     for key, trips in result["trips"].items():
         lines += [f"static_mv_{key} = {trips['static'] * 1e3:.3f}",
+                  *([f"static_drift_mv_{key} = {(trips['after'] - trips['before']) * 1e3:.3f}"]
+                    if trips.get("after") is not None else []),
                   f"up_mv_{key} = {trips['up'] * 1e3:.3f}",
                   f"down_mv_{key} = {trips['down'] * 1e3:.3f}",
                   f"hysteresis_mv_{key} = {(trips['up'] - trips['down']) * 1e3:.3f}",
@@ -473,7 +491,7 @@ def run(header, cells, folder):
     try:
         advance(timeline.static["end"])
         time_axis, waves = spice.read_wrdata(session.write("static.txt", VECTORS), VECTORS)
-        static = statics(time_axis, waves, timeline)
+        static = statics(time_axis, waves, timeline.static)
         centres = [np.mean([static[name] for name in (phase["monitor"], phase["dfe"]) if name])
                    for phase in timeline.phases]
         session.set("Vcentre", centres[0])

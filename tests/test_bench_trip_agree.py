@@ -240,3 +240,21 @@ def test_report_prints_the_worst_gap_and_each_comparator():
     assert "hysteresis_mv_dep = 4.000" in lines and "centre_mv_mle = 0.000" in lines
     assert "worst_comparator = 0" in lines and "worst_direction_up = 1" in lines
     assert "read_misses = 0" in lines
+
+
+def test_each_phase_is_held_against_the_static_ramp_nearer_in_time():
+    timeline = trip_agree.Timeline()
+    first, second = timeline.phases
+    ramps = (timeline.static, timeline.last)
+    assert trip_agree.nearest_static(1.0, 2.0, first, ramps) == 1.0
+    assert trip_agree.nearest_static(1.0, 2.0, second, ramps) == 2.0
+    # without a second static ramp the first one stands
+    assert trip_agree.nearest_static(1.0, None, second, ramps) == 1.0
+    assert timeline.off < timeline.last["up"][0] < timeline.last["end"] < timeline.end
+
+
+def test_report_gives_the_static_drift_where_there_are_two_ramps():
+    result = {"trips": {"mhe": {"static": 2e-3, "before": 1.5e-3, "after": 2e-3, "up": 2.5e-3, "down": 1.8e-3}},
+              "misses": 1, "latencies": {}}
+    lines = trip_agree.report(result)
+    assert "static_drift_mv_mhe = 0.500" in lines and "worst_mv = 0.500" in lines and "read_misses = 1" in lines
