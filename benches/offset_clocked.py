@@ -369,7 +369,9 @@ def measure(session, controls, step):
     stop = next_low(session.now + trip_agree.FLUSH_NS)
     session.advance_to(stop)
     session.set("Vrun", 0)
-    clocked_read = read_window(session.now + offset.DATA_TAIL_NS)
+    # both DACs back at calibration for the read, as in the static one
+    bench.configure({"calvh": 1, "calvl": 1})
+    clocked_read = read_window(session.now + max(offset.DATA_TAIL_NS, SWITCH_NS))
     session.set("Vsend", 0)
     session.set("Vread_at", clocked_read["zero"])
     session.advance_to(clocked_read["end"] + offset.SETTLE_NS)
