@@ -11,65 +11,52 @@ is left must stay within the specification's 8 mV at every corner.
 Trim bank
 ---------
 
-The bank in ``cml_comp`` has five binary sources of about 6 µA a unit, each
+The bank in ``cml_comp`` has five binary sources of about 20 µA a unit, each
 steered by its bit between the ``rp`` and ``rn`` emitters of the reference
 pair. A set bit pulls its current from ``rp`` and a clear one the same current
-from ``rn``, so a unit moves the threshold twice as far as a bank on one side,
-and one fixed unit on ``rn`` makes code 16 zero. A higher code raises the
-threshold. The complements come from five minimum inverters on vdd inside the
-cell, so the trim ports stay t0 to t4.
+from ``rn``, and one fixed unit on ``rn`` makes code 16 zero. A higher code
+raises the threshold. The complements come from five minimum inverters on vdd
+inside the cell, so the trim ports stay t0 to t4. Copies of the top bit held
+on at the data emitters give the data pair the same current as the reference
+pair, so both have the same gain (``circuits/cml_comp.sp`` gives the rest).
 
-.. list-table:: Trim range and steps at the data input, ``benches/comp_trim.sp``, schematic, no mismatch, 2026-12-20 (mV)
+.. list-table:: Trim range and mean step at the data input, ``make comp-trim``, schematic, no mismatch, 2026-12-21 (mV)
    :header-rows: 1
 
    * - Corner
      - Code 0
-     - Code 16
      - Code 31
-     - Smallest step
+     - Mean step
      - Largest step
    * - typical
-     - +65.5
-     - 0.0
-     - −61.4
-     - 4.01
-     - 4.13
+     - +107.5
+     - −100.8
+     - 6.72
+     - 7.04
    * - slow
-     - +68.0
-     - +1.0
-     - −63.6
-     - 2.56
-     - 4.46
+     - +108.8
+     - −101.8
+     - 6.79
+     - 7.01
    * - cold
-     - +54.1
-     - +0.4
-     - −50.6
-     - 2.73
-     - 3.46
+     - +88.2
+     - −82.6
+     - 5.51
+     - 5.60
    * - fast
-     - +68.9
-     - −0.7
-     - −64.7
-     - 4.21
-     - 5.56
+     - +114.6
+     - −107.5
+     - 7.16
+     - 7.83
 
-With the far end quiet the search rule leaves each offset between 0 and one
-step above zero. With the far end sending it leaves it within about one step
-either side of zero (see Trim search), so a comparator that stays within the
-range ends below 5.6 mV plus drift. The range is smallest at cold, where
-``bias_gen``'s unit current is 27% low.
-
-The sources on ``rn`` carry the current that the one-sided bank put in its
-fixed copy of the top bit, so at code 16 each side still carries 16 units and
-the preamp common mode stays at vcc − 0.36 V. The highest comparator Vce at
-fast is 1.18 V, against 1.19 V before (master sampling pair, inputs at the top
-of their range, trim codes 0, 16 and 31, schematic).
-
-We first doubled the one-sided bank (Nx=2 sources at twice the width). That
-added 96 µA to each side at code 16 and took the preamp common mode down by
-37 mV, the comparator Vce at fast up to 1.25 V, and the low comparator's share
-of the bit before its sample from 0.09 to 0.105 (``comp_speed``, typical). The
-steered bank left ``comp_speed`` as it was (below).
+The range reaches past ±80 mV at every corner, and it is smallest at cold,
+where ``bias_gen``'s unit current is 27% low. The offset bench takes the mean
+step of its corner (``TRIM_LSB``) only to guess the first code to count. With
+the far end sending the search leaves an offset within about one step either
+side of zero, so the largest step at fast, 7.83 mV, is close to the 8 mV limit
+on its own. The bank before this change had about 6 µA a unit and reached
++54.1 and −50.6 mV at cold, and with the far end sending one fixed-seed draw
+ran out of it at slow and cold (design review, T16).
 
 Where the offset comes from
 ---------------------------
@@ -80,7 +67,10 @@ each device group with decks of 20 to 40 copies of one block in a single
 ``.dc`` run at typical, each copy with its own draw, and with the kit's
 mismatch switched off (``mm_ok=0``) on every device outside the group. A
 comparator was read at its master output with static clocks, as in the bench,
-and the two CTLE stages at their output with the inputs shorted (code 8).
+and the two CTLE stages at their output with the inputs shorted (code 8). These
+runs were made on the comparator before its memory was mended (378 ohm preamp
+loads), and they have not been repeated on the present one.
+
 
 .. list-table:: Offset sd by device group, schematic, typical (mV)
    :header-rows: 1
@@ -133,10 +123,10 @@ typical and fast (``benches/ctle_ac.sp``).
 
 The pairs and the master sampling pair are left alone, because a wider device
 loads the CTLE output or slows the master, and the monitor's mask edges
-(``doc/monitor.rst``) depend on both. With about 11 mV from the comparator and
-7 to 10 mV from the CTLE (see the results below), the offset at a comparator
-input is 13 to 15 mV sd, and the trim covers more than 4 sd at typical and
-about 3.5 sd at cold.
+(Monitor, Mask edges) depend on both. With about 11 mV from the comparator and
+7 to 10 mV from the CTLE, the offset at a comparator input was 13 to 15 mV sd.
+The present trim covers about 7 sd of that at typical and 5.5 sd at cold.
+
 
 Deck
 ----
@@ -149,10 +139,24 @@ the dividers, the demultiplexers and the converters. In this bench the
 comparator slaves only hold, so those blocks load nothing that we read, and
 with static clocks their latches stopped most start-ups. Every net that a
 dropped block shared with a kept one gets a 15 fF capacitor as an estimate of
-the input it loses. What stays is the bias, every level shifter, ``rx_term``
-with its calibration switch, both CTLE stages at code 8, the three threshold
-DACs and the eight comparators. Because the deck is cut from ``rx_slice.sp``
-at run time, a change to the slice reaches the bench without an edit here.
+the input it loses. What stays is the bias, ``rx_term`` with its calibration
+switch, both CTLE stages at code 8, the three threshold DACs and the eight
+comparators. Because the deck is cut from ``rx_slice.sp`` at run time, a
+change to the slice reaches the bench without an edit here.
+
+The level shifters are not in the deck. Their 2.5 V lines are static in this
+bench, so the deck drives each line that a kept block reads through 200 ohm at
+vcc or 0 V, as the monitor bench does. The DFE select override and the error
+select network then drive nothing but the dropped muxes, and they go too: the
+bench keeps only the elements that reach a comparator through some net other
+than the supplies and ``vbt``. Together this took 200 of the deck's PSP
+devices out and a 1.25 ns slot of the search from about 4.4 to 2.8 CPU s at
+typical.
+
+Note that the kit draws each device's mismatch in the order of the deck, so a
+deck with other devices gives sample n another draw. The samples of this
+bench are not the samples of the bench before this change, and the mended
+comparator changes them again.
 
 The far end is connected as in the lane: 50 ohm per side, one ``channel``
 subcircuit per side and 10 nF of AC coupling to the pads. From the far end to
@@ -162,23 +166,23 @@ placed that much after its far-end ramp. The clocks are held static through
 vcc − 1.18 V low), with every ``ckp`` pin low so that every master tracks. The
 odd DFE comparators take ``ckd`` crossed, so the bench moves their clock pins
 to nets of their own. All eight comparators are then read in one run, and a
-single run holds one mismatch draw. Earlier versions ran the odd pair
-separately, because swapping ``ckd`` inside a run stopped it.
+single run holds one mismatch draw.
 
-Supplies and clocks ramp up over 3 ns from zero, and the run is a transient
+Supplies and clocks ramp up over 1.5 ns from zero, and the run is a transient
 with steps of at most 20 ps, KLU and reltol = 2e-3. A run whose start-up stops
 is started again with a 5 ns ramp, and ``restarts`` counts how often that
 happened. An operating point is not an option: ``op`` failed through gmin
 stepping, source stepping and ngspice's transient operating point, with NaN in
-the self-heating of the bias reference.
+the self-heating of the bias reference. The deck costs about 1.7 CPU s a
+nanosecond at the 20 ps step whatever moves, so every nanosecond of the
+timeline counts. The bench before this change ramped over 3 ns and waited
+3 ns more for the guess ramp. On the same draw (sample 1, typical, comparator
+before its mend) the faster start and a 2 ns wait gave the same trims but one,
+which moved by a code at the edge of its band, and offsets within 0.06 mV.
 
 The looser reltol took a nanosecond of the search with the far end sending
-from 4.4 to 2.9 CPU s at typical. On a version of the bench that ran only that
-search, a 40 ps step with reltol = 2e-3 moved the offsets read at the same
-trims by 0.26 mV at most against 20 ps and the default (sample 1, typical). Two
-of the eight trims moved by one code, because a count at the edge of the band
-changed by a sample. A 40 ps step stopped 3 of 8 runs at slow in the search
-with the far end quiet, so the step stays at 20 ps.
+from 4.4 to 2.9 CPU s at typical. A 40 ps step stopped 3 of 8 runs at slow in
+the search with the far end quiet, so the step stays at 20 ps.
 
 Why the master is read
 ----------------------
@@ -191,13 +195,14 @@ decision that the latch would take at a clock edge is the sign of that output
 at that instant. The figure includes the offsets of the data and reference
 pairs, the trim bank and the master's sampling pair. It leaves out the
 master's hold pair, the slave, clock feedthrough and kickback at the clock
-edge. The hold pair enters divided by the master's gain, about 2.7 at
-typical.
+edge, and the paths through which the logic reads the decisions. Whether the
+static figure stands in for the clocked one is what the trip-point bench
+below checks at every corner.
 
 Trim search
 -----------
 
-Calibration is on for the searches: ``cal`` closes the input switch of
+Calibration is on for the search: ``cal`` closes the input switch of
 ``rx_term`` and puts the h1 DAC at 0 V, and ``calvh`` and ``calvl`` do the
 same for VH and VL. Each comparator is trimmed by the logic's rule. The ones
 count is taken at a trim code, and a count is above half over 5/8 of its
@@ -207,116 +212,109 @@ code whose count is below half, rounded up. For example, with counts above
 half up to code 13, in the band from 14 to 19 and below half from 20, the
 trim is 17.
 
-Every run searches twice on the same mismatch draw. The first search runs
-with the far end quiet, which is the specification's calibration with the
-inputs shorted, and ``worst_mv`` and the far reads judge its trims. The second
-runs with the far end sending, the case of the second review's S4, and gives
-the ``sending_`` figures, which no row judges yet.
+In CI the search runs with the far end sending through the closed switch,
+which is how the lane calibrates when the link partner is already up, and
+``comparator_offset`` judges its trims. The search with the far end quiet
+(the specification's calibration with the inputs shorted) and the far
+threshold reads run as a make target (``make offset-quiet CORNER=...``,
+bench ``offset_quiet`` in ``benches/long.toml``), with the same deck and
+code.
 
-Both searches count a guessed code first, then stride two codes a slot upwards
-until a count is below half and count the code they skipped, and do the same
-downwards until a count is above half. With the count at each code fixed by
-the run, the order in which codes are counted does not change the result. A
-comparator that never brackets 50% keeps the end code where its count ran
-out, is counted in ``trim_flagged`` (or ``sending_trim_flagged``) and is named
-on standard error.
-
-Far end quiet
-~~~~~~~~~~~~~
-
-Devices are silent in a transient, so one decision a code (a count of 1 or 0
-out of 1) carries all there is, and the rule lands on the first code whose
-decision is 0. A ramp of the far end at code 16, 3 ns after the supply ramp,
-gives each comparator's threshold and a guess of its code, with the corner's
-mean step from the table above. For example, a comparator 10 mV above zero at
-code 16 is guessed at code 14. If code 14 reads 0, code 12 reads 1 and code
-13 reads 1, its trim is 14. A comparator that does not cross on the guess ramp
-lies beyond the range and starts at the end code on its side. The search has
-four slots, and a search that needs more fails the run.
-
-Each slot is 1 ns: the trims are altered, the run goes on for the slot and
-the masters are read at its end. After a trim step a master output creeps for
-about 1 ns, because the low trim bits have slow sources, and with 0.3 ns slots
-some decisions came out on the wrong side.
+Both searches start from a guess. A ramp of the far end at code 16, 2 ns
+after the supply ramp and with the far end otherwise quiet, gives each
+comparator's threshold, and the guess is the first code that takes it below
+zero at the corner's mean step (``TRIM_LSB``). For example, a comparator
+10 mV above zero at code 16 is guessed at code 15 with 6.72 mV a code. A
+comparator that does not cross on the guess ramp lies beyond the range and
+starts at the end code on its side. The search counts the guessed code first,
+then strides two codes a slot upwards until a count is below half and counts
+the code it skipped, and does the same downwards until a count is above half.
+With the count at each code fixed by the run, the order in which codes are
+counted does not change the result. A comparator that never brackets 50%
+keeps the end code where its count ran out, is counted in ``trim_flagged``
+and is named on standard error. The row ``offset_trim_in_range`` (at most 0,
+every sample and corner) fails the bench on any such draw, because its
+offset after trim is not what the logic would end with: the logic ends that
+calibration in ``cal_fail``.
 
 Far end sending
 ~~~~~~~~~~~~~~~
 
-The far end starts sending after the quiet read and stops when the search
-ends. It sends a 16-bit pattern whose second half is the first inverted
+The far end starts sending right after the guess ramp and stops when the
+search ends. It sends a 16-bit pattern whose second half is the first inverted
 (``1110001000011101``, runs of one to four bits), at the lane's 800 mVppd EMF
 with tanh edges of 25 ps. Behind the closed switch and the CTLE this leaves
-62 to 66 mVpp of residual data at the comparators at typical, 53 to 79 mVpp
-over the corners (``residual_mvpp``), against 59.7 mVpp in the review's run
-with PRBS7 at typical. The
-inverted half puts the residual as often above the CTLE output's zero as below
-it, by the same amounts, so the band is centred on the comparator's threshold
-and its width does not pull the trim.
+62 to 66 mVpp of residual data at the comparators at typical
+(``residual_mvpp``), against 59.7 mVpp in the review's run with PRBS7. The
+inverted half puts the residual as often above the CTLE output's zero as
+below it, by the same amounts, so the band is centred on the comparator's
+threshold and its width does not pull the trim.
 
 The pattern repeats every nanosecond. A slot is 1.25 ns: the trims are
 altered, and after 0.25 ns of settling each master is read at 128 instants an
 eighth of a UI apart over the last nanosecond, which is one period of the
 pattern. The sign at each instant is one decision, so a count is what a clock
 unlocked from the far end would give over a whole period, whatever the slot's
-phase against the pattern. The search starts from the quiet search's trims.
+phase against the pattern.
 
-The residual holds the count inside the band over four codes at typical
+The residual holds the count inside the band over three to five codes
 (``widest_band_codes``). Both edges of the band are found to within a code, so
-the trim lands within about one step either side of the true code, where the
-quiet rule lands between zero and one step above. An early version of the
-bench counted 32 instants over a pattern that was not inverted in its second
-half and did not line up with the slots. Its counts changed from slot to slot,
-the band's edges drifted, and sample 2 at typical read 8.77 mV
-(``doc/failures.rst``).
-
-Note that the band must close about two codes beyond the true code on each
-side, so with the far end sending a comparator whose true code is below about
-2 or above about 29 cannot be bracketed. The quiet search trims such a
-comparator, and the logic would end its calibration in ``cal_fail``.
+the trim lands within about one step either side of the true code. Note that
+the band must close beyond the true code on each side, so the residual takes
+about two codes off each end of the trim range. A draw whose true code lies
+there is flagged.
 
 The search may use twelve slots, and a search that needs more fails the run.
-At typical it took seven. The far-end ramps and the DAC codes after the
-search are fixed before the run, on a timeline that the bench moves forward
-when the search ends early: the far end stops with the same tanh edge, and
-the reads follow. The far end and the scheduled code bits are B sources,
-because every PWL knot is a breakpoint and cut the step during the data.
+The far-end ramps after the search are fixed before the run, on a timeline
+that the bench moves forward when the search ends early: the far end stops
+with the same tanh edge, and the read follows. The far end and the code bits
+are B sources, because every PWL knot is a breakpoint and cut the step during
+the data.
+
+Far end quiet
+~~~~~~~~~~~~~
+
+Devices are silent in a transient, so one decision a code (a count of 1 or 0
+out of 1) carries all there is, and the rule lands on the first code whose
+decision is 0. If code 14 reads 0, code 12 reads 1 and code 13 reads 1, the
+trim is 14. The search has four slots of 1 ns, and a search that needs more
+fails the run. After a trim step a master output creeps for about 1 ns,
+because the low trim bits have slow sources, and with 0.3 ns slots some
+decisions came out on the wrong side.
 
 Offset read
 -----------
 
-After the quiet search the far end ramps from 0 to −1.5 V, up to +1.5 V and
-back down, 1 ns a way, with calibration still on. At typical this moves the
-CTLE output by about ±92 mV through the channel, which also reaches a
-comparator whose trim ran out. The same ramp follows the sending search,
-1 ns after the far end stops, when the CTLE output has settled to within
-0.1 mV. A comparator's threshold is the data-input
-voltage where its master output changes sign, taken as the mean of the rising
-and the falling ramp so that the comparator's lag cancels. The offset is that
-threshold minus the CTLE output with the far end at zero, so the CTLE's own
-offset counts against the comparator, as it does in mission mode. After the
-second read the quiet search's trims are set again.
+After the search the far end ramps from 0 to −1.5 V, up to +1.5 V and back
+down, 0.7 ns a way, with calibration still on. With the far end sending, the
+ramp starts 1 ns after the far end stops, when the CTLE output has settled to
+within 0.1 mV. At typical the ramp moves the CTLE output by about ±92 mV
+through the channel, which also reaches a comparator whose trim ran out. A
+comparator's threshold is the data-input voltage where its master output
+changes sign, taken as the mean of the rising and the falling ramp so that the
+comparator's lag cancels. The offset is that threshold minus the CTLE output
+with the far end at zero, so the CTLE's own offset counts against the
+comparator, as it does in mission mode.
 
 Far thresholds
 --------------
 
-During calibration VH and VL hold the logic's codes from reset (15 and 0), and
-h1 holds code 8. After the offset read VH and VL leave calibration at those
-codes, and after 8 ns the far end ramps over ±2.4 V, 1 ns a way. Then VH goes
-to code 0 and VL to code 15, and the ramp is repeated after another 10 ns. The
-input switch stays closed for these reads, which is why the far end swings so
-far (about ±147 mV at the CTLE output at typical). Each monitor comparator's threshold error is its threshold, less the CTLE
-output at zero far end, less the DAC output at the instant of each crossing.
-
-The DACs are slow to move. At slow, VH and VL start to move about 4.5 ns after
-they leave calibration and need about 3 ns more, and the step from code 15 to
-0 takes about 10 ns. With 6.5 ns of settling VL moved by 19.6 mV during its
-first read at slow (sample 1). A DAC that moves by more than 10 mV during its
-read fails the run, and ``dac_move_mv`` gives the largest movement seen.
+The quiet bench goes on to the monitor thresholds. During calibration VH and
+VL hold the logic's codes from reset (15 and 0), and h1 holds code 8. After
+the offset read VH and VL leave calibration at those codes, and after 8 ns the
+far end ramps over ±2.4 V, 1 ns a way. Then VH goes to code 0 and VL to code
+15, and the ramp is repeated after another 10 ns. The input switch stays
+closed for these reads, which is why the far end swings so far (about
+±147 mV at the CTLE output at typical). Each monitor comparator's threshold
+error is its threshold, less the CTLE output at zero far end, less the DAC
+output at the instant of each crossing. A DAC that moves by more than 10 mV
+during its read fails the run, and ``dac_move_mv`` gives the largest movement
+seen.
 
 Figures
 -------
 
-.. list-table::
+.. list-table:: ``offset`` (CI) and ``offset_quiet`` (make target), schematic
    :header-rows: 1
    :widths: 36 64
 
@@ -324,7 +322,7 @@ Figures
      - Meaning
    * - ``worst_mv``
      - Largest magnitude of the eight offsets after trim (mV), judged by the
-       ``comparator_offset`` row
+       ``comparator_offset`` row in CI
    * - ``worst_comparator``
      - Index of that comparator in dep, dem, dop, dom, mhe, mle, mhl, mll
    * - ``offset_mv_<name>``
@@ -332,62 +330,198 @@ Figures
    * - ``trim_<name>``
      - Trim code found (16 is no trim current)
    * - ``trim_flagged``
-     - Comparators that never bracket 50% over the trim range
-   * - ``sending_worst_mv``, ``sending_worst_comparator``
-     - As ``worst_mv`` and ``worst_comparator``, after the search with the far
-       end sending
-   * - ``sending_offset_mv_<name>``, ``sending_trim_<name>``
-     - Offset and trim of each comparator after that search
-   * - ``sending_trim_flagged``
-     - Comparators that never bracket 50% with the far end sending
+     - Comparators that never bracket 50% over the trim range, judged by the
+       ``offset_trim_in_range`` row in CI
    * - ``search_slots``
-     - Slots the search with the far end sending used, of twelve
-   * - ``widest_band_codes``
-     - Most codes counted inside the band (3/8 to 5/8 of the samples) by any
-       comparator
-   * - ``residual_mvpp``
-     - Peak-to-peak CTLE output while the far end sends, from 1 ns after the
-       data reach the comparators (mV)
-   * - ``ctle_offset_mv``, ``ctle_offset_drift_mv``
-     - CTLE output with the far end at zero before the offset read, and its
-       change by the last far read
-   * - ``threshold_error_mv_<name>_code<k>``
-     - Threshold error of a monitor comparator with its DAC at code 0 or 15
-       (mV)
-   * - ``worst_threshold_error_mv``
-     - Largest magnitude of those errors
+     - Slots the search used, of twelve (sending) or four (quiet)
+   * - ``ctle_offset_mv``
+     - CTLE output with the far end at zero before the offset read
+   * - ``widest_band_codes``, ``residual_mvpp``
+     - Sending only. Most codes counted inside the band by any comparator, and
+       the peak-to-peak CTLE output while the far end sends, from 1 ns after
+       the data reach the comparators (mV)
+   * - ``ctle_offset_drift_mv``
+     - Quiet only. Change of the CTLE output at zero far end by the last far
+       read
+   * - ``threshold_error_mv_<name>_code<k>``, ``worst_threshold_error_mv``
+     - Quiet only. Threshold error of a monitor comparator with its DAC at
+       code 0 or 15, and the largest magnitude (mV)
    * - ``dac_mv_<dac>_code<k>``, ``dac_move_mv``
-     - Mean output of VH or VL over its read, and the largest movement of a
-       DAC output during a read (mV)
+     - Quiet only. Mean output of VH or VL over its read, and the largest
+       movement of a DAC output during a read (mV)
    * - ``restarts``, ``simulated_ns``, ``cpu_s``
      - Starts again after a start-up stopped, simulated time of the run that
        finished, and CPU seconds of the bench with its ngspice process
 
+Clocked trip points
+-------------------
+
+The logic never reads a master. It reads clocked decisions, the monitor
+comparators through ``err_xor``, the error select and the error demux, and
+the DFE comparators through ``cml_mux`` with ``dfe_open`` and ``dfe_pick``,
+the path latch and the data demux. The trip-point bench
+(``benches/trip_agree.py``, sign-off bench ``trip_agree``, row
+``trip_points_agree``) shows at every corner whether the static trip point,
+which the offset bench measures, is where the clocked decisions change as the
+logic reads them.
+
+The deck takes its lines from ``rx_slice.sp`` by name, so it follows the
+slice: ``dep`` with ``mux_e``, ``lat_e`` and ``dmx_e``; ``mhe`` and ``mle``
+with ``xor_e``, the error select network, ``mux_err`` and ``dmx_r``; both
+dividers; the three DACs with their calibration switches; and the DFE select
+override. The level shifters' 2.5 V lines and the code bits are driven through
+200 ohm. The outputs of the blocks left out are held at a fixed decision
+through 250 ohm: ``dem`` into the even mux, ``lat_o`` onto its select (so that
+the select asks for ``dem`` and the override must beat it), and the late XOR
+into the error mux. What the slice hangs on the kept nets from the blocks left
+out is carried as capacitors. The data input is driven through 67 ohm, the
+CTLE's output load, around vcc − 0.2 V. The DFE and early clocks come from one
+source at pure I, as the interpolators give them during calibration, through
+50 ohm at the follower levels of the offset bench, with tanh-shaped edges.
+There is no mismatch in this deck, and the trims are at code 16.
+
+.. list-table:: Phases of the run
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Phase
+     - Setting
+     - Read
+   * - static ramp
+     - ``calvh`` and ``calvl`` on, clocks held with every master tracking
+     - the master outputs of ``dep``, ``mhe`` and ``mle`` on a ramp of
+       ±15 mV, 0.5 ns a way, as in the offset bench
+   * - ``calvl``
+     - VH at code 15, VL at 0 V, ``dfe_open`` on and ``dfe_pick`` off, clocks
+       running
+     - ``mle`` through the error bit (H always 0) and ``dep`` through the
+       even data lanes
+   * - ``calvh``
+     - VH at 0 V, VL at code 0
+     - ``mhe`` through the error bit (L always 1)
+   * - second static ramp
+     - as ``calvh``, clocks held again
+     - the master outputs of ``dep`` and ``mhe``
+
+The clocks start after the static ramp. A preamble of 16 random levels of
+±40 mV, one a decision, fixes the latency of each demux lane: every lane must
+match the comparators' own decisions (read at their slaves three quarters of a
+period after each edge) at one or more latencies, and of the choices that read
+every preamble decision exactly once the one with the fewest misses over the
+whole record must be the only best. After the preamble each phase ramps the
+input up and down once, ±10 mV about the static trip points of its
+comparators, which the bench reads from the static ramp in a stop of the run.
+The ramp is slow over the middle ±2.5 mV, where 4 mV/ns moves the input by
+0.5 mV a decision, and fast beyond. A clocked trip point is the input midway
+between the last decision on the old side and the first on the new one, read
+at the demux lanes. A ramp on which the read decisions change more or less
+than once fails the run. Every input is taken against the comparator's own
+reference at the same instant, because the DAC that enters calibration is
+still settling when its phase begins.
+
+When the clocks stop at the end, a second static ramp reads ``dep`` and
+``mhe``, whose references are still at calibration (VL is parked by then). Each
+clocked trip point is held against the static ramp nearer in time to its
+phase, the first for ``dep`` and ``mle`` and the second for ``mhe``, because
+the static trip points move while the clocks run (``static_drift_mv``). The
+row holds the largest gap between a clocked and a static trip point, over both
+directions and the three comparators, to 1 mV. ``read_misses`` counts the
+decisions read at a demux lane that differ from the comparators' own, after
+the preamble.
+
+.. list-table:: ``trip_agree`` figures, schematic
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - ``worst_mv``
+     - Largest gap between a clocked and a static trip point (mV), judged by
+       ``trip_points_agree``
+   * - ``static_mv_<name>``
+     - Static trip point of ``dep``, ``mhe`` or ``mle`` against its
+       reference, from the ramp nearer in time to its phase (mV)
+   * - ``static_drift_mv_<name>``
+     - Second static trip point less the first, ``dep`` and ``mhe`` (mV)
+   * - ``up_mv_<name>``, ``down_mv_<name>``
+     - Clocked trip points on the ramp up and down, read at the demux (mV)
+   * - ``hysteresis_mv_<name>``, ``centre_mv_<name>``
+     - Up less down, and their mean less the static trip point (mV)
+   * - ``worst_comparator``, ``worst_direction_up``
+     - Index of the comparator with the worst gap, and 1 when it is on the
+       ramp up
+   * - ``read_misses``
+     - Read decisions that differ from the comparators' own
+   * - ``cpu_s``
+     - CPU seconds of the bench with its ngspice process
+
+The step is 4 ps, as in the other clocked benches. A 5 ps step stopped the run
+at 14 ns with "timestep too small" in the tail of a latch of the error demux
+after a NaN in its self-heating (typical). The three DACs are half the cost of
+a time point: without them 8 ns of the deck took 21.9 CPU s against 47.6
+(typical, the same stretch run alone). reltol = 2e-3 took 9% off.
+
+Clocked search of every draw
+----------------------------
+
+``benches/offset_clocked.py`` (``make offset-clocked CORNER=...``, bench
+``offset_clocked`` in ``benches/long.toml``) runs both searches on the same
+draw in one run. The deck is the slice without its clock chain and
+converters, so the DFE muxes and latches, the XORs, both selects, the
+dividers and the three demuxes are all there, with the clocks from sources as
+in the trip-point bench. The far end is connected as in the offset bench.
+
+The run first does what the CI bench does: the guess ramp, the static search
+with the far end sending, and its read. Then the clocks start, the far end
+sends again, and the logic's groups are searched one after another from the
+static trims: ``dep`` and ``dop`` with ``dfe_pick`` off beside ``mhe``
+(``calvh``, early error select), ``dem`` and ``dom`` with ``dfe_pick`` on
+beside ``mhl`` (late select), then ``mle`` and ``mll`` under ``calvl``. The
+DFE pairs and a monitor comparator share a group because their read paths
+share nothing. A slot is 0.25 ns of settling and 16 decisions. The far end
+runs 3% slow (60.6 ps a UI), so each decision takes the pattern a sixteenth
+of a UI later than the one before, and 16 decisions take each even bit of the
+pattern at two phases, as an unlocked clock would over a longer count.
+
+A count is read during the run at the input of each demux, where the path
+latch (``lep``, ``lop``) or the error select (``emp``) holds a decision for
+the second half of the period after its edge, and a monitor comparator's own
+decision is the error bit less the parked one. The demux itself adds a
+latency of five to eight periods, which a slot would have to wait out, so it
+is checked after the run instead. The far end's pattern repeats every eight
+decisions, so no short stretch fixes a lane's latency: each lane takes the
+latency with the fewest misses over the whole search, which must beat every
+other by three misses, and the four lanes must read every decision once.
+``read_misses`` counts the lane decisions that differ from the demux input
+(out of ``decisions_compared``), and ``late_decisions`` the decisions at the
+demux inputs that differ from the slave of the comparator passed, read 0.75
+of a period after the edge. Decisions within 1.5 ns of a change of setting
+are left out of both. Finally the clocks stop, both DACs return to
+calibration, and the offsets at the clocked trims are read on the ramp of the
+offset bench, 1.5 ns later.
+
 Not covered
 -----------
 
-The bench reads each comparator at its own master output. The monitor
-comparators are not read through the error XOR with the calibration settings
-of the second review's S1 (H trimmed with VL at code 0, L with VH at code 15),
-and the DFE comparators are not read through ``cml_mux`` with ``dfe_open`` and
-``dfe_pick`` (D3). Both need the XORs, the muxes and the latches in the deck,
-and those cells are not in the bench's cell list of the sign-off
-configuration, so the deck cannot hold them yet. A clocked read through them
-would also need real clock edges, and a first trial at typical with the
-clocks running at 8 GHz stopped at the first edges with "timestep too small"
-in the tail of ``xxor_l``'s retiming latch after a NaN in its self-heating.
-The offset is the static part described above, from schematic netlists, and
-no noise is simulated.
+The CI row judges the trims of the static search. Whether those are the trims
+that the logic would find through its read paths is the business of the
+trip-point row and of the clocked search of every draw, and both are results
+below. The trip-point deck holds no mismatch, and it reads one DFE comparator
+(``dep``) and the early monitor pair. The odd DFE path and the late monitor
+pair are read only in the clocked search. Clock sources at the follower levels
+stand in for ``clk_rx`` and the interpolators in both clocked decks, and no
+noise is simulated.
 
 Results
 -------
 
-All figures are from schematic netlists with the kit's mismatch models, from
-``signoff sim signoff/cleom.toml offset --corner <corner> -j 2`` (eight
-samples) on 2026-12-20. The sign-off tool seeds sample n with n at every
-corner, so the corners share their mismatch draws. The limit is 8 mV.
+All figures are from schematic netlists with the kit's mismatch models, on the
+mended comparator (the merge of its branch at 452553c), from ``signoff sim
+signoff/cleom.toml offset --corner <corner> -j 2`` (eight samples) on
+2026-12-21. The sign-off tool seeds sample n with n at every corner, so the
+corners share their mismatch draws. The limit is 8 mV.
 
-.. list-table:: Far end quiet, eight samples a corner
+.. list-table:: Far end sending, eight samples a corner
    :header-rows: 1
 
    * - Corner
@@ -395,153 +529,240 @@ corner, so the corners share their mismatch draws. The limit is 8 mV.
      - Offsets after trim (mV)
      - Trims
      - Flagged
-     - CTLE offset, rms (mV)
-     - ``worst_threshold_error_mv``
-     - ``dac_move_mv``
-   * - typical
-     - 2.94 to 5.35
-     - −1.15 to 5.35
-     - 3 to 22
-     - 0
-     - 9.9
-     - 9.7
-     - 1.3
-   * - slow
-     - 3.22 to 4.54
-     - −0.70 to 4.54
-     - 2 to 23
-     - 0
-     - 10.4
-     - 9.0
-     - 3.1
-   * - cold
-     - 2.57 to 3.65
-     - −0.76 to 3.65
-     - 2 to 22
-     - 0
-     - 8.4
-     - 8.2
-     - 2.5
-   * - fast
-     - 2.73 to 5.67
-     - −0.78 to 5.67
-     - 5 to 21
-     - 0
-     - 9.8
-     - 11.7
-     - 0.5
-
-.. list-table:: Far end sending, eight samples a corner
-   :header-rows: 1
-
-   * - Corner
-     - ``sending_worst_mv``
-     - Offsets after trim (mV)
-     - Trim against the quiet one
-     - Flagged
      - ``residual_mvpp``
      - ``widest_band_codes``
      - ``search_slots``
    * - typical
-     - 1.35 to 3.35
-     - −1.81 to 3.35
-     - −1 to +1
+     - 2.58 to 5.90
+     - −5.85 to 5.90
+     - 12 to 23
      - 0
-     - 61.8 to 65.6
-     - 4
-     - 7
+     - 63.7 to 64.7
+     - 2 to 3
+     - 6
    * - slow
-     - 3.38 to 8.76
-     - −8.76 to 4.72
-     - −2 to +1
-     - 1
-     - 74.3 to 79.3
-     - 4 to 5
-     - 7 to 8
-   * - cold
-     - 2.52 to 9.44
-     - −9.44 to 3.17
-     - −2 to +1
-     - 1
-     - 67.5 to 72.3
-     - 5
-     - 8
-   * - fast
-     - 2.44 to 4.58
-     - −2.44 to 4.58
-     - −1 to +1
+     - 3.59 to 6.00
+     - −2.35 to 6.00
+     - 11 to 25
      - 0
-     - 52.7 to 55.3
-     - 3 to 4
+     - 78.6 to 79.6
+     - 3
      - 6 to 7
+   * - cold
+     - 2.57 to 4.02
+     - −3.63 to 4.02
+     - 11 to 24
+     - 0
+     - 69.8 to 71.0
+     - 4
+     - 6 to 7
+   * - fast
+     - 1.75 to 5.76
+     - −4.20 to 5.76
+     - 12 to 22
+     - 0
+     - 53.7 to 55.0
+     - 2 to 3
+     - 5 to 6
 
-No comparator ran out of trim with the far end quiet, no run had to start
-again, and the CTLE output drifted by 0.80 mV or less over a run. The small
-negative offsets come from that drift between the search and the read. Against
-the bench before the far end and the channel were added, the quiet search
-found the same trims in 24 of the 32 samples. In the others one or two
-comparators moved by one code, and ``worst_mv`` moved by 1.16 mV at most. In
-the first attempt, with the one-sided ±33 mV bank and the old resistors, the
-worst offsets were 20.1, 24.7, 18.3 and 17.5 mV, each from a comparator that
-ran out of trim.
+No comparator of the 32 draws ran out of trim, and every trim lies between
+codes 11 and 25, well inside the codes 2 to 29 that the band leaves with the
+far end sending. No run had to start again. The offsets sit on both sides of
+zero, as the band's midpoint predicts, and the largest is 6.00 mV (slow,
+sample 2). With a step of 6.7 to 7.8 mV, a draw can land up to about one step
+from zero, so the margin to the 8 mV limit is set by the step at fast
+(largest 7.83 mV) more than by the spread of the draws.
 
-With the far end sending, the trims moved by up to two codes from the quiet
-ones, and the offsets sit on both sides of zero as the band's midpoint
-predicts. Sample 6 is the exception at slow and cold. Its ``dop`` needs
-code 2 with the far end quiet, and with the far end sending its count was
-still inside the band at code 0, so it kept code 0, was flagged, and read
-−8.76 mV at slow and −9.44 mV at cold. The logic would end that calibration
-in ``cal_fail``. The residual data take about two codes off each end of the
-trim range, and this draw falls in that margin. No row judges the
-``sending_`` figures, and the case stays open in the design review (S4).
+Trip points
+~~~~~~~~~~~
 
-At the CTLE output the bench's samples give 8.4 to 10.4 mV rms. The isolated
-CTLE stages went from 10.7 to 6.0 mV sd with the split devices (60 copies each,
-typical), and ``rx_term`` with both stages gave 6.9 mV sd (40 copies), so the
-eight samples of the slice do not show the change, and the difference is not
-explained yet. The trim range covers it at every corner with the far end
-quiet: the widest trims were codes 2 and 23.
-
-Comparator speed
-~~~~~~~~~~~~~~~~
-
-``benches/comp_speed.py`` (``make comp-speed``) at typical gave the same
-figures with the old and the new comparator. Both runs used the same bench,
-whose clock sources now ramp with vcc (``doc/failures.rst``), and the old
-comparator gave the figures of ``doc/monitor.rst`` with it. The runs were
-started by hand with the sign-off tool's typical header and cells.
-
-.. list-table:: ``comp_speed``, typical, schematic
+.. list-table:: ``trip_agree``, schematic, no mismatch, trims at code 16: clocked less static trip point on the ramp up / down (mV)
    :header-rows: 1
 
-   * - Figure
-     - Old comparator
-     - Steered bank
-     - Doubled one-sided bank (not kept)
-   * - ``odd_share``, high / zero / low
-     - 0.0825 / 0.0825 / 0.09
-     - 0.0825 / 0.0825 / 0.09
-     - 0.0825 / 0.0825 / 0.105
-   * - ``guard_mv``
-     - 18
-     - 18
-     - 19.5
-   * - Farthest wrong decision (mV)
-     - 17.55
-     - 17.54
-     - 19.32
+   * - Comparator
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``dep``
+     - −0.55 / −1.86
+     - −1.04 / −1.84
+     - −0.54 / −1.35
+     - −1.03 / −1.84
+   * - ``mle``
+     - −0.65 / −1.97
+     - −0.69 / −1.99
+     - −0.66 / −1.47
+     - −0.66 / −1.98
+   * - ``mhe``
+     - +3.80 / +4.14
+     - +4.46 / +4.82
+     - +3.76 / +4.08
+     - +3.37 / +3.72
+   * - ``worst_mv``
+     - 4.14
+     - 4.82
+     - 4.08
+     - 3.72
+   * - ``static_drift_mv``, ``dep`` / ``mhe``
+     - −2.04 / −0.23
+     - −2.36 / −0.99
+     - −1.75 / −0.19
+     - −2.11 / +0.21
+   * - ``read_misses``
+     - 0
+     - 1
+     - 0
+     - 0
+   * - ``cpu_s``
+     - 140.3
+     - 135.7
+     - 181.3
+     - 181.7
+
+These are ``signoff sim signoff/cleom.toml trip_agree --corner <corner>`` on
+the mended comparator, 2026-12-21, two corners at a time. The row fails at
+every corner. On the mended comparator the hysteresis of ``dep`` and ``mle`` is
+0.8 to 1.3 mV, and their clocked trip points lie 0.5 to 2 mV below the first
+static one, while the static trip point of ``dep`` itself falls by 1.75 to
+2.36 mV between the two static ramps, about 15 ns apart. A static figure taken
+before the clocks run is therefore not the one that holds while they run, and
+the 1 mV row cannot separate the two effects until the drift is understood.
+``mhe`` trips 3.4 to 4.8 mV above its static trip point in both directions,
+at every corner, while ``mle`` on the same clock and XOR does not. ``mhe``
+drives the XOR's upper quad directly and ``mle`` its followers, so the likely
+cause is the load or kickback of the upper quad on the slave, and it needs a
+run of its own. Its two clocked points lie in the fast part of the ramp,
+where a decision moves the input by 2.5 mV, so its hysteresis reads slightly
+negative. The one read miss at slow is a decision that the demux lane took
+differently from the comparator's slave.
+
+The same bench on the comparator before its mend (64770bd, an earlier version
+of the bench with one static ramp) gave clocked trip points 4.8 to 7.3 mV
+apart at typical and about 9 mV apart at slow and cold, and ``worst_mv`` of
+4.53, 6.34 and 5.99 mV there (fast was not run). The up and down points of
+``dep`` and ``mle`` sat about +2.7 / −2.7 mV (typical) and +4.5 / −4.5 mV
+(slow, cold) from static, and ``mhe``'s at +3.5 / −1.2 and +6.3 / −2.5 mV.
+The mend took the hysteresis down by a factor of five and left the upward
+shift of ``mhe``.
+
+The bench took 136 to 182 CPU s a corner, over its 150 s at cold and fast,
+with the second static ramp adding 1.8 ns to a 20 ns run.
+
+Clocked search
+~~~~~~~~~~~~~~
+
+``make offset-clocked CORNER=typical SAMPLES=2`` (``signoff sim
+benches/long.toml offset_clocked --corner typical --samples 2 -j 2``,
+2026-12-21, mended comparator) ran draws 1 and 2 at typical. The deck of this
+bench has more devices than the CI deck, so its draws are not the CI bench's
+draws of the same number, and each run compares the two searches on its own
+draw.
+
+.. list-table:: Trims of the static and the clocked search on the same draw, typical (codes, static / clocked)
+   :header-rows: 1
+
+   * - Draw
+     - dep
+     - dem
+     - dop
+     - dom
+     - mhe
+     - mle
+     - mhl
+     - mll
+   * - 1
+     - 17 / 17
+     - 15 / 14
+     - 16 / 16
+     - 14 / 12
+     - 18 / 18
+     - 13 / 15
+     - 19 / 19
+     - 10 / 10
+   * - 2
+     - 11 / 12
+     - 23 / 24
+     - 19 / 19
+     - 14 / 15
+     - 15 / 13
+     - 18 / 18
+     - 16 / 15
+     - 19 / 19
+
+The clocked search lands up to two codes, about 13 mV, from the static one,
+on 8 of the 16 comparators by one or two codes. On draw 2 the static search
+gave a worst offset of 5.30 mV, and the DFE and low monitor comparators read
+at the clocked trims gave up to 13.1 mV (``dem``, one code above its static
+trim). Neither search flagged a comparator. The read paths delivered every
+decision that they held at the demux inputs (``read_misses`` 0 of 1338 on
+draw 2), but 70 of those 1338 differ from the comparator's slave read 0.75 of
+a period after its edge (``late_decisions``): near its threshold a decision
+can settle after the path latch has taken it. The run took 1,290 CPU s for
+87.5 ns.
+
+Both runs read the offsets at the clocked trims with the last group's setting
+still applied, so ``mhe`` and ``mhl`` were read against VH at code 15 (69 and
+78 mV on draw 2), and on draw 1 a master never crossed on that read and the
+run failed after its search. The trims above come from the run's log, and
+draw 2's other six offsets are valid. The bench now puts both DACs back at
+calibration before that read. Draws 3 to 8 and the other corners were not run.
 
 Cost
 ~~~~
 
-A sample simulates 53.9 to 56.4 ns, as the search with the far end sending
-takes six to eight slots. It took 130 to 155 CPU s at typical (mean 143), 127 to 158 CPU s at slow (mean 143), 113 to 157 CPU s at cold (mean 141), 126 to 158 CPU s at fast (mean 148), with two samples at a time. The machine ran at a load of 6 to 12 on
-its eight cores, and one sample took 110 s in a trial and 138 s in a run at a
-higher load (typical, sample 1, 40 ps step), so these figures carry about 20%
-from the load. That is over the two CPU minutes aimed at for this bench, and
-about twice the 55 to 79 s of the bench before the far end was added. At slow (sample 1, 137 s) about 3 s go to reading the deck, 16 s to the
-start-up with its guess ramp (9.5 ns), 12 s to the quiet search and its read,
-44 s to the eight slots of the sending search, 10 s to its read, and 48 s to
-the far reads (24.5 ns), most of them waiting for VH and VL to settle. The
-sending search costs 5 to 6 CPU s a slot, because the data keep the step
-short.
+.. list-table:: CPU seconds of ``offset``, eight samples, from the runs above
+   :header-rows: 1
+
+   * - Corner
+     - Sum
+     - A sample
+     - Simulated (ns)
+   * - typical
+     - 393
+     - 42.8 to 54.1
+     - 18.2
+   * - slow
+     - 338
+     - 36.7 to 49.0
+     - 18.2 to 19.4
+   * - cold
+     - 441
+     - 50.3 to 61.7
+     - 18.2 to 19.4
+   * - fast
+     - 423
+     - 47.6 to 56.6
+     - 16.9 to 18.2
+
+The machine ran at a load of 8 to 11 on its eight cores during these runs, and
+a sample's CPU time moves by about 20% with the load. The bench with both
+searches and the far reads took 116.6 and 117.5 CPU s a sample at typical on
+the comparator before its mend (samples 1 and 2, run alone on 2026-12-21). On
+that comparator the single sending search with the level shifters out took 44
+to 50 CPU s a sample at typical and slow (two samples each). In sample 1 at
+typical and slow above, reading the deck took 3.0 and 1.9 CPU s, the start-up
+with its guess ramp 14.7 and 9.7 s, a 1.25 ns slot of the search 2 to 7 s
+(the data keep the step short), and the read 8.2 and 5.2 s.
+
+.. list-table:: CPU seconds of the other benches, from the runs above
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - cold
+     - fast
+   * - ``trip_agree`` (CI, budget 150)
+     - 140.3
+     - 135.7
+     - 181.3
+     - 181.7
+   * - ``offset_clocked``, a draw (make target)
+     - 1,290
+     - not run
+     - not run
+     - not run
+
+The clocked search of a draw simulates about 88 ns at the 4 ps step, at 13 to
+16 CPU s a nanosecond once the clocks run.
