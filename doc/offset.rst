@@ -151,7 +151,7 @@ select network then drive nothing but the dropped muxes, and they go too: the
 bench keeps only the elements that reach a comparator through some net other
 than the supplies and ``vbt``. Together this took 200 of the deck's PSP
 devices out and a 1.25 ns slot of the search from about 4.4 to 2.8 CPU s at
-typical.
+typical (comparator before its mend).
 
 Note that the kit draws each device's mismatch in the order of the deck, so a
 deck with other devices gives sample n another draw. The samples of this
@@ -178,7 +178,10 @@ nanosecond at the 20 ps step whatever moves, so every nanosecond of the
 timeline counts. The bench before this change ramped over 3 ns and waited
 3 ns more for the guess ramp. On the same draw (sample 1, typical, comparator
 before its mend) the faster start and a 2 ns wait gave the same trims but one,
-which moved by a code at the edge of its band, and offsets within 0.06 mV.
+which moved by a code at the edge of its band, and the other seven offsets
+within 0.08 mV. The guess and read ramps went from 1 ns to 0.7 ns a way later,
+in the same change as the faster start, and that step was not compared on its
+own.
 
 The looser reltol took a nanosecond of the search with the far end sending
 from 4.4 to 2.9 CPU s at typical. A 40 ps step stopped 3 of 8 runs at slow in
@@ -257,7 +260,7 @@ pattern. The sign at each instant is one decision, so a count is what a clock
 unlocked from the far end would give over a whole period, whatever the slot's
 phase against the pattern.
 
-The residual holds the count inside the band over three to five codes
+The residual holds the count inside the band over two to four codes
 (``widest_band_codes``). Both edges of the band are found to within a code, so
 the trim lands within about one step either side of the true code. Note that
 the band must close beyond the true code on each side, so the residual takes
@@ -572,6 +575,10 @@ zero, as the band's midpoint predicts, and the largest is 6.00 mV (slow,
 sample 2). With a step of 6.7 to 7.8 mV, a draw can land up to about one step
 from zero, so the margin to the 8 mV limit is set by the step at fast
 (largest 7.83 mV) more than by the spread of the draws.
+
+The search with the far end quiet (``make offset-quiet``) was not run on the
+mended comparator or on this deck. Its code and deck are the CI bench's, and
+its unit tests pass.
 
 Trip points
 ~~~~~~~~~~~
