@@ -71,7 +71,6 @@ VECTORS = (offset.VECTORS + CLOCK_VECTORS
            + [f"v({prefix}{k}{side})" for prefix in LANES.values() for k in range(trip_agree.LANES)
               for side in "pn"]
            + [f"v({node})" for pair in INPUTS.values() for node in pair.split()])
-SLAVE_VECTORS = CLOCK_VECTORS + [f"v({node})" for pair in SLAVES.values() for node in pair.split()]
 INPUT_VECTORS = CLOCK_VECTORS + [f"v({node})" for pair in INPUTS.values() for node in pair.split()]
 
 
