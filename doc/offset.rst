@@ -698,22 +698,46 @@ draw.
      - 19 / 19
 
 The clocked search lands up to two codes, about 13 mV, from the static one,
-on 8 of the 16 comparators by one or two codes. On draw 2 the static search
-gave a worst offset of 5.30 mV, and the DFE and low monitor comparators read
-at the clocked trims gave up to 13.1 mV (``dem``, one code above its static
-trim). Neither search flagged a comparator. The read paths delivered every
-decision that they held at the demux inputs (``read_misses`` 0 of 1338 on
-draw 2), but 70 of those 1338 differ from the comparator's slave read 0.75 of
-a period after its edge (``late_decisions``): near its threshold a decision
-can settle after the path latch has taken it. The run took 1,290 CPU s for
-87.5 ns.
+on 8 of the 16 comparators by one or two codes. Neither search flagged a
+comparator.
 
-Both runs read the offsets at the clocked trims with the last group's setting
-still applied, so ``mhe`` and ``mhl`` were read against VH at code 15 (69 and
-78 mV on draw 2), and on draw 1 a master never crossed on that read and the
-run failed after its search. The trims above come from the run's log, and
-draw 2's other six offsets are valid. The bench now puts both DACs back at
-calibration before that read. Draws 3 to 8 and the other corners were not run.
+.. list-table:: Offsets after each search, read with the clocks held, typical (mV)
+   :header-rows: 1
+
+   * - Draw
+     - Static search, worst
+     - Clocked search, worst
+     - Clocked search, over 8 mV
+     - ``read_misses``
+     - ``late_decisions``
+   * - 1
+     - 4.13 (``mhl``)
+     - 11.64 (``mle``)
+     - ``mle`` 11.64, ``dom`` −10.29, ``mhl`` 9.35
+     - 0 of 1392
+     - 84
+   * - 2
+     - 5.30 (``dem``)
+     - 13.26 (``dem``)
+     - ``dem`` 13.26, ``mhe`` −12.43, ``dom`` 11.45
+     - 0 of 1338
+     - 70
+
+Read back with the clocks held, three comparators of each draw sit beyond the
+8 mV limit at their clocked trims, so on the present comparator the static
+search does not stand in for the clocked one, which agrees with the trip-point
+row. The read paths delivered every decision that they held at the demux
+inputs, but 5 to 6% of those differ from the comparator's slave read 0.75 of a
+period after its edge: near its threshold a decision can settle after the path
+latch has taken it, and the logic counts what the path took.
+
+These are the figures of ``make offset-clocked CORNER=typical SAMPLES=2``
+after the bench put both DACs back at calibration for its last read. A first
+run of the same draws, with the last group's setting still applied, found the
+same trims of both searches, read ``mhe`` and ``mhl`` against VH at code 15,
+and failed on draw 1 when a master did not cross on that read. Each draw took
+1,474 to 1,543 CPU s for 88 to 91.5 simulated ns. Draws 3 to 8 and the other
+corners were not run.
 
 Cost
 ~~~~
@@ -766,10 +790,11 @@ with its guess ramp 14.7 and 9.7 s, a 1.25 ns slot of the search 2 to 7 s
      - 181.3
      - 181.7
    * - ``offset_clocked``, a draw (make target)
-     - 1,290
+     - 1,474 to 1,543
      - not run
      - not run
      - not run
 
-The clocked search of a draw simulates about 88 ns at the 4 ps step, at 13 to
-16 CPU s a nanosecond once the clocks run.
+The clocked search of a draw simulates 88 to 92 ns at the 4 ps step, at 13 to
+16 CPU s a nanosecond once the clocks run, about half as much again as the
+800 to 1,000 CPU s planned for it.
