@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 """Monitor path: error words against the mask hits of the DFE input, at six interpolator codes."""
+import math
 import os
+import re
 import sys
+import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, spice  # noqa: E402
+from benches import lane, netlist, spice  # noqa: E402
 from measure import bits as bitcheck  # noqa: E402
 from measure.eye import sample  # noqa: E402
 from measure.timing import crossings  # noqa: E402
@@ -31,9 +36,10 @@ VH_CODE = 14
 VL_CODE = 2
 CTLE_CODE = 8
 
-# Samples this close to a threshold are left out of the comparison. The comparator bench at
-# speed (benches/comp_speed.py) shows what is resolved beyond this distance.
-GUARD_MV = 18.0
+# Samples within the guard of a threshold are left out of the comparison. The guard is the
+# next 0.5 mV step above the farthest wrong decision that comp_speed measured at the corner.
+MEMORY_TABLE = ROOT / "benches" / "comp_memory.toml"
+GUARD_STEP_MV = 0.5
 
 # segments: (name, error select, early code, late code)
 SEGMENTS = [("early0", 0, 0, 0), ("early8", 0, 8, 0), ("early15", 0, 15, 0),
@@ -49,6 +55,7 @@ class Schedule:
     settle: float
     lead: float = 0.0
     tail: float = 0.0
+    clock: float = CLOCK_START
 
     def start(self, index):
         return self.first + index * self.length + (self.lead if index else 0.0)
@@ -57,18 +64,40 @@ class Schedule:
         return self.start(count) + self.tail
 
 
-# The CI deck holds each code for 105 clock periods after its settling, and its first segment
-# holds as many after DAC_READY_BY. The DACs come within 1 mV of their final values 6.4 to
-# 8.5 ns after the supplies start. A code change moves the clock for up to 0.4 ns at cold,
-# which can cost the window one edge. The tail lets the last samples through the pipeline and
-# the alignment span.
-DAC_READY_BY = 9.5e-9
-SHORT = Schedule(first=2.5e-9, length=13.625e-9, settle=0.5e-9, lead=6.5e-9, tail=3.2e-9)
+# The CI deck holds each code for 108 clock periods after its settling, four of them planned
+# inside the guard. A code change moves the clock for up to 0.4 ns at cold, which can cost the
+# window one edge. The tail lets the last samples through the pipeline and the alignment span.
+SHORT = Schedule(first=2e-9, length=14e-9, settle=0.5e-9, tail=3.2e-9, clock=1e-9)
+# The DAC taps are held at their operating point until HOLD_RELEASE. From zero supplies alone
+# they took 6.4 to 8.5 ns to come within 1 mV.
+HOLD_RELEASE = 1.5e-9
+HOLD_TAU = 50e-12
+HOLD_OHMS = 100
+# The data expressions come in windows of 1 ns, each with the edges 100 ps either side. A
+# tanh edge is within 2e-8 of its end 100 ps from its centre.
+WINDOW = 1e-9
+WINDOW_REACH = 100e-12
+SENSE_OHM = 1000
+SENSE_FARAD = 0.3e-12
 FULL = Schedule(first=9e-9, length=24e-9, settle=2e-9)
 
-# level of a sample near a threshold, from its nominal value
+# full deck: level of a symbol near a threshold, from its nominal value
 NEAR_V = (0.026, 0.05)
 WIDE_V = 0.12
+
+# CI deck: cursors h-1 to h2 at the DFE input on the trained codes, typical (model bench). The
+# bit before each sample takes one of the sixteen levels that they give, as in the lane.
+LANE_CURSORS = (15.2e-3, 63.1e-3, 13.8e-3, 0.2e-3)
+# share of samples between one and two guards from a threshold, and samples a code inside the guard
+NEAR_SHARE = 0.3
+INSIDE_PER_CODE = 4
+# the bench fails with fewer than this share of its samples within two guards of a threshold
+NEAR_GUARD_MIN = 0.2
+WIDE, NEAR, INSIDE, BEFORE = 0, 1, 2, 3
+# Shares of the bit before and the bit after in a sample at the comparator inputs, from the
+# source resistance into the input capacitance. A fit on a typical run of this deck left
+# 0.04 mV rms.
+SOURCE_ISI = (0.01396, 0.00606)
 
 # full deck: pad to DFE input gain at code 8 and far end to DFE input delay, at typical
 CTLE_GAIN = 0.54
@@ -89,6 +118,12 @@ FIRST_RISE = 200e-12
 CLOCK_INSERTION = 41.6e-12
 
 STEP = 4e-12
+# Against a 2 ps run of two codes (typical), the trapezoidal rule at 4 ps rang on the DFE input
+# by 1.6 mV rms at the sampling instants, and gear at 4 ps kept within 0.19 mV rms, with the
+# same decisions and as many iterations. Larger steps stopped on a self-heating NaN.
+SHORT_STEP = 4e-12
+SHORT_OPTIONS = ("reltol=2e-3", "method=gear")
+SHORT_RETRIES = ((4e-12, ("reltol=1e-3", "method=gear")), (3e-12, SHORT_OPTIONS))
 LATENCY_RANGE = 16
 # inputs are read at the clock crossing on the comparator pins, as in benches/comp_speed.py
 APERTURE = 0.0
@@ -98,6 +133,34 @@ VECTORS = ["v(dinp)", "v(dinn)", "v(ckep)", "v(cken)", "v(cklp)", "v(ckln)", "v(
            "v(vhp)", "v(vhn)", "v(vlp)", "v(vln)", "v(emp)", "v(emn)",
            "v(er0)", "v(er1)", "v(er2)", "v(er3)", "v(ck2o)", "v(ck4p)", "v(ck4n)"]
 DATA_VECTORS = ["v(lep)", "v(len)", "v(de0)", "v(de1)", "v(de2)", "v(de3)"]
+
+
+def farthest_wrong_mv(path, corner):
+    """farthest_wrong_mv of one corner in the comparator memory table."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"missing memory table {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+        raise RuntimeError(f"unreadable memory table {path}: {failure}") from None
+    section = table.get(corner)
+    if not isinstance(section, dict):
+        raise RuntimeError(f"no corner {corner} in the memory table {path}")
+    value = section.get("farthest_wrong_mv")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuntimeError(f"farthest_wrong_mv of {corner} in {path} is missing or not a number")
+    if not math.isfinite(value) or value < 0:
+        raise RuntimeError(f"farthest_wrong_mv of {corner} in {path} is {value}")
+    return float(value)
+
+
+def guard_mv(farthest):
+    """Next GUARD_STEP_MV step above the farthest wrong decision.
+
+    The table gives 0.1 mV, so a figure already on a step may stand for a little more.
+    """
+    return (math.floor(round(farthest / GUARD_STEP_MV, 9)) + 1) * GUARD_STEP_MV
 
 
 def code_pwl(values, schedule, supply="{vdd}", ramp=RAMP / 2):
@@ -114,11 +177,11 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
 
 
-def clock(first_rise, stop, amplitude):
+def clock(first_rise, stop, amplitude, start=CLOCK_START):
     """Differential 8 GHz clock from its common mode, rising crossings at first_rise + k * PERIOD."""
-    points = [(0.0, 0.0), (CLOCK_START, 0.0)]
+    points = [(0.0, 0.0), (start, 0.0)]
     rise = first_rise
-    while rise - PERIOD / 2 - CLOCK_EDGE / 2 < CLOCK_START:
+    while rise - PERIOD / 2 - CLOCK_EDGE / 2 < start:
         rise += PERIOD
     level = 0.0
     fall = rise - PERIOD / 2
@@ -130,28 +193,59 @@ def clock(first_rise, stop, amplitude):
     return points
 
 
-def levels(count, vh, vl, rng, clear=False):
-    """DFE input level of each symbol: a fifth spread wide, the rest near one of the thresholds.
+def clear_levels(count, low, high, gap, rng):
+    """Levels spread evenly over +-WIDE_V, except within gap of the two thresholds."""
+    bounds = [(-WIDE_V, low - gap), (low + gap, high - gap), (high + gap, WIDE_V)]
+    widths = np.array([max(top - bottom, 0.0) for bottom, top in bounds])
+    position = rng.uniform(0, widths.sum(), count)
+    ends = np.cumsum(widths)
+    which = np.searchsorted(ends, position, side="right").clip(0, 2)
+    bottoms = np.array([bottom for bottom, _ in bounds])
+    return bottoms[which] + position - (ends[which] - widths[which])
 
-    The near ones keep NEAR_V[0] from the nominal threshold, so that few fall within the guard.
-    With clear, the wide ones keep the same distance.
-    """
+
+def levels(count, vh, vl, rng):
+    """Symbol levels of the full deck: a fifth spread wide, the rest near one of the thresholds."""
     kind = rng.random(count)
     near = np.where(rng.random(count) < 0.5, vh, vl)
     side = np.where(rng.random(count) < 0.5, -1.0, 1.0)
     offset = side * rng.uniform(*NEAR_V, count)
     wide = rng.uniform(-WIDE_V, WIDE_V, count)
-    if clear:
-        # the three intervals clear of both thresholds, laid end to end
-        gap = NEAR_V[0]
-        bounds = [(-WIDE_V, vl - gap), (vl + gap, vh - gap), (vh + gap, WIDE_V)]
-        widths = np.array([high - low for low, high in bounds])
-        position = (wide + WIDE_V) / (2 * WIDE_V) * widths.sum()
-        ends = np.cumsum(widths)
-        which = np.searchsorted(ends, position, side="right").clip(0, 2)
-        lows = np.array([low for low, _ in bounds])
-        wide = lows[which] + position - (ends[which] - widths[which])
     return np.where(kind < 0.2, wide, near + offset)
+
+
+def lane_levels(count, rng):
+    """Levels of random bits through the lane's cursors, as the DFE input carries them."""
+    bits = rng.choice([-1.0, 1.0], size=(count, len(LANE_CURSORS)))
+    return bits @ np.array(LANE_CURSORS)
+
+
+def sample_plan(count, guard, rng, inside=INSIDE_PER_CODE):
+    """Where each sample lies: its offset from a reference threshold and that reference.
+
+    The reference is 1 for VH and 2 for VL. NEAR_SHARE of the samples lie between one and
+    two guards from a threshold, `inside` of them between half a guard and a guard, and the
+    rest spread over +-WIDE_V at least a guard from both nominal thresholds, referred to the
+    nearer one. The deck adds each reference as the DAC gives it, so the distances hold at
+    every corner.
+    """
+    vh, vl = nominal(VH_CODE), nominal(VL_CODE)
+    near = int(round(NEAR_SHARE * count))
+    inside = min(inside, count - near)
+    kind = rng.permutation(np.repeat([WIDE, NEAR, INSIDE], [count - near - inside, near, inside]))
+    side = np.where(rng.random(count) < 0.5, -1.0, 1.0)
+    reference = np.where(rng.random(count) < 0.5, 1, 2)
+    distance = np.where(kind == NEAR, rng.uniform(guard, 2 * guard, count),
+                        rng.uniform(guard / 2, guard, count))
+    wide = clear_levels(count, vl, vh, guard, rng)
+    higher = np.abs(wide - vh) < np.abs(wide - vl)
+    offset = np.where(kind == WIDE, wide - np.where(higher, vh, vl), side * distance)
+    reference = np.where(kind == WIDE, np.where(higher, 1, 2), reference)
+    return offset, reference, kind
+
+
+def nominal(code):
+    return (2 * code - 15) * 5.5e-3
 
 
 def symbol_phase(segment, delay):
@@ -162,18 +256,46 @@ def symbol_phase(segment, delay):
     return FIRST_RISE + CLOCK_INSERTION + shift - delay - UI
 
 
-def symbols(stop, rng, segments, schedule, start, delay, clear):
+def symbols(stop, rng, segments, schedule, start, delay):
     """Steps (centre time, level) of 2-UI symbols of random level, centred on the monitor samples."""
-    vh = (2 * VH_CODE - 15) * 5.5e-3
-    vl = (2 * VL_CODE - 15) * 5.5e-3
     steps = []
     for index, segment in enumerate(segments):
         begin = start if index == 0 else schedule.start(index)
         end = min(schedule.start(index + 1), stop)
         first = begin + (symbol_phase(segment, delay) - begin) % PERIOD
         edges = np.arange(first, end, PERIOD)
-        steps += zip(edges, levels(edges.size, vh, vl, rng, clear))
+        steps += zip(edges, levels(edges.size, nominal(VH_CODE), nominal(VL_CODE), rng))
     return steps
+
+
+def lane_bits(segments, schedule, guard, rng, delay=SOURCE_DELAY):
+    """1-UI bits of the CI deck: each sample mid-way in its bit, behind a lane-like bit.
+
+    Returns the start of each bit with its source level, reference (0 for none), kind
+    (BEFORE for the bits before the samples) and planned level at the comparator inputs. A
+    sample's source level is set so that it lies at its planned place there after the
+    source's own ISI. Levels of samples are offsets from their reference.
+    """
+    rows = []
+    for index, segment in enumerate(segments):
+        begin, end = schedule.start(index), schedule.start(index + 1)
+        # the bit before starts 1.5 UI ahead of the sample
+        first = begin + (symbol_phase(segment, delay) - UI / 2 - begin) % PERIOD
+        starts = np.arange(first, end - UI, PERIOD)
+        offset, reference, kind = sample_plan(starts.size, guard, rng)
+        before = lane_levels(starts.size, rng)
+        for k, edge in enumerate(starts):
+            rows += [[edge, before[k], 0, BEFORE, before[k]],
+                     [edge + UI, offset[k], reference[k], kind[k], offset[k]]]
+
+    earlier, later = SOURCE_ISI
+    for k in range(1, len(rows), 2):
+        threshold = {1: nominal(VH_CODE), 2: nominal(VL_CODE)}[rows[k][2]]
+        after = rows[k + 1][1] if k + 1 < len(rows) else 0.0
+        target = threshold + rows[k][1]
+        level = (target - earlier * rows[k - 1][1] - later * after) / (1 - earlier - later)
+        rows[k][1] = level - threshold
+    return [tuple(row) for row in rows]
 
 
 def linear_edges(steps, start, gain=1.0):
@@ -191,9 +313,45 @@ def smooth_edges(steps):
     """B-source expression of the steps with the lane's tanh data edges, from zero."""
     terms, level = ["0"], 0.0
     for centre, value in steps:
-        terms.append(f"{(value - level) / 2:.6g} * (1 + tanh((time - {centre:.6e}) / {lane.DATA_TAU:.4e}))")
+        if value != level:
+            terms.append(f"{(value - level) / 2:.6g} * (1 + tanh((time - {centre:.6e}) / {lane.DATA_TAU:.4e}))")
         level = value
     return " +\n+ ".join(terms)
+
+
+def windowed_edges(steps, window=WINDOW, reach=WINDOW_REACH):
+    """smooth_edges split into time windows, chosen by a tree of conditions.
+
+    Each window holds the level reached `reach` before it and the edges within `reach` of
+    it, so ngspice evaluates a few dozen terms a time point instead of every edge.
+    """
+    steps = [(centre, value) for centre, value in steps]
+    if not steps:
+        return "0"
+    bounds = np.arange(steps[0][0] - reach, steps[-1][0] + window, window)
+
+    def leaf(begin, end):
+        level, terms = 0.0, []
+        for centre, value in steps:
+            if centre < begin - reach:
+                level = value
+            elif centre < end + reach:
+                if value != level or terms:
+                    terms.append((centre, value))
+        base = [f"{level:.9g}"]
+        for centre, value in terms:
+            base.append(f"{(value - level) / 2:.6g} * "
+                        f"(1 + tanh((time - {centre:.6e}) / {lane.DATA_TAU:.4e}))")
+            level = value
+        return "(" + " + ".join(base) + ")"
+
+    def tree(low, high):
+        if high - low == 1:
+            return leaf(bounds[low], bounds[low] + window)
+        middle = (low + high) // 2
+        return f"(time < {bounds[middle]:.6e} ? {tree(low, middle)} :\n+ {tree(middle, high)})"
+
+    return tree(0, bounds.size)
 
 
 def sides(points):
@@ -250,15 +408,15 @@ def code_lines(segments, schedule, full):
     return lines
 
 
-def clock_lines(stop, smooth):
+def clock_lines(stop, smooth, start=CLOCK_START):
     if smooth:
         sources = (lane.smooth_lines("ck_i", "sck_ip", "sck_in",
-                                     lane.smooth_clock(FIRST_RISE, CLOCK_PPD, CLOCK_START))
+                                     lane.smooth_clock(FIRST_RISE, CLOCK_PPD, start))
                    + lane.smooth_lines("ck_q", "sck_qp", "sck_qn",
-                                       lane.smooth_clock(FIRST_RISE + UI / 2, CLOCK_PPD, CLOCK_START)))
+                                       lane.smooth_clock(FIRST_RISE + UI / 2, CLOCK_PPD, start)))
     else:
-        ck_i = sides(clock(FIRST_RISE, stop, CLOCK_PPD))
-        ck_q = sides(clock(FIRST_RISE + UI / 2, stop, CLOCK_PPD))
+        ck_i = sides(clock(FIRST_RISE, stop, CLOCK_PPD, start))
+        ck_q = sides(clock(FIRST_RISE + UI / 2, stop, CLOCK_PPD, start))
         sources = [f"Vck_ip sck_ip 0 {ck_i[0]}", f"Vck_in sck_in 0 {ck_i[1]}",
                    f"Vck_qp sck_qp 0 {ck_q[0]}", f"Vck_qn sck_qn 0 {ck_q[1]}"]
     return [
@@ -323,6 +481,61 @@ MONITOR_LINES = [
 ]
 
 
+def hold_lines(targets, release=HOLD_RELEASE):
+    """B sources that pull each node to its target through HOLD_OHMS until `release`."""
+    fade = f"(1 - tanh((time - {release:.4e}) / {HOLD_TAU:.4e}))"
+    gone = release + 20 * HOLD_TAU
+    return [f"Bhold_{k} {node} 0 I = (time < {gone:.4e} ? (v({node}) - {value:.7g}) * {fade} / "
+            f"{2 * HOLD_OHMS} : 0)" for k, (node, value) in enumerate(targets.items())]
+
+
+def dac_nodes(cells):
+    """Flat names of every node inside the two DACs, and their outputs."""
+    ports, body = netlist.load([cells])["ref_dac"]
+    inner = sorted({node for words in body for node in netlist.instance_nodes(words)[0]}
+                   - set(ports) - {"0"})
+    return [f"{dac}.{node}" for dac in ("xdac_vh", "xdac_vl") for node in inner] + [
+        "vhp", "vhn", "vlp", "vln"]
+
+
+def dac_point_deck(header, cells):
+    """Operating point of the two DACs on their codes, with the bias line."""
+    lines = [
+        "* cleom monitor DACs, operating point",
+        f".include {header}",
+        f".include {cells}",
+        "Vcc vcc 0 {vcc}",
+        "Vdd vdd 0 {vdd}",
+        "Xbias vbt vcc 0 bias_gen",
+        "Vcalvh calvh 0 0",
+        "Vcalvl calvl 0 0",
+    ]
+    shifted = {"cvhh": 0, "cvlh": 0}
+    for prefix, value in (("vhc", VH_CODE), ("vlc", VL_CODE)):
+        for k in range(4):
+            bit = value >> k & 1
+            lines.append(f"V{prefix}{k} {prefix}{k} 0 {'{vdd}' if bit else '0'}")
+            shifted[f"{prefix}{k}h"] = bit
+    for name, bit in shifted.items():
+        lines += [f"V{name} {name} 0 {'{vcc}' if bit else '0'}",
+                  f"V{name}b {name}b 0 {'0' if bit else '{vcc}'}"]
+    nodes = dac_nodes(cells)
+    lines += [*DAC_LINES, ".control", "set num_threads=1", "option klu", "op",
+              *[f"let dac_node_{k} = v({node})" for k, node in enumerate(nodes)],
+              *[f"print dac_node_{k}" for k in range(len(nodes))], ".endc", ".end"]
+    return "\n".join(lines) + "\n", nodes
+
+
+def dac_point(header, cells, folder):
+    """DAC taps and outputs at their operating point, from a run of their own."""
+    deck, nodes = dac_point_deck(header, cells)
+    found = spice.figures(spice.run(deck, folder, "monitor_dac_point"))
+    missing = [node for k, node in enumerate(nodes) if f"dac_node_{k}" not in found]
+    if missing:
+        raise RuntimeError(f"the DAC operating point lacks {', '.join(missing)}")
+    return {node: found[f"dac_node_{k}"] for k, node in enumerate(nodes)}
+
+
 def supply_lines(title, header, cells):
     return [
         f"* {title}",
@@ -335,18 +548,28 @@ def supply_lines(title, header, cells):
     ]
 
 
-def short_deck(header, cells, control, segments=SEGMENTS, schedule=SHORT):
-    """The CI deck: the monitor path alone, its input driven through the CTLE's output load."""
+def short_deck(header, cells, control, segments=SEGMENTS, schedule=SHORT, guard=0.018, holds=None):
+    """The CI deck: the monitor path alone, its input driven through the CTLE's output load.
+
+    holds gives the operating point of the DAC taps and outputs, which are held there until
+    HOLD_RELEASE.
+    """
     stop = schedule.stop(len(segments))
     rng = np.random.default_rng(SEED)
-    drive = smooth_edges(symbols(stop, rng, segments, schedule, schedule.first, SOURCE_DELAY, True))
+    rows = lane_bits(segments, schedule, guard, rng)
+    base = windowed_edges([(edge, value) for edge, value, *_ in rows])
+    high = windowed_edges([(edge, float(reference == 1)) for edge, _, reference, *_ in rows])
+    low = windowed_edges([(edge, float(reference == 2)) for edge, _, reference, *_ in rows])
     lines = supply_lines("cleom monitor path, DFE input driven", header, cells)
     lines += code_lines(segments, schedule, full=False)
     lines += [
         "* DFE input, through the CTLE output load at its common mode",
         f"Vdin_cm dcm 0 PWL(0 0 {RAMP:.3e} {{vcc - {SOURCE_CM}}})",
-        f"Bdin_p sdinp dcm V = 0.5 * ({drive})",
-        f"Bdin_n sdinn dcm V = -0.5 * ({drive})",
+        f"Bdin_base dbase 0 V = {base}",
+        f"Bdin_high dhigh 0 V = {high}",
+        f"Bdin_low dlow 0 V = {low}",
+        "Bdin_p sdinp dcm V = 0.5 * (v(dbase) + v(dhigh) * v(vhf) + v(dlow) * v(vlf))",
+        "Bdin_n sdinn dcm V = -0.5 * (v(dbase) + v(dhigh) * v(vhf) + v(dlow) * v(vlf))",
         f"Rdin_p sdinp dinp {SOURCE_OHM}",
         f"Rdin_n sdinn dinn {SOURCE_OHM}",
         "Cwire_dinp dinp 0 40f",
@@ -356,8 +579,21 @@ def short_deck(header, cells, control, segments=SEGMENTS, schedule=SHORT):
         "Cdfe_dinp dinp 0 40f",
         "Cdfe_dinn dinn 0 40f",
         "",
+        # The samples near a threshold ride on it, so that they keep their distance from the
+        # DAC output at every corner. The sense draws no current, and the filter takes out the
+        # comparators' kickback.
+        "* thresholds as the DACs give them, filtered",
+        "Bvh_sense vhs 0 V = v(vhp) - v(vhn)",
+        "Bvl_sense vls 0 V = v(vlp) - v(vln)",
+        f"Rvh_sense vhs vhf {SENSE_OHM}",
+        f"Rvl_sense vls vlf {SENSE_OHM}",
+        f"Cvh_sense vhf 0 {SENSE_FARAD:.3e}",
+        f"Cvl_sense vlf 0 {SENSE_FARAD:.3e}",
+        "",
         *DAC_LINES,
-        *clock_lines(stop, smooth=True),
+        *(["* DAC taps and outputs held at their operating point through the start",
+           *hold_lines(holds), ""] if holds else []),
+        *clock_lines(stop, smooth=True, start=schedule.clock),
         # DFE comparators and latches at 13 and 10 fF, as in the interpolator sweeps. With the
         # comparators real the DFE and late clocks moved by 0.1 ps (typical).
         "* clock loads of the blocks left out",
@@ -381,7 +617,7 @@ def full_deck(header, cells, control, segments, schedule=FULL):
     """The make-target deck: pads, CTLE and the DFE data path as well, for the data timing."""
     stop = schedule.stop(len(segments))
     rng = np.random.default_rng(SEED)
-    steps = symbols(stop, rng, segments, schedule, FULL_DATA_START, CTLE_DELAY, False)
+    steps = symbols(stop, rng, segments, schedule, FULL_DATA_START, CTLE_DELAY)
     far_p, far_n = sides(linear_edges(steps, FULL_DATA_START, CTLE_GAIN / 2))
     lines = supply_lines("cleom monitor path, reduced slice", header, cells)
     lines += code_lines(segments, schedule, full=True)
@@ -518,6 +754,23 @@ def align(expected, kept, received, max_latency, margin=0.25):
     return {"latency": latency, "mismatches": mismatches, "bits": bits}
 
 
+def tally(errors, hits, kept, near, code_of, latency):
+    """Error bits against the samples at a latency: compared, left out, near the guard, wrong.
+
+    errors[j] belongs to sample j + latency. Only samples of a code (code_of 0 or more) count.
+    Each entry is a mask over the error bits, except slots and the sample count.
+    """
+    slots = np.arange(errors.size) + latency
+    valid = (slots >= 0) & (slots < hits.size)
+    valid[valid] = code_of[slots[valid]] >= 0
+    index = np.where(valid, slots, 0)
+    differ = valid & (errors != hits[index])
+    matched = valid & kept[index]
+    left = valid & ~kept[index]
+    return {"slots": slots, "matched": matched, "wrong": matched & differ, "left": left,
+            "left_wrong": left & differ, "near": valid & near[index], "samples": int(valid.sum())}
+
+
 def serial(t, wave, lanes, clock, vdd, after):
     """Bits of CMOS lanes read on the falling edge of the 2 GHz clock, with each bit's read time."""
     words = bitcheck.sample_lanes(t, np.array([wave[f"v({lane})"] for lane in lanes]), clock,
@@ -546,14 +799,18 @@ def change_times(t, stream, edges, begin, end):
     return float(np.median(crossing - before))
 
 
-def analyse(path, vdd, stop, segments, schedule, data):
-    vectors = VECTORS + (DATA_VECTORS if data else [])
-    t, wave = spice.read_wrdata(path, vectors)
-    return evaluate(t, wave, vdd, stop, segments, schedule, data)
+def analyse(path, vdd, stop, guard, segments, schedule, data, near_share):
+    t, wave = spice.read_wrdata(path, VECTORS + (DATA_VECTORS if data else []))
+    return evaluate(t, wave, vdd, stop, guard, segments, schedule, data, near_share)
 
 
-def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
-    """Figures of a monitor run from its waveforms."""
+def evaluate(t, wave, vdd, stop, guard, segments=SEGMENTS, schedule=SHORT, data=False,
+             near_share=NEAR_GUARD_MIN):
+    """Figures of a monitor run from its waveforms; guard in volts.
+
+    With near_share, the run fails when fewer than that share of the samples compared or left
+    out lay within two guards of a threshold.
+    """
     if t[-1] < stop * 0.999:
         raise RuntimeError(f"the run stops at {t[-1]:.3e} s")
     v = wave["v(dinp)"] - wave["v(dinn)"]
@@ -563,10 +820,12 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
 
     # sample index: the DFE clock edge nearest each monitor edge
     dfe = crossings(t, wave["v(ckdp)"] - wave["v(ckdn)"], 0, "rise")
-    dfe = dfe[(dfe > CLOCK_START + 1e-9) & (dfe < stop - PERIOD)]
+    dfe = dfe[(dfe > schedule.clock + 0.5e-9) & (dfe < stop - PERIOD)]
     count = dfe.size
     hits = np.zeros(count, dtype=np.uint8)
     kept = np.zeros(count, dtype=bool)
+    near = np.zeros(count, dtype=bool)
+    distance = np.zeros(count)
     code_of = np.full(count, -1)
     instants = np.zeros(count)
     for index, (_, side, _, _) in enumerate(segments):
@@ -576,13 +835,14 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
         end = min(schedule.start(index + 1), stop - PERIOD)
         edges = edges[(edges >= begin) & (edges < end)]
         nearest = np.rint((edges - dfe[0]) / PERIOD).astype(int)
-        if np.any(np.abs(dfe[np.clip(nearest, 0, count - 1)] - edges) > PERIOD / 2):
+        off = np.abs(dfe[np.clip(nearest, 0, count - 1)] - edges) > PERIOD / 2
+        if np.any(nearest < 0) or np.any(off):
             raise RuntimeError("monitor edges do not follow the DFE clock")
         when = edges + APERTURE
-        segment_hits, segment_kept = mask_samples(sample(t, v, when), sample(t, high, when),
-                                                  sample(t, low, when), GUARD_MV * 1e-3)
-        hits[nearest] = segment_hits
-        kept[nearest] = segment_kept
+        values, top, bottom = sample(t, v, when), sample(t, high, when), sample(t, low, when)
+        hits[nearest], kept[nearest] = mask_samples(values, top, bottom, guard)
+        near[nearest] = mask_samples(values, top, bottom, 2 * guard)[1] == 0
+        distance[nearest] = np.minimum(np.abs(values - top), np.abs(values - bottom))
         code_of[nearest] = index
         instants[nearest] = when
 
@@ -591,12 +851,8 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
     errors, read = serial(t, wave, [f"er{k}" for k in range(4)], wave["v(ck2o)"], vdd, after)
     result = align(hits, kept, errors, LATENCY_RANGE)
     latency = result["latency"]
-    slots = np.arange(errors.size) + latency
-    valid = (slots >= 0) & (slots < count)
-    matched = valid.copy()
-    matched[valid] = kept[slots[valid]]
-    wrong = matched.copy()
-    wrong[matched] = errors[matched] != hits[slots[matched]]
+    counts = tally(errors, hits, kept, near, code_of, latency)
+    slots, matched, wrong, left = (counts[key] for key in ("slots", "matched", "wrong", "left"))
     per_code = {}
     for index, (name, _, _, _) in enumerate(segments):
         mine = matched.copy()
@@ -615,8 +871,14 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
     timing["demux_sample_ps"] = 1e12 * change_times(t, wave["v(ck4p)"] - wave["v(ck4n)"], dfe,
                                                     dac_ready, stop - PERIOD)
 
-    figures = {"mismatches": int(wrong.sum()), "bits": int(matched.sum()), "guard_mv": GUARD_MV,
-               "error_latency_ui": delay / UI, "dac_settled_ns": dac_ready * 1e9}
+    samples = int(counts["samples"])
+    misread = counts["wrong"] | counts["left_wrong"]
+    farthest = float(distance[slots[misread]].max()) if misread.any() else 0.0
+    figures = {"mismatches": int(wrong.sum()), "bits": int(matched.sum()), "guard_mv": guard * 1e3,
+               "left_out": int(left.sum()), "left_out_wrong": int(counts["left_wrong"].sum()),
+               "near_guard": int(counts["near"].sum()), "farthest_wrong_mv": farthest * 1e3,
+               "error_latency_ui": delay / UI,
+               "dac_settled_ns": dac_ready * 1e9}
     figures.update(timing)
     if data:
         figures.update(data_figures(t, wave, vdd, stop, v, dfe, dac_ready, latency))
@@ -626,6 +888,9 @@ def evaluate(t, wave, vdd, stop, segments=SEGMENTS, schedule=SHORT, data=False):
     short = [name for name, (bits, _) in per_code.items() if bits < MIN_BITS_PER_CODE]
     if short:
         raise RuntimeError(f"fewer than {MIN_BITS_PER_CODE} compared bits at {', '.join(short)}")
+    if near_share and figures["near_guard"] < near_share * samples:
+        raise RuntimeError(f"only {figures['near_guard']} of {samples} samples lay within twice the "
+                           f"{guard * 1e3:.1f} mV guard of a threshold")
     return figures
 
 
@@ -644,53 +909,86 @@ def data_figures(t, wave, vdd, stop, v, dfe, dac_ready, latency):
                                                   dac_ready, stop - PERIOD)}
 
 
-def run_deck(build, header, cells, folder, name, segments, schedule, data, options=(),
-             retry_step=None):
+def progress(log, stop, done, every=60.0):
+    """Print the simulated time of a running deck to stderr every `every` seconds."""
+    while not done.wait(every):
+        try:
+            with open(log, "rb") as handle:
+                handle.seek(max(handle.seek(0, 2) - 400, 0))
+                found = re.findall(rb"Reference value\s*:\s*(\S+)", handle.read())
+        except OSError:
+            continue
+        if found:
+            print(f"monitor: {float(found[-1]) * 1e9:.1f} of {stop * 1e9:.1f} ns", file=sys.stderr,
+                  flush=True)
+
+
+def run_spice(text, folder, name, stop):
+    done = threading.Event()
+    watcher = threading.Thread(target=progress, args=(Path(folder) / f"{name}.log", stop, done),
+                               daemon=True)
+    watcher.start()
+    try:
+        return spice.run(text, folder, name, outputs=(f"{name}.txt",))
+    finally:
+        done.set()
+
+
+def run_deck(build, header, cells, folder, name, segments, schedule, data, guard, options=(),
+             step=STEP, retries=None, near_share=None):
+    """Run a deck and judge it; retries gives (step, options) for each try after a stopped run."""
     stop = schedule.stop(len(segments))
     vectors = VECTORS + (DATA_VECTORS if data else [])
-    restarts = 0
-    try:
-        text = build(header, cells, control(stop, f"{name}.txt", vectors, options), segments, schedule)
-        spice.run(text, folder, name, outputs=(f"{name}.txt",))
-    except RuntimeError as failure:
-        if retry_step is None or "timestep too small" not in str(failure).lower():
-            raise
-        restarts = 1
-        text = build(header, cells, control(stop, f"{name}.txt", vectors, options, retry_step),
-                     segments, schedule)
-        spice.run(text, folder, name, outputs=(f"{name}.txt",))
-    figures = analyse(Path(folder) / f"{name}.txt", float(os.environ["SIGNOFF_VDD"]), stop,
-                      segments, schedule, data)
-    if retry_step is not None:
+    tries = [(step, options), *(retries or ())]
+    for restarts, (size, chosen) in enumerate(tries):
+        text = build(header, cells, control(stop, f"{name}.txt", vectors, chosen, size), segments,
+                     schedule)
+        try:
+            run_spice(text, folder, name, stop)
+            break
+        except RuntimeError as failure:
+            if "timestep too small" not in str(failure).lower() or restarts == len(tries) - 1:
+                raise
+            size, chosen = tries[restarts + 1]
+            print(f"monitor: stopped, again at {size * 1e12:.0f} ps with {', '.join(chosen)}",
+                  file=sys.stderr, flush=True)
+    figures = analyse(Path(folder) / f"{name}.txt", float(os.environ["SIGNOFF_VDD"]), stop, guard,
+                      segments, schedule, data, near_share)
+    if retries is not None:
         figures["restarts"] = restarts
     return figures
 
 
-def run_short(header, cells, folder):
-    # At fast the reference transistor of the ck2o converter met a self-heating NaN and
-    # "timestep too small" at 88 ns (2.7 ns under gear), so a stopped run gets one more try
-    # at a 3 ps step.
-    return run_deck(short_deck, header, cells, folder, "monitor", SEGMENTS, SHORT, False,
-                    lane.OPTIONS, retry_step=3e-12)
+def run_short(header, cells, folder, guard):
+    holds = dac_point(header, cells, folder)
+    build = partial(short_deck, guard=guard, holds=holds)
+    # A NaN in the solution can stop the run with "timestep too small" (see Design failures in
+    # doc/monitor.rst). It comes at a different place on another trajectory, so a stopped run
+    # is tried again with a tighter tolerance, and then at a smaller step.
+    return run_deck(build, header, cells, folder, "monitor", SEGMENTS, SHORT, False, guard,
+                    SHORT_OPTIONS, SHORT_STEP, SHORT_RETRIES, NEAR_GUARD_MIN)
 
 
-def run_full(header, cells, folder):
+def run_full(header, cells, folder, guard):
     # The early and late codes run as two decks side by side, which halves the wall time. An
     # error bit must sit at the same place beside its data bit in both.
     halves = {"early": SEGMENTS[:3], "late": SEGMENTS[3:]}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_deck, full_deck, header, cells, folder,
-                                     f"monitor_{name}", segments, FULL, True)
+                                     f"monitor_{name}", segments, FULL, True, guard)
                    for name, segments in halves.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    figures = {"mismatches": 0, "bits": 0, "guard_mv": GUARD_MV, "data_mismatches": 0,
-               "data_bits": 0}
+    figures = {"mismatches": 0, "bits": 0, "guard_mv": guard * 1e3, "data_mismatches": 0,
+               "data_bits": 0, "left_out": 0, "left_out_wrong": 0, "near_guard": 0}
     places = set()
     for name, half in results.items():
         places.add(half.pop("error_behind_data_ui"))
-        for key in ("mismatches", "bits", "data_mismatches", "data_bits"):
+        for key in ("mismatches", "bits", "data_mismatches", "data_bits", "left_out",
+                    "left_out_wrong", "near_guard"):
             figures[key] += half.pop(key)
+        figures["farthest_wrong_mv"] = max(figures.get("farthest_wrong_mv", 0.0),
+                                           half.pop("farthest_wrong_mv"))
         half.pop("guard_mv")
         codes = tuple(code for code, *_ in halves[name])
         for key, value in half.items():
@@ -706,8 +1004,12 @@ def main(argv):
     if argv not in ([], ["full"]):
         raise ValueError(f"usage: monitor.py [full], got {' '.join(argv)}")
     header, cells, folder = spice.environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise RuntimeError("missing environment: SIGNOFF_CORNER")
+    guard = guard_mv(farthest_wrong_mv(MEMORY_TABLE, corner)) * 1e-3
     started = time.process_time()
-    figures = (run_full if argv else run_short)(header, cells, folder)
+    figures = (run_full if argv else run_short)(header, cells, folder, guard)
     children = os.times()
     figures["cpu_s"] = (time.process_time() - started + children.children_user
                         + children.children_system)

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import comp_speed, monitor
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # mask hits and the guard
@@ -43,6 +47,48 @@ def test_mask_rejects_swapped_thresholds_and_bad_input():
         monitor.mask_samples([], 0.07, -0.06, 0.0)
     with pytest.raises(ValueError):
         monitor.mask_samples([0.0], 0.07, -0.06, -1e-3)
+
+
+# guard from the comparator memory table
+
+def test_guard_is_read_for_each_corner():
+    table = CASES / "monitor_memory_good.toml"
+    assert monitor.farthest_wrong_mv(table, "typical") == pytest.approx(4.1)
+    assert monitor.farthest_wrong_mv(table, "slow") == pytest.approx(17.5)
+    assert monitor.farthest_wrong_mv(table, "cold") == pytest.approx(5.0)
+
+
+def test_guard_is_the_next_half_millivolt_step_above_the_table_figure():
+    answers = {4.1: 4.5, 4.5: 5.0, 5.0: 5.5, 5.4: 5.5, 12.921: 13.0, 17.5: 18.0, 0.0: 0.5}
+    for farthest, guard in answers.items():
+        assert monitor.guard_mv(farthest) == pytest.approx(guard)
+
+
+def test_a_missing_or_broken_table_fails():
+    with pytest.raises(RuntimeError, match="missing"):
+        monitor.farthest_wrong_mv(CASES / "no_such_table.toml", "typical")
+    with pytest.raises(RuntimeError, match="unreadable"):
+        monitor.farthest_wrong_mv(CASES / "monitor_memory_garbled.toml", "typical")
+    with pytest.raises(RuntimeError, match="no corner"):
+        monitor.farthest_wrong_mv(CASES / "monitor_memory_good.toml", "hot")
+    for corner in ("typical", "slow", "cold", "fast"):
+        with pytest.raises(RuntimeError, match=corner):
+            monitor.farthest_wrong_mv(CASES / "monitor_memory_bad.toml", corner)
+
+
+def test_main_fails_without_a_corner_or_a_table(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_CORNER"):
+        monitor.main([])
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setattr(monitor, "MEMORY_TABLE", tmp_path / "comp_memory.toml")
+    with pytest.raises(RuntimeError, match="missing memory table"):
+        monitor.main([])
 
 
 # alignment of the error stream
@@ -108,6 +154,39 @@ def test_align_refuses_an_ambiguous_or_empty_comparison():
         monitor.align(stream(), np.ones(399, dtype=bool), stream(), 4)
 
 
+# compared, left-out and near samples
+
+def test_tally_counts_each_kind_of_sample_at_the_latency():
+    # samples 0 to 9; sample 0 and 9 belong to no code
+    hits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1], dtype=np.uint8)
+    kept = np.array([1, 1, 0, 1, 1, 0, 1, 1, 0, 1], dtype=bool)
+    near = np.array([0, 1, 1, 0, 0, 1, 1, 0, 1, 0], dtype=bool)
+    code_of = np.array([-1, 0, 0, 0, 0, 1, 1, 1, 1, -1])
+    # error bit j belongs to sample j - 2; samples 0, 2, 3 and 6 read 0 where they hit
+    read = np.array([0, 0, 0, 0, 0, 0, 0, 0, 1, 1], dtype=np.uint8)
+    errors = np.concatenate([[1, 1], read]).astype(np.uint8)
+    counts = monitor.tally(errors, hits, kept, near, code_of, -2)
+    samples = counts["slots"][counts["matched"] | counts["left"]]
+    assert sorted(samples.tolist()) == [1, 2, 3, 4, 5, 6, 7, 8]
+    assert counts["samples"] == 8
+    assert sorted(counts["slots"][counts["left"]].tolist()) == [2, 5, 8]
+    assert sorted(counts["slots"][counts["wrong"]].tolist()) == [3, 6]
+    assert sorted(counts["slots"][counts["left_wrong"]].tolist()) == [2]
+    assert sorted(counts["slots"][counts["near"]].tolist()) == [1, 2, 5, 6, 8]
+
+
+def test_tally_at_another_latency_counts_other_samples():
+    hits = np.zeros(6, dtype=np.uint8)
+    kept = np.ones(6, dtype=bool)
+    code_of = np.zeros(6, dtype=int)
+    errors = np.zeros(6, dtype=np.uint8)
+    later = monitor.tally(errors, hits, kept, kept, code_of, 3)
+    earlier = monitor.tally(errors, hits, kept, kept, code_of, -3)
+    assert later["samples"] == 3 and earlier["samples"] == 3
+    assert later["slots"][later["matched"]].tolist() == [3, 4, 5]
+    assert earlier["slots"][earlier["matched"]].tolist() == [0, 1, 2]
+
+
 # CMOS lanes read on the falling clock edge
 
 def lanes_record(bits, period=500e-12, dt=5e-12, vdd=1.2):
@@ -165,19 +244,87 @@ def test_guard_is_the_worst_miss_rounded_up_whatever_its_side():
 
 # stimulus of the CI deck
 
-def test_clear_levels_keep_off_both_thresholds_and_fill_the_mask():
+def test_clear_levels_keep_off_both_thresholds_and_fill_the_range():
     high, low = 0.0715, -0.0605
-    values = monitor.levels(4000, high, low, np.random.default_rng(2), clear=True)
+    values = monitor.clear_levels(4000, low, high, 0.018, np.random.default_rng(2))
     distance = np.minimum(np.abs(values - high), np.abs(values - low))
-    assert distance.min() >= monitor.NEAR_V[0] - 1e-12
-    assert values.max() <= high + monitor.NEAR_V[1] and values.min() >= -monitor.WIDE_V
+    assert distance.min() >= 0.018 - 1e-12
+    assert values.min() >= -monitor.WIDE_V and values.max() <= monitor.WIDE_V
     inside = (values > low) & (values < high)
-    assert 0.3 < inside.mean() < 0.7
-    # only the wide ones reach the middle of the mask and the far side of the low threshold
-    assert np.any((values > -0.005) & (values < 0.02))
-    assert np.any(values < low - monitor.NEAR_V[1])
-    plain = monitor.levels(4000, high, low, np.random.default_rng(2))
-    assert np.min(np.minimum(np.abs(plain - high), np.abs(plain - low))) < 0.005
+    # the mask keeps 96 of the 168 mV left clear
+    assert inside.mean() == pytest.approx(96 / 168, abs=0.03)
+
+
+def test_lane_levels_take_the_sixteen_sums_of_the_cursors():
+    values = monitor.lane_levels(20000, np.random.default_rng(4))
+    found = np.unique(np.round(values * 1e4))
+    assert found.size == 16
+    assert np.max(values) == pytest.approx(sum(monitor.LANE_CURSORS))
+    assert np.min(np.abs(values)) == pytest.approx(0.0631 - 0.0152 - 0.0138 - 0.0002)
+    assert abs(np.mean(values)) < 2e-3
+
+
+@pytest.mark.parametrize("guard", [0.0055, 0.018])
+def test_sample_plan_places_each_kind_where_it_belongs(guard):
+    rng = np.random.default_rng(6)
+    offset, reference, kind = monitor.sample_plan(109, guard, rng)
+    assert np.count_nonzero(kind == monitor.INSIDE) == monitor.INSIDE_PER_CODE
+    assert np.count_nonzero(kind == monitor.NEAR) == round(monitor.NEAR_SHARE * 109)
+    distance = np.abs(offset)
+    near = kind == monitor.NEAR
+    assert np.all((distance[near] >= guard) & (distance[near] < 2 * guard))
+    inside = kind == monitor.INSIDE
+    assert np.all((distance[inside] >= guard / 2) & (distance[inside] < guard))
+    # wide samples sit a guard from both thresholds and refer to the nearer one
+    wide = kind == monitor.WIDE
+    vh, vl = monitor.nominal(monitor.VH_CODE), monitor.nominal(monitor.VL_CODE)
+    level = offset + np.where(reference == 1, vh, vl)
+    assert np.all(np.minimum(np.abs(level - vh), np.abs(level - vl))[wide] >= guard - 1e-12)
+    other = np.where(reference == 1, vl, vh)
+    assert np.all(np.abs(offset[wide]) <= np.abs(level[wide] - other[wide]))
+    assert set(reference.tolist()) == {1, 2}
+    # both sides of both thresholds among the near ones
+    for ref in (1, 2):
+        sides = np.sign(offset[near & (reference == ref)])
+        assert {-1.0, 1.0} <= set(sides.tolist())
+
+
+def test_lane_bits_undo_the_source_isi_at_the_comparator_inputs():
+    rows = monitor.lane_bits(monitor.SEGMENTS[:2], monitor.SHORT, 0.0055, np.random.default_rng(3))
+    earlier, later = monitor.SOURCE_ISI
+    thresholds = {1: monitor.nominal(monitor.VH_CODE), 2: monitor.nominal(monitor.VL_CODE)}
+    moved = []
+    for k in range(1, len(rows) - 1, 2):
+        _, level, reference, _, planned = rows[k]
+        source = thresholds[reference] + level
+        reached = source + earlier * (rows[k - 1][1] - source) + later * (rows[k + 1][1] - source)
+        assert reached == pytest.approx(thresholds[reference] + planned, abs=1e-9)
+        moved.append(abs(level - planned))
+    # bits before and after up to 170 mV away move the source level by a few mV
+    assert 1e-3 < max(moved) < 6e-3
+
+
+def test_lane_bits_put_each_sample_mid_bit_behind_a_lane_level():
+    schedule = monitor.SHORT
+    rows = monitor.lane_bits(monitor.SEGMENTS, schedule, 0.013, np.random.default_rng(1))
+    edges = np.array([row[0] for row in rows])
+    kinds = np.array([row[3] for row in rows])
+    assert np.allclose(np.diff(edges)[(edges[1:] < schedule.start(1))], monitor.UI)
+    assert np.all(kinds[0::2] == monitor.BEFORE) and np.all(kinds[1::2] != monitor.BEFORE)
+    befores = np.array([row[1] for row in rows])[0::2]
+    assert np.all(np.abs(befores) > 0.03) and np.all(np.abs(befores) < 0.093)
+    for index, segment in enumerate(monitor.SEGMENTS):
+        _, side, early, late = segment
+        mine = (edges >= schedule.start(index)) & (edges < schedule.start(index + 1))
+        samples = edges[mine & (kinds != monitor.BEFORE)]
+        shift = late * monitor.UI / 30 if side else (early - 15) * monitor.UI / 30
+        instant = monitor.FIRST_RISE + monitor.CLOCK_INSERTION + shift - monitor.SOURCE_DELAY
+        middle = (instant - samples - monitor.UI / 2 + monitor.UI) % monitor.PERIOD - monitor.UI
+        assert np.allclose(middle, 0, atol=1e-15)
+        # enough planned samples outside the guard in the counted window of every code
+        counted = samples + monitor.UI / 2 >= schedule.start(index) + schedule.settle
+        planned = kinds[mine & (kinds != monitor.BEFORE)][counted]
+        assert np.count_nonzero(planned != monitor.INSIDE) >= monitor.MIN_BITS_PER_CODE + 4
 
 
 def evaluate_expression(expression, times):
@@ -196,16 +343,16 @@ def test_smooth_edges_reach_each_level_at_its_own_time():
 
 def test_symbols_centre_each_sample_in_its_symbol():
     rng = np.random.default_rng(1)
-    schedule = monitor.SHORT
-    steps = monitor.symbols(schedule.stop(), rng, monitor.SEGMENTS, schedule, schedule.first,
-                            monitor.SOURCE_DELAY, True)
+    schedule = monitor.FULL
+    steps = monitor.symbols(schedule.stop(3), rng, monitor.SEGMENTS[:3], schedule, schedule.first,
+                            monitor.CTLE_DELAY)
     edges = np.array([edge for edge, _ in steps])
-    for index, segment in enumerate(monitor.SEGMENTS):
+    for index, segment in enumerate(monitor.SEGMENTS[:3]):
         _, side, early, late = segment
         mine = edges[(edges >= schedule.start(index)) & (edges < schedule.start(index + 1))]
         assert np.allclose(np.diff(mine), monitor.PERIOD)
         shift = late * monitor.UI / 30 if side else (early - 15) * monitor.UI / 30
-        sample = (monitor.FIRST_RISE + monitor.CLOCK_INSERTION + shift - monitor.SOURCE_DELAY)
+        sample = (monitor.FIRST_RISE + monitor.CLOCK_INSERTION + shift - monitor.CTLE_DELAY)
         middle = (sample - mine[0]) % monitor.PERIOD
         assert middle == pytest.approx(monitor.UI, abs=1e-15)
 
@@ -213,11 +360,10 @@ def test_symbols_centre_each_sample_in_its_symbol():
 def test_schedules_leave_room_for_every_code():
     for schedule in (monitor.SHORT, monitor.FULL):
         room = (schedule.length - schedule.settle) / monitor.PERIOD
-        assert room >= monitor.MIN_BITS_PER_CODE
-    # the first segment of the CI deck also waits for the DACs
-    first = monitor.SHORT.start(1) - monitor.DAC_READY_BY
-    assert first >= monitor.SHORT.length - monitor.SHORT.settle - 1e-15
-    assert monitor.SHORT.start(2) - monitor.SHORT.start(1) == pytest.approx(monitor.SHORT.length)
+        assert room >= monitor.MIN_BITS_PER_CODE + monitor.INSIDE_PER_CODE
+    # the CI deck counts from its first segment once the DAC holds let go
+    assert monitor.SHORT.start(0) + monitor.SHORT.settle > monitor.HOLD_RELEASE
+    assert monitor.SHORT.clock < monitor.HOLD_RELEASE
 
 
 def test_short_deck_holds_the_monitor_path_alone():
@@ -252,56 +398,80 @@ def test_main_refuses_an_unknown_variant():
         monitor.main(["fast"])
 
 
-def test_short_run_retries_a_stopped_run_once_at_a_smaller_step(monkeypatch, tmp_path):
+def test_short_run_retries_a_stopped_run_with_a_tighter_tolerance_then_a_smaller_step(
+        monkeypatch, tmp_path):
     decks = []
 
-    def fake_run(text, folder, name, outputs=()):
+    def fake_run(text, folder, name, stop):
         decks.append(text)
-        if len(decks) == 1:
+        if len(decks) < fake_run.failures:
             raise RuntimeError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
         return ""
 
-    monkeypatch.setattr(monitor.spice, "run", fake_run)
+    monkeypatch.setattr(monitor, "run_spice", fake_run)
     monkeypatch.setattr(monitor, "analyse", lambda *args: {"mismatches": 0})
+    monkeypatch.setattr(monitor, "dac_point", lambda *args: {"vhp": 2.34})
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    figures = monitor.run_short("header.spice", "cells.spice", tmp_path)
-    assert figures["restarts"] == 1
-    assert "tran 4.000e-12 " in decks[0] and "tran 3.000e-12 " in decks[1]
-    assert "option reltol=2e-3" in decks[1]
+    fake_run.failures = 1
+    assert monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)["restarts"] == 0
+    assert len(decks) == 1 and "tran 4.000e-12 " in decks[0]
+    assert "option reltol=2e-3" in decks[0] and "option method=gear" in decks[0]
+    decks.clear()
+    fake_run.failures = 3
+    assert monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)["restarts"] == 2
+    assert "tran 4.000e-12 " in decks[1] and "option reltol=1e-3" in decks[1]
+    assert "tran 3.000e-12 " in decks[2] and "option reltol=2e-3" in decks[2]
 
 
-def test_short_run_fails_on_any_other_or_a_second_failure(monkeypatch, tmp_path):
+def test_short_run_fails_on_any_other_or_a_last_failure(monkeypatch, tmp_path):
     monkeypatch.setattr(monitor, "analyse", lambda *args: {"mismatches": 0})
+    monkeypatch.setattr(monitor, "dac_point", lambda *args: {"vhp": 2.34})
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
-    def always(text, folder, name, outputs=()):
+    def always(text, folder, name, stop):
+        always.calls += 1
         raise RuntimeError("ngspice failed: Timestep too small")
 
-    monkeypatch.setattr(monitor.spice, "run", always)
+    always.calls = 0
+    monkeypatch.setattr(monitor, "run_spice", always)
     with pytest.raises(RuntimeError):
-        monitor.run_short("header.spice", "cells.spice", tmp_path)
+        monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)
+    assert always.calls == 1 + len(monitor.SHORT_RETRIES)
 
-    def other(text, folder, name, outputs=()):
+    def other(text, folder, name, stop):
         other.calls += 1
         raise RuntimeError("ngspice wrote no monitor.txt")
 
     other.calls = 0
-    monkeypatch.setattr(monitor.spice, "run", other)
+    monkeypatch.setattr(monitor, "run_spice", other)
     with pytest.raises(RuntimeError):
-        monitor.run_short("header.spice", "cells.spice", tmp_path)
+        monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)
     assert other.calls == 1
+
+
+def test_progress_prints_the_last_simulated_time(tmp_path, capsys):
+    import threading
+    log = tmp_path / "monitor.log"
+    log.write_bytes(b"Reference value :  1.25000e-09\r Reference value :  2.50000e-08\r")
+    done = threading.Event()
+    watcher = threading.Thread(target=monitor.progress, args=(log, 9e-8, done, 0.01))
+    watcher.start()
+    threading.Event().wait(0.05)
+    done.set()
+    watcher.join()
+    assert "monitor: 25.0 of 90.0 ns" in capsys.readouterr().err
 
 
 # whole analysis on a synthetic run
 
 def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11,
-                  schedule=monitor.SHORT, demux_delay=84e-12):
+                  schedule=monitor.SHORT, demux_delay=84e-12, guard=0.013, soft=0.0):
     """Waveforms of a monitor run whose error lanes carry the mask hits latency bits late."""
     rng = np.random.default_rng(seed)
     stop = schedule.stop()
     dt = 2e-12
     t = np.arange(0, stop + 1e-12, dt)
-    first = 2.2e-9
+    first = 1.6e-9
     count = int((stop - first) / monitor.PERIOD) + 1
     centres = first + np.arange(count) * monitor.PERIOD
     shift = np.zeros(count)
@@ -311,7 +481,8 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
         shift[inside] = (late_code * monitor.UI / 30) if side else (early_code - 15) * monitor.UI / 30
         late[inside] = bool(side)
     high, low = 0.0715, -0.0605
-    levels = monitor.levels(count, high, low, rng, clear=schedule is monitor.SHORT)
+    offset, reference, _ = monitor.sample_plan(count, guard, rng)
+    levels = offset + np.where(reference == 1, high, low)
 
     # input levels held around each monitor sample, moving near the DFE edges in between
     knots_t, knots_v = [0.0], [0.0]
@@ -325,7 +496,7 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
         rising = np.interp(t, times, times, left=times[0], right=times[-1])
         return np.sin(2 * np.pi * (t - rising) / monitor.PERIOD) * (t > first - monitor.PERIOD / 2)
 
-    ckd = np.sin(2 * np.pi * (t - first) / monitor.PERIOD)
+    ckd = np.sin(2 * np.pi * (t - first) / monitor.PERIOD) * (t > first - monitor.PERIOD / 2)
     early_edges = centres + np.where(late, -monitor.UI / 2, shift)
     late_edges = centres + np.where(late, shift, 0.0)
     wave = {"v(dinp)": v / 2, "v(dinn)": -v / 2, "v(ckdp)": ckd / 2, "v(ckdn)": -ckd / 2,
@@ -342,7 +513,7 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
     words = int((stop - word_start) / 500e-12) - 1
     running = (t > word_start) & (t < word_start + words * 500e-12)
     ck2o = np.where(((t - word_start) % 500e-12) < 250e-12, vdd, 0.0) * running
-    hits = ((levels > low) & (levels < high)).astype(np.uint8)
+    hits = ((levels > low - soft) & (levels < high + soft)).astype(np.uint8)
     decisions = (dfe_values > 0).astype(np.uint8)
     first_slot = int(round((word_start + 250e-12 - first) / monitor.PERIOD))
     for prefix, bits, lag in (("er", hits, latency), ("de", decisions, data_latency)):
@@ -369,7 +540,7 @@ def synthetic_run(latency=3, data_latency=5, slip_from=None, swap=False, seed=11
         level = np.interp(t, np.repeat(change, 2)[1:], np.repeat(bits, 2)[:-1])
         wave[f"v({name}p)"] = 0.125 * level
         wave[f"v({name}n)"] = -0.125 * level
-    return t, wave, vdd, stop
+    return t, wave, vdd, stop, guard
 
 
 @pytest.fixture(scope="module")
@@ -434,14 +605,14 @@ def test_evaluate_reads_the_demux_clock_where_it_is():
 
 
 def test_evaluate_without_data_lanes_needs_none():
-    t, wave, vdd, stop = synthetic_run()
+    t, wave, vdd, stop, guard = synthetic_run()
     for name in monitor.DATA_VECTORS:
         del wave[name]
-    figures = monitor.evaluate(t, wave, vdd, stop)
+    figures = monitor.evaluate(t, wave, vdd, stop, guard)
     assert figures["mismatches"] == 0
     assert "error_behind_data_ui" not in figures
     with pytest.raises(KeyError):
-        monitor.evaluate(t, wave, vdd, stop, data=True)
+        monitor.evaluate(t, wave, vdd, stop, guard, data=True)
 
 
 def test_evaluate_runs_on_the_full_schedule():
@@ -453,24 +624,60 @@ def test_evaluate_runs_on_the_full_schedule():
 
 
 def test_evaluate_fails_on_a_short_or_incomplete_run():
-    t, wave, vdd, stop = synthetic_run()
+    t, wave, vdd, stop, guard = synthetic_run()
     with pytest.raises(RuntimeError):
-        monitor.evaluate(t[: t.size // 2], {k: v[: t.size // 2] for k, v in wave.items()}, vdd, stop)
+        monitor.evaluate(t[: t.size // 2], {k: v[: t.size // 2] for k, v in wave.items()}, vdd, stop,
+                         guard)
     for lost in ("v(er2)", "v(ck4n)"):
         damaged = dict(wave)
         del damaged[lost]
         with pytest.raises(KeyError):
-            monitor.evaluate(t, damaged, vdd, stop)
+            monitor.evaluate(t, damaged, vdd, stop, guard)
+
+
+def test_evaluate_counts_left_out_and_near_samples_against_the_guard():
+    t, wave, vdd, stop, guard = synthetic_run()
+    figures = monitor.evaluate(t, wave, vdd, stop, guard)
+    samples = figures["bits"] + figures["left_out"]
+    # the plan puts four samples inside the guard and 30% between one and two guards
+    assert figures["left_out"] == 4 and figures["left_out_wrong"] == 0
+    assert 0.3 <= figures["near_guard"] / samples <= 0.5
+    # the same run judged with half the guard keeps them all, and fewer lie near it
+    half = monitor.evaluate(t, wave, vdd, stop, guard / 2, near_share=0)
+    assert half["left_out"] == 0
+    assert half["bits"] == samples
+    assert half["near_guard"] < figures["near_guard"] - 100
+
+
+def test_evaluate_gives_the_farthest_misread_sample_inside_or_outside_the_guard():
+    t, wave, vdd, stop, guard = synthetic_run()
+    clean = monitor.evaluate(t, wave, vdd, stop, guard)
+    assert clean["farthest_wrong_mv"] == 0 and clean["left_out_wrong"] == 0
+    # a mask grown outward by 20 mV misreads samples up to 20 mV outside either threshold
+    soft = monitor.evaluate(*synthetic_run(soft=0.02))
+    assert 17 < soft["farthest_wrong_mv"] < 20
+    assert soft["mismatches"] > 10
+    assert 0 < soft["left_out_wrong"] <= soft["left_out"]
+    narrow = monitor.evaluate(*synthetic_run(soft=0.01))
+    assert 7 < narrow["farthest_wrong_mv"] < 10
+    assert narrow["mismatches"] == 0
+
+
+def test_evaluate_fails_when_too_few_samples_lie_near_the_guard():
+    t, wave, vdd, stop, guard = synthetic_run()
+    with pytest.raises(RuntimeError, match="within twice"):
+        monitor.evaluate(t, wave, vdd, stop, guard / 4)
+    assert monitor.evaluate(t, wave, vdd, stop, guard / 4, near_share=0)["mismatches"] == 0
 
 
 def test_evaluate_fails_when_a_code_is_short_of_bits():
-    t, wave, vdd, stop = synthetic_run()
+    t, wave, vdd, stop, guard = synthetic_run()
     # a DAC still moving until late in the first segment leaves it short
     settle = monitor.SHORT.start(1) - 5e-9
     moving = np.where(t < settle, 0.02 * (settle - t) / settle, 0.0)
     wave["v(vhp)"] = wave["v(vhp)"] + moving
     with pytest.raises(RuntimeError, match="early0"):
-        monitor.evaluate(t, wave, vdd, stop)
+        monitor.evaluate(t, wave, vdd, stop, guard)
 
 
 def test_odd_share_recovers_a_known_share_and_not_its_double():

@@ -40,3 +40,11 @@ its corner, and `plants_agree` is 1 only when both match. A missing file fails
 the check, and the differences are printed to stderr. After any change to the
 model or to a cell that the model runs, `make plants` must be run again and
 the files committed with the change.
+
+## Memory tables for the monitor bench
+
+`monitor_memory_good.toml`, `monitor_memory_bad.toml` and
+`monitor_memory_garbled.toml` feed the monitor bench's reader of the memory
+table, and their figures are made up. The good table has every corner, the bad
+one breaks each corner in its own way (a missing key, a string, a boolean, a
+NaN), and the garbled one is not TOML.
