@@ -77,8 +77,6 @@ HOLD_OHMS = 100
 # tanh edge is within 2e-8 of its end 100 ps from its centre.
 WINDOW = 1e-9
 WINDOW_REACH = 100e-12
-SENSE_OHM = 1000
-SENSE_FARAD = 0.3e-12
 FULL = Schedule(first=9e-9, length=24e-9, settle=2e-9)
 
 # full deck: level of a symbol near a threshold, from its nominal value
@@ -220,16 +218,15 @@ def lane_levels(count, rng):
     return bits @ np.array(LANE_CURSORS)
 
 
-def sample_plan(count, guard, rng, inside=INSIDE_PER_CODE):
+def sample_plan(count, guard, rng, inside=INSIDE_PER_CODE, thresholds=None):
     """Where each sample lies: its offset from a reference threshold and that reference.
 
     The reference is 1 for VH and 2 for VL. NEAR_SHARE of the samples lie between one and
     two guards from a threshold, `inside` of them between half a guard and a guard, and the
     rest spread over +-WIDE_V at least a guard from both nominal thresholds, referred to the
-    nearer one. The deck adds each reference as the DAC gives it, so the distances hold at
-    every corner.
+    nearer one. thresholds gives VH and VL, nominal by default.
     """
-    vh, vl = nominal(VH_CODE), nominal(VL_CODE)
+    vh, vl = thresholds or (nominal(VH_CODE), nominal(VL_CODE))
     near = int(round(NEAR_SHARE * count))
     inside = min(inside, count - near)
     kind = rng.permutation(np.repeat([WIDE, NEAR, INSIDE], [count - near - inside, near, inside]))
@@ -268,33 +265,32 @@ def symbols(stop, rng, segments, schedule, start, delay):
     return steps
 
 
-def lane_bits(segments, schedule, guard, rng, delay=SOURCE_DELAY):
+def lane_bits(segments, schedule, guard, rng, thresholds=None, delay=SOURCE_DELAY):
     """1-UI bits of the CI deck: each sample mid-way in its bit, behind a lane-like bit.
 
-    Returns the start of each bit with its source level, reference (0 for none), kind
-    (BEFORE for the bits before the samples) and planned level at the comparator inputs. A
-    sample's source level is set so that it lies at its planned place there after the
-    source's own ISI. Levels of samples are offsets from their reference.
+    Returns the start of each bit with its source level, reference (0 for none, 1 for VH, 2
+    for VL), kind (BEFORE for the bits before the samples) and planned level at the comparator
+    inputs. A sample's source level is set so that it lies at its planned place there after
+    the source's own ISI. thresholds gives VH and VL, nominal by default.
     """
+    thresholds = thresholds or (nominal(VH_CODE), nominal(VL_CODE))
     rows = []
     for index, segment in enumerate(segments):
         begin, end = schedule.start(index), schedule.start(index + 1)
         # the bit before starts 1.5 UI ahead of the sample
         first = begin + (symbol_phase(segment, delay) - UI / 2 - begin) % PERIOD
         starts = np.arange(first, end - UI, PERIOD)
-        offset, reference, kind = sample_plan(starts.size, guard, rng)
+        offset, reference, kind = sample_plan(starts.size, guard, rng, thresholds=thresholds)
         before = lane_levels(starts.size, rng)
         for k, edge in enumerate(starts):
+            planned = thresholds[reference[k] - 1] + offset[k]
             rows += [[edge, before[k], 0, BEFORE, before[k]],
-                     [edge + UI, offset[k], reference[k], kind[k], offset[k]]]
+                     [edge + UI, planned, reference[k], kind[k], planned]]
 
     earlier, later = SOURCE_ISI
     for k in range(1, len(rows), 2):
-        threshold = {1: nominal(VH_CODE), 2: nominal(VL_CODE)}[rows[k][2]]
         after = rows[k + 1][1] if k + 1 < len(rows) else 0.0
-        target = threshold + rows[k][1]
-        level = (target - earlier * rows[k - 1][1] - later * after) / (1 - earlier - later)
-        rows[k][1] = level - threshold
+        rows[k][1] = (rows[k][4] - earlier * rows[k - 1][1] - later * after) / (1 - earlier - later)
     return [tuple(row) for row in rows]
 
 
@@ -552,24 +548,23 @@ def short_deck(header, cells, control, segments=SEGMENTS, schedule=SHORT, guard=
     """The CI deck: the monitor path alone, its input driven through the CTLE's output load.
 
     holds gives the operating point of the DAC taps and outputs, which are held there until
-    HOLD_RELEASE.
+    HOLD_RELEASE, and the samples are planned against the thresholds that it gives.
     """
     stop = schedule.stop(len(segments))
     rng = np.random.default_rng(SEED)
-    rows = lane_bits(segments, schedule, guard, rng)
-    base = windowed_edges([(edge, value) for edge, value, *_ in rows])
-    high = windowed_edges([(edge, float(reference == 1)) for edge, _, reference, *_ in rows])
-    low = windowed_edges([(edge, float(reference == 2)) for edge, _, reference, *_ in rows])
+    thresholds = None
+    if holds:
+        thresholds = (holds["vhp"] - holds["vhn"], holds["vlp"] - holds["vln"])
+    rows = lane_bits(segments, schedule, guard, rng, thresholds)
+    drive = windowed_edges([(edge, level) for edge, level, *_ in rows])
     lines = supply_lines("cleom monitor path, DFE input driven", header, cells)
     lines += code_lines(segments, schedule, full=False)
     lines += [
         "* DFE input, through the CTLE output load at its common mode",
         f"Vdin_cm dcm 0 PWL(0 0 {RAMP:.3e} {{vcc - {SOURCE_CM}}})",
-        f"Bdin_base dbase 0 V = {base}",
-        f"Bdin_high dhigh 0 V = {high}",
-        f"Bdin_low dlow 0 V = {low}",
-        "Bdin_p sdinp dcm V = 0.5 * (v(dbase) + v(dhigh) * v(vhf) + v(dlow) * v(vlf))",
-        "Bdin_n sdinn dcm V = -0.5 * (v(dbase) + v(dhigh) * v(vhf) + v(dlow) * v(vlf))",
+        f"Bdin_level dlevel 0 V = {drive}",
+        "Edin_p sdinp dcm dlevel 0 0.5",
+        "Edin_n sdinn dcm dlevel 0 -0.5",
         f"Rdin_p sdinp dinp {SOURCE_OHM}",
         f"Rdin_n sdinn dinn {SOURCE_OHM}",
         "Cwire_dinp dinp 0 40f",
@@ -578,17 +573,6 @@ def short_deck(header, cells, control, segments=SEGMENTS, schedule=SHORT, guard=
         # real comparators this read the DFE input within 0.3 mV at the samples (typical).
         "Cdfe_dinp dinp 0 40f",
         "Cdfe_dinn dinn 0 40f",
-        "",
-        # The samples near a threshold ride on it, so that they keep their distance from the
-        # DAC output at every corner. The sense draws no current, and the filter takes out the
-        # comparators' kickback.
-        "* thresholds as the DACs give them, filtered",
-        "Bvh_sense vhs 0 V = v(vhp) - v(vhn)",
-        "Bvl_sense vls 0 V = v(vlp) - v(vln)",
-        f"Rvh_sense vhs vhf {SENSE_OHM}",
-        f"Rvl_sense vls vlf {SENSE_OHM}",
-        f"Cvh_sense vhf 0 {SENSE_FARAD:.3e}",
-        f"Cvl_sense vlf 0 {SENSE_FARAD:.3e}",
         "",
         *DAC_LINES,
         *(["* DAC taps and outputs held at their operating point through the start",

@@ -290,16 +290,20 @@ def test_sample_plan_places_each_kind_where_it_belongs(guard):
 
 
 def test_lane_bits_undo_the_source_isi_at_the_comparator_inputs():
-    rows = monitor.lane_bits(monitor.SEGMENTS[:2], monitor.SHORT, 0.0055, np.random.default_rng(3))
+    thresholds = (0.0707, -0.0598)
+    rows = monitor.lane_bits(monitor.SEGMENTS[:2], monitor.SHORT, 0.0055, np.random.default_rng(3),
+                             thresholds)
     earlier, later = monitor.SOURCE_ISI
-    thresholds = {1: monitor.nominal(monitor.VH_CODE), 2: monitor.nominal(monitor.VL_CODE)}
     moved = []
     for k in range(1, len(rows) - 1, 2):
-        _, level, reference, _, planned = rows[k]
-        source = thresholds[reference] + level
+        _, source, reference, kind, planned = rows[k]
         reached = source + earlier * (rows[k - 1][1] - source) + later * (rows[k + 1][1] - source)
-        assert reached == pytest.approx(thresholds[reference] + planned, abs=1e-9)
-        moved.append(abs(level - planned))
+        assert reached == pytest.approx(planned, abs=1e-9)
+        moved.append(abs(source - planned))
+        # near samples are planned against the thresholds given, not the nominal ones
+        if kind == monitor.NEAR:
+            distance = abs(planned - thresholds[reference - 1])
+            assert 0.0055 <= distance < 0.011
     # bits before and after up to 170 mV away move the source level by a few mV
     assert 1e-3 < max(moved) < 6e-3
 
@@ -410,7 +414,7 @@ def test_short_run_retries_a_stopped_run_with_a_tighter_tolerance_then_a_smaller
 
     monkeypatch.setattr(monitor, "run_spice", fake_run)
     monkeypatch.setattr(monitor, "analyse", lambda *args: {"mismatches": 0})
-    monkeypatch.setattr(monitor, "dac_point", lambda *args: {"vhp": 2.34})
+    monkeypatch.setattr(monitor, "dac_point", lambda *args: {"vhp": 2.34, "vhn": 2.27, "vlp": 2.27, "vln": 2.33})
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     fake_run.failures = 1
     assert monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)["restarts"] == 0
@@ -425,7 +429,7 @@ def test_short_run_retries_a_stopped_run_with_a_tighter_tolerance_then_a_smaller
 
 def test_short_run_fails_on_any_other_or_a_last_failure(monkeypatch, tmp_path):
     monkeypatch.setattr(monitor, "analyse", lambda *args: {"mismatches": 0})
-    monkeypatch.setattr(monitor, "dac_point", lambda *args: {"vhp": 2.34})
+    monkeypatch.setattr(monitor, "dac_point", lambda *args: {"vhp": 2.34, "vhn": 2.27, "vlp": 2.27, "vln": 2.33})
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
     def always(text, folder, name, stop):
