@@ -116,12 +116,12 @@ FIRST_RISE = 200e-12
 CLOCK_INSERTION = 41.6e-12
 
 STEP = 4e-12
-# Against a 2 ps run of two codes (typical), the trapezoidal rule at 4 ps rang on the DFE input
-# by 1.6 mV rms at the sampling instants, and gear at 4 ps kept within 0.19 mV rms, with the
-# same decisions and as many iterations. Larger steps stopped on a self-heating NaN.
+# Against a 2 ps run of two codes (typical), the sampled DFE input kept within 0.04 mV rms at
+# 4 ps, with the same decisions. Gear at 4 ps stopped on a NaN in the solution three times in
+# the first 20 ns of the deck, where the trapezoidal rule ran on.
 SHORT_STEP = 4e-12
-SHORT_OPTIONS = ("reltol=2e-3", "method=gear")
-SHORT_RETRIES = ((4e-12, ("reltol=1e-3", "method=gear")), (3e-12, SHORT_OPTIONS))
+SHORT_OPTIONS = lane.OPTIONS
+SHORT_RETRIES = ((4e-12, ("reltol=1e-3",)), (3e-12, lane.OPTIONS))
 LATENCY_RANGE = 16
 # inputs are read at the clock crossing on the comparator pins, as in benches/comp_speed.py
 APERTURE = 0.0
@@ -933,6 +933,10 @@ def run_deck(build, header, cells, folder, name, segments, schedule, data, guard
         except RuntimeError as failure:
             if "timestep too small" not in str(failure).lower() or restarts == len(tries) - 1:
                 raise
+            # keep the log of the stopped try
+            log = Path(folder) / f"{name}.log"
+            if log.is_file():
+                log.replace(Path(folder) / f"{name}_try{restarts}.log")
             size, chosen = tries[restarts + 1]
             print(f"monitor: stopped, again at {size * 1e12:.0f} ps with {', '.join(chosen)}",
                   file=sys.stderr, flush=True)

@@ -419,7 +419,7 @@ def test_short_run_retries_a_stopped_run_with_a_tighter_tolerance_then_a_smaller
     fake_run.failures = 1
     assert monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)["restarts"] == 0
     assert len(decks) == 1 and "tran 4.000e-12 " in decks[0]
-    assert "option reltol=2e-3" in decks[0] and "option method=gear" in decks[0]
+    assert "option reltol=2e-3" in decks[0] and "method=gear" not in decks[0]
     decks.clear()
     fake_run.failures = 3
     assert monitor.run_short("header.spice", "cells.spice", tmp_path, 0.013)["restarts"] == 2
