@@ -66,9 +66,10 @@ from a rising DFE edge at the comparator clock pins to the next crossing of
 the stream at the demux input, and the latency runs from the sampling
 instant to the falling ``ck2o`` edge that reads the word, for the bit in
 lane 0. The figures come from the schematic at the typical corner, in the
-full-deck run and the short-deck run described under Monitor-path bench,
-which had different versions of ``cml_comp``. The short deck has no data
-path, so it gives no data figures.
+full-deck run described under Monitor-path bench and in the short-deck run of
+2026-12-20 (``signoff sim`` at 16:19 UTC on commit 653d677, with the 2-UI
+symbols that the short deck used then), which had different versions of
+``cml_comp``. The short deck has no data path, so it gives no data figures.
 
 .. list-table::
    :header-rows: 1
@@ -345,30 +346,67 @@ the nets that the deck keeps is carried as capacitors per side:
 The last column compares two 10.5 ns decks, one with these capacitors and one
 with the real DFE comparators and two data demuxes whose inputs are held.
 
-The data are 2-UI symbols of random level with the lane's tanh edges, placed
-so that each monitor sample falls near the middle of one. A fifth spread over
-±120 mV and the rest lie 26 to 50 mV from a nominal threshold, on either
-side. The wide ones also keep 26 mV from both thresholds. VH (code 14) and
-VL (code 2) sit up to 4.6 mV from nominal at the corners, so no sample should
-fall within the 18 mV guard. The thresholds are asymmetric, so that swapped
-H and L references would show.
+The DFE input carries 16 Gb/s bits with the lane's tanh edges (15 ps from
+20 to 80%). Each monitor sample sits in the middle of its own bit, and the bit
+before it takes one of the sixteen levels that the lane's cursors give at the
+DFE input (h−1, h0, h1 and h2 of 15.2, 63.1, 13.8 and 0.2 mV, from the model
+bench at the trained codes, typical), so it lies between 34 and 92 mV on
+either side of zero, as in the lane. A sample just beyond VH therefore mostly
+follows a bit well below it, which is where the comparator's memory of the bit
+before shows. The samples of each code are planned against the guard *g*:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Samples of a code
+     - Where they lie
+   * - 30%
+     - between *g* and 2\ *g* from VH or VL, on either side
+   * - four
+     - between *g*/2 and *g* from VH or VL, so they are left out
+   * - the rest
+     - spread over ±120 mV, at least *g* from both thresholds
+
+The samples are planned against VH and VL as the DACs give them at the
+corner, from the operating point described below, so the distances hold at
+every corner. The 67 ohm source into the input capacitance leaves 1.40% of the
+bit before and 0.61% of the bit after in a sample at the clock crossing, and
+each sample's source level is set to undo that. The fit came from a typical
+run of two codes and left 0.04 mV rms. VH (code 14) and VL (code 2) are
+asymmetric, so that swapped H and L references would show.
+
+The guard is the next 0.5 mV step above ``farthest_wrong_mv`` of the corner in
+``benches/comp_memory.toml``, the memory table that ``make comp-memory``
+writes from the ``comp_speed`` bench. A figure on a step goes to the next one,
+because the table gives 0.1 mV. A missing table, corner or figure, or one that
+is not a number, fails the bench.
 
 One deck runs the six codes in turn: early codes 0, 8 and 15 with
-``err_late`` low, then late codes 0, 8 and 15 with it high. It starts from
-zero supplies with the clocks at 2 ns. The DACs come within 1 mV of their
-final values 6.4 to 8.5 ns after the start. The first code lasts until
-22.625 ns, so that it still holds 105 clock periods if the DACs take 9.5 ns.
-Every other code lasts 13.625 ns, of which the first 0.5 ns after the code
-change are left out, which also leaves 105 periods. A code change moves the
-clock for up to 0.4 ns at cold, and an edge near the start of the window can
-then be lost, so a code holds 104 or 105 samples. A tail of 3.2 ns brings the
-last samples through the pipeline and the alignment span, and the deck stops
-at 93.95 ns. Like the lane, it runs with a 4 ps maximum step and
-``reltol=2e-3``. At fast the reference transistor of the ``ck2o`` converter
-ran into a self-heating NaN and "timestep too small" at 88 ns, so a run that
-stops that way is repeated once at a 3 ps step, and ``restarts`` gives the
-count. Gear stopped the same way at 2.7 ns, and a 6 ps step stopped at
-typical.
+``err_late`` low, then late codes 0, 8 and 15 with it high. A run of its own
+first finds the operating point of the two DACs, and the main deck holds
+every node inside both DACs and their outputs there through 100 ohm until
+1.5 ns, while the supplies ramp up in 1 ns and the clocks start at 1 ns. From
+zero supplies alone the DACs took 6.4 to 8.5 ns to come within 1 mV, mostly
+because the select lines start low and every tap switch conducts until the
+slow pull-ups turn it off. With the holds they are within 1 mV by about
+1.1 ns. Each code lasts 14 ns, the first from 2 ns, and the first 0.5 ns after
+a code change is left out, which leaves 108 samples a code. A code change
+moves the clock for up to 0.4 ns at cold, and an edge near the start of the
+window can then be lost. A tail of 3.2 ns brings the last samples through the
+pipeline and the alignment span, and the deck stops at 89.2 ns.
+
+Like the lane, the deck runs with the trapezoidal rule, a 4 ps maximum step
+and ``reltol=2e-3``. Against a 2 ps run of two codes at typical, the sampled
+DFE input was within 0.04 mV rms at 4 ps, 0.08 mV rms at 5 ps and 0.19 mV rms
+with gear at 4 ps, and the decisions were the same in all four runs. Larger
+steps and gear stop with "timestep too small" after a NaN in the solution
+(see Design failures, Monitor-path bench), and the trapezoidal rule at 4 ps
+can too. A run that stops that way is tried again at 4 ps with
+``reltol=1e-3``, and then at 3 ps, and ``restarts`` gives the number of
+retries. The data expression is split into windows of 1 ns picked by a tree
+of conditions, because one expression of every edge cost about a fifth of
+each iteration.
 
 For each monitor edge after the settling time of its code, and after both DAC
 outputs have settled to within 1 mV, the DFE input and both DAC outputs are
@@ -377,7 +415,8 @@ between them. Samples within the guard of either threshold are left out. The
 error lanes are read on the falling ``ck2o`` edge, put in serial order, and
 aligned with the hits at a single latency for the whole deck. A bit slip
 between any two codes would therefore show as mismatches. The bench fails
-when a code has fewer than 100 compared bits.
+when a code has fewer than 100 compared bits, or when fewer than a fifth of
+the samples compared or left out lie within twice the guard of a threshold.
 
 The full deck holds the pads, both CTLE stages, the level shifters, the DFE
 comparators, muxes and latches, and all three demuxes beside the monitor
@@ -387,7 +426,9 @@ PWL edges. Two decks run side by side, one for the early codes and one for
 the late codes, each from zero supplies with 24 ns a code. The even data
 lanes are aligned with the sign of the DFE input at the DFE edges in the same
 way, which gives the error bit's place beside its data bit. That place must
-be the same in both decks, or the bench fails.
+be the same in both decks, or the bench fails. The full deck takes its guard
+from the memory table as well, but its symbols are 2 UI long and lie 26 to
+50 mV from a nominal threshold, so it has no near-guard check.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +443,13 @@ be the same in both decks, or the bench fails.
    * - ``bits_CODE``, ``mismatches_CODE``
      - the same for each of the six codes
    * - ``guard_mv``
-     - distance from a threshold within which samples are left out
+     - distance from a threshold within which samples are left out, from the memory table
+   * - ``left_out``, ``left_out_wrong``
+     - samples left out within the guard, and how many of them the error lanes misread
+   * - ``near_guard``
+     - samples compared or left out that lie within twice the guard, at least a fifth of them
+   * - ``farthest_wrong_mv``
+     - largest distance from a threshold of a misread sample, compared or left out
    * - ``dac_settled_ns``
      - time after which both DAC outputs stay within 1 mV of their final values
    * - ``error_latency_ui``
@@ -412,9 +459,9 @@ be the same in both decks, or the bench fails.
    * - ``data_latency_ui``, ``data_change_ps``, ``error_behind_data_ui``
      - full deck only: the same for the data stream, and the place of an error bit after its data bit in the serial order
    * - ``restarts``
-     - short deck: 1 when the run was repeated at a 3 ps step
+     - short deck: retries after a stopped run, at most two
    * - ``cpu_s``
-     - CPU seconds of the bench, both runs when repeated
+     - CPU seconds of the bench, every try included
 
 Results
 ~~~~~~~
