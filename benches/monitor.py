@@ -64,10 +64,11 @@ class Schedule:
         return self.start(count) + self.tail
 
 
-# The CI deck holds each code for 108 clock periods after its settling, four of them planned
+# The CI deck holds each code for 110 clock periods after its settling, four of them planned
 # inside the guard. A code change moves the clock for up to 0.4 ns at cold, which can cost the
-# window one edge. The tail lets the last samples through the pipeline and the alignment span.
-SHORT = Schedule(first=2e-9, length=14e-9, settle=0.5e-9, tail=3.2e-9, clock=1e-9)
+# window one edge, and at slow ten more samples than planned fell within the guard. The tail
+# lets the last samples through the pipeline and the alignment span.
+SHORT = Schedule(first=2e-9, length=14.25e-9, settle=0.5e-9, tail=3.2e-9, clock=1e-9)
 # The DAC taps are held at their operating point until HOLD_RELEASE. From zero supplies alone
 # they took 6.4 to 8.5 ns to come within 1 mV.
 HOLD_RELEASE = 1.5e-9
@@ -89,6 +90,8 @@ LANE_CURSORS = (15.2e-3, 63.1e-3, 13.8e-3, 0.2e-3)
 # share of samples between one and two guards from a threshold, and samples a code inside the guard
 NEAR_SHARE = 0.3
 INSIDE_PER_CODE = 4
+# near samples keep this much more than the guard, for what the ISI fit leaves at other corners
+NEAR_MARGIN = 1e-3
 # the bench fails with fewer than this share of its samples within two guards of a threshold
 NEAR_GUARD_MIN = 0.2
 WIDE, NEAR, INSIDE, BEFORE = 0, 1, 2, 3
@@ -221,8 +224,8 @@ def lane_levels(count, rng):
 def sample_plan(count, guard, rng, inside=INSIDE_PER_CODE, thresholds=None):
     """Where each sample lies: its offset from a reference threshold and that reference.
 
-    The reference is 1 for VH and 2 for VL. NEAR_SHARE of the samples lie between one and
-    two guards from a threshold, `inside` of them between half a guard and a guard, and the
+    The reference is 1 for VH and 2 for VL. NEAR_SHARE of the samples lie between one guard
+    and NEAR_MARGIN and two guards from a threshold, `inside` of them between half a guard and a guard, and the
     rest spread over +-WIDE_V at least a guard from both nominal thresholds, referred to the
     nearer one. thresholds gives VH and VL, nominal by default.
     """
@@ -232,7 +235,7 @@ def sample_plan(count, guard, rng, inside=INSIDE_PER_CODE, thresholds=None):
     kind = rng.permutation(np.repeat([WIDE, NEAR, INSIDE], [count - near - inside, near, inside]))
     side = np.where(rng.random(count) < 0.5, -1.0, 1.0)
     reference = np.where(rng.random(count) < 0.5, 1, 2)
-    distance = np.where(kind == NEAR, rng.uniform(guard, 2 * guard, count),
+    distance = np.where(kind == NEAR, rng.uniform(guard + NEAR_MARGIN, 2 * guard, count),
                         rng.uniform(guard / 2, guard, count))
     wide = clear_levels(count, vl, vh, guard, rng)
     higher = np.abs(wide - vh) < np.abs(wide - vl)
