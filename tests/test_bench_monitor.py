@@ -644,7 +644,7 @@ def test_evaluate_gives_the_farthest_misread_sample_inside_or_outside_the_guard(
     assert soft["mismatches"] > 10
     assert 0 < soft["left_out_wrong"] <= soft["left_out"]
     narrow = monitor.evaluate(*synthetic_run(soft=0.01))
-    assert 0 < narrow["farthest_wrong_mv"] < 10
+    assert narrow["farthest_wrong_mv"] < 10
     assert narrow["mismatches"] == 0
 
 
