@@ -788,7 +788,19 @@ def change_times(t, stream, edges, begin, end):
 
 def analyse(path, vdd, stop, guard, segments, schedule, data, near_share):
     t, wave = spice.read_wrdata(path, VECTORS + (DATA_VECTORS if data else []))
+    t, wave = increasing(t, wave)
     return evaluate(t, wave, vdd, stop, guard, segments, schedule, data, near_share)
+
+
+def increasing(t, wave):
+    """Drop the rows whose time does not move on.
+
+    Steps of a femtosecond or so after a breakpoint print as the same time with numdgt=7.
+    """
+    if np.any(np.diff(t) < 0):
+        raise RuntimeError("the run's time axis goes backwards")
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return t[keep], {name: values[keep] for name, values in wave.items()}
 
 
 def evaluate(t, wave, vdd, stop, guard, segments=SEGMENTS, schedule=SHORT, data=False,

@@ -663,3 +663,13 @@ def test_evaluate_fails_when_a_code_is_short_of_bits():
     wave["v(vhp)"] = wave["v(vhp)"] + moving
     with pytest.raises(RuntimeError, match="early0"):
         monitor.evaluate(t, wave, vdd, stop, guard)
+
+
+def test_rows_that_repeat_a_time_are_dropped_and_a_time_going_back_fails():
+    t = np.array([0.0, 1.0, 1.0, 1.0, 2.0, 3.0])
+    wave = {"v(a)": np.array([0.0, 1.0, 1.0, 1.0, 2.0, 3.0])}
+    kept, values = monitor.increasing(t, wave)
+    assert kept.tolist() == [0.0, 1.0, 2.0, 3.0]
+    assert values["v(a)"].tolist() == [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(RuntimeError):
+        monitor.increasing(np.array([0.0, 2.0, 1.0]), {"v(a)": np.zeros(3)})
