@@ -69,8 +69,8 @@ class Schedule:
 # window one edge, and at slow ten more samples than planned fell within the guard. The tail
 # lets the last samples through the pipeline and the alignment span.
 SHORT = Schedule(first=2e-9, length=14.25e-9, settle=0.5e-9, tail=3.2e-9, clock=1e-9)
-# The DAC taps are held at their operating point until HOLD_RELEASE. From zero supplies alone
-# they took 6.4 to 8.5 ns to come within 1 mV.
+# Every node inside the DACs is held at its operating point until HOLD_RELEASE. From zero
+# supplies alone the DACs took 6.4 to 8.5 ns to come within 1 mV.
 HOLD_RELEASE = 1.5e-9
 HOLD_TAU = 50e-12
 HOLD_OHMS = 100
@@ -96,8 +96,8 @@ NEAR_MARGIN = 1e-3
 NEAR_GUARD_MIN = 0.2
 WIDE, NEAR, INSIDE, BEFORE = 0, 1, 2, 3
 # Shares of the bit before and the bit after in a sample at the comparator inputs, from the
-# source resistance into the input capacitance. A fit on a typical run of this deck left
-# 0.04 mV rms.
+# source resistance into the input capacitance. A fit on a typical run of this deck (code
+# early 0) left 0.04 mV rms.
 SOURCE_ISI = (0.01396, 0.00606)
 
 # full deck: pad to DFE input gain at code 8 and far end to DFE input delay, at typical
