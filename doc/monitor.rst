@@ -362,7 +362,7 @@ before shows. The samples of each code are planned against the guard *g*:
    * - Samples of a code
      - Where they lie
    * - 30%
-     - between *g* and 2\ *g* from VH or VL, on either side
+     - between *g* + 1 mV and 2\ *g* from VH or VL, on either side
    * - four
      - between *g*/2 and *g* from VH or VL, so they are left out
    * - the rest
@@ -373,7 +373,7 @@ corner, from the operating point described below, so the distances hold at
 every corner. The 67 ohm source into the input capacitance leaves 1.40% of the
 bit before and 0.61% of the bit after in a sample at the clock crossing, and
 each sample's source level is set to undo that. The fit came from a typical
-run of two codes and left 0.04 mV rms. VH (code 14) and VL (code 2) are
+run of code early 0 and left 0.04 mV rms. VH (code 14) and VL (code 2) are
 asymmetric, so that swapped H and L references would show.
 
 The guard is the next 0.5 mV step above ``farthest_wrong_mv`` of the corner in
@@ -387,14 +387,17 @@ One deck runs the six codes in turn: early codes 0, 8 and 15 with
 first finds the operating point of the two DACs, and the main deck holds
 every node inside both DACs and their outputs there through 100 ohm until
 1.5 ns, while the supplies ramp up in 1 ns and the clocks start at 1 ns. From
-zero supplies alone the DACs took 6.4 to 8.5 ns to come within 1 mV, mostly
-because the select lines start low and every tap switch conducts until the
-slow pull-ups turn it off. With the holds they are within 1 mV by about
-1.1 ns. Each code lasts 14 ns, the first from 2 ns, and the first 0.5 ns after
-a code change is left out, which leaves 108 samples a code. A code change
-moves the clock for up to 0.4 ns at cold, and an edge near the start of the
-window can then be lost. A tail of 3.2 ns brings the last samples through the
-pipeline and the alignment span, and the deck stops at 89.2 ns.
+zero supplies alone the DACs took 6.4 to 8.5 ns to come within 1 mV. Holding
+only the taps and outputs left VH 17 mV high at 2.5 ns, and holding every node
+inside the DACs, the select lines included, brings both within 1 mV by about
+1.1 ns. Each code lasts 14.25 ns, the first from 2 ns, and the first 0.5 ns
+after a code change is left out, which leaves 110 samples a code, 106 of them
+planned outside the guard. A code change moves the clock for up to 0.4 ns at
+cold, and an edge near the start of the window can then be lost. At slow, 10
+more samples than planned fell within the guard in a deck with 108 samples a
+code and no 1 mV margin, and one code kept only 99. A tail of 3.2 ns brings
+the last samples through the pipeline and the alignment span, and the deck
+stops at 90.7 ns.
 
 Like the lane, the deck runs with the trapezoidal rule, a 4 ps maximum step
 and ``reltol=2e-3``. Against a 2 ps run of two codes at typical, the sampled
@@ -402,7 +405,10 @@ DFE input was within 0.04 mV rms at 4 ps, 0.08 mV rms at 5 ps and 0.19 mV rms
 with gear at 4 ps, and the decisions were the same in all four runs. Larger
 steps and gear stop with "timestep too small" after a NaN in the solution
 (see Design failures, Monitor-path bench), and the trapezoidal rule at 4 ps
-can too. A run that stops that way is tried again at 4 ps with
+can too. The stops of the full deck came at or soon after a code change
+(16.9 ns after the change at 16.0 ns, and 44.75 ns), where the PWL knots of
+the code lines cut the step, and a run that passed took 17 steps of about a
+femtosecond at 44.75 ns. A run that stops that way is tried again at 4 ps with
 ``reltol=1e-3``, and then at 3 ps, and ``restarts`` gives the number of
 retries. The data expression is split into windows of 1 ns picked by a tree
 of conditions, because one expression of every edge cost about a fifth of
@@ -466,91 +472,175 @@ from the memory table as well, but its symbols are 2 UI long and lie 26 to
 Results
 ~~~~~~~
 
-The short deck was run with ``signoff sim`` at each corner on 2026-12-20
-between 16:19 and 16:53 UTC, on the schematic netlists of commit 653d677 with
-uncommitted changes to the bench. Every comparator ran at trim code 16.
+Every run below is ``signoff sim signoff/cleom.toml monitor --corner CORNER``
+on the schematic netlists, on 2026-12-21, with every comparator at trim code
+16. The CPU seconds were taken on a machine shared with six to seven other
+simulations, which slows each Newton iteration (about 7 to 9 ms against 6.5 ms
+when it was quieter).
+
+**Mended comparator.** These runs use commit 48c3e24, which holds the mended
+``cml_comp`` and its memory table (``farthest_wrong_mv`` of 3.75, 3.66, 3.00
+and 4.89 mV at typical, slow, cold and fast), so the guard is 4.0, 4.0, 3.5 and
+5.0 mV.
+
+Typical ran through, but the bench stopped in its evaluation because 17 rows
+of the waveform file repeated the time 44.75 ns (steps of about a
+femtosecond after the code change, printed with seven digits). The bench now
+drops such rows, and the typical figures below come from the same waveforms
+judged by the committed code, with the run's wall time on one core as its CPU
+time. Slow stopped at 44.75 ns, where code late 0 begins, at 4 ps and again
+at 4 ps with ``reltol=1e-3``, and its third try at 3 ps had not finished when
+these figures were taken, so slow has none. Cold was not run on the mended
+comparator.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 16 16 16 16
 
-   * - Figure (schematic)
+   * - Figure (schematic, mended comparator)
      - typical
      - slow
      - cold
      - fast
-   * - Mismatches
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bits compared
-     - 648
-     - 638
-     - 642
-     - 655
-   * - Bits / mismatches, early 0
-     - 123 / 0
-     - 113 / 0
-     - 118 / 0
-     - 130 / 0
-   * - Bits / mismatches, early 8
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-   * - Bits / mismatches, early 15
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-   * - Bits / mismatches, late 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-   * - Bits / mismatches, late 8
-     - 105 / 0
-     - 105 / 0
-     - 104 / 0
-     - 105 / 0
-   * - Bits / mismatches, late 15
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
+   * - Guard (mV)
+     - 4.0
+     - none
+     - not run
+     - 5.0
+   * - Mismatches / bits compared
+     - 119 / 639
+     - none
+     - not run
+     - 117 / 631
+   * - Left out / of them misread
+     - 21 / 13
+     - none
+     - not run
+     - 29 / 23
+   * - Within twice the guard
+     - 252
+     - none
+     - not run
+     - 245
+   * - Farthest misread sample (mV)
+     - 13.0
+     - none
+     - not run
+     - 14.6
+   * - Edges that fit the decisions, VH / VL (mV outside the DAC outputs)
+     - 9.0 / 9.5
+     - none
+     - not run
+     - 12.25 / 9.25
+   * - Bits compared a code
+     - 105 to 108
+     - none
+     - not run
+     - 103 to 108
    * - DACs within 1 mV (ns)
-     - 7.27
-     - 8.50
-     - 7.86
-     - 6.39
+     - 1.11
+     - none
+     - not run
+     - 1.11
    * - Error latency (UI)
      - 17.7
-     - 18.7
-     - 18.7
+     - none
+     - not run
      - 16.9
    * - First demux stage sampling (ps)
      - 85.1
-     - 90.9
-     - 89.3
+     - none
+     - not run
      - 80.8
+   * - Retries
+     - 0
+     - none
+     - not run
+     - 0
    * - CPU s
-     - 855
-     - 883
-     - 909
-     - 1092
+     - about 885
+     - none
+     - not run
+     - 1,172
 
-No run was repeated (``restarts`` 0). The four corners took 3,739 CPU s in
-all, which is about a third of CI's 3 CPU hours, and typical took 855 CPU s
-against an aim of 600. The runs went two at a time on a machine shared with
-other simulations, and that load alone moves the figure a lot: the same
-16.5 ns deck at typical took 108 and 155 CPU s in two runs with the same
-18,936 Newton iterations. Nearly every step is at the 4 ps limit (250 a ns),
-and about 440 PSP transistors (the two DACs, the interpolators' code switches,
-the converters and the comparator trims) take most of each iteration.
+Every misread sample lay outside the mask and was read as inside it, at both
+thresholds, and at typical a quarter of them (37 of 132, compared or left out)
+followed a bit before on the same side of their threshold, so this is not the
+memory of the bit before alone. The decisions fit mask edges about 9 to 12 mV
+outside the DAC outputs, much as if the comparators saw the input 13 to 17%
+smaller than its value at the clock crossing against a static reference. The
+input moves by 1.5 to 2.5 mV rms within 8 ps either side of the crossing in
+this deck. ``comp_speed`` gave a farthest wrong decision of 3.75 mV at typical
+for the same comparator, so the guard from its table does not cover what the
+monitor path shows, and ``monitor_mismatches`` fails at every corner run. The
+cause is not found. A reduced deck of codes early 0 and late 15 at typical
+gave the same misreads, up to 7.8 mV, with the ``cml_comp`` of commit e1303a9,
+whose data-emitter copies of trim bit 4 are at Nx=2 and which is not merged
+here, as with the one merged.
+
+The CPU time at 4 ps is about 1,200 Newton iterations a simulated ns at 7 to
+9 ms each on the loaded machine, so 9 to 13 CPU s a ns and 885 to 1,172 CPU s
+a corner for the 90.7 ns deck, against a budget of 500. Every try that stops
+adds the time to the stop.
+
+**Comparator before the mend.** These runs used the deck at earlier commits
+with an uncommitted memory table. Its ``farthest_wrong_mv`` came from
+``comp_speed`` runs with lane-like bits on the comparator as it was before the
+mend (schematic, 2026-12-21: 12.92, 12.48, 9.30 and 14.93 mV), so the guard
+was 13.0 mV at typical and 12.5 mV at slow. Typical ran on commit 5c717e8,
+with 108 samples a code, gear at 4 ps and retries. It stopped twice (at 4 ps,
+then at 4 ps with ``reltol=1e-3``) and passed at 3 ps, which is why it took
+1,584 CPU s. Slow ran on commit d6a4a68 with the trapezoidal rule at 4 ps. It
+ran through, but the bench failed because code early 8 kept 99 compared bits,
+so its figures below come from the same waveforms, judged by the same code
+with the 100-bit minimum waived, and its CPU time is the run's wall time on
+one core. Cold and fast were not run on this comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (schematic, comparator before the mend)
+     - typical
+     - slow
+   * - Guard (mV)
+     - 13.0
+     - 12.5
+   * - Mismatches / bits compared
+     - 73 / 625
+     - 65 / 614
+   * - Left out / of them misread
+     - 23 / 6
+     - 34 / 14
+   * - Within twice the guard
+     - 337
+     - 327
+   * - Farthest misread sample (mV)
+     - 25.6
+     - 25.2
+   * - Bits compared a code
+     - 103 to 105
+     - 99 to 106
+   * - Error latency (UI)
+     - 17.7
+     - 18.7
+   * - First demux stage sampling (ps)
+     - 85.1
+     - 90.9
+   * - CPU s
+     - 1,584 (three tries)
+     - about 790
+
+At typical, all 79 misread samples, compared or left out, lay outside the
+mask and were read as inside it, and each followed a bit before on the other
+side of its threshold. The memory of the comparator as it was therefore moved
+the mask edges outward by up to 25.6 mV at typical, twice the 12.9 mV that
+``comp_speed`` gave for it, and the bench shows it.
 
 The full deck has been run once, at typical on the schematic, with codes held
 for 18.5 ns and an earlier ``cml_comp``. It compared 560 error bits with no
 mismatch, but it stopped with an error because 87 to 97 bits a code were left
 after the guard. The even data lanes matched the sign of the DFE input at
-every one of 786 DFE edges compared. The 24 ns version has not been run.
+every one of 786 DFE edges compared. The 24 ns version has not been run, nor
+has the full deck with the guard from the memory table, so ``make monitor`` is
+only known to build its decks (unit test).
