@@ -489,9 +489,8 @@ femtosecond after the code change, printed with seven digits). The bench now
 drops such rows, and the typical figures below come from the same waveforms
 judged by the committed code, with the run's wall time on one core as its CPU
 time. Slow stopped at 44.75 ns, where code late 0 begins, at 4 ps and again
-at 4 ps with ``reltol=1e-3``, and its third try at 3 ps had not finished when
-these figures were taken, so slow has none. Cold was not run on the mended
-comparator.
+at 4 ps with ``reltol=1e-3``, and passed at 3 ps, so its CPU time holds three
+tries. Cold was not run on the mended comparator.
 
 .. list-table::
    :header-rows: 1
@@ -504,62 +503,62 @@ comparator.
      - fast
    * - Guard (mV)
      - 4.0
-     - none
+     - 4.0
      - not run
      - 5.0
    * - Mismatches / bits compared
      - 119 / 639
-     - none
+     - 96 / 625
      - not run
      - 117 / 631
    * - Left out / of them misread
      - 21 / 13
-     - none
+     - 35 / 27
      - not run
      - 29 / 23
    * - Within twice the guard
      - 252
-     - none
+     - 211
      - not run
      - 245
    * - Farthest misread sample (mV)
      - 13.0
-     - none
+     - 11.5
      - not run
      - 14.6
    * - Edges that fit the decisions, VH / VL (mV outside the DAC outputs)
      - 9.0 / 9.5
-     - none
+     - 9 / 8.75
      - not run
      - 12.25 / 9.25
    * - Bits compared a code
      - 105 to 108
-     - none
+     - 103 to 105
      - not run
      - 103 to 108
    * - DACs within 1 mV (ns)
      - 1.11
-     - none
+     - 1.08
      - not run
      - 1.11
    * - Error latency (UI)
      - 17.7
-     - none
+     - 18.7
      - not run
      - 16.9
    * - First demux stage sampling (ps)
      - 85.1
-     - none
+     - 90.9
      - not run
      - 80.8
    * - Retries
      - 0
-     - none
+     - 2
      - not run
      - 0
    * - CPU s
      - about 885
-     - none
+     - 2,089
      - not run
      - 1,172
 
@@ -581,7 +580,7 @@ here, as with the one merged.
 The CPU time at 4 ps is about 1,200 Newton iterations a simulated ns at 7 to
 9 ms each on the loaded machine, so 9 to 13 CPU s a ns and 885 to 1,172 CPU s
 a corner for the 90.7 ns deck, against a budget of 500. Every try that stops
-adds the time to the stop.
+adds the time to the stop (2,089 CPU s at slow).
 
 **Comparator before the mend.** These runs used the deck at earlier commits
 with an uncommitted memory table. Its ``farthest_wrong_mv`` came from
