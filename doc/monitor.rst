@@ -66,9 +66,10 @@ from a rising DFE edge at the comparator clock pins to the next crossing of
 the stream at the demux input, and the latency runs from the sampling
 instant to the falling ``ck2o`` edge that reads the word, for the bit in
 lane 0. The figures come from the schematic at the typical corner, in the
-full-deck run and the short-deck run described under Monitor-path bench,
-which had different versions of ``cml_comp``. The short deck has no data
-path, so it gives no data figures.
+full-deck run described under Monitor-path bench and in the short-deck run of
+2026-12-20 (``signoff sim`` at 16:19 UTC on commit 653d677, with the 2-UI
+symbols that the short deck used then), which had different versions of
+``cml_comp``. The short deck has no data path, so it gives no data figures.
 
 .. list-table::
    :header-rows: 1
@@ -647,30 +648,73 @@ the nets that the deck keeps is carried as capacitors per side:
 The last column compares two 10.5 ns decks, one with these capacitors and one
 with the real DFE comparators and two data demuxes whose inputs are held.
 
-The data are 2-UI symbols of random level with the lane's tanh edges, placed
-so that each monitor sample falls near the middle of one. A fifth spread over
-±120 mV and the rest lie 26 to 50 mV from a nominal threshold, on either
-side. The wide ones also keep 26 mV from both thresholds. VH (code 14) and
-VL (code 2) sit up to 4.6 mV from nominal at the corners, so no sample should
-fall within the 18 mV guard. The thresholds are asymmetric, so that swapped
-H and L references would show.
+The DFE input carries 16 Gb/s bits with the lane's tanh edges (15 ps from
+20 to 80%). Each monitor sample sits in the middle of its own bit, and the bit
+before it takes one of the sixteen levels that the lane's cursors give at the
+DFE input (h−1, h0, h1 and h2 of 15.2, 63.1, 13.8 and 0.2 mV, from the model
+bench at the trained codes, typical), so it lies between 34 and 92 mV on
+either side of zero, as in the lane. A sample just beyond VH therefore mostly
+follows a bit well below it, which is where the comparator's memory of the bit
+before shows. The samples of each code are planned against the guard *g*:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Samples of a code
+     - Where they lie
+   * - 30%
+     - between *g* + 1 mV and 2\ *g* from VH or VL, on either side
+   * - four
+     - between *g*/2 and *g* from VH or VL, so they are left out
+   * - the rest
+     - spread over ±120 mV, at least *g* from both thresholds
+
+The samples are planned against VH and VL as the DACs give them at the
+corner, from the operating point described below, so the distances hold at
+every corner. The 67 ohm source into the input capacitance leaves 1.40% of the
+bit before and 0.61% of the bit after in a sample at the clock crossing, and
+each sample's source level is set to undo that. The fit came from a typical
+run of code early 0 and left 0.04 mV rms. VH (code 14) and VL (code 2) are
+asymmetric, so that swapped H and L references would show.
+
+The guard is the next 0.5 mV step above ``farthest_wrong_mv`` of the corner in
+``benches/comp_memory.toml``, the memory table that ``make comp-memory``
+writes from the ``comp_speed`` bench. A figure on a step goes to the next one,
+because the table gives 0.1 mV. A missing table, corner or figure, or one that
+is not a number, fails the bench.
 
 One deck runs the six codes in turn: early codes 0, 8 and 15 with
-``err_late`` low, then late codes 0, 8 and 15 with it high. It starts from
-zero supplies with the clocks at 2 ns. The DACs come within 1 mV of their
-final values 6.4 to 8.5 ns after the start. The first code lasts until
-22.625 ns, so that it still holds 105 clock periods if the DACs take 9.5 ns.
-Every other code lasts 13.625 ns, of which the first 0.5 ns after the code
-change are left out, which also leaves 105 periods. A code change moves the
-clock for up to 0.4 ns at cold, and an edge near the start of the window can
-then be lost, so a code holds 104 or 105 samples. A tail of 3.2 ns brings the
-last samples through the pipeline and the alignment span, and the deck stops
-at 93.95 ns. Like the lane, it runs with a 4 ps maximum step and
-``reltol=2e-3``. At fast the reference transistor of the ``ck2o`` converter
-ran into a self-heating NaN and "timestep too small" at 88 ns, so a run that
-stops that way is repeated once at a 3 ps step, and ``restarts`` gives the
-count. Gear stopped the same way at 2.7 ns, and a 6 ps step stopped at
-typical.
+``err_late`` low, then late codes 0, 8 and 15 with it high. A run of its own
+first finds the operating point of the two DACs, and the main deck holds
+every node inside both DACs and their outputs there through 100 ohm until
+1.5 ns, while the supplies ramp up in 1 ns and the clocks start at 1 ns. From
+zero supplies alone the DACs took 6.4 to 8.5 ns to come within 1 mV. Holding
+only the taps and outputs left VH 17 mV high at 2.5 ns, and holding every node
+inside the DACs, the select lines included, brings both within 1 mV by about
+1.1 ns. Each code lasts 14.25 ns, the first from 2 ns, and the first 0.5 ns
+after a code change is left out, which leaves 110 samples a code, 106 of them
+planned outside the guard. A code change moves the clock for up to 0.4 ns at
+cold, and an edge near the start of the window can then be lost. At slow, 10
+more samples than planned fell within the guard in a deck with 108 samples a
+code and no 1 mV margin, and one code kept only 99. A tail of 3.2 ns brings
+the last samples through the pipeline and the alignment span, and the deck
+stops at 90.7 ns.
+
+Like the lane, the deck runs with the trapezoidal rule, a 4 ps maximum step
+and ``reltol=2e-3``. Against a 2 ps run of two codes at typical, the sampled
+DFE input was within 0.04 mV rms at 4 ps, 0.08 mV rms at 5 ps and 0.19 mV rms
+with gear at 4 ps, and the decisions were the same in all four runs. Larger
+steps and gear stop with "timestep too small" after a NaN in the solution
+(see Design failures, Monitor-path bench), and the trapezoidal rule at 4 ps
+can too. The stops of the full deck came at or soon after a code change
+(16.9 ns after the change at 16.0 ns, and 44.75 ns), where the PWL knots of
+the code lines cut the step, and a run that passed took 17 steps of about a
+femtosecond at 44.75 ns. A run that stops that way is tried again at 4 ps with
+``reltol=1e-3``, and then at 3 ps, and ``restarts`` gives the number of
+retries. The data expression is split into windows of 1 ns picked by a tree
+of conditions, because one expression of every edge cost about a fifth of
+each iteration.
 
 For each monitor edge after the settling time of its code, and after both DAC
 outputs have settled to within 1 mV, the DFE input and both DAC outputs are
@@ -679,7 +723,8 @@ between them. Samples within the guard of either threshold are left out. The
 error lanes are read on the falling ``ck2o`` edge, put in serial order, and
 aligned with the hits at a single latency for the whole deck. A bit slip
 between any two codes would therefore show as mismatches. The bench fails
-when a code has fewer than 100 compared bits.
+when a code has fewer than 100 compared bits, or when fewer than a fifth of
+the samples compared or left out lie within twice the guard of a threshold.
 
 The full deck holds the pads, both CTLE stages, the level shifters, the DFE
 comparators, muxes and latches, and all three demuxes beside the monitor
@@ -689,7 +734,9 @@ PWL edges. Two decks run side by side, one for the early codes and one for
 the late codes, each from zero supplies with 24 ns a code. The even data
 lanes are aligned with the sign of the DFE input at the DFE edges in the same
 way, which gives the error bit's place beside its data bit. That place must
-be the same in both decks, or the bench fails.
+be the same in both decks, or the bench fails. The full deck takes its guard
+from the memory table as well, but its symbols are 2 UI long and lie 26 to
+50 mV from a nominal threshold, so it has no near-guard check.
 
 .. list-table::
    :header-rows: 1
@@ -704,7 +751,13 @@ be the same in both decks, or the bench fails.
    * - ``bits_CODE``, ``mismatches_CODE``
      - the same for each of the six codes
    * - ``guard_mv``
-     - distance from a threshold within which samples are left out
+     - distance from a threshold within which samples are left out, from the memory table
+   * - ``left_out``, ``left_out_wrong``
+     - samples left out within the guard, and how many of them the error lanes misread
+   * - ``near_guard``
+     - samples compared or left out that lie within twice the guard, at least a fifth of them
+   * - ``farthest_wrong_mv``
+     - largest distance from a threshold of a misread sample, compared or left out
    * - ``dac_settled_ns``
      - time after which both DAC outputs stay within 1 mV of their final values
    * - ``error_latency_ui``
@@ -714,98 +767,181 @@ be the same in both decks, or the bench fails.
    * - ``data_latency_ui``, ``data_change_ps``, ``error_behind_data_ui``
      - full deck only: the same for the data stream, and the place of an error bit after its data bit in the serial order
    * - ``restarts``
-     - short deck: 1 when the run was repeated at a 3 ps step
+     - short deck: retries after a stopped run, at most two
    * - ``cpu_s``
-     - CPU seconds of the bench, both runs when repeated
+     - CPU seconds of the bench, every try included
 
 Results
 ~~~~~~~
 
-The short deck was run with ``signoff sim`` at each corner on 2026-12-20
-between 16:19 and 16:53 UTC, on the schematic netlists of commit 653d677 with
-uncommitted changes to the bench. Every comparator ran at trim code 16.
+Every run below is ``signoff sim signoff/cleom.toml monitor --corner CORNER``
+on the schematic netlists, on 2026-12-21, with every comparator at trim code
+16. The CPU seconds were taken on a machine shared with six to seven other
+simulations, which slows each Newton iteration (about 7 to 9 ms against 6.5 ms
+when it was quieter).
+
+**Mended comparator.** These runs use commit 48c3e24, which holds the mended
+``cml_comp`` and its memory table (``farthest_wrong_mv`` of 3.75, 3.66, 3.00
+and 4.89 mV at typical, slow, cold and fast), so the guard is 4.0, 4.0, 3.5 and
+5.0 mV.
+
+Typical ran through, but the bench stopped in its evaluation because 17 rows
+of the waveform file repeated the time 44.75 ns (steps of about a
+femtosecond after the code change, printed with seven digits). The bench now
+drops such rows, and the typical figures below come from the same waveforms
+judged by the committed code, with the run's wall time on one core as its CPU
+time. Slow stopped at 44.75 ns, where code late 0 begins, at 4 ps and again
+at 4 ps with ``reltol=1e-3``, and passed at 3 ps, so its CPU time holds three
+tries. Cold was not run on the mended comparator.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 16 16 16 16
 
-   * - Figure (schematic)
+   * - Figure (schematic, mended comparator)
      - typical
      - slow
      - cold
      - fast
-   * - Mismatches
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bits compared
-     - 648
-     - 638
-     - 642
-     - 655
-   * - Bits / mismatches, early 0
-     - 123 / 0
-     - 113 / 0
-     - 118 / 0
-     - 130 / 0
-   * - Bits / mismatches, early 8
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-   * - Bits / mismatches, early 15
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-   * - Bits / mismatches, late 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-   * - Bits / mismatches, late 8
-     - 105 / 0
-     - 105 / 0
-     - 104 / 0
-     - 105 / 0
-   * - Bits / mismatches, late 15
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
-     - 105 / 0
+   * - Guard (mV)
+     - 4.0
+     - 4.0
+     - not run
+     - 5.0
+   * - Mismatches / bits compared
+     - 119 / 639
+     - 96 / 625
+     - not run
+     - 117 / 631
+   * - Left out / of them misread
+     - 21 / 13
+     - 35 / 27
+     - not run
+     - 29 / 23
+   * - Within twice the guard
+     - 252
+     - 211
+     - not run
+     - 245
+   * - Farthest misread sample (mV)
+     - 13.0
+     - 11.5
+     - not run
+     - 14.6
+   * - Edges that fit the decisions, VH / VL (mV outside the DAC outputs)
+     - 9.0 / 9.5
+     - 9 / 8.75
+     - not run
+     - 12.25 / 9.25
+   * - Bits compared a code
+     - 105 to 108
+     - 103 to 105
+     - not run
+     - 103 to 108
    * - DACs within 1 mV (ns)
-     - 7.27
-     - 8.50
-     - 7.86
-     - 6.39
+     - 1.11
+     - 1.08
+     - not run
+     - 1.11
    * - Error latency (UI)
      - 17.7
      - 18.7
-     - 18.7
+     - not run
      - 16.9
    * - First demux stage sampling (ps)
      - 85.1
      - 90.9
-     - 89.3
+     - not run
      - 80.8
+   * - Retries
+     - 0
+     - 2
+     - not run
+     - 0
    * - CPU s
-     - 855
-     - 883
-     - 909
-     - 1092
+     - about 885
+     - 2,089
+     - not run
+     - 1,172
 
-No run was repeated (``restarts`` 0). The four corners took 3,739 CPU s in
-all, which is about a third of CI's 3 CPU hours, and typical took 855 CPU s
-against an aim of 600. The runs went two at a time on a machine shared with
-other simulations, and that load alone moves the figure a lot: the same
-16.5 ns deck at typical took 108 and 155 CPU s in two runs with the same
-18,936 Newton iterations. Nearly every step is at the 4 ps limit (250 a ns),
-and about 440 PSP transistors (the two DACs, the interpolators' code switches,
-the converters and the comparator trims) take most of each iteration.
+Every misread sample lay outside the mask and was read as inside it, at both
+thresholds, and at typical a quarter of them (37 of 132, compared or left out)
+followed a bit before on the same side of their threshold, so this is not the
+memory of the bit before alone. The decisions fit mask edges about 9 to 12 mV
+outside the DAC outputs, much as if the comparators saw the input 13 to 17%
+smaller than its value at the clock crossing against a static reference. The
+input moves by 1.5 to 2.5 mV rms within 8 ps either side of the crossing in
+this deck. ``comp_speed`` gave a farthest wrong decision of 3.75 mV at typical
+for the same comparator, so the guard from its table does not cover what the
+monitor path shows, and ``monitor_mismatches`` fails at every corner run. The
+cause is not found. A reduced deck of codes early 0 and late 15 at typical
+gave the same misreads, up to 7.8 mV, with the ``cml_comp`` of commit e1303a9,
+whose data-emitter copies of trim bit 4 are at Nx=2 and which is not merged
+here, as with the one merged.
+
+The CPU time at 4 ps is about 1,200 Newton iterations a simulated ns at 7 to
+9 ms each on the loaded machine, so 9 to 13 CPU s a ns and 885 to 1,172 CPU s
+a corner for the 90.7 ns deck, against a budget of 500. Every try that stops
+adds the time to the stop (2,089 CPU s at slow).
+
+**Comparator before the mend.** These runs used the deck at earlier commits
+with an uncommitted memory table. Its ``farthest_wrong_mv`` came from
+``comp_speed`` runs with lane-like bits on the comparator as it was before the
+mend (schematic, 2026-12-21: 12.92, 12.48, 9.30 and 14.93 mV), so the guard
+was 13.0 mV at typical and 12.5 mV at slow. Typical ran on commit 5c717e8,
+with 108 samples a code, gear at 4 ps and retries. It stopped twice (at 4 ps,
+then at 4 ps with ``reltol=1e-3``) and passed at 3 ps, which is why it took
+1,584 CPU s. Slow ran on commit d6a4a68 with the trapezoidal rule at 4 ps. It
+ran through, but the bench failed because code early 8 kept 99 compared bits,
+so its figures below come from the same waveforms, judged by the same code
+with the 100-bit minimum waived, and its CPU time is the run's wall time on
+one core. Cold and fast were not run on this comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (schematic, comparator before the mend)
+     - typical
+     - slow
+   * - Guard (mV)
+     - 13.0
+     - 12.5
+   * - Mismatches / bits compared
+     - 73 / 625
+     - 65 / 614
+   * - Left out / of them misread
+     - 23 / 6
+     - 34 / 14
+   * - Within twice the guard
+     - 337
+     - 327
+   * - Farthest misread sample (mV)
+     - 25.6
+     - 25.2
+   * - Bits compared a code
+     - 103 to 105
+     - 99 to 106
+   * - Error latency (UI)
+     - 17.7
+     - 18.7
+   * - First demux stage sampling (ps)
+     - 85.1
+     - 90.9
+   * - CPU s
+     - 1,584 (three tries)
+     - about 790
+
+At typical, all 79 misread samples, compared or left out, lay outside the
+mask and were read as inside it, and each followed a bit before on the other
+side of its threshold. The memory of the comparator as it was therefore moved
+the mask edges outward by up to 25.6 mV at typical, twice the 12.9 mV that
+``comp_speed`` gave for it, and the bench shows it.
 
 The full deck has been run once, at typical on the schematic, with codes held
 for 18.5 ns and an earlier ``cml_comp``. It compared 560 error bits with no
 mismatch, but it stopped with an error because 87 to 97 bits a code were left
 after the guard. The even data lanes matched the sign of the DFE input at
-every one of 786 DFE edges compared. The 24 ns version has not been run.
+every one of 786 DFE edges compared. The 24 ns version has not been run, nor
+has the full deck with the guard from the memory table, so ``make monitor`` is
+only known to build its decks (unit test).

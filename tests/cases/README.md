@@ -51,3 +51,11 @@ measurements.
 | `comp_memory_example.toml` | a memory table with every corner and key (`tests/test_bench_comp_speed.py`) |
 | `comp_memory_garbled.toml` | slow missing, cold without `farthest_wrong_mv`, fast with `share` as text (`tests/test_bench_comp_speed.py`) |
 | `comp_memory_two_corners.toml` | typical and slow with different shares, so that the model bench's reader is seen to take its own corner (`tests/test_model_bench.py`) |
+
+## Memory tables for the monitor bench
+
+`monitor_memory_good.toml`, `monitor_memory_bad.toml` and
+`monitor_memory_garbled.toml` feed the monitor bench's reader of the memory
+table, and their figures are made up. The good table has every corner, the bad
+one breaks each corner in its own way (a missing key, a string, a boolean, a
+NaN), and the garbled one is not TOML.
