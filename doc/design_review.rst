@@ -362,20 +362,58 @@ stand in ``signoff/pending`` under the key named.
      - Comparator memory of 8.3 to 9.0% of the bit before moves the mask
        edges by more than a DAC step, and the model carries none of it.
      - blocker
-     - Open (``monitor-soft-edges``).
-     - Not built yet.
+     - ``comp_speed`` with lane-like bits (the bit before spread over ±h0,
+       samples within 20 mV of each threshold) found the comparator as built
+       keeping 12.5 to 19.5% of the bit before, with wrong decisions up to
+       14.9 mV. ``cml_comp`` now has 189 ohm preamp loads at twice the
+       current (the pole near 5 ps, no Vbe added), a 2 mA master on 125 ohm
+       and MIM capacitors from each slave output to the master output of the
+       same sign against kickback. ``comp_speed`` runs in CI at every corner
+       and writes ``benches/comp_memory.toml`` through ``make comp-memory``.
+       The model reads each decision as the sample plus the corner's share of
+       the bit before, in both conditioned eyes, the MER, the BER and the
+       bathtub (Statistical model, Comparator memory). Open: the monitor
+       bench still misreads samples up to 11.5 to 14.6 mV outside the
+       thresholds (T5, ``monitor-soft-edges``).
+     - Rows ``comp_farthest_wrong`` (3.75, 3.66, 3.00 and 4.81 mV at
+       typical, slow, cold and fast, limit 5.5) and ``comp_memory_table`` at
+       every corner; known-answer tests of the share fit and of the model's
+       decision equation.
    * - T4
      - Trims are found and read at the master outputs with static clocks,
        not through the paths that the logic reads.
      - major
-     - Open (``bench-offset``).
-     - Not built yet.
+     - Open (``bench-offset``, ``trip_points_agree``). The ``trip_agree``
+       bench reads ``dep`` through the DFE select, ``lat_e`` and the data
+       demux, and ``mle`` and ``mhe`` through ``err_xor``, the error select
+       and the error demux under ``calvl`` and ``calvh``, against their
+       static trip points. On the mended comparator the hysteresis of
+       ``dep`` and ``mle`` fell to 0.8 to 1.3 mV, but ``mhe`` trips 3.4 to
+       4.8 mV above its static point and the static point of ``dep`` drifts
+       by about 2 mV while the clocks run, so the row reads 3.72 to 4.82 mV
+       (first attempt).
+     - Row ``trip_points_agree`` (at most 1 mV, every corner), which fails
+       and stands pending, and the tests of the trip-point bench.
    * - T5
      - The monitor bench places no sample within the guard band, and the
        DFE case crosses h1 through ideal switches.
      - major
-     - Open (``monitor-soft-edges``, ``dfe-case-switches``).
-     - Not built yet.
+     - The monitor bench feeds 1-UI bits at the lane's levels before each
+       sample, with at least a fifth of its samples within twice the guard,
+       takes the guard from the memory table and prints what it left out. It
+       now shows the edges: 119, 96 and 117 error bits of about 630 misread
+       at typical, slow and fast on the mended comparator, every one an
+       outside sample read inside, up to 14.6 mV beyond a threshold, so
+       ``monitor_mismatches`` fails and stands pending with
+       ``monitor-soft-edges``. In the DFE case the wrong sign comes from a
+       step of the h1 code from k to 15 − k through the slice's ``lshift``
+       cells, with the DAC outputs wired to the comparators and every compared
+       bit after the DAC has settled within 1 mV. No B source or ideal switch
+       remains between blocks of the PRBS run (the pulse runs, which end at
+       2.7 ns, keep ideal rails at the settled codes).
+     - Rows ``monitor_mismatches`` and ``monitor_bits``; rows ``dfe_errors``,
+       ``dfe_bits``, ``dfe_wrong_sign_errors`` and ``dfe_dac_settled`` at
+       every corner, and the fault ``dfe-select-polarity``.
    * - T6
      - The DFE loop margin has no bound at the overdrive of a 1e-12 error
        rate, and hold is unchecked.
@@ -421,8 +459,15 @@ stand in ``signoff/pending`` under the key named.
      - The lane runs 15 minutes silent, and its results land where nothing
        names them.
      - minor
-     - Open (``lane-new-user``).
-     - Not built yet.
+     - Every bench that runs ngspice through the shared runner prints a line
+       at least every minute with the runs done and how far the current run
+       has simulated, and the lane prints a line as its PRBS run starts.
+       ``make lane`` checks ngspice, signoff, the kit and the Python packages
+       first, follows the lane's log while it runs, and names where the table
+       and the log land. The README puts Running it ahead of the results.
+     - Tests of the progress line. A run of ``make tools`` with
+       ``PDK_ROOT`` set to a folder without the kit stopped with its message
+       (2026-12-21).
    * - T11
      - The sequencer was one always block of about 550 lines, the benches
        build their own sources and decks, and the slice has no port table.
@@ -438,8 +483,13 @@ stand in ``signoff/pending`` under the key named.
      - Followers between preamp and master do not fit the cold corner, and a
        master reset alone leaves the preamp's share.
      - blocker
-     - Open, with T3 (``monitor-soft-edges``).
-     - Not built yet.
+     - No followers. The preamp pole is halved by 189 ohm loads at twice the
+       current with no Vbe added, and the kickback is cured with MIM
+       capacitors rather than junctions. No reset phase of the master was
+       built: on a slow ramp at a fixed clock the trip points remain about
+       6 mV apart at typical, most of it from self-heating of the master's
+       hold pair (Monitor path, Trip points on a slow ramp).
+     - Row ``comp_farthest_wrong`` at every corner, and ``make comp-ramp``.
    * - T13
      - A ΔVbe/R core alone cannot hold I·R within ±10%.
      - major
@@ -448,8 +498,14 @@ stand in ``signoff/pending`` under the key named.
    * - T14
      - A clocked trim search of every draw cannot fit CI.
      - major
-     - Open, with T4 (``bench-offset``).
-     - Not built yet.
+     - CI keeps the static search and adds the ``trip_agree`` bench. The
+       clocked search of every draw is ``make offset-clocked``; on draws 1
+       and 2 at typical it moved 8 of 16 trims by one or two codes and left
+       three comparators a draw past 8 mV read with the clocks held, at
+       1,474 and 1,543 CPU s a draw. Draws 3 to 8 and the other corners were
+       not run.
+     - ``make offset-clocked``, recorded in Comparator offset, Clocked
+       search.
    * - T15
      - The first CPU budget table did not add up.
      - major
@@ -460,5 +516,10 @@ stand in ``signoff/pending`` under the key named.
      - With the far end sending, one fixed-seed draw runs out of trim at slow
        and cold.
      - major
-     - Open, with T4 (``bench-offset``).
-     - Not built yet.
+     - The trim bank spans more than ±80 mV at every corner with its five
+       bits (+88.2 and −82.6 mV at cold, the narrowest), with a step of 5.5
+       to 7.2 mV. ``comparator_offset`` is judged on the search with the far
+       end sending, and ``offset_trim_in_range`` fails a draw that never
+       brackets its trip point.
+     - Rows ``comparator_offset`` and ``offset_trim_in_range``, eight
+       samples at every corner, and ``make comp-trim``.

@@ -647,3 +647,87 @@ off. A single npn13G2 reads an AC gain of −4.10 at 1 kHz against a DC slope of
 the heating in with the wrong sign at low frequency. The model bench now
 steps the code-8 chain at every corner and fits the tail, about 13% of the
 pulse level settling with about 12 ns.
+
+Comparator without memory
+-------------------------
+
+**Bits before of 60 to 160 mV understated the memory.** The master saturates
+on large bits, so the fitted share fell with the size of the bit before. With
+the bit before spread over ±h0, as in the lane, the comparator as built kept
+12.5 to 19.5% of it, against 8.3 to 9.0% on the old stimulus. ``comp_speed``
+now spreads the bit before over ±62.6 mV.
+
+**Trim current in the reference pair only.** With 163 ohm emitter resistors
+the reference pair had more gain than the data pair, and far thresholds read
+3 to 6% high. Two copies of trim bit 4 held on at the data emitters make both
+pairs carry the same current at every corner.
+
+**A trim bank of one current density lifted vbt at start-up.** The Cbc of the
+wider bank pushed vbt to 1.09 V while the supplies rose, ``bias_gen`` latched
+with its reference saturated, and the run stopped on a NaN in the
+self-heating limiter at fast. Bits 2 to 4 now run at 82 µA per Nx, which
+keeps the bank's capacitance on vbt small.
+
+**Copies with long collector resistors gave a negative share.** Their
+capacitance on the data emitters lifted the preamp's gain at high frequency,
+and the fit read −0.05. They now have short collector resistors.
+
+**An Nx=2 hold pair or 150 ohm master loads stopped the fast run.** The slave
+tail was in soft saturation at the clock crossing (Vbc about +0.32 V) when the
+self-heating limiter received NaN. The cause was not found, and the hold pair
+stays at Nx=1, which leaves about 6 mV between the trip points on a slow
+ramp, most of it from self-heating of that pair.
+
+**Clocking while vbt settles.** A comparator clocked at 2 ns at fast stopped
+the start-up. ``comp_speed`` starts its clock at 3 ns.
+
+**Mismatch draws follow the deck.** The kit draws each device's mismatch in
+the order of the deck, so removing idle blocks from the offset deck gave every
+sample a new draw (on sample 1 at typical the trims moved by up to 5 codes).
+The offset doc says which draws its figures come from.
+
+**DAC entering calibration undershoots.** 0.6 ns after ``calvh`` switched, VH
+was up to 18 mV off and the input against it was not monotonic. The
+trip-point ramps start 1 ns after the switch, and each input is taken against
+the reference at the same instant.
+
+**Odd DFE comparators with static clocks.** With ``ckd`` held, the odd
+comparators' masters hold, and the static search in the clocked deck flagged
+``dop`` and ``dom`` at code 0. They now have clock nets of their own that
+carry ``ckd`` crossed while the clocks run.
+
+**Late decisions in the clocked search.** 5 to 6% of the decisions held at the
+demux inputs differ from the slave read 0.75 of a period after the edge. The
+logic counts what the path took, so the clocked search counts at the demux
+inputs.
+
+**Level shifters are slow on heavy code lines.** From zero supplies the CTLE's
+top code line comes within 25 mV of vcc only after 7.4 ns (fast) to 11.7 ns
+(slow), and a step of the h1 code kicks ``calh`` to −0.66 to −0.81 V through
+the gate capacitance of the DAC's pass gates, which takes 5 to 9 ns to
+recover. The DFE case waits for the h1 DAC only. Both are open.
+
+**The monitor's DACs took 6.4 to 8.5 ns to settle from zero supplies.**
+Holding only the taps and outputs left VH 17 mV high at 2.5 ns. The monitor
+bench now finds the DACs' operating point in a run of its own and holds every
+node inside them, select lines included, until 1.5 ns, so both settle within
+1 mV by 1.1 ns.
+
+**One expression for every data edge cost a fifth of each iteration.** The
+monitor bench's B sources now hold only the edges of a 1 ns window each.
+
+**The monitor's edges are wider than ``comp_speed`` shows (open).** With
+lane-like bits before each sample, the mended comparator reads samples up to
+11.5 to 14.6 mV outside VH and VL as inside the mask, against farthest wrong
+decisions of 3.66 to 4.89 mV in ``comp_speed``. The decisions fit edges 9 to
+12 mV outside the DAC outputs, and a quarter of the misreads follow a bit
+before on the same side, so memory is not the whole cause. The DAC outputs are
+clean at the sampling instants. The cause is not found.
+
+**The slow corner's model cost is its operating points.** At 100 °C each
+operating point of the CTLE chain needs about 2,200 Newton iterations (direct
+Newton fails, dynamic gmin stepping stalls near 4.5e-5 S, true gmin stepping
+converges) against 14 at typical. No solver option cut it safely, and source
+stepping found no operating point at CTLE code 11. The mended comparator's
+35 trim operating points in the model's comparator deck also need gmin
+stepping now, about 35 s more a corner. Both are open.
