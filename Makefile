@@ -128,3 +128,20 @@ plants-slip: all
 	cd $(SLIP_COPY) && signoff sim benches/long.toml plants --corner typical --out build/long/plants-typical
 	$(PYTHON) model/reduce_plant.py $(SLIP_COPY)/build/long/plants-typical/spec/plants/typical/plant_15db.json \
 	  tests/cases/model_plant_ctle_slip_typical_15db.json
+
+# monitor comparators on lane-like bits whose mean is zero, and the same deck with self-heating off
+# in the master's sampling and hold pairs (Monitor path, Self-heating of the master)
+THERMAL_RUNS := build/thermal
+THERMAL_COOL := $(THERMAL_RUNS)/cool
+.PHONY: comp-thermal comp-thermal-cool
+comp-thermal: all
+	signoff sim benches/thermal.toml comp_thermal --corner $(CORNER) --out $(THERMAL_RUNS)/run-$(CORNER)
+
+comp-thermal-cool: all
+	rm -rf $(THERMAL_COOL)
+	mkdir -p $(THERMAL_COOL)
+	cp circuits/*.sp $(THERMAL_COOL)/
+	sed -i -E '/^XQm(sp|sn|hp|hn) .*npn13G2/ s/(Nx=[0-9]+)/\1 selft=0/' $(THERMAL_COOL)/cml_comp.sp
+	test "$$(grep -c 'selft=0' $(THERMAL_COOL)/cml_comp.sp)" = 4
+	signoff sim benches/thermal.toml comp_thermal -D cells=$(THERMAL_COOL) --corner $(CORNER) \
+	  --out $(THERMAL_RUNS)/cool-$(CORNER)

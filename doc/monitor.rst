@@ -582,6 +582,111 @@ clock at 1.5 ns the fast run of the comparator as committed stopped once and
 ran through on its repeat with a 2 ns ramp (281 CPU s). Decks that clock the
 comparator while vbt is still high at fast can meet the same stop.
 
+Self-heating of the master
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We traced the wide mask edges of the monitor bench (see Results) to
+self-heating in the master latch. In the kit model every transistor has its own thermal
+node with a time constant near 5 ns (an Nx=1 device has about 11 K/mW and
+0.43 pJ/K), so its temperature follows its power averaged over some 80 bits.
+On lane-like bits the comparator at VH decides "below" for most samples, and
+the comparator at VL "above". The sampling-pair transistor on that side
+carries most of the 2 mA master current while the master tracks, and the
+hold-pair transistor of that decision carries it while the master holds. Both
+warm, their Vbe falls, and when a sample close to the
+threshold arrives the master leans towards the usual decision. An outside
+sample is then read inside, at both thresholds, whatever the bit before.
+``comp_speed`` centres its data on each threshold, so its decisions are
+balanced and it does not see this.
+
+``benches/comp_thermal.py`` shows it in a small deck (``make comp-thermal``,
+that is ``signoff sim benches/thermal.toml comp_thermal``). It is the
+``comp_speed`` deck with two comparators, one on VH at code 14 and one on
+code 1, whose data are the mirror image. Every bit before a sample, and half
+the sampled bits, are lane bits of 34 to 92 mV on either side of zero, and the
+other sampled bits lie within 20 mV of the threshold as in ``comp_speed``. A
+fit of the decisions gives the mask edge of each comparator, positive when it
+lies outside the DAC output. ``make comp-thermal-cool`` runs the same deck on
+a copy of the cells with self-heating off (``selft=0``) in the master's
+sampling and hold pairs.
+
+.. list-table:: ``comp_thermal``, schematic, 200 samples a comparator (2026-12-21)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - typical, master pairs without self-heating
+     - fast
+   * - Mask edge outside the DAC output, VH / VL (mV)
+     - 6.5 / 5.5
+     - 1.75 / 0.5
+     - 8.25 / 6.25
+   * - Farthest misread sample (mV)
+     - 9.05
+     - 2.01
+     - 12.12
+   * - Misreads, VH / VL (all outside read inside)
+     - 39 / 33
+     - 16 / 12
+     - 25 / 19
+   * - CPU s
+     - 137
+     - 114
+     - 156
+
+The runs shared the machine with a CI run. To find which devices matter, a
+diagnostic version of the deck (the same stimulus with another draw of the
+bits) ran on copies of the cell with self-heating off in one group of
+devices at a time, at typical:
+
+.. list-table:: Mask edges with self-heating off in part of the comparator, schematic, typical (2026-12-21)
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Self-heating off in
+     - VH / VL edge (mV)
+     - farthest misread (mV)
+   * - no device
+     - 9.75 / 8.75
+     - 9.36
+   * - both preamp pairs and their tails
+     - 8.75 / 5.75
+     - 8.03
+   * - the master's sampling pair
+     - 5.25 / 4.25
+     - 5.10
+   * - the master's hold pair
+     - 5.5 / 4.25
+     - 5.10
+   * - the whole master
+     - 1.0 / 1.0
+     - 2.11
+
+The edge grew over the run, from about 5.5 mV in the first quarter of the
+samples to 9.75 mV in the last (VH, no device off), as the temperatures built
+up. With every sampled bit within 20 mV of the threshold, the data spend more
+time near it and the edges were 6.0 and 4.0 mV, and 0.5 mV with self-heating
+off in the whole comparator. Reading the input up to 12 ps either side of the
+clock crossing moves that VH edge by at most 1.25 mV (5.0 to 6.25 mV), and the
+best fit lies about 8 ps before the crossing. A share of the bit after fits
+as 0 to −0.03, and the DAC outputs at the sampling instants were within 0.36 mV rms
+of their mean, so neither the aperture nor the kickback into the DAC is the
+cause in this deck. The monitor bench has two comparators on each DAC, which
+this deck does not test.
+
+Larger master pairs are not the cure. With sampling and hold pairs of Nx=4,
+the diagnostic deck gave edges of 15.25 mV and a share of the bit before of
+0.22 to 0.32, because the larger sampling pair loads the preamp again (see
+Cause of the memory and the mend).
+
+The offset at speed of ``comp_speed`` is self-heating as well. On its own
+statistics (data centred on each threshold), the diagnostic deck fitted
+offsets of +2.25 and +1.25 mV for the comparators at codes 14 and 1, and
+−0.25 mV for both with self-heating off in the whole comparator (typical).
+Why ideal references remove it was not run, and the monitor bench itself has
+not been run on cells without self-heating.
+
 Calibration of the monitor comparators
 --------------------------------------
 
@@ -874,7 +979,8 @@ input moves by 1.5 to 2.5 mV rms within 8 ps either side of the crossing in
 this deck. ``comp_speed`` gave a farthest wrong decision of 3.75 mV at typical
 for the same comparator, so the guard from its table does not cover what the
 monitor path shows, and ``monitor_mismatches`` fails at every corner run. The
-cause is not found. A reduced deck of codes early 0 and late 15 at typical
+cause is self-heating of the master latch (see Self-heating of the master). A
+reduced deck of codes early 0 and late 15 at typical
 gave the same misreads, up to 7.8 mV, with the ``cml_comp`` of commit e1303a9,
 whose data-emitter copies of trim bit 4 are at Nx=2 and which is not merged
 here, as with the one merged.

@@ -633,16 +633,37 @@ every corner. On the mended comparator the hysteresis of ``dep`` and ``mle`` is
 0.8 to 1.3 mV, and their clocked trip points lie 0.5 to 2 mV below the first
 static one, while the static trip point of ``dep`` itself falls by 1.75 to
 2.36 mV between the two static ramps, about 15 ns apart. A static figure taken
-before the clocks run is therefore not the one that holds while they run, and
-the 1 mV row cannot separate the two effects until the drift is understood.
+before the clocks run is therefore not the one that holds while they run.
 ``mhe`` trips 3.4 to 4.8 mV above its static trip point in both directions,
-at every corner, while ``mle`` on the same clock and XOR does not. ``mhe``
-drives the XOR's upper quad directly and ``mle`` its followers, so the likely
-cause is the load or kickback of the upper quad on the slave, and it needs a
-run of its own. Its two clocked points lie in the fast part of the ramp,
-where a decision moves the input by 2.5 mV, so its hysteresis reads slightly
-negative. The one read miss at slow is a decision that the demux lane took
-differently from the comparator's slave.
+at every corner, while ``mle`` on the same clock and XOR does not. Its two
+clocked points lie in the fast part of the ramp, where a decision moves the
+input by 2.5 mV, so its hysteresis reads slightly negative. The one read miss
+at slow is a decision that the demux lane took differently from the
+comparator's slave.
+
+All of these gaps are self-heating (see Monitor path, Self-heating of the
+master). The first static ramp starts 2.65 ns after the supplies,
+while the devices are still warming with their time constant of about 5 ns,
+and running clocks change which devices dissipate. ``mhe`` has decided 0 for
+7 ns before its phase, because VH is parked at code 15 through the
+``calvl`` phase, and the master's sampling and hold transistors on that side
+are still warm when its ramps come.
+
+We ran the deck of this bench at typical on copies of the cells
+(2026-12-21). The first figures below come from the bench itself, and the
+others from the decisions at the comparator slaves, because with self-heating
+off in the master alone the decisions of ``dep`` and ``mle`` changed three
+times on their ramp down, which stops the bench, and the bench has no
+evaluation for the swapped phases. On the cells as they are, the same deck
+repeated the typical figures of the table above. With self-heating off in every
+``cml_comp`` device, ``worst_mv`` was 0.44 mV, the drift of ``dep`` 0.04 mV and
+the centre of ``mhe`` −0.10 mV. With it off in the master alone, ``mhe``
+tripped within 0.4 mV of its static trip points. With the ``calvh`` phase run
+first, ``mhe`` (now right after the random preamble) tripped 0.6 and 1.9 mV
+below its first static trip point like ``dep``, and ``mle`` (now after 7 ns of
+L at 1) tripped 8.6 mV below it on the ramp down and already read 1 at the
+start of the ramp up. We expect the same memory to bias the first 15 ns or so
+of a trim of H that follows a trim of L with VH parked.
 
 The same bench on the comparator before its mend (64770bd, an earlier version
 of the bench with one static ramp) gave clocked trip points 4.8 to 7.3 mV
