@@ -68,18 +68,27 @@ make test
 ```
 
 `bash .ci/run` does both and then runs `signoff run` on every configuration in
-`signoff/`. `make signoff` runs the sign-off alone. Three benches run outside
-CI by make targets at `CORNER` (default typical), from `benches/long.toml`:
-`make monitor` (the monitor path with the pads, CTLE and DFE data path, which
-places each error bit beside its data bit, about 2,700 CPU s), `make
-comp-speed` (the comparator at speed, about 500 CPU s) and `make
-lane-committed` (the lane alone on the committed codes of
-`benches/lane_codes.toml`). Their last results are in `doc/monitor.rst` and
-`doc/lane.rst`. `make -j3 plants` makes the reduced model plants that the
-logic bench reads (`tests/cases/`, about 1,000 CPU s for the four corners and
-the plant of the planted CTLE slip). It must be run again after any change to
-the model or to a cell that the model runs, because the `model` bench fails
+`signoff/`, with the tests beside the sign-off. `make signoff` runs the
+sign-off alone. The runs too long for CI are make targets at `CORNER`
+(default typical), from `benches/long.toml`, and their last results are in
+the docs named:
+
+| Target | Runs | Results in |
+|---|---|---|
+| `make monitor` | the monitor path with the pads, CTLE and DFE data path, which places each error bit beside its data bit | Monitor path |
+| `make comp-memory` | `comp_speed` at the four corners, and writes `benches/comp_memory.toml` (run with `-j3`) | Monitor path, Mask edges |
+| `make comp-ramp`, `make comp-trim` | the comparator's trip points on a slow ramp, and its trim range at codes 0 and 31 | Monitor path; Comparator offset |
+| `make offset-quiet` | the offset search with the far end quiet | Comparator offset |
+| `make offset-clocked` | the trim search of each draw with clocked decisions through the logic's read paths, about 1,500 CPU s a draw | Comparator offset, Clocked search |
+| `make lane-committed` | the lane alone on the committed codes of `benches/lane_codes.toml` | Transistor lane |
+| `make -j3 plants` | the reduced model plants that the logic bench reads (`tests/cases/`), about 1,400 CPU s | Statistical model |
+
+`make plants` must be run again after any change to the model, to a cell
+that the model runs or to the memory table, because the `model` bench fails
 its `plants_agree` row at every corner until the committed plants match.
+Likewise `make comp-memory` after any change to `cml_comp` or the cells
+around it in `comp_speed`, since that bench fails `comp_memory_table` until
+the committed table matches.
 
 ## Results
 
