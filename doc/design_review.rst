@@ -391,7 +391,10 @@ stand in ``signoff/pending`` under the key named.
        ``dep`` and ``mle`` fell to 0.8 to 1.3 mV, but ``mhe`` trips 3.4 to
        4.8 mV above its static point and the static point of ``dep`` drifts
        by about 2 mV while the clocks run, so the row reads 3.72 to 4.82 mV
-       (first attempt).
+       (first attempt). Both come from self-heating of the master: ``mhe``
+       has decided 0 for 7 ns with VH parked before its phase, and the first
+       static ramp of ``dep`` runs while the devices warm (Comparator offset,
+       Trip points).
      - Row ``trip_points_agree`` (at most 1 mV, every corner), which fails
        and stands pending, and the tests of the trip-point bench.
    * - T5
@@ -405,7 +408,10 @@ stand in ``signoff/pending`` under the key named.
        at typical, slow and fast on the mended comparator, every one an
        outside sample read inside, up to 14.6 mV beyond a threshold, so
        ``monitor_mismatches`` fails and stands pending with
-       ``monitor-soft-edges``. In the DFE case the wrong sign comes from a
+       ``monitor-soft-edges``. A small deck (``make comp-thermal``) traced
+       this to self-heating of the master's pairs when a comparator's
+       decisions lean one way, which ``comp_speed``'s data, centred on each
+       threshold, do not show (Monitor path, Self-heating of the master). In the DFE case the wrong sign comes from a
        step of the h1 code from k to 15 − k through the slice's ``lshift``
        cells, with the DAC outputs wired to the comparators and every compared
        bit after the DAC has settled within 1 mV. No B source or ideal switch

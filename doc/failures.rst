@@ -719,10 +719,24 @@ monitor bench's B sources now hold only the edges of a 1 ns window each.
 **The monitor's edges are wider than ``comp_speed`` shows (open).** With
 lane-like bits before each sample, the mended comparator reads samples up to
 11.5 to 14.6 mV outside VH and VL as inside the mask, against farthest wrong
-decisions of 3.66 to 4.89 mV in ``comp_speed``. The decisions fit edges 9 to
-12 mV outside the DAC outputs, and a quarter of the misreads follow a bit
-before on the same side, so memory is not the whole cause. The DAC outputs are
-clean at the sampling instants. The cause is not found.
+decisions of 3.66 to 4.89 mV in ``comp_speed``. Every misread is an outside
+sample read inside. The cause is self-heating of the master's sampling and
+hold pairs: each transistor's temperature follows its power over about 5 ns,
+so when a comparator mostly decides one way (VH mostly reads below, VL mostly
+above) the pair on that side warms, its Vbe falls and the master leans
+towards the usual decision. ``comp_speed`` centres its data on each threshold,
+so its decisions are balanced and hide it. In ``make comp-thermal`` the edges
+were 6.5 and 5.5 mV at typical and 1.75 and 0.5 mV with self-heating off in
+the master's pairs (``make comp-thermal-cool``). Larger master devices make it
+worse (Nx=4: edges near 15 mV). Not mended yet. Swapping VH and VL between
+the H and L comparators of each phase every 1 ns, which leaves H XOR L
+unchanged, cut the edges to 0 and 1 mV in a deck with ideal references.
+
+**The same heating moves the trip points read through the logic's paths.**
+``mhe`` trips 3.4 to 4.8 mV above its static point in ``trip_agree`` because
+it has decided 0 for 7 ns with VH parked at code 15 before its own phase, and
+the static point of ``dep`` drifts by about 2 mV because its first static
+ramp runs while the devices are still warming. Not mended yet.
 
 **The slow corner's model cost is its operating points.** At 100 °C each
 operating point of the CTLE chain needs about 2,200 Newton iterations (direct

@@ -78,6 +78,7 @@ the docs named:
 | `make monitor` | the monitor path with the pads, CTLE and DFE data path, which places each error bit beside its data bit | Monitor path |
 | `make comp-memory` | `comp_speed` at the four corners, and writes `benches/comp_memory.toml` (run with `-j3`) | Monitor path, Mask edges |
 | `make comp-ramp`, `make comp-trim` | the comparator's trip points on a slow ramp, and its trim range at codes 0 and 31 | Monitor path; Comparator offset |
+| `make comp-thermal`, `make comp-thermal-cool` | two monitor comparators on lane-like bits whose decisions lean one way, with and without self-heating in the master | Monitor path, Self-heating of the master |
 | `make offset-quiet` | the offset search with the far end quiet | Comparator offset |
 | `make offset-clocked` | the trim search of each draw with clocked decisions through the logic's read paths, about 1,500 CPU s a draw | Comparator offset, Clocked search |
 | `make lane-committed` | the lane alone on the committed codes of `benches/lane_codes.toml` | Transistor lane |
