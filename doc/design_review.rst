@@ -515,9 +515,18 @@ stand in ``signoff/pending`` under the key named.
    * - T15
      - The first CPU budget table did not add up.
      - major
-     - Open (``ci-cost``). The README's cost table gives every bench's
-       measured CPU time.
-     - The README's cost table.
+     - Open (``ci-cost``, first attempt). CI keeps one offset search (about
+       360 instead of 960 CPU s a corner), the monitor deck starts its DACs
+       from their operating point, and the tests run beside the sign-off.
+       The new ``comp_speed`` and ``trip_agree`` benches and the longer DFE
+       case took the saving again, and the monitor bench, with every step
+       above 4 ps stopping on a self-heating NaN, costs 856 to 1,768 CPU s a
+       corner. The runs follow the order of the rows that name the benches,
+       with the included specification's rows first, so the order of the
+       benches in the configuration does not move the monitor bench ahead.
+       The CI run of commit 480cee4 took 50.6 minutes and about 4.1 CPU
+       hours.
+     - The README's cost table, from that CI run.
    * - T16
      - With the far end sending, one fixed-seed draw runs out of trim at slow
        and cold.

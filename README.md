@@ -16,7 +16,10 @@ logic calibrates and trains on that corner's model, and the transistor lane
 carries PRBS7 on the trained codes. On the 22 dB channel the training ends in
 a flagged time-out at every corner. The early interpolator is not drawn yet,
 and the flop tree, the logic's flow and the datasheet are not built. These
-stand in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN, not PASS.
+stand in `signoff/pending`, with the rows that the monitor comparators still
+miss. The last CI run ended in SIGNOFF FAIL because the lane at fast stopped
+on too small a time step, which the lane bench now repeats once at a smaller
+step (see Results). Only SIGNOFF PASS would be signed off.
 
 ## Block diagram
 
@@ -96,47 +99,70 @@ the committed table matches.
 Every figure below is from schematic netlists (no block is drawn yet), from
 the model, or from the channel model, as marked. Unless a row says otherwise,
 the figures come from the CI run of `bash .ci/run` on a fresh clone of commit
-766a6a5 on 2026-12-21 (`signoff run signoff/cleom.toml`, whose spec check was
-OPEN with 31 of 37 items passed and every failure on the pending list; report
-in `build/signoff/cleom/report.json`). The lane runs on the CTLE, h1,
-threshold and interpolator codes that the logic trained on the same corner's
-model in the same bench. A lane run compares 136 bits and the DFE case 127,
-which proves no low error rate. A rate from the model is an estimate with
-1 ps rms random and 10 ps peak-to-peak sinusoidal jitter and the noise of the
-block runs (`doc/model.rst`).
+480cee4 on 2026-12-21 (`signoff run signoff/cleom.toml`). That run ended in
+SIGNOFF FAIL: the lane at fast stopped at 8.4 ns on a NaN in the self-heating
+limiter ("timestep too small"), so `prbs7_errors`, `prbs7_bits` and the two
+model-against-lane rows had no value at fast. The lane bench now repeats such
+a run once at a 3 ps step; the fast column of the lane rows comes from
+`signoff sim signoff/cleom.toml lane --corner fast` on that change
+(2026-12-21), and the whole CI has not been run on it. The other failures of
+that run are on the pending list. The lane runs on the CTLE, h1, threshold
+and interpolator codes that the logic trained on the same corner's model in
+the same bench. A lane run compares 136 bits and the DFE case 127, which
+proves no low error rate. A rate from the model is an estimate with 1 ps rms
+random and 10 ps peak-to-peak sinusoidal jitter, the noise of the block runs
+and the comparator's share of the bit before (`doc/model.rst`).
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | schematic lane, trained codes | 0 errors, ≥ 127 bits |
+| PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | LANE_FAST_ERRORS | schematic lane, trained codes | 0 errors, ≥ 127 bits |
 | Trained CTLE / h1 codes | 4 / 9 | 4 / 9 | 4 / 9 | 7 / 9 | model with logic | |
-| Eye height after h1 at the DFE input (mVppd) | 84.8 | 74.3 | 78.4 | 82.4 | schematic lane | ≥ 60 at slow |
-| Model against lane, eye height / width (%) | 2.59 / 0.55 | 2.19 / 0.47 | 2.01 / 0.57 | 2.30 / 0.41 | model and schematic lane | ≤ 20 |
-| h1 DAC output in the lane (mV) | 16.6 | 16.1 | 15.9 | 17.3 | schematic lane | |
-| Lane power, vcc and vdd (mW) | 307.0 | 257.3 | 214.6 | 391.0 | schematic lane | ≤ 400 at typical |
-| DFE clock to late interpolator at code 0 (ps) | 0.25 | 0.50 | 0.62 | −0.09 | schematic lane | within one code (2.1 ps) |
-| Highest npn13G2 Vce (V) | 1.28 | 1.16 | 1.30 | 1.46 | schematic lane | ≤ 1.5 (project budget) |
-| Largest move of a code line after the data start (mV) | 6.8 | 11.3 | 6.7 | 4.7 | schematic lane | ≤ 25 (bench check) |
-| Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | 1.30 | schematic lane | ≤ 1.32 |
+| Eye height after h1 at the DFE input (mVppd) | 84.3 | 73.5 | 77.7 | LANE_FAST_EYE | schematic lane | ≥ 60 at slow |
+| Model against lane, eye height / width (%) | 2.24 / 0.59 | 1.93 / 0.48 | 1.90 / 0.56 | LANE_FAST_ERR | model and schematic lane | ≤ 20 |
+| h1 DAC output in the lane (mV) | 16.6 | 16.0 | 15.8 | LANE_FAST_H1 | schematic lane | |
+| Lane power, vcc and vdd (mW) | 353.6 | 295.4 | 246.9 | LANE_FAST_POWER | schematic lane | ≤ 400 at typical |
+| DFE clock to late interpolator at code 0 (ps) | 0.19 | 0.50 | 0.60 | LANE_FAST_SKEW | schematic lane | within one code (2.1 ps) |
+| Highest npn13G2 Vce (V) | 1.25 | 1.17 | 1.30 | LANE_FAST_VCE | schematic lane | ≤ 1.5 (project budget) |
+| Largest move of a code line after the data start (mV) | 6.8 | 11.3 | 6.7 | LANE_FAST_CODE | schematic lane | ≤ 25 (bench check) |
+| Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | LANE_FAST_LV | schematic lane | ≤ 1.32 |
+| Comparator share of the bit before / farthest wrong decision (mV) | 0.0175 / 3.75 | 0.030 / 3.66 | 0.010 / 3.00 | 0.030 / 4.81 | schematic `comp_speed` | ≤ 5.5 mV (own row) |
 | DFE case errors / bits, h1 at its code | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | schematic DFE case | 0 errors, ≥ 127 bits |
-| DFE case errors / bits, h1 at the wrong sign | 19 / 48 | 19 / 48 | 19 / 48 | 19 / 48 | schematic DFE case | ≥ 1 error |
-| DFE case h1 from its pulse runs (mV) | 33.1 | 33.1 | 34.5 | 34.8 | schematic DFE case | ≥ 30 post-cursor |
-| Monitor path mismatches / error bits compared | 0 / 648 | 0 / 638 | 0 / 642 | 0 / 655 | schematic monitor path | 0, ≥ 600 (≥ 100 a code) |
-| Worst comparator offset after trim, 8 samples (mV) | 5.35 | 4.54 | 3.65 | 5.67 | schematic, fixed-seed mismatch, far end quiet | ≤ 8 |
-| Same, trims searched with the far end sending (mV) | 3.35 | 8.76, 1 of 8 flagged | 9.44, 1 of 8 flagged | 4.58 | schematic, same draws | not a row (pending `bench-offset`) |
-| Timing margin at a BER estimate of 1e-12 (UI) | 0.538 | 0.527 | 0.545 | 0.541 | model | ≥ 0.25 |
-| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 3 | 3 | 4 | model | ≥ 1 |
-| Training time, reset to mission (ms) | 2.30 | 2.30 | 2.30 | 2.30 | model with logic | ≤ 10 |
-| 22 dB training ends in a flagged search time-out (clocks) | yes (1,264,135) | yes (1,264,135) | yes (1,264,135) | yes (1,264,135) | model with logic | `timeout_22db` ≥ 1 |
+| DFE case errors / bits, h1 code stepped to the wrong sign | 16 / 48 | 15 / 48 | 18 / 48 | 16 / 48 | schematic DFE case | ≥ 1 error |
+| DFE case h1 from its pulse runs (mV) | 33.6 | 33.4 | 34.8 | 35.2 | schematic DFE case | ≥ 30 post-cursor |
+| Monitor path mismatches / error bits compared | 119 / 639 | 96 / 625 | 100 / 633 | 117 / 631 | schematic monitor path, lane-like bits | 0, ≥ 600 (pending) |
+| Monitor guard / farthest misread (mV) | 4.0 / 13.0 | 4.0 / 11.5 | 3.5 / 11.2 | 5.0 / 14.6 | schematic monitor path | |
+| Worst comparator offset after trim, 8 samples (mV) | 5.90 | 6.00 | 4.02 | 5.76 | schematic, fixed-seed mismatch, far end sending | ≤ 8 |
+| Draws out of trim range, 8 samples | 0 | 0 | 0 | 0 | same | 0 (own row) |
+| Clocked against static trip points, worst (mV) | 4.14 | 4.82 | 4.08 | 3.72 | schematic, through the logic's read paths | ≤ 1 (own row, pending) |
+| Timing margin at a BER estimate of 1e-12 (UI) | 0.537 | 0.527 | 0.546 | 0.555 | model | ≥ 0.25 |
+| Fall of opening at MER 1e-3, 0 to 10 to 20 ps SJ (codes) | 3 | 4 | 3 | 3 | model | ≥ 1 |
+| Training time, reset to mission (ms) | 2.17 | 2.30 | 2.30 | 2.30 | model with logic | ≤ 10 |
+| 22 dB training ends in a flagged search time-out | yes | yes | yes | yes | model with logic | `timeout_22db` ≥ 1 |
 | Committed reduced plants match this run's | yes | yes | yes | yes | model | `plants_agree` ≥ 1 |
-| Slow tail of the CTLE chain, share of the step / time constant | 13.3% / 12.1 ns | 11.4% / 12.7 ns | 13.7% / 12.7 ns | 14.4% / 11.8 ns | schematic step run, fitted | |
+| Slow tail of the CTLE chain, share of the step / time constant | 13.3% / 12.1 ns | 11.3% / 12.6 ns | 13.7% / 12.8 ns | 14.4% / 11.8 ns | schematic step run, fitted | |
 | Lowest MER the eye scan resolves | 9.3e-10 | 9.3e-10 | 9.3e-10 | 9.3e-10 | logic's longest dwell | ≤ 1e-7 (stretch) |
 | Early interpolator range / largest step (ps) | 31.4 / 2.66 | 31.3 / 2.39 | 31.3 / 2.44 | 31.5 / 2.98 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
 | Late interpolator range / largest step (ps) | 31.6 / 2.66 | 31.5 / 2.40 | 31.5 / 2.45 | 31.6 / 2.99 | schematic, capacitor clock loads | ≥ 30 / ≤ 4, monotonic |
-| Threshold DAC lowest / highest (mV) | −83.8 / 84.0 | −81.0 / 79.2 | −80.1 / 79.9 | −86.9 / 88.5 | schematic | ≤ −75 / ≥ 75 |
-| Threshold DAC smallest / largest step (mV) | 11.18 / 11.21 | 10.67 / 10.70 | 10.65 / 10.70 | 11.69 / 11.72 | schematic | 7.5 to 12.5 |
+| Threshold DAC lowest / highest (mV) | −81.1 / 81.8 | −77.1 / 77.2 | −76.8 / 77.8 | −85.2 / 86.0 | schematic | ≤ −75 / ≥ 75 |
+| Threshold DAC smallest / largest step (mV) | 10.80 / 10.88 | 10.22 / 10.30 | 10.25 / 10.33 | 11.36 / 11.44 | schematic | 7.5 to 12.5 |
 | Threshold DAC settling, code 1 to 14 within 1 mV (ns) | 6.7 | 8.6 | 7.3 | 5.7 | schematic | |
 | Logic bench failures / cases, reset unknowns | 0 / 20, 0 | | | | RTL in Verilator and Icarus | 0, ≥ 6, 0 |
 | Channel loss at 8 GHz with pads (dB) | 14.8 | | | | channel model | about 15 |
+
+The comparator (`cml_comp`) now has 189 ohm preamp loads at twice the
+current, a 2 mA master on 125 ohm and MIM capacitors against the slave's
+kickback. With lane-like bits before each sample it keeps 1 to 3% of the bit
+before, against 12.5 to 19.5% as first built, and `comp_speed` checks this at
+every corner in CI and writes the memory table that the model and the monitor
+bench read. Its trim spans more than ±80 mV at every corner. The monitor bench
+now feeds lane-like bits with samples near the thresholds, and it shows that
+the monitor comparators still read samples up to 11 to 15 mV outside VH and
+VL as inside the mask. A small deck traced this to self-heating of the
+master's pairs when a comparator's decisions lean one way, which
+`comp_speed`'s centred data do not show, and the same heating moves the
+clocked trip points read through the logic's paths (`doc/monitor.rst`,
+`doc/offset.rst`, pending `monitor-soft-edges`, `trip_points_agree`). The
+stronger comparator costs about 47 mW at typical.
 
 The search accepts an eye only where mask hits bound a clean run of slots on
 both sides in its own conditioned eye, so a weak or closed eye ends in a
@@ -153,15 +179,15 @@ area.
 
 The DFE case runs a channel with a second mode group one UI late at CTLE
 code 8, so that its post-cursor at the DFE input is above 30 mV
-(`doc/dfe.rst`). The monitor-path check runs the monitor comparators, DACs,
-XORs, error mux, dividers, error demux and converters with the real clock
-path, and drives the DFE input directly (`doc/monitor.rst`). The comparator
-offset is searched twice on each mismatch draw with the CTLE ahead of the
-comparators, first with the far end quiet (the row) and then with it sending
-through the channel and the closed calibration switch. With the far end
-sending one draw at slow and cold runs out of trim range. Each comparator is
-still read at its own master output, not through the error XOR or the DFE
-select override (`doc/offset.rst`, pending `bench-offset`).
+(`doc/dfe.rst`). Its wrong sign comes from a step of the h1 code through the
+slice's level shifters, and the compared bits wait until the DAC is within
+1 mV. The monitor-path check runs the monitor comparators, DACs, XORs, error
+mux, dividers, error demux and converters with the real clock path, and
+drives the DFE input directly (`doc/monitor.rst`). In CI the comparator
+offset is searched once on each mismatch draw, statically, with the far end
+sending through the channel and the closed calibration switch, and the
+`trip_agree` bench compares clocked trip points read through the error XOR
+and through the DFE select with the static ones (`doc/offset.rst`).
 
 The specification asks for the PRBS7 and early-interpolator rows with the early
 interpolator's extracted layout in the lane. It is not drawn yet, so those rows
@@ -191,44 +217,40 @@ at 15 dB, from `benches/train.py --plot`):
 
 ### Cost
 
-In the CI run above the whole of `.ci/run` took 48 minutes of wall time on
-eight cores (04:10 to 04:57 UTC). The benches' own CPU figures, with the
-logic bench and the two logic faults as measured on the same commit outside
-CI, add up to about 14,600 CPU seconds (4.1 CPU hours), which is over the
-aims of 35 minutes and 3 CPU hours (pending `ci-cost`). The `dac` bench
-prints no CPU time and is not in that sum. The spec check took 2,126 s of
-wall time and the four planted faults 548 s.
+In the CI run above the whole of `.ci/run` took 50.6 minutes of wall time on
+eight cores (3,039 s). The spec check took 2,588 s and the four planted faults
+415 s, and the tests (655 passed in 247 s) ran beside the sign-off. The
+benches' own CPU figures add up to about 12,600 CPU s in the spec check
+(the failed lane run at fast counted at about 490 s and the `dac` bench, which
+prints no CPU time, at about 60 s a corner), about 1,900 s in the faults and
+about 350 s for the tests and the build, so about 14,900 CPU s
+(4.1 CPU hours). That is over the aims of 35 minutes and 3.5 CPU hours
+(pending `ci-cost`). The monitor bench alone took 4,837 CPU s, and its slow
+run (1,768 CPU s, two stops on "timestep too small" before a 3 ps run went
+through) set the end of the spec check.
 
 | Bench (CPU s a run) | typical | slow | cold | fast |
 |---|---|---|---|---|
-| `lane` (model block runs, lane run) | 500 (144, 327) | 650 (354, 270) | 525 (131, 363) | 564 (129, 405) |
-| lane CPU s a compared bit | 2.40 | 1.98 | 2.67 | 2.98 |
-| `model` | 204 | 439 | 188 | 186 |
-| of which the 22 dB training and the plant check | 20, 6 | 26, 8 | 19, 6 | 21, 6 |
-| `monitor` | 929 | 875 | 1,003 | 1,081 |
-| `offset`, eight samples | 965 | 986 | 995 | 901 |
-| `dfe` | 174 | 150 | 175 | 218 |
-| `pi_early_sweep`, `pi_late_sweep` | 53, 56 | 68, 71 | 58, 59 | 62, 59 |
+| `lane` (model block runs, lane run) | 489 (157, 302) | 569 (273, 270) | 483 (125, 327) | stopped at 8.4 ns |
+| lane CPU s a compared bit | 2.22 | 1.99 | 2.40 | |
+| `model` | 208 | 326 | 177 | 188 |
+| `monitor` | 856 | 1,768 | 979 | 1,234 |
+| `offset`, eight samples | 369 | 356 | 374 | 354 |
+| `trip_agree` | 151 | 144 | 154 | 170 |
+| `comp_speed` | 157 | 157 | 155 | 241 |
+| `dfe` | 273 | 260 | 310 | 335 |
+| `pi_early_sweep`, `pi_late_sweep` | 63, 51 | 75, 62 | 56, 48 | 58, 49 |
+| faults: `dfe-select-polarity` (`dfe`), `ctle-degeneration` (`model`) | 157, 159 | 169, 243 | 221, 156 | 241, 161 |
 
-The `logic` bench prints no CPU time. On commit ec5daaa it took 159 CPU s
-with its Verilator model built (`python3 benches/logic.py`, 2026-12-21). In
-the faults the DFE case took 600 CPU s over the four corners and the model
-with the planted CTLE slip 904 s. The two logic faults took 226 s
-(`logic-search-timer`) and 165 s (`search-one-sided-eye`) with their Verilator
-builds, in runs on copies of the same commit. The test suite took 161 s.
-
-The training that cannot lock on a misread eye added about 560 CPU s to the
-run: about 140 s in the `model` bench over the four corners (the 22 dB
-training, the plant check and the tail's step run of 5 to 13 s a corner),
-about as much again in the planted CTLE slip, which reruns the `model` bench,
-the new logic fault, and about 90 s of tests that score the minimum area on the
-committed plants. The logic bench and the tests now run NumPy with one
-OpenBLAS thread, as CI had not. Measured on a fresh clone of commit 927fec7,
-the last before these changes, with the environment of CI, the logic bench
-took 761 CPU s (143 s of wall time) against 159 s now, and the tests 158 CPU s
-(34 s of wall time) against 185 s (187 s) now (2026-12-21). The logic bench
-also runs in both logic faults, so the run as a whole costs less CPU than
-before, while the tests take about 2.5 minutes more of wall time.
+The runs are scheduled in the order in which the rows name their benches,
+with the rows of the included specification first, not in the order of the
+benches in `signoff/cleom.toml`: the lane and the offset samples started
+first, and the monitor bench, whose rows are the project's own, started
+after 637 s, once the benches named by the specification's rows were under
+way. The offset bench fell from about 960 to about 360 CPU s a corner with
+one search in CI, and `comp_speed`, `trip_agree`, the longer DFE case and the
+monitor bench with its stops took that saving again, so a corner costs about
+3,050 CPU s, as in the CI run of commit 766a6a5.
 
 ## Layout of the project
 
