@@ -44,6 +44,8 @@ STEP = 4e-12
 # DFE input by under 3 uV at the DFE instants
 OPTIONS = ("reltol=2e-3",)
 PRINT_STEP = 4e-12
+# step of the one repeat after a run stops on "timestep too small"
+RETRY_STEP = 3e-12
 
 # front-end deck: from zero like the lane, a lone 1 once the front end has settled
 FRONT_END_CLOCK_START = 0.75e-9
@@ -456,6 +458,29 @@ def run(header, cells, folder, codes, phase_s, *, insertion_s, step=STEP, bits=R
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / figures["bits"]
     return LaneRun(figures, trace["t"], trace["v"], trace["instants"], sent, LANE_START)
+
+
+def run_repeated(header, cells, folder, codes, phase_s, **options):
+    """The PRBS run, repeated once at RETRY_STEP when ngspice stops on too small a time step.
+
+    The mended comparator's start-up at fast stopped the lane once at 8.4 ns on a NaN in the
+    self-heating limiter, the same stop that the monitor deck meets."""
+    name = options.get("name", "lane")
+    try:
+        result = run(header, cells, folder, codes, phase_s, **options)
+        restarts = 0
+    except RuntimeError:
+        log = Path(folder) / f"{name}.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if "timestep too small" not in text.lower():
+            raise
+        log.rename(log.with_suffix(".stopped.log"))
+        print(f"lane: ngspice stopped on too small a time step, run again at "
+              f"{RETRY_STEP * 1e12:g} ps", file=sys.stderr, flush=True)
+        result = run(header, cells, folder, codes, phase_s, **{**options, "step": RETRY_STEP})
+        restarts = 1
+    result.figures["restarts"] = restarts
+    return result
 
 
 def analyse(path, codes, phase, vdd, bits=RUN_BITS, start=LANE_START):

@@ -403,7 +403,8 @@ def lane_figures(header, cells, folder, figures, plant, run):
     phase = plant.dfe_time(ctle)
     insertion = float(np.mean([clock["insertion"] for clock in run["clocks"]]))
     (folder / "lane").mkdir(parents=True, exist_ok=True)
-    result = lane.run(header, cells, folder / "lane", codes, phase, insertion_s=insertion, bits=LANE_BITS)
+    result = lane.run_repeated(header, cells, folder / "lane", codes, phase, insertion_s=insertion,
+                                bits=LANE_BITS)
     found = dict(result.figures)
     found["lane_cpu_s"] = found.pop("cpu_s")
     found.update(agreement(result, plant.pulses[ctle], result.first_bit_s))

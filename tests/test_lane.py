@@ -467,3 +467,38 @@ def test_front_end_phase_on_a_known_pulse(tmp_path, monkeypatch):
     monkeypatch.setenv("UNFINISHED", "1")
     with pytest.raises(RuntimeError):
         lane.front_end_phase(tmp_path / "h", tmp_path / "c", folder, CODES)
+
+
+def test_run_repeated_takes_a_smaller_step_once_after_a_stop(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from benches import lane as lane_bench
+    calls = []
+
+    def fake_run(header, cells, folder, codes, phase_s, **options):
+        calls.append(options.get("step", lane_bench.STEP))
+        if len(calls) == 1:
+            (tmp_path / "lane.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 8.4e-09\n")
+            raise RuntimeError("ngspice failed")
+        return SimpleNamespace(figures={"errors": 0})
+
+    monkeypatch.setattr(lane_bench, "run", fake_run)
+    result = lane_bench.run_repeated("h", "c", tmp_path, {}, 1e-9, insertion_s=0.0)
+    assert calls == [lane_bench.STEP, lane_bench.RETRY_STEP]
+    assert result.figures["restarts"] == 1
+    assert (tmp_path / "lane.stopped.log").is_file()
+
+
+def test_run_repeated_passes_other_failures_and_counts_no_restart(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from benches import lane as lane_bench
+
+    def failing_run(header, cells, folder, codes, phase_s, **options):
+        (tmp_path / "lane.log").write_text("Error: unknown subckt\n")
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(lane_bench, "run", failing_run)
+    with pytest.raises(RuntimeError):
+        lane_bench.run_repeated("h", "c", tmp_path, {}, 1e-9, insertion_s=0.0)
+
+    monkeypatch.setattr(lane_bench, "run", lambda *a, **k: SimpleNamespace(figures={}))
+    assert lane_bench.run_repeated("h", "c", tmp_path, {}, 1e-9, insertion_s=0.0).figures["restarts"] == 0
