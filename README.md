@@ -115,16 +115,16 @@ and the comparator's share of the bit before (`doc/model.rst`).
 
 | Figure | typical | slow | cold | fast | Source | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | LANE_FAST_ERRORS | schematic lane, trained codes | 0 errors, ≥ 127 bits |
+| PRBS7 errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | schematic lane, trained codes | 0 errors, ≥ 127 bits |
 | Trained CTLE / h1 codes | 4 / 9 | 4 / 9 | 4 / 9 | 7 / 9 | model with logic | |
-| Eye height after h1 at the DFE input (mVppd) | 84.3 | 73.5 | 77.7 | LANE_FAST_EYE | schematic lane | ≥ 60 at slow |
-| Model against lane, eye height / width (%) | 2.24 / 0.59 | 1.93 / 0.48 | 1.90 / 0.56 | LANE_FAST_ERR | model and schematic lane | ≤ 20 |
-| h1 DAC output in the lane (mV) | 16.6 | 16.0 | 15.8 | LANE_FAST_H1 | schematic lane | |
-| Lane power, vcc and vdd (mW) | 353.6 | 295.4 | 246.9 | LANE_FAST_POWER | schematic lane | ≤ 400 at typical |
-| DFE clock to late interpolator at code 0 (ps) | 0.19 | 0.50 | 0.60 | LANE_FAST_SKEW | schematic lane | within one code (2.1 ps) |
-| Highest npn13G2 Vce (V) | 1.25 | 1.17 | 1.30 | LANE_FAST_VCE | schematic lane | ≤ 1.5 (project budget) |
-| Largest move of a code line after the data start (mV) | 6.8 | 11.3 | 6.7 | LANE_FAST_CODE | schematic lane | ≤ 25 (bench check) |
-| Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | LANE_FAST_LV | schematic lane | ≤ 1.32 |
+| Eye height after h1 at the DFE input (mVppd) | 84.3 | 73.5 | 77.7 | 82.6 | schematic lane | ≥ 60 at slow |
+| Model against lane, eye height / width (%) | 2.24 / 0.59 | 1.93 / 0.48 | 1.90 / 0.56 | 1.67 / 0.57 | model and schematic lane | ≤ 20 |
+| h1 DAC output in the lane (mV) | 16.6 | 16.0 | 15.8 | 17.3 | schematic lane | |
+| Lane power, vcc and vdd (mW) | 353.6 | 295.4 | 246.9 | 451.0 | schematic lane | ≤ 400 at typical |
+| DFE clock to late interpolator at code 0 (ps) | 0.19 | 0.50 | 0.60 | −0.18 | schematic lane | within one code (2.1 ps) |
+| Highest npn13G2 Vce (V) | 1.25 | 1.17 | 1.30 | 1.44 | schematic lane | ≤ 1.5 (project budget) |
+| Largest move of a code line after the data start (mV) | 6.8 | 11.3 | 6.7 | 4.7 | schematic lane | ≤ 25 (bench check) |
+| Widest sg13_lv terminal difference (V) | 1.24 | 1.19 | 1.20 | 1.30 | schematic lane | ≤ 1.32 |
 | Comparator share of the bit before / farthest wrong decision (mV) | 0.0175 / 3.75 | 0.030 / 3.66 | 0.010 / 3.00 | 0.030 / 4.81 | schematic `comp_speed` | ≤ 5.5 mV (own row) |
 | DFE case errors / bits, h1 at its code | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | schematic DFE case | 0 errors, ≥ 127 bits |
 | DFE case errors / bits, h1 code stepped to the wrong sign | 16 / 48 | 15 / 48 | 18 / 48 | 16 / 48 | schematic DFE case | ≥ 1 error |
@@ -231,8 +231,8 @@ through) set the end of the spec check.
 
 | Bench (CPU s a run) | typical | slow | cold | fast |
 |---|---|---|---|---|
-| `lane` (model block runs, lane run) | 489 (157, 302) | 569 (273, 270) | 483 (125, 327) | stopped at 8.4 ns |
-| lane CPU s a compared bit | 2.22 | 1.99 | 2.40 | |
+| `lane` (model block runs, lane run) | 489 (157, 302) | 569 (273, 270) | 483 (125, 327) | stopped at 8.4 ns; 782 (130, 415 at 3 ps after the stop) in the run of the repeat |
+| lane CPU s a compared bit | 2.22 | 1.99 | 2.40 | 3.05 (3 ps) |
 | `model` | 208 | 326 | 177 | 188 |
 | `monitor` | 856 | 1,768 | 979 | 1,234 |
 | `offset`, eight samples | 369 | 356 | 374 | 354 |
