@@ -745,3 +745,10 @@ converges) against 14 at typical. No solver option cut it safely, and source
 stepping found no operating point at CTLE code 11. The mended comparator's
 35 trim operating points in the model's comparator deck also need gmin
 stepping now, about 35 s more a corner. Both are open.
+
+**The lane at fast stopped on the mended comparator.** The PRBS run stopped
+at 8.4 ns with "timestep too small" after a NaN in the self-heating limiter,
+in the CI run of commit 480cee4. The lane ran at fast on the comparator
+before its mend. The bench now repeats the run once at a 3 ps step, which
+went through (0 errors in 136 bits). The NaN itself is open.
+

@@ -89,6 +89,19 @@ trained codes without the holds failed the check, with ``calh`` moving by
 in 136 bits, and eyes after h1 of 81.06 and 82.44 mV (80.70 and 82.35 mV in
 earlier runs without the hold). The slow corner was not run with the hold.
 
+Repeat after a stop
+-------------------
+
+With the mended comparator, the PRBS run at fast stopped at 8.4 ns in the CI
+run of commit 480cee4 (2026-12-21): the self-heating limiter of an npn13G2
+received NaN, and ngspice gave up with "timestep too small". The device it
+names is only the first in its list, as the monitor deck showed. The bench
+now runs the deck once more at a 3 ps step when a run stops that way, keeps
+the stopped log beside it, and prints ``restarts``. At fast the repeat went
+through with 0 errors in 136 bits and an eye of 82.6 mV after h1, at
+782 CPU s for the whole bench (``signoff sim signoff/cleom.toml lane --corner
+fast``, 2026-12-21). The cause of the NaN is not found.
+
 Sampling phase
 --------------
 
