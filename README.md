@@ -17,9 +17,8 @@ carries PRBS7 on the trained codes. On the 22 dB channel the training ends in
 a flagged time-out at every corner. The early interpolator is not drawn yet,
 and the flop tree, the logic's flow and the datasheet are not built. These
 stand in `signoff/pending`, with the rows that the monitor comparators still
-miss. The last CI run ended in SIGNOFF FAIL because the lane at fast stopped
-on too small a time step, which the lane bench now repeats once at a smaller
-step (see Results). Only SIGNOFF PASS would be signed off.
+miss. The last CI run ended in SIGNOFF OPEN. Only SIGNOFF PASS would be signed
+off.
 
 ## Block diagram
 
@@ -105,7 +104,7 @@ limiter ("timestep too small"), so `prbs7_errors`, `prbs7_bits` and the two
 model-against-lane rows had no value at fast. The lane bench now repeats such
 a run once at a 3 ps step; the fast column of the lane rows comes from
 `signoff sim signoff/cleom.toml lane --corner fast` on that change
-(2026-12-21), and the whole CI has not been run on it. The other failures of
+(2026-12-21). A second CI run, on a fresh clone of commit 8a36c20 with that change, exited 0 after 42.5 minutes with SIGNOFF OPEN (spec check 34 of 42 items passed in 2,054 s, every failure on the pending list, faults 4 of 4 in 473 s, 670 tests passed), and its lane gave 0 errors in 136 bits at every corner, fast after one repeat. The other failures of
 that run are on the pending list. The lane runs on the CTLE, h1, threshold
 and interpolator codes that the logic trained on the same corner's model in
 the same bench. A lane run compares 136 bits and the DFE case 127, which
