@@ -163,7 +163,7 @@ register that ``reg_addr`` named two clocks before.
      - MIN_AREA
      - RW
      - 15:0 minimum mask area in slot-steps
-     - 60
+     - 64
    * - 0x0A to 0x0D
      - CAL_LIMIT, SEARCH_LIMIT, TRAIN_LIMIT, SCAN_LIMIT
      - RW
