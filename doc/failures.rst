@@ -481,6 +481,16 @@ hand on a model plant stopped with no module ``model``, because the cocotb
 runner sets the simulator's ``PYTHONPATH`` from the caller's ``sys.path``.
 ``tests/logic/loop.py`` now adds the project root itself.
 
+**Plant starts in their last bits.** On a machine with AVX-512, the CI run
+of 5ef06f8 read ``plants_agree`` 0 at every corner. The pulse starts of the
+reduced plants were 1 to 4 ULP (about 2e-25 s) away from the committed ones,
+while every value and every other field agreed. Each start follows from a
+parabola through three FFT samples, and NumPy picks its vector code for the
+CPU it runs on. The commit and the pinned packages were the same, so the CPU
+is the likely cause; the older machine was not run again. The reducer now
+rounds each start to whole attoseconds, and the committed plants were written
+again with ``make plants``.
+
 Offset search with the far end sending
 --------------------------------------
 

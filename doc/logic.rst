@@ -673,8 +673,9 @@ code's pulse in 8001 samples at 0.5 ps. ``model/reduce_plant.py`` turns it
 into a file of about 140 kB in ``tests/cases/`` that the same plant class
 reads. It keeps the span that the eye reads at any interpolator code and
 jitter offset (3 UI ahead of the earliest sample to 24 UI after the latest,
-with 20 ps to spare), stores it at a 1.5 ps step in whole microvolts, and
-leaves the other fields as they are apart from the comparator's bandwidth.
+with 20 ps to spare), stores it at a 1.5 ps step in whole microvolts with
+each pulse's start in whole attoseconds, and leaves the other fields as they
+are apart from the comparator's bandwidth.
 The plant runs the comparator's pole as a recursion on the stored samples, and
 at the coarser step that recursion gives a different pulse. So the stored
 values are chosen to give the source's filtered pulse exactly at every stored

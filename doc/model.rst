@@ -654,9 +654,15 @@ so its row fails. The plant check reduces the bench's own
 ``plant_15db.json`` and ``plant_22db.json`` with ``model/reduce_plant.py`` and
 compares every field of the records exactly with
 ``tests/cases/model_plant_CORNER_LOSS.json``. A missing file or any difference
-gives 0, with the differences on stderr. Exact comparison holds: ngspice and
-NumPy gave the same records in the ``plants`` bench of ``make plants`` and in
-the ``model`` bench at all four corners.
+gives 0, with the differences on stderr. Each source pulse starts a fixed
+time before its peak, and the peak is a parabola through three samples of an
+FFT computed in NumPy, which picks its vector code for the CPU when it runs.
+On a machine where it picked AVX-512 (``numpy.show_runtime`` lists X86_V4),
+the same commit with the same pinned packages gave starts up to 4 ULP (about
+2e-25 s) from the committed ones, while every value and every other field
+agreed. The reducer therefore stores starts in whole attoseconds (6e-8 UI),
+as it stores values in whole microvolts, and every field is compared
+exactly.
 
 .. list-table::
    :header-rows: 1

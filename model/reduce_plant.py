@@ -16,6 +16,9 @@ from model.plant import CODES, PLANT_JITTER_SIGMAS, Plant  # noqa: E402
 
 FACTOR = 3
 VALUE_STEP = 1e-6
+# The source pulse's start comes from an FFT whose last bits differ between CPUs (NumPy picks
+# its vector code at run time), so the reduced file keeps whole attoseconds, 6e-8 UI.
+TIME_STEP = 1e-18
 # ahead of the window the comparator pole starts from zero, so leave it several time constants
 GUARD = 20e-12
 
@@ -51,7 +54,8 @@ def reduce_pulse(pulse, source_bandwidth, bandwidth, first, last, factor=FACTOR)
     """Coarse record whose pole at bandwidth gives the source's filtered pulse at every sample.
 
     Values are rounded to VALUE_STEP one at a time, each against the filter state that the
-    rounded values before it leave, so the rounding never accumulates.
+    rounded values before it leave, so the rounding never accumulates. The start is rounded
+    to TIME_STEP.
     """
     filtered = eye.single_pole(pulse, source_bandwidth).values
     begin, end = cut(pulse, first, last, factor)
@@ -64,7 +68,8 @@ def reduce_pulse(pulse, source_bandwidth, bandwidth, first, last, factor=FACTOR)
         value = round((target - (1 - alpha) * state) / alpha / VALUE_STEP) * VALUE_STEP
         state += alpha * (value - state)
         values.append(value)
-    return eye.Pulse(pulse.start + begin * pulse.step, step, values)
+    start = round((pulse.start + begin * pulse.step) / TIME_STEP) * TIME_STEP
+    return eye.Pulse(start, step, values)
 
 
 def peak_shift(plant, pulses):

@@ -212,3 +212,38 @@ def test_a_missing_committed_file_fails(committed, tmp_path):
     target.unlink()
     found = reducer.check_committed(source, target, tmp_path / "made")
     assert len(found) == 1 and "no committed file" in found[0]
+
+
+# two starts of one typical 15 dB source pulse, 4 ULP apart, from the model on two CPUs
+STARTS_ON_TWO_CPUS = (3.2086931297085125e-10, 3.2086931297085104e-10)
+
+
+def reduced_with_start(folder, start):
+    record = fields()
+    record["pulses"] = [dict(pulse, start=start) for pulse in record["pulses"]]
+    (folder / "full.json").write_text(json.dumps(record))
+    reducer.reduce(folder / "full.json", folder / "small.json")
+    return folder / "full.json", folder / "small.json"
+
+
+def test_a_start_that_differs_in_its_last_bits_reduces_to_the_same_file(tmp_path):
+    files = []
+    for index, start in enumerate(STARTS_ON_TWO_CPUS):
+        (tmp_path / str(index)).mkdir()
+        files.append(reduced_with_start(tmp_path / str(index), start)[1].read_text())
+    assert files[0] == files[1]
+    # whole attoseconds: the stored start is the source start plus whole source steps, rounded
+    start = json.loads(files[0])["pulses"][0]["start"]
+    offset = (start - STARTS_ON_TWO_CPUS[0]) / 0.5e-12
+    assert abs(offset - round(offset)) < 1e-6
+    assert round(start / 1e-18) * 1e-18 == start
+
+
+def test_a_start_moved_by_a_femtosecond_fails(tmp_path):
+    source, target = reduced_with_start(tmp_path, STARTS_ON_TWO_CPUS[0])
+    record = json.loads(source.read_text())
+    record["pulses"] = [dict(pulse, start=pulse["start"] + 1e-15) for pulse in record["pulses"]]
+    source.write_text(json.dumps(record))
+    found = reducer.check_committed(source, target, tmp_path / "made")
+    starts = [line for line in found if ": start " in line]
+    assert len(starts) == 16 and starts[0].startswith("CTLE 0: start")
