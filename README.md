@@ -255,6 +255,20 @@ specification first, not in the order of the benches in
 `signoff/cleom.toml`, so the monitor bench starts only once the benches of
 the specification's rows are under way.
 
+On a slower machine (Intel Xeon at 2.0 GHz, 2026-12-22), the CI run of
+commit 9dae605 exited 0 with SIGNOFF OPEN after 76.0 minutes of wall time
+(4,557 s). The spec check took 3,632 s and passed 35 of 42 items, the faults
+took 897 s and passed 4 of 4, and 684 tests passed in 551 s. The shell's user
+and system time of `.ci/run` was 27,574 CPU s (7.7 CPU hours). Since 9bff5e0
+only the reduced plants' starts have changed (`doc/model.rst`). The figures
+of the results table that were compared with this run (PRBS7 errors, eye
+height, lane power, comparator offsets, monitor mismatches, DAC range,
+interpolator ranges, timing margins and training time) came out the same, so
+the rise is from the machine. The
+lane took 560, 496, 593 and 913 CPU s at typical, slow, cold and fast, which is 4.12,
+3.65, 4.36 and 6.71 CPU s per compared bit. The monitor bench took 1,615,
+1,456, 1,751 and 2,098 CPU s.
+
 ## Layout of the project
 
 | Folder | Contents |
